@@ -1,0 +1,10 @@
+det_out: 0.3 pC drawn from output path 1's collectors, then a 30 mV LNA strike (rows det_out_raw, det_out_vote)
+* Whole circuit on the -35 dBm tone. At 40 ns a double-exponential current (0.3 pC, 20 ps rise,
+* 200 ps fall) is drawn from output path 1's collectors: raw flag 1 must rise, the vote must not. At 80 ns a 30 mV LNA strike shows
+* that the circuit is alive (late_flag_frac, Design review DR-10).
+.include lerset_front.inc
+.param a_strike=30m t_strike=80n t_hit=40n q_hit=0.3p
+IHIT xtop.out1 0 EXP(0 {q_hit/180p} {t_hit} 20p {t_hit} 200p)
+.tran 20p 120n 0 20p
+.include lerset_probes.inc
+.include lerset_hit.inc

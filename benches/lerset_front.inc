@@ -1,0 +1,52 @@
+* lerset_front.inc: the whole-circuit bench front end that every lerset_sensor deck includes.
+* The deck sets, before including this file: a_strike (V, 0 for none), t_strike (s), and may
+* set p_dbm, ac_mag (the s11 bench) and tap_steps (the tap_step bench).
+*
+* The IP, as transistors (lerset_top and the blocks it instantiates).
+.include ../ip/lerset_top.spice
+.param f0=2.2e9 tau_s=2n p_dbm=-35 ibias=135u
+* Tone amplitude into a matched 50 ohm load: sqrt(2*50*P) (specification, section 2).
+.param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
+
+* Supply through a real source impedance (1 ohm of package and wiring).
+VSUP VS 0 {vdd}
+RSUP VS VCC 1
+
+* RF source: an EMF of 2*A_cw*cos(2*pi*f0*t) plus the strike, behind 50 ohm (specification,
+* section 2). The strike is 2*A*exp(-(t-ts)/tau)*cos(2*pi*f0*(t-ts) - pi/2): it starts at a zero
+* crossing of its own carrier at ts.
+BEMF EMF0 0 V={2*a_cw*cos(2*pi*f0*time) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
+* VAC carries the small-signal drive of the s11 bench (ac_mag = 2 gives 1 V into a matched load);
+* it is 0 V in every transient.
+.param ac_mag=0
+VAC EMF EMF0 dc 0 ac {ac_mag}
+RS EMF RF_IN 50
+
+* Bias: a bench current of 135 uA into the IBIAS pin (from the bench supply).
+IB VS IBIAS {ibias}
+
+* Digital inputs through kit inverters (real CMOS edges and drive; TH = NOT the source): TH1:0 = 10,
+* the default tap, unless the deck sets tap_steps = 1.
+.param tap_steps=0
+.if (tap_steps == 0)
+VTH1 TH1A 0 0
+VTH0 TH0A 0 {vdd}
+.else
+* The tap_step bench: 10 -> 00 -> 01 -> 11 -> 10 at 20, 40, 60 and 80 ns, 100 ps edges.
+VTH1 TH1A 0 PWL(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
+VTH0 TH0A 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd})
+.endif
+XDTH1 TH1 TH1A VS 0 sg13g2_inv_1
+XDTH0 TH0 TH0A VS 0 sg13g2_inv_1
+* CLR: one clean pulse at 4-6 ns (after the operating point, before any strike) arms EVENT.
+VCLR CLRA 0 PWL(0 {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd})
+XDCLR CLR CLRA VS 0 sg13g2_inv_1
+
+XTOP VCC 0 RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT lerset_top
+
+* Output loads: 20 fF on each CMOS output (architecture, section 3).
+CLR1 RAW1 0 20f
+CLR2 RAW2 0 20f
+CLR3 RAW3 0 20f
+CLFL FLAG 0 20f
+CLEV EVENT 0 20f

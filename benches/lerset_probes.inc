@@ -1,0 +1,19 @@
+* lerset_probes.inc: runs the deck's transient and writes the measured nodes to wave.dat in the
+* run folder (plain names, read by tools/lerset_meas.py). Only these nodes are saved.
+.save v(flag) v(raw1) v(raw2) v(raw3) v(event) v(xtop.vtap) v(xtop.vref) v(xtop.out1) v(xtop.out2) v(xtop.out3)
+.control
+run
+let flag = v(flag)
+let raw1 = v(raw1)
+let raw2 = v(raw2)
+let raw3 = v(raw3)
+let event = v(event)
+let vtap = v(xtop.vtap)
+let vref = v(xtop.vref)
+let out1 = v(xtop.out1)
+let out2 = v(xtop.out2)
+let out3 = v(xtop.out3)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat flag raw1 raw2 raw3 event vtap vref out1 out2 out3
+.endc

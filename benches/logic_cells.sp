@@ -1,0 +1,103 @@
+logic_cells: 2-of-3 vote and sticky event latch (kit cells), set, clear and set-wins cases
+* Three raw flags and CLR come through kit inverters (real edges; each PWL gives its inverter
+* the complement, 100 ps edges). FLAG drives the latch's SET and a 20 fF pin load; EVENT a
+* 20 fF pin load (architecture, section 3).
+* Sequence (raw / CLR edges at the inverter inputs; checkpoints in brackets):
+*   20 ns CLR pulse: defined state                                  [ev_init_frac @ 50 ns]
+*   60-70 ns RAW1 alone: no FLAG                  [flag_one_frac 58-90 ns, ev_one_frac @ 90]
+*   100-110 ns RAW1 + RAW2: FLAG sets EVENT       [flag_two_frac, t_flag_ns; ev_after_set_frac @ 130]
+*   150 ns CLR pulse, FLAG low: EVENT clears                         [ev_after_clr_frac @ 180]
+*   200-260 ns CLR held high, FLAG 220-225 ns     [ev_hold_in_clr_frac @ 250, ev_hold_after_clr_frac @ 280]
+*   300 ns CLR pulse: clears                                             [ev_clr2_frac @ 330]
+*   350 ns CLR edge with FLAG rising at it (5 ns)      [ev_edge_frac @ 380, edge_skew_ps]
+*   400 ns CLR pulse: clears                                             [ev_clr3_frac @ 430]
+*   450 ns CLR edge, FLAG 0.3 ns earlier          [ev_edge_early_frac @ 480, early_skew_ps]
+*   500 ns CLR pulse: clears                                             [ev_clr4_frac @ 530]
+*   550 ns CLR edge, FLAG 0.3 ns later              [ev_edge_late_frac @ 580, late_skew_ps]
+* FLAG lags the raws by ~2 gate delays (t_flag_ns ~ 0.2 at tt), so the "at the edge" raws
+* start 210 ps before CLR; the skews FLAG - CLR at the latch pins are printed.
+VSUP VCC 0 {vdd}
+.param h={vdd}
+* raw 1: 60-70, 100-110, 350-355 (-210 ps), 450-455 (-510 ps), 550-555 (+90 ps)
+VD1 D1 0 PWL(0 {h} 60n {h} 60.1n 0 70n 0 70.1n {h} 100n {h} 100.1n 0 110n 0 110.1n {h}
++ 349.79n {h} 349.89n 0 354.79n 0 354.89n {h}
++ 449.49n {h} 449.59n 0 454.49n 0 454.59n {h}
++ 550.09n {h} 550.19n 0 555.09n 0 555.19n {h})
+* raw 2: 100-110, 220-225
+VD2 D2 0 PWL(0 {h} 100n {h} 100.1n 0 110n 0 110.1n {h} 220n {h} 220.1n 0 225n 0 225.1n {h})
+* raw 3: 220-225, and with raw 1 at the three CLR edges
+VD3 D3 0 PWL(0 {h} 220n {h} 220.1n 0 225n 0 225.1n {h}
++ 349.79n {h} 349.89n 0 354.79n 0 354.89n {h}
++ 449.49n {h} 449.59n 0 454.49n 0 454.59n {h}
++ 550.09n {h} 550.19n 0 555.09n 0 555.19n {h})
+* CLR: pulses at 20, 150, 300, 350, 400, 450, 500, 550 (10 ns), held 200-260
+VDC DC 0 PWL(0 {h} 20n {h} 20.1n 0 30n 0 30.1n {h}
++ 150n {h} 150.1n 0 160n 0 160.1n {h}
++ 200n {h} 200.1n 0 260n 0 260.1n {h}
++ 300n {h} 300.1n 0 310n 0 310.1n {h}
++ 350n {h} 350.1n 0 360n 0 360.1n {h}
++ 400n {h} 400.1n 0 410n 0 410.1n {h}
++ 450n {h} 450.1n 0 460n 0 460.1n {h}
++ 500n {h} 500.1n 0 510n 0 510.1n {h}
++ 550n {h} 550.1n 0 560n 0 560.1n {h})
+XI1 RAW1 D1 VCC 0 sg13g2_inv_1
+XI2 RAW2 D2 VCC 0 sg13g2_inv_1
+XI3 RAW3 D3 VCC 0 sg13g2_inv_1
+XIC CLR DC VCC 0 sg13g2_inv_1
+* ---- Devices under test
+XV VCC 0 RAW1 RAW2 RAW3 FLAG vote
+XL VCC 0 FLAG CLR EVENT event_latch
+* ---- Pin loads
+XLF FLAG 0 cparasitic c=20f
+XLE EVENT 0 cparasitic c=20f
+.tran 10p 600n 0 20p
+.control
+save v(vcc) v(raw2) v(flag) v(clr) v(event)
+run
+meas tran vcc_v find v(vcc) at=1n
+let vh = vcc_v/2
+meas tran ev0 find v(event) at=50n
+meas tran f1 max v(flag) from=58n to=90n
+meas tran ev1 find v(event) at=90n
+meas tran f2 max v(flag) from=98n to=115n
+meas tran tr2 when v(raw2)=$&vh rise=1 from=95n to=115n
+meas tran tf2 when v(flag)=$&vh rise=1 from=95n to=115n
+meas tran ev2 find v(event) at=130n
+meas tran ev3 find v(event) at=180n
+meas tran ev4 find v(event) at=250n
+meas tran ev5 find v(event) at=280n
+meas tran ev6 find v(event) at=330n
+meas tran ev7 find v(event) at=380n
+meas tran tc7 when v(clr)=$&vh rise=1 from=345n to=356n
+meas tran tf7 when v(flag)=$&vh rise=1 from=345n to=356n
+meas tran ev8 find v(event) at=430n
+meas tran ev9 find v(event) at=480n
+meas tran tc9 when v(clr)=$&vh rise=1 from=445n to=456n
+meas tran tf9 when v(flag)=$&vh rise=1 from=445n to=456n
+meas tran ev10 find v(event) at=530n
+meas tran ev11 find v(event) at=580n
+meas tran tc11 when v(clr)=$&vh rise=1 from=545n to=556n
+meas tran tf11 when v(flag)=$&vh rise=1 from=545n to=556n
+let ev_init_frac = ev0/vcc_v
+let flag_one_frac = f1/vcc_v
+let ev_one_frac = ev1/vcc_v
+let flag_two_frac = f2/vcc_v
+let t_flag_ns = (tf2 - tr2)*1e9
+let ev_after_set_frac = ev2/vcc_v
+let ev_after_clr_frac = ev3/vcc_v
+let ev_hold_in_clr_frac = ev4/vcc_v
+let ev_hold_after_clr_frac = ev5/vcc_v
+let ev_clr2_frac = ev6/vcc_v
+let ev_edge_frac = ev7/vcc_v
+let edge_skew_ps = (tf7 - tc7)*1e12
+let ev_clr3_frac = ev8/vcc_v
+let ev_edge_early_frac = ev9/vcc_v
+let early_skew_ps = (tf9 - tc9)*1e12
+let ev_clr4_frac = ev10/vcc_v
+let ev_edge_late_frac = ev11/vcc_v
+let late_skew_ps = (tf11 - tc11)*1e12
+print ev_init_frac flag_one_frac ev_one_frac flag_two_frac t_flag_ns ev_after_set_frac ev_after_clr_frac
+print ev_hold_in_clr_frac ev_hold_after_clr_frac ev_clr2_frac ev_edge_frac edge_skew_ps ev_clr3_frac
+print ev_edge_early_frac early_skew_ps ev_clr4_frac ev_edge_late_frac late_skew_ps
+.endc
+.end

@@ -1,0 +1,14 @@
+offset: zero-power V_REF - V_OUTk and the threshold V_REF - V_TAP (rows offset_p1..3, thr_mv)
+* Whole circuit with no RF (the tone's power set to nothing), at its operating point: each
+* sample of a mismatch run draws every HBT unit, resistor and MOS anew.
+.include lerset_front.inc
+.param a_strike=0 t_strike=1 p_dbm=-300
+.control
+op
+let p1_mv = (v(xtop.vref) - v(xtop.out1))*1e3
+let p2_mv = (v(xtop.vref) - v(xtop.out2))*1e3
+let p3_mv = (v(xtop.vref) - v(xtop.out3))*1e3
+let thr_mv = (v(xtop.vref) - v(xtop.vtap))*1e3
+let vout1_v = v(xtop.out1)
+print p1_mv p2_mv p3_mv thr_mv vout1_v
+.endc

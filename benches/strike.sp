@@ -1,0 +1,7 @@
+strike: 30 mV LNA strike on the -35 dBm tone; voted flag delay (rows main_tt, flag_delay, flag_delay_mc)
+* Whole circuit as transistors. The tone runs from t = 0 (after the operating point), CLR arms
+* EVENT at 4-6 ns, the strike starts at 60 ns at a zero crossing of its carrier.
+.include lerset_front.inc
+.param a_strike=30m t_strike=60n
+.tran 20p 120n 0 20p
+.include lerset_probes.inc

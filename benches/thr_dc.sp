@@ -1,0 +1,148 @@
+thr_dc: threshold string taps, V_REF - V_TAP at each TH1:TH0 setting, and VTAP settling
+* The string sits as in the whole circuit: VREF fed through a reference R_C (rppd, as in
+* det_core, ~0.5 kohm, with its C_C) from a node at vdd - 0.16 V standing for V_L; SBOT sunk by
+* 18 npn13G2 units mirrored from a 90 uA bench current (5 uA each), as det_core's reference
+* path. TH1:TH0 come through kit inverters (real edges); VTAP carries three comparator INP
+* gates as 3 x 0.15 pF.
+* Sequence of TH1:TH0: 10 (0-200 ns), 00 (200-400), 01 (400-600), 11 (600-800), 10 (800-1000).
+VSUP VCC 0 {vdd}
+* ---- V_L stand-in and the reference R_C / C_C (det_core's reference column)
+VVL VLN 0 {vdd-0.16}
+XRC VLN VREF 0 rppd w=4u l=7.4u
+XCC VLN VREF cap_cmim w=38.3u l=38.3u
+* ---- Reference current: 18 diode units carry 90 uA, 18 sink units mirror it from SBOT
+IB VCC BB 90u
+XCBB BB 0 cap_cmim w=81.6u l=81.6u
+XQB1 BB BB 0 0 npn13G2 Nx=1
+XQB2 BB BB 0 0 npn13G2 Nx=1
+XQB3 BB BB 0 0 npn13G2 Nx=1
+XQB4 BB BB 0 0 npn13G2 Nx=1
+XQB5 BB BB 0 0 npn13G2 Nx=1
+XQB6 BB BB 0 0 npn13G2 Nx=1
+XQB7 BB BB 0 0 npn13G2 Nx=1
+XQB8 BB BB 0 0 npn13G2 Nx=1
+XQB9 BB BB 0 0 npn13G2 Nx=1
+XQB10 BB BB 0 0 npn13G2 Nx=1
+XQB11 BB BB 0 0 npn13G2 Nx=1
+XQB12 BB BB 0 0 npn13G2 Nx=1
+XQB13 BB BB 0 0 npn13G2 Nx=1
+XQB14 BB BB 0 0 npn13G2 Nx=1
+XQB15 BB BB 0 0 npn13G2 Nx=1
+XQB16 BB BB 0 0 npn13G2 Nx=1
+XQB17 BB BB 0 0 npn13G2 Nx=1
+XQB18 BB BB 0 0 npn13G2 Nx=1
+* ammeter: the string's current
+VAM SBOT SC 0
+XQR1 SC BB 0 0 npn13G2 Nx=1
+XQR2 SC BB 0 0 npn13G2 Nx=1
+XQR3 SC BB 0 0 npn13G2 Nx=1
+XQR4 SC BB 0 0 npn13G2 Nx=1
+XQR5 SC BB 0 0 npn13G2 Nx=1
+XQR6 SC BB 0 0 npn13G2 Nx=1
+XQR7 SC BB 0 0 npn13G2 Nx=1
+XQR8 SC BB 0 0 npn13G2 Nx=1
+XQR9 SC BB 0 0 npn13G2 Nx=1
+XQR10 SC BB 0 0 npn13G2 Nx=1
+XQR11 SC BB 0 0 npn13G2 Nx=1
+XQR12 SC BB 0 0 npn13G2 Nx=1
+XQR13 SC BB 0 0 npn13G2 Nx=1
+XQR14 SC BB 0 0 npn13G2 Nx=1
+XQR15 SC BB 0 0 npn13G2 Nx=1
+XQR16 SC BB 0 0 npn13G2 Nx=1
+XQR17 SC BB 0 0 npn13G2 Nx=1
+XQR18 SC BB 0 0 npn13G2 Nx=1
+* ---- Tap select through kit inverters (PWL gives each inverter the complement, 100 ps edges)
+VD1 D1 0 PWL(0 0 200n 0 200.1n {vdd} 600n {vdd} 600.1n 0)
+VD0 D0 0 PWL(0 {vdd} 400n {vdd} 400.1n 0 800n 0 800.1n {vdd})
+XID1 TH1 D1 VCC 0 sg13g2_inv_1
+XID0 TH0 D0 VCC 0 sg13g2_inv_1
+* ---- Device under test
+XDUT VCC 0 VREF SBOT TH0 TH1 VTAP thr_string
+* ---- Three comparator INP gates
+XCL1 VTAP 0 cap_cmim w=10u l=10u
+XCL2 VTAP 0 cap_cmim w=10u l=10u
+XCL3 VTAP 0 cap_cmim w=10u l=10u
+.tran 0.1n 1000n 0 0.2n
+.control
+save v(vref) v(vtap) v(sbot) v(bb) i(vam) v(xdut.t6)
+run
+let thr = v(vref) - v(vtap)
+meas tran thr10a avg thr from=180n to=200n
+meas tran thr00 avg thr from=380n to=400n
+meas tran thr01 avg thr from=580n to=600n
+meas tran thr11 avg thr from=780n to=800n
+meas tran thr10 avg thr from=980n to=1000n
+meas tran isb avg i(vam) from=980n to=1000n
+meas tran vref10 avg v(vref) from=980n to=1000n
+meas tran vsb10 avg v(sbot) from=980n to=1000n
+meas tran vbb10 avg v(bb) from=980n to=1000n
+* the mux carries no DC current: VTAP equals its tap (default tap T6)
+meas tran vt6 avg v(xdut.t6) from=980n to=1000n
+* settling of VTAP after each change, counted from the select PWL edge: the last time VTAP is
+* more than 1 mV from its value at the end of that setting
+meas tran vf1 avg v(vtap) from=380n to=400n
+meas tran vf2 avg v(vtap) from=580n to=600n
+meas tran vf3 avg v(vtap) from=780n to=800n
+meas tran vf4 avg v(vtap) from=980n to=1000n
+let e1 = abs(v(vtap) - vf1)
+let e2 = abs(v(vtap) - vf2)
+let e3 = abs(v(vtap) - vf3)
+let e4 = abs(v(vtap) - vf4)
+meas tran ts1 when e1=1m cross=last from=200n to=400n
+meas tran ts2 when e2=1m cross=last from=400n to=600n
+meas tran ts3 when e3=1m cross=last from=600n to=800n
+meas tran ts4 when e4=1m cross=last from=800n to=1000n
+let s1 = (ts1 - 200n)*1e9
+let s2 = (ts2 - 400n)*1e9
+let s3 = (ts3 - 600n)*1e9
+let s4 = (ts4 - 800n)*1e9
+* undershoot: how far V_REF - V_TAP dips below the lower of the two taps during a change
+meas tran m1 min thr from=200n to=260n
+meas tran m2 min thr from=400n to=460n
+meas tran m3 min thr from=600n to=660n
+meas tran m4 min thr from=800n to=860n
+let u1 = thr00 - m1
+let u2 = thr00 - m2
+let u3 = thr01 - m3
+let u4 = thr10 - m4
+let umax = u1
+if u2 > umax
+  let umax = u2
+end
+if u3 > umax
+  let umax = u3
+end
+if u4 > umax
+  let umax = u4
+end
+let smax = s1
+if s2 > smax
+  let smax = s2
+end
+if s3 > smax
+  let smax = s3
+end
+if s4 > smax
+  let smax = s4
+end
+let thr00_mv = thr00*1e3
+let thr01_mv = thr01*1e3
+let thr10_mv = thr10*1e3
+let thr10_first_mv = thr10a*1e3
+let thr11_mv = thr11*1e3
+let iref_ua = isb*1e6
+let vref_v = vref10
+let sbot_v = vsb10
+let vbe_v = vbb10
+let rtap10_ohm = thr10/isb
+let mux_offset_uv = (vt6 - vf4)*1e6
+let settle_10_00_ns = s1
+let settle_00_01_ns = s2
+let settle_01_11_ns = s3
+let settle_11_10_ns = s4
+let vtap_settle_ns = smax
+let thr_undershoot_mv = umax*1e3
+print thr00_mv thr01_mv thr10_mv thr11_mv thr10_first_mv iref_ua rtap10_ohm mux_offset_uv vref_v sbot_v vbe_v
+print settle_10_00_ns settle_00_01_ns settle_01_11_ns settle_11_10_ns vtap_settle_ns thr_undershoot_mv
+.endc
+.end

@@ -1,0 +1,40 @@
+* lerset_top: the whole lerset_sensor IP as the benches .include it (never listed as a cell).
+* Ports (architecture, section 3): VCC VSS RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT
+*   RF_IN  50 ohm, DC-free (the LNA's DC block is outside)
+*   IBIAS  bench current into the pin, 45 uA
+*   TH1:0  threshold tap select (10 = default, ~30 mV); CLR clears EVENT on its rising edge
+*   RAW1..3 the comparators' raw flags; FLAG the 2-of-3 vote; EVENT the sticky latch
+.subckt lerset_top VCC VSS RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT
+* Off-core base coil into the detector's RF node X.
+XCOIL RF_IN X VSS base_coil
+* Detector: three output paths and the shared reference path, read as V_REF - V_OUTk.
+XDET VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP det_core
+* Threshold string referenced to VREF: VTAP = VREF - I_ref*R_tap.
+XTHR VCC VSS VREF SBOT TH0 TH1 VTAP thr_string
+* Comparator bias from the detector's ICMP sink.
+XBIAS VCC VSS ICMP VBN cmp_bias
+* Comparators: INP = VTAP, INN = OUTk, so RAWk is high when V_OUTk < V_TAP, i.e. when
+* V_REF - V_OUTk exceeds the threshold (Design review DR-11).
+XCMP1 VCC VSS VTAP OUT1 VBN RAW1 comparator
+XCMP2 VCC VSS VTAP OUT2 VBN RAW2 comparator
+XCMP3 VCC VSS VTAP OUT3 VBN RAW3 comparator
+* 2-of-3 vote and the sticky event latch (kit cells until the logic's flow netlist replaces them).
+XVOTE VCC VSS RAW1 RAW2 RAW3 FLAG vote
+XLATCH VCC VSS FLAG CLR EVENT event_latch
+* Estimated wire loads of the nets between blocks (~50-100 um of Metal2-3 at ~0.1 fF/um),
+* the kit's cparasitic so they follow the corner.
+XWRF RF_IN VSS cparasitic c=10f
+XWX X VSS cparasitic c=10f
+XWVT VTAP VSS cparasitic c=10f
+XWVR VREF VSS cparasitic c=8f
+XWO1 OUT1 VSS cparasitic c=8f
+XWO2 OUT2 VSS cparasitic c=8f
+XWO3 OUT3 VSS cparasitic c=8f
+XWSB SBOT VSS cparasitic c=5f
+XWIC ICMP VSS cparasitic c=5f
+XWBN VBN VSS cparasitic c=10f
+XWR1 RAW1 VSS cparasitic c=5f
+XWR2 RAW2 VSS cparasitic c=5f
+XWR3 RAW3 VSS cparasitic c=5f
+XWFL FLAG VSS cparasitic c=5f
+.ends lerset_top

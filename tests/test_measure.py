@@ -1,0 +1,368 @@
+"""Tests of tools/lerset_meas.py on synthetic waveforms with known answers, garbled files,
+and one ngspice run of the RC deck in tests/cases/."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import lerset_meas as lm  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+
+
+def write(path, cols, scale="time"):
+    """Write columns as ngspice's wrdata does (header of names, complex as two columns)."""
+    names, data = [scale], [cols.pop(scale)]
+    for name, v in cols.items():
+        v = np.asarray(v)
+        if np.iscomplexobj(v):
+            names += [name, name]
+            data += [v.real, v.imag]
+        else:
+            names.append(name)
+            data.append(v)
+    lines = [" " + " ".join(f"{n:<15}" for n in names)]
+    lines += [" " + " ".join(f"{x: .8e}" for x in row) for row in np.array(data).T]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def run(argv, capsys):
+    rc = lm.main(argv)
+    out = capsys.readouterr().out
+    figs = [tuple(s.strip() for s in line.split("=")) for line in out.splitlines()]
+    return rc, figs
+
+
+def ramp(t, t_cross, slope=VDD / NS):
+    """A flag rising linearly through vdd/2 at t_cross, clamped to 0..vdd."""
+    return np.clip(VDD / 2 + slope * (t - t_cross), 0, VDD)
+
+
+def pulse(t, t_rise, t_fall, edge=0.1 * NS):
+    """A flag high from t_rise to t_fall at the vdd/2 points, with linear edges."""
+    return np.minimum(ramp(t, t_rise, VDD / edge), ramp(-t, -t_fall, VDD / edge))
+
+
+# ---------------------------------------------------------------- parsing
+
+def test_spice_suffixes():
+    assert lm.spice_float("60n") == pytest.approx(60e-9)
+    assert lm.spice_float("2.2g") == pytest.approx(2.2e9)
+    assert lm.spice_float("1meg") == pytest.approx(1e6)
+    assert lm.spice_float("1m") == pytest.approx(1e-3)
+    assert lm.spice_float("40ns") == pytest.approx(40e-9)
+    assert lm.spice_float("1.5e-8") == pytest.approx(1.5e-8)
+    with pytest.raises(lm.MeasError):
+        lm.spice_float("abc")
+
+
+def test_complex_pair_read(tmp_path):
+    f = np.array([2.1e9, 2.2e9])
+    p = write(tmp_path / "a.dat", {"frequency": f, "vin": np.array([1 + 2j, 3 - 4j]), "x": [5.0, 6.0]},
+              "frequency")
+    w = lm.read_wrdata(p)
+    assert w["vin"][1] == 3 - 4j
+    assert not np.iscomplexobj(w["x"])
+
+
+@pytest.mark.parametrize("body, what", [
+    (" time flag\n 0 0\n 1e-9 0.1\n", None),
+    (" time flag\n 0 0\n 1e-9 abc\n", "not a number"),
+    (" time flag\n 0 0\n 1e-9 nan\n", "not a number"),
+    (" time flag\n 0 0\n 1e-9\n", "cells"),
+    (" time flag\n 0 0\n", "at least 2"),
+    (" time flag\n 0 0\n 2e-9 0\n 1e-9 0\n", "does not increase"),
+    (" time flag\n 0 0\n 0 0\n", "does not increase"),
+    (" 0 0\n 1e-9 0\n", "not time or frequency"),
+    ("", "empty"),
+    (" time flag flag\n 0 0 0\n 1e-9 0 0\n", "twice"),
+])
+def test_garbled_files(tmp_path, body, what):
+    p = tmp_path / "g.dat"
+    p.write_text(body)
+    if what is None:
+        assert lm.read_wrdata(str(p))["flag"][1] == pytest.approx(0.1)
+    else:
+        with pytest.raises(lm.MeasError, match=what):
+            lm.read_wrdata(str(p))
+
+
+def test_bad_input_prints_nothing_and_fails(tmp_path, capsys):
+    t = np.linspace(0, 100 * NS, 1001)
+    cols = {"time": t, "flag": ramp(t, 70 * NS), "vtap": t * 0 + 0.9}
+    cols.update({f"out{k}": t * 0 + 1.0 for k in (1, 2, 3)})   # raw1..3 missing
+    p = write(tmp_path / "s.dat", cols)
+    assert run(["strike", "--file", p, "--vdd", "1.2", "--t-strike", "60n"], capsys) == (1, [])
+    missing = str(tmp_path / "none.dat")
+    assert run(["idd", "--file", missing, "--t-from", "0", "--t-to", "1n"], capsys) == (1, [])
+
+
+def test_window_outside_file_fails(tmp_path, capsys):
+    t = np.linspace(0, 100 * NS, 101)
+    p = write(tmp_path / "i.dat", {"time": t, "isup": t * 0 - 1e-3})
+    assert run(["idd", "--file", p, "--t-from", "10n", "--t-to", "101n"], capsys) == (1, [])
+    assert run(["idd", "--file", p, "--t-from", "10n", "--t-to", "100n"], capsys)[0] == 0
+
+
+def test_file_and_vdd_from_environment(tmp_path, capsys, monkeypatch):
+    t = np.linspace(0, 100 * NS, 101)
+    write(tmp_path / "quiet.dat", {"time": t, "flag": t * 0 + 0.3, "vtap": t * 0 + 0.9,
+                                   "out1": t * 0 + 0.95, "out2": t * 0 + 0.95, "out3": t * 0 + 0.95})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = ["quiet", "--t-from", "0", "--t-to", "50n", "--t-late", "60n"]
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert run(argv, capsys) == (1, [])                   # no supply anywhere
+    monkeypatch.setenv("SIGNOFF_VDD", "1.5")
+    rc, figs = run(argv, capsys)
+    assert rc == 0 and figs[0] == ("vote_peak_frac", "0.2")
+
+
+# ---------------------------------------------------------------- strike
+
+def strike_file(tmp_path, flag_cross=65 * NS, raw=((64e-9, 70e-9), (64.5e-9, 69e-9), (65.2e-9, 73e-9)),
+                outs=(0.97, 0.96, 0.98), event=True):
+    t = np.linspace(0, 120 * NS, 2401)
+    # vtap dips linearly from 1.0 V to 0.9 V at 70 ns and back by 80 ns
+    vtap = 1.0 - 0.1 * np.clip(1 - np.abs(t - 70 * NS) / (10 * NS), 0, None)
+    cols = {"time": t, "flag": ramp(t, flag_cross), "vtap": vtap}
+    for k, (tr, tf) in enumerate(raw, start=1):
+        cols[f"raw{k}"] = pulse(t, tr, tf)
+    for k, level in enumerate(outs, start=1):
+        cols[f"out{k}"] = t * 0 + level
+    if event:
+        cols["event"] = np.where(t > 66 * NS, VDD, 0.0)
+    return write(tmp_path / "strike.dat", cols)
+
+
+def overdrive_expected(level):
+    """Integral over [60, 100] ns of max(vtap - level, 0) for strike_file's vtap, in mV*ns:
+    (1 - level) for 40 ns, less the 1 V*ns triangular dip, plus the dip's tip that goes
+    below level (a triangle of (1 - h)^2 V*ns, h = (1 - level)/0.1)."""
+    h = (1.0 - level) / 0.1
+    return 40 * (1.0 - level) * 1e3 - 1000 + 1000 * max(1 - h, 0) ** 2
+
+
+def test_strike_figures(tmp_path, capsys):
+    p = strike_file(tmp_path)
+    rc, figs = run(["strike", "--file", p, "--vdd", "1.2", "--t-strike", "60n"], capsys)
+    d = dict(figs)
+    assert rc == 0
+    assert [n for n, _ in figs] == ["flag_delay_ns", "vtap_min_v", "overdrive_mvns",
+                                    "raw_skew_ns", "raw_width_ns", "event_frac"]
+    assert float(d["flag_delay_ns"]) == pytest.approx(5.0, abs=1e-6)
+    assert float(d["vtap_min_v"]) == pytest.approx(0.9, abs=1e-9)
+    # worst path is the highest out (0.98): 440 mV*ns (0.97: 690, 0.96: 960)
+    assert float(d["overdrive_mvns"]) == pytest.approx(440.0, rel=1e-5)
+    assert float(d["raw_skew_ns"]) == pytest.approx(1.2, abs=1e-6)
+    assert float(d["raw_width_ns"]) == pytest.approx(4.5, abs=1e-6)   # path 2: 64.5 -> 69
+    assert float(d["event_frac"]) == pytest.approx(1.0)
+
+
+def test_positive_area_known_triangle():
+    # a triangle 30 mV high whose zeros (0.5 ns, 3.5 ns) fall between samples: 45 mV*ns
+    t = np.array([0, 1, 2, 3, 4]) * NS
+    assert lm.positive_area(t, np.array([-0.01, 0.01, 0.03, 0.01, -0.01])) == pytest.approx(0.045 * NS)
+    assert lm.positive_area(t, np.array([0.01, -0.01, 0.0, 0.0, -0.02])) == pytest.approx(0.0025 * NS)
+
+
+def test_overdrive_worst_path_first_and_last(tmp_path):
+    for outs in ((0.95, 0.97, 0.99), (0.99, 0.97, 0.95)):
+        w = lm.read_wrdata(strike_file(tmp_path, outs=outs))
+        got = lm.overdrive_mvns(w, 60 * NS, 40 * NS)
+        assert got == pytest.approx(overdrive_expected(0.99), rel=1e-5)   # 210 mV*ns
+        assert overdrive_expected(0.99) == pytest.approx(210.0)
+
+
+def test_flag_never_rises_prints_failed(tmp_path, capsys):
+    p = strike_file(tmp_path, flag_cross=110 * NS)    # crosses after the 40 ns window
+    rc, figs = run(["strike", "--file", p, "--vdd", "1.2", "--t-strike", "60n"], capsys)
+    assert rc == 0 and ("flag_delay_ns", "failed") in figs
+
+
+def test_flag_already_high_is_no_rise():
+    t = np.linspace(0, 100 * NS, 1001)
+    w = lm.Waves("time", t, {"flag": ramp(t, 30 * NS)}, "x")
+    assert lm.flag_delay_ns(w, VDD, 60 * NS, 40 * NS) is None
+
+
+def test_raw_picks_worst_in_both_orders(tmp_path):
+    a = ((64e-9, 66e-9), (64.5e-9, 70e-9), (63e-9, 71e-9))     # narrowest first
+    b = tuple(reversed(a))                                     # narrowest last
+    for raw in (a, b):
+        w = lm.read_wrdata(strike_file(tmp_path, raw=raw))
+        assert lm.raw_width_ns(w, VDD, 60 * NS, 40 * NS) == pytest.approx(2.0, abs=1e-6)
+        assert lm.raw_skew_ns(w, VDD, 60 * NS, 40 * NS) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_raw_stuck_high_is_failed(tmp_path):
+    w = lm.read_wrdata(strike_file(tmp_path, raw=((64e-9, 70e-9), (64e-9, 200e-9), (64e-9, 70e-9))))
+    assert lm.raw_width_ns(w, VDD, 60 * NS, 40 * NS) is None
+
+
+# ---------------------------------------------------------------- det_out, det_ref, quiet
+
+def det_file(tmp_path, dips=(0.0, 0.004, 0.007), raw_peaks=(1.2, 0.1, 0.05)):
+    t = np.linspace(0, 150 * NS, 3001)
+    vtap = t * 0 + 0.9
+    cols = {"time": t, "vtap": vtap,
+            "flag": np.where((t > 110 * NS) & (t < 120 * NS), 1.1, 0.1)}
+    bump = np.clip(1 - np.abs(t - 65 * NS) / (3 * NS), 0, None)      # at the hit, 60 ns
+    for k in (1, 2, 3):
+        cols[f"out{k}"] = 0.93 - dips[k - 1] * bump
+        cols[f"raw{k}"] = raw_peaks[k - 1] * bump
+    return write(tmp_path / "det.dat", cols)
+
+
+def test_det_out(tmp_path, capsys):
+    p = det_file(tmp_path)
+    rc, figs = run(["det_out", "--file", p, "--vdd", "1.2", "--t-hit", "60n", "--t-late", "100n"],
+                   capsys)
+    d = dict(figs)
+    assert rc == 0
+    assert float(d["raw_peak_frac"]) == pytest.approx(1.0)
+    assert float(d["vote_peak_frac"]) == pytest.approx(0.1 / 1.2)
+    assert float(d["nbr_dip_mv"]) == pytest.approx(7.0)
+    assert float(d["late_flag_frac"]) == pytest.approx(1.1 / 1.2)
+
+
+def test_nbr_dip_worst_either_order_and_rise_is_zero(tmp_path):
+    for dips, want in (((0, 0.007, 0.004), 7.0), ((0, 0.004, 0.007), 7.0),
+                       ((0, -0.01, -0.002), 0.0), ((0.05, 0.004, 0.002), 4.0)):
+        w = lm.read_wrdata(det_file(tmp_path, dips=dips))
+        assert lm.nbr_dip_mv(w, 60 * NS, 20 * NS) == pytest.approx(want)
+
+
+def test_det_ref_three_paths(tmp_path, capsys):
+    p = det_file(tmp_path, raw_peaks=(0.6, 1.2, 0.3))
+    rc, figs = run(["det_ref", "--file", p, "--vdd", "1.2", "--t-hit", "60n", "--t-late", "100n"],
+                   capsys)
+    assert rc == 0
+    assert [n for n, _ in figs] == ["raw_peak_frac"] * 3 + ["vote_peak_frac", "late_flag_frac"]
+    assert [float(v) for _, v in figs[:3]] == pytest.approx([0.5, 1.0, 0.25])
+
+
+def test_quiet_margin_worst_path_first_and_last(tmp_path, capsys):
+    t = np.linspace(0, 600 * NS, 6001)
+    for order in ((0.92, 0.95, 0.96), (0.96, 0.95, 0.92)):
+        cols = {"time": t, "vtap": t * 0 + 0.9,
+                "flag": np.where(t > 550 * NS, 1.2, 0.0)}
+        for k, o in enumerate(order, start=1):
+            cols[f"out{k}"] = o + 0.005 * np.sin(2 * np.pi * t / (50 * NS))
+        # a deep excursion outside [0, 500 ns] must not count
+        cols["out2"] = np.where(t > 520 * NS, 0.5, cols["out2"])
+        p = write(tmp_path / "q.dat", cols)
+        rc, figs = run(["quiet", "--file", p, "--vdd", "1.2", "--t-from", "0", "--t-to", "500n",
+                        "--t-late", "540n"], capsys)
+        d = dict(figs)
+        assert float(d["margin_mv"]) == pytest.approx(15.0, abs=0.01)
+        assert float(d["vote_peak_frac"]) == 0 and float(d["late_flag_frac"]) == pytest.approx(1)
+
+
+def test_bias_strike_and_tap_step(tmp_path, capsys):
+    t = np.linspace(0, 200 * NS, 2001)
+    cols = {"time": t, "flag": np.where(t > 150 * NS, 1.2, 0.06),
+            "raw1": t * 0 + 0.12, "raw2": np.where(t > 120 * NS, 1.2, 0.24), "raw3": t * 0}
+    p = write(tmp_path / "b.dat", cols)
+    for bench in ("bias_strike", "tap_step"):
+        rc, figs = run([bench, "--file", p, "--vdd", "1.2", "--t-from", "10n", "--t-to", "100n",
+                        "--t-late", "140n"], capsys)
+        assert rc == 0
+        assert [float(v) for _, v in figs] == pytest.approx([0.1, 0.2, 0.0, 0.05, 1.0])
+
+
+# ---------------------------------------------------------------- cw, idd, s11, offset
+
+def test_cw_sine_and_offset(tmp_path, capsys):
+    f0 = 2.2e9
+    rng = np.random.default_rng(1)
+    # non-uniform steps, ~16 a period, ending mid-period
+    dt = rng.uniform(0.5, 1.5, 4000) / (16 * f0)
+    t = np.concatenate(([0.0], np.cumsum(dt)))
+    b1 = 0.75 + 0.020 * np.sin(2 * np.pi * f0 * t + 0.3) + 0.004 * np.sin(4 * np.pi * f0 * t)
+    cols = {"time": t, "b1": b1, "vref": t * 0 + 1.0}
+    for k, dc in enumerate((0.003, 0.005, -0.002), start=1):
+        cols[f"out{k}"] = 1.0 - dc - 0.01 * np.sin(2 * np.pi * f0 * t + k)   # ripple averages out
+    p = write(tmp_path / "cw.dat", cols)
+    rc, figs = run(["cw", "--file", p, "--t-from", "20n", "--f0", "2.2g"], capsys)
+    assert rc == 0
+    assert [n for n, _ in figs] == ["diff_mv"] * 3 + ["vb_mv"]
+    assert [float(v) for _, v in figs[:3]] == pytest.approx([3.0, 5.0, -2.0], abs=0.02)
+    assert float(figs[3][1]) == pytest.approx(20.0, rel=2e-3)
+
+
+def test_idd_time_weighted(tmp_path, capsys):
+    # 1 mA for 10 ns on fine steps, then 3 mA for 30 ns on coarse steps: mean 2.5 mA
+    t = np.concatenate((np.linspace(0, 10 * NS, 1001), np.linspace(10.001 * NS, 40 * NS, 4)))
+    isup = np.where(t <= 10 * NS, -1e-3, -3e-3)
+    p = write(tmp_path / "i.dat", {"time": t, "isup": isup})
+    rc, figs = run(["idd", "--file", p, "--t-from", "0", "--t-to", "40n"], capsys)
+    assert rc == 0 and float(figs[0][1]) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_s11_known_loads(tmp_path, capsys):
+    assert lm.s11_db(100, 50) == pytest.approx(20 * math.log10(1 / 3))   # -9.54 dB
+    assert lm.s11_db(25, 50) == pytest.approx(-9.542, abs=1e-3)
+    assert lm.reflection(100, 50) == pytest.approx(1 / 3)                 # open side
+    assert lm.reflection(25, 50) == pytest.approx(-1 / 3)                 # short side
+    assert lm.s11_db(50.0001, 50) < -100
+    f = np.array([2.1e9, 2.2e9, 2.3e9])
+    z = np.array([10, 25 + 5j, 1000])
+    iin = np.full(3, 1e-3 + 0j)
+    p = write(tmp_path / "a.dat", {"frequency": f, "vin": z * iin, "iin": iin}, "frequency")
+    rc, figs = run(["s11", "--file", p, "--freq", "2.2g"], capsys)
+    want = 20 * math.log10(abs((25 + 5j - 50) / (25 + 5j + 50)))
+    assert rc == 0 and float(figs[0][1]) == pytest.approx(want, abs=1e-5)
+    # a current written with ngspice's own sign (into the source) must not pass silently
+    p = write(tmp_path / "b.dat", {"frequency": f, "vin": z * iin, "iin": -iin}, "frequency")
+    assert run(["s11", "--file", p], capsys) == (1, [])
+    # no row near the asked frequency
+    assert run(["s11", "--file", p, "--freq", "5g"], capsys) == (1, [])
+
+
+def test_offset_last_row(tmp_path, capsys):
+    t = np.linspace(0, 100 * NS, 11)
+    cols = {"time": t, "vref": t * 0 + 1.0, "vtap": np.linspace(1.0, 0.97, 11),
+            "out1": t * 0 + 0.998, "out2": t * 0 + 1.004, "out3": np.linspace(0.9, 1.0, 11)}
+    p = write(tmp_path / "o.dat", cols)
+    rc, figs = run(["offset", "--file", p], capsys)
+    assert rc == 0
+    assert figs == [("p1_mv", "2"), ("p2_mv", "-4"), ("p3_mv", "0"), ("thr_mv", "30")]
+
+
+# ---------------------------------------------------------------- end to end with ngspice
+
+def test_ngspice_rc_end_to_end(tmp_path, capsys):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH: the end-to-end test cannot run"
+    shutil.copy(ROOT / "tests" / "cases" / "rc_wrdata.sp", tmp_path)
+    r = subprocess.run([ngspice, "-b", "rc_wrdata.sp"], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    tr = lm.read_wrdata(str(tmp_path / "rc_tran.dat"))
+    assert tr.scale_name == "time" and list(tr.cols) == ["flag", "isup"]
+    tau = 1e-9                                               # 1 kohm * 1 pF
+    v5 = np.interp(5e-9, tr.t, tr["flag"])
+    assert v5 == pytest.approx(1.2 * (1 - math.exp(-(5e-9 - 1e-9) / tau)), rel=1e-2)
+    ac = lm.read_wrdata(str(tmp_path / "rc_ac.dat"))
+    assert ac.scale_name == "frequency" and list(ac.cols) == ["vin", "iin", "vout"]
+    assert np.iscomplexobj(ac["vin"]) and np.iscomplexobj(ac["iin"])
+    w = 2 * np.pi * ac.t
+    assert ac["vout"] == pytest.approx(1 / (1 + 1j * w * 1e3 * 1e-12), rel=1e-4)
+    # idd: the step charges 1 pF to 1.2 V, 1.2 pC over the 9 ns after the edge
+    rc, figs = run(["idd", "--file", str(tmp_path / "rc_tran.dat"), "--t-from", "1n",
+                    "--t-to", "10n"], capsys)
+    assert rc == 0 and float(figs[0][1]) == pytest.approx(1.2e-12 * (1 - math.exp(-9)) / 9e-9 / 1e-3,
+                                                          rel=1e-2)
+    # s11 of 1 kohm in series with 1 pF against 50 ohm at 2.2 GHz
+    z = 1e3 + 1 / (1j * 2 * np.pi * 2.2e9 * 1e-12)
+    rc, figs = run(["s11", "--file", str(tmp_path / "rc_ac.dat")], capsys)
+    assert rc == 0 and float(figs[0][1]) == pytest.approx(lm.s11_db(z, 50), abs=1e-3)

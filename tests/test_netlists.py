@@ -1,0 +1,110 @@
+"""Structure of the hand-written blocks: the rules of the plan that no simulation shows.
+
+Architecture, section 3 fixes each block's ports and their order; section 2 (Design review
+DR-1) makes each detector path nine separate npn13G2 units of Nx = 1; DR-11 fixes the
+comparators' polarity in the top. A subcircuit of the project's own never carries m=.
+"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+IP = Path(__file__).resolve().parent.parent / "ip"
+
+PORTS = {
+    "base_coil": "A B VSS",
+    "det_core": "VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP",
+    "thr_string": "VCC VSS VREF SBOT TH0 TH1 VTAP",
+    "cmp_bias": "VCC VSS ICMP VBN",
+    "comparator": "VCC VSS INP INN VBN OUT",
+    "vote": "VCC VSS A B C Y",
+    "event_latch": "VCC VSS SET CLR Q",
+    "lerset_top": "VCC VSS RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT",
+}
+
+
+def cards(text):
+    """The netlist's element lines, continuation lines joined, comments dropped."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [re.sub(r"\s+;.*|\s+\$ .*", "", line).strip() for line in joined]
+
+
+def subckt(name):
+    path = IP / f"{name}.spice"
+    if not path.is_file():
+        raise AssertionError(f"{path} is missing")
+    body = cards(path.read_text())
+    heads = [line for line in body if line.lower().startswith(".subckt ")]
+    if len(heads) != 1:
+        raise AssertionError(f"{path.name}: expected one .subckt, found {len(heads)}")
+    return heads[0].split()[2:], body
+
+
+def instances(body, model):
+    """Element lines that instantiate the subcircuit `model`, as lists of words before params."""
+    found = []
+    for line in body:
+        words = line.split()
+        plain = [w for w in words if "=" not in w]
+        if words[0][0] in "xX" and plain[-1].lower() == model.lower():
+            found.append(plain)
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_ports_in_the_planned_order(name):
+    ports, _ = subckt(name)
+    assert " ".join(ports) == PORTS[name]
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_no_multiplier_on_own_subcircuits(name):
+    _, body = subckt(name)
+    own = {n.lower() for n in PORTS}
+    for line in body:
+        words = line.split()
+        plain = [w for w in words if "=" not in w]
+        if words[0][0] in "xX" and plain[-1].lower() in own:
+            assert not re.search(r"(?i)\bm\s*=", line), f"m= on an own subcircuit: {line}"
+
+
+def test_each_detector_path_is_nine_separate_unit_devices():
+    _, body = subckt("det_core")
+    units = instances(body, "npn13G2")
+    by_collector = {}
+    for words in units:
+        line = next(l for l in body if l.split()[0] == words[0])
+        assert re.search(r"(?i)\bNx\s*=\s*1\b", line), f"not a unit device: {line}"
+        assert not re.search(r"(?i)\bm\s*=", line), f"m= on an HBT unit: {line}"
+        by_collector.setdefault(words[1].upper(), []).append(words)
+    for node in ("OUT1", "OUT2", "OUT3", "SBOT"):
+        assert len(by_collector.get(node, [])) == 9, f"{node}: {len(by_collector.get(node, []))} units"
+    # The mirror QB (collector = IBIAS = V_BB) has 27 units, the ICMP sink 4.
+    assert len(by_collector.get("IBIAS", [])) == 27
+    assert len(by_collector.get("ICMP", [])) == 4
+    # Each path's nine units share one base, and each path has its own base.
+    bases = {node: {w[2].upper() for w in by_collector[node]} for node in ("OUT1", "OUT2", "OUT3", "SBOT")}
+    assert all(len(b) == 1 for b in bases.values())
+    assert len(set.union(*bases.values())) == 4
+
+
+def test_comparators_flag_when_the_output_falls_below_the_tap():
+    _, body = subckt("lerset_top")
+    cmps = instances(body, "comparator")
+    assert len(cmps) == 3
+    for k, words in enumerate(sorted(cmps, key=lambda w: w[0]), start=1):
+        vcc, vss, inp, inn, vbn, out = words[1:7]
+        assert (inp.upper(), inn.upper(), out.upper()) == ("VTAP", f"OUT{k}", f"RAW{k}")
+
+
+def test_the_reader_refuses_a_missing_block(tmp_path, monkeypatch):
+    monkeypatch.setattr(__import__(__name__), "IP", tmp_path)
+    with pytest.raises(AssertionError, match="missing"):
+        subckt("det_core")

@@ -1,0 +1,487 @@
+#!/usr/bin/env python3
+"""Waveform measurements of the lerset_sensor benches.
+
+Each bench deck writes the nodes it measures with ngspice's
+    set wr_singlescale
+    set wr_vecnames
+    wrdata BENCH.dat vec1 vec2 ...
+into its run folder. This script reads that file and prints the bench's figures as
+`name = value` lines (architecture, section 6), or `name = failed` for a figure that has
+no value. A bad file (missing, garbled, a window outside its span) prints no figure and
+exits non-zero.
+
+    python3 tools/lerset_meas.py BENCH [--file PATH] [--vdd V] [bench options]
+
+The file format, as ngspice 45 writes it: one header line of names, the scale first
+(`time` for .tran, `frequency` for .ac), then one row of whitespace-separated numbers a
+point. A complex vector (every vector of an .ac run) takes two columns with the same
+name: real part, then imaginary part. The scale of an .ac run is one real column.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+NS = 1e-9
+PATHS = (1, 2, 3)
+PRE_DIP = 5e-9          # the neighbours' reference window before a detector hit
+
+_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+_SPICE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpf])?([a-z]*)")
+_SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+          "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class MeasError(Exception):
+    """A file or an option that no figure may be printed from."""
+
+
+def spice_float(text):
+    """A number as SPICE writes it: 60n, 2.2g, 1meg, 1.2; trailing unit letters ignored."""
+    m = _SPICE.fullmatch(str(text).strip().lower())
+    if not m:
+        raise MeasError(f"not a number: {text!r}")
+    return float(m.group(1)) * _SCALE[m.group(2)]
+
+
+def _option(text):
+    try:
+        return spice_float(text)
+    except MeasError as e:
+        raise argparse.ArgumentTypeError(str(e)) from None
+
+
+# ---------------------------------------------------------------- reading
+
+class Waves:
+    """The scale (time or frequency) and the named vectors of one wrdata file."""
+
+    def __init__(self, scale_name, scale, cols, path):
+        self.scale_name, self.t, self.cols, self.path = scale_name, scale, cols, path
+
+    def __getitem__(self, name):
+        if name not in self.cols:
+            raise MeasError(f"{self.path}: no column '{name}' (has: {', '.join(self.cols)})")
+        return self.cols[name]
+
+    def __contains__(self, name):
+        return name in self.cols
+
+    def real(self, name):
+        v = self[name]
+        if np.iscomplexobj(v):
+            raise MeasError(f"{self.path}: column '{name}' is complex, a real one is needed")
+        return v
+
+    def need_scale(self, name):
+        if self.scale_name != name:
+            raise MeasError(f"{self.path}: scale is '{self.scale_name}', this bench needs '{name}'")
+
+
+def read_wrdata(path):
+    """Parse a wrdata file strictly; any defect raises MeasError."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasError(f"cannot read {path}: {e.strerror}") from None
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or not lines[0].strip():
+        raise MeasError(f"{path}: empty, or no header line first (set wr_vecnames)")
+    names = lines[0].split()
+    scale_name = names[0]
+    if scale_name not in ("time", "frequency"):
+        raise MeasError(f"{path}: first column is '{scale_name}', not time or frequency")
+    rows = []
+    for n, line in enumerate(lines[1:], start=2):
+        cells = line.split()
+        if len(cells) != len(names):
+            raise MeasError(f"{path}:{n}: {len(cells)} cells, header has {len(names)}")
+        for name, cell in zip(names, cells):
+            if not _NUMBER.fullmatch(cell):
+                raise MeasError(f"{path}:{n}: column '{name}' holds {cell!r}, not a number")
+        rows.append([float(c) for c in cells])
+    need = 2 if scale_name == "time" else 1     # an .ac run at a single frequency is one row
+    if len(rows) < need:
+        raise MeasError(f"{path}: {len(rows)} data rows, at least {need} needed")
+    data = np.array(rows, dtype=float)
+    scale = data[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        i = int(np.argmax(np.diff(scale) <= 0))
+        raise MeasError(f"{path}:{i + 3}: {scale_name} does not increase "
+                        f"({scale[i]:g} then {scale[i + 1]:g})")
+    cols, i = {}, 1
+    while i < len(names):
+        name = names[i]
+        if name in cols or name == scale_name:
+            raise MeasError(f"{path}: column '{name}' appears twice apart")
+        pair = i + 1 < len(names) and names[i + 1] == name
+        if pair and scale_name == "time":
+            raise MeasError(f"{path}: column '{name}' twice in a transient file")
+        if pair:
+            cols[name] = data[:, i] + 1j * data[:, i + 1]
+            i += 2
+        else:
+            cols[name] = data[:, i]
+            i += 1
+    return Waves(scale_name, scale, cols, path)
+
+
+# ---------------------------------------------------------------- windows and primitives
+
+def window(w, a, b, what):
+    """Check that [a, b] lies inside the file's span (a rounding's slack) and clamp it."""
+    t0, t1 = w.t[0], w.t[-1]
+    tol = 1e-9 * (t1 - t0)
+    if not a < b:
+        raise MeasError(f"{what}: empty window [{a:g}, {b:g}] s")
+    if a < t0 - tol or b > t1 + tol:
+        raise MeasError(f"{what}: window [{a:g}, {b:g}] s reaches outside the file's span "
+                        f"[{t0:g}, {t1:g}] s")
+    return max(a, t0), min(b, t1)
+
+
+def clip(t, y, a, b):
+    """Samples of y inside [a, b], with the end points interpolated linearly."""
+    inside = (t > a) & (t < b)
+    return (np.concatenate(([a], t[inside], [b])),
+            np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)])))
+
+
+def tmean(t, y):
+    """Time-weighted mean: trapezoid over the real (non-uniform) steps."""
+    return np.trapezoid(y, t) / (t[-1] - t[0])
+
+
+def positive_area(t, y):
+    """Exact integral of max(y, 0) for the piecewise-linear y through the samples."""
+    y0, y1, dt = y[:-1], y[1:], np.diff(t)
+    den = np.where(y0 != y1, y0 - y1, 1.0)
+    both = dt * (y0 + y1) / 2
+    down = 0.5 * y0 * dt * y0 / den          # y0 > 0 > y1: triangle before the zero
+    up = 0.5 * y1 * dt * y1 / -den           # y0 < 0 < y1: triangle after the zero
+    area = np.where((y0 >= 0) & (y1 >= 0), both,
+                    np.where((y0 > 0) & (y1 < 0), down,
+                             np.where((y0 < 0) & (y1 > 0), up, 0.0)))
+    return float(np.sum(area))
+
+
+def first_rise(t, y, level, a, b):
+    """First time in [a, b] that y crosses level rising (linear interpolation), or None."""
+    tc, yc = clip(t, y, a, b)
+    hit = np.nonzero((yc[:-1] < level) & (yc[1:] >= level))[0]
+    if not hit.size:
+        return None
+    i = hit[0]
+    return tc[i] + (level - yc[i]) * (tc[i + 1] - tc[i]) / (yc[i + 1] - yc[i])
+
+
+def first_fall(t, y, level, a):
+    """First time after a, to the end of the file, that y crosses level falling, or None."""
+    if a >= t[-1]:
+        return None
+    tc, yc = clip(t, y, a, t[-1])
+    hit = np.nonzero((yc[:-1] >= level) & (yc[1:] < level))[0]
+    if not hit.size:
+        return None
+    i = hit[0]
+    return tc[i] + (level - yc[i]) * (tc[i + 1] - tc[i]) / (yc[i + 1] - yc[i])
+
+
+def note(text):
+    print(f"lerset_meas: {text}", file=sys.stderr)
+
+
+# ---------------------------------------------------------------- figures (one a function)
+
+def peak_frac(w, name, vdd, a, b):
+    """max(v)/vdd over [a, b]: a flag 'rises' at >= 0.8, 'stays low' at <= 0.2."""
+    a, b = window(w, a, b, f"{name} peak")
+    return float(np.max(clip(w.t, w.real(name), a, b)[1])) / vdd
+
+
+def late_flag_frac(w, vdd, t_late):
+    """max(flag)/vdd from t_late to the end of the file."""
+    return peak_frac(w, "flag", vdd, t_late, w.t[-1])
+
+
+def flag_delay_ns(w, vdd, t0, width):
+    """First rising vdd/2 crossing of flag in [t0, t0+width], less t0, in ns."""
+    a, b = window(w, t0, t0 + width, "flag_delay_ns")
+    tx = first_rise(w.t, w.real("flag"), vdd / 2, a, b)
+    if tx is None:
+        note("flag_delay_ns: flag never crosses vdd/2 rising in the window")
+        return None
+    return (tx - t0) / NS
+
+
+def vtap_min_v(w, t0, width):
+    a, b = window(w, t0, t0 + width, "vtap_min_v")
+    return float(np.min(clip(w.t, w.real("vtap"), a, b)[1]))
+
+
+def overdrive_mvns(w, t0, width):
+    """Smallest over the paths of the integral of max(vtap - out_k, 0) over the window."""
+    a, b = window(w, t0, t0 + width, "overdrive_mvns")
+    areas = [positive_area(*clip(w.t, w.real("vtap") - w.real(f"out{k}"), a, b)) for k in PATHS]
+    return min(areas) / 1e-3 / NS
+
+
+def raw_rises(w, vdd, t0, width):
+    a, b = window(w, t0, t0 + width, "raw flags")
+    return [first_rise(w.t, w.real(f"raw{k}"), vdd / 2, a, b) for k in PATHS]
+
+
+def raw_skew_ns(w, vdd, t0, width):
+    """Spread of the three raw flags' first rising vdd/2 crossings, in ns."""
+    rises = raw_rises(w, vdd, t0, width)
+    if None in rises:
+        note(f"raw_skew_ns: raw{rises.index(None) + 1} never crosses vdd/2 rising in the window")
+        return None
+    return (max(rises) - min(rises)) / NS
+
+
+def raw_width_ns(w, vdd, t0, width):
+    """Smallest over the paths of the first pulse's time above vdd/2; the pulse must end in
+    the file."""
+    widths = []
+    for k, tr in zip(PATHS, raw_rises(w, vdd, t0, width)):
+        if tr is None:
+            note(f"raw_width_ns: raw{k} never crosses vdd/2 rising in the window")
+            return None
+        tf = first_fall(w.t, w.real(f"raw{k}"), vdd / 2, tr)
+        if tf is None:
+            note(f"raw_width_ns: raw{k} is still high at the end of the file")
+            return None
+        widths.append(tf - tr)
+    return min(widths) / NS
+
+
+def event_frac(w, vdd, t0, width):
+    """The sticky event's value at the end of the window, over vdd."""
+    _, b = window(w, t0, t0 + width, "event_frac")
+    return float(np.interp(b, w.t, w.real("event"))) / vdd
+
+
+def nbr_dip_mv(w, t_hit, width, pre=PRE_DIP):
+    """How far the neighbours' inputs out_j - vtap (j = 2, 3) fall below their lowest value
+    of the `pre` seconds before the hit, in mV; a rise is no dip (0)."""
+    a0, b0 = window(w, t_hit - pre, t_hit, "nbr_dip_mv (before the hit)")
+    a1, b1 = window(w, t_hit, t_hit + width, "nbr_dip_mv")
+    dips = []
+    for j in (2, 3):
+        d = w.real(f"out{j}") - w.real("vtap")
+        dips.append(np.min(clip(w.t, d, a0, b0)[1]) - np.min(clip(w.t, d, a1, b1)[1]))
+    return max(0.0, float(max(dips))) / 1e-3
+
+
+def margin_mv(w, a, b):
+    """Smallest out_k - vtap over the paths and [a, b], in mV."""
+    a, b = window(w, a, b, "margin_mv")
+    return min(float(np.min(clip(w.t, w.real(f"out{k}") - w.real("vtap"), a, b)[1]))
+               for k in PATHS) / 1e-3
+
+
+def whole_periods(w, t_from, f0):
+    """[t_from, t_from + N/f0] for the largest whole N that fits before the file's end."""
+    n = int(math.floor((w.t[-1] - t_from) * f0 + 1e-6))
+    if n < 1:
+        raise MeasError(f"cw: no whole period of {f0:g} Hz between {t_from:g} s and the end")
+    a, b = window(w, t_from, t_from + n / f0, "cw")
+    return a, b, n
+
+
+def diff_mv(w, k, a, b):
+    """Time-weighted mean of vref - out_k over [a, b], in mV."""
+    return float(tmean(*clip(w.t, w.real("vref") - w.real(f"out{k}"), a, b))) / 1e-3
+
+
+def tone_amplitude(t, y, f0, a, n):
+    """Amplitude of the f0 component of y over n whole periods from a: y resampled uniformly
+    by a cubic spline through the samples, then one DFT bin."""
+    period = 1.0 / f0
+    i0 = max(int(np.searchsorted(t, a, "right")) - 1, 0)
+    i1 = min(int(np.searchsorted(t, a + n * period, "left")) + 1, len(t) - 1)
+    ts, ys = t[i0:i1 + 1], y[i0:i1 + 1]
+    per_period = int(min(4096, max(64, 4 * math.ceil(period / np.median(np.diff(ts))))))
+    u = a + np.arange(n * per_period) * (period / per_period)
+    yu = CubicSpline(ts, ys)(u)
+    bin_f0 = np.sum(yu * np.exp(-2j * np.pi * f0 * (u - a)))
+    return 2.0 * abs(bin_f0) / u.size
+
+
+def vb_mv(w, a, n, f0):
+    return tone_amplitude(w.t, w.real("b1"), f0, a, n) / 1e-3
+
+
+def idd_ma(w, a, b):
+    """|time-weighted mean of isup| over [a, b], in mA (ngspice gives a drawn current < 0)."""
+    a, b = window(w, a, b, "idd_ma")
+    return abs(float(tmean(*clip(w.t, w.real("isup"), a, b)))) / 1e-3
+
+
+def reflection(z_in, z0):
+    """Complex reflection coefficient of z_in against a real z0."""
+    return (z_in - z0) / (z_in + z0)
+
+
+def s11_db(z_in, z0):
+    g = abs(reflection(z_in, z0))
+    return -math.inf if g == 0 else 20.0 * math.log10(g)
+
+
+def port_impedance(w, freq):
+    """vin/iin at the row nearest freq (within 1 %); iin flows from the source into the port."""
+    w.need_scale("frequency")
+    vin, iin = w["vin"], w["iin"]
+    if not (np.iscomplexobj(vin) and np.iscomplexobj(iin)):
+        raise MeasError(f"{w.path}: vin and iin must be complex (.ac) columns")
+    i = int(np.argmin(np.abs(w.t - freq)))
+    if abs(w.t[i] - freq) > 0.01 * freq:
+        raise MeasError(f"{w.path}: no row within 1 % of {freq:g} Hz (nearest {w.t[i]:g} Hz)")
+    if iin[i] == 0:
+        raise MeasError(f"{w.path}: iin is zero at {w.t[i]:g} Hz")
+    z = complex(vin[i] / iin[i])
+    if z.real < 0:
+        raise MeasError(f"{w.path}: Re(vin/iin) is {z.real:g} ohm, below 0: iin must be the current "
+                        f"from the source into the port (e.g. let iin = -i(vsrc)), or the port "
+                        f"is active")
+    return z
+
+
+def offset_mv(w, name_a, name_b):
+    """(name_a - name_b) at the last row, in mV (the deck settles it)."""
+    return float(w.real(name_a)[-1] - w.real(name_b)[-1]) / 1e-3
+
+
+# ---------------------------------------------------------------- benches
+
+def bench_strike(w, o):
+    vdd, t0, wd = o.vdd(), o.t_strike, o.window
+    figs = [("flag_delay_ns", flag_delay_ns(w, vdd, t0, wd)),
+            ("vtap_min_v", vtap_min_v(w, t0, wd)),
+            ("overdrive_mvns", overdrive_mvns(w, t0, wd)),
+            ("raw_skew_ns", raw_skew_ns(w, vdd, t0, wd)),
+            ("raw_width_ns", raw_width_ns(w, vdd, t0, wd))]
+    if "event" in w:
+        figs.append(("event_frac", event_frac(w, vdd, t0, wd)))
+    return figs
+
+
+def bench_det_out(w, o):
+    vdd, t0, wd = o.vdd(), o.t_hit, o.window
+    return [("raw_peak_frac", peak_frac(w, "raw1", vdd, t0, t0 + wd)),
+            ("vote_peak_frac", peak_frac(w, "flag", vdd, t0, t0 + wd)),
+            ("nbr_dip_mv", nbr_dip_mv(w, t0, wd)),
+            ("late_flag_frac", late_flag_frac(w, vdd, o.t_late))]
+
+
+def _raw_vote_late(w, vdd, a, b, t_late):
+    figs = [("raw_peak_frac", peak_frac(w, f"raw{k}", vdd, a, b)) for k in PATHS]
+    return figs + [("vote_peak_frac", peak_frac(w, "flag", vdd, a, b)),
+                   ("late_flag_frac", late_flag_frac(w, vdd, t_late))]
+
+
+def bench_det_ref(w, o):
+    return _raw_vote_late(w, o.vdd(), o.t_hit, o.t_hit + o.window, o.t_late)
+
+
+def bench_window(w, o):
+    """bias_strike and tap_step: no raw flag and no vote over [t_from, t_to]."""
+    return _raw_vote_late(w, o.vdd(), o.t_from, o.t_to, o.t_late)
+
+
+def bench_quiet(w, o):
+    vdd = o.vdd()
+    return [("vote_peak_frac", peak_frac(w, "flag", vdd, o.t_from, o.t_to)),
+            ("margin_mv", margin_mv(w, o.t_from, o.t_to)),
+            ("late_flag_frac", late_flag_frac(w, vdd, o.t_late))]
+
+
+def bench_cw(w, o):
+    a, b, n = whole_periods(w, o.t_from, o.f0)
+    return [("diff_mv", diff_mv(w, k, a, b)) for k in PATHS] + [("vb_mv", vb_mv(w, a, n, o.f0))]
+
+
+def bench_idd(w, o):
+    return [("idd_ma", idd_ma(w, o.t_from, o.t_to))]
+
+
+def bench_s11(w, o):
+    return [("s11_db", s11_db(port_impedance(w, o.freq), o.z0))]
+
+
+def bench_offset(w, o):
+    return [(f"p{k}_mv", offset_mv(w, "vref", f"out{k}")) for k in PATHS] + \
+           [("thr_mv", offset_mv(w, "vref", "vtap"))]
+
+
+# name: (function, scale, [(option, default or None if required)])
+BENCHES = {
+    "strike": (bench_strike, "time", [("--t-strike", None), ("--window", "40n")]),
+    "det_out": (bench_det_out, "time", [("--t-hit", None), ("--t-late", None), ("--window", "20n")]),
+    "det_ref": (bench_det_ref, "time", [("--t-hit", None), ("--t-late", None), ("--window", "20n")]),
+    "quiet": (bench_quiet, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
+    "bias_strike": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
+    "tap_step": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
+    "cw": (bench_cw, "time", [("--t-from", None), ("--f0", None)]),
+    "idd": (bench_idd, "time", [("--t-from", None), ("--t-to", None)]),
+    "s11": (bench_s11, "frequency", [("--z0", "50"), ("--freq", "2.2e9")]),
+    "offset": (bench_offset, "time", []),
+}
+
+
+def parser():
+    p = argparse.ArgumentParser(prog="lerset_meas.py", description=__doc__.split("\n")[0])
+    sub = p.add_subparsers(dest="bench", required=True, metavar="BENCH",
+                         help="one of: " + ", ".join(BENCHES))
+    for name, (_, _, opts) in BENCHES.items():
+        s = sub.add_parser(name)
+        s.add_argument("--file", help="wrdata file (default $SIGNOFF_DIR/BENCH.dat)")
+        s.add_argument("--vdd", type=_option, help="supply, V (default $SIGNOFF_VDD)")
+        for opt, default in opts:
+            s.add_argument(opt, type=_option, required=default is None,
+                           default=None if default is None else spice_float(default))
+    return p
+
+
+def main(argv=None):
+    o = parser().parse_args(argv)
+    func, scale, _ = BENCHES[o.bench]
+    given_vdd = o.vdd
+
+    def vdd():
+        v = given_vdd if given_vdd is not None else os.environ.get("SIGNOFF_VDD")
+        if v is None:
+            raise MeasError("no supply: give --vdd or set SIGNOFF_VDD")
+        v = spice_float(v)
+        if not v > 0:
+            raise MeasError(f"supply {v:g} V is not positive")
+        return v
+
+    o.vdd = vdd
+    try:
+        path = o.file
+        if path is None:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise MeasError("no file: give --file or set SIGNOFF_DIR")
+            path = os.path.join(os.environ["SIGNOFF_DIR"], f"{o.bench}.dat")
+        w = read_wrdata(path)
+        w.need_scale(scale)
+        figures = func(w, o)        # every figure first: a bad file prints none
+    except MeasError as e:
+        print(f"lerset_meas: error: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

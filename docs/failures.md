@@ -1,0 +1,81 @@
+# Design failures
+
+Each failure met while building the first cut: what failed, its cause, the fix. Figures come
+from `signoff sim` runs of the named bench (schematic netlists) unless said otherwise.
+
+## Detector and match
+
+**Input match without a shunt capacitor at X.** With L_B = 14 nH and only the three C_S legs at X,
+an .ac sweep (scratch bench, tt) gave Re(z_in) ≈ 107 Ω and S11 ≈ −2.8 dB, step-up 2.9.
+Cause: the C_S legs alone give too little capacitance at X, so the L-section can't transform
+50 Ω up to R_p. Fix: C_X = 160 fF (cap_cmim) at X and L_B = 14.5 nH, picked from an L_B × C_X
+sweep at all three corners: S11 −23/−14/−13 dB, step-up 3.6/3.5/3.6 (tt/slow_cold/fast_hot).
+
+**Smaller C_C tried with the first comparator.** With C_C = 0.7 pF (τ_C ≈ 0.7 ns) the strike bench at
+tt gave no voted flag (overdrive 77 mV·ns, but a shorter, taller pulse). Cause: the comparator of
+the time integrated too slowly (see below). Fix: C_C kept at 1.1 pF (τ_C ≈ 1.1 ns, DR-7). A later
+trial at 0.8 pF with the final comparator gained only 10 % of overdrive at fast_hot; not taken.
+
+**Thin LNA-strike overdrive at fast_hot (open).** strike at fast_hot: the voted flag rises
+(3.97 ns) but the overdrive above the tap is 27 mV·ns against the plan's budget of 60 mV·ns, and
+V_REF − V_OUT peaks at only 42 mV (tap 27.4 mV). Cause: the plan's estimate (DR-7) took the
+steady base swing; in the bench the base envelope builds with the match's own time constant
+(Q ≈ 5, ≈ 0.7 ns) while the strike decays with 2 ns, so the base peaks near 70 % of its steady
+swing, and x falls as 1/T at 85 °C. Not fixed in this first cut; listed on the pending list as a
+budget miss for corner closure.
+
+## Comparator
+
+**First comparator too slow for the strike's overdrive.** With a plain diode-load mirror the det_ref
+bench's late 30 mV strike (overdrive ≈ 18 mV for ≈ 2.5 ns) raised no flag at tt, and at fast_hot a
+10 mV step took 13.3 ns (cmp_step). Cause: the inputs sit only ≈ 0.2 V under VCC, so
+(VCC − V_CM) − V_SG(load) + V_GS(pair) left the pair 0.1–0.2 V of V_DS: triode, first-stage gain
+≈ 5. Fix: NMOS source followers shift the mirror gates and the second-stage gate ≈ 0.3 V below the
+pair's drains.
+
+**Resistor-and-capacitor level shift.** 40 kΩ with a 0.5 pF bypass: the 10 mV step took 19–25 ns.
+Cause: the second-stage gate creeps with R·C ≈ 28 ns, and the sink mismatch enters the offset.
+Fix: the source followers above.
+
+**Second stage as a long twin of the load.** 1 µm-long PMOS: 5.4 ns at slow_hot. Cause: ≈ 0.2 pF
+of gate on the follower output. Fix: 5.5 µm / 0.5 µm, sized for the sink current (systematic
+offset −0.6 to +0.5 mV over five corners).
+
+**Input pair at 25 µm².** 40 samples of cmp_step gave σ 1.48 mV (3σ 4.45 mV, budget 4 mV). Cause:
+the pair alone takes 3.3 mV of the 4 mV. Fix: 32 µm / 1 µm (32 µm²): 3σ 3.99 mV over 40 samples,
+|mean| + 3σ 4.30 mV: at the budget, not under it (open).
+
+**Comparator at the common-mode floor, slow_hot (open).** At 0.68 V input common mode, ss, 1.08 V,
+85 °C the 10 mV step takes 5.22 ns (budget 5 ns). Listed for corner closure.
+
+**DC sweep for the offset.** `.dc` stopped with 'Timestep too small' in the ICMP mirror's HBT and
+the measure read the sweep's edge as −9.65 mV. Fix: two slow ramps (0.3 mV/ns), the mean of the up
+and down crossings.
+
+## Threshold string
+
+**Dummy comparator load on VREF (DR-4) sized against a stand-in.** First cut W = 2.4 µm from a
+stand-in pair with an ideal tail (69 fF); the real comparator's INN showed 33–36 fF at the time.
+Fix: resized to 1.1 µm × 2.5 µm (35 fF). The comparator's pair later grew to 32 µm² (≈ 0.13 pF a
+gate at tt, from cmp_step's .ac): the dummy has not been resized to it (open).
+
+**The dummy makes VTAP track worse, not better (open).** Scratch runs with three comparators on a
+det_core-like column and V_L stepped −50 mV in 0.2 ns: OUT − VTAP dipped 8.5 mV with no dummy,
+9.4 mV with the 1.1 µm dummy, 12.2 mV with 5 µm. Cause: VREF already carries VTAP's three gates
+through C_T, more than an output carries. Kept as the plan asks; det_out's nbr_dip_mv, which
+judges the result at the comparator pins, is 3.3 mV at tt (limit 5).
+
+**VTAP settles slower than estimated.** thr_dc: VTAP within 1 mV of a new tap in 18 ns (tt),
+30 ns (slow_cold). Cause: the string, C_SB and VREF's R_C·C_C settle too, not only the mux. A
+PMOS of 8 µm gave 14/21 ns; 4 µm kept (less junction C and injection). A tap is a static setting;
+tap_step judges the vote during the changes.
+
+## Benches
+
+**A .control block can't read the deck's .param.** det_out's charge check `meas ... from={t_hit-1n}`
+failed, and the sign-off tool voided the run. Fix: literal times, with every hit bench striking at
+40 ns (benches/lerset_hit.inc says so).
+
+**Ammeter sign and FLAG timing in the block benches.** thr_dc printed −45 µA for the string current
+(sign fixed); logic_cells' "FLAG at the CLR edge" case first had FLAG 158 ps late (raw edges moved
+150 ps earlier; the skew is printed).
