@@ -14,8 +14,8 @@ event latch. Supply 1.2 V (1.08–1.32 V), −40 to 85 °C.
  RF_IN ─50Ω─ base_coil ── X ─┬─ C_S1 ─ B1 ─[9 × npn13G2]─ OUT1 ─┐   each OUTk and VREF hangs from
  (LNA out)   (L_B, Q=10,     ├─ C_S2 ─ B2 ─[9 × npn13G2]─ OUT2 ─┤   V_L through R_C ‖ C_C
               off-core)      └─ C_S3 ─ B3 ─[9 × npn13G2]─ OUT3 ─┤   V_L = VCC − R_L·ΣI (C_VL 40 pF)
- IBIAS ─ QB (9 units, diode) = V_BB ─ R_B to every base           │
-         reference: BR (RF-grounded) ─[9 × npn13G2]─ SBOT         │
+ IBIAS ─ QB (27 units, diode) = V_BB ─ R_B to every base          │
+         reference: BR (RF-grounded) ─[18 × npn13G2]─ SBOT        │
                                                                   ▼
  thr_string: VREF ─ rppd string ─ SBOT, tap by TH1:0 → VTAP (C_T to VREF, C_SB across)
  comparator ×3: INP = VTAP, INN = OUTk → RAWk high when V_REF − V_OUTk > V_TH
@@ -26,7 +26,7 @@ event latch. Supply 1.2 V (1.08–1.32 V), −40 to 85 °C.
 | block | file | what it is |
 |---|---|---|
 | base_coil | ip/base_coil.spice | the off-core base coil, lumped (14.5 nH, Q = 10 at 2.2 GHz) |
-| det_core | ip/det_core.spice | bias mirror, 4 paths × 9 separate npn13G2 units, loads, shunts, match C, ICMP sink |
+| det_core | ip/det_core.spice | bias mirror (27 units), 3 output paths × 9 and a reference path of 18 separate npn13G2 units, loads, shunts, match C, ICMP sink (4 units) |
 | thr_string | ip/thr_string.spice | rppd string (9 units), 4 taps, transmission-gate mux, C_T, C_SB |
 | cmp_bias | ip/cmp_bias.spice | PMOS mirror of ICMP into the NMOS diode VBN |
 | comparator | ip/comparator.spice | sg13_lv NMOS pair, PMOS mirror with level shift, PMOS second stage, inverter |
@@ -40,7 +40,36 @@ measured by tools/lerset_meas.py from the nodes each deck writes.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the `signoff run signoff/lerset.toml` made for this landing on
+2026-12-23 (the command that `.ci/run` runs), simulated on **schematic** netlists: no block has a layout
+yet, and the specification asks for the flag delay and the offsets on the extracted core, so
+those two stand as schematic figures until det_core is drawn. The verdict of that run is
+SIGNOFF OPEN: every row that has a bench is met; the model, logic and flow rows are not built
+(signoff/pending).
+
+| row (specification) | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| voted flag after a 30 mV LNA strike (main_tt, flag_delay) | ≤ 20 ns | 3.32 ns | 3.01 ns | 4.17 ns |
+| the same, 10 mismatch samples (flag_delay_mc, tt) | ≤ 20 ns | 3.14–3.63 ns | | |
+| 0.3 pC on output 1: its raw flag (det_out_raw) | ≥ 0.8 VDD | 1.00 | 1.01 | 1.00 |
+| 0.3 pC on output 1: voted flag (det_out_vote) | ≤ 0.2 VDD | 1e-4 | 2e-4 | 1e-4 |
+| 0.3 pC on the reference: raw flags, vote (det_ref_raw, det_ref_vote) | ≤ 0.2 VDD | < 2e-4 | < 2e-4 | < 2e-4 |
+| 500 ns of tone: voted flag (quiet; quiet_mc, 10 samples at tt) | ≤ 0.2 VDD | < 1e-6 | < 1e-6 | 3e-5 |
+| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3, tt) | ±10 mV | −6.08 … +5.70 mV | | |
+| CW differential output at −35 dBm (cw_diff) | ≥ 2 mV | 6.22 mV | 9.80 mV | 4.07 mV |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −24.7 dB | −11.9 dB | −15.4 dB |
+| supply current, idle (idd, tt) | ≤ 4 mA | 0.67 mA | | |
+| offset σ per path (stretch) | ≤ 2 mV | 1.78–1.88 mV | | |
+| voted flag after a 20 mV strike (stretch) | ≤ 20 ns | no flag | 4.59 ns | no flag |
+
+Project rows of the same run: threshold at the default tap 27.4–33.2 mV (3σ of 40, 30 ± 4);
+quiet margin at the comparator pins ≥ 20.2 mV (≥ 5); neighbour dip on an output strike
+≤ 3.14 mV (≤ 5); VTAP during a strike ≥ 0.789 V (≥ 0.73); no raw flag on 0.3 pC drawn from the
+bias mirror or from the comparator-bias HBTs; the vote stays low while the tap steps; a later
+30 mV strike raises the vote on every "stays low" bench (≥ 1.016 VDD); noise at the comparator
+pins 0.17–0.19 mV rms (an estimate from .noise at the quiescent point; ngspice has no periodic
+noise analysis). Design failures met on the way are in docs/failures.md; the design-review
+table is docs/review.md.
 
 ## Commands
 

@@ -11,9 +11,18 @@ Cause: the C_S legs alone give too little capacitance at X, so the L-section can
 50 Ω up to R_p. Fix: C_X = 160 fF (cap_cmim) at X and L_B = 14.5 nH, picked from an L_B × C_X
 sweep at all three corners: S11 −23/−14/−13 dB, step-up 3.6/3.5/3.6 (tt/slow_cold/fast_hot).
 
+**Threshold spread over its window (thr_mv).** With nine mirror units (QB) and nine reference units
+the offset bench (40 samples, tt) gave V_REF − V_TAP 25.9–34.2 mV at 3σ against 30 ± 4 mV; with
+QB at 27 units, 26.5–34.4 mV. Cause: V_TH = I_ref·R_tap carries the ratio of the reference units
+to the mirror, 0.1·√(1/N_ref + 1/N_QB): 4.7 % with 9 and 9, where the plan counted only the
+reference's 3.3 %; the nine reference units alone still leave 3σ near 4 mV. Fix: QB 27 units
+(IBIAS 135 µA) and the reference path 18 units at the same 5 µA a unit (R_C and string units
+halved, C_C and C_RB doubled): 27.4–33.2 mV, and each path's offset σ fell from 2.2–2.4 mV to
+1.78–1.88 mV. Cost: +135 µA of supply (idd 0.67 mA at tt).
+
 **Smaller C_C tried with the first comparator.** With C_C = 0.7 pF (τ_C ≈ 0.7 ns) the strike bench at
-tt gave no voted flag (overdrive 77 mV·ns, but a shorter, taller pulse). Cause: the comparator of
-the time integrated too slowly (see below). Fix: C_C kept at 1.1 pF (τ_C ≈ 1.1 ns, DR-7). A later
+tt gave no voted flag (overdrive 77 mV·ns, but a shorter, taller pulse). Cause: the first comparator
+integrated too slowly (see below). Fix: C_C kept at 1.1 pF (τ_C ≈ 1.1 ns, DR-7). A later
 trial at 0.8 pF with the final comparator gained only 10 % of overdrive at fast_hot; not taken.
 
 **Thin LNA-strike overdrive at fast_hot (open).** strike at fast_hot: the voted flag rises
