@@ -1,7 +1,8 @@
 """Structure of the hand-written blocks: the rules of the plan that no simulation shows.
 
 Architecture, section 3 fixes each block's ports and their order; section 2 (Design review
-DR-1) makes each detector path nine separate npn13G2 units of Nx = 1; DR-11 fixes the
+DR-1) makes each output path nine separate npn13G2 units of Nx = 1 (the reference path 18,
+for the threshold's spread, DR-2); DR-11 fixes the
 comparators' polarity in the top. A subcircuit of the project's own never carries m=.
 """
 
@@ -84,8 +85,10 @@ def test_each_detector_path_is_nine_separate_unit_devices():
         assert re.search(r"(?i)\bNx\s*=\s*1\b", line), f"not a unit device: {line}"
         assert not re.search(r"(?i)\bm\s*=", line), f"m= on an HBT unit: {line}"
         by_collector.setdefault(words[1].upper(), []).append(words)
-    for node in ("OUT1", "OUT2", "OUT3", "SBOT"):
+    for node in ("OUT1", "OUT2", "OUT3"):
         assert len(by_collector.get(node, [])) == 9, f"{node}: {len(by_collector.get(node, []))} units"
+    # The reference path has 18 units at the same current a unit (its R_C is half an output's).
+    assert len(by_collector.get("SBOT", [])) == 18
     # The mirror QB (collector = IBIAS = V_BB) has 27 units, the ICMP sink 4.
     assert len(by_collector.get("IBIAS", [])) == 27
     assert len(by_collector.get("ICMP", [])) == 4
