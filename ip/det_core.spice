@@ -9,7 +9,8 @@
 *   OUTk   output path k's collector; read as V_REF - V_OUTk
 *   ICMP   sinks ~20 uA for the comparator bias (4 units)
 *
-* Each path is 9 separate npn13G2 units (Nx = 1, never m= or a larger Nx): the kit draws the
+* Each output path is 9 separate npn13G2 units, the reference path 18 and the mirror QB 27
+* (Nx = 1, never m= or a larger Nx): the kit draws the
 * whole device's area with 10 % sigma per instance, so matching comes from averaging instances:
 * delta = 0.1*sqrt(1/9 + 1/18) = 4.1 % of R_C*I_C against the 18-unit reference (Design review DR-1).
 * Every unit runs at ~5 uA (IBIAS/27): each output path carries ~45 uA, the reference ~90 uA.
