@@ -1,6 +1,6 @@
 * lerset_front.inc: the whole-circuit bench front end that every lerset_sensor deck includes.
 * The deck sets, before including this file: a_strike (V, 0 for none), t_strike (s), and may
-* set p_dbm, ac_mag (the s11 bench) and tap_steps (the tap_step bench).
+* set phi (the tone's phase at t_strike), p_dbm, ac_mag (the s11 bench) and tap_steps.
 *
 * The IP, as transistors (lerset_top and the blocks it instantiates).
 .include ../ip/lerset_top.spice
@@ -12,10 +12,12 @@
 VSUP VS 0 {vdd}
 RSUP VS VCC 1
 
-* RF source: an EMF of 2*A_cw*cos(2*pi*f0*t) plus the strike, behind 50 ohm (specification,
-* section 2). The strike is 2*A*exp(-(t-ts)/tau)*cos(2*pi*f0*(t-ts) - pi/2): it starts at a zero
-* crossing of its own carrier at ts.
-BEMF EMF0 0 V={2*a_cw*cos(2*pi*f0*time) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
+* RF source: an EMF behind 50 ohm (specification, section 2). The strike,
+* 2*A*exp(-(t-ts)/tau)*sin(2*pi*f0*(t-ts)), starts at a zero crossing of its own carrier at ts;
+* the tone is 2*A_cw*sin(2*pi*f0*(t-ts) + phi). phi = pi opposes the tone to the strike (the tone
+* crosses zero falling as the strike's carrier crosses zero rising), the phase of least response.
+.param phi=3.14159265358979
+BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike) + phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
 * VAC carries the small-signal drive of the s11 bench (ac_mag = 2 gives 1 V into a matched load);
 * it is 0 V in every transient.
 .param ac_mag=0
