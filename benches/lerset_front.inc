@@ -4,7 +4,7 @@
 *
 * The IP, as transistors (lerset_top and the blocks it instantiates).
 .include ../ip/lerset_top.spice
-.param f0=2.2e9 tau_s=2n p_dbm=-35 ibias=135u
+.param f0=2.2e9 tau_s=2n p_dbm=-35 ibias=140u
 * Tone amplitude into a matched 50 ohm load: sqrt(2*50*P) (specification, section 2).
 .param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
 
