@@ -17,27 +17,37 @@
 * Ports (architecture, section 3): VCC VSS INP INN VBN OUT
 .subckt comparator VCC VSS INP INN VBN OUT
 
+* ---- preamp: resistive loads, gain ~6
+XMA1 PA INP TP VSS sg13_lv_nmos w=32u l=1u ng=4 ad=7.68e-12 as=9.28e-12 pd=1.92e-6 ps=18.3e-6
+XMA2 PB INN TP VSS sg13_lv_nmos w=32u l=1u ng=4 ad=7.68e-12 as=9.28e-12 pd=1.92e-6 ps=18.3e-6
+XMA7 TP VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=16.08e-6
+XRA1 VCC PA VSS rppd w=2u l=38u
+XRA2 VCC PB VSS rppd w=2u l=38u
+XWPA PA VSS cparasitic c=5f
+XWPB PB VSS cparasitic c=5f
+XWTP TP VSS cparasitic c=5f
+
 * ---- Input pair: W*L = 32 um^2 each (32 um / 1 um, 4 fingers). Kit A_VT = 3.9 mV*um
 * (sg13g2_lv_nmos_delvto_mm): sigma(V_T) = 0.69 mV a device, 0.98 mV the pair; with the load's
 * and the followers' shares ~1.15 mV, 3 sigma ~3.4 mV (the ~25 um^2 first cut: 3.75 mV by Pelgrom,
 * 4.1 mV in a 40-sample DC run). W/L = 32 at ~20 uA a side: near weak inversion, highest gm/I.
-XM1 D1 INP T VSS sg13_lv_nmos w=32u l=1u ng=4 ad=7.68e-12 as=9.28e-12 pd=1.92e-6 ps=18.3e-6
-XM2 D2 INN T VSS sg13_lv_nmos w=32u l=1u ng=4 ad=7.68e-12 as=9.28e-12 pd=1.92e-6 ps=18.3e-6
+XM1 D1 PB T VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.92e-12 as=2.72e-12 pd=0.96e-6 ps=9.36e-6
+XM2 D2 PA T VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.92e-12 as=2.72e-12 pd=0.96e-6 ps=9.36e-6
 * ---- Tail: 16 um / 1 um, 8 fingers = 4x the bias diode's 2 fingers (~40 uA; >= 20 uA at
 * slow_cold); wide, so it stays saturated with ~0.3 V across it at the 0.68 V common-mode floor.
 XM7 T VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
 
 * ---- PMOS mirror load, ~20 uA each: 8 um / 1 um (W*L = 8 um^2, kit A_VT 2.2 mV*um:
 * sigma(V_T) = 0.78 mV, referred to the input by gm_p/gm_n ~ 0.4); W/L = 8: V_SG ~0.6 V at tt.
-XM3 D1 G1 VCC VCC sg13_lv_pmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
-XM4 D2 G1 VCC VCC sg13_lv_pmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+XM3 D1 G1 VCC VCC sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
+XM4 D2 G1 VCC VCC sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
 * ---- Level-shift followers: 8 um / 1 um near weak inversion at ~5 uA (V_GS ~0.3 V with body
 * effect); twins, so G2 = G1 when D2 = D1. W*L = 8 um^2: the pair S1/S2 adds ~0.15 mV sigma.
-XS1 VCC D1 G1 VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.92e-12 as=2.72e-12 pd=0.96e-6 ps=9.36e-6
-XS2 VCC D2 G2 VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.92e-12 as=2.72e-12 pd=0.96e-6 ps=9.36e-6
+XS1 VCC D1 G1 VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
+XS2 VCC D2 G2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
 * ---- Follower sinks: 2 um / 1 um, one finger = 0.5x the bias diode (~5 uA).
-XM10 G1 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6
-XM11 G2 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6
+XM10 G1 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
+XM11 G2 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
 
 * ---- Second stage: PMOS common source on G2. 5.5 um / 0.5 um carries the sink's ~25 uA at
 * G2 = G1: the trip point in the block bench sits at -0.6 to +0.5 mV over tt, slow_cold,

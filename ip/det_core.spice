@@ -6,14 +6,14 @@
 * ---- shared load node V_L
 * 8 x 7.4 pF: C_VL scales with the detector current (350 uA), each square under MIM.g's 75 um
 XRL VCC VL VSS rppd w=4u l=4.5u
-XCVL1 VL VSS cap_cmim w=70u l=70u
-XCVL2 VL VSS cap_cmim w=70u l=70u
-XCVL3 VL VSS cap_cmim w=70u l=70u
-XCVL4 VL VSS cap_cmim w=70u l=70u
-XCVL5 VL VSS cap_cmim w=70u l=70u
-XCVL6 VL VSS cap_cmim w=70u l=70u
-XCVL7 VL VSS cap_cmim w=70u l=70u
-XCVL8 VL VSS cap_cmim w=70u l=70u
+XCVL1 VL VCC cap_cmim w=70u l=70u
+XCVL2 VL VCC cap_cmim w=70u l=70u
+XCVL3 VL VCC cap_cmim w=70u l=70u
+XCVL4 VL VCC cap_cmim w=70u l=70u
+XCVL5 VL VCC cap_cmim w=70u l=70u
+XCVL6 VL VCC cap_cmim w=70u l=70u
+XCVL7 VL VCC cap_cmim w=70u l=70u
+XCVL8 VL VCC cap_cmim w=70u l=70u
 
 * ---- input match shunt
 XCX X VSS cap_cmim w=10.3u l=10.3u
