@@ -21,15 +21,15 @@
 * ~1.6 % per unit, ~0.7 % over the 6 units of the default tap, against 3.1 % from the 18
 * reference and 27 mirror HBT units (DR-2). l = 1.45 um: 32.3 ohm/um body + 2 x 4.4 ohm
 * heads = 56 ohm, half the 4 um unit (w = 4 um, l = 1 um measured 82.3 ohm on the kit model, tt).
-XR1 VREF T1 VSS rppd w=8u l=1.05u
-XR2 T1 T2 VSS rppd w=8u l=1.05u
-XR3 T2 T3 VSS rppd w=8u l=1.05u
-XR4 T3 T4 VSS rppd w=8u l=1.05u
-XR5 T4 T5 VSS rppd w=8u l=1.05u
-XR6 T5 T6 VSS rppd w=8u l=1.05u
-XR7 T6 T7 VSS rppd w=8u l=1.05u
-XR8 T7 T8 VSS rppd w=8u l=1.05u
-XR9 T8 SBOT VSS rppd w=8u l=1.05u
+XR1 VREF T1 VSS rppd w=8u l=1.8u
+XR2 T1 T2 VSS rppd w=8u l=1.8u
+XR3 T2 T3 VSS rppd w=8u l=1.8u
+XR4 T3 T4 VSS rppd w=8u l=1.8u
+XR5 T4 T5 VSS rppd w=8u l=1.8u
+XR6 T5 T6 VSS rppd w=8u l=1.8u
+XR7 T6 T7 VSS rppd w=8u l=1.8u
+XR8 T7 T8 VSS rppd w=8u l=1.8u
+XR9 T8 SBOT VSS rppd w=8u l=1.8u
 
 * ---- C_SB across the string, 36.5 um square cap_cmim ~2.0 pF: a 0.3 pC strike on the
 * reference collectors pulls SBOT by ~0.15 V at most (0.3 pC / 2 pF, hand estimate; bench
