@@ -1,10 +1,29 @@
-det_out: 0.3 pC drawn from output path 1's collectors, then a 30 mV LNA strike (rows det_out_raw, det_out_vote)
-* Whole circuit on the -35 dBm tone. At 40 ns a double-exponential current (0.3 pC, 20 ps rise,
-* 200 ps fall) is drawn from output path 1's collectors: raw flag 1 must rise, the vote must not. At 80 ns a 30 mV LNA strike shows
-* that the circuit is alive (late_flag_frac, Design review DR-10).
+det_out: 0.3 pC drawn from each output path's collectors in turn, then a 30 mV LNA strike (rows det_out_raw, det_out_vote)
+* Whole circuit on the -35 dBm tone. A double-exponential current (0.3 pC, 20 ps rise, 200 ps
+* fall) is drawn from OUT1 at 40 ns, OUT2 at 70 ns and OUT3 at 100 ns: each struck path's raw
+* flag must rise, the vote must not. At 130 ns a 30 mV LNA strike shows that the circuit is
+* alive (late_flag_frac, Design review DR-10).
 .include lerset_front.inc
-.param a_strike=30m t_strike=80n t_hit=40n q_hit=0.3p
-IHIT xtop.out1 0 EXP(0 {q_hit/180p} {t_hit} 20p {t_hit} 200p)
-.tran 20p 120n 0 20p
+* The liveness strike may meet the tone in phase: it only shows the circuit alive.
+.param phi=0
+.param a_strike=30m t_strike=130n q_hit=0.3p
+IHIT1 xtop.out1 0 EXP(0 {q_hit/180p} 40n 20p 40n 200p)
+IHIT2 xtop.out2 0 EXP(0 {q_hit/180p} 70n 20p 70n 200p)
+IHIT3 xtop.out3 0 EXP(0 {q_hit/180p} 100n 20p 100n 200p)
+.tran 20p 160n 0 20p
 .include lerset_probes.inc
-.include lerset_hit.inc
+
+* Charge of each hit, 0.3 pC expected (I2 = Q/180 ps gives Q). The times are literal because a
+* .control block can't read the deck's .param.
+.save @ihit1[current] @ihit2[current] @ihit3[current]
+.control
+meas tran q_hit1 integ @ihit1[current] from=39n to=50n
+meas tran q_hit2 integ @ihit2[current] from=69n to=80n
+meas tran q_hit3 integ @ihit3[current] from=99n to=110n
+let q_hit_pc = q_hit1*1e12
+print q_hit_pc
+let q_hit_pc = q_hit2*1e12
+print q_hit_pc
+let q_hit_pc = q_hit3*1e12
+print q_hit_pc
+.endc

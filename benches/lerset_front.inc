@@ -1,6 +1,7 @@
 * lerset_front.inc: the whole-circuit bench front end that every lerset_sensor deck includes.
-* The deck sets, before including this file: a_strike (V, 0 for none), t_strike (s), and may
-* set phi (the tone's phase at t_strike), p_dbm, ac_mag (the s11 bench) and tap_steps.
+* The deck sets a_strike (V, 0 for none) and t_strike (s), and may set phi (the tone's phase at
+* t_strike), p_dbm, ac_mag (the s11 bench), tap_steps and supply_steps. A setting with a default
+* here goes after the include, because the later .param wins.
 *
 * The IP, as transistors (lerset_top and the blocks it instantiates).
 .include ../ip/lerset_top.spice
@@ -9,7 +10,14 @@
 .param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
 
 * Supply through a real source impedance (1 ohm of package and wiring).
+.param supply_steps=0
+.if (supply_steps == 0)
 VSUP VS 0 {vdd}
+.else
+* The vstep bench: +0.1 V in 1 ns at 20 ns, back over 20 ns from 40 ns, -0.1 V in 1 ns at 70 ns,
+* back over 20 ns from 90 ns; {vdd} again from 110 ns.
+VSUP VS 0 PWL(0 {vdd} 20n {vdd} 21n {vdd+0.1} 40n {vdd+0.1} 60n {vdd} 70n {vdd} 71n {vdd-0.1} 90n {vdd-0.1} 110n {vdd})
+.endif
 RSUP VS VCC 1
 
 * RF source: an EMF behind 50 ohm (specification, section 2). The strike,
@@ -17,7 +25,9 @@ RSUP VS VCC 1
 * the tone is 2*A_cw*sin(2*pi*f0*(t-ts) + phi). phi = pi opposes the tone to the strike (the tone
 * crosses zero falling as the strike's carrier crosses zero rising), the phase of least response.
 .param phi=3.14159265358979
-BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike) + phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
+* Keep the tone term free of spaces: signoff looks for a row's at = {phi} in the expression only
+* up to its first space.
+BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
 * VAC carries the small-signal drive of the s11 bench (ac_mag = 2 gives 1 V into a matched load);
 * it is 0 V in every transient.
 .param ac_mag=0

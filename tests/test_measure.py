@@ -118,7 +118,7 @@ def test_file_and_vdd_from_environment(tmp_path, capsys, monkeypatch):
     write(tmp_path / "quiet.dat", {"time": t, "flag": t * 0 + 0.3, "vtap": t * 0 + 0.9,
                                    "out1": t * 0 + 0.95, "out2": t * 0 + 0.95, "out3": t * 0 + 0.95})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    argv = ["quiet", "--t-from", "0", "--t-to", "50n", "--t-late", "60n"]
+    argv = ["quiet", "--t-from", "0", "--t-to", "50n", "--t-late", "60n", "--ripple-from", "30n"]
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert run(argv, capsys) == (1, [])                   # no supply anywhere
     monkeypatch.setenv("SIGNOFF_VDD", "1.5")
@@ -129,13 +129,13 @@ def test_file_and_vdd_from_environment(tmp_path, capsys, monkeypatch):
 # ---------------------------------------------------------------- strike
 
 def strike_file(tmp_path, flag_cross=65 * NS, raw=((64e-9, 70e-9), (64.5e-9, 69e-9), (65.2e-9, 73e-9)),
-                outs=(0.97, 0.96, 0.98), event=True):
+                outs=(0.97, 0.96, 0.98), event=True, raw_scale=(1, 1, 1)):
     t = np.linspace(0, 120 * NS, 2401)
     # vtap dips linearly from 1.0 V to 0.9 V at 70 ns and back by 80 ns
     vtap = 1.0 - 0.1 * np.clip(1 - np.abs(t - 70 * NS) / (10 * NS), 0, None)
     cols = {"time": t, "flag": ramp(t, flag_cross), "vtap": vtap}
     for k, (tr, tf) in enumerate(raw, start=1):
-        cols[f"raw{k}"] = pulse(t, tr, tf)
+        cols[f"raw{k}"] = raw_scale[k - 1] * pulse(t, tr, tf)
     for k, level in enumerate(outs, start=1):
         cols[f"out{k}"] = t * 0 + level
     if event:
@@ -143,12 +143,12 @@ def strike_file(tmp_path, flag_cross=65 * NS, raw=((64e-9, 70e-9), (64.5e-9, 69e
     return write(tmp_path / "strike.dat", cols)
 
 
-def overdrive_expected(level):
-    """Integral over [60, 100] ns of max(vtap - level, 0) for strike_file's vtap, in mV*ns:
-    (1 - level) for 40 ns, less the 1 V*ns triangular dip, plus the dip's tip that goes
-    below level (a triangle of (1 - h)^2 V*ns, h = (1 - level)/0.1)."""
+def overdrive_expected(level, span=40):
+    """Integral over [60, 60 + span] ns of max(vtap - level, 0) for strike_file's vtap, in
+    mV*ns: (1 - level) for the span, less the 1 V*ns triangular dip, plus the dip's tip that
+    goes below level (a triangle of (1 - h)^2 V*ns, h = (1 - level)/0.1)."""
     h = (1.0 - level) / 0.1
-    return 40 * (1.0 - level) * 1e3 - 1000 + 1000 * max(1 - h, 0) ** 2
+    return span * (1.0 - level) * 1e3 - 1000 + 1000 * max(1 - h, 0) ** 2
 
 
 def test_strike_figures(tmp_path, capsys):
@@ -156,8 +156,9 @@ def test_strike_figures(tmp_path, capsys):
     rc, figs = run(["strike", "--file", p, "--vdd", "1.2", "--t-strike", "60n"], capsys)
     d = dict(figs)
     assert rc == 0
-    assert [n for n, _ in figs] == ["flag_delay_ns", "vtap_min_v", "overdrive_mvns",
+    assert [n for n, _ in figs] == ["flag_delay_ns", "vtap_min_v", "overdrive_mvns", "raw_min_frac",
                                     "raw_skew_ns", "raw_width_ns", "event_frac"]
+    assert float(d["raw_min_frac"]) == pytest.approx(1.0)
     assert float(d["flag_delay_ns"]) == pytest.approx(5.0, abs=1e-6)
     assert float(d["vtap_min_v"]) == pytest.approx(0.9, abs=1e-9)
     # worst path is the highest out (0.98): 440 mV*ns (0.97: 690, 0.96: 960)
@@ -208,6 +209,52 @@ def test_raw_stuck_high_is_failed(tmp_path):
     assert lm.raw_width_ns(w, VDD, 60 * NS, 40 * NS) is None
 
 
+def test_raw_min_frac_least_path_both_orders(tmp_path):
+    for scale, want in (((0.3, 1, 1), 0.3), ((1, 1, 0.6), 0.6), ((1, 0.9, 1), 0.9)):
+        w = lm.read_wrdata(strike_file(tmp_path, raw_scale=scale))
+        assert lm.raw_min_frac(w, VDD, 60 * NS, 40 * NS) == pytest.approx(want)
+
+
+def test_raw_min_frac_ignores_a_pulse_outside_the_window(tmp_path):
+    # raw3 rises at 110 ns, after the 40 ns window from 60 ns: it counts as not risen
+    w = lm.read_wrdata(strike_file(tmp_path, raw=((64e-9, 70e-9), (64.5e-9, 69e-9), (110e-9, 115e-9))))
+    assert lm.raw_min_frac(w, VDD, 60 * NS, 40 * NS) == pytest.approx(0.0, abs=1e-12)
+    assert lm.raw_min_frac(w, VDD, 60 * NS, 60 * NS) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("dead", ["low", "half", "high"])
+def test_dead_comparator_fails_the_raw_figures(tmp_path, capsys, dead):
+    """A comparator that never moves (stuck low or high) or moves only part way must leave
+    raw_min_frac below 0.8 or print width and skew as failed."""
+    if dead == "high":
+        p = strike_file(tmp_path, raw=((64e-9, 70e-9), (64.5e-9, 69e-9), (-10e-9, 200e-9)))
+    else:
+        p = strike_file(tmp_path, raw_scale=(1, 1, 0.0 if dead == "low" else 0.4))
+    rc, figs = run(["strike", "--file", p, "--vdd", "1.2", "--t-strike", "60n"], capsys)
+    d = dict(figs)
+    assert rc == 0
+    assert d["raw_width_ns"] == "failed" and d["raw_skew_ns"] == "failed"
+    assert float(d["raw_min_frac"]) == pytest.approx({"low": 0.0, "half": 0.4, "high": 1.0}[dead], abs=1e-9)
+
+
+def test_strike_phase_figures_and_short_window(tmp_path, capsys):
+    p = strike_file(tmp_path)
+    rc, figs = run(["strike_phase", "--file", p, "--vdd", "1.2", "--t-strike", "60n"], capsys)
+    d = dict(figs)
+    assert rc == 0
+    assert [n for n, _ in figs] == ["flag_delay_ns", "vtap_min_v", "overdrive_mvns", "raw_min_frac"]
+    assert float(d["flag_delay_ns"]) == pytest.approx(5.0, abs=1e-6)
+    assert float(d["vtap_min_v"]) == pytest.approx(0.9, abs=1e-9)
+    assert float(d["overdrive_mvns"]) == pytest.approx(overdrive_expected(0.98, span=30), rel=1e-5)
+    assert overdrive_expected(0.98, span=30) == pytest.approx(240.0)
+    # a flag at 95 ns is 35 ns late: inside the strike bench's 40 ns, outside the phase bench's 30 ns
+    p = strike_file(tmp_path, flag_cross=95 * NS)
+    assert ("flag_delay_ns", "failed") in run(["strike_phase", "--file", p, "--vdd", "1.2",
+                                               "--t-strike", "60n"], capsys)[1]
+    d = dict(run(["strike", "--file", p, "--vdd", "1.2", "--t-strike", "60n"], capsys)[1])
+    assert float(d["flag_delay_ns"]) == pytest.approx(35.0, abs=1e-6)
+
+
 # ---------------------------------------------------------------- det_out, det_ref, quiet
 
 def det_file(tmp_path, dips=(0.0, 0.004, 0.007), raw_peaks=(1.2, 0.1, 0.05)):
@@ -222,23 +269,84 @@ def det_file(tmp_path, dips=(0.0, 0.004, 0.007), raw_peaks=(1.2, 0.1, 0.05)):
     return write(tmp_path / "det.dat", cols)
 
 
+HITS = (40 * NS, 70 * NS, 100 * NS)
+
+
+def det_out_file(tmp_path, raw_peaks=(1.2, 1.1, 1.0), votes=(0.1, 0.3, 0.2),
+                 dips=((0, 0.002, 0.001), (0.003, 0, 0.0), (0.0, 0.004, 0))):
+    """Path k struck at HITS[k-1]: raw_k bumps to raw_peaks[k-1], the flag to votes[k-1],
+    out_j of each unstruck path dips by dips[k-1][j-1], and the struck output itself by 50 mV.
+    Every raw flag also bumps to 1.2 V in the other paths' windows, which must not count."""
+    t = np.linspace(0, 160 * NS, 3201)
+    cols = {"time": t, "vtap": t * 0 + 0.9, "flag": np.where(t > 135 * NS, 1.1, 0.0)}
+    for k in (1, 2, 3):
+        cols[f"out{k}"] = t * 0 + 0.93
+        cols[f"raw{k}"] = t * 0
+    for i, t_hit in enumerate(HITS):
+        bump = np.clip(1 - np.abs(t - t_hit - 5 * NS) / (3 * NS), 0, None)
+        cols["flag"] = cols["flag"] + votes[i] * bump
+        for k in (1, 2, 3):
+            struck = k == i + 1
+            cols[f"raw{k}"] = cols[f"raw{k}"] + (raw_peaks[i] if struck else 0.0) * bump
+            cols[f"out{k}"] = cols[f"out{k}"] - (0.05 if struck else dips[i][k - 1]) * bump
+    # a stray raw pulse of path 1 inside path 2's window
+    cols["raw1"] = cols["raw1"] + 1.2 * np.clip(1 - np.abs(t - 78 * NS) / NS, 0, None)
+    return write(tmp_path / "det_out.dat", cols)
+
+
+def det_out_args(p):
+    return ["det_out", "--file", p, "--vdd", "1.2", "--t-hits", "40n,70n,100n", "--t-late", "130n"]
+
+
 def test_det_out(tmp_path, capsys):
-    p = det_file(tmp_path)
-    rc, figs = run(["det_out", "--file", p, "--vdd", "1.2", "--t-hit", "60n", "--t-late", "100n"],
-                   capsys)
+    rc, figs = run(det_out_args(det_out_file(tmp_path)), capsys)
     d = dict(figs)
     assert rc == 0
-    assert float(d["raw_peak_frac"]) == pytest.approx(1.0)
-    assert float(d["vote_peak_frac"]) == pytest.approx(0.1 / 1.2)
-    assert float(d["nbr_dip_mv"]) == pytest.approx(7.0)
+    assert [n for n, _ in figs] == ["raw_peak_frac", "vote_peak_frac", "nbr_dip_mv", "late_flag_frac"]
+    assert float(d["raw_peak_frac"]) == pytest.approx(1.0 / 1.2)       # path 3, the least
+    assert float(d["vote_peak_frac"]) == pytest.approx(0.3 / 1.2)      # the hit on path 2
+    assert float(d["nbr_dip_mv"]) == pytest.approx(4.0)                # path 2 on the hit on path 3
     assert float(d["late_flag_frac"]) == pytest.approx(1.1 / 1.2)
 
 
-def test_nbr_dip_worst_either_order_and_rise_is_zero(tmp_path):
-    for dips, want in (((0, 0.007, 0.004), 7.0), ((0, 0.004, 0.007), 7.0),
-                       ((0, -0.01, -0.002), 0.0), ((0.05, 0.004, 0.002), 4.0)):
-        w = lm.read_wrdata(det_file(tmp_path, dips=dips))
-        assert lm.nbr_dip_mv(w, 60 * NS, 20 * NS) == pytest.approx(want)
+def test_det_out_least_raw_and_largest_vote_both_orders(tmp_path):
+    for raw, want in (((0.3, 1.2, 1.2), 0.25), ((1.2, 1.2, 0.6), 0.5)):
+        w = lm.read_wrdata(det_out_file(tmp_path, raw_peaks=raw))
+        o = type("O", (), {"vdd": lambda self: VDD, "t_hits": list(HITS), "window": 20 * NS,
+                           "t_late": 130 * NS})()
+        assert dict(lm.bench_det_out(w, o))["raw_peak_frac"] == pytest.approx(want)
+    for votes, want in (((0.6, 0.1, 0.0), 0.5), ((0.0, 0.1, 0.6), 0.5)):
+        w = lm.read_wrdata(det_out_file(tmp_path, votes=votes))
+        assert dict(lm.bench_det_out(w, o))["vote_peak_frac"] == pytest.approx(want)
+
+
+def test_nbr_dip_unstruck_paths_only_worst_either_order(tmp_path):
+    zero = (0, 0, 0)
+    for dips, want in ((((0, 0.007, 0.004), zero, zero), 7.0),
+                       ((zero, zero, (0.007, 0.004, 0)), 7.0),
+                       ((zero, (0.002, 0, 0.006), zero), 6.0),
+                       (((0, -0.01, -0.002), zero, zero), 0.0)):
+        w = lm.read_wrdata(det_out_file(tmp_path, dips=dips))
+        got = max(lm.nbr_dip_mv(w, k, t, 20 * NS) for k, t in zip((1, 2, 3), HITS))
+        assert got == pytest.approx(want)
+    # the struck output's own 50 mV dip is no neighbour's
+    w = lm.read_wrdata(det_out_file(tmp_path, dips=(zero, zero, zero)))
+    assert lm.nbr_dip_mv(w, 1, HITS[0], 20 * NS) == pytest.approx(0.0)
+    assert lm.nbr_dip_mv(w, 2, HITS[0], 20 * NS) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("hits", ["40n,70n", "40n,70n,100n,130n", "40n,60n,100n"])
+def test_det_out_bad_hit_times_fail(tmp_path, capsys, hits):
+    argv = det_out_args(det_out_file(tmp_path))
+    argv[argv.index("--t-hits") + 1] = hits
+    assert run(argv, capsys) == (1, [])
+
+
+def test_det_out_garbled_hit_list_is_refused(tmp_path):
+    argv = det_out_args(det_out_file(tmp_path))
+    argv[argv.index("--t-hits") + 1] = "40n,seventy,100n"
+    with pytest.raises(SystemExit):
+        lm.main(argv)
 
 
 def test_det_ref_three_paths(tmp_path, capsys):
@@ -261,10 +369,92 @@ def test_quiet_margin_worst_path_first_and_last(tmp_path, capsys):
         cols["out2"] = np.where(t > 520 * NS, 0.5, cols["out2"])
         p = write(tmp_path / "q.dat", cols)
         rc, figs = run(["quiet", "--file", p, "--vdd", "1.2", "--t-from", "0", "--t-to", "500n",
-                        "--t-late", "540n"], capsys)
+                        "--t-late", "540n", "--ripple-from", "480n"], capsys)
         d = dict(figs)
         assert float(d["margin_mv"]) == pytest.approx(15.0, abs=0.01)
         assert float(d["vote_peak_frac"]) == 0 and float(d["late_flag_frac"]) == pytest.approx(1)
+
+
+def quiet_file(tmp_path, amps=(0.001, 0.003, 0.002), levels=(0.92, 0.93, 0.94), vtap_amp=0.0,
+               f=1e9):
+    """OUT_k = level + amp * sin(2 pi f t), VTAP = 0.9 + vtap_amp * sin (same phase), with a
+    deep 30 mV swing on out1 from 100 to 200 ns that only the margin may see."""
+    t = np.linspace(0, 560 * NS, 56001)
+    s = np.sin(2 * np.pi * f * t)
+    cols = {"time": t, "vtap": 0.9 + vtap_amp * s, "flag": np.where(t > 535 * NS, 1.2, 0.0)}
+    for k in (1, 2, 3):
+        cols[f"out{k}"] = levels[k - 1] + amps[k - 1] * s
+    cols["out1"] = cols["out1"] + np.where((t > 100 * NS) & (t < 200 * NS), 0.015 * s, 0.0)
+    return write(tmp_path / "quiet.dat", cols)
+
+
+def quiet_args(p):
+    return ["quiet", "--file", p, "--vdd", "1.2", "--t-from", "10n", "--t-to", "530n",
+            "--t-late", "530n", "--ripple-from", "510n"]
+
+
+def test_quiet_ripple_is_peak_to_peak_of_the_worst_path(tmp_path, capsys):
+    for amps in ((0.001, 0.003, 0.002), (0.003, 0.001, 0.002), (0.002, 0.001, 0.003)):
+        rc, figs = run(quiet_args(quiet_file(tmp_path, amps=amps)), capsys)
+        d = dict(figs)
+        assert rc == 0
+        assert [n for n, _ in figs] == ["vote_peak_frac", "margin_mv", "ripple_mv", "ripple_share",
+                                        "late_flag_frac"]
+        assert float(d["ripple_mv"]) == pytest.approx(6.0, rel=1e-3)
+        # margin: out1's 16 mV swing before 200 ns (20 - 1 - 15 at most) sets the least
+        want_margin = 20 - 15 - amps[0] * 1e3
+        assert float(d["margin_mv"]) == pytest.approx(want_margin, rel=1e-3)
+        assert float(d["ripple_share"]) == pytest.approx(6.0 / want_margin, rel=2e-3)
+
+
+def test_quiet_ripple_reads_the_difference_at_the_pins(tmp_path):
+    # VTAP carries 2 mV of the same ripple: OUT - VTAP swings 2*|a - 2 mV|
+    w = lm.read_wrdata(quiet_file(tmp_path, amps=(0.002, 0.0025, 0.001), vtap_amp=0.002))
+    assert lm.ripple_mv(w, 510 * NS, 530 * NS) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_quiet_ripple_share_without_margin_is_failed(tmp_path, capsys):
+    rc, figs = run(quiet_args(quiet_file(tmp_path, levels=(0.89, 0.93, 0.94))), capsys)
+    d = dict(figs)
+    assert rc == 0 and float(d["margin_mv"]) < 0 and d["ripple_share"] == "failed"
+    argv = quiet_args(quiet_file(tmp_path))
+    argv[argv.index("--ripple-from") + 1] = "540n"             # after the window's end
+    assert run(argv, capsys) == (1, [])
+
+
+def vstep_file(tmp_path, raw_peaks=(0.12, 0.24, 0.0), up=0.1, down=0.1, vdd=VDD):
+    t = np.linspace(0, 150 * NS, 15001)
+    vcc = np.interp(t, np.array([0, 20, 21, 40, 60, 70, 71, 90, 110, 150]) * NS,
+                    np.array([0, 0, up, up, 0, 0, -down, -down, 0, 0]) + vdd)
+    bump = np.clip(1 - np.abs(t - 22 * NS) / (2 * NS), 0, None)
+    cols = {"time": t, "flag": np.where(t > 125 * NS, 1.2, 0.06 * bump), "vcc": vcc,
+            "vtap": t * 0 + 0.9, "out1": t * 0 + 0.93, "out2": t * 0 + 0.925, "out3": t * 0 + 0.94}
+    for k in (1, 2, 3):
+        cols[f"raw{k}"] = raw_peaks[k - 1] * bump + np.where(t > 123 * NS, 1.2, 0.0)
+    return write(tmp_path / "vstep.dat", cols)
+
+
+def vstep_args(p):
+    return ["vstep", "--file", p, "--vdd", "1.2", "--t-from", "10n", "--t-to", "120n",
+            "--t-late", "120n"]
+
+
+def test_vstep_figures_both_orders(tmp_path, capsys):
+    for raws in ((0.12, 0.24, 0.0), (0.0, 0.12, 0.24), (0.24, 0.0, 0.12)):
+        rc, figs = run(vstep_args(vstep_file(tmp_path, raw_peaks=raws, up=0.1, down=0.05)), capsys)
+        assert rc == 0
+        assert [n for n, _ in figs] == ["raw_peak_frac", "vote_peak_frac", "margin_mv",
+                                        "late_flag_frac", "step_mv", "step_mv"]
+        assert [float(v) for _, v in figs] == pytest.approx([0.2, 0.05, 25.0, 1.0, 100.0, 50.0])
+
+
+def test_vstep_without_vcc_fails(tmp_path, capsys):
+    p = vstep_file(tmp_path)
+    text = Path(p).read_text().splitlines()
+    col = text[0].split().index("vcc")
+    Path(p).write_text("\n".join(" ".join(c for i, c in enumerate(line.split()) if i != col)
+                                 for line in text) + "\n")
+    assert run(vstep_args(p), capsys) == (1, [])
 
 
 def test_bias_strike_and_tap_step(tmp_path, capsys):

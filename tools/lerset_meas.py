@@ -233,6 +233,11 @@ def overdrive_mvns(w, t0, width):
     return min(areas) / 1e-3 / NS
 
 
+def raw_min_frac(w, vdd, t0, width):
+    """Least over the paths of max(raw_k)/vdd over [t0, t0+width]: every raw flag must rise."""
+    return min(peak_frac(w, f"raw{k}", vdd, t0, t0 + width) for k in PATHS)
+
+
 def raw_rises(w, vdd, t0, width):
     a, b = window(w, t0, t0 + width, "raw flags")
     return [first_rise(w.t, w.real(f"raw{k}"), vdd / 2, a, b) for k in PATHS]
@@ -269,13 +274,15 @@ def event_frac(w, vdd, t0, width):
     return float(np.interp(b, w.t, w.real("event"))) / vdd
 
 
-def nbr_dip_mv(w, t_hit, width, pre=PRE_DIP):
-    """How far the neighbours' inputs out_j - vtap (j = 2, 3) fall below their lowest value
-    of the `pre` seconds before the hit, in mV; a rise is no dip (0)."""
+def nbr_dip_mv(w, struck, t_hit, width, pre=PRE_DIP):
+    """How far the unstruck paths' inputs out_j - vtap fall below their lowest value of the
+    `pre` seconds before the hit on path `struck`, in mV; a rise is no dip (0)."""
     a0, b0 = window(w, t_hit - pre, t_hit, "nbr_dip_mv (before the hit)")
     a1, b1 = window(w, t_hit, t_hit + width, "nbr_dip_mv")
     dips = []
-    for j in (2, 3):
+    for j in PATHS:
+        if j == struck:
+            continue
         d = w.real(f"out{j}") - w.real("vtap")
         dips.append(np.min(clip(w.t, d, a0, b0)[1]) - np.min(clip(w.t, d, a1, b1)[1]))
     return max(0.0, float(max(dips))) / 1e-3
@@ -286,6 +293,28 @@ def margin_mv(w, a, b):
     a, b = window(w, a, b, "margin_mv")
     return min(float(np.min(clip(w.t, w.real(f"out{k}") - w.real("vtap"), a, b)[1]))
                for k in PATHS) / 1e-3
+
+
+def ripple_mv(w, a, b):
+    """Largest over the paths of the peak-to-peak of out_k - vtap over [a, b], in mV."""
+    a, b = window(w, a, b, "ripple_mv")
+    return max(float(np.ptp(clip(w.t, w.real(f"out{k}") - w.real("vtap"), a, b)[1]))
+               for k in PATHS) / 1e-3
+
+
+def ripple_share(ripple, margin):
+    """ripple / margin; no share where the margin is gone."""
+    if not margin > 0:
+        note(f"ripple_share: the quiet margin is {margin:g} mV, so the ripple has no share of it")
+        return None
+    return ripple / margin
+
+
+def step_mv(w, name, a, b):
+    """(rise, fall) of a node over [a, b] from its value at a, in mV."""
+    a, b = window(w, a, b, f"{name} steps")
+    v = clip(w.t, w.real(name), a, b)[1]
+    return float(np.max(v) - v[0]) / 1e-3, float(v[0] - np.min(v)) / 1e-3
 
 
 def whole_periods(w, t_from, f0):
@@ -367,6 +396,7 @@ def bench_strike(w, o):
     figs = [("flag_delay_ns", flag_delay_ns(w, vdd, t0, wd)),
             ("vtap_min_v", vtap_min_v(w, t0, wd)),
             ("overdrive_mvns", overdrive_mvns(w, t0, wd)),
+            ("raw_min_frac", raw_min_frac(w, vdd, t0, wd)),
             ("raw_skew_ns", raw_skew_ns(w, vdd, t0, wd)),
             ("raw_width_ns", raw_width_ns(w, vdd, t0, wd))]
     if "event" in w:
@@ -374,11 +404,33 @@ def bench_strike(w, o):
     return figs
 
 
+def bench_strike_phase(w, o):
+    """One phase of the sweep: the worst over the phases is signoff's (a row at each phase)."""
+    vdd, t0, wd = o.vdd(), o.t_strike, o.window
+    return [("flag_delay_ns", flag_delay_ns(w, vdd, t0, wd)),
+            ("vtap_min_v", vtap_min_v(w, t0, wd)),
+            ("overdrive_mvns", overdrive_mvns(w, t0, wd)),
+            ("raw_min_frac", raw_min_frac(w, vdd, t0, wd))]
+
+
+def hit_times(t_hits, width, pre=PRE_DIP):
+    """Path k is struck at t_hits[k-1]; each hit's window and the next one's quiet lead-in
+    must not overlap."""
+    if len(t_hits) != len(PATHS):
+        raise MeasError(f"det_out: {len(t_hits)} hit times, one a path ({len(PATHS)}) needed")
+    for t1, t2 in zip(t_hits, t_hits[1:]):
+        if t2 - t1 < width + pre:
+            raise MeasError(f"det_out: hits at {t1:g} s and {t2:g} s are closer than the "
+                            f"window and lead-in ({width + pre:g} s)")
+    return t_hits
+
+
 def bench_det_out(w, o):
-    vdd, t0, wd = o.vdd(), o.t_hit, o.window
-    return [("raw_peak_frac", peak_frac(w, "raw1", vdd, t0, t0 + wd)),
-            ("vote_peak_frac", peak_frac(w, "flag", vdd, t0, t0 + wd)),
-            ("nbr_dip_mv", nbr_dip_mv(w, t0, wd)),
+    vdd, wd = o.vdd(), o.window
+    hits = list(zip(PATHS, hit_times(o.t_hits, wd)))
+    return [("raw_peak_frac", min(peak_frac(w, f"raw{k}", vdd, t, t + wd) for k, t in hits)),
+            ("vote_peak_frac", max(peak_frac(w, "flag", vdd, t, t + wd) for _, t in hits)),
+            ("nbr_dip_mv", max(nbr_dip_mv(w, k, t, wd) for k, t in hits)),
             ("late_flag_frac", late_flag_frac(w, vdd, o.t_late))]
 
 
@@ -397,10 +449,26 @@ def bench_window(w, o):
     return _raw_vote_late(w, o.vdd(), o.t_from, o.t_to, o.t_late)
 
 
+def bench_vstep(w, o):
+    """Both supply steps lie in [t_from, t_to]; the steps' own sizes are printed as a check, and
+    the margin at the comparator pins tells a trip on the inputs from one on the supply."""
+    vdd = o.vdd()
+    rise, fall = step_mv(w, "vcc", o.t_from, o.t_to)
+    return [("raw_peak_frac", max(peak_frac(w, f"raw{k}", vdd, o.t_from, o.t_to) for k in PATHS)),
+            ("vote_peak_frac", peak_frac(w, "flag", vdd, o.t_from, o.t_to)),
+            ("margin_mv", margin_mv(w, o.t_from, o.t_to)),
+            ("late_flag_frac", late_flag_frac(w, vdd, o.t_late)),
+            ("step_mv", rise), ("step_mv", fall)]
+
+
 def bench_quiet(w, o):
     vdd = o.vdd()
+    margin = margin_mv(w, o.t_from, o.t_to)
+    ripple = ripple_mv(w, o.ripple_from, o.t_to)
     return [("vote_peak_frac", peak_frac(w, "flag", vdd, o.t_from, o.t_to)),
-            ("margin_mv", margin_mv(w, o.t_from, o.t_to)),
+            ("margin_mv", margin),
+            ("ripple_mv", ripple),
+            ("ripple_share", ripple_share(ripple, margin)),
             ("late_flag_frac", late_flag_frac(w, vdd, o.t_late))]
 
 
@@ -422,19 +490,27 @@ def bench_offset(w, o):
            [("thr_mv", offset_mv(w, "vref", "vtap"))]
 
 
-# name: (function, scale, [(option, default or None if required)])
+# name: (function, scale, [(option, default or None if required)]); an option named --t-hits
+# takes a comma-separated list
 BENCHES = {
     "strike": (bench_strike, "time", [("--t-strike", None), ("--window", "40n")]),
-    "det_out": (bench_det_out, "time", [("--t-hit", None), ("--t-late", None), ("--window", "20n")]),
+    "strike_phase": (bench_strike_phase, "time", [("--t-strike", None), ("--window", "30n")]),
+    "det_out": (bench_det_out, "time", [("--t-hits", None), ("--t-late", None), ("--window", "20n")]),
     "det_ref": (bench_det_ref, "time", [("--t-hit", None), ("--t-late", None), ("--window", "20n")]),
-    "quiet": (bench_quiet, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
+    "quiet": (bench_quiet, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None),
+                                    ("--ripple-from", None)]),
     "bias_strike": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "tap_step": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
+    "vstep": (bench_vstep, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "cw": (bench_cw, "time", [("--t-from", None), ("--f0", None)]),
     "idd": (bench_idd, "time", [("--t-from", None), ("--t-to", None)]),
     "s11": (bench_s11, "frequency", [("--z0", "50"), ("--freq", "2.2e9")]),
     "offset": (bench_offset, "time", []),
 }
+
+
+def _option_list(text):
+    return [_option(part) for part in str(text).split(",")]
 
 
 def parser():
@@ -446,7 +522,8 @@ def parser():
         s.add_argument("--file", help="wrdata file (default $SIGNOFF_DIR/BENCH.dat)")
         s.add_argument("--vdd", type=_option, help="supply, V (default $SIGNOFF_VDD)")
         for opt, default in opts:
-            s.add_argument(opt, type=_option, required=default is None,
+            s.add_argument(opt, type=_option_list if opt == "--t-hits" else _option,
+                           required=default is None,
                            default=None if default is None else spice_float(default))
     return p
 

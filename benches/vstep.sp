@@ -1,0 +1,29 @@
+vstep: VCC stepped by +0.1 V and by -0.1 V in 1 ns under the -35 dBm tone, then a 30 mV LNA strike (rows vstep_*)
+* Whole circuit. The bench supply steps from {vdd} to {vdd}+0.1 V in 1 ns at 20 ns and returns
+* over 20 ns, then steps to {vdd}-0.1 V in 1 ns at 70 ns and returns by 110 ns: no raw flag and
+* no vote may rise from 10 ns to 120 ns. At 120 ns, at {vdd} again, a 30 mV LNA strike shows
+* that the circuit is alive (late_flag_frac, Design review DR-10).
+.include lerset_front.inc
+.param supply_steps=1
+* The liveness strike may meet the tone in phase: it only shows the circuit alive.
+.param phi=0
+.param a_strike=30m t_strike=120n
+.tran 20p 150n 0 20p
+
+* The front end's probes with VCC added, read back as the step check.
+.save v(flag) v(raw1) v(raw2) v(raw3) v(vcc) v(xtop.vtap) v(xtop.out1) v(xtop.out2) v(xtop.out3)
+.control
+run
+let flag = v(flag)
+let raw1 = v(raw1)
+let raw2 = v(raw2)
+let raw3 = v(raw3)
+let vcc = v(vcc)
+let vtap = v(xtop.vtap)
+let out1 = v(xtop.out1)
+let out2 = v(xtop.out2)
+let out3 = v(xtop.out3)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat flag raw1 raw2 raw3 vcc vtap out1 out2 out3
+.endc
