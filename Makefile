@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lerset.toml
 
-.PHONY: setup main test signoff pending clean
+.PHONY: setup main test signoff pending clean layout layout-png
 
 # Python packages the measurements and tests import; fails clearly where a tool or the kit is missing.
 setup:
@@ -26,6 +26,19 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# det_core's GDS from its Magic script, with EXTBlock added over the rppd bodies.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/det_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/det_core.tcl > build/layout/magic.log 2>&1 </dev/null
+	test -s build/layout/det_core.gds
+	$${PYTHON_EXE:-python3} layout/fix_rppd.py build/layout/det_core.gds
+
+# A small picture of the layout for the documents.
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/det_core.gds doc/det_core_layout.png
 
 clean:
 	rm -rf build

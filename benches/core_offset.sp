@@ -1,0 +1,36 @@
+core_offset: zero-power V_REF - V_OUT1 of det_core alone
+* ============================================================================
+* core_offset.sp  det_core offset at its operating point, no RF
+* ============================================================================
+
+* ---- supply and bias
+VSUP VS 0 {vdd}
+RSUP VS VCC 1
+IB VS IBIAS 140u
+
+XDUT VCC 0 X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP det_core
+
+* ---- loads
+* nine 56 ohm units as in the threshold string, so SBOT sits where lerset_top puts it
+XS1 VREF S1 0 rppd w=8u l=1.45u
+XS2 S1 S2 0 rppd w=8u l=1.45u
+XS3 S2 S3 0 rppd w=8u l=1.45u
+XS4 S3 S4 0 rppd w=8u l=1.45u
+XS5 S4 S5 0 rppd w=8u l=1.45u
+XS6 S5 S6 0 rppd w=8u l=1.45u
+XS7 S6 S7 0 rppd w=8u l=1.45u
+XS8 S7 S8 0 rppd w=8u l=1.45u
+XS9 S8 SBOT 0 rppd w=8u l=1.45u
+* ICMP held near the cmp_bias PMOS diode's gate
+VIC ICMP 0 {vdd - 0.57}
+* X to VSS through the base coil and the 50 ohm source
+RX X 0 70
+
+.control
+op
+let p1_mv = (v(vref) - v(out1))*1e3
+let p2_mv = (v(vref) - v(out2))*1e3
+let vout1_v = v(out1)
+print p1_mv p2_mv vout1_v
+.endc
+.end

@@ -1,0 +1,313 @@
+# ============================================================================
+# det_core.tcl  det_core layout, Magic batch script
+# ============================================================================
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#       layout/det_core.tcl   (writes build/layout/det_core.gds)
+
+# ---- device sizes (um), as in ip/det_core.spice
+set size(RL)    {4   4.5}
+set size(RBQ)   {2   13.7}
+set size(RB)    {1   13.7}
+set size(RBR)   {2   13.7}
+set size(RBC)   {1   48.6}
+set size(RC)    {2   7.96}
+set size(CVL)   70
+set size(CBB)   70
+set size(CX)    10.3
+set size(CBQ)   39
+set size(CS)    27.1
+set size(CC)    22.4
+set size(CRB)   39
+set size(CBC)   14.8
+
+# ---- floorplan
+# HBT sites at the kit cell's own pitch (6.7 x 7.11); the channel of Metal4 tracks runs under
+# the array and the bypass block, the resistors and small capacitors hang below it
+set px 6.7
+set py 7.11
+# VSS tracks shield X, VREF and each output from the next track
+set pitch 2.5
+set tracks {VSS VL IBIAS VCC VSS X VSS VREF VSS OUT1 VSS OUT2 VSS OUT3 VSS SBOT ICMP B1 B2 B3 BR BQ BC}
+set ports  {VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP}
+
+# Columns of the 15 x 7 inner array, mirrored about the middle one: every group spans all
+# rows and sits in mirrored column pairs, so each centroid is the array's centre.
+set columns {R Q 1 2 3 Q R C R Q 3 2 1 Q R}
+set rows 7
+set net(R) {SBOT BR}
+set net(Q) {IBIAS BQ}
+set net(1) {OUT1 B1}
+set net(2) {OUT2 B2}
+set net(3) {OUT3 B3}
+set net(C) {ICMP BC}
+# the middle column holds the 4 ICMP units, mirrored about the middle row
+set sink_rows {0 1 5 6}
+
+# ---- helpers
+proc g {v} {return [expr {round($v * 200) / 200.0}]}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    paint $layer
+}
+
+proc track_y {name} {
+    global tracks pitch
+    return [expr {-$pitch * (1 + [lsearch $tracks $name])}]
+}
+
+# a 0.2 um cut of via1..via4 centred on x y, with 0.5 um pads on the metals it joins
+proc cut {n x y} {
+    set lo [expr {$n}]
+    set hi [expr {$n + 1}]
+    if {$lo > 1} {rect metal$lo [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
+    rect metal$hi [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+
+# vias from metal lo up to metal hi at one point
+proc stack {x y lo hi} {
+    for {set n $lo} {$n < $hi} {incr n} {cut $n $x $y}
+}
+
+# a vertical line on metal n from y0 to the track of its net, with the via onto the track;
+# each signal track is drawn later over the span of its drops
+proc drop {n x y0 name {w 0.4}} {
+    global span
+    lappend span($name) $x
+    set yt [track_y $name]
+    rect metal$n [expr {$x-$w/2}] [expr {min($y0,$yt)-0.25}] [expr {$x+$w/2}] [expr {max($y0,$yt)+0.25}]
+    if {$n == 3} {cut 3 $x $yt} else {cut 4 $x $yt}
+}
+
+# ---- start
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+drc off
+load det_core
+box 0 0 0 0
+
+# ============================================================================
+# HBT array: 17 x 9 sites, the outer ring dummies
+# ============================================================================
+set ncol [expr {[llength $columns] + 2}]
+set nrow [expr {$rows + 2}]
+set ya [expr {5.0 + 3.33}]
+set array_right [expr {$ncol * $px}]
+
+for {set i 0} {$i < $ncol} {incr i} {
+    for {set j 0} {$j < $nrow} {incr j} {
+        set cx [expr {$px * $i + 3.35}]
+        set cy [expr {$ya + $py * $j}]
+        box [g $cx]um [g $cy]um [g $cx]um [g $cy]um
+        getcell npn13G2 child 0 0
+
+        # ring contacted to VSS on both sides, onto the row's Metal2 strap
+        foreach side {-1 1} {
+            set xr [expr {$cx + $side * 2.9}]
+            rect psc [expr {$xr-0.08}] [expr {$cy-2.5}] [expr {$xr+0.08}] [expr {$cy+2.9}]
+            rect metal1 [expr {$xr-0.15}] [expr {$cy-2.5}] [expr {$xr+0.15}] [expr {$cy+2.9}]
+            rect via1 [expr {$xr-0.1}] [expr {$cy-0.1}] [expr {$xr+0.1}] [expr {$cy+0.1}]
+        }
+
+        set k [expr {$i - 1}]
+        set r [expr {$j - 1}]
+        set group [lindex $columns $k]
+        set active [expr {$k >= 0 && $k < $ncol - 2 && $r >= 0 && $r < $rows}]
+        if {$active && $group eq "C" && [lsearch $sink_rows $r] < 0} {set active 0}
+        if {!$active} {
+            # dummy: collector and base shorted to the emitter
+            rect metal1 [expr {$cx-0.3}] [expr {$cy+0.7}] [expr {$cx+0.3}] [expr {$cy+1.05}]
+            rect metal1 [expr {$cx-0.3}] [expr {$cy-1.05}] [expr {$cx+0.3}] [expr {$cy-0.7}]
+            continue
+        }
+
+        # collector up to the column's Metal3 line at cx - 0.6, base to cx + 0.6
+        set xc [expr {$cx - 0.6}]
+        rect metal1 [expr {$xc-0.2}] [expr {$cy+1.03}] [expr {$xc+0.2}] [expr {$cy+1.23}]
+        rect metal2 [expr {$xc-0.35}] [expr {$cy+1.02}] [expr {$xc+0.35}] [expr {$cy+1.28}]
+        rect via1 [expr {$xc-0.1}] [expr {$cy+1.03}] [expr {$xc+0.1}] [expr {$cy+1.23}]
+        rect via2 [expr {$xc-0.1}] [expr {$cy+1.03}] [expr {$xc+0.1}] [expr {$cy+1.23}]
+        set xb [expr {$cx + 0.6}]
+        rect metal1 [expr {$xb-0.2}] [expr {$cy-1.24}] [expr {$xb+0.2}] [expr {$cy-1.04}]
+        rect metal2 [expr {$xb-0.35}] [expr {$cy-1.28}] [expr {$xb+0.35}] [expr {$cy-1.03}]
+        rect via1 [expr {$xb-0.1}] [expr {$cy-1.24}] [expr {$xb+0.1}] [expr {$cy-1.04}]
+        rect via2 [expr {$xb-0.1}] [expr {$cy-1.24}] [expr {$xb+0.1}] [expr {$cy-1.04}]
+    }
+}
+
+# emitters and ring ties: one Metal2 strap a row, Metal3 to the VSS track at both ends
+set ytop [expr {$ya + $py * ($nrow - 1)}]
+for {set j 0} {$j < $nrow} {incr j} {
+    set cy [expr {$ya + $py * $j}]
+    rect metal2 0 [expr {$cy-0.4}] $array_right [expr {$cy+0.4}]
+    foreach i [list 0 [expr {$ncol - 1}]] {
+        set cx [expr {$px * $i + 3.35}]
+        rect via2 [expr {$cx-0.1}] [expr {$cy-0.1}] [expr {$cx+0.1}] [expr {$cy+0.1}]
+    }
+}
+set yshield [expr {-$pitch * (1 + [lindex [lsearch -all $tracks VSS] end])}]
+foreach i [list 0 [expr {$ncol - 1}]] {
+    set cx [expr {$px * $i + 3.35}]
+    rect metal3 [expr {$cx-0.2}] [expr {$yshield-0.25}] [expr {$cx+0.2}] [expr {$ytop+0.25}]
+    foreach t [lsearch -all $tracks VSS] {cut 3 $cx [expr {-$pitch * (1 + $t)}]}
+}
+
+# column lines down to the collector and base tracks
+for {set k 0} {$k < $ncol - 2} {incr k} {
+    set cx [expr {$px * ($k + 1) + 3.35}]
+    lassign $net([lindex $columns $k]) cnet bnet
+    set y0 [expr {$ya + $py * $rows + 1.3}]
+    drop 3 [expr {$cx - 0.6}] $y0 $cnet
+    drop 3 [expr {$cx + 0.6}] $y0 $bnet
+}
+
+# ============================================================================
+# C_VL and C_BB: 2 x 6 block right of the array, bottom plates on VSS
+# ============================================================================
+set s $size(CVL)
+set cpitch [expr {$s + 2.0}]
+set bx [expr {$array_right + 10.0 + $s/2 + 0.6}]
+set by [expr {8.0 + $s/2 + 0.6}]
+set block {VL VL VL VL IBIAS IBIAS}
+set count(VL) 0
+set count(IBIAS) 0
+for {set c 0} {$c < 6} {incr c} {
+    for {set r 0} {$r < 2} {incr r} {
+        set cx [expr {$bx + $c * $cpitch}]
+        set cy [expr {$by + $r * $cpitch}]
+        set top [lindex $block $c]
+        set name [expr {$top eq "VL" ? "XCVL" : "XCBB"}][incr count($top)]
+        box [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um \
+            [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um
+        magic::gencell sg13g2::cap_cmim $name w $s l $s wmax 75 lmax 75
+    }
+}
+set x0 [expr {$bx - $s/2 - 0.6}]
+set x1 [expr {$bx + 5 * $cpitch + $s/2 + 0.6}]
+rect metal5 $x0 [expr {$by - $s/2 - 0.6}] $x1 [expr {$by + $cpitch + $s/2 + 0.6}]
+
+# top plates joined over the gaps, one net a column pair
+set t [expr {$s/2 - 0.2}]
+for {set c 0} {$c < 6} {incr c} {
+    set cx [expr {$bx + $c * $cpitch}]
+    rect metal6 [expr {$cx-$t}] [expr {$by+$t-1}] [expr {$cx+$t}] [expr {$by+$cpitch-$t+1}]
+    if {$c < 5 && [lindex $block $c] eq [lindex $block [expr {$c+1}]]} {
+        rect metal6 [expr {$cx+$t-1}] [expr {$by-$t}] [expr {$cx+$cpitch-$t+1}] [expr {$by+$cpitch+$t}]
+    }
+    # one drop a column: top plate through TopVia1 to Metal3, bottom plate likewise
+    set xt [expr {$cx - $s/4}]
+    rect metal6 [expr {$xt-1}] 3.0 [expr {$xt+1}] [expr {$by-$t+1}]
+    rect metal5 [expr {$xt-0.4}] 3.6 [expr {$xt+0.4}] 4.4
+    rect via5 [expr {$xt-0.31}] 3.69 [expr {$xt+0.31}] 4.31
+    stack $xt 4.0 3 5
+    drop 3 $xt 4.0 [lindex $block $c]
+    set xv [expr {$cx + $s/4}]
+    rect metal5 [expr {$xv-0.5}] 4.0 [expr {$xv+0.5}] [expr {$by-$s/2}]
+    stack $xv 4.5 3 5
+    drop 3 $xv 4.5 VSS
+}
+
+# ============================================================================
+# resistors and small capacitors, one row under the channel
+# ============================================================================
+set ytop_row [expr {[track_y BC] - 6.0}]
+set x 2.0
+
+# rppd: top terminal and bottom terminal each up on Metal5
+proc resistor {name size top bottom} {
+    global x ytop_row
+    lassign $size w l
+    set cx [expr {$x + $w/2 + 0.2}]
+    set cy [expr {$ytop_row - $l/2 - 0.61}]
+    # Magic places the cell by its poly, 0.43 um past the body at each end
+    box [g [expr {$cx - $w/2}]]um [g [expr {$cy - $l/2 - 0.43}]]um \
+        [g [expr {$cx - $w/2}]]um [g [expr {$cy - $l/2 - 0.43}]]um
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    set yt [expr {$cy + $l/2 + 0.24}]
+    set yb [expr {$cy - $l/2 - 0.24}]
+    stack $cx $yt 2 5
+    drop 5 $cx $yt $top
+    set xr [expr {$cx + $w/2 + 1.0}]
+    rect metal2 $cx [expr {$yb-0.185}] [expr {$xr+0.25}] [expr {$yb+0.185}]
+    stack $xr $yb 2 5
+    drop 5 $xr $yb $bottom
+    set x [expr {$xr + 3.0}]
+}
+
+# cap_cmim: bottom plate straight up on Metal5, top plate up on TopMetal1 then Metal5
+proc capacitor {name s top bottom} {
+    global x ytop_row
+    set cx [expr {$x + $s/2 + 0.6}]
+    set cy [expr {$ytop_row - 2.0 - $s/2 - 0.6}]
+    box [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um \
+        [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um
+    magic::gencell sg13g2::cap_cmim $name w $s l $s wmax 75 lmax 75
+    set xt [expr {$cx + $s/4}]
+    set yv [expr {$ytop_row + 0.5}]
+    rect metal6 [expr {$xt-0.82}] [expr {$cy+$s/2-1.0}] [expr {$xt+0.82}] [expr {$yv+0.82}]
+    rect metal5 [expr {$xt-0.4}] [expr {$yv-0.4}] [expr {$xt+0.4}] [expr {$yv+0.4}]
+    rect via5 [expr {$xt-0.31}] [expr {$yv-0.31}] [expr {$xt+0.31}] [expr {$yv+0.31}]
+    drop 5 $xt $yv $top 0.8
+    set xb [expr {$cx - $s/4}]
+    drop 5 $xb [expr {$cy+$s/2}] $bottom 0.8
+    set x [expr {$cx + $s/2 + 0.6 + 4.0}]
+}
+
+# collector loads and their shunts first, under the array, interleaved alike with the
+# reference's between the outputs
+resistor XRC1  $size(RC) VL OUT1
+resistor XRCR1 $size(RC) VL VREF
+resistor XRC2  $size(RC) VL OUT2
+resistor XRCR2 $size(RC) VL VREF
+resistor XRC3  $size(RC) VL OUT3
+capacitor XCC1  $size(CC) VL OUT1
+capacitor XCCR1 $size(CC) VL VREF
+capacitor XCC2  $size(CC) VL OUT2
+capacitor XCCR2 $size(CC) VL VREF
+capacitor XCC3  $size(CC) VL OUT3
+resistor XRL  $size(RL)  VCC   VL
+resistor XRB1 $size(RB)  IBIAS B1
+resistor XRB2 $size(RB)  IBIAS B2
+resistor XRB3 $size(RB)  IBIAS B3
+resistor XRBR $size(RBR) IBIAS BR
+resistor XRBQ $size(RBQ) IBIAS BQ
+resistor XRBC $size(RBC) IBIAS BC
+capacitor XCS1  $size(CS)  X  B1
+capacitor XCS2  $size(CS)  X  B2
+capacitor XCS3  $size(CS)  X  B3
+capacitor XCX   $size(CX)  X  VSS
+capacitor XCRB  $size(CRB) BR VSS
+capacitor XCBQ  $size(CBQ) BQ VSS
+capacitor XCBC  $size(CBC) BC VSS
+
+# ============================================================================
+# channel tracks, ports and inner net labels
+# ============================================================================
+# VSS runs the whole channel, every other track from its first drop to its last
+set xend [expr {max($x, $x1) + 2.0}]
+set t 0
+foreach name $tracks {
+    set y [expr {-$pitch * [incr t]}]
+    if {$name eq "VSS"} {
+        set xa -2.0
+        set xb $xend
+    } else {
+        set xa [expr {[tcl::mathfunc::min {*}$span($name)] - 2.0}]
+        set xb [expr {[tcl::mathfunc::max {*}$span($name)] + 1.0}]
+    }
+    rect metal4 $xa [expr {$y-0.5}] $xb [expr {$y+0.5}]
+    if {[info exists labelled($name)]} continue
+    set labelled($name) 1
+    box [g [expr {$xa+0.1}]]um [g [expr {$y-0.4}]]um [g [expr {$xa+0.9}]]um [g [expr {$y+0.4}]]um
+    label $name c metal4
+    set index [lsearch $ports $name]
+    if {$index >= 0} {port make [expr {$index + 1}]}
+}
+
+# ---- write
+select top cell
+puts "det_core size: [box values]"
+file mkdir build/layout
+gds write build/layout/det_core.gds
+quit -noprompt
