@@ -1,0 +1,28 @@
+# ============================================================================
+# plot_layout.py  PNG of the det_core GDS, drawn with KLayout
+# ============================================================================
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, 0)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+
+# implant, marker and fill-block layers hide the devices at this scale
+hidden = {"pSD", "nSD", "EXTBlock", "SalBlock", "Recog", "NoRCX", "PolyRes", "TRANS", "EmWind"}
+for layer in view.each_layer():
+    if any(layer.source.startswith(name) or layer.name.startswith(name) for name in hidden):
+        layer.visible = False
+
+view.save_image(png, 900, 430)
+print(f"plot_layout: {png} drawn by KLayout from {gds}")
