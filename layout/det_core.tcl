@@ -20,6 +20,10 @@ set size(CC)    22.4
 set size(CRB)   39
 set size(CBC)   14.8
 
+# ---- bypass plates (top, bottom)
+set plates(CVL) {VL VSS}
+set plates(CBB) {IBIAS VSS}
+
 # ---- floorplan
 # HBT sites at the kit cell's own pitch (6.7 x 7.11); the channel of Metal4 tracks runs under
 # the array and the bypass block, the resistors and small capacitors hang below it
@@ -163,50 +167,50 @@ for {set k 0} {$k < $ncol - 2} {incr k} {
 }
 
 # ============================================================================
-# C_VL and C_BB: 2 x 6 block right of the array, bottom plates on VSS
+# C_VL and C_BB: 2 x 6 block right of the array
 # ============================================================================
-set s $size(CVL)
-set cpitch [expr {$s + 2.0}]
-set bx [expr {$array_right + 10.0 + $s/2 + 0.6}]
-set by [expr {8.0 + $s/2 + 0.6}]
-set block {VL VL VL VL IBIAS IBIAS}
-set count(VL) 0
-set count(IBIAS) 0
+set block {CVL CVL CVL CVL CBB CBB}
+set count(CVL) 0
+set count(CBB) 0
+set cpitch [expr {max($size(CVL), $size(CBB)) + 2.0}]
+set bx [expr {$array_right + 10.0 + $cpitch/2}]
+set by [expr {8.0 + $cpitch/2}]
 for {set c 0} {$c < 6} {incr c} {
+    set kind [lindex $block $c]
+    set s $size($kind)
+    set cx [expr {$bx + $c * $cpitch}]
     for {set r 0} {$r < 2} {incr r} {
-        set cx [expr {$bx + $c * $cpitch}]
         set cy [expr {$by + $r * $cpitch}]
-        set top [lindex $block $c]
-        set name [expr {$top eq "VL" ? "XCVL" : "XCBB"}][incr count($top)]
         box [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um \
             [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um
-        magic::gencell sg13g2::cap_cmim $name w $s l $s wmax 75 lmax 75
+        magic::gencell sg13g2::cap_cmim X$kind[incr count($kind)] w $s l $s wmax 75 lmax 75
     }
-}
-set x0 [expr {$bx - $s/2 - 0.6}]
-set x1 [expr {$bx + 5 * $cpitch + $s/2 + 0.6}]
-rect metal5 $x0 [expr {$by - $s/2 - 0.6}] $x1 [expr {$by + $cpitch + $s/2 + 0.6}]
 
-# top plates joined over the gaps, one net a column pair
-set t [expr {$s/2 - 0.2}]
-for {set c 0} {$c < 6} {incr c} {
-    set cx [expr {$bx + $c * $cpitch}]
+    # plates of a column joined over the gap, and to the next column of the same kind
+    set e [expr {$s/2 + 0.6}]
+    set t [expr {$s/2 - 0.2}]
+    set same [expr {$c < 5 && [lindex $block [expr {$c+1}]] eq $kind}]
+    rect metal5 [expr {$cx-$e}] [expr {$by-$e}] [expr {$cx+$e}] [expr {$by+$cpitch+$e}]
     rect metal6 [expr {$cx-$t}] [expr {$by+$t-1}] [expr {$cx+$t}] [expr {$by+$cpitch-$t+1}]
-    if {$c < 5 && [lindex $block $c] eq [lindex $block [expr {$c+1}]]} {
+    if {$same} {
+        rect metal5 [expr {$cx+$e-1}] [expr {$by-$e}] [expr {$cx+$cpitch-$e+1}] [expr {$by+$cpitch+$e}]
         rect metal6 [expr {$cx+$t-1}] [expr {$by-$t}] [expr {$cx+$cpitch-$t+1}] [expr {$by+$cpitch+$t}]
     }
-    # one drop a column: top plate through TopVia1 to Metal3, bottom plate likewise
+
+    # one drop a column for each plate: the top through TopVia1, both down to Metal3
+    lassign $plates($kind) top bottom
     set xt [expr {$cx - $s/4}]
     rect metal6 [expr {$xt-1}] 3.0 [expr {$xt+1}] [expr {$by-$t+1}]
     rect metal5 [expr {$xt-0.4}] 3.6 [expr {$xt+0.4}] 4.4
     rect via5 [expr {$xt-0.31}] 3.69 [expr {$xt+0.31}] 4.31
     stack $xt 4.0 3 5
-    drop 3 $xt 4.0 [lindex $block $c]
+    drop 3 $xt 4.0 $top
     set xv [expr {$cx + $s/4}]
     rect metal5 [expr {$xv-0.5}] 4.0 [expr {$xv+0.5}] [expr {$by-$s/2}]
     stack $xv 4.5 3 5
-    drop 3 $xv 4.5 VSS
+    drop 3 $xv 4.5 $bottom
 }
+set x1 [expr {$bx + 5 * $cpitch + $cpitch/2}]
 
 # ============================================================================
 # resistors and small capacitors, one row under the channel
