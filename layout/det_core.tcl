@@ -55,6 +55,16 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# a rectangle of w x h centred on x y
+proc crect {layer x y w h} {
+    rect $layer [expr {$x-$w/2.0}] [expr {$y-$h/2.0}] [expr {$x+$w/2.0}] [expr {$y+$h/2.0}]
+}
+
+# the box as a point, where getcell and the generators put a cell's lower left corner
+proc at {x y} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+}
+
 proc track_y {name} {
     global tracks pitch
     return [expr {-$pitch * (1 + [lsearch $tracks $name])}]
@@ -62,11 +72,9 @@ proc track_y {name} {
 
 # a 0.2 um cut of via1..via4 centred on x y, with 0.5 um pads on the metals it joins
 proc cut {n x y} {
-    set lo [expr {$n}]
-    set hi [expr {$n + 1}]
-    if {$lo > 1} {rect metal$lo [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]}
-    rect metal$hi [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    if {$n > 1} {crect metal$n $x $y 0.5 0.5}
+    crect metal[expr {$n + 1}] $x $y 0.5 0.5
+    crect via$n $x $y 0.2 0.2
 }
 
 # vias from metal lo up to metal hi at one point
@@ -89,7 +97,6 @@ gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 drc off
 load det_core
-box 0 0 0 0
 
 # ============================================================================
 # HBT array: 17 x 9 sites, the outer ring dummies
@@ -103,15 +110,15 @@ for {set i 0} {$i < $ncol} {incr i} {
     for {set j 0} {$j < $nrow} {incr j} {
         set cx [expr {$px * $i + 3.35}]
         set cy [expr {$ya + $py * $j}]
-        box [g $cx]um [g $cy]um [g $cx]um [g $cy]um
+        at $cx $cy
         getcell npn13G2 child 0 0
 
         # ring contacted to VSS on both sides, onto the row's Metal2 strap
         foreach side {-1 1} {
             set xr [expr {$cx + $side * 2.9}]
-            rect psc [expr {$xr-0.08}] [expr {$cy-2.5}] [expr {$xr+0.08}] [expr {$cy+2.9}]
-            rect metal1 [expr {$xr-0.15}] [expr {$cy-2.5}] [expr {$xr+0.15}] [expr {$cy+2.9}]
-            rect via1 [expr {$xr-0.1}] [expr {$cy-0.1}] [expr {$xr+0.1}] [expr {$cy+0.1}]
+            crect psc $xr [expr {$cy+0.2}] 0.16 5.4
+            crect metal1 $xr [expr {$cy+0.2}] 0.3 5.4
+            crect via1 $xr $cy 0.2 0.2
         }
 
         set k [expr {$i - 1}]
@@ -121,22 +128,20 @@ for {set i 0} {$i < $ncol} {incr i} {
         if {$active && $group eq "C" && [lsearch $sink_rows $r] < 0} {set active 0}
         if {!$active} {
             # dummy: collector and base shorted to the emitter
-            rect metal1 [expr {$cx-0.3}] [expr {$cy+0.7}] [expr {$cx+0.3}] [expr {$cy+1.05}]
-            rect metal1 [expr {$cx-0.3}] [expr {$cy-1.05}] [expr {$cx+0.3}] [expr {$cy-0.7}]
+            crect metal1 $cx [expr {$cy+0.875}] 0.6 0.35
+            crect metal1 $cx [expr {$cy-0.875}] 0.6 0.35
             continue
         }
 
-        # collector up to the column's Metal3 line at cx - 0.6, base to cx + 0.6
-        set xc [expr {$cx - 0.6}]
-        rect metal1 [expr {$xc-0.2}] [expr {$cy+1.03}] [expr {$xc+0.2}] [expr {$cy+1.23}]
-        rect metal2 [expr {$xc-0.35}] [expr {$cy+1.02}] [expr {$xc+0.35}] [expr {$cy+1.28}]
-        rect via1 [expr {$xc-0.1}] [expr {$cy+1.03}] [expr {$xc+0.1}] [expr {$cy+1.23}]
-        rect via2 [expr {$xc-0.1}] [expr {$cy+1.03}] [expr {$xc+0.1}] [expr {$cy+1.23}]
-        set xb [expr {$cx + 0.6}]
-        rect metal1 [expr {$xb-0.2}] [expr {$cy-1.24}] [expr {$xb+0.2}] [expr {$cy-1.04}]
-        rect metal2 [expr {$xb-0.35}] [expr {$cy-1.28}] [expr {$xb+0.35}] [expr {$cy-1.03}]
-        rect via1 [expr {$xb-0.1}] [expr {$cy-1.24}] [expr {$xb+0.1}] [expr {$cy-1.04}]
-        rect via2 [expr {$xb-0.1}] [expr {$cy-1.24}] [expr {$xb+0.1}] [expr {$cy-1.04}]
+        # collector up to the column's Metal3 line at cx - 0.6, base to cx + 0.6; the Metal2
+        # landings stay 0.25 um off the emitter's wide Metal2
+        foreach {dx yv y2 h2} {-0.6 1.13 1.15 0.26  0.6 -1.14 -1.155 0.25} {
+            set xv [expr {$cx + $dx}]
+            crect metal1 $xv [expr {$cy+$yv}] 0.4 0.2
+            crect metal2 $xv [expr {$cy+$y2}] 0.7 $h2
+            crect via1 $xv [expr {$cy+$yv}] 0.2 0.2
+            crect via2 $xv [expr {$cy+$yv}] 0.2 0.2
+        }
     }
 }
 
@@ -147,7 +152,7 @@ for {set j 0} {$j < $nrow} {incr j} {
     rect metal2 0 [expr {$cy-0.4}] $array_right [expr {$cy+0.4}]
     foreach i [list 0 [expr {$ncol - 1}]] {
         set cx [expr {$px * $i + 3.35}]
-        rect via2 [expr {$cx-0.1}] [expr {$cy-0.1}] [expr {$cx+0.1}] [expr {$cy+0.1}]
+        crect via2 $cx $cy 0.2 0.2
     }
 }
 set yshield [expr {-$pitch * (1 + [lindex [lsearch -all $tracks VSS] end])}]
@@ -158,10 +163,10 @@ foreach i [list 0 [expr {$ncol - 1}]] {
 }
 
 # column lines down to the collector and base tracks
+set y0 [expr {$ya + $py * $rows + 1.3}]
 for {set k 0} {$k < $ncol - 2} {incr k} {
     set cx [expr {$px * ($k + 1) + 3.35}]
     lassign $net([lindex $columns $k]) cnet bnet
-    set y0 [expr {$ya + $py * $rows + 1.3}]
     drop 3 [expr {$cx - 0.6}] $y0 $cnet
     drop 3 [expr {$cx + 0.6}] $y0 $bnet
 }
@@ -181,8 +186,7 @@ for {set c 0} {$c < 6} {incr c} {
     set cx [expr {$bx + $c * $cpitch}]
     for {set r 0} {$r < 2} {incr r} {
         set cy [expr {$by + $r * $cpitch}]
-        box [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um \
-            [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um
+        at [expr {$cx - $s/2 - 0.6}] [expr {$cy - $s/2 - 0.6}]
         magic::gencell sg13g2::cap_cmim X$kind[incr count($kind)] w $s l $s wmax 75 lmax 75
     }
 
@@ -201,8 +205,8 @@ for {set c 0} {$c < 6} {incr c} {
     lassign $plates($kind) top bottom
     set xt [expr {$cx - $s/4}]
     rect metal6 [expr {$xt-1}] 3.0 [expr {$xt+1}] [expr {$by-$t+1}]
-    rect metal5 [expr {$xt-0.4}] 3.6 [expr {$xt+0.4}] 4.4
-    rect via5 [expr {$xt-0.31}] 3.69 [expr {$xt+0.31}] 4.31
+    crect metal5 $xt 4.0 0.8 0.8
+    crect via5 $xt 4.0 0.62 0.62
     stack $xt 4.0 3 5
     drop 3 $xt 4.0 $top
     set xv [expr {$cx + $s/4}]
@@ -225,8 +229,7 @@ proc resistor {name size top bottom} {
     set cx [expr {$x + $w/2 + 0.2}]
     set cy [expr {$ytop_row - $l/2 - 0.61}]
     # Magic places the cell by its poly, 0.43 um past the body at each end
-    box [g [expr {$cx - $w/2}]]um [g [expr {$cy - $l/2 - 0.43}]]um \
-        [g [expr {$cx - $w/2}]]um [g [expr {$cy - $l/2 - 0.43}]]um
+    at [expr {$cx - $w/2}] [expr {$cy - $l/2 - 0.43}]
     magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
     set yt [expr {$cy + $l/2 + 0.24}]
     set yb [expr {$cy - $l/2 - 0.24}]
@@ -244,14 +247,13 @@ proc capacitor {name s top bottom} {
     global x ytop_row
     set cx [expr {$x + $s/2 + 0.6}]
     set cy [expr {$ytop_row - 2.0 - $s/2 - 0.6}]
-    box [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um \
-        [g [expr {$cx - $s/2 - 0.6}]]um [g [expr {$cy - $s/2 - 0.6}]]um
+    at [expr {$cx - $s/2 - 0.6}] [expr {$cy - $s/2 - 0.6}]
     magic::gencell sg13g2::cap_cmim $name w $s l $s wmax 75 lmax 75
     set xt [expr {$cx + $s/4}]
     set yv [expr {$ytop_row + 0.5}]
     rect metal6 [expr {$xt-0.82}] [expr {$cy+$s/2-1.0}] [expr {$xt+0.82}] [expr {$yv+0.82}]
-    rect metal5 [expr {$xt-0.4}] [expr {$yv-0.4}] [expr {$xt+0.4}] [expr {$yv+0.4}]
-    rect via5 [expr {$xt-0.31}] [expr {$yv-0.31}] [expr {$xt+0.31}] [expr {$yv+0.31}]
+    crect metal5 $xt $yv 0.8 0.8
+    crect via5 $xt $yv 0.62 0.62
     drop 5 $xt $yv $top 0.8
     set xb [expr {$cx - $s/4}]
     drop 5 $xb [expr {$cy+$s/2}] $bottom 0.8
@@ -290,9 +292,9 @@ capacitor XCBC  $size(CBC) BC VSS
 # ============================================================================
 # VSS runs the whole channel, every other track from its first drop to its last
 set xend [expr {max($x, $x1) + 2.0}]
-set t 0
+set n 0
 foreach name $tracks {
-    set y [expr {-$pitch * [incr t]}]
+    set y [expr {-$pitch * [incr n]}]
     if {$name eq "VSS"} {
         set xa -2.0
         set xb $xend
