@@ -88,3 +88,18 @@ failed, and the sign-off tool voided the run. Fix: literal times, with every hit
 **Ammeter sign and FLAG timing in the block benches.** thr_dc printed −45 µA for the string current
 (sign fixed); logic_cells' "FLAG at the CLR edge" case first had FLAG 158 ps late (raw edges moved
 150 ps earlier; the skew is printed).
+
+## det_core layout
+
+**Metal2 notches at the resistors' lower ends (M2.b, 4 errors).** The first build placed each
+rppd 0.2 µm left of and 0.18 µm under its intended spot, so the lower terminal's Metal2 strap met
+the via pad beside the generator's own pad with a step. Cause: Magic places a generated cell by
+its poly, 0.43 µm past the body at each end, not by the outline that the GDS shows with pSD.
+Fix: the script places rppd by its poly; the kit deck then found nothing.
+
+**Outputs coupled through the channel (extracted core).** With one Metal4 track a net at 2 µm
+pitch, each running the whole 560 µm channel, `signoff extract` gave 28 fF from OUT1 to OUT2,
+29 fF from OUT1 to VREF and 28 fF from X to VREF, against C_C of about 0.75 pF a path. Cause:
+long parallel tracks side by side. Fix: each signal track spans only its own drops, the pitch
+is 2.5 µm, and VSS tracks run between X, VREF and the outputs: 1.4 fF or less between any two of
+OUT1..3 and VREF, and no coupling from X to them in the extracted netlist.
