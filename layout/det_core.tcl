@@ -4,19 +4,22 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #       layout/det_core.tcl   (writes build/layout/det_core.gds)
 
-# ---- device sizes (um), as in ip/det_core.spice
+# ---- device sizes (um) of ip/det_core.spice: rppd {w l}, cap_cmim side; RB, RC, CS, CC,
+# RCR, CCR, CVL and CBB stand for their numbered instances
 set size(RL)    {4   4.5}
 set size(RBQ)   {2   13.7}
 set size(RB)    {1   13.7}
 set size(RBR)   {2   13.7}
 set size(RBC)   {1   48.6}
 set size(RC)    {2   7.96}
+set size(RCR)   {2   7.96}
 set size(CVL)   70
 set size(CBB)   70
 set size(CX)    10.3
 set size(CBQ)   39
 set size(CS)    27.1
 set size(CC)    22.4
+set size(CCR)   22.4
 set size(CRB)   39
 set size(CBC)   14.8
 
@@ -263,14 +266,14 @@ proc capacitor {name s top bottom} {
 # collector loads and their shunts first, under the array, interleaved alike with the
 # reference's between the outputs
 resistor XRC1  $size(RC) VL OUT1
-resistor XRCR1 $size(RC) VL VREF
+resistor XRCR1 $size(RCR) VL VREF
 resistor XRC2  $size(RC) VL OUT2
-resistor XRCR2 $size(RC) VL VREF
+resistor XRCR2 $size(RCR) VL VREF
 resistor XRC3  $size(RC) VL OUT3
 capacitor XCC1  $size(CC) VL OUT1
-capacitor XCCR1 $size(CC) VL VREF
+capacitor XCCR1 $size(CCR) VL VREF
 capacitor XCC2  $size(CC) VL OUT2
-capacitor XCCR2 $size(CC) VL VREF
+capacitor XCCR2 $size(CCR) VL VREF
 capacitor XCC3  $size(CC) VL OUT3
 resistor XRL  $size(RL)  VCC   VL
 resistor XRB1 $size(RB)  IBIAS B1

@@ -2,8 +2,11 @@
 # plot_layout.py  PNG of the det_core GDS, drawn with KLayout
 # ============================================================================
 import os
+import struct
 import sys
+import zlib
 
+import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
@@ -25,4 +28,13 @@ for layer in view.each_layer():
         layer.visible = False
 
 view.save_image(png, 900, 430)
+
+# name the generator in a tEXt chunk after IHDR
+with open(png, "rb") as f:
+    data = f.read()
+text = b"Software\0layout/plot_layout.py, KLayout " + db.__version__.encode()
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text
+chunk += struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
+with open(png, "wb") as f:
+    f.write(data[:33] + chunk + data[33:])
 print(f"plot_layout: {png} drawn by KLayout from {gds}")
