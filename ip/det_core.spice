@@ -6,14 +6,14 @@
 * ---- shared load node V_L
 * 8 x 7.4 pF: C_VL scales with the detector current (350 uA), each square under MIM.g's 75 um
 XRL VCC VL VSS rppd w=4u l=4.5u
-XCVL1 VL VSS cap_cmim w=70u l=70u
-XCVL2 VL VSS cap_cmim w=70u l=70u
-XCVL3 VL VSS cap_cmim w=70u l=70u
-XCVL4 VL VSS cap_cmim w=70u l=70u
-XCVL5 VL VSS cap_cmim w=70u l=70u
-XCVL6 VL VSS cap_cmim w=70u l=70u
-XCVL7 VL VSS cap_cmim w=70u l=70u
-XCVL8 VL VSS cap_cmim w=70u l=70u
+XCVL1 VL VCC cap_cmim w=70u l=70u
+XCVL2 VL VCC cap_cmim w=70u l=70u
+XCVL3 VL VCC cap_cmim w=70u l=70u
+XCVL4 VL VCC cap_cmim w=70u l=70u
+XCVL5 VL VCC cap_cmim w=70u l=70u
+XCVL6 VL VCC cap_cmim w=70u l=70u
+XCVL7 VL VCC cap_cmim w=70u l=70u
+XCVL8 VL VCC cap_cmim w=70u l=70u
 
 * ---- input match shunt
 XCX X VSS cap_cmim w=10.3u l=10.3u
@@ -119,8 +119,8 @@ XRBR  IBIAS BR VSS rppd w=2u l=13.7u
 XCRB  BR VSS cap_cmim w=39u l=39u
 XRCR1 VL VREF VSS rppd w=2u l=7.96u
 XRCR2 VL VREF VSS rppd w=2u l=7.96u
-XCCR1 VL VREF cap_cmim w=22.4u l=22.4u
-XCCR2 VL VREF cap_cmim w=22.4u l=22.4u
+XCCR1 VL VREF cap_cmim w=16.3u l=16.3u
+XCCR2 VL VREF cap_cmim w=16.3u l=16.3u
 XQR_1 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_2 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_3 SBOT BR VSS VSS npn13G2 Nx=1

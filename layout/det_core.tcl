@@ -19,12 +19,12 @@ set size(CX)    10.3
 set size(CBQ)   39
 set size(CS)    27.1
 set size(CC)    22.4
-set size(CCR)   22.4
+set size(CCR)   16.3
 set size(CRB)   39
 set size(CBC)   14.8
 
 # ---- bypass plates (top, bottom)
-set plates(CVL) {VL VSS}
+set plates(CVL) {VL VCC}
 set plates(CBB) {IBIAS VSS}
 
 # ---- floorplan
