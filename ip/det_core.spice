@@ -58,7 +58,7 @@ XQB28 IBIAS BQ VSS VSS npn13G2 Nx=1
 XRB1  IBIAS B1 VSS rppd w=1u l=13.7u
 XCS1  X B1 cap_cmim w=27.1u l=27.1u
 XRC1  VL OUT1 VSS rppd w=2u l=7.96u
-XCC1  VL OUT1 cap_cmim w=22.4u l=22.4u
+XCC1  VL OUT1 cap_cmim w=16.3u l=16.3u
 XQ1_1 OUT1 B1 VSS VSS npn13G2 Nx=1
 XQ1_2 OUT1 B1 VSS VSS npn13G2 Nx=1
 XQ1_3 OUT1 B1 VSS VSS npn13G2 Nx=1
@@ -78,7 +78,7 @@ XQ1_14 OUT1 B1 VSS VSS npn13G2 Nx=1
 XRB2  IBIAS B2 VSS rppd w=1u l=13.7u
 XCS2  X B2 cap_cmim w=27.1u l=27.1u
 XRC2  VL OUT2 VSS rppd w=2u l=7.96u
-XCC2  VL OUT2 cap_cmim w=22.4u l=22.4u
+XCC2  VL OUT2 cap_cmim w=16.3u l=16.3u
 XQ2_1 OUT2 B2 VSS VSS npn13G2 Nx=1
 XQ2_2 OUT2 B2 VSS VSS npn13G2 Nx=1
 XQ2_3 OUT2 B2 VSS VSS npn13G2 Nx=1
@@ -98,7 +98,7 @@ XQ2_14 OUT2 B2 VSS VSS npn13G2 Nx=1
 XRB3  IBIAS B3 VSS rppd w=1u l=13.7u
 XCS3  X B3 cap_cmim w=27.1u l=27.1u
 XRC3  VL OUT3 VSS rppd w=2u l=7.96u
-XCC3  VL OUT3 cap_cmim w=22.4u l=22.4u
+XCC3  VL OUT3 cap_cmim w=16.3u l=16.3u
 XQ3_1 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_2 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_3 OUT3 B3 VSS VSS npn13G2 Nx=1

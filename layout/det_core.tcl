@@ -18,7 +18,7 @@ set size(CBB)   70
 set size(CX)    10.3
 set size(CBQ)   39
 set size(CS)    27.1
-set size(CC)    22.4
+set size(CC)    16.3
 set size(CCR)   16.3
 set size(CRB)   39
 set size(CBC)   14.8
