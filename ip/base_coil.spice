@@ -7,9 +7,9 @@
 * L_B = 14.5 nH: with the shunt C at X (C_X + the three C_S legs, ~0.3 pF) it matches 50 ohm
 * to R_p ~ 1.2 kohm (the three R_B seen through C_S). Chosen from an .ac sweep of L_B and C_X
 * at tt, slow_cold and fast_hot: S11 -23/-14/-13 dB, port-to-base step-up 3.6/3.5/3.6.
-L1 A N1 13.5n
+L1 A N1 12.5n
 * Q = w*L/R = 10 at 2.2 GHz: R = 2*pi*2.2e9*14.5e-9/10 = 20.0 ohm.
-R1 N1 B 18.66
+R1 N1 B 17.28
 * Substrate capacitance of a ~300 um coil, ~30 fF a side (estimate; the kit's cparasitic
 * so that it follows the corner's cap spread).
 XCA A VSS cparasitic c=30f

@@ -15,9 +15,6 @@ XCVL6 VL VCC cap_cmim w=70u l=70u
 XCVL7 VL VCC cap_cmim w=70u l=70u
 XCVL8 VL VCC cap_cmim w=70u l=70u
 
-* ---- input match shunt
-XCX X VSS cap_cmim w=10.3u l=10.3u
-
 * ---- bias mirror QB, 28 units
 XRBQ IBIAS BQ VSS rppd w=2u l=13.7u
 XCBQ BQ VSS cap_cmim w=39u l=39u

@@ -15,7 +15,6 @@ set size(RC)    {2   7.96}
 set size(RCR)   {2   7.96}
 set size(CVL)   70
 set size(CBB)   70
-set size(CX)    10.3
 set size(CBQ)   39
 set size(CS)    27.1
 set size(CC)    16.3
@@ -285,7 +284,6 @@ resistor XRBC $size(RBC) IBIAS BC
 capacitor XCS1  $size(CS)  X  B1
 capacitor XCS2  $size(CS)  X  B2
 capacitor XCS3  $size(CS)  X  B3
-capacitor XCX   $size(CX)  X  VSS
 capacitor XCRB  $size(CRB) BR VSS
 capacitor XCBQ  $size(CBQ) BQ VSS
 capacitor XCBC  $size(CBC) BC VSS
