@@ -18,7 +18,7 @@
 .subckt comparator VCC VSS INP INN VBN OUT
 
 * ---- preamp: resistive loads, gain ~6
-XMA1 PA INP TP VSS sg13_lv_nmos w=64u l=1u ng=8 ad=15.36e-12 as=16.96e-12 pd=3.84e-6 ps=36.6e-6
+XMA1 PA INP TP VSS sg13_lv_nmos w=42u l=1u ng=6 ad=10.08e-12 as=11.68e-12 pd=2.88e-6 ps=24.88e-6
 XMA2 PB INN TP VSS sg13_lv_nmos w=32u l=1u ng=4 ad=7.68e-12 as=9.28e-12 pd=1.92e-6 ps=18.3e-6
 XMA7 TP VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=16.08e-6
 XRA1 VCC PA VSS rppd w=2u l=38u

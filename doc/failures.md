@@ -89,6 +89,60 @@ failed, and the sign-off tool voided the run. Fix: literal times, with every hit
 (sign fixed); logic_cells' "FLAG at the CLR edge" case first had FLAG 158 ps late (raw edges moved
 150 ps earlier; the skew is printed).
 
+## Strike opposing the tone (phi = pi) and the five corners
+
+Figures in this section come from `signoff sim` runs of the strike bench at phi = pi, one corner
+each, on the design branch of this landing; "smoothed" means V_REF - V_OUT1 averaged over one
+carrier period, read from the bench's wave file. Schematic netlists unless said otherwise.
+
+**The first cut flags no strike opposing the tone.** tt, fast_hot, slow_cold and slow_hot gave
+no voted flag (tt: overdrive above the tap 0.5 mV*ns). Cause: the tone cancels part of the
+strike's envelope, and with R_C*I_C ~ 42 mV the response at 85 C lies under the tap that the
+cold quiet floor needs. The three attempts below are the record that the plan asks for.
+
+**Attempt 1: R_C*I_C raised to ~75 mV with more units.** 14 units a path, 28 in the reference
+and 28 in QB (offset sigma ~ R_C*I_C*0.1*sqrt(1/14 + 1/28)), string tap ~36 mV at tt. Smoothed
+strike peak / tap: fast_cold 76.5 / 33.3 mV, slow_cold 72.1 / 38.7, tt 48.1 / 35.8,
+fast_hot 34.2 / 33.0, slow_hot 32.4 / 38.3; voted flag only at the two cold corners. The quiet
+margin at fast_cold was 14.2 mV (3 sigma of offsets + 5 mV guard ~ 13 mV), so the tap could not
+come down. Cause: normalised to R_C*I_C at each corner, the fast_cold floor needs a tap of
+~0.47 of it and the slow_hot strike allows ~0.33; the path offsets scale with R_C*I_C, so more
+units alone can't close that gap.
+
+**Attempt 2: tau_C halved (C_C 0.75 -> 0.40 pF).** Smoothed peaks rose by 3-4 mV (tt 51.4,
+fast_hot 37.2, slow_hot 36.0 mV) while the f0 ripple at fast_cold rose from 9.5 to 14.2 mV
+peak to peak and its quiet margin fell to 13.6 mV; still no flag at tt and the hot corners.
+Cause: the strike's area above the CW level barely depends on C_C (design review R3-6).
+
+**Attempt 3: a threshold that falls with temperature.** rppd is the specification's resistor
+for the loads and the string, and the alternatives do not help anyway: an rhigh string has a
+-2300 ppm/K coefficient, but its process spread (+-25 % against rppd's +-10 %) cancels it at
+the locked corners, which pair wcs with 85 C and bcs with -40 C. Taken instead: the comparator's
+preamp pair is 2:1 (64 um against 32 um), which in weak inversion gives a built-in offset of
+about n*V_T*ln 2, proportional to absolute temperature and free of the resistor corner, that
+lowers the effective threshold; the string was raised ~1.6x to keep the cold floor. All five
+corners flagged at phi = pi (tt 2.31, slow_hot 3.20, fast_hot 1.80, slow_cold 2.41,
+fast_cold 1.76 ns) and quiet held at fast_cold and slow_cold. Kept.
+
+**Comparator too slow for the short strike at phi = pi.** The first cut's comparator took
+3.8-4.6 ns for a 10 mV step, and at slow_cold it missed a 13 mV*ns strike pulse. Cause: at
+rest the input sits 20-40 mV past the trip, so the mirror-loaded stage is saturated (D2 0.33 V
+from its trip point) and recovers at ~0.15 V/ns, through a follower that charges the mirror
+gates from 5 uA. Doubling every current gained only 0.5 ns. Fix: a resistively loaded preamp
+(gain ~5, 5 kohm loads from VCC) ahead of the stage, whose pair then shrinks to 8 um / 0.5 um,
+with smaller mirror and follower devices; the preamp also carries the offset of attempt 3.
+
+**Supply step sets every comparator (design review R3-4).** Fix: C_VL returns to VCC instead
+of VSS, so V_L, the outputs, VREF and VTAP move with the comparators' own supply on a fast step,
+while C_VL still holds V_L against a strike's rectified current.
+
+**The drawn core detunes the input match.** With det_core extracted, S11 at tt fell from
+-22.3 to -4.8 dB and the base swing from 17.9 to 11.8 mV at -35 dBm (cw bench). Cause: the
+base nets of the common-centroid columns carry 61-68 fF of wiring each (8 fF estimated), which
+appears at X through the 1.1 pF C_S legs: 169 fF more at X, the L-match's shunt arm over-tuned.
+Fix: C_X (160 fF) removed from the core and L_B 13.5 -> 12.5 nH, swept on the extracted core:
+S11 -22.8 / -24.4 / -14.2 dB, step-up 3.17 / 3.04 / 3.19 (tt / slow_cold / fast_hot).
+
 ## det_core layout
 
 **Metal2 notches at the resistors' lower ends (M2.b, 4 errors).** The first build placed each
