@@ -1,33 +1,43 @@
-cmp_step: cmp_bias and three comparators on one VBN; 10 mV step, 2 ns 30 mV pulse, trip point
+cmp_step: cmp_bias and three comparators on one VBN; trip point, 10 mV step, 2 ns 30 mV pulse, supply step
 * Block bench for comparator and cmp_bias (architecture, sections 2 and 7).
 * ICMP is sunk by 4 npn13G2 units mirrored from a 4-unit diode fed with 20 uA, as in det_core.
 * Each comparator input is driven through 1 kohm with 1.1 pF to ground (the detector's R_C, C_C).
-* INP is held at vdd - cmoff (0.2 V); INN of comparator 1 carries the events (overdrive = V(INP) - V(INN)):
-*   0-60 ns     -20 mV (OUT low)
-*   60 ns       step to +10 mV at the source          -> t10_ns: INN pin's midpoint to OUT = vdd/2
-*   120 ns      back to -20 mV
-*   180 ns      30 mV for 2 ns at the pins             -> full30_frac = max V(OUT) / vdd
+* INP is held at VCC - cmoff (0.2 V), INN of comparator 1 carries the events.
+*
+* The preamp's unequal pair trips the comparator at V(INN) - V(INP) = +voff (~20-30 mV, PTAP),
+* not at 0. A DC sweep of INN first finds that trip point for the corner and sample
+* (vos_dc_mv), voff is set to it, and the transient places every event relative to it
+* (levels as V(INN) - V(INP)):
+*   0-60 ns     voff + 20 mV (OUT low)
+*   60 ns       step to voff - 10 mV at the source   -> t10_ns: INN pin's midpoint to OUT = vdd/2
+*   120 ns      back to voff + 20 mV
+*   180 ns      voff - 30 mV for 2 ns at the pins    -> full30_frac = max V(OUT) / vdd
 *               (the source is pre-emphasised by tau = 1.1 ns so that the pin, behind 1 kohm and
-*               1.1 pF, ramps -20 -> +30 mV in 0.3 ns, holds 2 ns, ramps back in 0.3 ns;
-*               ov30_mvns prints the overdrive-time area that the pin actually got)
+*               1.1 pF, ramps by 50 mV in 0.3 ns, holds 2 ns, ramps back in 0.3 ns;
+*               ov30_mvns prints the area of the overdrive past voff that the pin actually got)
 *   220-420 ns  slow ramps of INN through the trip, down then up (0.3 mV/ns) -> vos_mv, the
-*               overdrive at the trip (mean of the two crossings, which cancels the delay;
-*               vsplit_mv is their difference, the delay's share, not hysteresis)
-* Comparators 2 and 3 sit at -20 mV and +20 mV (one OUT low, one high) as the real VBN load.
+*               trip point as V(INP) - V(INN) (about -voff; mean of the two crossings, which
+*               cancels the delay; vsplit_mv is their difference, the delay's share)
+*   460-620 ns  VCC stepped +vstep (1 ns), back, -vstep, back, inputs following VCC
+*               -> sup_low_frac: highest of OUT1, OUT2 over VCC; sup_high_frac: lowest OUT3 over VCC
+* Comparators 2 and 3 sit at voff + 20 mV and voff - 20 mV (OUT low, OUT high) as the real VBN load.
 * Each output drives one sg13g2_nand2_1 input and 20 fF.
-* itail_ua and isecond_ua are comparator 1's tail and second-stage sink device currents with OUT
-* low (schematic names); idd_ua is bias + three comparators + the ICMP current.
+* itail_ua, isecond_ua and ipre_ua are comparator 1's tail, second-stage sink and preamp tail
+* device currents with OUT low (schematic names); idd_ua is bias + three comparators + ICMP.
 * input common mode vdd - 0.2 V (the detector outputs); --at cmoff=0.4 runs the 0.68 V floor at 1.08 V
 .param cmoff=0.2
 .param vcm={vdd-cmoff}
+.param voff=25m
+.param vstep=0.1
 .param tr=100p
 .param tau=1.1n
 .param sl={50m/0.3n*tau}
 
-* ---- supplies: comparators and bias from VDD (idd_ua); comparator 1 returns through its own
-* VSS source (VSS1): icmp1_ua, its whole current with OUT low (tail, followers, second stage);
-* the ICMP reference from VBS
-VDD VCC 0 {vdd}
+* ---- supplies: comparators and bias from VCC (idd_ua), stepped after 460 ns; comparator 1
+* returns through its own VSS source (VSS1): icmp1_ua, its whole current with OUT low; the
+* ICMP reference from VBS
+VDD VCC 0 dc {vdd} pwl(0 {vdd} 460n {vdd} 461n {vdd+vstep} 500n {vdd+vstep} 501n {vdd}
++ 540n {vdd} 541n {vdd-vstep} 580n {vdd-vstep} 581n {vdd})
 VSS1 S1 0 0
 VBS VB 0 {vdd}
 
@@ -46,22 +56,22 @@ VICMP ICMP IC 0
 
 XBIAS VCC 0 ICMP VBN cmp_bias
 
-* ---- input sources: INP held at vcm; INN = vcm + events (relative to vcm)
-VINP SP 0 {vcm}
-VINN0 SN0 0 {vcm}
-VEV SN1 SN0 dc 0 pwl(0 20m 60n 20m {60n+tr} -10m 120n -10m {120n+tr} 20m
-+ 180n 20m {180n+20p} {20m-sl} {180.3n} {-30m-sl} {180.3n+20p} -30m
-+ 182.3n -30m {182.3n+20p} {-30m+sl} 182.6n {20m+sl} {182.6n+20p} 20m
-+ 220n 20m 320n -10m 420n 20m)
+* ---- input sources, hung from VCC: INP at VCC - cmoff; INN = INP + events
+VINP SP VCC {-cmoff}
+VINN0 SN0 VCC {-cmoff}
+VEV SN1 SN0 dc {voff} pwl(0 {voff+20m} 60n {voff+20m} {60n+tr} {voff-10m} 120n {voff-10m}
++ {120n+tr} {voff+20m} 180n {voff+20m} {180n+20p} {voff+20m-sl} {180.3n} {voff-30m-sl}
++ {180.3n+20p} {voff-30m} 182.3n {voff-30m} {182.3n+20p} {voff-30m+sl} 182.6n {voff+20m+sl}
++ {182.6n+20p} {voff+20m} 220n {voff+20m} 320n {voff-10m} 420n {voff+20m})
 RP1 SP P1 1k
 CP1 P1 0 1.1p
 RN1 SN1 N1 1k
 CN1 N1 0 1.1p
 XC1 VCC S1 P1 N1 VBN O1 comparator
 
-* comparator 2: INN 20 mV above INP (OUT low); comparator 3: 20 mV below (OUT high)
-VN2 SN2 0 {vcm+20m}
-VN3 SN3 0 {vcm-20m}
+* comparator 2: INN 20 mV above the trip (OUT low); comparator 3: 20 mV below (OUT high)
+VN2 SN2 VCC {-cmoff+voff+20m}
+VN3 SN3 VCC {-cmoff+voff-20m}
 RP2 SP P2 1k
 CP2 P2 0 1.1p
 RN2 SN2 N2 1k
@@ -82,110 +92,86 @@ XW2 O2 0 cparasitic c=20f
 XW3 O3 0 cparasitic c=20f
 
 .control
+* ---- trip point: INN swept down through it at DC, OUT rises (from OUT low, where the
+* operating point converges at the 0.68 V floor)
+save v(vcc) v(o1)
+dc vev 80m -20m -0.25m
+let vd = v(vcc)[0]
+meas dc vtrip when v(o1)=vd/2 rise=1
+let vos_dc_mv = -vtrip*1e3
+print vos_dc_mv
+set trip = $&vtrip
+alterparam voff = $trip
+reset
+
+* ---- events; reset drops the save list
 save v(vcc) v(o1) v(o2) v(o3) v(n1) v(p1) v(vbn) v(icmp) v(xc1.t) i(vdd) i(vss1) i(vicmp)
-+ @n.xc1.xm7.nsg13_lv_nmos[ids] @n.xc1.xm6.nsg13_lv_nmos[ids]
-tran 20p 440n
++ @n.xc1.xm7.nsg13_lv_nmos[ids] @n.xc1.xm6.nsg13_lv_nmos[ids] @n.xc1.xma7.nsg13_lv_nmos[ids]
+tran 20p 640n
 let vd = v(vcc)[0]
 let ovd = v(p1) - v(n1)
+let vtrip = $trip
 * quiescent, 40-58 ns: O1 low, O2 low, O3 high
-let iddq = 1
-let ilo = -1
-let icq = -1
 meas tran iddq avg i(vdd) from=40n to=58n
 meas tran ilo avg i(vss1) from=40n to=58n
 meas tran icq avg i(vicmp) from=40n to=58n
 meas tran vbnq avg v(vbn) from=40n to=58n
 meas tran vicq avg v(icmp) from=40n to=58n
 meas tran vtq avg v(xc1.t) from=40n to=58n
-* tail and second-stage sink of comparator 1 (schematic device currents), OUT low
-let itq = -1
-let isq = -1
+* tail, second-stage sink and preamp tail of comparator 1 (schematic device currents), OUT low
 meas tran itq avg @n.xc1.xm7.nsg13_lv_nmos[ids] from=40n to=58n
 meas tran isq avg @n.xc1.xm6.nsg13_lv_nmos[ids] from=40n to=58n
+meas tran ipq avg @n.xc1.xma7.nsg13_lv_nmos[ids] from=40n to=58n
 * 10 mV step: INN pin's midpoint between its settled levels, to OUT crossing vdd/2
 meas tran nlo avg v(n1) from=50n to=58n
 meas tran nhi avg v(n1) from=110n to=118n
 let nmid = (nlo + nhi)/2
-let tin = -1
-let tout = -1
 meas tran tin when v(n1)=nmid fall=1 from=59n
 meas tran tout when v(o1)=vd/2 rise=1 from=59n
-* 30 mV pulse
-let o1pk = -1
-let o1pre = -1
+* 30 mV pulse: overdrive counted from the trip point
 meas tran o1pk max v(o1) from=179n to=200n
 meas tran o1pre max v(o1) from=150n to=179n
-let ovp = ovd*(ovd gt 0)
+let ovp = (ovd + vtrip)*((ovd + vtrip) gt 0)
 meas tran ov30 integ ovp from=179n to=200n
 * trip point from the slow ramps: INN falling (OUT rises) and rising (OUT falls); the mean of
 * the two overdrives cancels the delay
-let vup = -1
-let vdn = -1
-let tup = -1
-let tdn = -1
-meas tran tup when v(o1)=vd/2 rise=1 from=220n
-meas tran tdn when v(o1)=vd/2 fall=1 from=320n
-if tup > 0
-  meas tran vup find ovd at=tup
-end
-if tdn > 0
-  meas tran vdn find ovd at=tdn
-end
+meas tran tup when v(o1)=vd/2 rise=1 from=220n to=440n
+meas tran tdn when v(o1)=vd/2 fall=1 from=320n to=440n
+meas tran vup find ovd at=tup
+meas tran vdn find ovd at=tdn
 * all three outputs where they should be before the events (polarity, DR-11)
 meas tran o2q avg v(o2) from=40n to=58n
 meas tran o3q avg v(o3) from=40n to=58n
+* supply steps: outputs as shares of the moving VCC
+let o12r = (v(o1) + v(o2) + abs(v(o1) - v(o2)))/2/v(vcc)
+let o3r = v(o3)/v(vcc)
+meas tran suplo max o12r from=455n to=640n
+meas tran suphi min o3r from=455n to=640n
 
-if iddq < 0
-  let idd_ua = -iddq*1e6
-  print idd_ua
-end
-if ilo > 0
-  let icmp1_ua = ilo*1e6
-  print icmp1_ua
-end
-if itq > 0
-  let itail_ua = itq*1e6
-  print itail_ua
-end
-if isq > 0
-  let isecond_ua = isq*1e6
-  print isecond_ua
-end
-if icq > 0
-  let icmp_ua = icq*1e6
-  print icmp_ua
-end
+let idd_ua = -iddq*1e6
+let icmp1_ua = ilo*1e6
+let itail_ua = itq*1e6
+let isecond_ua = isq*1e6
+let ipre_ua = ipq*1e6
+let icmp_ua = icq*1e6
 let vbn_v = vbnq
-print vbn_v
 let vicmp_v = vicq
-print vicmp_v
 let vtail_v = vtq
-print vtail_v
-if tin > 0
-  if tout > tin
-    let t10_ns = (tout - tin)*1e9
-    print t10_ns
-  end
-end
-if o1pk > 0
-  let full30_frac = o1pk/vd
-  print full30_frac
-  let ov30_mvns = ov30*1e12
-  print ov30_mvns
-end
-if o1pre >= 0
-  let low_before_frac = o1pre/vd
-  print low_before_frac
-end
+print idd_ua icmp1_ua itail_ua isecond_ua ipre_ua icmp_ua vbn_v vicmp_v vtail_v
+let t10_ns = (tout - tin)*1e9
+print t10_ns
+let full30_frac = o1pk/vd
+let ov30_mvns = ov30*1e12
+let low_before_frac = o1pre/vd
+print full30_frac ov30_mvns low_before_frac
 let o2_low_frac = o2q/vd
 let o3_high_frac = o3q/vd
 print o2_low_frac o3_high_frac
-if vup > -1
-  if vdn > -1
-    let vos_mv = (vup + vdn)/2*1e3
-    let vsplit_mv = (vup - vdn)*1e3
-    print vos_mv vsplit_mv
-  end
-end
+let vos_mv = (vup + vdn)/2*1e3
+let vsplit_mv = (vup - vdn)*1e3
+print vos_mv vsplit_mv
+let sup_low_frac = suplo
+let sup_high_frac = suphi
+print sup_low_frac sup_high_frac
 .endc
 .end
