@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lerset.toml
 
-.PHONY: setup main test signoff pending clean
+.PHONY: setup main test signoff pending rules crossings clean
 
 # Python packages the measurements and tests import; fails clearly where a tool or the kit is missing.
 setup:
@@ -26,6 +26,19 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# The project's own measurement of LU.b and the wide-line space rules on the drawn core
+# (after make layout); both run, and either failing fails the target.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+DET_CORE_GDS := build/layout/det_core.gds
+
+rules:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "rules: PYTHON_EXE (the Python with the klayout module) is not set"; exit 1; }
+	@test -f $(DET_CORE_GDS) || { echo "rules: $(DET_CORE_GDS) is missing (make layout builds it)"; exit 1; }
+	@status=0; \
+	$(KLAYOUT_PYTHON) tools/ihp_rules.py lub $(DET_CORE_GDS) --top det_core || status=1; \
+	$(KLAYOUT_PYTHON) tools/ihp_rules.py spacing $(DET_CORE_GDS) --top det_core || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
