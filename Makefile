@@ -40,5 +40,29 @@ rules:
 	$(KLAYOUT_PYTHON) tools/ihp_rules.py spacing $(DET_CORE_GDS) --top det_core || status=1; \
 	exit $$status
 
+# Each block's shortest bench at the corner crossings, and the two mismatch runs, outside CI;
+# writes doc/crossings.md. A partial run names its benches and corners, e.g.
+# make crossings CROSS_BENCHES=cw CROSS_CORNERS=ff_wcs_hot (rows with samples are left out).
+CROSS_CONFIG := crossings/crossings.toml
+CROSS_BENCHES ?= thr_dc cmp_step logic_cells cw s11 strike quiet
+CROSS_CORNERS ?=
+CROSS_JOBS ?= 2
+CROSS_SIM = signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) -j $(CROSS_JOBS) --out build/crossings$(if $(CROSS_CORNERS), --corner $(CROSS_CORNERS) --samples 0)
+comma := ,
+space := $(subst ,, )
+
+# signoff sim exits 1 on a missed row, which the table records; tools/crossings.py fails on a
+# run that gave no value.
+crossings:
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(CROSS_SIM) 2>&1 | tee build/crossings.log; \
+	wall=$$(( $$(date +%s) - start )); \
+	$(PYTHON) tools/crossings.py --config $(CROSS_CONFIG) --values build/crossings/spec/values.csv \
+	  --log build/crossings.log --commit "$$(git describe --always --dirty)" \
+	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --command "$(CROSS_SIM)" --wall "$$wall s" \
+	  --benches $(subst $(space),$(comma),$(strip $(CROSS_BENCHES))) $(if $(CROSS_CORNERS),--corners $(CROSS_CORNERS)) \
+	  --out doc/crossings.md
+
 clean:
 	rm -rf build
