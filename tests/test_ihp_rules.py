@@ -2,7 +2,6 @@
 # test_ihp_rules.py  LU.b and wide-line space on drawn layouts
 # ============================================================================
 import json
-import math
 import os
 import re
 import shutil

@@ -170,11 +170,14 @@ def write_page(corners, rows, values, reasons, run):
             "of the mismatch runs, are the following.", ""]
     out += corner_table(corners) + [""]
 
-    out += ["## 2. Block benches at the crossings", "",
-            "Each figure below is one nominal run at the corner, judged against the limit of the "
-            "row named in the second column.", "",
-            "| row | source | limit | unit | " + " | ".join(columns) + " |",
-            "|---|---|---|---|" + "---|" * len(columns)]
+    out += ["## 2. Block benches at the crossings", ""]
+    if not plain:
+        out += ["This run holds no nominal row.", ""]
+    else:
+        out += ["Each figure below is one nominal run at the corner, judged against the limit "
+                "of the row named in the second column.", "",
+                "| row | source | limit | unit | " + " | ".join(columns) + " |",
+                "|---|---|---|---|" + "---|" * len(columns)]
     for row in plain:
         cells = []
         for corner in columns:
@@ -196,11 +199,14 @@ def write_page(corners, rows, values, reasons, run):
                    f"| {row.get('unit', '')} | " + " | ".join(cells) + " |")
     out.append("")
 
-    out += ["## 3. Mismatch runs", "",
-            "Each row below holds fixed-seed mismatch samples at one locked corner; it passes when "
-            "every sample lies within the limit.", "",
-            "| row | source | corner | samples | least | greatest | limit | unit | result |",
-            "|---|---|---|---|---|---|---|---|---|"]
+    out += ["## 3. Mismatch runs", ""]
+    if not sampled:
+        out += ["This run holds no mismatch row.", ""]
+    else:
+        out += ["Each row below holds fixed-seed mismatch samples at one locked corner, and "
+                "passes when every sample lies within the limit.", "",
+                "| row | source | corner | samples | least | greatest | limit | unit | result |",
+                "|---|---|---|---|---|---|---|---|---|"]
     for row in sampled:
         for corner in row.get("corners", corners):
             cases += 1
