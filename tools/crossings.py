@@ -197,7 +197,8 @@ def write_page(corners, rows, values, reasons, run):
                 cells.append(f"{number(got[0])} **miss**")
         out.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} "
                    f"| {row.get('unit', '')} | " + " | ".join(cells) + " |")
-    out.append("")
+    if plain:
+        out.append("")
 
     out += ["## 3. Mismatch runs", ""]
     if not sampled:
@@ -229,7 +230,8 @@ def write_page(corners, rows, values, reasons, run):
             out.append(f"| {row['name']} | {row.get('about', '')} | {corner} | {row['samples']} "
                        f"| {least} | {greatest} | {limit_text(row)} | {row.get('unit', '')} "
                        f"| {result} |")
-    out.append("")
+    if sampled:
+        out.append("")
 
     out += ["## 4. Summary", "", f"{passed} of {cases} cases pass."]
     if misses:
