@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -126,6 +127,26 @@ def test_lub_euclidean_on_a_diagonal(tmp_path, corner, worst, rc):
     code, fig, out = measure("lub", gds)
     assert code == rc, out
     assert float(fig["lub_worst_um"]) == pytest.approx(worst, abs=0.002)
+
+
+def test_lub_worst_point_inside_a_ring(tmp_path):
+    # A contacted ring 5 um from the centre of the N+ area: the worst point is that centre.
+    ring = tie(-6, -6, 6, -5) + tie(-6, 5, 6, 6) + tie(-6, -5, -5, 5) + tie(5, -5, 6, 5)
+    gds = draw(tmp_path, ring + nplus(-1, -1, 1, 1))
+    code, fig, out = measure("lub", gds)
+    assert code == 0, out
+    assert float(fig["lub_worst_um"]) == pytest.approx(5.0, abs=0.0005)
+    assert float(fig["lub_worst_x_um"]) == pytest.approx(0, abs=0.01)
+
+
+def test_convex_sum():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import ihp_rules
+    square = [(0, 0), (2, 0), (2, 2), (0, 2)]
+    diamond = [(1, 0), (0, 1), (-1, 0), (0, -1)]
+    assert sorted(ihp_rules.convex_sum(square, ihp_rules.counter_clockwise(diamond))) == sorted(
+        [(0, -1), (2, -1), (3, 0), (3, 2), (2, 3), (0, 3), (-1, 2), (-1, 0)])
+    assert ihp_rules.counter_clockwise(square[::-1]) == square
 
 
 def test_lub_uncontacted_ring_is_no_tie(tmp_path):

@@ -99,17 +99,59 @@ def um(layout, dbu_value):
 # ---------------------------------------------------------------- LU.b
 
 def circle(radius_dbu):
+    """Inscribed regular polygon, counter-clockwise from angle 0."""
     points = []
     for k in range(CIRCLE_POINTS):
         a = 2 * math.pi * k / CIRCLE_POINTS
-        points.append(kdb.Point(round(radius_dbu * math.cos(a)), round(radius_dbu * math.sin(a))))
-    return kdb.Polygon(points)
+        points.append((round(radius_dbu * math.cos(a)), round(radius_dbu * math.sin(a))))
+    return points
 
 
-def covered(ties, radius_dbu):
-    if radius_dbu <= 0:
-        return ties.dup()
-    return (ties.minkowski_sum(circle(radius_dbu)) + ties).merged()
+def counter_clockwise(points):
+    area = sum(x1 * y2 - x2 * y1 for (x1, y1), (x2, y2) in zip(points, points[1:] + points[:1]))
+    return points if area > 0 else points[::-1]
+
+
+def convex_sum(a, b):
+    """Minkowski sum of two convex polygons given counter-clockwise, by merging their edges."""
+    def start(points):
+        k = min(range(len(points)), key=lambda i: (points[i][1], points[i][0]))
+        return points[k:] + points[:k]
+
+    a, b = start(a), start(b)
+    a, b = a + a[:1], b + b[:1]
+    i = j = 0
+    out = []
+    while i < len(a) - 1 or j < len(b) - 1:
+        out.append((a[i][0] + b[j][0], a[i][1] + b[j][1]))
+        ea = (a[i + 1][0] - a[i][0], a[i + 1][1] - a[i][1]) if i < len(a) - 1 else None
+        eb = (b[j + 1][0] - b[j][0], b[j + 1][1] - b[j][1]) if j < len(b) - 1 else None
+        if eb is None:
+            i += 1
+        elif ea is None:
+            j += 1
+        else:
+            cross = ea[0] * eb[1] - ea[1] * eb[0]
+            i += cross >= 0
+            j += cross <= 0
+    return out
+
+
+def convex_pieces(region):
+    pieces = []
+    for polygon in region.each():
+        for piece in polygon.decompose_convex(kdb.Polygon.PO_any):
+            pieces.append(counter_clockwise([(p.x, p.y) for p in piece.each_point()]))
+    return pieces
+
+
+def covered(pieces, radius_dbu):
+    """The ties grown by the radius: each convex piece summed with the inscribed circle."""
+    disc = circle(radius_dbu)
+    grown = kdb.Region()
+    for piece in pieces:
+        grown.insert(kdb.SimplePolygon([kdb.Point(x, y) for x, y in convex_sum(piece, disc)]))
+    return grown.merged()
 
 
 def lub_layers(layout, cell):
@@ -128,12 +170,12 @@ def lub_layers(layout, cell):
     return nplus.merged(), ptap.merged(), ties.merged()
 
 
-def worst_distance(nplus, ties, upper_dbu):
+def worst_distance(nplus, pieces, upper_dbu):
     """Least radius (dbu) around the ties that covers every N+ area."""
     low, high = -1, upper_dbu
     while high - low > 1:
         mid = (low + high) // 2
-        if (nplus - covered(ties, mid)).is_empty():
+        if (nplus - covered(pieces, mid)).is_empty():
             high = mid
         else:
             low = mid
@@ -156,15 +198,16 @@ def run_lub(layout, cell):
         print(f"LU.b FAIL: no contacted pSD-PWell tie in {cell.name}")
         return 1
 
-    uncovered = nplus - covered(ties, limit_dbu)
+    pieces = convex_pieces(ties)
+    uncovered = nplus - covered(pieces, limit_dbu)
     over = nplus.interacting(uncovered).count() if not uncovered.is_empty() else 0
     if over:
         box = nplus.bbox() + ties.bbox()
         upper = math.ceil(math.hypot(box.width(), box.height()))
     else:
         upper = limit_dbu
-    worst = worst_distance(nplus, ties, upper)
-    spot = (nplus - covered(ties, worst - 1)).bbox().center()
+    worst = worst_distance(nplus, pieces, upper)
+    spot = (nplus - covered(pieces, worst - 1)).bbox().center()
 
     print(f"lub_worst_um = {um(layout, worst):.3f}")
     print(f"lub_worst_x_um = {um(layout, spot.x):.3f}")

@@ -91,11 +91,26 @@ Run the tests:
 with the mismatch samples); `.ci/run` does setup, the tests, that run and prints the pending list.
 `signoff sim signoff/lerset.toml BENCH --corner tt` runs one bench at one corner while designing.
 
+`make rules` measures two of the kit's rules on the drawn core (build/layout/det_core.gds, from
+`make layout`) with tools/ihp_rules.py: LU.b (every part of an N+ area outside a well within
+20 µm of a contacted pSD-PWell tie) and the wide-line space rules of Metal1 to Metal5 and
+TopMetal2. It prints the worst tie distance, the violations and the least space each rule meets.
+The script is stricter than the kit's deck on LU.b, which flags an N+ area only where no part of
+it comes within an octagonal 20 µm of a tie.
+
+`make crossings` runs each block's shortest bench at the corner crossings (crossings/crossings.toml,
+outside signoff/ so that CI does not run it) and the two mismatch runs, then writes
+doc/crossings.md with tools/crossings.py. It takes about 40 CPU-minutes on two cores;
+`make crossings CROSS_BENCHES=cw CROSS_CORNERS=ff_wcs_hot` runs a part.
+
 ## Layout of the project
 
 - ip/: the blocks, one SPICE subcircuit a file, sizes with reasons beside the devices
 - benches/: the benches (decks), with lerset_front.inc (source, supply, bias, inputs, loads)
 - tools/lerset_meas.py: the waveform measurements; tests/test_measure.py its tests
+- tools/ihp_rules.py: LU.b and wide-line space on a GDS; tests/test_ihp_rules.py its tests
+- tools/crossings.py: the crossings table; tests/test_crossings.py its tests, on tests/cases/crossings/
+- crossings/: the crossing corners and their rows (run by `make crossings`, not by CI)
 - tests/test_netlists.py: the plan's structural rules on the netlists (ports, units, polarity)
 - tests/faults/: planted faults (deliberate test bugs, applied to a copy by signoff)
 - signoff/: the configuration, the locked limits (an unchanged copy) and the pending list
