@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lerset.toml
 
-.PHONY: setup main test signoff pending clean layout layout-png
+.PHONY: setup main test signoff pending layout layout-png rules crossings clean
 
 # Python packages the measurements and tests import; fails clearly where a tool or the kit is missing.
 setup:
@@ -39,6 +39,43 @@ layout:
 # A small picture of the layout for the documents.
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/det_core.gds doc/det_core_layout.png
+
+# The project's own measurement of LU.b and the wide-line space rules on the drawn core
+# (after make layout); both run, and either failing fails the target.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+DET_CORE_GDS := build/layout/det_core.gds
+
+rules:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "rules: PYTHON_EXE (the Python with the klayout module) is not set"; exit 1; }
+	@test -f $(DET_CORE_GDS) || { echo "rules: $(DET_CORE_GDS) is missing (make layout builds it)"; exit 1; }
+	@status=0; \
+	$(KLAYOUT_PYTHON) tools/ihp_rules.py lub $(DET_CORE_GDS) --top det_core || status=1; \
+	$(KLAYOUT_PYTHON) tools/ihp_rules.py spacing $(DET_CORE_GDS) --top det_core || status=1; \
+	exit $$status
+
+# Each block's shortest bench at the corner crossings, and the two mismatch runs, outside CI;
+# writes doc/crossings.md. A partial run names its benches and corners, e.g.
+# make crossings CROSS_BENCHES=cw CROSS_CORNERS=ff_wcs_hot (rows with samples are left out).
+CROSS_CONFIG := crossings/crossings.toml
+CROSS_BENCHES ?= thr_dc cmp_step logic_cells cw s11 strike quiet
+CROSS_CORNERS ?=
+CROSS_JOBS ?= 2
+CROSS_SIM = signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) -j $(CROSS_JOBS) --out build/crossings$(if $(CROSS_CORNERS), --corner $(CROSS_CORNERS) --samples 0)
+comma := ,
+space := $(subst ,, )
+
+# signoff sim exits 1 on a missed row, which the table records; tools/crossings.py fails on a
+# run that gave no value.
+crossings:
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(CROSS_SIM) 2>&1 | tee build/crossings.log; \
+	wall=$$(( $$(date +%s) - start )); \
+	$(PYTHON) tools/crossings.py --config $(CROSS_CONFIG) --values build/crossings/spec/values.csv \
+	  --log build/crossings.log --commit "$$(git describe --always --dirty)" \
+	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --command "$(CROSS_SIM)" --wall "$$wall s" \
+	  --benches $(subst $(space),$(comma),$(strip $(CROSS_BENCHES))) $(if $(CROSS_CORNERS),--corners $(CROSS_CORNERS)) \
+	  --out doc/crossings.md
 
 clean:
 	rm -rf build
