@@ -18,8 +18,8 @@
 .subckt comparator VCC VSS INP INN VBN OUT
 
 * ---- preamp: resistive loads, gain ~6
-XMA1 PA INP TP VSS sg13_lv_nmos w=42u l=1u ng=6 ad=10.08e-12 as=11.68e-12 pd=2.88e-6 ps=24.88e-6
-XMA2 PB INN TP VSS sg13_lv_nmos w=32u l=1u ng=4 ad=7.68e-12 as=9.28e-12 pd=1.92e-6 ps=18.3e-6
+XMA1 PA INP TP VSS sg13_lv_nmos w=42u l=1u ng=21 ad=6.16e-12 as=6.74e-12 pd=12.7e-6 ps=14.8e-6
+XMA2 PB INN TP VSS sg13_lv_nmos w=32u l=1u ng=16 ad=4.64e-12 as=5.22e-12 pd=9.7e-6 ps=11.8e-6
 XMA7 TP VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=16.08e-6
 XRA1 VCC PA VSS rppd w=2u l=38u
 XRA2 VCC PB VSS rppd w=2u l=38u
@@ -63,6 +63,10 @@ XM6 X VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=5 ad=1.64e-12 as=3.56e-12 pd=3.64e-
 * sg13g2_nand2_1 inputs plus 20 fF to VCC/2 in ~0.15 ns after a fast X edge.
 XM8 OUT X VCC VCC sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-6 ps=6.68e-6
 XM9 OUT X VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6
+
+* ---- hysteresis: ~5 uA pulled from PA while OUT is high
+XMH  PA OUT NH VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+XMHS NH VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
 
 * ---- Estimated wire loads on the inner nets (a compact block, ~20-40 um of Metal1-2 each).
 XWT T VSS cparasitic c=5f

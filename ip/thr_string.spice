@@ -21,15 +21,19 @@
 * ~1.6 % per unit, ~0.7 % over the 6 units of the default tap, against 3.1 % from the 18
 * reference and 27 mirror HBT units (DR-2). l = 1.45 um: 32.3 ohm/um body + 2 x 4.4 ohm
 * heads = 56 ohm, half the 4 um unit (w = 4 um, l = 1 um measured 82.3 ohm on the kit model, tt).
-XR1 VREF T1 VSS rppd w=8u l=0.845u
-XR2 T1 T2 VSS rppd w=8u l=0.845u
-XR3 T2 T3 VSS rppd w=8u l=0.845u
-XR4 T3 T4 VSS rppd w=8u l=0.845u
-XR5 T4 T5 VSS rppd w=8u l=0.845u
-XR6 T5 T6 VSS rppd w=8u l=0.845u
-XR7 T6 T7 VSS rppd w=8u l=0.845u
-XR8 T7 T8 VSS rppd w=8u l=0.845u
-XR9 T8 SBOT VSS rppd w=8u l=0.845u
+XR1 VREF T1 VSS rppd w=12u l=0.85u
+XR2 T1 T2 VSS rppd w=12u l=0.85u
+XR3 T2 T3 VSS rppd w=12u l=0.85u
+XR4 T3 T4 VSS rppd w=12u l=0.85u
+XR5 T4 T5 VSS rppd w=12u l=0.85u
+XR6 T5 T6 VSS rppd w=12u l=0.85u
+XR7 T6 T7 VSS rppd w=12u l=0.85u
+XR8 T7 T8 VSS rppd w=12u l=0.85u
+XR9 T8 T9 VSS rppd w=12u l=0.85u
+XR10 T9 T10 VSS rppd w=12u l=0.85u
+XR11 T10 T11 VSS rppd w=12u l=0.85u
+XR12 T11 T12 VSS rppd w=12u l=0.85u
+XR13 T12 SBOT VSS rppd w=12u l=0.85u
 
 * ---- C_SB across the string, 36.5 um square cap_cmim ~2.0 pF: a 0.3 pC strike on the
 * reference collectors pulls SBOT by ~0.15 V at most (0.3 pC / 2 pF, hand estimate; bench
@@ -60,15 +64,15 @@ XIS1  S1  S1B VCC VSS sg13g2_inv_1
 * A tap change dips V_REF - V_TAP by < 0.3 mV below the lower tap (same bench).
 * NMOS W = 1 um, L = 0.13 um: minimum-ish, it adds little junction C to the taps.
 * Level 1, TH0 = 0: T4 -> NA, T6 -> NB
-XMNA0 T5 S0B NA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPA0 T5 S0  NA VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNB0 T7 S0B NB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPB0 T7 S0  NB VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNA0 T8 S0B NA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA0 T8 S0  NA VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNB0 T10 S0B NB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPB0 T10 S0  NB VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Level 1, TH0 = 1: T5 -> NA, T8 -> NB
-XMNA1 T6 S0  NA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPA1 T6 S0B NA VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNB1 T8 S0  NB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPB1 T8 S0B NB VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNA1 T9 S0  NA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA1 T9 S0B NA VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNB1 T12 S0  NB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPB1 T12 S0B NB VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Level 2, TH1 = 0: NA -> VTAP; TH1 = 1: NB -> VTAP
 XMNV0 NA S1B VTAP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPV0 NA S1  VTAP VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -91,9 +95,9 @@ XMDUM VSS VREF VSS VSS sg13_lv_nmos w=1.1u l=2.5u ng=1 as=0.374p ad=0.374p ps=2.
 XWVR VREF VSS cparasitic c=10f
 XWSB SBOT VSS cparasitic c=10f
 XWVT VTAP VSS cparasitic c=20f
-XWT7 T7 VSS cparasitic c=3f
-XWT5 T5 VSS cparasitic c=3f
-XWT6 T6 VSS cparasitic c=3f
+XWT10 T10 VSS cparasitic c=3f
+XWT12 T12 VSS cparasitic c=3f
+XWT9 T9 VSS cparasitic c=3f
 XWT8 T8 VSS cparasitic c=3f
 XWNA NA VSS cparasitic c=3f
 XWNB NB VSS cparasitic c=3f
