@@ -4,8 +4,10 @@
 .subckt det_core VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP
 
 * ---- shared load node V_L
-* 8 x 7.4 pF: C_VL scales with the detector current (350 uA), each square under MIM.g's 75 um
+* R_L ~0.31 kohm carries the four paths' 350 uA: load drop ~0.2 V with R_C*I_C at slow_cold
 XRL VCC VL VSS rppd w=4u l=4.5u
+* C_VL 8 x 7.4 pF to VCC, not VSS: V_L follows a supply step with the comparators' own rail,
+* and still holds against a strike's rectified current. Each square stays under MIM.g's 75 um.
 XCVL1 VL VCC cap_cmim w=70u l=70u
 XCVL2 VL VCC cap_cmim w=70u l=70u
 XCVL3 VL VCC cap_cmim w=70u l=70u
@@ -16,12 +18,15 @@ XCVL7 VL VCC cap_cmim w=70u l=70u
 XCVL8 VL VCC cap_cmim w=70u l=70u
 
 * ---- bias mirror QB, 28 units
+* R_BQ = R_B/2 and C_BQ = 2 (C_S + C_base): a mirror strike moves every base with one time constant
 XRBQ IBIAS BQ VSS rppd w=2u l=13.7u
 XCBQ BQ VSS cap_cmim w=39u l=39u
+* V_BB bypass 4 x 7.4 pF
 XCBB1 IBIAS VSS cap_cmim w=70u l=70u
 XCBB2 IBIAS VSS cap_cmim w=70u l=70u
 XCBB3 IBIAS VSS cap_cmim w=70u l=70u
 XCBB4 IBIAS VSS cap_cmim w=70u l=70u
+* 28 units: the threshold carries the reference-to-QB ratio, 0.1*sqrt(1/28 + 1/28)
 XQB1 IBIAS BQ VSS VSS npn13G2 Nx=1
 XQB2 IBIAS BQ VSS VSS npn13G2 Nx=1
 XQB3 IBIAS BQ VSS VSS npn13G2 Nx=1
@@ -52,10 +57,15 @@ XQB27 IBIAS BQ VSS VSS npn13G2 Nx=1
 XQB28 IBIAS BQ VSS VSS npn13G2 Nx=1
 
 * ---- output path 1
+* R_B ~3.6 kohm: the three through C_S set the match's R_p at X
 XRB1  IBIAS B1 VSS rppd w=1u l=13.7u
+* C_S 1.1 pF, ~15x the 14 bases with their drawn wiring
 XCS1  X B1 cap_cmim w=27.1u l=27.1u
+* R_C 1.07 kohm at 70 uA: R_C*I_C ~75 mV, offset sigma ~2.4 mV against 28 reference units
 XRC1  VL OUT1 VSS rppd w=2u l=7.96u
+* C_C 0.40 pF: tau_C ~0.43 ns, short so that a strike opposing the tone still peaks
 XCC1  VL OUT1 cap_cmim w=16.3u l=16.3u
+* 14 separate units: the kit draws each instance's area with 10 % sigma
 XQ1_1 OUT1 B1 VSS VSS npn13G2 Nx=1
 XQ1_2 OUT1 B1 VSS VSS npn13G2 Nx=1
 XQ1_3 OUT1 B1 VSS VSS npn13G2 Nx=1
@@ -112,6 +122,7 @@ XQ3_13 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 
 * ---- reference path, 28 units
+* R_C and C_C from two output units each: V_REF = V_OUT at zero power, same tau_C
 XRBR  IBIAS BR VSS rppd w=2u l=13.7u
 XCRB  BR VSS cap_cmim w=39u l=39u
 XRCR1 VL VREF VSS rppd w=2u l=7.96u
@@ -148,6 +159,7 @@ XQR_27 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_28 SBOT BR VSS VSS npn13G2 Nx=1
 
 * ---- comparator-bias sink, 4 units
+* R_BC = 3.5 R_B and C_BC = (C_S + C_base)*4/14: same base time constant as the paths
 XRBC IBIAS BC VSS rppd w=1u l=48.6u
 XCBC BC VSS cap_cmim w=14.8u l=14.8u
 XQC_1 ICMP BC VSS VSS npn13G2 Nx=1

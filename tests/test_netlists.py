@@ -1,9 +1,9 @@
 """Structure of the hand-written blocks: the rules of the plan that no simulation shows.
 
 Architecture, section 3 fixes each block's ports and their order; section 2 (Design review
-DR-1) makes each output path nine separate npn13G2 units of Nx = 1 (the reference path 18,
-for the threshold's spread, DR-2); DR-11 fixes the
-comparators' polarity in the top. A subcircuit of the project's own never carries m=.
+DR-1) makes each path separate npn13G2 units of Nx = 1: 14 an output path, 28 in the reference
+and in the mirror, for the threshold's spread (DR-2). DR-11 fixes the comparators' polarity in
+the top. A subcircuit of the project's own never carries m=.
 """
 
 import re
@@ -76,7 +76,7 @@ def test_no_multiplier_on_own_subcircuits(name):
             assert not re.search(r"(?i)\bm\s*=", line), f"m= on an own subcircuit: {line}"
 
 
-def test_each_detector_path_is_nine_separate_unit_devices():
+def test_each_detector_path_is_separate_unit_devices():
     _, body = subckt("det_core")
     units = instances(body, "npn13G2")
     by_collector = {}
@@ -86,11 +86,11 @@ def test_each_detector_path_is_nine_separate_unit_devices():
         assert not re.search(r"(?i)\bm\s*=", line), f"m= on an HBT unit: {line}"
         by_collector.setdefault(words[1].upper(), []).append(words)
     for node in ("OUT1", "OUT2", "OUT3"):
-        assert len(by_collector.get(node, [])) == 9, f"{node}: {len(by_collector.get(node, []))} units"
-    # The reference path has 18 units at the same current a unit (its R_C is half an output's).
-    assert len(by_collector.get("SBOT", [])) == 18
-    # The mirror QB (collector = IBIAS = V_BB) has 27 units, the ICMP sink 4.
-    assert len(by_collector.get("IBIAS", [])) == 27
+        assert len(by_collector.get(node, [])) == 14, f"{node}: {len(by_collector.get(node, []))} units"
+    # The reference path has 28 units at the same current a unit (its R_C is half an output's).
+    assert len(by_collector.get("SBOT", [])) == 28
+    # The mirror QB (collector = IBIAS = V_BB) has 28 units, the ICMP sink 4.
+    assert len(by_collector.get("IBIAS", [])) == 28
     assert len(by_collector.get("ICMP", [])) == 4
     # Each path's nine units share one base, and each path has its own base.
     bases = {node: {w[2].upper() for w in by_collector[node]} for node in ("OUT1", "OUT2", "OUT3", "SBOT")}
