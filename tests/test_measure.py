@@ -116,7 +116,7 @@ def test_window_outside_file_fails(tmp_path, capsys):
 def test_file_and_vdd_from_environment(tmp_path, capsys, monkeypatch):
     t = np.linspace(0, 100 * NS, 101)
     write(tmp_path / "quiet.dat", {"time": t, "flag": t * 0 + 0.3, "vtap": t * 0 + 0.9,
-                                   "out1": t * 0 + 0.95, "out2": t * 0 + 0.95, "out3": t * 0 + 0.95})
+                                   "vref": t * 0 + 0.96, "out1": t * 0 + 0.95, "out2": t * 0 + 0.95, "out3": t * 0 + 0.95})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     argv = ["quiet", "--t-from", "0", "--t-to", "50n", "--t-late", "60n", "--ripple-from", "30n"]
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
@@ -133,7 +133,7 @@ def strike_file(tmp_path, flag_cross=65 * NS, raw=((64e-9, 70e-9), (64.5e-9, 69e
     t = np.linspace(0, 120 * NS, 2401)
     # vtap dips linearly from 1.0 V to 0.9 V at 70 ns and back by 80 ns
     vtap = 1.0 - 0.1 * np.clip(1 - np.abs(t - 70 * NS) / (10 * NS), 0, None)
-    cols = {"time": t, "flag": ramp(t, flag_cross), "vtap": vtap}
+    cols = {"time": t, "flag": ramp(t, flag_cross), "vtap": vtap, "vref": t * 0 + 1.03}
     for k, (tr, tf) in enumerate(raw, start=1):
         cols[f"raw{k}"] = raw_scale[k - 1] * pulse(t, tr, tf)
     for k, level in enumerate(outs, start=1):
@@ -157,7 +157,9 @@ def test_strike_figures(tmp_path, capsys):
     d = dict(figs)
     assert rc == 0
     assert [n for n, _ in figs] == ["flag_delay_ns", "vtap_min_v", "overdrive_mvns", "raw_min_frac",
-                                    "raw_skew_ns", "raw_width_ns", "event_frac"]
+                                    "raw_skew_ns", "raw_width_ns", "event_frac", "peak_mv", "tap_mv"]
+    assert float(d["peak_mv"]) == pytest.approx(50.0, abs=1e-6)      # least: 1.03 - 0.98
+    assert float(d["tap_mv"]) == pytest.approx(30.0, abs=1e-6)       # vref - vtap before 60 ns
     assert float(d["raw_min_frac"]) == pytest.approx(1.0)
     assert float(d["flag_delay_ns"]) == pytest.approx(5.0, abs=1e-6)
     assert float(d["vtap_min_v"]) == pytest.approx(0.9, abs=1e-9)
@@ -361,7 +363,7 @@ def test_det_ref_three_paths(tmp_path, capsys):
 def test_quiet_margin_worst_path_first_and_last(tmp_path, capsys):
     t = np.linspace(0, 600 * NS, 6001)
     for order in ((0.92, 0.95, 0.96), (0.96, 0.95, 0.92)):
-        cols = {"time": t, "vtap": t * 0 + 0.9,
+        cols = {"time": t, "vtap": t * 0 + 0.9, "vref": t * 0 + 0.95,
                 "flag": np.where(t > 550 * NS, 1.2, 0.0)}
         for k, o in enumerate(order, start=1):
             cols[f"out{k}"] = o + 0.005 * np.sin(2 * np.pi * t / (50 * NS))
@@ -381,7 +383,8 @@ def quiet_file(tmp_path, amps=(0.001, 0.003, 0.002), levels=(0.92, 0.93, 0.94), 
     deep 30 mV swing on out1 from 100 to 200 ns that only the margin may see."""
     t = np.linspace(0, 560 * NS, 56001)
     s = np.sin(2 * np.pi * f * t)
-    cols = {"time": t, "vtap": 0.9 + vtap_amp * s, "flag": np.where(t > 535 * NS, 1.2, 0.0)}
+    cols = {"time": t, "vtap": 0.9 + vtap_amp * s, "vref": t * 0 + 0.95,
+            "flag": np.where(t > 535 * NS, 1.2, 0.0)}
     for k in (1, 2, 3):
         cols[f"out{k}"] = levels[k - 1] + amps[k - 1] * s
     cols["out1"] = cols["out1"] + np.where((t > 100 * NS) & (t < 200 * NS), 0.015 * s, 0.0)
@@ -399,7 +402,8 @@ def test_quiet_ripple_is_peak_to_peak_of_the_worst_path(tmp_path, capsys):
         d = dict(figs)
         assert rc == 0
         assert [n for n, _ in figs] == ["vote_peak_frac", "margin_mv", "ripple_mv", "ripple_share",
-                                        "late_flag_frac"]
+                                        "level_mv", "tap_mv", "late_flag_frac"]
+        assert float(d["tap_mv"]) == pytest.approx(50.0, abs=1e-6)
         assert float(d["ripple_mv"]) == pytest.approx(6.0, rel=1e-3)
         # margin: out1's 16 mV swing before 200 ns (20 - 1 - 15 at most) sets the least
         want_margin = 20 - 15 - amps[0] * 1e3
@@ -556,3 +560,45 @@ def test_ngspice_rc_end_to_end(tmp_path, capsys):
     z = 1e3 + 1 / (1j * 2 * np.pi * 2.2e9 * 1e-12)
     rc, figs = run(["s11", "--file", str(tmp_path / "rc_ac.dat")], capsys)
     assert rc == 0 and float(figs[0][1]) == pytest.approx(lm.s11_db(z, 50), abs=1e-3)
+
+
+# ---------------------------------------------------------------- period-mean envelope
+
+F0 = 2.2e9
+
+
+def envelope_waves(heights, ripple=0.005, base=0.010):
+    """vref - out_k = base + ripple * sin(2 pi f0 t) + a 4 ns flat pulse of heights[k] at 60 ns
+    with 1 ns edges; vref 1.0 V."""
+    t = np.arange(0, 100 * NS, 1 / F0 / 50)
+    pulse = np.clip(np.minimum(t - 60 * NS, 66 * NS - t) / NS, 0, 1)
+    cols = {"vref": t * 0 + 1.0, "vtap": t * 0 + 0.97}
+    for k, h in enumerate(heights, start=1):
+        cols[f"out{k}"] = 1.0 - (base + ripple * np.sin(2 * np.pi * F0 * t) + h * pulse)
+    return lm.Waves("time", t, cols, "x")
+
+
+def test_period_mean_removes_the_carrier():
+    w = envelope_waves((0.040, 0.040, 0.040))
+    # 10 mV level + 40 mV pulse: 50 mV; the raw peak with ripple would read 55 mV
+    assert lm.smoothed_peak_mv(w, 55 * NS, 75 * NS, F0, min) == pytest.approx(50.0, abs=0.2)
+    _, y = lm.period_mean(w.t, w["vref"] - w["out1"], 20 * NS, 50 * NS, F0)
+    assert np.ptp(y) < 0.2e-3
+
+
+def test_smoothed_peak_picks_the_worst_path_in_both_orders():
+    for heights in ((0.020, 0.040, 0.060), (0.060, 0.040, 0.020)):
+        w = envelope_waves(heights)
+        assert lm.smoothed_peak_mv(w, 55 * NS, 75 * NS, F0, min) == pytest.approx(30.0, abs=0.2)
+        assert lm.smoothed_peak_mv(w, 55 * NS, 75 * NS, F0, max) == pytest.approx(70.0, abs=0.2)
+
+
+def test_period_mean_refuses_a_window_under_two_periods():
+    w = envelope_waves((0.04, 0.04, 0.04))
+    with pytest.raises(lm.MeasError, match="two periods"):
+        lm.smoothed_peak_mv(w, 60 * NS, 60 * NS + 1.5 / F0, F0, min)
+
+
+def test_tap_is_vref_less_vtap():
+    w = envelope_waves((0.04, 0.04, 0.04))
+    assert lm.tap_mv(w, 10 * NS, 50 * NS) == pytest.approx(30.0, abs=1e-9)

@@ -310,6 +310,33 @@ def ripple_share(ripple, margin):
     return ripple / margin
 
 
+def period_mean(t, y, a, b, f0, per_period=64):
+    """y averaged over one carrier period, on a uniform grid over [a, b]: the envelope that a
+    comparator far slower than f0 sees. Needs at least two periods in the window."""
+    period = 1.0 / f0
+    if b - a < 2 * period:
+        raise MeasError(f"period mean: window [{a:g}, {b:g}] s is under two periods of {f0:g} Hz")
+    u = np.arange(a, b, period / per_period)
+    yu = np.interp(u, t, y)
+    kernel = np.ones(per_period) / per_period
+    return u[per_period - 1:], np.convolve(yu, kernel, mode="valid")
+
+
+def smoothed_peak_mv(w, a, b, f0, worst):
+    """Period-mean peak of vref - out_k over [a, b] in mV; worst picks over the paths (min for
+    the strike's least response, max for the quiet tone's highest level)."""
+    a, b = window(w, a, b, "smoothed peak")
+    peaks = [float(np.max(period_mean(w.t, w.real("vref") - w.real(f"out{k}"), a, b, f0)[1]))
+             for k in PATHS]
+    return worst(peaks) / 1e-3
+
+
+def tap_mv(w, a, b):
+    """Time mean of vref - vtap over [a, b], in mV: the string's tap."""
+    a, b = window(w, a, b, "tap_mv")
+    return float(tmean(*clip(w.t, w.real("vref") - w.real("vtap"), a, b))) / 1e-3
+
+
 def step_mv(w, name, a, b):
     """(rise, fall) of a node over [a, b] from its value at a, in mV."""
     a, b = window(w, a, b, f"{name} steps")
@@ -401,6 +428,8 @@ def bench_strike(w, o):
             ("raw_width_ns", raw_width_ns(w, vdd, t0, wd))]
     if "event" in w:
         figs.append(("event_frac", event_frac(w, vdd, t0, wd)))
+    figs += [("peak_mv", smoothed_peak_mv(w, t0, t0 + wd, o.f0, min)),
+             ("tap_mv", tap_mv(w, t0 - 20 / o.f0, t0))]
     return figs
 
 
@@ -469,6 +498,8 @@ def bench_quiet(w, o):
             ("margin_mv", margin),
             ("ripple_mv", ripple),
             ("ripple_share", ripple_share(ripple, margin)),
+            ("level_mv", smoothed_peak_mv(w, o.t_from, o.t_to, o.f0, max)),
+            ("tap_mv", tap_mv(w, o.t_from, o.t_to)),
             ("late_flag_frac", late_flag_frac(w, vdd, o.t_late))]
 
 
@@ -493,12 +524,12 @@ def bench_offset(w, o):
 # name: (function, scale, [(option, default or None if required)]); an option named --t-hits
 # takes a comma-separated list
 BENCHES = {
-    "strike": (bench_strike, "time", [("--t-strike", None), ("--window", "40n")]),
+    "strike": (bench_strike, "time", [("--t-strike", None), ("--window", "40n"), ("--f0", "2.2g")]),
     "strike_phase": (bench_strike_phase, "time", [("--t-strike", None), ("--window", "30n")]),
     "det_out": (bench_det_out, "time", [("--t-hits", None), ("--t-late", None), ("--window", "20n")]),
     "det_ref": (bench_det_ref, "time", [("--t-hit", None), ("--t-late", None), ("--window", "20n")]),
     "quiet": (bench_quiet, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None),
-                                    ("--ripple-from", None)]),
+                                    ("--ripple-from", None), ("--f0", "2.2g")]),
     "bias_strike": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "tap_step": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "vstep": (bench_vstep, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),

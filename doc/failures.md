@@ -124,6 +124,30 @@ lowers the effective threshold; the string was raised ~1.6x to keep the cold flo
 corners flagged at phi = pi (tt 2.31, slow_hot 3.20, fast_hot 1.80, slow_cold 2.41,
 fast_cold 1.76 ns) and quiet held at fast_cold and slow_cold. Kept.
 
+**Attempt 3 first overshot: no quiet margin at fast_hot.** With the 2:1 preamp the built-in
+offset came to 30 mV at -40 C and 44 mV at 85 C (cmp_step), larger than n*V_T*ln 2, and the
+whole-circuit run on the extracted core failed bias_strike, tap_step and vstep at fast_hot and
+slow_hot. Cause: measured against the comparator's own trip point, the quiet margin at
+fast_hot was 2.3 mV. The tap scales with the resistor corner (+-10 %) and the offset does not,
+so a large offset on a large tap spreads the effective threshold across the corners. Fix: a
+linear fit of the five corners' quiet levels, strike peaks, tap and offset gave the balance at
+a ~34 mV tap and a ~15 mV offset at 27 C; every quiet row and every strike row then held at the
+five corners (schematic comparator, extracted core).
+
+**Preamp ratio set by unequal fingers.** 44 um in 4 fingers against 32 um in 4 fingers gave a
+27 mV offset at tt, 42 um in 6 fingers 11 mV, where n*V_T*ln r predicts ~10 mV for both.
+Cause: the kit's narrow-width shift of V_T differs between 7, 8 and 11 um fingers. Fix: 21
+against 16 fingers of 2 um: 12.4 / 15.4 / 18.1 mV at -40 / 27 / 85 C.
+
+**Low taps under the quiet floor.** With the string at 5 mV a unit and taps of 5-8 units, the
+lowest tap tripped every comparator at fast_cold (tap_step). Fix: 13 units of ~3.4 mV with
+taps at 8, 9, 10 (default) and 12 units.
+
+**Raw flags under 2 ns at slow_hot.** At the balance the strike opposing the tone gave raw flags
+of 1.76 ns at slow_hot (project row >= 2 ns). Fix: ~5 uA of hysteresis current into the preamp
+while OUT is high: 2.26 ns. It acts only after a trip, so the trip points and the quiet rows
+are unchanged.
+
 **Comparator too slow for the short strike at phi = pi.** The first cut's comparator took
 3.8-4.6 ns for a 10 mV step, and at slow_cold it missed a 13 mV*ns strike pulse. Cause: at
 rest the input sits 20-40 mV past the trip, so the mirror-loaded stage is saturated (D2 0.33 V
