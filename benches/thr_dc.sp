@@ -1,18 +1,20 @@
 thr_dc: threshold string taps, V_REF - V_TAP at each TH1:TH0 setting, and VTAP settling
 * The string sits as in the whole circuit: VREF fed through a reference R_C (rppd, as in
-* det_core, ~0.5 kohm, with its C_C) from a node at vdd - 0.16 V standing for V_L; SBOT sunk by
-* 18 npn13G2 units mirrored from a 90 uA bench current (5 uA each), as det_core's reference
-* path. TH1:TH0 come through kit inverters (real edges); VTAP carries three comparator INP
+* det_core, two 1.07 kohm units in parallel, with its two C_C) from a node at vdd - 0.11 V
+* standing for V_L; SBOT sunk by 28 npn13G2 units mirrored from a 140 uA bench current (5 uA
+* each), as det_core's reference path. TH1:TH0 come through kit inverters (real edges); VTAP carries three comparator INP
 * gates as 3 x 0.15 pF.
 * Sequence of TH1:TH0: 10 (0-200 ns), 00 (200-400), 01 (400-600), 11 (600-800), 10 (800-1000).
 VSUP VCC 0 {vdd}
 * ---- V_L stand-in and the reference R_C / C_C (det_core's reference column)
-VVL VLN 0 {vdd-0.16}
-XRC VLN VREF 0 rppd w=4u l=7.4u
-XCC VLN VREF cap_cmim w=38.3u l=38.3u
-* ---- Reference current: 18 diode units carry 90 uA, 18 sink units mirror it from SBOT
-IB VCC BB 90u
-XCBB BB 0 cap_cmim w=81.6u l=81.6u
+VVL VLN 0 {vdd-0.11}
+XRC1 VLN VREF 0 rppd w=2u l=7.96u
+XRC2 VLN VREF 0 rppd w=2u l=7.96u
+XCC1 VLN VREF cap_cmim w=16.3u l=16.3u
+XCC2 VLN VREF cap_cmim w=16.3u l=16.3u
+* ---- Reference current: 28 diode units carry 140 uA, 28 sink units mirror it from SBOT
+IB VCC BB 140u
+XCBB BB 0 cap_cmim w=70u l=70u
 XQB1 BB BB 0 0 npn13G2 Nx=1
 XQB2 BB BB 0 0 npn13G2 Nx=1
 XQB3 BB BB 0 0 npn13G2 Nx=1
@@ -31,6 +33,16 @@ XQB15 BB BB 0 0 npn13G2 Nx=1
 XQB16 BB BB 0 0 npn13G2 Nx=1
 XQB17 BB BB 0 0 npn13G2 Nx=1
 XQB18 BB BB 0 0 npn13G2 Nx=1
+XQB19 BB BB 0 0 npn13G2 Nx=1
+XQB20 BB BB 0 0 npn13G2 Nx=1
+XQB21 BB BB 0 0 npn13G2 Nx=1
+XQB22 BB BB 0 0 npn13G2 Nx=1
+XQB23 BB BB 0 0 npn13G2 Nx=1
+XQB24 BB BB 0 0 npn13G2 Nx=1
+XQB25 BB BB 0 0 npn13G2 Nx=1
+XQB26 BB BB 0 0 npn13G2 Nx=1
+XQB27 BB BB 0 0 npn13G2 Nx=1
+XQB28 BB BB 0 0 npn13G2 Nx=1
 * ammeter: the string's current
 VAM SBOT SC 0
 XQR1 SC BB 0 0 npn13G2 Nx=1
@@ -51,6 +63,16 @@ XQR15 SC BB 0 0 npn13G2 Nx=1
 XQR16 SC BB 0 0 npn13G2 Nx=1
 XQR17 SC BB 0 0 npn13G2 Nx=1
 XQR18 SC BB 0 0 npn13G2 Nx=1
+XQR19 SC BB 0 0 npn13G2 Nx=1
+XQR20 SC BB 0 0 npn13G2 Nx=1
+XQR21 SC BB 0 0 npn13G2 Nx=1
+XQR22 SC BB 0 0 npn13G2 Nx=1
+XQR23 SC BB 0 0 npn13G2 Nx=1
+XQR24 SC BB 0 0 npn13G2 Nx=1
+XQR25 SC BB 0 0 npn13G2 Nx=1
+XQR26 SC BB 0 0 npn13G2 Nx=1
+XQR27 SC BB 0 0 npn13G2 Nx=1
+XQR28 SC BB 0 0 npn13G2 Nx=1
 * ---- Tap select through kit inverters (PWL gives each inverter the complement, 100 ps edges)
 VD1 D1 0 PWL(0 0 200n 0 200.1n {vdd} 600n {vdd} 600.1n 0)
 VD0 D0 0 PWL(0 {vdd} 400n {vdd} 400.1n 0 800n 0 800.1n {vdd})
@@ -64,7 +86,7 @@ XCL2 VTAP 0 cap_cmim w=10u l=10u
 XCL3 VTAP 0 cap_cmim w=10u l=10u
 .tran 0.1n 1000n 0 0.2n
 .control
-save v(vref) v(vtap) v(sbot) v(bb) i(vam) v(xdut.t6)
+save v(vref) v(vtap) v(sbot) v(bb) i(vam) v(xdut.t10)
 run
 let thr = v(vref) - v(vtap)
 meas tran thr10a avg thr from=180n to=200n
@@ -76,8 +98,8 @@ meas tran isb avg i(vam) from=980n to=1000n
 meas tran vref10 avg v(vref) from=980n to=1000n
 meas tran vsb10 avg v(sbot) from=980n to=1000n
 meas tran vbb10 avg v(bb) from=980n to=1000n
-* the mux carries no DC current: VTAP equals its tap (default tap T6)
-meas tran vt6 avg v(xdut.t6) from=980n to=1000n
+* the mux carries no DC current: VTAP equals its tap (default tap T10)
+meas tran vt10 avg v(xdut.t10) from=980n to=1000n
 * settling of VTAP after each change, counted from the select PWL edge: the last time VTAP is
 * more than 1 mV from its value at the end of that setting
 meas tran vf1 avg v(vtap) from=380n to=400n
@@ -135,7 +157,7 @@ let vref_v = vref10
 let sbot_v = vsb10
 let vbe_v = vbb10
 let rtap10_ohm = thr10/isb
-let mux_offset_uv = (vt6 - vf4)*1e6
+let mux_offset_uv = (vt10 - vf4)*1e6
 let settle_10_00_ns = s1
 let settle_00_01_ns = s2
 let settle_01_11_ns = s3
