@@ -1,26 +1,171 @@
-Cases from the second review of the plan
-========================================
+Design review table
+===================
 
-Cases raised by reading the plan and the specification, each checked here with the shortest
-simulation that shows it. Figures come from the ``signoff run`` of the landing that resolved
-them (schematic netlists).
+Each finding of the plan's design reviews is listed below with the bench, row, test or run that
+covers it and the figure it gave. Unless a line names another run, figures come from the
+``signoff run signoff/lerset.toml`` of this landing (2026-12-23), on det_core extracted from its
+layout (capacitance only) with the other blocks as schematics, over the corners tt, slow_cold,
+fast_hot, slow_hot and fast_cold. Design failures met on the way are in the failures note
+(doc/failures.md).
 
-1. A strike on the comparator-bias HBTs (ICMP)
+1. Review of the plan (DR-1 to DR-12)
+-------------------------------------
+
+The first table covers the twelve findings of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 20 40 33
+
+   * - id
+     - finding
+     - covered by
+     - figure, status
+   * - DR-1
+     - HBT matching
+     - tests/test_netlists.py (separate Nx = 1 units, 14 a path, 28 in the reference and in
+       QB, no m=); rows offset_p1..3 (offset bench, 40 samples, tt); core_offset in
+       signoff/det_core.toml (det_core alone, extracted)
+     - mean ± 3σ within −7.74 … +7.34 mV (limit ±10); σ 1.76–2.45 mV, so the stretch row
+       (≤ 2 mV) is missed on paths 1 and 2 and listed
+   * - DR-2
+     - threshold on one unit
+     - row thr_mv (offset bench, 40 samples, default tap now 34 mV, ±13 % as before)
+     - 31.56 … 36.58 mV (29.5 … 38.5); held
+   * - DR-3
+     - V_L dips under a strike
+     - row vtap_min, now the worst over the eight phases of strike_phase (R3-8)
+     - 0.806 V at slow_cold, φ = 0 (floor + 50 mV = 0.73 V); held
+   * - DR-4
+     - VTAP lags VREF
+     - row nbr_dip (det_out, each output struck in turn)
+     - ≤ 2.37 mV (≤ 5); held
+   * - DR-5
+     - reference base and mirror recover slower
+     - rows bias_strike_raw, det_ref_raw
+     - raw peak ≤ 3.7e-4 of VDD on the mirror strike, ≤ 2.5e-4 on the reference strike; held
+   * - DR-6
+     - no room in the threshold window cold
+     - rows quiet, quiet_mc, quiet_margin; the threshold window (doc/window.md); crossing
+       quiet_mc at fast_cold (doc/crossings.md)
+     - vote ≤ 4.0e-5 of VDD at every corner and in 10 samples; margin at the pins ≥ 14.2 mV;
+       the margin to the comparator's own trip point is given in the window page
+   * - DR-7
+     - hot strike too short for the comparator
+     - row flag_delay; rows strike_raw_width and strike_raw_width_mc; cmp_step (block bench)
+     - flag 3.44 ns at slow_hot, φ = π; raw flags ≥ 2.26 ns (≥ 2.06 ns in the samples). The
+       overdrive budget of 60 mV·ns is not met (listed): the strike at φ = π is short
+   * - DR-8
+     - CW row at fast_hot, coil match
+     - rows cw_diff, s11
+     - CW ≥ 5.24 mV (≥ 2); S11 −26.8 … −14.2 dB (≤ −8); held. The step-up on the extracted
+       core is 3.0–3.2 against 3.4–3.9 (listed)
+   * - DR-9
+     - latch loses strikes during CLR
+     - logic_cells bench on the kit-cell latch; row event_set
+     - EVENT ≥ 0.9991 of VDD after the strike at every corner; the SystemVerilog logic is the
+       next issue's
+   * - DR-10
+     - stays-low rows pass on a dead circuit
+     - rows det_out_late, det_ref_late, quiet_late, bias_strike_late, icmp_strike_late,
+       tap_step_late, vstep_late; strike_charge
+     - late flag ≥ 0.999 of VDD on every stays-low bench at every corner; charge
+       0.2995–0.2999 pC; held
+   * - DR-11
+     - comparator polarity
+     - tests/test_netlists.py; rows det_out_raw, det_ref_raw; fault cmp1_inputs_swapped
+     - the swapped-input fault fails det_ref_raw; held
+   * - DR-12
+     - CI time
+     - the CI run of this landing
+     - under 30 min on 8 cores (the closing note of the landing gives the run's time)
+
+2. Cases from the second review of the plan
+-------------------------------------------
+
+Both cases of the second review are closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 20 40 33
+
+   * - case
+     - finding
+     - covered by
+     - figure, status
+   * - 1
+     - a strike on the comparator-bias HBTs (ICMP)
+     - bench icmp_strike, rows icmp_strike_raw and icmp_strike_late; cmp_bias holds ICMP with
+       10 pF to VCC and VBN with 3 pF
+     - raw peak ≤ 1.7e-4 of VDD at every corner; held
+   * - 2
+     - the strike and offset rows on the extracted core
+     - signoff/lerset.toml gives det_core its layout key, so every whole-circuit bench
+       simulates the core extracted from the GDS that ``make layout`` builds in the same CI
+       run; a missing GDS fails
+     - flag_delay, flag_delay_mc and offset_p1..3 above are extracted figures; closed
+
+3. Review of the first landing (R3-1 to R3-10)
 -----------------------------------------------
 
-The four ICMP units in the detector core bias all three comparators through one PMOS diode, so
-a charge drawn from their collectors would move every comparator at once, and the vote can't
-help. Fixed: cmp_bias holds ICMP with 10 pF to VCC (a 0.3 pC strike then moves the PMOS gate by
-about 30 mV) and VBN with 3 pF. Kept as the project's bench icmp_strike, which draws 0.3 pC
-from the ICMP collectors under the tone, with rows icmp_strike_raw (no raw flag: peak at most
-2.1e-4 of VDD over the three corners) and icmp_strike_late (a later 30 mV LNA strike still
-raises the vote).
+The last table covers the review of the first landing.
 
-2. The strike and offset rows on the extracted core
-----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 7 20 40 33
 
-The specification asks for the strike row and the offset rows on the extracted detector core,
-while the project's configuration judges schematics until the core is drawn. Not built yet: the
-core has no layout. The rule is written into the pending entry det_core_layout: once det_core is
-drawn, the strike and offset benches behind the locked rows run on its extracted netlist, built
-in the same CI run, and fail where it is missing.
+   * - id
+     - finding
+     - covered by
+     - figure, status
+   * - R3-1
+     - the strike is flagged only at a favourable phase
+     - strike and strike20 at φ = π (the locked rows); bench strike_phase, row phase_delay
+       (eight phases, every corner)
+     - flag within 1.61–3.44 ns at all 40 phase-corner runs; fixed by the design changes in
+       doc/failures.md (more units, shorter τ_C, a comparator whose trip falls with
+       temperature)
+   * - R3-2
+     - no strike margin at slow_hot
+     - slow_hot and fast_cold are CI corners; doc/window.md
+     - flag 3.44 ns at slow_hot, φ = π; the strike's margin over the effective threshold is in
+       the window page
+   * - R3-3
+     - a dead comparator passes every row
+     - rows strike_raw, strike_raw_width, strike_raw_skew and their 10-sample twins; det_out
+       strikes each output in turn
+     - least raw peak ≥ 0.997 of VDD, width ≥ 2.26 ns, skew ≤ 0.046 ns (samples: ≥ 0.9997,
+       ≥ 2.06 ns, ≤ 0.45 ns); a comparator with INP tied to VSS failed strike_raw in a
+       scratch copy of the earlier circuit, run once when the rows were written
+   * - R3-4
+     - a fast supply droop sets EVENT
+     - bench vstep, rows vstep_raw, vstep_vote, vstep_late; C_VL returned to VCC; cmp_step's
+       supply step
+     - raw peak ≤ 6.7e-3 of VDD for ±0.1 V in 1 ns at every corner; held
+   * - R3-5
+     - capacitors over the kit's MIM area
+     - C_VL and C_BB as 70 µm units; drc in signoff/det_core.toml
+     - DRC clean; held
+   * - R3-6
+     - shortening τ_C alone cannot open the window
+     - attempt 2 in doc/failures.md
+     - τ_C halved gained 3–4 mV of strike peak, not enough alone; taken with the other levers
+   * - R3-7
+     - the ripple is at f0
+     - quiet bench: ripple_mv (peak to peak of OUT − VTAP at the pins) and row ripple_share
+     - ripple 7.5–12.2 mV, 0.29–0.86 of the pin margin against the budget of 0.25: not met,
+       listed with its reason
+   * - R3-8
+     - vtap_min read at the phase where V_L dips least
+     - row vtap_min on strike_phase (worst of eight phases); C_VL 59 pF for 350 µA
+     - 0.806 V (≥ 0.73); held
+   * - R3-9
+     - a tie ring around the HBT array cannot meet LU.b
+     - each cell's p+ ring contacted to VSS from the parent (layout/det_core.tcl);
+       ``make rules`` (tools/ihp_rules.py lub) in CI
+     - every N+ area within 2.10 µm of a tie (limit 20 µm); held
+   * - R3-10
+     - a separate bypass cell cannot reach V_L
+     - C_VL and C_BB inside the drawn core; the ICMP hold stays in cmp_bias; lvs in
+       signoff/det_core.toml
+     - LVS match; held

@@ -92,35 +92,35 @@ failed, and the sign-off tool voided the run. Fix: literal times, with every hit
 ## Strike opposing the tone (phi = pi) and the five corners
 
 Figures in this section come from `signoff sim` runs of the strike bench at phi = pi, one corner
-each, on the design branch of this landing; "smoothed" means V_REF - V_OUT1 averaged over one
-carrier period, read from the bench's wave file. Schematic netlists unless said otherwise.
+each, on the design branch of this landing. "Smoothed" means V_REF - V_OUT1 averaged over one
+carrier period, read from the bench's wave file. Netlists are schematic unless said otherwise.
 
 **The first cut flags no strike opposing the tone.** tt, fast_hot, slow_cold and slow_hot gave
-no voted flag (tt: overdrive above the tap 0.5 mV*ns). Cause: the tone cancels part of the
+no voted flag (overdrive above the tap 0.5 mV*ns at tt). Cause: the tone cancels part of the
 strike's envelope, and with R_C*I_C ~ 42 mV the response at 85 C lies under the tap that the
 cold quiet floor needs. The three attempts below are the record that the plan asks for.
 
 **Attempt 1: R_C*I_C raised to ~75 mV with more units.** 14 units a path, 28 in the reference
 and 28 in QB (offset sigma ~ R_C*I_C*0.1*sqrt(1/14 + 1/28)), string tap ~36 mV at tt. Smoothed
 strike peak / tap: fast_cold 76.5 / 33.3 mV, slow_cold 72.1 / 38.7, tt 48.1 / 35.8,
-fast_hot 34.2 / 33.0, slow_hot 32.4 / 38.3; voted flag only at the two cold corners. The quiet
+fast_hot 34.2 / 33.0, slow_hot 32.4 / 38.3. Only the two cold corners flagged. The quiet
 margin at fast_cold was 14.2 mV (3 sigma of offsets + 5 mV guard ~ 13 mV), so the tap could not
 come down. Cause: normalised to R_C*I_C at each corner, the fast_cold floor needs a tap of
-~0.47 of it and the slow_hot strike allows ~0.33; the path offsets scale with R_C*I_C, so more
+~0.47 of it and the slow_hot strike allows ~0.33. The path offsets scale with R_C*I_C, so more
 units alone can't close that gap.
 
 **Attempt 2: tau_C halved (C_C 0.75 -> 0.40 pF).** Smoothed peaks rose by 3-4 mV (tt 51.4,
 fast_hot 37.2, slow_hot 36.0 mV) while the f0 ripple at fast_cold rose from 9.5 to 14.2 mV
-peak to peak and its quiet margin fell to 13.6 mV; still no flag at tt and the hot corners.
+peak to peak and its quiet margin fell to 13.6 mV. tt and the hot corners still gave no flag.
 Cause: the strike's area above the CW level barely depends on C_C (design review R3-6).
 
 **Attempt 3: a threshold that falls with temperature.** rppd is the specification's resistor
-for the loads and the string, and the alternatives do not help anyway: an rhigh string has a
--2300 ppm/K coefficient, but its process spread (+-25 % against rppd's +-10 %) cancels it at
-the locked corners, which pair wcs with 85 C and bcs with -40 C. Taken instead: the comparator's
-preamp pair is 2:1 (64 um against 32 um), which in weak inversion gives a built-in offset of
-about n*V_T*ln 2, proportional to absolute temperature and free of the resistor corner, that
-lowers the effective threshold; the string was raised ~1.6x to keep the cold floor. All five
+for the loads and the string, and the alternatives would not help anyway. An rhigh string has
+a -2300 ppm/K coefficient, but its process spread (+-25 % against rppd's +-10 %) cancels it at
+the locked corners, which pair wcs with 85 C and bcs with -40 C. Instead the comparator's preamp
+pair was made 2:1 (64 um against 32 um). In weak inversion that gives a built-in offset of
+about n*V_T*ln 2, proportional to absolute temperature and free of the resistor corner, which
+lowers the effective threshold. The string was raised ~1.6x to keep the cold floor. All five
 corners flagged at phi = pi (tt 2.31, slow_hot 3.20, fast_hot 1.80, slow_cold 2.41,
 fast_cold 1.76 ns) and quiet held at fast_cold and slow_cold. Kept.
 
@@ -132,7 +132,7 @@ fast_hot was 2.3 mV. The tap scales with the resistor corner (+-10 %) and the of
 so a large offset on a large tap spreads the effective threshold across the corners. Fix: a
 linear fit of the five corners' quiet levels, strike peaks, tap and offset gave the balance at
 a ~34 mV tap and a ~15 mV offset at 27 C; every quiet row and every strike row then held at the
-five corners (schematic comparator, extracted core).
+five corners (comparator as schematic, det_core extracted).
 
 **Preamp ratio set by unequal fingers.** 44 um in 4 fingers against 32 um in 4 fingers gave a
 27 mV offset at tt, 42 um in 6 fingers 11 mV, where n*V_T*ln r predicts ~10 mV for both.
@@ -140,13 +140,13 @@ Cause: the kit's narrow-width shift of V_T differs between 7, 8 and 11 um finger
 against 16 fingers of 2 um: 12.4 / 15.4 / 18.1 mV at -40 / 27 / 85 C.
 
 **Low taps under the quiet floor.** With the string at 5 mV a unit and taps of 5-8 units, the
-lowest tap tripped every comparator at fast_cold (tap_step). Fix: 13 units of ~3.4 mV with
+lowest tap tripped every comparator at fast_cold (tap_step bench). Fix: 13 units of ~3.4 mV with
 taps at 8, 9, 10 (default) and 12 units.
 
 **Raw flags under 2 ns at slow_hot.** At the balance the strike opposing the tone gave raw flags
 of 1.76 ns at slow_hot (project row >= 2 ns). Fix: ~5 uA of hysteresis current into the preamp
-while OUT is high: 2.26 ns. It acts only after a trip, so the trip points and the quiet rows
-are unchanged.
+while OUT is high, which gave 2.26 ns. It acts only after a trip, so the trip points and the
+quiet rows are unchanged.
 
 **Comparator too slow for the short strike at phi = pi.** The first cut's comparator took
 3.8-4.6 ns for a 10 mV step, and at slow_cold it missed a 13 mV*ns strike pulse. Cause: at
@@ -154,7 +154,7 @@ rest the input sits 20-40 mV past the trip, so the mirror-loaded stage is satura
 from its trip point) and recovers at ~0.15 V/ns, through a follower that charges the mirror
 gates from 5 uA. Doubling every current gained only 0.5 ns. Fix: a resistively loaded preamp
 (gain ~5, 5 kohm loads from VCC) ahead of the stage, whose pair then shrinks to 8 um / 0.5 um,
-with smaller mirror and follower devices; the preamp also carries the offset of attempt 3.
+with smaller mirror and follower devices. The preamp also carries the offset of attempt 3.
 
 **Supply step sets every comparator (design review R3-4).** Fix: C_VL returns to VCC instead
 of VSS, so V_L, the outputs, VREF and VTAP move with the comparators' own supply on a fast step,
@@ -163,9 +163,10 @@ while C_VL still holds V_L against a strike's rectified current.
 **The drawn core detunes the input match.** With det_core extracted, S11 at tt fell from
 -22.3 to -4.8 dB and the base swing from 17.9 to 11.8 mV at -35 dBm (cw bench). Cause: the
 base nets of the common-centroid columns carry 61-68 fF of wiring each (8 fF estimated), which
-appears at X through the 1.1 pF C_S legs: 169 fF more at X, the L-match's shunt arm over-tuned.
-Fix: C_X (160 fF) removed from the core and L_B 13.5 -> 12.5 nH, swept on the extracted core:
-S11 -22.8 / -24.4 / -14.2 dB, step-up 3.17 / 3.04 / 3.19 (tt / slow_cold / fast_hot).
+appears at X through the 1.1 pF C_S legs. X carried 169 fF more, which over-tuned the
+L-match's shunt arm. Fix: C_X (160 fF) removed from the core and L_B 13.5 -> 12.5 nH, swept on
+the extracted core. S11 is -22.8 / -24.4 / -14.2 dB and the step-up 3.17 / 3.04 / 3.19
+(tt / slow_cold / fast_hot).
 
 ## det_core layout
 
