@@ -34,7 +34,7 @@ BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a
 VAC EMF EMF0 dc 0 ac {ac_mag}
 RS EMF RF_IN 50
 
-* Bias: a bench current of 135 uA into the IBIAS pin (from the bench supply).
+* Bias: a bench current of 140 uA into the IBIAS pin (from the bench supply).
 IB VS IBIAS {ibias}
 
 * Digital inputs through kit inverters (real CMOS edges and drive; TH = NOT the source): TH1:0 = 10,

@@ -1,9 +1,7 @@
-* lerset_top: the whole lerset_sensor IP as the benches .include it (never listed as a cell).
-* Ports (architecture, section 3): VCC VSS RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT
-*   RF_IN  50 ohm, DC-free (the LNA's DC block is outside)
-*   IBIAS  bench current into the pin, 135 uA (27 mirror units at 5 uA)
-*   TH1:0  threshold tap select (10 = default, ~30 mV); CLR clears EVENT on its rising edge
-*   RAW1..3 the comparators' raw flags; FLAG the 2-of-3 vote; EVENT the sticky latch
+* ============================================================================
+* lerset_top.spice  the whole lerset_sensor IP, included by the benches
+* ============================================================================
+* IBIAS takes 140 uA (28 mirror units at 5 uA). TH1:0 = 10 is the default tap (~34 mV).
 .subckt lerset_top VCC VSS RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT
 * Off-core base coil into the detector's RF node X.
 XCOIL RF_IN X VSS base_coil
