@@ -116,3 +116,21 @@ def test_partial_run_refuses_values_outside_it(tmp_path):
 def test_partial_run_of_an_unknown_corner(tmp_path):
     code, page = generate(tmp_path, "one_case.csv", extra=["--corners", "nokit_corner"])
     assert code == 2 and page is None
+
+
+@pytest.mark.parametrize("order", [(5.2, 1.9, 4.0), (4.0, 1.9, 5.2), (1.9, 5.2, 4.0)])
+def test_values_for_each_path_keep_the_worst(tmp_path, order):
+    lines = (CASES / "good.csv").read_text().splitlines()
+    kept = [l for l in lines if not l.startswith("cw_diff,hot_lv,")]
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(kept + [f"cw_diff,hot_lv,{v},mV,schematic" for v in order]) + "\n")
+    rows = crossings.read_config(CASES / "mini.toml")[1]
+    got = crossings.read_values(values, rows)
+    assert got[("cw_diff", "hot_lv", 0)][0] == pytest.approx(1.9)
+
+
+def test_worst_of_a_two_sided_row():
+    row = {"min": 29.5, "max": 38.5}
+    assert crossings.worse(row, 30.0, 38.2) == 38.2
+    assert crossings.worse(row, 38.2, 30.0) == 38.2
+    assert crossings.worse(row, 28.0, 38.2) == 28.0

@@ -47,7 +47,8 @@ def read_config(path):
 
 
 def read_values(path, rows):
-    """{(row, corner, sample or 0): (value, netlist)} from signoff's values.csv."""
+    """{(row, corner, sample or 0): (value, netlist)} from signoff's values.csv; a figure printed
+    for each path comes as consecutive lines, and the worst of them is kept."""
     by_name = {row["name"]: row for row in rows}
     try:
         with open(path, newline="") as f:
@@ -57,7 +58,7 @@ def read_values(path, rows):
     if not table or table[0] != HEADER:
         raise CrossingsError(f"{path}: header is not {','.join(HEADER)}")
 
-    values = {}
+    values, last = {}, None
     for number, line in enumerate(table[1:], start=2):
         where = f"{path}, line {number}"
         if len(line) != len(HEADER):
@@ -83,10 +84,22 @@ def read_values(path, rows):
         if unit != row.get("unit", unit):
             raise CrossingsError(f"{where}: unit {unit!r}, the row says {row['unit']!r}")
         key = (name, corner, sample)
-        if key in values:
+        if key in values and key != last:
             raise CrossingsError(f"{where}: a second value for {name} at {place}")
+        if key in values:
+            value = worse(row, values[key][0], value)
         values[key] = (value, netlist)
+        last = key
     return values
+
+
+def worse(row, a, b):
+    """The value of a figure printed per path (consecutive lines of one row at one place) that
+    is worst against the row's limit: the lower for a min, the higher for a max, and for two
+    bounds the one nearer or further outside a bound."""
+    def slack(v):
+        return min(v - row.get("min", -math.inf), row.get("max", math.inf) - v)
+    return a if slack(a) <= slack(b) else b
 
 
 def read_reasons(path):

@@ -6,12 +6,12 @@ The run it comes from is the following.
 
 | run | |
 |---|---|
-| date | 2026-12-23 22:47 UTC |
-| commit | d11f7a3 |
-| command | `signoff sim crossings/crossings.toml cw -j 2 --out build/crossings --corner ff_wcs_hot --samples 0` |
-| wall time | 13 s |
+| date | 2026-12-24 00:03 UTC |
+| commit | db23cea |
+| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 8 --out build/crossings` |
+| wall time | 381 s |
 | netlists | schematic |
-| scope | partial run: cw at ff_wcs_hot |
+| scope | partial run: thr_dc, cmp_step, logic_cells, cw, s11, strike, quiet at the rows' own corners |
 
 ## 1. Corners
 
@@ -32,14 +32,53 @@ The crossings of process, passives, supply and temperature, and the two locked c
 
 Each figure below is one nominal run at the corner, judged against the limit of the row named in the second column.
 
-| row | source | limit | unit | ff_wcs_hot |
-|---|---|---|---|---|
-| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 4.047 pass |
+| row | source | limit | unit | fast_hot_lv | slow_cold_hv | ff_wcs_hot | ff_wcs_cold | ss_bcs_hot | ss_bcs_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| thr_tap10 | project row thr_mv: V_REF - V_TAP at the default tap, nominal | 29.5 to 38.5 | mV | 31.15 pass | 36.73 pass | 36.18 pass | 36.66 pass | 31.15 pass | 31.7 pass |
+| cmp_step10 | budget: 10 mV step at the pins to OUT at vdd/2 | ≤ 5 | ns | 3.292 pass | 3.33 pass | 3.447 pass | 3.119 pass | 3.585 pass | 3.179 pass |
+| cmp_full30 | budget: 2 ns of 30 mV gives a full swing | ≥ 0.8 | of VDD | 1.001 pass | 1.004 pass | 1.001 pass | 1.004 pass | 1.004 pass | 1.004 pass |
+| cmp_rest | bench level: OUT low at -20 mV before the 30 mV pulse | ≤ 0.2 | of VDD | 9.479e-05 pass | 3.302e-08 pass | 8.074e-05 pass | 3.056e-07 pass | 2.073e-06 pass | 3.405e-08 pass |
+| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 5.2 pass | 13.18 pass | 6.122 pass | 13.07 pass | 5.191 pass | 11.11 pass |
+| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -14.4 pass | -25.09 pass | -26.7 pass | -24.33 pass | -14.41 pass | -15.22 pass |
+| logic_one_raw | bench level: one raw flag raises no FLAG | ≤ 0.2 | of VDD | 0.001326 pass | 0.0009506 pass | 0.001084 pass | 0.00108 pass | 0.001179 pass | 0.001198 pass |
+| logic_two_raw | bench level: two raw flags raise FLAG | ≥ 0.8 | of VDD | 1.02 pass | 1.019 pass | 1.015 pass | 1.02 pass | 1.02 pass | 1.021 pass |
+| logic_set | bench level: FLAG sets EVENT | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
+| logic_clear | bench level: a CLR pulse clears EVENT | ≤ 0.2 | of VDD | 4.36e-06 pass | 2.38e-09 pass | 4.36e-06 pass | 2.957e-08 pass | 8.432e-08 pass | 2.38e-09 pass |
+| logic_set_in_clr | bench level: FLAG during a held CLR keeps EVENT (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
+| logic_set_at_edge | bench level: FLAG at CLR's rising edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
+| logic_set_early | bench level: FLAG 0.3 ns before CLR's edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
+| logic_set_late | bench level: FLAG 0.3 ns after CLR's edge (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
+| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.52 pass | 2.171 pass | 2.943 pass | 2.017 pass | 2.89 pass | 1.991 pass |
+| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.8686 pass | 1.059 pass | 0.8312 pass | 0.8195 pass | 0.8692 pass | 1.097 pass |
+| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 3.87 pass | 3.064 pass | 2.663 pass | 3.219 pass | 4.012 pass | 3.158 pass |
+| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.02469 pass | 0.01122 pass | 0.03402 pass | 0.01068 pass | 0.02931 pass | 0.01448 pass |
+| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 2.319 **miss** | 35.19 **miss** | 0.9023 **miss** | 33.47 **miss** | 2.539 **miss** | 34.27 **miss** |
+| event_set | project row event_set: EVENT holds the strike (DR-9) | ≥ 0.8 | of VDD | 0.999 pass | 0.9992 pass | 0.9991 pass | 0.999 pass | 0.9991 pass | 0.9992 pass |
 
 ## 3. Mismatch runs
 
-This run holds no mismatch row.
+Each row below holds fixed-seed mismatch samples at one locked corner, and passes when every sample lies within the limit.
+
+| row | source | corner | samples | least | greatest | limit | unit | result |
+|---|---|---|---|---|---|---|---|---|
+| flag_delay_mc | locked row flag_delay_mc: 10 fixed-seed mismatch samples | slow_hot | 10 |  |  | ≤ 20 | ns | no value in 10 of 10 samples |
+| quiet_mc | locked row quiet_mc: 500 ns of tone, 10 fixed-seed mismatch samples | fast_cold | 10 | 1.145e-05 | 1.235e-05 | ≤ 0.2 | of VDD | pass |
+| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP at the comparator pins (DR-6) | fast_cold | 10 | 8.466 | 15.83 | ≥ 5 | mV | pass |
+| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 1.008 | 1.013 | ≥ 0.8 | of VDD | pass |
 
 ## 4. Summary
 
-1 of 1 cases pass.
+117 of 124 cases pass.
+
+The cases that miss their row's limit are the following.
+
+- overdrive at fast_hot_lv: 2.319 mV*ns against ≥ 60
+- overdrive at slow_cold_hv: 35.19 mV*ns against ≥ 60
+- overdrive at ff_wcs_hot: 0.9023 mV*ns against ≥ 60
+- overdrive at ff_wcs_cold: 33.47 mV*ns against ≥ 60
+- overdrive at ss_bcs_hot: 2.539 mV*ns against ≥ 60
+- overdrive at ss_bcs_cold: 34.27 mV*ns against ≥ 60
+
+The runs below gave no value.
+
+- flag_delay_mc at slow_hot (10 of 10 samples): 5 of 10 runs gave no value: at slow_hot sample 2, flag_delay_ns has no value: its measure found nothing, or it is not one finite real number; see build/crossings/spec/strike/slow_hot_sample_2/run.log
