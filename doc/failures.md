@@ -148,6 +148,16 @@ of 1.76 ns at slow_hot (project row >= 2 ns). Fix: ~5 uA of hysteresis current i
 while OUT is high, which gave 2.26 ns. It acts only after a trip, so the trip points and the
 quiet rows are unchanged.
 
+**Strike opposing the tone missed in mismatch at slow_hot (crossing, open).** `make crossings`
+ran flag_delay_mc at slow_hot (10 samples, phi = pi, det_core extracted) and 5 of 10 samples
+gave no voted flag. The least path's period-mean peak was 26.5-32.3 mV (33.5 mV nominal) and
+the tap 34.1-37.3 mV, so about 12 mV over the effective threshold. That is too little for the
+comparators on a pulse this short at ss, 1.08 V and 85 C. Raising the preamp loads from 5 to
+7.5 kohm (more gain into the second stage) changed nothing (still 5 of 10). Lowering the tap
+would take the same millivolts from the quiet margin at fast_hot and fast_cold, which is
+8.0-8.5 mV. Cause: the window at phi = pi is ~24 mV where both sides need ~29 mV (doc/window.md).
+Not fixed, and listed.
+
 **Comparator too slow for the short strike at phi = pi.** The first cut's comparator took
 3.8-4.6 ns for a 10 mV step, and at slow_cold it missed a 13 mV*ns strike pulse. Cause: at
 rest the input sits 20-40 mV past the trip, so the mirror-loaded stage is saturated (D2 0.33 V
