@@ -49,7 +49,8 @@ The first table covers the twelve findings of the plan's review.
      - rows quiet, quiet_mc, quiet_margin; the threshold window (doc/window.md); crossing
        quiet_mc at fast_cold (doc/crossings.md)
      - vote ≤ 4.0e-5 of VDD at every corner and in 10 samples; margin at the pins ≥ 14.2 mV;
-       the margin to the comparator's own trip point is given in the window page
+       quiet_mc at fast_cold in the crossings ≤ 1.3e-5; the margin to the comparator's own trip
+       point (8.0–11.6 mV) misses the plan's 3σ + 5 mV guard, listed
    * - DR-7
      - hot strike too short for the comparator
      - row flag_delay; rows strike_raw_width and strike_raw_width_mc; cmp_step (block bench)
@@ -128,8 +129,8 @@ The last table covers the review of the first landing.
    * - R3-2
      - no strike margin at slow_hot
      - slow_hot and fast_cold are CI corners; doc/window.md
-     - flag 3.44 ns at slow_hot, φ = π; the strike's margin over the effective threshold is in
-       the window page
+     - flag 3.44 ns at slow_hot, φ = π; but flag_delay_mc at slow_hot in the crossings gave no
+       flag in 5 of 10 samples: open, listed, with the window analysis in doc/window.md
    * - R3-3
      - a dead comparator passes every row
      - rows strike_raw, strike_raw_width, strike_raw_skew and their 10-sample twins; det_out

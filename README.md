@@ -89,6 +89,11 @@ the comparator pins is 0.23–0.26 mV rms, an estimate from .noise at the quiesc
 has no periodic noise analysis). The f0 ripple is 0.29–0.86 of the pin margin against a budget
 of 0.25, which is listed as unmet.
 
+The crossings (`make crossings`, doc/crossings.md, outside CI) pass at the supply and passive
+crossings and in quiet_mc at fast_cold, but flag_delay_mc at slow_hot gives no voted flag in 5 of
+10 mismatch samples. The threshold window at φ = π is narrower than the offsets' spread there
+(doc/window.md), and the case is listed as open.
+
 The stretch rows gate nothing. The 20 mV strike raises no voted flag at any corner. The offset σ
 is 2.24 / 2.45 / 1.76 mV on paths 1 to 3 against 2 mV. The comparator's random offset σ is
 1.82 mV against 1.33 mV.
