@@ -50,11 +50,12 @@ The first table covers the twelve findings of the plan's review.
        quiet_mc at fast_cold (doc/crossings.md)
      - vote ≤ 4.0e-5 of VDD at every corner and in 10 samples; margin at the pins ≥ 14.2 mV;
        quiet_mc at fast_cold in the crossings ≤ 1.3e-5; the margin to the comparator's own trip
-       point (8.0–11.6 mV) misses the plan's 3σ + 5 mV guard, listed
+       point (8.0–11.6 mV) misses the plan's 3σ + 5 mV guard (14.0 mV), listed
    * - DR-7
      - hot strike too short for the comparator
      - row flag_delay; rows strike_raw_width and strike_raw_width_mc; cmp_step (block bench)
-     - flag 3.44 ns at slow_hot, φ = π; raw flags ≥ 2.26 ns (≥ 2.06 ns in the samples). The
+     - flag 3.44 ns at slow_hot, φ = π; raw flags ≥ 2.26 ns at the corners, one sample at tt
+       1.34 ns (listed). The
        overdrive budget of 60 mV·ns is not met (listed): the strike at φ = π is short
    * - DR-8
      - CW row at fast_hot, coil match
@@ -135,8 +136,8 @@ The last table covers the review of the first landing.
      - a dead comparator passes every row
      - rows strike_raw, strike_raw_width, strike_raw_skew and their 10-sample twins; det_out
        strikes each output in turn
-     - least raw peak ≥ 0.997 of VDD, width ≥ 2.26 ns, skew ≤ 0.046 ns (samples: ≥ 0.9997,
-       ≥ 2.06 ns, ≤ 0.45 ns); a comparator with INP tied to VSS failed strike_raw in a
+     - least raw peak ≥ 0.997 of VDD, width ≥ 2.26 ns, skew ≤ 0.046 ns (samples: ≥ 0.985,
+       1.34 ns in one of ten, listed, ≤ 0.46 ns); a comparator with INP tied to VSS failed strike_raw in a
        scratch copy of the earlier circuit, run once when the rows were written
    * - R3-4
      - a fast supply droop sets EVENT

@@ -57,8 +57,8 @@ The figures below come from `signoff run signoff/lerset.toml`, run on 2026-12-23
 landing (the run that `.ci/run` makes). det_core is simulated **extracted** from its layout
 (capacitance only); the coil, string, comparators, bias and logic are schematics. The run ends
 SIGNOFF OPEN: every binding row that has a bench is met at the five corners. Still open are
-the model, the logic and its flow (not built yet), one budget row and four stretch rows, all on
-the pending list (signoff/pending). det_core's own configuration,
+the model, the logic and its flow (not built yet), the ripple budget row, the raw-flag width in
+the samples and four stretch rows, all on the pending list (signoff/pending). det_core's own configuration,
 `signoff run signoff/det_core.toml`, ends SIGNOFF PASS with DRC clean, LVS matched and its
 offset row met.
 
@@ -67,7 +67,7 @@ The binding rows are listed first, each at the five corners.
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | voted flag after a 30 mV strike opposing the tone (flag_delay, main_tt) | ≤ 20 ns | 2.39 ns | 2.32 ns | 2.54 ns | 3.44 ns | 1.79 ns |
-| the same, 10 mismatch samples at tt (flag_delay_mc) | ≤ 20 ns | 2.29–2.62 ns | | | | |
+| the same, 10 mismatch samples at tt (flag_delay_mc) | ≤ 20 ns | 2.23–2.59 ns | | | | |
 | 0.3 pC on each output: least struck raw flag (det_out_raw) | ≥ 0.8 VDD | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 VDD | 1.1e-4 | 1.5e-4 | 1.0e-4 | 1.7e-4 | 8.4e-5 |
 | 0.3 pC on the reference: raw flags (det_ref_raw) | ≤ 0.2 VDD | 1.5e-4 | 2.2e-4 | 2.5e-4 | 2.2e-4 | 1.1e-4 |
@@ -80,8 +80,9 @@ The binding rows are listed first, each at the five corners.
 
 The project's own rows of the same run follow. The eight phases of the strike (strike_phase)
 flag within 1.61–3.44 ns at every corner. VTAP stays at or above 0.806 V during a strike (≥ 0.73).
-The raw flags are at least 2.26 ns wide (≥ 2.06 ns in the samples) with at most 0.45 ns of
-skew. The threshold at the default tap is 31.6–36.6 mV (3σ of 40, limit 29.5–38.5). The
+The raw flags are at least 2.26 ns wide at the five corners, with at most 0.46 ns of skew. In
+the 10 mismatch samples at tt one raw flag is only 1.34 ns wide (row strike_raw_width_mc, listed),
+though the vote and EVENT rise in every sample. The threshold at the default tap is 31.6–36.6 mV (3σ of 40, limit 29.5–38.5). The
 neighbour dip on an output strike is at most 2.37 mV (≤ 5). No raw flag rises on a ±0.1 V
 supply step in 1 ns, on 0.3 pC drawn from the bias mirror or from the comparator-bias HBTs, or
 while the tap steps, and a later strike raises the vote on every "stays low" bench. The noise at
@@ -96,7 +97,7 @@ crossings and in quiet_mc at fast_cold, but flag_delay_mc at slow_hot gives no v
 
 The stretch rows gate nothing. The 20 mV strike raises no voted flag at any corner. The offset σ
 is 2.24 / 2.45 / 1.76 mV on paths 1 to 3 against 2 mV. The comparator's random offset σ is
-1.82 mV against 1.33 mV.
+1.53 mV against 1.33 mV.
 
 The layout of det_core is shown below (drawn by layout/plot_layout.py from the GDS that
 `make layout` builds).

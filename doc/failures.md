@@ -155,7 +155,7 @@ the tap 34.1-37.3 mV, so about 12 mV over the effective threshold. That is too l
 comparators on a pulse this short at ss, 1.08 V and 85 C. Raising the preamp loads from 5 to
 7.5 kohm (more gain into the second stage) changed nothing (still 5 of 10). Lowering the tap
 would take the same millivolts from the quiet margin at fast_hot and fast_cold, which is
-8.0-8.5 mV. Cause: the window at phi = pi is ~24 mV where both sides need ~29 mV (doc/window.md).
+8.0-8.5 mV. Cause: the window at phi = pi is ~24 mV where both sides need ~28 mV (doc/window.md).
 Not fixed, and listed.
 
 **Comparator too slow for the short strike at phi = pi.** The first cut's comparator took

@@ -35,29 +35,31 @@ the tap does. The table gives both and their difference.
 ## 3. Quiet floor and strike peak
 
 The quiet floor is the tone's period-mean level, half the ripple, three sigma of the offsets
-and a 5 mV guard. The offsets' sigma at tt is 3.2 mV (paths up to 2.45 mV, comparator 1.82 mV,
-threshold 0.84 mV, combined as a root sum of squares), so 3σ is 9.5 mV. The margins in the last
+and a 5 mV guard. The offsets' sigma at tt is 3.0 mV (paths up to 2.45 mV, comparator 1.53 mV,
+threshold 0.84 mV, combined as a root sum of squares), so 3σ is 9.0 mV. The margins in the last
 two columns are taken against the effective threshold, with the level (quiet) and the peak
 (strike) as measured.
 
 | corner | CW (mV) | quiet level (mV) | ripple p-p (mV) | quiet floor (mV) | strike peak (mV) | quiet margin (mV) | strike margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 8.0 | 8.1 | 9.4 | 27.3 | 45.2 | 10.3 | 26.8 |
-| slow_cold | 13.0 | 13.2 | 11.1 | 33.3 | 68.9 | 10.7 | 45.0 |
-| fast_hot | 5.2 | 5.3 | 8.3 | 24.0 | 32.0 | 8.5 | 18.2 |
-| slow_hot | 6.1 | 6.2 | 7.5 | 24.5 | 33.5 | 11.6 | 15.7 |
-| fast_cold | 11.1 | 11.3 | 12.2 | 31.9 | 65.8 | 8.0 | 46.5 |
+| tt | 8.0 | 8.1 | 9.4 | 26.8 | 45.2 | 10.3 | 26.8 |
+| slow_cold | 13.0 | 13.2 | 11.1 | 32.8 | 68.9 | 10.7 | 45.0 |
+| fast_hot | 5.2 | 5.3 | 8.3 | 23.5 | 32.0 | 8.5 | 18.2 |
+| slow_hot | 6.1 | 6.2 | 7.5 | 24.0 | 33.5 | 11.6 | 15.7 |
+| fast_cold | 11.1 | 11.3 | 12.2 | 31.4 | 65.8 | 8.0 | 46.5 |
 
 ## 4. Reading
 
 Every corner flags the strike opposing the tone and stays quiet on the tone, in the corner runs
 and in the 10 mismatch samples at tt. The quiet margin to the comparators' trip point is
-8.0–11.6 mV, which is 2.5–3.6 σ of the offsets. The full floor, which adds half the ripple
+8.0–11.6 mV, which is 2.7–3.9 σ of the offsets. The full floor, which adds half the ripple
 and the 5 mV guard, lies above the effective threshold at every corner, so the window does not
 meet the plan's guard. The comparators' bandwidth filters most of the ripple, which is why the
-quiet rows still hold. The strike margin is least at slow_hot (15.7 mV, about 5 σ).
+quiet rows still hold. The strike margin is least at slow_hot (15.7 mV, about 5 σ), and in the crossings 5 of 10
+mismatch samples there gave no voted flag, so the comparators need more than that on a pulse
+this short.
 
 Quiet margin and strike margin trade one for one as the tap moves. Their sum, about 24 mV at
 the weakest pair of corners (fast_cold quiet, slow_hot strike), is the window. It would need
-about 29 mV to give both sides 3σ, the guard and a few millivolts of comparator overdrive. The
+about 28 mV to give both sides 3σ, the guard and a few millivolts of comparator overdrive. The
 levers that were tried and what each gave are recorded in doc/failures.md.
