@@ -11,17 +11,20 @@ IB VS IBIAS 140u
 XDUT VCC 0 X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP det_core
 
 * ---- loads
-* nine 56 ohm units as in the threshold string, so SBOT sits where lerset_top puts it
-XS1 VREF S1 0 rppd w=8u l=1.45u
-XS2 S1 S2 0 rppd w=8u l=1.45u
-XS3 S2 S3 0 rppd w=8u l=1.45u
-XS4 S3 S4 0 rppd w=8u l=1.45u
-XS5 S4 S5 0 rppd w=8u l=1.45u
-XS6 S5 S6 0 rppd w=8u l=1.45u
-XS7 S6 S7 0 rppd w=8u l=1.45u
-XS8 S7 S8 0 rppd w=8u l=1.45u
-XS9 S8 SBOT 0 rppd w=8u l=1.45u
-* ICMP held near the cmp_bias PMOS diode's gate
+* thirteen 24 ohm units as in the threshold string, so SBOT sits where lerset_top puts it
+XS1 VREF S1 0 rppd w=12u l=0.85u
+XS2 S1 S2 0 rppd w=12u l=0.85u
+XS3 S2 S3 0 rppd w=12u l=0.85u
+XS4 S3 S4 0 rppd w=12u l=0.85u
+XS5 S4 S5 0 rppd w=12u l=0.85u
+XS6 S5 S6 0 rppd w=12u l=0.85u
+XS7 S6 S7 0 rppd w=12u l=0.85u
+XS8 S7 S8 0 rppd w=12u l=0.85u
+XS9 S8 S9 0 rppd w=12u l=0.85u
+XS10 S9 S10 0 rppd w=12u l=0.85u
+XS11 S10 S11 0 rppd w=12u l=0.85u
+XS12 S11 S12 0 rppd w=12u l=0.85u
+XS13 S12 SBOT 0 rppd w=12u l=0.85u
 VIC ICMP 0 {vdd - 0.57}
 * X to VSS through the base coil and the 50 ohm source
 RX X 0 70
