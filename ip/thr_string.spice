@@ -42,7 +42,8 @@ XIS1  S1  S1B VCC VSS sg13g2_inv_1
 * ---- transmission-gate mux
 * Level 1 by TH0: NA = TH0 ? T9 : T8, NB = TH0 ? T12 : T10; level 2 by TH1: VTAP = TH1 ? NB : NA.
 * VTAP sits ~0.2 V under VCC, where the PMOS carries the gate; the NMOS is nearly off there
-* and kept so that the gate conducts at any level.
+* and kept so that the gate conducts at any level. PMOS 4 um: VTAP settles within 1 mV of a new
+* tap in 18-30 ns (thr_dc); 8 um was barely faster, with more junction C and charge injection.
 XMNA0 T8 S0B NA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPA0 T8 S0  NA VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNB0 T10 S0B NB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
