@@ -192,3 +192,33 @@ pitch, each running the whole 560 µm channel, `signoff extract` gave 28 fF from
 long parallel tracks side by side. Fix: each signal track spans only its own drops, the pitch
 is 2.5 µm, and VSS tracks run between X, VREF and the outputs: 1.4 fF or less between any two of
 OUT1..3 and VREF, and no coupling from X to them in the extracted netlist.
+
+## Rows left open after three attempts
+
+Figures in this section come from `signoff sim` runs of the strike bench on a copy of commit
+41d9eed with one change each (det_core extracted, other blocks schematic).
+
+**Narrowest raw flag under 2 ns in one tt sample (strike_raw_width_mc).** In the 10 samples at
+tt the strike opposing the tone gives one raw flag of 1.34 ns (sample 8, the others 2.5-3.8 ns).
+Attempt 1 is the hysteresis above (~5 uA while OUT is high), which brought slow_hot from 1.76 to
+2.26 ns but left sample 8 at 1.34 ns. Attempt 2: the hysteresis sink raised to ~7.5 uA (XMHS
+3 um wide). Sample 8 gave 1.71 ns, and in samples 5, 7 and 10 one raw flag stayed high to the end
+of the run, because the hysteresis then reaches past that path's quiet margin. Attempt 3: the
+default tap lowered to TH1:0 = 01 (~31 mV). Sample 8 gave 2.30 ns, but raw flags in samples 7
+and 10 stayed high after the strike, and the quiet margin at fast_cold would fall from 8.0 to
+about 4.6 mV, under the 5 mV quiet_margin row. Cause: the width is set by how far the strike's
+peak passes the effective threshold, and the window at phi = pi (~24 mV, doc/window.md) leaves
+no room to lower the threshold or widen the hysteresis. Not fixed; the vote and EVENT rise in
+every sample.
+
+**f0 ripple over a quarter of the quiet margin (ripple_share).** The ripple at the comparator
+pins falls as 1/(2*pi*f0*tau_C). Attempt 1, the first cut's tau_C of ~0.86 ns: 9.5 mV peak to
+peak at fast_cold on a 14.2 mV quiet margin (0.67). Attempt 2, tau_C halved to 0.43 ns so that
+the strike opposing the tone is flagged at 85 C: 14.2 mV on 13.6 mV (1.04); after the
+comparator's PTAT trip the design gives 0.29-0.86 over the corners. Attempt 3: an RC low-pass
+between each output and its comparator pin (3 kohm rppd, 100 fF MIM to VCC, ~0.3 ns), which cuts
+the f0 ripple about four times. The smoothed strike peak at slow_hot then fell from 33.5 to
+23.8 mV, only ~6 mV over the effective threshold (the 35.9 mV tap less the 18 mV built-in
+offset), and slow_hot raised no flag (fast_cold still flagged in 2.28 ns). Cause: a quarter of an 8-12 mV margin asks for tau_C of
+~1.7 ns or an equal filter, and either takes the strike's peak at slow_hot below the threshold
+(design review R3-6). Not fixed; the quiet rows hold at every corner and in the samples.
