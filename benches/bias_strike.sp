@@ -1,7 +1,9 @@
-bias_strike: 0.3 pC drawn from the bias mirror QB's collectors (V_BB), then a 30 mV LNA strike (project row bias_strike)
-* Whole circuit on the -35 dBm tone. At 40 ns a double-exponential current (0.3 pC, 20 ps rise,
-* 200 ps fall) is drawn from the bias mirror QB's collectors (V_BB): all bases move alike (common mode, DR-5), so no raw flag may rise. At 80 ns a 30 mV LNA strike shows
-* that the circuit is alive (late_flag_frac, Design review DR-10).
+bias_strike: 0.3 pC from the bias mirror QB, then a 30 mV LNA strike
+* ============================================================================
+* bias_strike.sp  strike on the bias mirror under the tone
+* ============================================================================
+* A hit on QB's collectors moves every base alike, so no raw flag may rise. The LNA strike at
+* 80 ns only shows that the circuit is still alive.
 .include lerset_front.inc
 * The liveness strike may meet the tone in phase: it only shows the circuit alive.
 .param phi=0

@@ -1,30 +1,16 @@
-cmp_step: cmp_bias and three comparators on one VBN; trip point, 10 mV step, 2 ns 30 mV pulse, supply step
-* Block bench for comparator and cmp_bias (architecture, sections 2 and 7).
+cmp_step: cmp_bias and three comparators on one VBN, trip point and steps
+* ============================================================================
+* cmp_step.sp  comparator block bench: trip point, steps, supply step
+* ============================================================================
 * ICMP is sunk by 4 npn13G2 units mirrored from a 4-unit diode fed with 20 uA, as in det_core.
-* Each comparator input is driven through 1 kohm with 1.1 pF to ground (the detector's R_C, C_C).
-* INP is held at VCC - cmoff (0.2 V), INN of comparator 1 carries the events.
+* Each input is driven through 1 kohm and 1.1 pF (the detector's R_C and C_C).
 *
-* The preamp's unequal pair trips the comparator at V(INN) - V(INP) = +voff (~20-30 mV, PTAP),
-* not at 0. A DC sweep of INN first finds that trip point for the corner and sample
-* (vos_dc_mv), voff is set to it, and the transient places every event relative to it
-* (levels as V(INN) - V(INP)):
-*   0-60 ns     voff + 20 mV (OUT low)
-*   60 ns       step to voff - 10 mV at the source   -> t10_ns: INN pin's midpoint to OUT = vdd/2
-*   120 ns      back to voff + 20 mV
-*   180 ns      voff - 30 mV for 2 ns at the pins    -> full30_frac = max V(OUT) / vdd
-*               (the source is pre-emphasised by tau = 1.1 ns so that the pin, behind 1 kohm and
-*               1.1 pF, ramps by 50 mV in 0.3 ns, holds 2 ns, ramps back in 0.3 ns;
-*               ov30_mvns prints the area of the overdrive past voff that the pin actually got)
-*   220-420 ns  slow ramps of INN through the trip, down then up (0.3 mV/ns) -> vos_mv, the
-*               trip point as V(INP) - V(INN) (about -voff; mean of the two crossings, which
-*               cancels the delay; vsplit_mv is their difference, the delay's share)
-*   460-620 ns  VCC stepped +vstep (1 ns), back, -vstep, back, inputs following VCC
-*               -> sup_low_frac: highest of OUT1, OUT2 over VCC; sup_high_frac: lowest OUT3 over VCC
-* Comparators 2 and 3 sit at voff + 20 mV and voff - 20 mV (OUT low, OUT high) as the real VBN load.
-* Each output drives one sg13g2_nand2_1 input and 20 fF.
-* itail_ua, isecond_ua and ipre_ua are comparator 1's tail, second-stage sink and preamp tail
-* device currents with OUT low (schematic names); idd_ua is bias + three comparators + ICMP.
-* input common mode vdd - 0.2 V (the detector outputs); --at cmoff=0.4 runs the 0.68 V floor at 1.08 V
+* The 21 : 16 preamp trips the comparator at V(INN) - V(INP) = +voff, not at 0. A DC sweep
+* finds that trip point for the corner and sample (vos_dc_mv), and every transient event is
+* placed relative to it. The 30 mV pulse's source is pre-emphasised by tau = 1.1 ns so that the
+* pin itself holds 2 ns; ov30_mvns prints the overdrive area the pin actually got.
+* Comparators 2 and 3 sit 20 mV either side of the trip as the real VBN load.
+* --at cmoff=0.4 runs the 0.68 V input floor at 1.08 V.
 .param cmoff=0.2
 .param vcm={vdd-cmoff}
 .param voff=25m
@@ -139,7 +125,7 @@ meas tran tup when v(o1)=vd/2 rise=1 from=220n to=440n
 meas tran tdn when v(o1)=vd/2 fall=1 from=320n to=440n
 meas tran vup find ovd at=tup
 meas tran vdn find ovd at=tdn
-* all three outputs where they should be before the events (polarity, DR-11)
+* all three outputs where they should be before the events (polarity)
 meas tran o2q avg v(o2) from=40n to=58n
 meas tran o3q avg v(o3) from=40n to=58n
 * supply steps: outputs as shares of the moving VCC

@@ -1,7 +1,9 @@
-cw: CW differential output V_REF - V_OUTk at -35 dBm, settled (row cw_diff)
-* Whole circuit (each detector output loaded by its comparator). The tone runs from t = 0; the
-* outputs settle in a few tau_C (~1 ns) and the base bias in ~3 ns, so the mean over the whole
-* carrier periods from 40 ns to 60 ns is the settled response. vb_mv is the base swing of path 1.
+cw: CW differential output V_REF - V_OUTk at -35 dBm, settled
+* ============================================================================
+* cw.sp  CW response of the three paths
+* ============================================================================
+* Outputs settle in a few tau_C and the base bias in ~3 ns, so the mean over whole carrier
+* periods from 40 ns to 60 ns is the settled response.
 .include lerset_front.inc
 .param a_strike=0 t_strike=1
 .save v(xtop.vref) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xdet.b1)

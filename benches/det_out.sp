@@ -1,8 +1,9 @@
-det_out: 0.3 pC drawn from each output path's collectors in turn, then a 30 mV LNA strike (rows det_out_raw, det_out_vote)
-* Whole circuit on the -35 dBm tone. A double-exponential current (0.3 pC, 20 ps rise, 200 ps
-* fall) is drawn from OUT1 at 40 ns, OUT2 at 70 ns and OUT3 at 100 ns: each struck path's raw
-* flag must rise, the vote must not. At 130 ns a 30 mV LNA strike shows that the circuit is
-* alive (late_flag_frac, Design review DR-10).
+det_out: 0.3 pC from each output path's collectors in turn, then a 30 mV LNA strike
+* ============================================================================
+* det_out.sp  strikes on each detector output
+* ============================================================================
+* Each struck path's raw flag must rise and the vote must not. The LNA strike at 130 ns only
+* shows that the circuit is still alive.
 .include lerset_front.inc
 * The liveness strike may meet the tone in phase: it only shows the circuit alive.
 .param phi=0

@@ -1,7 +1,9 @@
-det_ref: 0.3 pC drawn from the reference path's collectors (SBOT), then a 30 mV LNA strike (rows det_ref_raw, det_ref_vote)
-* Whole circuit on the -35 dBm tone. At 40 ns a double-exponential current (0.3 pC, 20 ps rise,
-* 200 ps fall) is drawn from the reference path's collectors (SBOT): VREF, the string and VTAP fall together, so no raw flag and no vote may rise. At 80 ns a 30 mV LNA strike shows
-* that the circuit is alive (late_flag_frac, Design review DR-10).
+det_ref: 0.3 pC from the reference path's collectors, then a 30 mV LNA strike
+* ============================================================================
+* det_ref.sp  strike on the reference path
+* ============================================================================
+* VREF, the string and VTAP fall together, so no raw flag may rise. The LNA strike at 80 ns
+* only shows that the circuit is still alive.
 .include lerset_front.inc
 * The liveness strike may meet the tone in phase: it only shows the circuit alive.
 .param phi=0

@@ -1,7 +1,9 @@
-icmp_strike: 0.3 pC drawn from the comparator-bias HBTs' collectors (ICMP), then a 30 mV LNA strike (project row icmp_strike)
-* Whole circuit on the -35 dBm tone. At 40 ns a double-exponential current (0.3 pC, 20 ps rise,
-* 200 ps fall) is drawn from the comparator-bias HBTs' collectors (ICMP): the bias of all three comparators is hit at once, so no raw flag may rise. At 80 ns a 30 mV LNA strike shows
-* that the circuit is alive (late_flag_frac, Design review DR-10).
+icmp_strike: 0.3 pC from the comparator-bias HBTs, then a 30 mV LNA strike
+* ============================================================================
+* icmp_strike.sp  strike on the comparator bias sink
+* ============================================================================
+* The hit reaches all three comparators' bias at once, so no raw flag may rise. The LNA strike
+* at 80 ns only shows that the circuit is still alive.
 .include lerset_front.inc
 * The liveness strike may meet the tone in phase: it only shows the circuit alive.
 .param phi=0

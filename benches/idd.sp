@@ -1,7 +1,9 @@
-idd: supply current, idle on the -35 dBm tone, from a transient (row idd)
-* Whole circuit, IBIAS counted (the bench current is drawn from the same supply). A failed
-* operating point would show here as a current that is not settled, so the current is averaged
-* from 20 ns to 40 ns of a transient, not read from .op.
+idd: supply current, idle on the -35 dBm tone
+* ============================================================================
+* idd.sp  idle supply current from a transient
+* ============================================================================
+* A failed operating point would leave the circuit unsettled, so the current is averaged over
+* 20-40 ns of a transient rather than read from .op. IBIAS is drawn from the same supply.
 .include lerset_front.inc
 .param a_strike=0 t_strike=1
 .save i(vsup)

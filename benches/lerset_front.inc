@@ -1,12 +1,12 @@
-* lerset_front.inc: the whole-circuit bench front end that every lerset_sensor deck includes.
-* The deck sets a_strike (V, 0 for none) and t_strike (s), and may set phi (the tone's phase at
-* t_strike), p_dbm, ac_mag (the s11 bench), tap_steps and supply_steps. A setting with a default
-* here goes after the include, because the later .param wins.
-*
-* The IP, as transistors (lerset_top and the blocks it instantiates).
+* ============================================================================
+* lerset_front.inc  whole-circuit bench front end
+* ============================================================================
+* The deck sets a_strike (V, 0 for none) and t_strike (s), and may set phi, p_dbm, ac_mag,
+* tap_steps and supply_steps. A setting with a default here goes after the include, because
+* the later .param wins.
 .include ../ip/lerset_top.spice
 .param f0=2.2e9 tau_s=2n p_dbm=-35 ibias=140u
-* Tone amplitude into a matched 50 ohm load: sqrt(2*50*P) (specification, section 2).
+* Tone amplitude into a matched 50 ohm load: sqrt(2*50*P).
 .param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
 
 * Supply through a real source impedance (1 ohm of package and wiring).
@@ -20,7 +20,7 @@ VSUP VS 0 PWL(0 {vdd} 20n {vdd} 21n {vdd+0.1} 40n {vdd+0.1} 60n {vdd} 70n {vdd} 
 .endif
 RSUP VS VCC 1
 
-* RF source: an EMF behind 50 ohm (specification, section 2). The strike,
+* RF source: an EMF behind 50 ohm. The strike,
 * 2*A*exp(-(t-ts)/tau)*sin(2*pi*f0*(t-ts)), starts at a zero crossing of its own carrier at ts;
 * the tone is 2*A_cw*sin(2*pi*f0*(t-ts) + phi). phi = pi opposes the tone to the strike (the tone
 * crosses zero falling as the strike's carrier crosses zero rising), the phase of least response.
@@ -56,7 +56,7 @@ XDCLR CLR CLRA VS 0 sg13g2_inv_1
 
 XTOP VCC 0 RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT lerset_top
 
-* Output loads: 20 fF on each CMOS output (architecture, section 3).
+* Output loads: 20 fF on each CMOS output
 CLR1 RAW1 0 20f
 CLR2 RAW2 0 20f
 CLR3 RAW3 0 20f

@@ -1,5 +1,7 @@
-* lerset_probes.inc: runs the deck's transient and writes the measured nodes to wave.dat in the
-* run folder (plain names, read by tools/lerset_meas.py). Only these nodes are saved.
+* ============================================================================
+* lerset_probes.inc  transient run and the measured nodes
+* ============================================================================
+* Only the nodes read by tools/lerset_meas.py are saved, into wave.dat in the run folder.
 .save v(flag) v(raw1) v(raw2) v(raw3) v(event) v(xtop.vtap) v(xtop.vref) v(xtop.out1) v(xtop.out2) v(xtop.out3)
 .control
 run

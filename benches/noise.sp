@@ -1,7 +1,9 @@
-noise: integrated noise at comparator 1's inputs, V(OUT1) - V(VTAP), from .noise (an estimate)
-* Whole circuit at its operating point, no tone. ngspice has no periodic noise analysis, so the
-* noise under the tone is not simulated: this small-signal .noise at the quiescent point is an
-* estimate. Integrated from 1 kHz to 10 GHz.
+noise: integrated noise at comparator 1's inputs from .noise
+* ============================================================================
+* noise.sp  noise estimate at the comparator pins
+* ============================================================================
+* ngspice has no periodic noise analysis, so the noise under the tone is not simulated. This
+* .noise at the quiescent point, 1 kHz to 10 GHz, is an estimate.
 .include lerset_front.inc
 .param a_strike=0 t_strike=1 p_dbm=-300 ac_mag=2
 .control

@@ -1,6 +1,7 @@
-offset: zero-power V_REF - V_OUTk and the threshold V_REF - V_TAP (rows offset_p1..3, thr_mv)
-* Whole circuit with no RF (the tone's power set to nothing), at its operating point: each
-* sample of a mismatch run draws every HBT unit, resistor and MOS anew.
+offset: zero-power V_REF - V_OUTk and the threshold V_REF - V_TAP
+* ============================================================================
+* offset.sp  path offsets and threshold, no RF
+* ============================================================================
 .include lerset_front.inc
 .param a_strike=0 t_strike=1 p_dbm=-300
 .control

@@ -1,4 +1,4 @@
-strike_phase: 30 mV LNA strike at one phase of the -35 dBm tone (rows phase_delay, vtap_min)
+strike_phase: 30 mV LNA strike at one phase of the -35 dBm tone
 * ============================================================================
 * strike_phase.sp  strike at one phase of the tone, swept by the rows
 * ============================================================================

@@ -1,10 +1,10 @@
-thr_dc: threshold string taps, V_REF - V_TAP at each TH1:TH0 setting, and VTAP settling
-* The string sits as in the whole circuit: VREF fed through a reference R_C (rppd, as in
-* det_core, two 1.07 kohm units in parallel, with its two C_C) from a node at vdd - 0.11 V
-* standing for V_L; SBOT sunk by 28 npn13G2 units mirrored from a 140 uA bench current (5 uA
-* each), as det_core's reference path. TH1:TH0 come through kit inverters (real edges); VTAP carries three comparator INP
-* gates as 3 x 0.15 pF.
-* Sequence of TH1:TH0: 10 (0-200 ns), 00 (200-400), 01 (400-600), 11 (600-800), 10 (800-1000).
+thr_dc: threshold string taps at each TH1:TH0 setting and VTAP settling
+* ============================================================================
+* thr_dc.sp  threshold string block bench
+* ============================================================================
+* VREF is fed through a reference R_C (two 1.07 kohm rppd units with their C_C) from a node
+* at vdd - 0.11 V standing for V_L, and SBOT is sunk by 28 npn13G2 units at 5 uA, as in
+* det_core. VTAP carries the three comparators' INP gates as 3 x 0.15 pF.
 VSUP VCC 0 {vdd}
 * ---- V_L stand-in and the reference R_C / C_C (det_core's reference column)
 VVL VLN 0 {vdd-0.11}

@@ -1,11 +1,8 @@
-vstep: VCC stepped by +0.1 V and by -0.1 V in 1 ns under the -35 dBm tone, then a 30 mV LNA strike (rows vstep_*)
+vstep: VCC stepped by +-0.1 V in 1 ns under the -35 dBm tone, then a 30 mV LNA strike
 * ============================================================================
 * vstep.sp  supply stepped by +-0.1 V under the tone
 * ============================================================================
-* Whole circuit. The bench supply steps from {vdd} to {vdd}+0.1 V in 1 ns at 20 ns and returns
-* over 20 ns, then steps to {vdd}-0.1 V in 1 ns at 70 ns and returns by 110 ns: no raw flag and
-* no vote may rise from 10 ns to 120 ns. At 120 ns, at {vdd} again, a 30 mV LNA strike shows
-* that the circuit is alive (late_flag_frac, Design review DR-10).
+* The LNA strike at 120 ns, on {vdd} again, only shows that the circuit is still alive.
 .include lerset_front.inc
 .param supply_steps=1
 * The liveness strike may meet the tone in phase: it only shows the circuit alive.

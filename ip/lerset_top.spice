@@ -12,7 +12,7 @@ XTHR VCC VSS VREF SBOT TH0 TH1 VTAP thr_string
 * Comparator bias from the detector's ICMP sink.
 XBIAS VCC VSS ICMP VBN cmp_bias
 * Comparators: INP = VTAP, INN = OUTk, so RAWk is high when V_OUTk < V_TAP, i.e. when
-* V_REF - V_OUTk exceeds the threshold (Design review DR-11).
+* V_REF - V_OUTk exceeds the threshold.
 XCMP1 VCC VSS VTAP OUT1 VBN RAW1 comparator
 XCMP2 VCC VSS VTAP OUT2 VBN RAW2 comparator
 XCMP3 VCC VSS VTAP OUT3 VBN RAW3 comparator
