@@ -1,5 +1,6 @@
-"""Tests of tools/lerset_meas.py on synthetic waveforms with known answers, garbled files,
-and one ngspice run of the RC deck in tests/cases/."""
+# ============================================================================
+# test_measure.py  lerset_meas on known waveforms and bad files
+# ============================================================================
 
 import math
 import shutil

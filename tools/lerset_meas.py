@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
-"""Waveform measurements of the lerset_sensor benches.
-
-Each bench deck writes the nodes it measures with ngspice's
+# ============================================================================
+# lerset_meas.py  waveform measurements of the benches
+# ============================================================================
+"""Each bench deck writes the nodes it measures with ngspice's
     set wr_singlescale
     set wr_vecnames
     wrdata BENCH.dat vec1 vec2 ...
 into its run folder. This script reads that file and prints the bench's figures as
-`name = value` lines (architecture, section 6), or `name = failed` for a figure that has
-no value. A bad file (missing, garbled, a window outside its span) prints no figure and
+`name = value` lines, or `name = failed` for a figure that has no value. A bad file (missing, garbled, a window outside its span) prints no figure and
 exits non-zero.
 
     python3 tools/lerset_meas.py BENCH [--file PATH] [--vdd V] [bench options]
