@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lerset.toml
 
-.PHONY: setup main test signoff pending layout layout-png rules crossings clean
+.PHONY: setup main test signoff pending layout layout-png rules crossings logic flow clean
 
 # Python packages the measurements and tests import; fails clearly where a tool or the kit is missing.
 setup:
@@ -26,6 +26,19 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# The logic's RTL bench and Icarus reset test; prints failures and reset_unknowns.
+logic:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "logic: Icarus Verilog (iverilog, vvp) is missing from PATH"; exit 1; }
+	$(PYTHON) tools/logic_bench.py
+
+# The stock ORFS flow of the logic (build/flow), its slacks and violations, and its routed
+# netlist as the kit-cell subcircuit that the benches simulate.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/lerset_logic/base
+flow:
+	flow/flow.sh
+	$(PYTHON) tools/flow_report.py
+	$(PYTHON) tools/gates_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef --out build/logic/lerset_logic.spice
 
 # det_core's GDS from its Magic script, with EXTBlock added over the rppd bodies.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
