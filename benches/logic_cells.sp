@@ -1,7 +1,7 @@
-logic_cells: 2-of-3 vote and sticky event latch (kit cells), set, clear and set-wins cases
+logic_cells: 2-of-3 vote and sticky event latch (flow netlist), set, clear and set-wins cases
 * Three raw flags and CLR come through kit inverters (real edges; each PWL gives its inverter
-* the complement, 100 ps edges). FLAG drives the latch's SET and a 20 fF pin load; EVENT a
-* 20 fF pin load (architecture, section 3).
+* the complement, 100 ps edges). FLAG and EVENT each drive a 20 fF pin load (architecture,
+* section 3).
 * Sequence (raw / CLR edges at the inverter inputs; checkpoints in brackets):
 *   20 ns CLR pulse: defined state                                  [ev_init_frac @ 50 ns]
 *   60-70 ns RAW1 alone: no FLAG                  [flag_one_frac 58-90 ns, ev_one_frac @ 90]
@@ -14,22 +14,23 @@ logic_cells: 2-of-3 vote and sticky event latch (kit cells), set, clear and set-
 *   450 ns CLR edge, FLAG 0.3 ns earlier          [ev_edge_early_frac @ 480, early_skew_ps]
 *   500 ns CLR pulse: clears                                             [ev_clr4_frac @ 530]
 *   550 ns CLR edge, FLAG 0.3 ns later              [ev_edge_late_frac @ 580, late_skew_ps]
-* FLAG lags the raws by ~2 gate delays (t_flag_ns ~ 0.2 at tt), so the "at the edge" raws
-* start 210 ps before CLR; the skews FLAG - CLR at the latch pins are printed.
+* FLAG lags the raws by ~4 gate delays (t_flag_ns ~ 0.36 at tt, input and output buffers
+* included), so the "at the edge" raws start 350 ps before CLR; the skews FLAG - CLR at the
+* pins are printed.
 VSUP VCC 0 {vdd}
 .param h={vdd}
-* raw 1: 60-70, 100-110, 350-355 (-210 ps), 450-455 (-510 ps), 550-555 (+90 ps)
+* raw 1: 60-70, 100-110, 350-355 (-350 ps), 450-455 (-650 ps), 550-555 (-50 ps)
 VD1 D1 0 PWL(0 {h} 60n {h} 60.1n 0 70n 0 70.1n {h} 100n {h} 100.1n 0 110n 0 110.1n {h}
-+ 349.79n {h} 349.89n 0 354.79n 0 354.89n {h}
-+ 449.49n {h} 449.59n 0 454.49n 0 454.59n {h}
-+ 550.09n {h} 550.19n 0 555.09n 0 555.19n {h})
++ 349.65n {h} 349.75n 0 354.65n 0 354.75n {h}
++ 449.35n {h} 449.45n 0 454.35n 0 454.45n {h}
++ 549.95n {h} 550.05n 0 554.95n 0 555.05n {h})
 * raw 2: 100-110, 220-225
 VD2 D2 0 PWL(0 {h} 100n {h} 100.1n 0 110n 0 110.1n {h} 220n {h} 220.1n 0 225n 0 225.1n {h})
 * raw 3: 220-225, and with raw 1 at the three CLR edges
 VD3 D3 0 PWL(0 {h} 220n {h} 220.1n 0 225n 0 225.1n {h}
-+ 349.79n {h} 349.89n 0 354.79n 0 354.89n {h}
-+ 449.49n {h} 449.59n 0 454.49n 0 454.59n {h}
-+ 550.09n {h} 550.19n 0 555.09n 0 555.19n {h})
++ 349.65n {h} 349.75n 0 354.65n 0 354.75n {h}
++ 449.35n {h} 449.45n 0 454.35n 0 454.45n {h}
++ 549.95n {h} 550.05n 0 554.95n 0 555.05n {h})
 * CLR: pulses at 20, 150, 300, 350, 400, 450, 500, 550 (10 ns), held 200-260
 VDC DC 0 PWL(0 {h} 20n {h} 20.1n 0 30n 0 30.1n {h}
 + 150n {h} 150.1n 0 160n 0 160.1n {h}
@@ -45,8 +46,7 @@ XI2 RAW2 D2 VCC 0 sg13g2_inv_1
 XI3 RAW3 D3 VCC 0 sg13g2_inv_1
 XIC CLR DC VCC 0 sg13g2_inv_1
 * ---- Devices under test
-XV VCC 0 RAW1 RAW2 RAW3 FLAG vote
-XL VCC 0 FLAG CLR EVENT event_latch
+XLOGIC VCC 0 RAW1 RAW2 RAW3 CLR FLAG EVENT lerset_logic
 * ---- Pin loads
 XLF FLAG 0 cparasitic c=20f
 XLE EVENT 0 cparasitic c=20f

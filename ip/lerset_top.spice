@@ -16,9 +16,8 @@ XBIAS VCC VSS ICMP VBN cmp_bias
 XCMP1 VCC VSS VTAP OUT1 VBN RAW1 comparator
 XCMP2 VCC VSS VTAP OUT2 VBN RAW2 comparator
 XCMP3 VCC VSS VTAP OUT3 VBN RAW3 comparator
-* 2-of-3 vote and the sticky event latch (kit cells until the logic's flow netlist replaces them).
-XVOTE VCC VSS RAW1 RAW2 RAW3 FLAG vote
-XLATCH VCC VSS FLAG CLR EVENT event_latch
+* 2-of-3 vote and sticky event latch: the flow's netlist of rtl/lerset_logic.sv in kit cells.
+XLOGIC VCC VSS RAW1 RAW2 RAW3 CLR FLAG EVENT lerset_logic
 * Estimated wire loads of the nets between blocks (~50-100 um of Metal2-3 at ~0.1 fF/um),
 * the kit's cparasitic so they follow the corner.
 XWRF RF_IN VSS cparasitic c=10f

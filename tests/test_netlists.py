@@ -19,8 +19,6 @@ PORTS = {
     "thr_string": "VCC VSS VREF SBOT TH0 TH1 VTAP",
     "cmp_bias": "VCC VSS ICMP VBN",
     "comparator": "VCC VSS INP INN VBN OUT",
-    "vote": "VCC VSS A B C Y",
-    "event_latch": "VCC VSS SET CLR Q",
     "lerset_top": "VCC VSS RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT",
 }
 
@@ -105,6 +103,14 @@ def test_comparators_flag_when_the_output_falls_below_the_tap():
     for k, words in enumerate(sorted(cmps, key=lambda w: w[0]), start=1):
         vcc, vss, inp, inn, vbn, out = words[1:7]
         assert (inp.upper(), inn.upper(), out.upper()) == ("VTAP", f"OUT{k}", f"RAW{k}")
+
+
+def test_the_logic_is_the_flow_netlist_on_the_top_pins():
+    _, body = subckt("lerset_top")
+    logic = instances(body, "lerset_logic")
+    assert len(logic) == 1
+    assert " ".join(logic[0][1:-1]).upper() == "VCC VSS RAW1 RAW2 RAW3 CLR FLAG EVENT"
+    assert not instances(body, "vote") and not instances(body, "event_latch")
 
 
 def test_the_reader_refuses_a_missing_block(tmp_path, monkeypatch):
