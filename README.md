@@ -19,7 +19,7 @@ event latch. Supply 1.2 V (1.08–1.32 V), −40 to 85 °C.
                                                                    ▼
  thr_string: VREF ─ 13-unit rppd string ─ SBOT, tap by TH1:0 → VTAP (C_T to VREF, C_SB across)
  comparator ×3: INP = VTAP, INN = OUTk → RAWk high when V_REF − V_OUTk > tap − V_os(T)
- vote (2 of 3) → FLAG → event_latch (set by FLAG, cleared by CLR's rising edge) → EVENT
+ lerset_logic: vote (2 of 3) → FLAG → sticky latch (set by FLAG, cleared by CLR's rising edge) → EVENT
  cmp_bias: the detector's ICMP sink (4 HBT units) → VBN for the three comparators
 ```
 
@@ -34,8 +34,7 @@ strike response is weakest. The threshold window this gives at each corner is in
 | thr_string | ip/thr_string.spice | rppd string (13 units), 4 taps, transmission-gate mux, C_T, C_SB |
 | cmp_bias | ip/cmp_bias.spice | PMOS mirror of ICMP into the NMOS diode VBN |
 | comparator | ip/comparator.spice | resistively loaded preamp with a 21 : 16 pair, mirror-load stage with level shift, PMOS output stage, inverter, hysteresis |
-| vote | ip/vote.spice | 2-of-3 majority of kit cells |
-| event_latch | ip/event_latch.spice | sticky latch of kit cells (set by FLAG, cleared on CLR's rising edge, set wins) |
+| lerset_logic | rtl/lerset_logic.sv, flow/ | 2-of-3 vote and sticky latch (set by FLAG, cleared on CLR's rising edge, set wins) in SystemVerilog; the benches simulate the stock OpenROAD flow's routed netlist in kit cells (build/logic/lerset_logic.spice, written by `make flow`) |
 | lerset_top | ip/lerset_top.spice | the whole IP, included by the benches |
 
 The pins are listed below.
@@ -99,6 +98,24 @@ The stretch rows gate nothing. The 20 mV strike raises no voted flag at any corn
 is 2.24 / 2.45 / 1.76 mV on paths 1 to 3 against 2 mV. The comparator's random offset σ is
 1.53 mV against 1.33 mV.
 
+The logic was built after that run, so the figures above come from the hand-drawn kit-cell
+vote and latch that it replaced. Its own rows, from `signoff sim signoff/lerset.toml logic`
+and `... flow` after `make flow`, are listed below. The flow's netlist adds input and output
+buffers, which move the voted flag at tt from 2.39 to 2.57 ns (strike bench, extracted
+det_core), and det_out and logic_cells still hold at tt.
+
+| row | limit | value |
+|---|---|---|
+| self-checking bench of the vote and latch (logic_bench) | 0 failures | 0 of 114 checks |
+| Icarus reset test (logic_reset) | 0 outputs | 0 |
+| routing and DRC violations (flow_violations) | 0 | 0 |
+| worst setup slack, 5 % derate (flow_setup) | ≥ 0 ns | 0.324 ns slow, 0.718 ns fast |
+| worst hold slack, 5 % derate (flow_hold) | ≥ 0 ns | 0.388 ns slow, 0.132 ns fast |
+
+The flow bounds each path from RAW1..3 to FLAG and to the latch to 1 ns (a tenth of the 10 ns
+strike-flag budget) and at least 0.05 ns. The global density rules of the kit's DRC deck are
+printed apart and not counted, since they are met at chip level after fill.
+
 The layout of det_core is shown below (drawn by layout/plot_layout.py from the GDS that
 `make layout` builds).
 
@@ -120,6 +137,9 @@ Run the tests:
 
     make test
 
+`make flow` runs the stock ORFS flow of the logic into build/flow (about 40 s), prints its
+slacks and violations, and writes build/logic/lerset_logic.spice, which every whole-circuit
+bench needs. `make logic` runs the logic's RTL bench and reset test in Icarus.
 `make layout` builds det_core's GDS into build/layout, and `make rules` measures LU.b and the
 wide-line spacing rules on it. `make signoff` runs every check of signoff/lerset.toml, and
 `signoff run signoff/det_core.toml` the drawn core's DRC, LVS and row. `.ci/run` does all of
@@ -130,8 +150,11 @@ corner crossings, outside CI, and writes doc/crossings.md.
 ## 4. Layout of the project
 
 - ip/: the blocks, one SPICE subcircuit a file, sizes with reasons beside the devices
+- rtl/: the logic in SystemVerilog; flow/: its ORFS configuration, SDC and flow script
 - layout/: det_core's Magic script, the EXTBlock fix for rppd, the layout picture's script
 - benches/: the benches (decks), with lerset_front.inc (source, supply, bias, inputs, loads)
+- tools/logic_bench.py, tools/flow_report.py: the logic's bench runner and flow reader;
+  tools/gates_to_spice.py: the flow's netlist as a kit-cell subcircuit
 - tools/lerset_meas.py: the waveform measurements; tools/ihp_rules.py: LU.b and wide-line space;
   tools/crossings.py: the crossings table
 - tests/: their tests, the netlist rules, the planted faults (tests/faults/, applied to a copy)

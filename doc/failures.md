@@ -192,3 +192,16 @@ pitch, each running the whole 560 µm channel, `signoff extract` gave 28 fF from
 long parallel tracks side by side. Fix: each signal track spans only its own drops, the pitch
 is 2.5 µm, and VSS tracks run between X, VREF and the outputs: 1.4 fF or less between any two of
 OUT1..3 and VREF, and no coupling from X to them in the extracted netlist.
+
+## Logic and its flow
+
+**Power grid on a 25 µm core (PDN-0185).** The first floorplan, a 25 µm core for about
+100 µm² of cells, stopped the flow at the power grid. Cause: the platform's TopMetal1 straps
+(13.6 µm offset, 75.6 µm pitch) need a core wider than about 54 µm. Fix: a fixed 64 µm core,
+mostly empty.
+
+**FLAG at the CLR edge moved by the flow's buffers.** With the flow's netlist in logic_cells,
+the "at the edge" FLAG came 144 ps after CLR and the ±0.3 ns cases 155 ps and 446 ps. Cause:
+the flow buffers every input and output, so FLAG lags the raw flags by 0.36 ns at tt, not
+0.2 ns. Fix: the raw edges of those cases start 140 ps earlier (skews 4, −295 and +305 ps).
+
