@@ -193,6 +193,18 @@ long parallel tracks side by side. Fix: each signal track spans only its own dro
 is 2.5 µm, and VSS tracks run between X, VREF and the outputs: 1.4 fF or less between any two of
 OUT1..3 and VREF, and no coupling from X to them in the extracted netlist.
 
+## Logic and its flow
+
+**Power grid on a 25 µm core (PDN-0185).** The first floorplan, a 25 µm core for about
+100 µm² of cells, stopped the flow at the power grid. Cause: the platform's TopMetal1 straps
+(13.6 µm offset, 75.6 µm pitch) need a core wider than about 54 µm. Fix: a fixed 64 µm core,
+mostly empty.
+
+**FLAG at the CLR edge moved by the flow's buffers.** With the flow's netlist in logic_cells,
+the "at the edge" FLAG came 144 ps after CLR and the ±0.3 ns cases 155 ps and 446 ps. Cause:
+the flow buffers every input and output, so FLAG lags the raw flags by 0.36 ns at tt, not
+0.2 ns. Fix: the raw edges of those cases start 140 ps earlier (skews 4, −295 and +305 ps).
+
 ## Rows left open after three attempts
 
 Figures in this section come from `signoff sim` runs of the strike bench on a copy of commit
@@ -219,6 +231,6 @@ comparator's PTAT trip the design gives 0.29-0.86 over the corners. Attempt 3: a
 between each output and its comparator pin (3 kohm rppd, 100 fF MIM to VCC, ~0.3 ns), which cuts
 the f0 ripple about four times. The smoothed strike peak at slow_hot then fell from 33.5 to
 23.8 mV, only ~6 mV over the effective threshold (the 35.9 mV tap less the 18 mV built-in
-offset), and slow_hot raised no flag (fast_cold still flagged in 2.28 ns). Cause: a quarter of an 8-12 mV margin asks for tau_C of
-~1.7 ns or an equal filter, and either takes the strike's peak at slow_hot below the threshold
-(design review R3-6). Not fixed; the quiet rows hold at every corner and in the samples.
+offset), and slow_hot raised no flag (fast_cold still flagged in 2.28 ns). Cause: a quarter
+of an 8-12 mV margin asks for tau_C of ~1.7 ns or an equal filter, and either takes the
+strike's peak at slow_hot too close to the threshold (design review R3-6). Not fixed; the quiet rows hold at every corner and in the samples.
