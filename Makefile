@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lerset.toml
 
-.PHONY: setup main test signoff pending layout layout-png rules crossings clean
+.PHONY: setup main test signoff pending layout layout-png rules crossings model responsivity clean
 
 # Python packages the measurements and tests import; fails clearly where a tool or the kit is missing.
 setup:
@@ -76,6 +76,29 @@ crossings:
 	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --command "$(CROSS_SIM)" --wall "$$wall s" \
 	  --benches $(subst $(space),$(comma),$(strip $(CROSS_BENCHES))) $(if $(CROSS_CORNERS),--corners $(CROSS_CORNERS)) \
 	  --out doc/crossings.md
+
+# The path model, compiled by OpenVAF for ngspice's OSDI.
+OPENVAF ?= openvaf
+model: build/model/det_path.osdi
+
+build/model/det_path.osdi: model/det_path.va
+	@command -v $(OPENVAF) >/dev/null || { echo "model: $(OPENVAF) is missing from PATH (OpenVAF compiles model/det_path.va)"; exit 1; }
+	mkdir -p build/model
+	$(OPENVAF) model/det_path.va -o $@
+
+# The model's responsivity at the five corners: the model bench gives each corner's parameters,
+# then the sweeps run on the model alone; writes doc/curves/responsivity.csv.
+RESP_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_cold
+RESP_SIM = signoff sim $(CONFIG) model --corner $(RESP_CORNERS) --samples 0 -j 2 --out build/resp
+
+# signoff sim exits 1 on a missed row; the sweep reads the parameters that every corner printed
+# and fails where one is missing.
+responsivity: model layout
+	-$(RESP_SIM) 2>&1 | tee build/resp.log
+	$(PYTHON) tools/responsivity.py --values build/resp/spec/values.csv --corners $(RESP_CORNERS) \
+	  --osdi build/model/det_path.osdi --work build/resp/sweeps \
+	  --commit "$$(git describe --always --dirty)" --command "make responsivity ($(RESP_SIM))" \
+	  --out doc/curves/responsivity.csv
 
 clean:
 	rm -rf build

@@ -1,0 +1,47 @@
+// ============================================================================
+// det_path.va  one detector path, port voltage to V_REF - V_OUT
+// ============================================================================
+`include "constants.vams"
+`include "disciplines.vams"
+
+module det_path(port, dv);
+inout port, dv;
+electrical port, dv;
+electrical base, aux;
+
+// ---- parameters
+parameter real ic = 70e-6   from (0:inf);   // collector current at rest, A
+parameter real rc = 1.07e3  from (0:inf);   // collector load, ohm
+parameter real cc = 0.40e-12 from (0:inf);  // collector capacitance, F
+parameter real g  = 3.1     from (0:inf);   // port-to-base step-up at f0
+parameter real nf = 1.0     from (0:inf);   // forward ideality
+parameter real f0 = 2.2e9   from (0:inf);   // carrier, Hz
+// Bandwidth of the base network: 0 gives the static step-up, v_be = g*v_port.
+parameter real bw = 0       from [0:inf);
+
+real w0, q, vbe, i_c;
+
+analog begin
+    w0 = 2 * `M_PI * f0;
+
+    // ---- base swing
+    // With bw > 0 the base is a second-order band-pass of v_port, gain g at f0 and Q = f0/bw:
+    //   ddt(vbe)/w0 = aux - (vbe - g*v_port)/Q,   ddt(aux)/w0 = -vbe
+    if (bw > 0) begin
+        q = f0 / bw;
+        I(base) <+ ddt(V(base)) / w0 - V(aux) + (V(base) - g * V(port)) / q;
+        I(aux)  <+ ddt(V(aux)) / w0 + V(base);
+    end else begin
+        I(base) <+ V(base) - g * V(port);
+        I(aux)  <+ V(aux);
+    end
+    vbe = V(base);
+
+    // ---- collector current
+    i_c = ic * limexp(vbe / (nf * $vt));
+
+    // ---- collector node: C_C*dv/dt = (i_C - I_C) - v/R_C
+    I(dv) <+ cc * ddt(V(dv)) + V(dv) / rc - (i_c - ic);
+end
+
+endmodule
