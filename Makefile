@@ -91,11 +91,13 @@ build/model/det_path.osdi: model/det_path.va
 RESP_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_cold
 RESP_SIM = signoff sim $(CONFIG) model --corner $(RESP_CORNERS) --samples 0 -j 2 --out build/resp
 
-# signoff sim exits 1 on a missed row; the sweep reads the parameters that every corner printed
-# and fails where one is missing.
+# signoff sim exits 1 on a missed row, so its status is not taken; the sweep reads the .model
+# cards that each corner's run wrote (the folder is emptied first, so no card is stale), and
+# fails where one is missing.
 responsivity: model layout
-	-$(RESP_SIM) 2>&1 | tee build/resp.log
-	$(PYTHON) tools/responsivity.py --values build/resp/spec/values.csv --corners $(RESP_CORNERS) \
+	rm -rf build/resp
+	$(RESP_SIM) 2>&1 | tee build/resp.log
+	$(PYTHON) tools/responsivity.py --runs build/resp/spec/model --corners $(RESP_CORNERS) \
 	  --osdi build/model/det_path.osdi --work build/resp/sweeps \
 	  --commit "$$(git describe --always --dirty)" --command "make responsivity ($(RESP_SIM))" \
 	  --out doc/curves/responsivity.csv

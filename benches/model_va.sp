@@ -25,6 +25,7 @@ N3 PORT DV3 path3
 
 .control
 pre_osdi det_path.osdi
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

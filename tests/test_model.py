@@ -115,6 +115,25 @@ def test_negative_group_delay_fails():
         mb.envelope_bandwidth(freq, np.conj(band_pass(freq, 3.0, 1.5)), F0)
 
 
+# ---- the bases' input current
+
+def test_input_current_known():
+    y0 = 1 / complex(770.0, -100.0)
+    dy = 2.6e-4 * complex(0.07, 2 * math.pi * F0 * 1.3e-12)
+    kin, tin = mb.input_current(1 / y0, 1 / (y0 + dy), 2.7e-3, 2.7e-3 + 2.6e-4)
+    assert kin == pytest.approx(0.07, rel=1e-6)
+    assert tin == pytest.approx(1.3e-12, rel=1e-6)
+
+
+def test_input_current_swapped_biases_fail():
+    y0 = 1 / complex(770.0, -100.0)
+    dy = 2.6e-4 * complex(0.07, 2 * math.pi * F0 * 1.3e-12)
+    with pytest.raises(MeasError):
+        mb.input_current(1 / (y0 + dy), 1 / y0, 2.7e-3, 2.7e-3 + 2.6e-4)
+    with pytest.raises(MeasError):
+        mb.input_current(1 / y0, 1 / (y0 + dy), 2.7e-3 + 2.6e-4, 2.7e-3)
+
+
 # ---- ideality
 
 def test_ideality_known():
@@ -144,7 +163,19 @@ def test_path_parameters_from_files(tmp_path):
     base_ac = write_wrdata(tmp_path / "base.dat", "frequency", fb,
                            {"b1": band_pass(fb, 3.0, 1.5), "b2": band_pass(fb, 3.2, 1.5),
                             "b3": band_pass(fb, 2.8, 2.0)})
-    p = mb.path_parameters(op_low, op_high, out_ac, base_ac, 27.0)
+    fz = np.array([2.19e9, 2.2e9, 2.21e9])
+    y0 = 1 / complex(770.0, -100.0)
+    gm_low = (1.0917524588 - 1.0174889166) / 1000.0 / (1.03 * mb.thermal_voltage(27.0))
+    gm_high = (1.0809390196 - 0.99925542566) / 1000.0 / (1.03 * mb.thermal_voltage(27.0))
+    dy = (gm_high - gm_low) * complex(0.07, 2 * math.pi * F0 * 1.3e-12)
+    z_low = write_wrdata(tmp_path / "zl.dat", "frequency", fz,
+                         {f"z{k}": np.full(3, 1 / y0) for k in (1, 2, 3)})
+    z_high = write_wrdata(tmp_path / "zh.dat", "frequency", fz,
+                          {f"z{k}": np.full(3, 1 / (y0 + dy)) for k in (1, 2, 3)})
+    p = mb.path_parameters(op_low, op_high, out_ac, base_ac, z_low, z_high, 27.0)
+    assert p[1]["zb"] == pytest.approx(abs(complex(770.0, -100.0)), rel=1e-6)
+    assert p[1]["kin"] == pytest.approx(0.07, rel=0.01)
+    assert p[1]["tin"] == pytest.approx(1.3e-12, rel=0.01)
     assert p[1]["ic"] == pytest.approx((1.0917524588 - 1.0174889166) / 1000.0, rel=1e-3)
     assert p[2]["rc"] == pytest.approx(1100.0, rel=1e-3)
     assert p[2]["cc"] == pytest.approx(0.6e-12, rel=0.01)

@@ -101,25 +101,25 @@ def collector_capacitance(freq, z, r):
     return 1.0 / (2 * math.pi * r * corner_frequency(freq, z, r))
 
 
-def at_frequency(freq, h, f0):
-    """Index of the sweep point at f0 (within 1 % of it)."""
+def at_frequency(freq, f0, ends=False):
+    """Index of the sweep point at f0 (within 1 % of it); inside the sweep unless ends."""
     i = int(np.argmin(np.abs(freq - f0)))
     if abs(freq[i] - f0) > 0.01 * f0:
         raise MeasError(f"no sweep point within 1 % of {f0:g} Hz (nearest {freq[i]:g} Hz)")
-    if not 0 < i < len(freq) - 1:
+    if not ends and not 0 < i < len(freq) - 1:
         raise MeasError(f"{f0:g} Hz is at the end of the sweep, no group delay there")
     return i
 
 
 def step_up(freq, h, f0):
     """g = |V_b / V_port| at f0, the port driven as a matched port (1 V into 50 ohm)."""
-    return float(np.abs(h[at_frequency(freq, h, f0)]))
+    return float(np.abs(h[at_frequency(freq, f0)]))
 
 
 def envelope_bandwidth(freq, h, f0):
     """Bandwidth of the band-pass whose group delay at f0 is the network's:
     tau_g = -dphi/domega, Q = pi*f0*tau_g, bw = f0/Q = 1/(pi*tau_g)."""
-    i = at_frequency(freq, h, f0)
+    i = at_frequency(freq, f0)
     phase = np.unwrap(np.angle(h[i - 1:i + 2]))
     tau = -(phase[2] - phase[0]) / (2 * math.pi * (freq[i + 1] - freq[i - 1]))
     if not tau > 0:
@@ -137,8 +137,23 @@ def ideality(vb_low, vb_high, ic_low, ic_high, vt):
     return nf
 
 
-def path_parameters(op_low, op_high, out_ac, base_ac, temp_c, f0=F0):
-    """I_C, R_C, C_C, g, n_F and the band-pass bandwidth of each path."""
+def input_current(z_low, z_high, gm_low, gm_high, f0=F0):
+    """The bases' input current per collector current, from the base impedance at f0 at two
+    biases: 1/Z_high - 1/Z_low = (gm_high - gm_low)*(kin + j*w0*tin)."""
+    dgm = gm_high - gm_low
+    if not dgm > 0:
+        raise MeasError(f"transconductance does not rise with the bias ({gm_low:g} to {gm_high:g} S)")
+    if z_low == 0 or z_high == 0:
+        raise MeasError("base impedance is zero")
+    ratio = (1 / z_high - 1 / z_low) / dgm
+    kin, tin = ratio.real, ratio.imag / (2 * math.pi * f0)
+    if not (kin > 0 and tin > 0):
+        raise MeasError(f"input current per collector current {ratio:g} is not in the first quadrant")
+    return kin, tin
+
+
+def path_parameters(op_low, op_high, out_ac, base_ac, base_z_low, base_z_high, temp_c, f0=F0):
+    """I_C, R_C, C_C, g, n_F, the band-pass bandwidth and the bases' loading of each path."""
     vt = thermal_voltage(temp_c)
     params = {}
     for k in PATHS:
@@ -146,18 +161,23 @@ def path_parameters(op_low, op_high, out_ac, base_ac, temp_c, f0=F0):
         r = load_resistance(out_ac.t, z)
         ic_low = (op_low["vl"] - op_low[f"out{k}"]) / r
         ic_high = (op_high["vl"] - op_high[f"out{k}"]) / r
+        nf = ideality(op_low[f"b{k}"], op_high[f"b{k}"], ic_low, ic_high, vt)
         h = base_ac[f"b{k}"]
+        zb_low = complex(base_z_low[f"z{k}"][at_frequency(base_z_low.t, f0, ends=True)])
+        zb_high = complex(base_z_high[f"z{k}"][at_frequency(base_z_high.t, f0, ends=True)])
+        kin, tin = input_current(zb_low, zb_high, ic_low / (nf * vt), ic_high / (nf * vt), f0)
         params[k] = {"ic": ic_low, "rc": r, "cc": collector_capacitance(out_ac.t, z, r),
-                     "g": step_up(base_ac.t, h, f0),
-                     "nf": ideality(op_low[f"b{k}"], op_high[f"b{k}"], ic_low, ic_high, vt),
-                     "bw": envelope_bandwidth(base_ac.t, h, f0)}
+                     "g": step_up(base_ac.t, h, f0), "nf": nf,
+                     "bw": envelope_bandwidth(base_ac.t, h, f0),
+                     "zb": abs(zb_low), "kin": kin, "tin": tin}
     return params
 
 
 def model_cards(params):
     """One .model card a path for det_path.va."""
     return "".join(f".model path{k} det_path ic={p['ic']:.6g} rc={p['rc']:.6g} cc={p['cc']:.6g} "
-                   f"g={p['g']:.6g} nf={p['nf']:.6g} f0={F0:.6g} bw={p['bw']:.6g}\n"
+                   f"g={p['g']:.6g} nf={p['nf']:.6g} f0={F0:.6g} bw={p['bw']:.6g} "
+                   f"zb={p['zb']:.6g} kin={p['kin']:.6g} tin={p['tin']:.6g}\n"
                    for k, p in sorted(params.items()))
 
 
@@ -220,7 +240,9 @@ def main():
         params = path_parameters(read_printed(folder / "op_nominal.txt", names),
                                  read_printed(folder / "op_high.txt", names),
                                  read_wrdata(folder / "out_ac.dat"),
-                                 read_wrdata(folder / "base_ac.dat"), temp_c)
+                                 read_wrdata(folder / "base_ac.dat"),
+                                 read_wrdata(folder / "base_z_nominal.dat"),
+                                 read_wrdata(folder / "base_z_high.dat"), temp_c)
         (folder / "model_par.inc").write_text(model_cards(params))
 
         # the strike on both
@@ -246,6 +268,9 @@ def main():
         print(f"g{k} = {p['g']:.6g}")
         print(f"nf{k} = {p['nf']:.6g}")
         print(f"bw{k}_ghz = {p['bw'] / 1e9:.6g}")
+        print(f"zb{k}_ohm = {p['zb']:.6g}")
+        print(f"kin{k} = {p['kin']:.6g}")
+        print(f"tin{k}_ps = {p['tin'] / 1e-12:.6g}")
         print(f"peak_tr{k}_mv = {peaks['tr'][k] / 1e-3:.6g}")
         print(f"peak_model{k}_mv = {peaks['va'][k] / 1e-3:.6g}")
         print(f"error{k}_pct = {errors[k]:.6g}")

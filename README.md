@@ -125,15 +125,19 @@ wide-line spacing rules on it. `make signoff` runs every check of signoff/lerset
 `signoff run signoff/det_core.toml` the drawn core's DRC, LVS and row. `.ci/run` does all of
 these and prints the pending list. `signoff sim signoff/lerset.toml BENCH --corner tt` runs one
 bench at one corner while designing. `make crossings` runs each block's shortest bench at the
-corner crossings, outside CI, and writes doc/crossings.md.
+corner crossings, outside CI, and writes doc/crossings.md. `make model` compiles the path model
+model/det_path.va with OpenVAF (the model bench needs it), and `make responsivity` sweeps the
+model at the five corners into doc/curves/responsivity.csv.
 
 ## 4. Layout of the project
 
 - ip/: the blocks, one SPICE subcircuit a file, sizes with reasons beside the devices
 - layout/: det_core's Magic script, the EXTBlock fix for rppd, the layout picture's script
 - benches/: the benches (decks), with lerset_front.inc (source, supply, bias, inputs, loads)
+- model/: the Verilog-A path model (det_path.va)
 - tools/lerset_meas.py: the waveform measurements; tools/ihp_rules.py: LU.b and wide-line space;
-  tools/crossings.py: the crossings table
+  tools/crossings.py: the crossings table; tools/model_bench.py: the model bench;
+  tools/responsivity.py: the model's sweeps
 - tests/: their tests, the netlist rules, the planted faults (tests/faults/, applied to a copy)
 - signoff/: the configurations, the locked limits (an unchanged copy) and the pending list
 - crossings/: the crossings' configuration (outside CI)

@@ -192,3 +192,24 @@ pitch, each running the whole 560 µm channel, `signoff extract` gave 28 fF from
 long parallel tracks side by side. Fix: each signal track spans only its own drops, the pitch
 is 2.5 µm, and VSS tracks run between X, VREF and the outputs: 1.4 fF or less between any two of
 OUT1..3 and VREF, and no coupling from X to them in the extracted netlist.
+
+## Path model
+
+**Static step-up (model bench, first form).** With the base swing as g times the port voltage
+(g = 3.09 from the .ac sweep at tt), the model peaked at 115 mV of V_REF − V_OUT under the 30 mV
+strike at φ = π, against 51 mV on the transistors (+125 %); the CW level agreed within 3 %.
+Cause: the strike starts at full amplitude, and the static form passes that onset to the base at
+once, where the base network needs a few carrier periods to build it up (its group delay at f0
+is 0.24 ns). Driven by the transistors' own base waveform, the collector equation gave 50.1 mV,
+so the collector side was right. Fix: the base swing through a band-pass of peak gain g.
+
+**Band-pass without the bases' own load (model bench, five corners).** With Q = π·f0·τ_g from
+the network's group delay τ_g at f0, the errors were 10.9 % (tt), 24.6 % (slow_cold), 2.8 %
+(fast_hot), 3.1 % (slow_hot) and 27.9 % (fast_cold), the model high every time. A -3 dB
+bandwidth (1.52 GHz at tt) gave 14 % at tt. Cause: at the strike's peak the transistors' base
+swing is 7 % (tt) to 10 % (fast_cold) under the linear band-pass, because the bases' input
+current grows with the collector current's excess and drops across the network's impedance,
+most where V_T is small (x ≈ 2.4 at −40 °C). Fix: the model subtracts that input current, with
+its in-phase and charge parts per collector current taken from the base impedance at f0 at two
+bias currents, on the network's impedance at f0 (all three bases driven): 0.3–4.8 % over the
+five corners.
