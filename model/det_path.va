@@ -10,18 +10,18 @@ electrical port, dv;
 electrical base, aux;
 
 // ---- parameters
-parameter real ic = 70e-6   from (0:inf);   // collector current at rest, A
-parameter real rc = 1.07e3  from (0:inf);   // collector load, ohm
-parameter real cc = 0.40e-12 from (0:inf);  // collector capacitance, F
-parameter real g  = 3.1     from (0:inf);   // port-to-base step-up at f0
-parameter real nf = 1.0     from (0:inf);   // forward ideality
-parameter real f0 = 2.2e9   from (0:inf);   // carrier, Hz
+parameter real ic  = 70e-6    from (0:inf);   // collector current at rest, A
+parameter real rc  = 1.07e3   from (0:inf);   // collector load, ohm
+parameter real cc  = 0.40e-12 from (0:inf);   // collector capacitance, F
+parameter real g   = 3.1      from (0:inf);   // port-to-base step-up at f0
+parameter real nf  = 1.0      from (0:inf);   // forward ideality
+parameter real f0  = 2.2e9    from (0:inf);   // carrier, Hz
 // Bandwidth of the base network: 0 gives the static step-up, v_be = g*v_port.
-parameter real bw = 0       from [0:inf);
+parameter real bw  = 0        from [0:inf);
 // The bases' own input current beyond small signal, through the network's impedance at f0
-parameter real zb  = 0      from [0:inf);   // base network impedance at f0, ohm
-parameter real kin = 0      from [0:inf);   // in-phase input current per collector current
-parameter real tin = 0      from [0:inf);   // input charge per collector current, s
+parameter real zb  = 0        from [0:inf);   // base network impedance at f0, ohm
+parameter real kin = 0        from [0:inf);   // in-phase input current per collector current
+parameter real tin = 0        from [0:inf);   // input charge per collector current, s
 
 real w0, q, vt, gm, vbe, i_c, i_nl;
 
