@@ -602,3 +602,30 @@ def test_period_mean_refuses_a_window_under_two_periods():
 def test_tap_is_vref_less_vtap():
     w = envelope_waves((0.04, 0.04, 0.04))
     assert lm.tap_mv(w, 10 * NS, 50 * NS) == pytest.approx(30.0, abs=1e-9)
+
+
+# ---------------------------------------------------------------- s11 over a sweep
+
+def test_s11_curve_every_row(tmp_path):
+    f = np.array([1.5e9, 2.2e9, 3.0e9])
+    z = np.array([100, 50 + 0j, 25])
+    iin = np.full(3, 2e-3 + 0j)
+    p = write(tmp_path / "a.dat", {"frequency": f, "vin": z * iin, "iin": iin}, "frequency")
+    curve = lm.s11_curve(lm.read_wrdata(p), 50)
+    assert [fr for fr, _ in curve] == pytest.approx(list(f))
+    assert curve[0][1] == pytest.approx(-9.542, abs=1e-3)
+    assert curve[1][1] == -math.inf
+    assert curve[2][1] == pytest.approx(-9.542, abs=1e-3)
+
+
+def test_s11_curve_fails_on_one_bad_row(tmp_path):
+    f = np.array([1.5e9, 2.2e9, 3.0e9])
+    iin = np.array([1e-3, -1e-3, 1e-3]) + 0j                     # the middle row's sign is wrong
+    p = write(tmp_path / "a.dat", {"frequency": f, "vin": 75 * np.abs(iin) + 0j, "iin": iin},
+              "frequency")
+    with pytest.raises(lm.MeasError, match="below 0"):
+        lm.s11_curve(lm.read_wrdata(p), 50)
+    t = np.linspace(0, 1e-9, 3)
+    p = write(tmp_path / "t.dat", {"time": t, "vin": t, "iin": t})
+    with pytest.raises(lm.MeasError, match="scale"):
+        lm.s11_curve(lm.read_wrdata(p), 50)

@@ -411,6 +411,12 @@ def port_impedance(w, freq):
     return z
 
 
+def s11_curve(w, z0):
+    """(frequency in Hz, s11 in dB) at every row of an .ac file; a row that has no reflection
+    fails the whole curve."""
+    return [(float(f), s11_db(port_impedance(w, f), z0)) for f in w.t]
+
+
 def offset_mv(w, name_a, name_b):
     """(name_a - name_b) at the last row, in mV (the deck settles it)."""
     return float(w.real(name_a)[-1] - w.real(name_b)[-1]) / 1e-3
