@@ -1,5 +1,6 @@
-"""Tests of tools/curves.py and tools/datasheet_plots.py: the curve files written and read back,
-garbled and missing inputs, failures kept, and the plots drawn from the cases in tests/cases/plots."""
+# ============================================================================
+# test_plots.py  the curves' CSV files and the datasheet plots
+# ============================================================================
 
 import shutil
 import sys
