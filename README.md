@@ -125,7 +125,9 @@ wide-line spacing rules on it. `make signoff` runs every check of signoff/lerset
 `signoff run signoff/det_core.toml` the drawn core's DRC, LVS and row. `.ci/run` does all of
 these and prints the pending list. `signoff sim signoff/lerset.toml BENCH --corner tt` runs one
 bench at one corner while designing. `make crossings` runs each block's shortest bench at the
-corner crossings, outside CI, and writes doc/crossings.md.
+corner crossings, outside CI, and writes doc/crossings.md. `make curves` records the
+datasheet's curves from transistor runs (about 10 minutes on two cores) as CSV files in
+doc/curves, and `make plots` draws their PNGs in doc/ from those files alone.
 
 ## 4. Layout of the project
 
@@ -133,8 +135,9 @@ corner crossings, outside CI, and writes doc/crossings.md.
 - layout/: det_core's Magic script, the EXTBlock fix for rppd, the layout picture's script
 - benches/: the benches (decks), with lerset_front.inc (source, supply, bias, inputs, loads)
 - tools/lerset_meas.py: the waveform measurements; tools/ihp_rules.py: LU.b and wide-line space;
-  tools/crossings.py: the crossings table
+  tools/crossings.py: the crossings table; tools/curves.py and tools/datasheet_plots.py: the
+  datasheet's curves as CSV files and as PNGs
 - tests/: their tests, the netlist rules, the planted faults (tests/faults/, applied to a copy)
 - signoff/: the configurations, the locked limits (an unchanged copy) and the pending list
-- crossings/: the crossings' configuration (outside CI)
+- crossings/, curves/: the configurations of the crossings and of the curves (outside CI)
 - doc/: the design review table, the threshold window, the crossings, design failures
