@@ -147,7 +147,9 @@ these and prints the pending list. `signoff sim signoff/lerset.toml BENCH --corn
 bench at one corner while designing. `make crossings` runs each block's shortest bench at the
 corner crossings, outside CI, and writes doc/crossings.md. `make model` compiles the path model
 model/det_path.va with OpenVAF (the model bench needs it), and `make responsivity` sweeps the
-model at the five corners into doc/curves/responsivity.csv.
+model at the five corners into doc/curves/responsivity.csv. `make curves` records the
+datasheet's curves from transistor runs (about 10 minutes on two cores) as CSV files in
+doc/curves, and `make plots` draws their PNGs in doc/ from those files alone.
 
 ## 4. Layout of the project
 
@@ -160,8 +162,9 @@ model at the five corners into doc/curves/responsivity.csv.
 - model/: the Verilog-A path model (det_path.va)
 - tools/lerset_meas.py: the waveform measurements; tools/ihp_rules.py: LU.b and wide-line space;
   tools/crossings.py: the crossings table; tools/model_bench.py: the model bench;
-  tools/responsivity.py: the model's sweeps
+  tools/responsivity.py: the model's sweeps; tools/curves.py and tools/datasheet_plots.py: the
+  datasheet's curves as CSV files and as PNGs
 - tests/: their tests, the netlist rules, the planted faults (tests/faults/, applied to a copy)
 - signoff/: the configurations, the locked limits (an unchanged copy) and the pending list
-- crossings/: the crossings' configuration (outside CI)
+- crossings/, curves/: the configurations of the crossings and of the curves (outside CI)
 - doc/: the design review table, the threshold window, the crossings, design failures
