@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import model_bench as mb  # noqa: E402
+import responsivity  # noqa: E402
 from lerset_meas import MeasError, read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
@@ -236,3 +237,24 @@ def test_worst_error_in_any_order(errors):
 def test_worst_error_of_nothing_fails():
     with pytest.raises(MeasError):
         mb.worst_error([])
+
+
+def write_bench_log(folder, peaks):
+    folder.mkdir(parents=True)
+    lines = ["g1 = 3.1"] + [f"peak_tr{k}_mv = {v}" for k, v in enumerate(peaks, start=1)]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_cold"), ("slow_cold", "tt")])
+def test_checked_peak_is_the_highest_transistor_peak(tmp_path, order):
+    write_bench_log(tmp_path / "tt", [51.2, 50.8, 50.7])
+    write_bench_log(tmp_path / "slow_cold", [76.9, 77.5, 77.1])
+    assert responsivity.checked_peak(tmp_path, list(order)) == (77.5, "slow_cold")
+
+
+def test_checked_peak_refuses_a_missing_or_short_log(tmp_path):
+    write_bench_log(tmp_path / "tt", [51.2, 50.8])
+    with pytest.raises(MeasError, match="2 transistor peaks"):
+        responsivity.checked_peak(tmp_path, ["tt"])
+    with pytest.raises(MeasError, match="no model bench log"):
+        responsivity.checked_peak(tmp_path, ["fast_hot"])

@@ -269,3 +269,11 @@ def test_png_over_the_bound_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(datasheet_plots, "MAX_BYTES", 2_000)
     assert datasheet_plots.main(["--curves", str(CASES), "--out", str(tmp_path), "s11"]) == 1
     assert "over 2 kB" in capsys.readouterr().err
+
+
+def test_garbled_checked_level_fails(tmp_path, capsys):
+    text = (CASES / "responsivity.csv").read_text().replace("# checked_mv: 12.5", "# checked_mv: x12.5")
+    (tmp_path / "responsivity.csv").write_text(text)
+    argv = ["--curves", str(tmp_path), "--out", str(tmp_path), "responsivity_power"]
+    assert datasheet_plots.main(argv) == 2
+    assert "checked_mv" in capsys.readouterr().err

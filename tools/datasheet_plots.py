@@ -198,6 +198,19 @@ def responsivity(curves):
     return meta, rows
 
 
+def checked_line(ax, meta):
+    """The highest peak that the model bench checked against transistors, where recorded."""
+    text = meta.get("checked_mv")
+    if text is None:
+        return
+    try:
+        level = float(text.split()[0])
+    except ValueError:
+        raise CurveError(f"responsivity.csv: checked_mv {text!r} is not a number") from None
+    ax.axhline(level, color="grey", linestyle="--", linewidth=0.8,
+               label=f"checked on transistors to {level:g} mV")
+
+
 def plot_responsivity_power(curves, out):
     meta, rows = responsivity(curves)
     rows = [r for r in rows if r["sweep"] == "power"]
@@ -211,6 +224,7 @@ def plot_responsivity_power(curves, out):
                 color=colour(corner), label=corner, markersize=3)
     if all(r["diff_mv"] > 0 for r in good):
         ax.set_yscale("log")
+    checked_line(ax, meta)
     ax.set_xlabel("input power (dBm)")
     ax.set_ylabel("CW V_REF - V_OUT (mV)")
     ax.set_title("Responsivity against input power, CW at 2.2 GHz", fontsize=10)
@@ -237,6 +251,7 @@ def plot_responsivity_amplitude(curves, out):
                           key=lambda r: r["a_mv"])
             ax.plot([r["a_mv"] for r in mine], [r["peak_mv"] for r in mine], "o-",
                     color=colour(corner), label=corner, markersize=3)
+        checked_line(ax, meta)
         ax.set_title(f"φ = {phase_name(phase)}", fontsize=9)
         ax.set_xlabel("strike amplitude A (mV)")
         ax.grid(True, alpha=0.3)

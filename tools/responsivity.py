@@ -121,6 +121,29 @@ def sweep_corner(corner, runs, osdi, work_root):
     return rows
 
 
+_PEAK_TR = re.compile(r"^peak_tr[123]_mv\s*=\s*(\S+)\s*$", re.M)
+
+
+def checked_peak(runs, corners):
+    """(highest transistor peak, its corner) that the model bench compared with the model."""
+    best = None
+    for corner in corners:
+        log = runs / corner / "command.log"
+        try:
+            found = _PEAK_TR.findall(log.read_text())
+        except OSError as e:
+            raise MeasError(f"no model bench log: {log} ({e.strerror})") from None
+        if len(found) != len(PATHS):
+            raise MeasError(f"{log}: {len(found)} transistor peaks, expected {len(PATHS)}")
+        try:
+            peak = max(float(text) for text in found)
+        except ValueError:
+            raise MeasError(f"{log}: a transistor peak is not a number") from None
+        if best is None or peak > best[0]:
+            best = (peak, corner)
+    return best
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--runs", required=True, help="the model bench's run folders, one a corner")
@@ -135,8 +158,14 @@ def main(argv=None):
         print(f"responsivity: {o.osdi} is missing: run `make model`", file=sys.stderr)
         return 1
 
+    corners = o.corners.split(",")
+    try:
+        checked, checked_corner = checked_peak(Path(o.runs), corners)
+    except MeasError as e:
+        print(f"responsivity: {e}", file=sys.stderr)
+        return 1
     rows = []
-    for corner in o.corners.split(","):
+    for corner in corners:
         rows += sweep_corner(corner, Path(o.runs), Path(o.osdi), Path(o.work))
 
     out = Path(o.out)
@@ -145,7 +174,9 @@ def main(argv=None):
     with open(out, "w", newline="") as f:
         f.write(f"# run: {o.commit}\n# command: {o.command}\n# date: {date}\n"
                 f"# model: {MODEL_NOTE}\n"
-                f"# diff_mv and peak_mv: the least of the three paths' model instances\n")
+                f"# diff_mv and peak_mv: the least of the three paths' model instances\n"
+                f"# checked_mv: {checked:.1f} (the highest transistor peak that the model bench "
+                f"compared with the model, {checked_corner}; the model has no saturation above it)\n")
         writer = csv.DictWriter(f, fieldnames=FIELDS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
