@@ -2,10 +2,9 @@ det_out: 0.3 pC from each output path's collectors in turn, then a 30 mV LNA str
 * ============================================================================
 * det_out.sp  strikes on each detector output
 * ============================================================================
-* Each struck path's raw flag must rise and the vote must not. The LNA strike at 130 ns only
-* shows that the circuit is still alive.
+* Each struck path's raw flag must rise and the vote must not.
 .include lerset_front.inc
-* The liveness strike may meet the tone in phase: it only shows the circuit alive.
+* in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
 .param a_strike=30m t_strike=130n q_hit=0.3p
 IHIT1 xtop.out1 0 EXP(0 {q_hit/180p} 40n 20p 40n 200p)
@@ -14,8 +13,8 @@ IHIT3 xtop.out3 0 EXP(0 {q_hit/180p} 100n 20p 100n 200p)
 .tran 20p 160n 0 20p
 .include lerset_probes.inc
 
-* Charge of each hit, 0.3 pC expected (I2 = Q/180 ps gives Q). The times are literal because a
-* .control block can't read the deck's .param.
+* ---- charge of each hit, 0.3 pC
+* The times are literal because a .control block can't read the deck's .param.
 .save @ihit1[current] @ihit2[current] @ihit3[current]
 .control
 meas tran q_hit1 integ @ihit1[current] from=39n to=50n

@@ -2,10 +2,9 @@ icmp_strike: 0.3 pC from the comparator-bias HBTs, then a 30 mV LNA strike
 * ============================================================================
 * icmp_strike.sp  strike on the comparator bias sink
 * ============================================================================
-* The hit reaches all three comparators' bias at once, so no raw flag may rise. The LNA strike
-* at 80 ns only shows that the circuit is still alive.
+* The hit reaches all three comparators' bias at once, so no raw flag may rise.
 .include lerset_front.inc
-* The liveness strike may meet the tone in phase: it only shows the circuit alive.
+* in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
 .param a_strike=30m t_strike=80n t_hit=40n q_hit=0.3p
 IHIT xtop.icmp 0 EXP(0 {q_hit/180p} {t_hit} 20p {t_hit} 200p)

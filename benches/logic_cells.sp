@@ -1,24 +1,16 @@
 logic_cells: 2-of-3 vote and sticky event latch (flow netlist), set, clear and set-wins cases
-* Three raw flags and CLR come through kit inverters (real edges; each PWL gives its inverter
-* the complement, 100 ps edges). FLAG and EVENT each drive a 20 fF pin load (architecture,
-* section 3).
-* Sequence (raw / CLR edges at the inverter inputs; checkpoints in brackets):
-*   20 ns CLR pulse: defined state                                  [ev_init_frac @ 50 ns]
-*   60-70 ns RAW1 alone: no FLAG                  [flag_one_frac 58-90 ns, ev_one_frac @ 90]
-*   100-110 ns RAW1 + RAW2: FLAG sets EVENT       [flag_two_frac, t_flag_ns; ev_after_set_frac @ 130]
-*   150 ns CLR pulse, FLAG low: EVENT clears                         [ev_after_clr_frac @ 180]
-*   200-260 ns CLR held high, FLAG 220-225 ns     [ev_hold_in_clr_frac @ 250, ev_hold_after_clr_frac @ 280]
-*   300 ns CLR pulse: clears                                             [ev_clr2_frac @ 330]
-*   350 ns CLR edge with FLAG rising at it (5 ns)      [ev_edge_frac @ 380, edge_skew_ps]
-*   400 ns CLR pulse: clears                                             [ev_clr3_frac @ 430]
-*   450 ns CLR edge, FLAG 0.3 ns earlier          [ev_edge_early_frac @ 480, early_skew_ps]
-*   500 ns CLR pulse: clears                                             [ev_clr4_frac @ 530]
-*   550 ns CLR edge, FLAG 0.3 ns later              [ev_edge_late_frac @ 580, late_skew_ps]
-* FLAG lags the raws by ~4 gate delays (t_flag_ns ~ 0.36 at tt, input and output buffers
-* included), so the "at the edge" raws start 350 ps before CLR; the skews FLAG - CLR at the
-* pins are printed.
+* ============================================================================
+* logic_cells.sp  vote and event latch in kit cells
+* ============================================================================
+* FLAG lags the raw flags by ~4 gate delays (t_flag_ns ~0.36 at tt, the flow's input and output
+* buffers included), so the raws of the "at the edge" case start 350 ps before CLR. The skews
+* FLAG - CLR at the pins are printed.
+
+* ---- supply
 VSUP VCC 0 {vdd}
 .param h={vdd}
+
+* ---- raw flags and CLR through kit inverters, each PWL the complement, 100 ps edges
 * raw 1: 60-70, 100-110, 350-355 (-350 ps), 450-455 (-650 ps), 550-555 (-50 ps)
 VD1 D1 0 PWL(0 {h} 60n {h} 60.1n 0 70n 0 70.1n {h} 100n {h} 100.1n 0 110n 0 110.1n {h}
 + 349.65n {h} 349.75n 0 354.65n 0 354.75n {h}
@@ -45,27 +37,36 @@ XI1 RAW1 D1 VCC 0 sg13g2_inv_1
 XI2 RAW2 D2 VCC 0 sg13g2_inv_1
 XI3 RAW3 D3 VCC 0 sg13g2_inv_1
 XIC CLR DC VCC 0 sg13g2_inv_1
-* ---- Devices under test
+
+* ---- device under test
 XLOGIC VCC 0 RAW1 RAW2 RAW3 CLR FLAG EVENT lerset_logic
-* ---- Pin loads
+
+* ---- pin loads, 20 fF each
 XLF FLAG 0 cparasitic c=20f
 XLE EVENT 0 cparasitic c=20f
+
 .tran 10p 600n 0 20p
 .control
 save v(vcc) v(raw2) v(flag) v(clr) v(event)
 run
 meas tran vcc_v find v(vcc) at=1n
 let vh = vcc_v/2
+* defined state, CLR at 20 ns
 meas tran ev0 find v(event) at=50n
+* RAW1 alone, no FLAG
 meas tran f1 max v(flag) from=58n to=90n
 meas tran ev1 find v(event) at=90n
+* RAW1 and RAW2 set EVENT
 meas tran f2 max v(flag) from=98n to=115n
 meas tran tr2 when v(raw2)=$&vh rise=1 from=95n to=115n
 meas tran tf2 when v(flag)=$&vh rise=1 from=95n to=115n
 meas tran ev2 find v(event) at=130n
+* CLR with FLAG low clears
 meas tran ev3 find v(event) at=180n
+* FLAG inside a held CLR
 meas tran ev4 find v(event) at=250n
 meas tran ev5 find v(event) at=280n
+* FLAG at, before and after CLR's edge
 meas tran ev6 find v(event) at=330n
 meas tran ev7 find v(event) at=380n
 meas tran tc7 when v(clr)=$&vh rise=1 from=345n to=356n

@@ -1,9 +1,8 @@
 * ============================================================================
 * model_block.inc  base_coil and det_core with stand-in loads, for the model bench
 * ============================================================================
-* The deck sets a_strike (V, 0 for none), t_strike (s), p_dbm, phi and ac_mag. The source is
-* the one of lerset_front.inc: an EMF behind 50 ohm, 2*a_cw on the tone and 2*a_strike on the
-* strike, so a_cw and a_strike are the amplitudes into a matched port.
+* A deck sets a_strike, t_strike, p_dbm, phi and ac_mag. The source is that of
+* lerset_front.inc, so a_cw and a_strike are amplitudes into a matched port.
 .param f0=2.2e9 tau_s=2n ibias=140u
 .param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
 

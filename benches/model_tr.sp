@@ -3,8 +3,7 @@ model_tr: the 30 mV strike opposing the -35 dBm tone on base_coil and det_core
 * model_tr.sp  strike on the transistors, reference for the path model
 * ============================================================================
 * Run by tools/model_bench.py in the run folder, after model_env.inc (models and cells). The
-* tone runs from t = 0; the strike comes at 30 ns, once the base bias has settled
-* (R_B*(C_S + C_base) ~4 ns).
+* strike comes at 30 ns, once the base bias has settled (R_B*(C_S + C_base) ~4 ns).
 .include model_env.inc
 .include benches/model_block.inc
 .param a_strike=30m t_strike=30n p_dbm=-35 phi=3.14159265358979 ac_mag=0

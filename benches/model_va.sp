@@ -2,11 +2,9 @@ model_va: the 30 mV strike opposing the -35 dBm tone on the path model, one inst
 * ============================================================================
 * model_va.sp  strike on det_path.va, parameters from model_params
 * ============================================================================
-* Run in the run folder by tools/model_bench.py and tools/responsivity.py, with model_env.inc
-* (the corner's temperature) and model_par.inc (.model path1..path3). The source and its timing
-* are those of model_tr; the port is terminated in 50 ohm, so its voltage is the matched
-* amplitude that g refers to. model_par.inc comes after the defaults, so a sweep can set
-* p_dbm, a_strike and phi there.
+* Run in the run folder by tools/model_bench.py and tools/responsivity.py, which write
+* model_env.inc and model_par.inc. model_par.inc comes after the defaults, so that a sweep can
+* set p_dbm, a_strike and phi there.
 .include model_env.inc
 .param f0=2.2e9 tau_s=2n
 .param a_strike=30m t_strike=30n p_dbm=-35 phi=3.14159265358979
@@ -14,6 +12,8 @@ model_va: the 30 mV strike opposing the -35 dBm tone on the path model, one inst
 .param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
 
 * ---- RF source into a matched port
+* The source and its timing are those of model_tr. The port is terminated in 50 ohm, so its
+* voltage is the matched amplitude that g refers to.
 BEMF EMF 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
 RS EMF PORT 50
 RT PORT 0 50

@@ -1,7 +1,9 @@
-s11: input reflection at 2.2 GHz (row s11)
-* Whole circuit at its operating point (no tone); VAC drives the port through the 50 ohm source
-* resistance. z_in = v(RF_IN) / (current into RF_IN), S11 = (z_in - 50) / (z_in + 50).
+s11: input reflection at 2.2 GHz
+* ============================================================================
+* s11.sp  input reflection at the operating point
+* ============================================================================
 .include lerset_front.inc
+* no tone, VAC behind the 50 ohm source
 .param a_strike=0 t_strike=1 p_dbm=-300 ac_mag=2
 .ac lin 1 2.2g 2.2g
 .control

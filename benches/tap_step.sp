@@ -2,9 +2,8 @@ tap_step: TH1:0 stepped through every tap under the -35 dBm tone, then a 30 mV L
 * ============================================================================
 * tap_step.sp  tap select stepped under the tone
 * ============================================================================
-* The strike at 100 ns is on the default tap.
 .include lerset_front.inc
-* The liveness strike may meet the tone in phase: it only shows the circuit alive.
+* in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
 .param a_strike=30m t_strike=100n
 .param tap_steps=1

@@ -2,17 +2,16 @@ thr_dc: threshold string taps at each TH1:TH0 setting and VTAP settling
 * ============================================================================
 * thr_dc.sp  threshold string block bench
 * ============================================================================
-* VREF is fed through a reference R_C (two 1.07 kohm rppd units with their C_C) from a node
-* at vdd - 0.11 V standing for V_L, and SBOT is sunk by 28 npn13G2 units at 5 uA, as in
-* det_core. VTAP carries the three comparators' INP gates as 3 x 0.15 pF.
 VSUP VCC 0 {vdd}
-* ---- V_L stand-in and the reference R_C / C_C (det_core's reference column)
+
+* ---- V_L stand-in at vdd - 0.11 V, with det_core's reference R_C and C_C
 VVL VLN 0 {vdd-0.11}
 XRC1 VLN VREF 0 rppd w=2u l=7.96u
 XRC2 VLN VREF 0 rppd w=2u l=7.96u
 XCC1 VLN VREF cap_cmim w=16.3u l=16.3u
 XCC2 VLN VREF cap_cmim w=16.3u l=16.3u
-* ---- Reference current: 28 diode units carry 140 uA, 28 sink units mirror it from SBOT
+
+* ---- reference current, 28 diode units at 140 uA mirrored by 28 sink units
 IB VCC BB 140u
 XCBB BB 0 cap_cmim w=70u l=70u
 XQB1 BB BB 0 0 npn13G2 Nx=1
@@ -43,7 +42,7 @@ XQB25 BB BB 0 0 npn13G2 Nx=1
 XQB26 BB BB 0 0 npn13G2 Nx=1
 XQB27 BB BB 0 0 npn13G2 Nx=1
 XQB28 BB BB 0 0 npn13G2 Nx=1
-* ammeter: the string's current
+* string current
 VAM SBOT SC 0
 XQR1 SC BB 0 0 npn13G2 Nx=1
 XQR2 SC BB 0 0 npn13G2 Nx=1
@@ -73,17 +72,21 @@ XQR25 SC BB 0 0 npn13G2 Nx=1
 XQR26 SC BB 0 0 npn13G2 Nx=1
 XQR27 SC BB 0 0 npn13G2 Nx=1
 XQR28 SC BB 0 0 npn13G2 Nx=1
-* ---- Tap select through kit inverters (PWL gives each inverter the complement, 100 ps edges)
+
+* ---- tap select through kit inverters, each PWL the complement, 100 ps edges
 VD1 D1 0 PWL(0 0 200n 0 200.1n {vdd} 600n {vdd} 600.1n 0)
 VD0 D0 0 PWL(0 {vdd} 400n {vdd} 400.1n 0 800n 0 800.1n {vdd})
 XID1 TH1 D1 VCC 0 sg13g2_inv_1
 XID0 TH0 D0 VCC 0 sg13g2_inv_1
-* ---- Device under test
+
+* ---- device under test
 XDUT VCC 0 VREF SBOT TH0 TH1 VTAP thr_string
-* ---- Three comparator INP gates
+
+* ---- three comparator INP gates, 0.15 pF each
 XCL1 VTAP 0 cap_cmim w=10u l=10u
 XCL2 VTAP 0 cap_cmim w=10u l=10u
 XCL3 VTAP 0 cap_cmim w=10u l=10u
+
 .tran 0.1n 1000n 0 0.2n
 .control
 save v(vref) v(vtap) v(sbot) v(bb) i(vam) v(xdut.t10)
@@ -98,10 +101,11 @@ meas tran isb avg i(vam) from=980n to=1000n
 meas tran vref10 avg v(vref) from=980n to=1000n
 meas tran vsb10 avg v(sbot) from=980n to=1000n
 meas tran vbb10 avg v(bb) from=980n to=1000n
-* the mux carries no DC current: VTAP equals its tap (default tap T10)
+* mux offset at the default tap T10
 meas tran vt10 avg v(xdut.t10) from=980n to=1000n
-* settling of VTAP after each change, counted from the select PWL edge: the last time VTAP is
-* more than 1 mV from its value at the end of that setting
+* settling after each change
+* Counted from the select PWL edge to the last time VTAP is more than 1 mV from its value at
+* the end of that setting.
 meas tran vf1 avg v(vtap) from=380n to=400n
 meas tran vf2 avg v(vtap) from=580n to=600n
 meas tran vf3 avg v(vtap) from=780n to=800n
@@ -118,7 +122,7 @@ let s1 = (ts1 - 200n)*1e9
 let s2 = (ts2 - 400n)*1e9
 let s3 = (ts3 - 600n)*1e9
 let s4 = (ts4 - 800n)*1e9
-* undershoot: how far V_REF - V_TAP dips below the lower of the two taps during a change
+* undershoot below the lower of the two taps
 meas tran m1 min thr from=200n to=260n
 meas tran m2 min thr from=400n to=460n
 meas tran m3 min thr from=600n to=660n

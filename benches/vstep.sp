@@ -2,15 +2,14 @@ vstep: VCC stepped by +-0.1 V in 1 ns under the -35 dBm tone, then a 30 mV LNA s
 * ============================================================================
 * vstep.sp  supply stepped by +-0.1 V under the tone
 * ============================================================================
-* The LNA strike at 120 ns, on {vdd} again, only shows that the circuit is still alive.
 .include lerset_front.inc
 .param supply_steps=1
-* The liveness strike may meet the tone in phase: it only shows the circuit alive.
+* in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
 .param a_strike=30m t_strike=120n
 .tran 20p 150n 0 20p
 
-* The front end's probes with VCC added, read back as the step check.
+* the front end's probes and VCC
 .save v(flag) v(raw1) v(raw2) v(raw3) v(vcc) v(xtop.vtap) v(xtop.out1) v(xtop.out2) v(xtop.out3)
 .control
 run

@@ -5,8 +5,8 @@
 .subckt base_coil A B VSS
 
 * ---- coil
-* 12.5 nH matches 50 ohm to the drawn core's R_p at X; swept on the extracted core, whose
-* base wiring replaced the shunt capacitor C_X of the schematic
+* 12.5 nH matches 50 ohm to the drawn core's R_p at X. It was swept on the extracted core,
+* whose base wiring replaced the schematic's shunt capacitor C_X.
 L1 A N1 12.5n
 * Q = 10 at 2.2 GHz
 R1 N1 B 17.28

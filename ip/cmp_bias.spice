@@ -1,9 +1,7 @@
 * ============================================================================
 * cmp_bias.spice  bias of the three comparators from det_core's ICMP sink
 * ============================================================================
-* ICMP is sunk by 4 npn13G2 units in det_core (~20 uA). A PMOS diode takes it and a PMOS mirror
-* sources half of it into the NMOS diode that gives VBN. Every comparator sink is made of 2 um
-* fingers of L = 1 um like that diode.
+* ICMP is sunk in det_core by 4 npn13G2 units (~20 uA).
 .subckt cmp_bias VCC VSS ICMP VBN
 
 * ---- PMOS diode and mirror
@@ -12,7 +10,8 @@ XMP0 ICMP ICMP VCC VCC sg13_lv_pmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3
 * 1:2, ~10 uA into the NMOS diode
 XMP1 VBN ICMP VCC VCC sg13_lv_pmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
 
-* ---- NMOS diode, the unit finger of every sink
+* ---- NMOS diode
+* 2 um fingers of L = 1 um, the unit of every comparator sink
 XMN0 VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
 
 * ---- strike holds

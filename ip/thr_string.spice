@@ -1,18 +1,13 @@
 * ============================================================================
 * thr_string.spice  threshold string, tap mux and tracking capacitors
 * ============================================================================
-* V_REF - V_TAP = I_ref * R_tap: the 28 reference units sink their whole current (~140 uA)
-* through the string. 13 rppd units of ~24 ohm (3.4 mV each at 140 uA):
-*   TH1:TH0  00  8 units  ~27 mV
-*            01  9 units  ~31 mV
-*            10 10 units  ~34 mV   default
-*            11 12 units  ~41 mV
-* The comparators trip ~12-18 mV before the tap (their built-in offset), so the effective
-* default threshold is ~19 mV at 27 C. Every tap stays above the quiet floor at fast_cold.
+* The 28 reference units sink their whole current (~140 uA) through the string. The
+* comparators trip ~12-18 mV before the tap (their built-in offset), so the effective default
+* threshold is ~19 mV at 27 C.
 .subckt thr_string VCC VSS VREF SBOT TH0 TH1 VTAP
 
-* ---- string
-* identical units, so tap ratios and R_tap/R_C follow unit counts; 12 um wide for matching
+* ---- string, 13 rppd units of ~24 ohm, 3.4 mV each at 140 uA
+* Identical units, so that tap ratios and R_tap/R_C follow unit counts. 12 um wide for matching.
 XR1 VREF T1 VSS rppd w=12u l=0.85u
 XR2 T1 T2 VSS rppd w=12u l=0.85u
 XR3 T2 T3 VSS rppd w=12u l=0.85u
@@ -40,10 +35,14 @@ XIS1B S1B TH1 VCC VSS sg13g2_inv_1
 XIS1  S1  S1B VCC VSS sg13g2_inv_1
 
 * ---- transmission-gate mux
-* Level 1 by TH0: NA = TH0 ? T9 : T8, NB = TH0 ? T12 : T10; level 2 by TH1: VTAP = TH1 ? NB : NA.
-* VTAP sits ~0.2 V under VCC, where the PMOS carries the gate; the NMOS is nearly off there
-* and kept so that the gate conducts at any level. PMOS 4 um: VTAP settles within 1 mV of a new
-* tap in 18-30 ns (thr_dc); 8 um was barely faster, with more junction C and charge injection.
+* TH1:TH0   00  T8   ~27 mV
+*           01  T9   ~31 mV
+*           10  T10  ~34 mV  default
+*           11  T12  ~41 mV
+* Every tap stays above the quiet floor at fast_cold. VTAP sits ~0.2 V under VCC, where the
+* PMOS carries the gate. The NMOS is nearly off there and is kept so that the gate conducts at
+* any level. With 4 um PMOS, VTAP settles within 1 mV of a new tap in 18-30 ns (thr_dc). 8 um
+* was barely faster, with more junction C and charge injection.
 XMNA0 T8 S0B NA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPA0 T8 S0  NA VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNB0 T10 S0B NB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,11 +1,11 @@
 # ============================================================================
 # det_core.tcl  det_core layout, Magic batch script
 # ============================================================================
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#       layout/det_core.tcl   (writes build/layout/det_core.gds)
+# Run from the project's root with the kit's magicrc (make layout).
 
-# ---- device sizes (um) of ip/det_core.spice: rppd {w l}, cap_cmim side; RB, RC, CS, CC,
-# RCR, CCR, CVL and CBB stand for their numbered instances
+# ---- device sizes of ip/det_core.spice, um
+# rppd as {w l}, cap_cmim as its side. RB, RC, CS, CC, RCR, CCR, CVL and CBB stand for their
+# numbered instances.
 set size(RL)    {4   4.5}
 set size(RBQ)   {2   13.7}
 set size(RB)    {1   13.7}
@@ -27,8 +27,8 @@ set plates(CVL) {VL VCC}
 set plates(CBB) {IBIAS VSS}
 
 # ---- floorplan
-# HBT sites at the kit cell's own pitch (6.7 x 7.11); the channel of Metal4 tracks runs under
-# the array and the bypass block, the resistors and small capacitors hang below it
+# HBT sites at the kit cell's own pitch (6.7 x 7.11). The channel of Metal4 tracks runs under
+# the array and the bypass block, and the resistors and small capacitors hang below it.
 set px 6.7
 set py 7.11
 # VSS tracks shield X, VREF and each output from the next track
@@ -84,8 +84,8 @@ proc stack {x y lo hi} {
     for {set n $lo} {$n < $hi} {incr n} {cut $n $x $y}
 }
 
-# a vertical line on metal n from y0 to the track of its net, with the via onto the track;
-# each signal track is drawn later over the span of its drops
+# a vertical line on metal n from y0 to the track of its net, with the via onto the track
+# Each signal track is drawn later over the span of its drops.
 proc drop {n x y0 name {w 0.4}} {
     global span
     lappend span($name) $x
@@ -135,8 +135,8 @@ for {set i 0} {$i < $ncol} {incr i} {
             continue
         }
 
-        # collector up to the column's Metal3 line at cx - 0.6, base to cx + 0.6; the Metal2
-        # landings stay 0.25 um off the emitter's wide Metal2
+        # collector up to the column's Metal3 line at cx - 0.6, base to cx + 0.6
+        # The Metal2 landings stay 0.25 um off the emitter's wide Metal2.
         foreach {dx yv y2 h2} {-0.6 1.13 1.15 0.26  0.6 -1.14 -1.155 0.25} {
             set xv [expr {$cx + $dx}]
             crect metal1 $xv [expr {$cy+$yv}] 0.4 0.2
