@@ -55,8 +55,8 @@ The first table covers the twelve findings of the plan's review.
      - hot strike too short for the comparator
      - row flag_delay; rows strike_raw_width and strike_raw_width_mc; cmp_step (block bench)
      - flag 3.44 ns at slow_hot, φ = π; raw flags ≥ 2.26 ns at the corners, one sample at tt
-       1.34 ns (listed). The
-       overdrive budget of 60 mV·ns is not met (listed): the strike at φ = π is short
+       1.34 ns (listed). The overdrive budget of 60 mV·ns is not met (listed), because the
+       strike at φ = π is short
    * - DR-8
      - CW row at fast_hot, coil match
      - rows cw_diff, s11
@@ -137,8 +137,8 @@ The last table covers the review of the first landing.
      - rows strike_raw, strike_raw_width, strike_raw_skew and their 10-sample twins; det_out
        strikes each output in turn
      - least raw peak ≥ 0.997 of VDD, width ≥ 2.26 ns, skew ≤ 0.046 ns (samples: ≥ 0.985,
-       1.34 ns in one of ten, listed, ≤ 0.46 ns); a comparator with INP tied to VSS failed strike_raw in a
-       scratch copy of the earlier circuit, run once when the rows were written
+       1.34 ns in one of ten, listed, ≤ 0.46 ns). A comparator with INP tied to VSS failed
+       strike_raw in a scratch copy of the earlier circuit, run once when the rows were written
    * - R3-4
      - a fast supply droop sets EVENT
      - bench vstep, rows vstep_raw, vstep_vote, vstep_late; C_VL returned to VCC; cmp_step's

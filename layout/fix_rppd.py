@@ -14,7 +14,7 @@ layout.read(path)
 psd = layout.layer(*PSD)
 extblock = layout.layer(*EXTBLOCK)
 
-# Magic's rppd cells are named rppd_<hash>; EXTBlock covers the pSD of the body, as in the kit's cell
+# Magic's rppd cells are named rppd_<hash>. EXTBlock covers the body's pSD, as in the kit's cell.
 count = 0
 for cell in layout.each_cell():
     if cell.name.startswith("rppd_"):

@@ -1,11 +1,6 @@
-"""Structure of the hand-written blocks: the rules of the plan that no simulation shows.
-
-Architecture, section 3 fixes each block's ports and their order; section 2 (Design review
-DR-1) makes each path separate npn13G2 units of Nx = 1: 14 an output path, 28 in the reference
-and in the mirror, for the threshold's spread (DR-2). DR-11 fixes the comparators' polarity in
-the top. A subcircuit of the project's own never carries m=.
-"""
-
+# ============================================================================
+# test_netlists.py  structure of the hand-written blocks
+# ============================================================================
 import re
 from pathlib import Path
 
@@ -85,12 +80,12 @@ def test_each_detector_path_is_separate_unit_devices():
         by_collector.setdefault(words[1].upper(), []).append(words)
     for node in ("OUT1", "OUT2", "OUT3"):
         assert len(by_collector.get(node, [])) == 14, f"{node}: {len(by_collector.get(node, []))} units"
-    # The reference path has 28 units at the same current a unit (its R_C is half an output's).
+    # reference at the same current a unit, its R_C half an output's
     assert len(by_collector.get("SBOT", [])) == 28
-    # The mirror QB (collector = IBIAS = V_BB) has 28 units, the ICMP sink 4.
+    # mirror QB (collector at IBIAS) and ICMP sink
     assert len(by_collector.get("IBIAS", [])) == 28
     assert len(by_collector.get("ICMP", [])) == 4
-    # Each path's nine units share one base, and each path has its own base.
+    # one base a path, each path its own
     bases = {node: {w[2].upper() for w in by_collector[node]} for node in ("OUT1", "OUT2", "OUT3", "SBOT")}
     assert all(len(b) == 1 for b in bases.values())
     assert len(set.union(*bases.values())) == 4

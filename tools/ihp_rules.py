@@ -2,9 +2,8 @@
 # ============================================================================
 # ihp_rules.py  own measurement of IHP SG13G2 rules LU.b and wide-line space
 # ============================================================================
-"""Usage: $PYTHON_EXE tools/ihp_rules.py {lub|spacing} FILE.gds [--top CELL]
-
-Exit 0 on a pass, 1 on a violation, 2 on an input that can't be read."""
+# Run with $PYTHON_EXE, which has the klayout module. Exit 1 is a violation, exit 2 an input
+# that can't be read.
 
 import argparse
 import math

@@ -2,11 +2,6 @@
 # ============================================================================
 # model_bench.py  path model against the transistors, one corner
 # ============================================================================
-"""Command bench `model` of signoff/lerset.toml, run once a corner in $SIGNOFF_DIR.
-
-Prints each path's parameters, both peaks and their error, then peak_error_pct, the largest
-error of the three paths. Exits non-zero when a simulation or a measurement fails.
-"""
 
 import math
 import os

@@ -2,9 +2,8 @@
 # ============================================================================
 # responsivity.py  power and strike sweeps on the path model
 # ============================================================================
-"""Sweeps det_path.va at each corner with the parameters of the model bench's run there, and
-writes doc/curves/responsivity.csv. A point that fails keeps its row, with the reason as its
-status, and makes the script exit non-zero."""
+# A point that fails keeps its row, with the reason as its status, and makes the script exit
+# non-zero.
 
 import argparse
 import csv
@@ -122,28 +121,28 @@ def sweep_corner(corner, runs, osdi, work_root):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--runs", required=True, help="the model bench's run folders, one a corner")
-    ap.add_argument("--corners", required=True, help="comma-separated corner names")
-    ap.add_argument("--osdi", required=True)
-    ap.add_argument("--work", required=True)
-    ap.add_argument("--commit", required=True)
-    ap.add_argument("--command", required=True)
-    ap.add_argument("--out", required=True)
-    o = ap.parse_args(argv)
-    if not Path(o.osdi).is_file():
-        print(f"responsivity: {o.osdi} is missing: run `make model`", file=sys.stderr)
+    parser = argparse.ArgumentParser(description="sweep the path model at each corner")
+    parser.add_argument("--runs", required=True, help="the model bench's run folders, one a corner")
+    parser.add_argument("--corners", required=True, help="comma-separated corner names")
+    parser.add_argument("--osdi", required=True)
+    parser.add_argument("--work", required=True)
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--command", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    if not Path(args.osdi).is_file():
+        print(f"responsivity: {args.osdi} is missing: run `make model`", file=sys.stderr)
         return 1
 
     rows = []
-    for corner in o.corners.split(","):
-        rows += sweep_corner(corner, Path(o.runs), Path(o.osdi), Path(o.work))
+    for corner in args.corners.split(","):
+        rows += sweep_corner(corner, Path(args.runs), Path(args.osdi), Path(args.work))
 
-    out = Path(o.out)
+    out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     with open(out, "w", newline="") as f:
-        f.write(f"# run: {o.commit}\n# command: {o.command}\n# date: {date}\n"
+        f.write(f"# run: {args.commit}\n# command: {args.command}\n# date: {date}\n"
                 f"# model: {MODEL_NOTE}\n"
                 f"# diff_mv and peak_mv: the least of the three paths' model instances\n")
         writer = csv.DictWriter(f, fieldnames=FIELDS, lineterminator="\n")

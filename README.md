@@ -6,7 +6,7 @@ within 20 ns of a strike transient at the LNA output, while a strike on the dete
 not raise it. It uses the triple-output SiGe HBT power-detector technique (pseudo-TMR): one
 detector, three output paths and one shared reference path, each path read as V_REF − V_OUT
 against one threshold string, three continuous-time comparators and a 2-of-3 vote with a sticky
-event latch. Supply 1.2 V (1.08–1.32 V), −40 to 85 °C.
+event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 
 ## 1. Block diagram
 
@@ -34,7 +34,7 @@ strike response is weakest. The threshold window this gives at each corner is in
 | thr_string | ip/thr_string.spice | rppd string (13 units), 4 taps, transmission-gate mux, C_T, C_SB |
 | cmp_bias | ip/cmp_bias.spice | PMOS mirror of ICMP into the NMOS diode VBN |
 | comparator | ip/comparator.spice | resistively loaded preamp with a 21 : 16 pair, mirror-load stage with level shift, PMOS output stage, inverter, hysteresis |
-| lerset_logic | rtl/lerset_logic.sv, flow/ | 2-of-3 vote and sticky latch (set by FLAG, cleared on CLR's rising edge, set wins) in SystemVerilog; the benches simulate the stock OpenROAD flow's routed netlist in kit cells (build/logic/lerset_logic.spice, written by `make flow`) |
+| lerset_logic | rtl/lerset_logic.sv, flow/ | 2-of-3 vote and sticky latch (set by FLAG, cleared on CLR's rising edge, set wins) in SystemVerilog. The benches simulate the stock OpenROAD flow's routed netlist in kit cells (build/logic/lerset_logic.spice, written by `make flow`). |
 | lerset_top | ip/lerset_top.spice | the whole IP, included by the benches |
 
 The pins are listed below.
@@ -55,11 +55,11 @@ The pins are listed below.
 The figures below come from `signoff run signoff/lerset.toml`, run on 2026-12-23 for this
 landing (the run that `.ci/run` makes). det_core is simulated **extracted** from its layout
 (capacitance only); the coil, string, comparators, bias and logic are schematics. The run ends
-SIGNOFF OPEN: every binding row that has a bench is met at the five corners. Still open are
-the model, the logic and its flow (not built yet), the ripple budget row, the raw-flag width in
-the samples and four stretch rows, all on the pending list (signoff/pending). det_core's own configuration,
-`signoff run signoff/det_core.toml`, ends SIGNOFF PASS with DRC clean, LVS matched and its
-offset row met.
+SIGNOFF OPEN, because every binding row that has a bench is met at the five corners and the
+rest stands on the pending list (signoff/pending). Still open in that run were the model, the
+logic and its flow (not built yet), the ripple budget row, the raw-flag width in the samples
+and four stretch rows. det_core's own configuration, `signoff run signoff/det_core.toml`, ends
+SIGNOFF PASS with DRC clean, LVS matched and its offset row met.
 
 The binding rows are listed first, each at the five corners.
 
@@ -80,9 +80,10 @@ The binding rows are listed first, each at the five corners.
 The project's own rows of the same run follow. The eight phases of the strike (strike_phase)
 flag within 1.61–3.44 ns at every corner. VTAP stays at or above 0.806 V during a strike (≥ 0.73).
 The raw flags are at least 2.26 ns wide at the five corners, with at most 0.46 ns of skew. In
-the 10 mismatch samples at tt one raw flag is only 1.34 ns wide (row strike_raw_width_mc, listed),
-though the vote and EVENT rise in every sample. The threshold at the default tap is 31.6–36.6 mV (3σ of 40, limit 29.5–38.5). The
-neighbour dip on an output strike is at most 2.37 mV (≤ 5). No raw flag rises on a ±0.1 V
+the 10 mismatch samples at tt one raw flag is only 1.34 ns wide (row strike_raw_width_mc,
+listed), though the vote and EVENT rise in every sample. The threshold at the default tap is
+31.6–36.6 mV (3σ of 40, limit 29.5–38.5). The neighbour dip on an output strike is at most
+2.37 mV (≤ 5). No raw flag rises on a ±0.1 V
 supply step in 1 ns, on 0.3 pC drawn from the bias mirror or from the comparator-bias HBTs, or
 while the tap steps, and a later strike raises the vote on every "stays low" bench. The noise at
 the comparator pins is 0.23–0.26 mV rms, an estimate from .noise at the quiescent point (ngspice
@@ -128,8 +129,8 @@ KLayout and the IHP SG13G2 kit under `$PDK_ROOT`). It is the project's sign-off:
 line **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
 the pending list (signoff/pending), which CI prints.
 
-Set up, then run the main job (the whole circuit at the typical corner, a 30 mV strike opposing
-the −35 dBm tone; it prints the voted flag's delay as `flag_delay_ns`):
+The main job simulates the whole circuit at the typical corner under a 30 mV strike opposing
+the −35 dBm tone, and prints the voted flag's delay as `flag_delay_ns`. Set up, then run it:
 
     make setup && make main
 
@@ -151,17 +152,18 @@ model at the five corners into doc/curves/responsivity.csv.
 
 ## 4. Layout of the project
 
-- ip/: the blocks, one SPICE subcircuit a file, sizes with reasons beside the devices
-- rtl/: the logic in SystemVerilog; flow/: its ORFS configuration, SDC and flow script
-- layout/: det_core's Magic script, the EXTBlock fix for rppd, the layout picture's script
-- benches/: the benches (decks), with lerset_front.inc (source, supply, bias, inputs, loads)
-- tools/logic_bench.py, tools/flow_report.py: the logic's bench runner and flow reader;
-  tools/gates_to_spice.py: the flow's netlist as a kit-cell subcircuit
-- model/: the Verilog-A path model (det_path.va)
-- tools/lerset_meas.py: the waveform measurements; tools/ihp_rules.py: LU.b and wide-line space;
-  tools/crossings.py: the crossings table; tools/model_bench.py: the model bench;
-  tools/responsivity.py: the model's sweeps
-- tests/: their tests, the netlist rules, the planted faults (tests/faults/, applied to a copy)
-- signoff/: the configurations, the locked limits (an unchanged copy) and the pending list
-- crossings/: the crossings' configuration (outside CI)
-- doc/: the design review table, the threshold window, the crossings, design failures
+The project's folders hold the following.
+
+| folder | contents |
+|---|---|
+| ip/ | the blocks, one SPICE subcircuit a file, with the reasons for the sizes beside the devices |
+| rtl/ | the logic in SystemVerilog |
+| flow/ | the logic's ORFS configuration, SDC and flow script |
+| layout/ | det_core's Magic script, the EXTBlock fix for rppd and the layout picture's script |
+| model/ | the Verilog-A path model (det_path.va) |
+| benches/ | the benches, with lerset_front.inc (source, supply, bias, inputs and loads) |
+| tools/ | the waveform measurements (lerset_meas.py), the LU.b and wide-line space measurement (ihp_rules.py), the logic's bench runner (logic_bench.py), flow reader (flow_report.py) and kit-cell netlist writer (gates_to_spice.py), the crossings table (crossings.py), the model bench (model_bench.py) and the model's sweeps (responsivity.py) |
+| tests/ | the tests of the tools, the netlist rules and the planted faults (tests/faults/, applied to a copy) |
+| signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
+| crossings/ | the crossings' configuration, outside CI |
+| doc/ | the design review table, the threshold window, the crossings and the design failures |

@@ -1,7 +1,7 @@
 # Design failures
 
-Each failure met while building the first cut: what failed, its cause, the fix. Figures come
-from `signoff sim` runs of the named bench (schematic netlists) unless said otherwise.
+Each failure met while building the design is listed with what failed, its cause and the fix.
+Figures come from `signoff sim` runs of the named bench (schematic netlists) unless said otherwise.
 
 ## Detector and match
 
@@ -9,24 +9,26 @@ from `signoff sim` runs of the named bench (schematic netlists) unless said othe
 an .ac sweep (scratch bench, tt) gave Re(z_in) ≈ 107 Ω and S11 ≈ −2.8 dB, step-up 2.9.
 Cause: the C_S legs alone give too little capacitance at X, so the L-section can't transform
 50 Ω up to R_p. Fix: C_X = 160 fF (cap_cmim) at X and L_B = 14.5 nH, picked from an L_B × C_X
-sweep at all three corners: S11 −23/−14/−13 dB, step-up 3.6/3.5/3.6 (tt/slow_cold/fast_hot).
+sweep at all three corners, which gave S11 of −23/−14/−13 dB and a step-up of 3.6/3.5/3.6
+(tt/slow_cold/fast_hot).
 
 **Threshold spread over its window (thr_mv).** With nine mirror units (QB) and nine reference units
-the offset bench (40 samples, tt) gave V_REF − V_TAP 25.9–34.2 mV at 3σ against 30 ± 4 mV; with
-QB at 27 units, 26.5–34.4 mV. Cause: V_TH = I_ref·R_tap carries the ratio of the reference units
+the offset bench (40 samples, tt) gave V_REF − V_TAP 25.9–34.2 mV at 3σ against 30 ± 4 mV, and
+with QB at 27 units 26.5–34.4 mV. Cause: V_TH = I_ref·R_tap carries the ratio of the reference units
 to the mirror, 0.1·√(1/N_ref + 1/N_QB): 4.7 % with 9 and 9, where the plan counted only the
-reference's 3.3 %; the nine reference units alone still leave 3σ near 4 mV. Fix: QB 27 units
+reference's 3.3 %. The nine reference units alone still leave 3σ near 4 mV. Fix: QB 27 units
 (IBIAS 135 µA) and the reference path 18 units at the same 5 µA a unit (R_C and string units
-halved, C_C and C_RB doubled): 27.4–33.2 mV, and each path's offset σ fell from 2.2–2.4 mV to
+halved, C_C and C_RB doubled) gave 27.4–33.2 mV, and each path's offset σ fell from 2.2–2.4 mV to
 1.78–1.88 mV. Cost: +135 µA of supply (idd 0.67 mA at tt).
 
 **Smaller C_C tried with the first comparator.** With C_C = 0.7 pF (τ_C ≈ 0.7 ns) the strike bench at
 tt gave no voted flag (overdrive 77 mV·ns, but a shorter, taller pulse). Cause: the first comparator
 integrated too slowly (see below). Fix: C_C kept at 1.1 pF (τ_C ≈ 1.1 ns, DR-7). A later
-trial at 0.8 pF with the final comparator gained only 10 % of overdrive at fast_hot; not taken.
+trial at 0.8 pF with the final comparator gained only 10 % of overdrive at fast_hot, and it was
+not taken.
 
-**Thin LNA-strike overdrive at fast_hot (open).** strike at fast_hot: the voted flag rises
-(3.97 ns) but the overdrive above the tap is 27 mV·ns against the plan's budget of 60 mV·ns, and
+**Thin LNA-strike overdrive at fast_hot (open).** At fast_hot the strike bench's voted flag
+rises (3.97 ns), but the overdrive above the tap is 27 mV·ns against the plan's budget of 60 mV·ns, and
 V_REF − V_OUT peaks at only 42 mV (tap 27.4 mV). Cause: the plan's estimate (DR-7) took the
 steady base swing; in the bench the base envelope builds with the match's own time constant
 (Q ≈ 5, ≈ 0.7 ns) while the strike decays with 2 ns, so the base peaks near 70 % of its steady
@@ -42,17 +44,18 @@ bench's late 30 mV strike (overdrive ≈ 18 mV for ≈ 2.5 ns) raised no flag at
 ≈ 5. Fix: NMOS source followers shift the mirror gates and the second-stage gate ≈ 0.3 V below the
 pair's drains.
 
-**Resistor-and-capacitor level shift.** 40 kΩ with a 0.5 pF bypass: the 10 mV step took 19–25 ns.
+**Resistor-and-capacitor level shift.** With 40 kΩ and a 0.5 pF bypass the 10 mV step took
+19–25 ns.
 Cause: the second-stage gate creeps with R·C ≈ 28 ns, and the sink mismatch enters the offset.
 Fix: the source followers above.
 
-**Second stage as a long twin of the load.** 1 µm-long PMOS: 5.4 ns at slow_hot. Cause: ≈ 0.2 pF
+**Second stage as a long twin of the load.** A 1 µm-long PMOS took 5.4 ns at slow_hot. Cause: ≈ 0.2 pF
 of gate on the follower output. Fix: 5.5 µm / 0.5 µm, sized for the sink current (systematic
 offset −0.6 to +0.5 mV over five corners).
 
 **Input pair at 25 µm².** 40 samples of cmp_step gave σ 1.48 mV (3σ 4.45 mV, budget 4 mV). Cause:
-the pair alone takes 3.3 mV of the 4 mV. Fix: 32 µm / 1 µm (32 µm²): 3σ 3.99 mV over 40 samples,
-|mean| + 3σ 4.30 mV: at the budget, not under it (open).
+the pair alone takes 3.3 mV of the 4 mV. Fix: 32 µm / 1 µm (32 µm²), which gave 3σ 3.99 mV over 40
+samples and |mean| + 3σ 4.30 mV, at the budget but not under it (open).
 
 **Comparator at the common-mode floor, slow_hot (open).** At 0.68 V input common mode, ss, 1.08 V,
 85 °C the 10 mV step takes 5.22 ns (budget 5 ns). Listed for corner closure.
@@ -74,10 +77,10 @@ det_core-like column and V_L stepped −50 mV in 0.2 ns: OUT − VTAP dipped 8.5
 through C_T, more than an output carries. Kept as the plan asks; det_out's nbr_dip_mv, which
 judges the result at the comparator pins, is 3.3 mV at tt (limit 5).
 
-**VTAP settles slower than estimated.** thr_dc: VTAP within 1 mV of a new tap in 18 ns (tt),
-30 ns (slow_cold). Cause: the string, C_SB and VREF's R_C·C_C settle too, not only the mux. A
-PMOS of 8 µm gave 14/21 ns; 4 µm kept (less junction C and injection). A tap is a static setting;
-tap_step judges the vote during the changes.
+**VTAP settles slower than estimated.** In thr_dc VTAP came within 1 mV of a new tap in 18 ns
+(tt) and 30 ns (slow_cold). Cause: the string, C_SB and VREF's R_C·C_C settle too, not only the mux. A
+PMOS of 8 µm gave 14/21 ns, and 4 µm was kept (less junction C and injection). A tap is a static
+setting, and tap_step judges the vote during the changes.
 
 ## Benches
 
@@ -85,9 +88,9 @@ tap_step judges the vote during the changes.
 failed, and the sign-off tool voided the run. Fix: literal times, with every hit bench striking at
 40 ns (benches/lerset_hit.inc says so).
 
-**Ammeter sign and FLAG timing in the block benches.** thr_dc printed −45 µA for the string current
-(sign fixed); logic_cells' "FLAG at the CLR edge" case first had FLAG 158 ps late (raw edges moved
-150 ps earlier; the skew is printed).
+**Ammeter sign and FLAG timing in the block benches.** thr_dc printed −45 µA for the string
+current, and the sign was fixed. logic_cells' "FLAG at the CLR edge" case first had FLAG 158 ps
+late, so the raw edges were moved 150 ps earlier and the skew is printed.
 
 ## Strike opposing the tone (phi = pi) and the five corners
 
@@ -137,7 +140,7 @@ five corners (comparator as schematic, det_core extracted).
 **Preamp ratio set by unequal fingers.** 44 um in 4 fingers against 32 um in 4 fingers gave a
 27 mV offset at tt, 42 um in 6 fingers 11 mV, where n*V_T*ln r predicts ~10 mV for both.
 Cause: the kit's narrow-width shift of V_T differs between 7, 8 and 11 um fingers. Fix: 21
-against 16 fingers of 2 um: 12.4 / 15.4 / 18.1 mV at -40 / 27 / 85 C.
+against 16 fingers of 2 um, which gives 12.4 / 15.4 / 18.1 mV at -40 / 27 / 85 C.
 
 **Low taps under the quiet floor.** With the string at 5 mV a unit and taps of 5-8 units, the
 lowest tap tripped every comparator at fast_cold (tap_step bench). Fix: 13 units of ~3.4 mV with
@@ -184,14 +187,14 @@ the extracted core. S11 is -22.8 / -24.4 / -14.2 dB and the step-up 3.17 / 3.04 
 rppd 0.2 µm left of and 0.18 µm under its intended spot, so the lower terminal's Metal2 strap met
 the via pad beside the generator's own pad with a step. Cause: Magic places a generated cell by
 its poly, 0.43 µm past the body at each end, not by the outline that the GDS shows with pSD.
-Fix: the script places rppd by its poly; the kit deck then found nothing.
+Fix: the script places rppd by its poly, and the kit deck then found nothing.
 
 **Outputs coupled through the channel (extracted core).** With one Metal4 track a net at 2 µm
 pitch, each running the whole 560 µm channel, `signoff extract` gave 28 fF from OUT1 to OUT2,
 29 fF from OUT1 to VREF and 28 fF from X to VREF, against C_C of about 0.75 pF a path. Cause:
 long parallel tracks side by side. Fix: each signal track spans only its own drops, the pitch
-is 2.5 µm, and VSS tracks run between X, VREF and the outputs: 1.4 fF or less between any two of
-OUT1..3 and VREF, and no coupling from X to them in the extracted netlist.
+is 2.5 µm, and VSS tracks run between X, VREF and the outputs. The extracted netlist then shows
+1.4 fF or less between any two of OUT1..3 and VREF, and no coupling from X to them.
 
 ## Path model
 
@@ -234,24 +237,25 @@ Figures in this section come from `signoff sim` runs of the strike bench on a co
 **Narrowest raw flag under 2 ns in one tt sample (strike_raw_width_mc).** In the 10 samples at
 tt the strike opposing the tone gives one raw flag of 1.34 ns (sample 8, the others 2.5-3.8 ns).
 Attempt 1 is the hysteresis above (~5 uA while OUT is high), which brought slow_hot from 1.76 to
-2.26 ns but left sample 8 at 1.34 ns. Attempt 2: the hysteresis sink raised to ~7.5 uA (XMHS
+2.26 ns but left sample 8 at 1.34 ns. Attempt 2 raised the hysteresis sink to ~7.5 uA (XMHS
 3 um wide). Sample 8 gave 1.71 ns, and in samples 5, 7 and 10 one raw flag stayed high to the end
-of the run, because the hysteresis then reaches past that path's quiet margin. Attempt 3: the
-default tap lowered to TH1:0 = 01 (~31 mV). Sample 8 gave 2.30 ns, but raw flags in samples 7
+of the run, because the hysteresis then reaches past that path's quiet margin. Attempt 3 lowered the
+default tap to TH1:0 = 01 (~31 mV). Sample 8 gave 2.30 ns, but raw flags in samples 7
 and 10 stayed high after the strike, and the quiet margin at fast_cold would fall from 8.0 to
 about 4.6 mV, under the 5 mV quiet_margin row. Cause: the width is set by how far the strike's
 peak passes the effective threshold, and the window at phi = pi (~24 mV, doc/window.md) leaves
-no room to lower the threshold or widen the hysteresis. Not fixed; the vote and EVENT rise in
-every sample.
+no room to lower the threshold or widen the hysteresis. Not fixed, though the vote and EVENT
+rise in every sample.
 
 **f0 ripple over a quarter of the quiet margin (ripple_share).** The ripple at the comparator
-pins falls as 1/(2*pi*f0*tau_C). Attempt 1, the first cut's tau_C of ~0.86 ns: 9.5 mV peak to
-peak at fast_cold on a 14.2 mV quiet margin (0.67). Attempt 2, tau_C halved to 0.43 ns so that
-the strike opposing the tone is flagged at 85 C: 14.2 mV on 13.6 mV (1.04); after the
-comparator's PTAT trip the design gives 0.29-0.86 over the corners. Attempt 3: an RC low-pass
-between each output and its comparator pin (3 kohm rppd, 100 fF MIM to VCC, ~0.3 ns), which cuts
-the f0 ripple about four times. The smoothed strike peak at slow_hot then fell from 33.5 to
+pins falls as 1/(2*pi*f0*tau_C). Attempt 1, the first cut's tau_C of ~0.86 ns, gave 9.5 mV
+peak to peak at fast_cold on a 14.2 mV quiet margin (0.67). Attempt 2 halved tau_C to 0.43 ns
+so that the strike opposing the tone is flagged at 85 C, and gave 14.2 mV on 13.6 mV (1.04).
+After the comparator's PTAT trip the design gives 0.29-0.86 over the corners. Attempt 3 put an
+RC low-pass between each output and its comparator pin (3 kohm rppd, 100 fF MIM to VCC,
+~0.3 ns), which cuts the f0 ripple about four times. The smoothed strike peak at slow_hot then fell from 33.5 to
 23.8 mV, only ~6 mV over the effective threshold (the 35.9 mV tap less the 18 mV built-in
 offset), and slow_hot raised no flag (fast_cold still flagged in 2.28 ns). Cause: a quarter
 of an 8-12 mV margin asks for tau_C of ~1.7 ns or an equal filter, and either takes the
-strike's peak at slow_hot too close to the threshold (design review R3-6). Not fixed; the quiet rows hold at every corner and in the samples.
+strike's peak at slow_hot too close to the threshold (design review R3-6). Not fixed, though
+the quiet rows hold at every corner and in the samples.
