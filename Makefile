@@ -129,7 +129,7 @@ CURVE_RUN = --commit "$$(git describe --always --dirty)" --date "$$(date -u '+%Y
 
 # signoff sim exits 1 on a missed row, which the CSV records; its output folders are emptied
 # first so that a run that stops early leaves no older values behind.
-curves: layout
+curves: layout flow
 	@mkdir -p build/curves
 	@start=$$(date +%s); status=0; \
 	rm -rf build/curves/phase; \
