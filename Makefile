@@ -125,13 +125,14 @@ CURVE_JOBS ?= 2
 PHASE_SIM = signoff sim $(CONFIG) strike_phase --corner $(CURVE_CORNERS) --samples 0 -j $(CURVE_JOBS) --out build/curves/phase
 S11_SIM = signoff sim $(CURVE_CONFIG) s11_sweep --corner $(CURVE_CORNERS) --samples 0 -j $(CURVE_JOBS) --out build/curves/s11
 OFFSET_SIM = signoff sim $(CURVE_CONFIG) offset --corner tt --samples 40 -j $(CURVE_JOBS) --out build/curves/offset
-CURVE_RUN = --commit "$$(git describe --always --dirty)" --date "$$(date -u '+%Y-%m-%d %H:%M UTC')"
+CURVE_RUN = --commit "$$commit" --date "$$(date -u '+%Y-%m-%d %H:%M UTC')"
 
 # signoff sim exits 1 on a missed row, which the CSV records; its output folders are emptied
-# first so that a run that stops early leaves no older values behind.
+# first so that a run that stops early leaves no older values behind. The commit is read once,
+# before the first CSV is written, so the later runs don't read the tree as changed.
 curves: layout flow
 	@mkdir -p build/curves
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); status=0; commit=$$(git describe --always --dirty); \
 	rm -rf build/curves/phase; \
 	$(PHASE_SIM) 2>&1 | tee build/curves/phase.log; \
 	$(PYTHON) tools/curves.py phase --values build/curves/phase/spec/values.csv \
