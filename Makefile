@@ -13,7 +13,7 @@ setup:
 
 # The main job: the whole circuit at the typical corner, a 30 mV strike on the -35 dBm tone;
 # prints the voted flag's delay (flag_delay_ns) and the strike figures.
-main: layout
+main: layout flow
 	signoff sim $(CONFIG) strike --corner tt --samples 0
 
 # The project's tests (measurement code and netlist structure).

@@ -2,11 +2,11 @@ Design review table
 ===================
 
 Each finding of the plan's design reviews is listed below with the bench, row, test or run that
-covers it and the figure it gave. Unless a line names another run, figures come from the
-``signoff run signoff/lerset.toml`` of this landing (2026-12-23), on det_core extracted from its
-layout (capacitance only) with the other blocks as schematics, over the corners tt, slow_cold,
-fast_hot, slow_hot and fast_cold. Design failures met on the way are in the failures note
-(doc/failures.md).
+covers it and the figure it gave. Unless a line names another run, figures come from the CI
+run of commit 32c4440 (``.ci/run`` on a clean clone, 2026-12-24), on det_core extracted from its
+layout (capacitance only), the logic as the flow's routed netlist and the other blocks as
+schematics, over the corners tt, slow_cold, fast_hot, slow_hot and fast_cold. Design failures
+met on the way are in the design failures note.
 
 1. Review of the plan (DR-1 to DR-12)
 -------------------------------------
@@ -39,24 +39,24 @@ The first table covers the twelve findings of the plan's review.
    * - DR-4
      - VTAP lags VREF
      - row nbr_dip (det_out, each output struck in turn)
-     - ≤ 2.37 mV (≤ 5); held
+     - ≤ 2.38 mV (≤ 5); held
    * - DR-5
      - reference base and mirror recover slower
      - rows bias_strike_raw, det_ref_raw
      - raw peak ≤ 3.7e-4 of VDD on the mirror strike, ≤ 2.5e-4 on the reference strike; held
    * - DR-6
      - no room in the threshold window cold
-     - rows quiet, quiet_mc, quiet_margin; the threshold window (doc/window.md); crossing
-       quiet_mc at fast_cold (doc/crossings.md)
-     - vote ≤ 4.0e-5 of VDD at every corner and in 10 samples; margin at the pins ≥ 14.2 mV;
+     - rows quiet, quiet_mc, quiet_margin; the threshold window note; crossing quiet_mc at
+       fast_cold (the crossings table)
+     - vote ≤ 4.6e-6 of VDD at every corner and in 10 samples; margin at the pins ≥ 14.2 mV;
        quiet_mc at fast_cold in the crossings ≤ 1.3e-5; the margin to the comparator's own trip
        point (8.0–11.6 mV) misses the plan's 3σ + 5 mV guard (14.0 mV), listed
    * - DR-7
      - hot strike too short for the comparator
      - row flag_delay; rows strike_raw_width and strike_raw_width_mc; cmp_step (block bench)
-     - flag 3.44 ns at slow_hot, φ = π; raw flags ≥ 2.26 ns at the corners, one sample at tt
-       1.34 ns (listed). The overdrive budget of 60 mV·ns is not met (listed), because the
-       strike at φ = π is short
+     - flag 3.70 ns at slow_hot, φ = π; raw flags ≥ 2.31 ns at the corners, one sample at tt
+       1.38 ns, out of reach after three recorded attempts (listed). The overdrive budget of
+       60 mV·ns is not met (listed), because the strike at φ = π is short
    * - DR-8
      - CW row at fast_hot, coil match
      - rows cw_diff, s11
@@ -64,9 +64,11 @@ The first table covers the twelve findings of the plan's review.
        core is 3.0–3.2 against 3.4–3.9 (listed)
    * - DR-9
      - latch loses strikes during CLR
-     - logic_cells bench on the kit-cell latch; row event_set
-     - EVENT ≥ 0.9991 of VDD after the strike at every corner; the SystemVerilog logic is the
-       next issue's
+     - command bench logic (rtl/lerset_logic.sv in Icarus): FLAG inside a held CLR, at its
+       rising edge and 0.3 ns either side; rows logic_bench and logic_reset; fault
+       event_clr_level (EVENT cleared by CLR's level); row event_set with the flow's netlist
+     - 0 of 114 checks failed, 0 unknown outputs after the first CLR edge; the fault fails
+       logic_bench; EVENT ≥ 0.9991 of VDD after the strike at every corner; closed
    * - DR-10
      - stays-low rows pass on a dead circuit
      - rows det_out_late, det_ref_late, quiet_late, bias_strike_late, icmp_strike_late,
@@ -79,8 +81,8 @@ The first table covers the twelve findings of the plan's review.
      - the swapped-input fault fails det_ref_raw; held
    * - DR-12
      - CI time
-     - the CI run of this landing
-     - under 30 min on 8 cores (the closing note of the landing gives the run's time)
+     - the CI run of commit 32c4440
+     - 18 min 7 s on 8 cores (limit 30 min); held
 
 2. Cases from the second review of the plan
 -------------------------------------------
@@ -124,20 +126,21 @@ The last table covers the review of the first landing.
      - the strike is flagged only at a favourable phase
      - strike and strike20 at φ = π (the locked rows); bench strike_phase, row phase_delay
        (eight phases, every corner)
-     - flag within 1.61–3.44 ns at all 40 phase-corner runs; fixed by the design changes in
-       doc/failures.md (more units, shorter τ_C, a comparator whose trip falls with
+     - flag within 1.72–3.70 ns at all 40 phase-corner runs; fixed by the design changes in
+       the design failures note (more units, shorter τ_C, a comparator whose trip falls with
        temperature)
    * - R3-2
      - no strike margin at slow_hot
-     - slow_hot and fast_cold are CI corners; doc/window.md
-     - flag 3.44 ns at slow_hot, φ = π; but flag_delay_mc at slow_hot in the crossings gave no
-       flag in 5 of 10 samples: open, listed, with the window analysis in doc/window.md
+     - slow_hot and fast_cold are CI corners; the threshold window note
+     - flag 3.70 ns at slow_hot, φ = π; but flag_delay_mc at slow_hot in the crossings gave no
+       flag in 5 of 10 samples: open, listed, with the window analysis in the threshold window
+       note
    * - R3-3
      - a dead comparator passes every row
      - rows strike_raw, strike_raw_width, strike_raw_skew and their 10-sample twins; det_out
        strikes each output in turn
-     - least raw peak ≥ 0.997 of VDD, width ≥ 2.26 ns, skew ≤ 0.046 ns (samples: ≥ 0.985,
-       1.34 ns in one of ten, listed, ≤ 0.46 ns). A comparator with INP tied to VSS failed
+     - least raw peak ≥ 0.997 of VDD, width ≥ 2.31 ns, skew ≤ 0.043 ns (samples: ≥ 0.990,
+       1.38 ns in one of ten, listed, ≤ 0.45 ns). A comparator with INP tied to VSS failed
        strike_raw in a scratch copy of the earlier circuit, run once when the rows were written
    * - R3-4
      - a fast supply droop sets EVENT
@@ -150,13 +153,13 @@ The last table covers the review of the first landing.
      - DRC clean; held
    * - R3-6
      - shortening τ_C alone cannot open the window
-     - attempt 2 in doc/failures.md
+     - attempt 2 in the design failures note
      - τ_C halved gained 3–4 mV of strike peak, not enough alone; taken with the other levers
    * - R3-7
      - the ripple is at f0
      - quiet bench: ripple_mv (peak to peak of OUT − VTAP at the pins) and row ripple_share
-     - ripple 7.5–12.2 mV, 0.29–0.86 of the pin margin against the budget of 0.25: not met,
-       listed with its reason
+     - 0.29–0.86 of the pin margin against the budget of 0.25: out of reach after three
+       recorded attempts, listed
    * - R3-8
      - vtap_min read at the phase where V_L dips least
      - row vtap_min on strike_phase (worst of eight phases); C_VL 59 pF for 350 µA
