@@ -21,7 +21,7 @@ The signal chain is drawn below. Only det_core is laid out. The other blocks are
                                                                    ▼
  thr_string: VREF ─ 13-unit rppd string ─ SBOT, tap by TH1:0 → VTAP
  comparator ×3: INP = VTAP, INN = OUTk → RAWk high when V_REF − V_OUTk > tap − V_os(T)
- lerset_logic: FLAG = 2 of 3 (RAW1..3); EVENT set by FLAG, cleared by CLR's rising edge
+ lerset_logic: FLAG = 2 of 3 (RAW1..3), EVENT set by FLAG, cleared by CLR's rising edge
  cmp_bias: the detector's ICMP sink (4 HBT units) → VBN for the three comparators
 ```
 
@@ -34,7 +34,7 @@ The blocks and their files are listed in the next table.
 | thr_string | ip/thr_string.spice | 13-unit rppd string, four taps, transmission-gate mux |
 | cmp_bias | ip/cmp_bias.spice | PMOS mirror of ICMP into the NMOS diode VBN |
 | comparator | ip/comparator.spice | resistively loaded preamp (21 : 16 pair), mirror-load stage, PMOS output stage, inverter, hysteresis |
-| lerset_logic | rtl/lerset_logic.sv | vote and sticky latch; the benches simulate the flow's routed netlist in kit cells |
+| lerset_logic | rtl/lerset_logic.sv | vote and sticky latch, simulated in the benches as the flow's routed netlist in kit cells |
 | lerset_top | ip/lerset_top.spice | the whole IP |
 
 ## 2. Pins
@@ -272,10 +272,10 @@ The following points are not verified, or are verified only in part.
 - Noise is an estimate from .noise at the quiescent point. ngspice has no periodic noise analysis
   and its devices are silent in a transient, so no transient run includes noise.
 - Mismatch is run at tt only (10 samples on the strike and quiet rows, 40 on the offsets). At
-  the slow_hot crossing, run once outside CI at commit 662f61d (with the hand-written vote and
-  latch), the strike opposing the tone gave no voted flag in
-  5 of 10 samples (the crossings table).
-- The raw-flag width in the 10 tt samples (1.34 ns in one sample against 2 ns) and the f0 ripple
+  the slow_hot crossing, run once outside CI at commit 662f61d with the hand-written vote and
+  latch, the strike opposing the tone gave no voted flag in 5 of 10 samples (the crossings
+  table). The crossings were not run again with the flow's netlist.
+- The raw-flag width in the 10 tt samples (1.38 ns in one sample against 2 ns) and the f0 ripple
   share of the quiet margin (0.29 to 0.86 against 0.25) are not met. Three attempts at each are
   recorded in the design failures note, under the rows left open.
 - The path model has no saturation. It was compared with the transistors under the 30 mV strike
