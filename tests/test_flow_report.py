@@ -14,6 +14,34 @@ import flow_report as fr  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "flow"
 STA = (CASES / "sta.txt").read_text()
 
+# A hand-written two-rule report in the form of KLayout's DRC results.
+DRC_REPORT = """\
+<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>design rules: a two-rule deck</description>
+ <categories>
+  <category>
+   <name>M1.b</name>
+   <description>Min. Metal1 space or notch = 0.18</description>
+  </category>
+  <category>
+   <name>M1.j/k</name>
+   <description>Global Metal1 density [%] = 35.0 .. 60.0</description>
+  </category>
+ </categories>
+ <items>
+  <item>
+   <category>'M1.b'</category>
+   <multiplicity>2</multiplicity>
+  </item>
+  <item>
+   <category>'M1.j/k'</category>
+   <multiplicity>1</multiplicity>
+  </item>
+ </items>
+</report-database>
+"""
+
 
 # ---- timing
 
@@ -71,13 +99,15 @@ def test_route_metrics_missing_file_fails(tmp_path):
         fr.route_metrics(tmp_path / "5_2_route.json")
 
 
-def test_drc_counts_split_block_and_chip_level():
-    assert fr.drc_counts(CASES / "drc.lyrdb") == (2, 1)
+def test_drc_counts_split_block_and_chip_level(tmp_path):
+    path = tmp_path / "drc.lyrdb"
+    path.write_text(DRC_REPORT)
+    assert fr.drc_counts(path) == (2, 1)
 
 
 def test_drc_unlisted_rule_fails(tmp_path):
     path = tmp_path / "drc.lyrdb"
-    path.write_text((CASES / "drc.lyrdb").read_text().replace("<category>'M1.b'</category>",
+    path.write_text(DRC_REPORT.replace("<category>'M1.b'</category>",
                                                               "<category>'M9.z'</category>"))
     with pytest.raises(fr.ReportError, match="unlisted"):
         fr.drc_counts(path)
@@ -85,6 +115,6 @@ def test_drc_unlisted_rule_fails(tmp_path):
 
 def test_drc_garbled_report_fails(tmp_path):
     path = tmp_path / "drc.lyrdb"
-    path.write_text((CASES / "drc.lyrdb").read_text()[:200])
+    path.write_text(DRC_REPORT[:200])
     with pytest.raises(fr.ReportError):
         fr.drc_counts(path)

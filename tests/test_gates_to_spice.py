@@ -14,10 +14,56 @@ import gates_to_spice as g2s  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "gates"
 PORTS = "VCC VSS A B CK Y Q".split()
 
+# A hand-written parasitics file in the SPEF form the flow writes, one lumped C a net.
+MINI_SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "mini"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 A
+*2 B
+*3 CK
+*4 Q
+*5 Y
+*6 n1
+*7 hi
+
+*PORTS
+A I
+B I
+CK I
+Q O
+Y O
+
+*D_NET *1 0.001
+*END
+
+*D_NET *2 0.002
+*END
+
+*D_NET *3 0.003
+*END
+
+*D_NET *4 0.004
+*END
+
+*D_NET *5 0.005
+*END
+
+*D_NET *6 0.0061
+*END
+
+*D_NET *7 0.0007
+*END
+"""
+
 
 def generate(verilog=None, spef=None, ports=PORTS):
     verilog = (CASES / "mini.v").read_text() if verilog is None else verilog
-    spef = (CASES / "mini.spef").read_text() if spef is None else spef
+    spef = MINI_SPEF if spef is None else spef
     return g2s.to_spice(verilog, spef, g2s.kit_ports(CASES / "kit.spice"), ports)
 
 
@@ -48,7 +94,7 @@ def test_wire_loads_from_the_spef_in_femtofarads():
     assert card(text, "XWn1")[1:] == ["n1", "VSS", "cparasitic", "c=6.1f"]
     assert card(text, "XWA")[-1] == "c=1f"
     assert card(text, "XWhi")[-1] == "c=0.7f"
-    femto = (CASES / "mini.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    femto = MINI_SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     assert card(generate(spef=femto), "XWn1")[-1] == "c=0.0061f"
 
 
@@ -60,7 +106,9 @@ def test_fill_cells_are_left_out_and_said_so():
 
 def test_command_line_writes_the_file(tmp_path):
     out = tmp_path / "mini.spice"
-    rc = g2s.main([str(CASES / "mini.v"), str(CASES / "mini.spef"), "--kit", str(CASES / "kit.spice"),
+    spef = tmp_path / "mini.spef"
+    spef.write_text(MINI_SPEF)
+    rc = g2s.main([str(CASES / "mini.v"), str(spef), "--kit", str(CASES / "kit.spice"),
                    "--ports", " ".join(PORTS), "--out", str(out)])
     assert rc == 0 and out.read_text().startswith("* ====")
 
@@ -76,19 +124,19 @@ def test_real_kit_port_orders():
 # ---- inputs that must fail
 
 def test_missing_net_in_the_spef_fails():
-    spef = (CASES / "mini.spef").read_text().replace("*D_NET *6 0.0061\n*END\n", "")
+    spef = MINI_SPEF.replace("*D_NET *6 0.0061\n*END\n", "")
     with pytest.raises(g2s.NetlistError, match="n1"):
         generate(spef=spef)
 
 
 def test_spef_without_unit_fails():
-    spef = (CASES / "mini.spef").read_text().replace("*C_UNIT 1 PF\n", "")
+    spef = MINI_SPEF.replace("*C_UNIT 1 PF\n", "")
     with pytest.raises(g2s.NetlistError, match="C_UNIT"):
         generate(spef=spef)
 
 
 def test_garbled_spef_capacitance_fails():
-    spef = (CASES / "mini.spef").read_text().replace("*D_NET *6 0.0061", "*D_NET *6 0.00x1")
+    spef = MINI_SPEF.replace("*D_NET *6 0.0061", "*D_NET *6 0.00x1")
     with pytest.raises(g2s.NetlistError):
         generate(spef=spef)
 
