@@ -208,6 +208,21 @@ def test_peak_of_a_dip_is_not_its_depth():
     assert abs(mb.peak_dv(t, dv, 5e-3)) < 1e-3
 
 
+def test_strike_rise_known_answer():
+    t, dv = strike_wave(40e-3, ripple=0.0)
+    dv = dv + 8e-3 * (t > 10e-9)
+    peak = mb.peak_dv(t, dv, 5e-3)
+    assert peak == pytest.approx(48e-3, rel=0.02)
+    assert mb.strike_rise(t, dv, 5e-3, peak) == pytest.approx(40e-3, rel=0.03)
+
+
+def test_strike_that_did_not_act_fails():
+    t, dv = strike_wave(0.0)
+    dv = dv + 8e-3 * (t > 10e-9)
+    with pytest.raises(MeasError, match="did not act"):
+        mb.strike_rise(t, dv, 5e-3, mb.peak_dv(t, dv, 5e-3))
+
+
 def test_peak_window_outside_run_fails():
     t, dv = strike_wave(40e-3)
     with pytest.raises(MeasError):

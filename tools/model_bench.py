@@ -186,6 +186,20 @@ def peak_dv(t, dv, rest, t0=T_STRIKE, width=WINDOW, f0=F0):
     return float(np.max(period_mean(t, dv, t0, t0 + width, f0)[1])) - rest
 
 
+def strike_rise(t, dv, rest, peak, t0=T_STRIKE, before=10e-9, f0=F0):
+    """Peak dV less the tone's own level just before the strike. A strike that did not act
+    leaves the peak at the tone's level, where model and transistors could still agree, so a
+    rise no larger than that level fails."""
+    if t0 - before < t[0]:
+        raise MeasError(f"no tone before the strike: the run starts at {t[0]:g} s")
+    level = float(np.mean(period_mean(t, dv, t0 - before, t0, f0)[1])) - rest
+    rise = peak - level
+    if not rise > max(level, 0.0):
+        raise MeasError(f"the strike raised dV by {rise * 1e3:.3g} mV over the tone's "
+                        f"{level * 1e3:.3g} mV: it did not act")
+    return rise
+
+
 def error_pct(model, transistors):
     if not transistors > 0:
         raise MeasError(f"the transistors' peak {transistors:g} V is not positive")
@@ -249,6 +263,8 @@ def main():
             waves = read_wrdata(folder / f"{name}_strike.dat")
             waves.need_scale("time")
             peaks[name] = {k: peak_dv(waves.t, waves.real(f"dv{k}"), rest[f"dv{k}"]) for k in PATHS}
+            for k in PATHS:
+                strike_rise(waves.t, waves.real(f"dv{k}"), rest[f"dv{k}"], peaks[name][k])
         errors = {k: error_pct(peaks["va"][k], peaks["tr"][k]) for k in PATHS}
         worst = worst_error(list(errors.values()))
     except MeasError as e:
