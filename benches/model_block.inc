@@ -38,8 +38,9 @@ XCSB VREF SBOT cap_cmim w=36.5u l=36.5u
 VIC ICMP 0 {vdd - 0.57}
 
 * ---- comparator-input stand-ins
-* VREF carries thr_string's dummy gate, which balances twice an output's load (VREF has two
-* units of C_C), so each output gets a gate of half its area
+* VREF carries thr_string's dummy gate and each output a gate of half its area (VREF has two
+* units of C_C). These are far lighter than a comparator's INN (about 0.13 pF at tt, cmp_step),
+* so this block's peaks sit above the whole circuit's, and C_C leaves the comparator out.
 XMDR 0 VREF 0 0 sg13_lv_nmos w=1.1u l=2.5u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 XMD1 0 OUT1 0 0 sg13_lv_nmos w=1.1u l=1.25u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 XMD2 0 OUT2 0 0 sg13_lv_nmos w=1.1u l=1.25u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
