@@ -282,9 +282,8 @@ The following points are not verified, or are verified only in part.
   only, up to a peak of 77.7 mV, and its curves above that level are not checked.
 - The model bench compares the model with base_coil and det_core alone, whose outputs carry
   small gate stand-ins (an estimated 20 fF from their area) where a comparator's input presents
-  about 0.13 pF (cmp_step .ac at tt). Its
-  peaks (51.3 mV at tt) therefore sit above the whole circuit's strike response, and the
-  model's C_C does not include the comparators.
+  about 0.13 pF (cmp_step .ac at tt). Its peaks (51.3 mV at tt) therefore sit above the whole
+  circuit's strike response, and the model's C_C does not include the comparators.
 - Power-up is not simulated. Every bench starts from the operating point and defines EVENT with
   one CLR pulse.
 - Strikes are applied at the LNA output, on each detector output, on the reference path, on the
