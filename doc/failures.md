@@ -92,6 +92,17 @@ failed, and the sign-off tool voided the run. Fix: literal times, with every hit
 current, and the sign was fixed. logic_cells' "FLAG at the CLR edge" case first had FLAG 158 ps
 late, so the raw edges were moved 150 ps earlier and the skew is printed.
 
+**The curves' configuration still listed the hand-written vote and latch.** The first
+`make curves` after the logic landed gave 0 of 5 S11 curves and 0 of 120 offset values, because
+every run stopped at "unknown subckt ... lerset_logic". The CSV files recorded each case as a
+failure. Cause: curves/curves.toml was written before the flow's netlist replaced vote and
+event_latch. Fix: its library lists lerset_logic from build/logic, as signoff/lerset.toml does,
+and `make curves` builds the flow first.
+
+**Recorded runs named a changed tree.** The same target labelled its second and third CSV files
+with the commit plus "-dirty", because the first CSV it wrote had already changed the tree. Fix:
+the commit is read once, before any file is written.
+
 ## Strike opposing the tone (phi = pi) and the five corners
 
 Figures in this section come from `signoff sim` runs of the strike bench at phi = pi, one corner
