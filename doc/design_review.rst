@@ -49,7 +49,7 @@ The first table covers the twelve findings of the plan's review.
      - rows quiet, quiet_mc, quiet_margin; the threshold window note; crossing quiet_mc at
        fast_cold (the crossings table)
      - vote ≤ 4.6e-6 of VDD at every corner and in 10 samples; margin at the pins ≥ 14.2 mV;
-       quiet_mc at fast_cold in the crossings ≤ 1.3e-5; the margin to the comparator's own trip
+       quiet_mc at fast_cold in the crossings ≤ 1.7e-6; the margin to the comparator's own trip
        point (8.0–11.6 mV) misses the plan's 3σ + 5 mV guard (14.0 mV), listed
    * - DR-7
      - hot strike too short for the comparator
@@ -132,9 +132,9 @@ The last table covers the review of the first landing.
    * - R3-2
      - no strike margin at slow_hot
      - slow_hot and fast_cold are CI corners; the threshold window note
-     - flag 3.70 ns at slow_hot, φ = π; but flag_delay_mc at slow_hot in the crossings gave no
-       flag in 5 of 10 samples: open, listed, with the window analysis in the threshold window
-       note
+     - flag 3.70 ns at slow_hot, φ = π; but flag_delay_mc at slow_hot in the crossings
+       (``make crossings`` at c85c0b1) gave no flag in 3 of 10 samples: open, listed, with the
+       window analysis in the threshold window note
    * - R3-3
      - a dead comparator passes every row
      - rows strike_raw, strike_raw_width, strike_raw_skew and their 10-sample twins; det_out

@@ -272,9 +272,8 @@ The following points are not verified, or are verified only in part.
 - Noise is an estimate from .noise at the quiescent point. ngspice has no periodic noise analysis
   and its devices are silent in a transient, so no transient run includes noise.
 - Mismatch is run at tt only (10 samples on the strike and quiet rows, 40 on the offsets). At
-  the slow_hot crossing, run once outside CI at commit 662f61d with the hand-written vote and
-  latch, the strike opposing the tone gave no voted flag in 5 of 10 samples (the crossings
-  table). The crossings were not run again with the flow's netlist.
+  the slow_hot crossing, run outside CI by `make crossings` at commit c85c0b1, the strike
+  opposing the tone gave no voted flag in 3 of 10 samples (the crossings table).
 - The raw-flag width in the 10 tt samples (1.38 ns in one sample against 2 ns) and the f0 ripple
   share of the quiet margin (0.29 to 0.86 against 0.25) are not met. Three attempts at each are
   recorded in the design failures note, under the rows left open.

@@ -170,7 +170,8 @@ comparators on a pulse this short at ss, 1.08 V and 85 C. Raising the preamp loa
 7.5 kohm (more gain into the second stage) changed nothing (still 5 of 10). Lowering the tap
 would take the same millivolts from the quiet margin at fast_hot and fast_cold, which is
 8.0-8.5 mV. Cause: the window at phi = pi is ~24 mV where both sides need ~28 mV (doc/window.md).
-Not fixed, and listed.
+Not fixed, and listed. With the flow's netlist in place of the hand-written vote and latch,
+`make crossings` at c85c0b1 gave no voted flag in 3 of 10 samples.
 
 **Comparator too slow for the short strike at phi = pi.** The first cut's comparator took
 3.8-4.6 ns for a 10 mV step, and at slow_cold it missed a 13 mV*ns strike pulse. Cause: at

@@ -56,7 +56,8 @@ and in the 10 mismatch samples at tt. The quiet margin to the comparators' trip 
 and the 5 mV guard, lies above the effective threshold at every corner, so the window does not
 meet the plan's guard. The comparators' bandwidth filters most of the ripple, which is why the
 quiet rows still hold. The strike margin is least at slow_hot (15.7 mV, about 5 σ). In the
-crossings 5 of 10 mismatch samples there gave no voted flag, so the comparators need more
+crossings 3 of 10 mismatch samples there gave no voted flag (5 of 10 before the flow's
+netlist replaced the hand-written vote and latch), so the comparators need more
 than that on a pulse this short.
 
 Quiet margin and strike margin trade one for one as the tap moves. Their sum, about 24 mV at
