@@ -7,7 +7,7 @@ noise: integrated noise at comparator 1's inputs from .noise
 .include lerset_front.inc
 .param a_strike=0 t_strike=1 p_dbm=-300 ac_mag=2
 .control
-noise v(xtop.vtap, xtop.out1) vac dec 10 1k 10g
+noise v(xtop.vtap1, xtop.out1) vac dec 10 1k 10g
 setplot noise2
 let noise_mv = onoise_total*1e3
 print noise_mv

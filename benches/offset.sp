@@ -9,7 +9,7 @@ op
 let p1_mv = (v(xtop.vref) - v(xtop.out1))*1e3
 let p2_mv = (v(xtop.vref) - v(xtop.out2))*1e3
 let p3_mv = (v(xtop.vref) - v(xtop.out3))*1e3
-let thr_mv = (v(xtop.vref) - v(xtop.vtap))*1e3
+let thr_mv = (v(xtop.vref) - v(xtop.vtap1))*1e3
 let vout1_v = v(xtop.out1)
 print p1_mv p2_mv p3_mv thr_mv vout1_v
 .endc

@@ -11,16 +11,17 @@ XCOIL RF_IN X VSS base_coil
 XDET VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP det_core
 
 * ---- threshold string from VREF
-XTHR VCC VSS VREF SBOT TH0 TH1 VTAP thr_string
+XTHR VCC VSS VREF SBOT TH0 TH1 VTAP1 VTAP2 VTAP3 thr_string
 
 * ---- comparator bias from ICMP
 XBIAS VCC VSS ICMP VBN cmp_bias
 
 * ---- comparators
-* INP = VTAP and INN = OUTk, so that RAWk rises when V_REF - V_OUTk exceeds the threshold.
-XCMP1 VCC VSS VTAP OUT1 VBN RAW1 comparator
-XCMP2 VCC VSS VTAP OUT2 VBN RAW2 comparator
-XCMP3 VCC VSS VTAP OUT3 VBN RAW3 comparator
+* INP = VTAPk and INN = OUTk, so that RAWk rises when V_REF - V_OUTk exceeds the threshold.
+* Each comparator has its own tap node, so a hit on one tap reaches one comparator only.
+XCMP1 VCC VSS VTAP1 OUT1 VBN RAW1 comparator
+XCMP2 VCC VSS VTAP2 OUT2 VBN RAW2 comparator
+XCMP3 VCC VSS VTAP3 OUT3 VBN RAW3 comparator
 
 * ---- vote and event latch, the flow's netlist in kit cells
 XLOGIC VCC VSS RAW1 RAW2 RAW3 CLR FLAG EVENT lerset_logic
@@ -29,7 +30,9 @@ XLOGIC VCC VSS RAW1 RAW2 RAW3 CLR FLAG EVENT lerset_logic
 * ~50-100 um of Metal2-3 at ~0.1 fF/um, as the kit's cparasitic so that they follow the corner
 XWRF RF_IN VSS cparasitic c=10f
 XWX X VSS cparasitic c=10f
-XWVT VTAP VSS cparasitic c=10f
+XWVT1 VTAP1 VSS cparasitic c=10f
+XWVT2 VTAP2 VSS cparasitic c=10f
+XWVT3 VTAP3 VSS cparasitic c=10f
 XWVR VREF VSS cparasitic c=8f
 XWO1 OUT1 VSS cparasitic c=8f
 XWO2 OUT2 VSS cparasitic c=8f

@@ -20,7 +20,12 @@ NS = 1e-9
 
 
 def write(path, cols, scale="time"):
-    """Write columns as ngspice's wrdata does (header of names, complex as two columns)."""
+    """Write columns as ngspice's wrdata does (header of names, complex as two columns). A lone
+    vtap column stands for all three comparators' taps."""
+    if "vtap" in cols:
+        vtap = cols.pop("vtap")
+        for k in (1, 2, 3):
+            cols.setdefault(f"vtap{k}", vtap)
     names, data = [scale], [cols.pop(scale)]
     for name, v in cols.items():
         v = np.asarray(v)
@@ -378,6 +383,21 @@ def test_quiet_margin_worst_path_first_and_last(tmp_path, capsys):
         assert float(d["vote_peak_frac"]) == 0 and float(d["late_flag_frac"]) == pytest.approx(1)
 
 
+def test_quiet_margin_reads_each_path_against_its_own_tap(tmp_path, capsys):
+    t = np.linspace(0, 600 * NS, 6001)
+    for taps in ((0.90, 0.91, 0.92), (0.92, 0.91, 0.90)):
+        cols = {"time": t, "vref": t * 0 + 0.95, "flag": np.where(t > 550 * NS, 1.2, 0.0)}
+        for k in (1, 2, 3):
+            cols[f"out{k}"] = t * 0 + 0.93
+            cols[f"vtap{k}"] = t * 0 + taps[k - 1]
+        p = write(tmp_path / "q.dat", cols)
+        rc, figs = run(["quiet", "--file", p, "--vdd", "1.2", "--t-from", "0", "--t-to", "500n",
+                        "--t-late", "540n", "--ripple-from", "480n"], capsys)
+        d = dict(figs)
+        assert rc == 0 and float(d["margin_mv"]) == pytest.approx(10.0, abs=0.01)
+        assert float(d["tap_mv"]) == pytest.approx(40.0, abs=0.01)
+
+
 def quiet_file(tmp_path, amps=(0.001, 0.003, 0.002), levels=(0.92, 0.93, 0.94), vtap_amp=0.0,
                f=1e9):
     """OUT_k = level + amp * sin(2 pi f t), VTAP = 0.9 + vtap_amp * sin (same phase), with a
@@ -573,7 +593,7 @@ def envelope_waves(heights, ripple=0.005, base=0.010):
     with 1 ns edges; vref 1.0 V."""
     t = np.arange(0, 100 * NS, 1 / F0 / 50)
     pulse = np.clip(np.minimum(t - 60 * NS, 66 * NS - t) / NS, 0, 1)
-    cols = {"vref": t * 0 + 1.0, "vtap": t * 0 + 0.97}
+    cols = {"vref": t * 0 + 1.0, "vtap1": t * 0 + 0.97, "vtap2": t * 0 + 0.97, "vtap3": t * 0 + 0.97}
     for k, h in enumerate(heights, start=1):
         cols[f"out{k}"] = 1.0 - (base + ripple * np.sin(2 * np.pi * F0 * t) + h * pulse)
     return lm.Waves("time", t, cols, "x")

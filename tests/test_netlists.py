@@ -11,7 +11,7 @@ IP = Path(__file__).resolve().parent.parent / "ip"
 PORTS = {
     "base_coil": "A B VSS",
     "det_core": "VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP",
-    "thr_string": "VCC VSS VREF SBOT TH0 TH1 VTAP",
+    "thr_string": "VCC VSS VREF SBOT TH0 TH1 VTAP1 VTAP2 VTAP3",
     "cmp_bias": "VCC VSS ICMP VBN",
     "comparator": "VCC VSS INP INN VBN OUT",
     "lerset_top": "VCC VSS RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT",
@@ -97,7 +97,7 @@ def test_comparators_flag_when_the_output_falls_below_the_tap():
     assert len(cmps) == 3
     for k, words in enumerate(sorted(cmps, key=lambda w: w[0]), start=1):
         vcc, vss, inp, inn, vbn, out = words[1:7]
-        assert (inp.upper(), inn.upper(), out.upper()) == ("VTAP", f"OUT{k}", f"RAW{k}")
+        assert (inp.upper(), inn.upper(), out.upper()) == (f"VTAP{k}", f"OUT{k}", f"RAW{k}")
 
 
 def test_the_logic_is_the_flow_netlist_on_the_top_pins():

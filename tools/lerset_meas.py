@@ -222,14 +222,15 @@ def flag_delay_ns(w, vdd, t0, width):
 
 
 def vtap_min_v(w, t0, width):
+    """Lowest of the three comparators' taps over the window."""
     a, b = window(w, t0, t0 + width, "vtap_min_v")
-    return float(np.min(clip(w.t, w.real("vtap"), a, b)[1]))
+    return min(float(np.min(clip(w.t, w.real(f"vtap{k}"), a, b)[1])) for k in PATHS)
 
 
 def overdrive_mvns(w, t0, width):
-    """Smallest over the paths of the integral of max(vtap - out_k, 0) over the window."""
+    """Smallest over the paths of the integral of max(vtap_k - out_k, 0) over the window."""
     a, b = window(w, t0, t0 + width, "overdrive_mvns")
-    areas = [positive_area(*clip(w.t, w.real("vtap") - w.real(f"out{k}"), a, b)) for k in PATHS]
+    areas = [positive_area(*clip(w.t, w.real(f"vtap{k}") - w.real(f"out{k}"), a, b)) for k in PATHS]
     return min(areas) / 1e-3 / NS
 
 
@@ -275,7 +276,7 @@ def event_frac(w, vdd, t0, width):
 
 
 def nbr_dip_mv(w, struck, t_hit, width, pre=PRE_DIP):
-    """How far the unstruck paths' inputs out_j - vtap fall below their lowest value of the
+    """How far the unstruck paths' inputs out_j - vtap_j fall below their lowest value of the
     `pre` seconds before the hit on path `struck`, in mV; a rise is no dip (0)."""
     a0, b0 = window(w, t_hit - pre, t_hit, "nbr_dip_mv (before the hit)")
     a1, b1 = window(w, t_hit, t_hit + width, "nbr_dip_mv")
@@ -283,22 +284,22 @@ def nbr_dip_mv(w, struck, t_hit, width, pre=PRE_DIP):
     for j in PATHS:
         if j == struck:
             continue
-        d = w.real(f"out{j}") - w.real("vtap")
+        d = w.real(f"out{j}") - w.real(f"vtap{j}")
         dips.append(np.min(clip(w.t, d, a0, b0)[1]) - np.min(clip(w.t, d, a1, b1)[1]))
     return max(0.0, float(max(dips))) / 1e-3
 
 
 def margin_mv(w, a, b):
-    """Smallest out_k - vtap over the paths and [a, b], in mV."""
+    """Smallest out_k - vtap_k over the paths and [a, b], in mV."""
     a, b = window(w, a, b, "margin_mv")
-    return min(float(np.min(clip(w.t, w.real(f"out{k}") - w.real("vtap"), a, b)[1]))
+    return min(float(np.min(clip(w.t, w.real(f"out{k}") - w.real(f"vtap{k}"), a, b)[1]))
                for k in PATHS) / 1e-3
 
 
 def ripple_mv(w, a, b):
-    """Largest over the paths of the peak-to-peak of out_k - vtap over [a, b], in mV."""
+    """Largest over the paths of the peak-to-peak of out_k - vtap_k over [a, b], in mV."""
     a, b = window(w, a, b, "ripple_mv")
-    return max(float(np.ptp(clip(w.t, w.real(f"out{k}") - w.real("vtap"), a, b)[1]))
+    return max(float(np.ptp(clip(w.t, w.real(f"out{k}") - w.real(f"vtap{k}"), a, b)[1]))
                for k in PATHS) / 1e-3
 
 
@@ -332,9 +333,10 @@ def smoothed_peak_mv(w, a, b, f0, worst):
 
 
 def tap_mv(w, a, b):
-    """Time mean of vref - vtap over [a, b], in mV: the string's tap."""
+    """Time mean of vref - vtap_k over [a, b] and the three taps, in mV: the string's tap."""
     a, b = window(w, a, b, "tap_mv")
-    return float(tmean(*clip(w.t, w.real("vref") - w.real("vtap"), a, b))) / 1e-3
+    return float(np.mean([tmean(*clip(w.t, w.real("vref") - w.real(f"vtap{k}"), a, b))
+                          for k in PATHS])) / 1e-3
 
 
 def step_mv(w, name, a, b):
@@ -524,7 +526,7 @@ def bench_s11(w, o):
 
 def bench_offset(w, o):
     return [(f"p{k}_mv", offset_mv(w, "vref", f"out{k}")) for k in PATHS] + \
-           [("thr_mv", offset_mv(w, "vref", "vtap"))]
+           [("thr_mv", offset_mv(w, "vref", "vtap1"))]
 
 
 # name: (function, scale, [(option, default or None if required)]); an option named --t-hits
