@@ -41,9 +41,9 @@ IB VS IBIAS {ibias}
 VTH1 TH1A 0 0
 VTH0 TH0A 0 {vdd}
 .else
-* tap_step bench, 10 -> 00 -> 01 -> 11 -> 10 at 20, 40, 60 and 80 ns
-VTH1 TH1A 0 PWL(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
-VTH0 TH0A 0 PWL(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd})
+* tap_step bench, 10 -> 00 -> 01 -> 11 -> 10 at 20, 120, 220 and 320 ns, each tap held 100 ns
+VTH1 TH1A 0 PWL(0 0 20n 0 20.1n {vdd} 220n {vdd} 220.1n 0)
+VTH0 TH0A 0 PWL(0 {vdd} 120n {vdd} 120.1n 0 320n 0 320.1n {vdd})
 .endif
 XDTH1 TH1 TH1A VS 0 sg13g2_inv_1
 XDTH0 TH0 TH0A VS 0 sg13g2_inv_1

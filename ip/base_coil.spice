@@ -5,11 +5,11 @@
 .subckt base_coil A B VSS
 
 * ---- coil
-* 12.5 nH matches 50 ohm to the drawn core's R_p at X. It was swept on the extracted core,
-* whose base wiring replaced the schematic's shunt capacitor C_X.
-L1 A N1 12.5n
+* 13.5 nH matches 50 ohm to the extracted core at X. The ~0.34 pF there (the three C_S legs
+* in series with the bases and their wiring) caps the step-up near 4 whatever R_B is.
+L1 A N1 13.5n
 * Q = 10 at 2.2 GHz
-R1 N1 B 17.28
+R1 N1 B 18.66
 
 * ---- substrate capacitance, ~30 fF a side
 XCA A VSS cparasitic c=30f

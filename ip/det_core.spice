@@ -18,47 +18,48 @@ XCVL7 VL VCC cap_cmim w=70u l=70u
 XCVL8 VL VCC cap_cmim w=70u l=70u
 
 * ---- bias mirror QB, 28 units
-* R_BQ = R_B/2 and C_BQ = 2 (C_S + C_base): a mirror strike moves every base with one time constant
-XRBQ IBIAS BQ VSS rppd w=2u l=13.7u
-XCBQ BQ VSS cap_cmim w=39u l=39u
+* QB's bases sit on IBIAS itself, with no base resistor: a hit pushing charge into a base
+* behind R draws about gm*R times that charge from V_BB, while IBIAS holds it with C_BB and
+* the diode's 1/gm (~0.2 kohm).
 * V_BB bypass 4 x 7.4 pF
 XCBB1 IBIAS VSS cap_cmim w=70u l=70u
 XCBB2 IBIAS VSS cap_cmim w=70u l=70u
 XCBB3 IBIAS VSS cap_cmim w=70u l=70u
 XCBB4 IBIAS VSS cap_cmim w=70u l=70u
 * 28 units: the threshold carries the reference-to-QB ratio, 0.1*sqrt(1/28 + 1/28)
-XQB1 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB2 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB3 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB4 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB5 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB6 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB7 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB8 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB9 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB10 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB11 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB12 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB13 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB14 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB15 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB16 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB17 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB18 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB19 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB20 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB21 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB22 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB23 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB24 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB25 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB26 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB27 IBIAS BQ VSS VSS npn13G2 Nx=1
-XQB28 IBIAS BQ VSS VSS npn13G2 Nx=1
+XQB1 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB2 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB3 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB4 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB5 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB6 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB7 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB8 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB9 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB10 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB11 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB12 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB13 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB14 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB15 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB16 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB17 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB18 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB19 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB20 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB21 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB22 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB23 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB24 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB25 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB26 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB27 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQB28 IBIAS IBIAS VSS VSS npn13G2 Nx=1
 
 * ---- output path 1
-* R_B ~3.6 kohm: the three through C_S set the match's R_p at X
-XRB1  IBIAS B1 VSS rppd w=1u l=13.7u
+* R_B ~13 kohm: the three R_B through C_S no longer set R_p at X, so the step-up is ~3.9. The
+* ~0.34 pF at X caps it there, and 26 kohm gained 3 % but lost the operating point at slow_cold.
+XRB1  IBIAS B1 VSS rppd w=1u l=50u
 * C_S 1.1 pF, ~15x the 14 bases with their drawn wiring
 XCS1  X B1 cap_cmim w=27.1u l=27.1u
 * R_C 1.07 kohm at 70 uA: R_C*I_C ~75 mV, offset sigma ~2.4 mV against 28 reference units
@@ -82,7 +83,7 @@ XQ1_13 OUT1 B1 VSS VSS npn13G2 Nx=1
 XQ1_14 OUT1 B1 VSS VSS npn13G2 Nx=1
 
 * ---- output path 2
-XRB2  IBIAS B2 VSS rppd w=1u l=13.7u
+XRB2  IBIAS B2 VSS rppd w=1u l=50u
 XCS2  X B2 cap_cmim w=27.1u l=27.1u
 XRC2  VL OUT2 VSS rppd w=2u l=7.96u
 XCC2  VL OUT2 cap_cmim w=16.3u l=16.3u
@@ -102,7 +103,7 @@ XQ2_13 OUT2 B2 VSS VSS npn13G2 Nx=1
 XQ2_14 OUT2 B2 VSS VSS npn13G2 Nx=1
 
 * ---- output path 3
-XRB3  IBIAS B3 VSS rppd w=1u l=13.7u
+XRB3  IBIAS B3 VSS rppd w=1u l=50u
 XCS3  X B3 cap_cmim w=27.1u l=27.1u
 XRC3  VL OUT3 VSS rppd w=2u l=7.96u
 XCC3  VL OUT3 cap_cmim w=16.3u l=16.3u
@@ -123,7 +124,7 @@ XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 
 * ---- reference path, 28 units
 * R_C and C_C from two output units each: V_REF = V_OUT at zero power, same tau_C
-XRBR  IBIAS BR VSS rppd w=2u l=13.7u
+XRBR  IBIAS BR VSS rppd w=2u l=50u
 XCRB  BR VSS cap_cmim w=39u l=39u
 XRCR1 VL VREF VSS rppd w=2u l=7.96u
 XRCR2 VL VREF VSS rppd w=2u l=7.96u
@@ -159,11 +160,9 @@ XQR_27 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_28 SBOT BR VSS VSS npn13G2 Nx=1
 
 * ---- comparator-bias sink, 4 units
-* R_BC = 3.5 R_B and C_BC = (C_S + C_base)*4/14: same base time constant as the paths
-XRBC IBIAS BC VSS rppd w=1u l=48.6u
-XCBC BC VSS cap_cmim w=14.8u l=14.8u
-XQC_1 ICMP BC VSS VSS npn13G2 Nx=1
-XQC_2 ICMP BC VSS VSS npn13G2 Nx=1
-XQC_3 ICMP BC VSS VSS npn13G2 Nx=1
-XQC_4 ICMP BC VSS VSS npn13G2 Nx=1
+* bases on IBIAS like QB's, so no base node of the comparator bias is soft
+XQC_1 ICMP IBIAS VSS VSS npn13G2 Nx=1
+XQC_2 ICMP IBIAS VSS VSS npn13G2 Nx=1
+XQC_3 ICMP IBIAS VSS VSS npn13G2 Nx=1
+XQC_4 ICMP IBIAS VSS VSS npn13G2 Nx=1
 .ends det_core

@@ -7,20 +7,16 @@
 # rppd as {w l}, cap_cmim as its side. RB, RC, CS, CC, RCR, CCR, CVL and CBB stand for their
 # numbered instances.
 set size(RL)    {4   4.5}
-set size(RBQ)   {2   13.7}
-set size(RB)    {1   13.7}
-set size(RBR)   {2   13.7}
-set size(RBC)   {1   48.6}
+set size(RB)    {1   50}
+set size(RBR)   {2   50}
 set size(RC)    {2   7.96}
 set size(RCR)   {2   7.96}
 set size(CVL)   70
 set size(CBB)   70
-set size(CBQ)   39
 set size(CS)    27.1
 set size(CC)    16.3
 set size(CCR)   16.3
 set size(CRB)   39
-set size(CBC)   14.8
 
 # ---- bypass plates (top, bottom)
 set plates(CVL) {VL VCC}
@@ -33,7 +29,7 @@ set px 6.7
 set py 7.11
 # VSS tracks shield X, VREF and each output from the next track
 set pitch 2.5
-set tracks {VSS VL IBIAS VCC VSS X VSS VREF VSS OUT1 VSS OUT2 VSS OUT3 VSS SBOT ICMP B1 B2 B3 BR BQ BC}
+set tracks {VSS VL IBIAS VCC VSS X VSS VREF VSS OUT1 VSS OUT2 VSS OUT3 VSS SBOT ICMP B1 B2 B3 BR}
 set ports  {VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP}
 
 # Columns of the 15 x 7 inner array, mirrored about the middle one: every group spans all
@@ -41,11 +37,11 @@ set ports  {VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP}
 set columns {R Q 1 2 3 Q R C R Q 3 2 1 Q R}
 set rows 7
 set net(R) {SBOT BR}
-set net(Q) {IBIAS BQ}
+set net(Q) {IBIAS IBIAS}
 set net(1) {OUT1 B1}
 set net(2) {OUT2 B2}
 set net(3) {OUT3 B3}
-set net(C) {ICMP BC}
+set net(C) {ICMP IBIAS}
 # the middle column holds the 4 ICMP units, mirrored about the middle row
 set sink_rows {0 1 5 6}
 
@@ -221,7 +217,7 @@ set x1 [expr {$bx + 5 * $cpitch + $cpitch/2}]
 # ============================================================================
 # resistors and small capacitors, one row under the channel
 # ============================================================================
-set ytop_row [expr {[track_y BC] - 6.0}]
+set ytop_row [expr {[track_y BR] - 6.0}]
 set x 2.0
 
 # rppd: top terminal and bottom terminal each up on Metal5
@@ -262,8 +258,18 @@ proc capacitor {name s top bottom} {
     set x [expr {$cx + $s/2 + 0.6 + 4.0}]
 }
 
-# collector loads and their shunts first, under the array, interleaved alike with the
-# reference's between the outputs
+# base resistors and C_S first, right under the array, so that the base nets' Metal4 tracks
+# stay short: their wiring loads X through C_S and caps the step-up
+resistor XRB1 $size(RB)  IBIAS B1
+resistor XRB2 $size(RB)  IBIAS B2
+resistor XRB3 $size(RB)  IBIAS B3
+resistor XRBR $size(RBR) IBIAS BR
+capacitor XCS1  $size(CS)  X  B1
+capacitor XCS2  $size(CS)  X  B2
+capacitor XCS3  $size(CS)  X  B3
+capacitor XCRB  $size(CRB) BR VSS
+
+# collector loads and their shunts, interleaved alike with the reference's between the outputs
 resistor XRC1  $size(RC) VL OUT1
 resistor XRCR1 $size(RCR) VL VREF
 resistor XRC2  $size(RC) VL OUT2
@@ -275,18 +281,6 @@ capacitor XCC2  $size(CC) VL OUT2
 capacitor XCCR2 $size(CCR) VL VREF
 capacitor XCC3  $size(CC) VL OUT3
 resistor XRL  $size(RL)  VCC   VL
-resistor XRB1 $size(RB)  IBIAS B1
-resistor XRB2 $size(RB)  IBIAS B2
-resistor XRB3 $size(RB)  IBIAS B3
-resistor XRBR $size(RBR) IBIAS BR
-resistor XRBQ $size(RBQ) IBIAS BQ
-resistor XRBC $size(RBC) IBIAS BC
-capacitor XCS1  $size(CS)  X  B1
-capacitor XCS2  $size(CS)  X  B2
-capacitor XCS3  $size(CS)  X  B3
-capacitor XCRB  $size(CRB) BR VSS
-capacitor XCBQ  $size(CBQ) BQ VSS
-capacitor XCBC  $size(CBC) BC VSS
 
 # ============================================================================
 # channel tracks, ports and inner net labels

@@ -122,9 +122,11 @@ def test_window_outside_file_fails(tmp_path, capsys):
 def test_file_and_vdd_from_environment(tmp_path, capsys, monkeypatch):
     t = np.linspace(0, 100 * NS, 101)
     write(tmp_path / "quiet.dat", {"time": t, "flag": t * 0 + 0.3, "vtap": t * 0 + 0.9,
-                                   "vref": t * 0 + 0.96, "out1": t * 0 + 0.95, "out2": t * 0 + 0.95, "out3": t * 0 + 0.95})
+                                   "vref": t * 0 + 0.96, "out1": t * 0 + 0.95, "out2": t * 0 + 0.95, "out3": t * 0 + 0.95,
+                                   "raw1": t * 0, "raw2": t * 0, "raw3": t * 0})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    argv = ["quiet", "--t-from", "0", "--t-to", "50n", "--t-late", "60n", "--ripple-from", "30n"]
+    argv = ["quiet", "--t-from", "0", "--t-to", "50n", "--t-late", "60n", "--ripple-from", "30n",
+            "--ramp-from", "50n", "--ramp-to", "90n"]
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert run(argv, capsys) == (1, [])                   # no supply anywhere
     monkeypatch.setenv("SIGNOFF_VDD", "1.5")
@@ -366,55 +368,52 @@ def test_det_ref_three_paths(tmp_path, capsys):
     assert [float(v) for _, v in figs[:3]] == pytest.approx([0.5, 1.0, 0.25])
 
 
-def test_quiet_margin_worst_path_first_and_last(tmp_path, capsys):
+def test_quiet_margin_worst_path_first_and_last():
     t = np.linspace(0, 600 * NS, 6001)
     for order in ((0.92, 0.95, 0.96), (0.96, 0.95, 0.92)):
-        cols = {"time": t, "vtap": t * 0 + 0.9, "vref": t * 0 + 0.95,
-                "flag": np.where(t > 550 * NS, 1.2, 0.0)}
+        cols = {"vtap1": t * 0 + 0.9, "vtap2": t * 0 + 0.9, "vtap3": t * 0 + 0.9}
         for k, o in enumerate(order, start=1):
             cols[f"out{k}"] = o + 0.005 * np.sin(2 * np.pi * t / (50 * NS))
         # a deep excursion outside [0, 500 ns] must not count
         cols["out2"] = np.where(t > 520 * NS, 0.5, cols["out2"])
-        p = write(tmp_path / "q.dat", cols)
-        rc, figs = run(["quiet", "--file", p, "--vdd", "1.2", "--t-from", "0", "--t-to", "500n",
-                        "--t-late", "540n", "--ripple-from", "480n"], capsys)
-        d = dict(figs)
-        assert float(d["margin_mv"]) == pytest.approx(15.0, abs=0.01)
-        assert float(d["vote_peak_frac"]) == 0 and float(d["late_flag_frac"]) == pytest.approx(1)
+        w = lm.Waves("time", t, cols, "x")
+        assert lm.margin_mv(w, 0, 500 * NS) == pytest.approx(15.0, abs=0.01)
 
 
-def test_quiet_margin_reads_each_path_against_its_own_tap(tmp_path, capsys):
+def test_quiet_margin_reads_each_path_against_its_own_tap():
     t = np.linspace(0, 600 * NS, 6001)
     for taps in ((0.90, 0.91, 0.92), (0.92, 0.91, 0.90)):
-        cols = {"time": t, "vref": t * 0 + 0.95, "flag": np.where(t > 550 * NS, 1.2, 0.0)}
+        cols = {"vref": t * 0 + 0.95}
         for k in (1, 2, 3):
             cols[f"out{k}"] = t * 0 + 0.93
             cols[f"vtap{k}"] = t * 0 + taps[k - 1]
-        p = write(tmp_path / "q.dat", cols)
-        rc, figs = run(["quiet", "--file", p, "--vdd", "1.2", "--t-from", "0", "--t-to", "500n",
-                        "--t-late", "540n", "--ripple-from", "480n"], capsys)
-        d = dict(figs)
-        assert rc == 0 and float(d["margin_mv"]) == pytest.approx(10.0, abs=0.01)
-        assert float(d["tap_mv"]) == pytest.approx(40.0, abs=0.01)
+        w = lm.Waves("time", t, cols, "x")
+        assert lm.margin_mv(w, 0, 500 * NS) == pytest.approx(10.0, abs=0.01)
+        assert lm.tap_mv(w, 0, 500 * NS) == pytest.approx(40.0, abs=0.01)
 
 
 def quiet_file(tmp_path, amps=(0.001, 0.003, 0.002), levels=(0.92, 0.93, 0.94), vtap_amp=0.0,
-               f=1e9):
+               f=1e9, trips=(-0.005, 0.002, -0.008), deep=0.015):
     """OUT_k = level + amp * sin(2 pi f t), VTAP = 0.9 + vtap_amp * sin (same phase), with a
-    deep 30 mV swing on out1 from 100 to 200 ns that only the margin may see."""
-    t = np.linspace(0, 560 * NS, 56001)
+    deep 30 mV swing on out1 from 100 to 200 ns that only the margin may see. From 530 ns each
+    OUT_k is pulled 50 mV down by 550 ns and back by 570 ns, and raw_k is high while
+    OUT_k - VTAP_k, ripple left out, lies below trips[k-1]."""
+    t = np.linspace(0, 620 * NS, 62001)
     s = np.sin(2 * np.pi * f * t)
+    ramp = 0.050 * np.clip(1 - np.abs(t - 550 * NS) / (20 * NS), 0, None)
     cols = {"time": t, "vtap": 0.9 + vtap_amp * s, "vref": t * 0 + 0.95,
-            "flag": np.where(t > 535 * NS, 1.2, 0.0)}
+            "flag": np.where(t > 590 * NS, 1.2, 0.0)}
     for k in (1, 2, 3):
-        cols[f"out{k}"] = levels[k - 1] + amps[k - 1] * s
-    cols["out1"] = cols["out1"] + np.where((t > 100 * NS) & (t < 200 * NS), 0.015 * s, 0.0)
+        cols[f"out{k}"] = levels[k - 1] - ramp + amps[k - 1] * s
+        cols[f"raw{k}"] = np.where(levels[k - 1] - ramp - 0.9 < trips[k - 1], 1.2, 0.0)
+    cols["out1"] = cols["out1"] + np.where((t > 100 * NS) & (t < 200 * NS), deep * s, 0.0)
     return write(tmp_path / "quiet.dat", cols)
 
 
 def quiet_args(p):
     return ["quiet", "--file", p, "--vdd", "1.2", "--t-from", "10n", "--t-to", "530n",
-            "--t-late", "530n", "--ripple-from", "510n"]
+            "--t-late", "585n", "--ripple-from", "510n", "--ramp-from", "530n", "--ramp-to", "575n",
+            "--f0", "1g"]
 
 
 def test_quiet_ripple_is_peak_to_peak_of_the_worst_path(tmp_path, capsys):
@@ -422,29 +421,57 @@ def test_quiet_ripple_is_peak_to_peak_of_the_worst_path(tmp_path, capsys):
         rc, figs = run(quiet_args(quiet_file(tmp_path, amps=amps)), capsys)
         d = dict(figs)
         assert rc == 0
-        assert [n for n, _ in figs] == ["vote_peak_frac", "margin_mv", "ripple_mv", "ripple_share",
-                                        "level_mv", "tap_mv", "late_flag_frac"]
+        assert [n for n, _ in figs] == ["vote_peak_frac", "raw_peak_frac", "trip_margin_mv",
+                                        "margin_mv", "ripple_mv", "ripple_share", "level_mv",
+                                        "tap_mv", "ramp_vote_frac", "late_flag_frac"]
         assert float(d["tap_mv"]) == pytest.approx(50.0, abs=1e-6)
         assert float(d["ripple_mv"]) == pytest.approx(6.0, rel=1e-3)
-        # margin: out1's 16 mV swing before 200 ns (20 - 1 - 15 at most) sets the least
+        # margin at the pins: out1's 16 mV swing before 200 ns (20 - 1 - 15 at most) sets it
         want_margin = 20 - 15 - amps[0] * 1e3
         assert float(d["margin_mv"]) == pytest.approx(want_margin, rel=1e-3)
-        assert float(d["ripple_share"]) == pytest.approx(6.0 / want_margin, rel=2e-3)
+        # against the trip levels: 20 + 5, 30 - 2, 40 + 8 mV over the period mean, where the
+        # swing's last partial period leaves 15/pi mV on path 1
+        want_trip = 25.0 - 15.0 / math.pi
+        assert float(d["trip_margin_mv"]) == pytest.approx(want_trip, abs=0.1)
+        assert float(d["ripple_share"]) == pytest.approx(6.0 / want_trip, rel=1e-2)
+        assert float(d["raw_peak_frac"]) == 0 and float(d["late_flag_frac"]) == pytest.approx(1)
+        assert float(d["ramp_vote_frac"]) == 0
+
+
+def test_quiet_trip_margin_picks_the_worst_path_in_both_orders(tmp_path, capsys):
+    for trips, want in (((-0.005, 0.012, -0.008), 18.0), ((0.012, -0.005, -0.008), 8.0),
+                        ((-0.005, -0.005, 0.030), 10.0)):
+        rc, figs = run(quiet_args(quiet_file(tmp_path, trips=trips, deep=0)), capsys)
+        assert rc == 0 and float(dict(figs)["trip_margin_mv"]) == pytest.approx(want, abs=0.1)
+
+
+def test_quiet_raw_flag_in_the_window_is_seen(tmp_path, capsys):
+    p = quiet_file(tmp_path)
+    w = lm.read_wrdata(p)
+    raw2 = np.where((w.t > 300 * NS) & (w.t < 301 * NS), 0.6, w.real("raw2"))
+    cols = {name: w.real(name) for name in w.cols}
+    cols["raw2"] = raw2
+    cols = {"time": w.t, **cols}
+    rc, figs = run(quiet_args(write(tmp_path / "q2.dat", cols)), capsys)
+    assert rc == 0 and float(dict(figs)["raw_peak_frac"]) == pytest.approx(0.5)
+
+
+def test_quiet_ramp_that_trips_nothing_is_failed(tmp_path, capsys):
+    rc, figs = run(quiet_args(quiet_file(tmp_path, trips=(-0.005, -0.060, -0.008))), capsys)
+    d = dict(figs)
+    assert rc == 0 and d["trip_margin_mv"] == "failed" and d["ripple_share"] == "failed"
+    argv = quiet_args(quiet_file(tmp_path))
+    argv[argv.index("--ripple-from") + 1] = "540n"             # after the window's end
+    assert run(argv, capsys) == (1, [])
+    argv = quiet_args(quiet_file(tmp_path))
+    argv[argv.index("--ramp-to") + 1] = "700n"                 # past the file's end
+    assert run(argv, capsys) == (1, [])
 
 
 def test_quiet_ripple_reads_the_difference_at_the_pins(tmp_path):
     # VTAP carries 2 mV of the same ripple: OUT - VTAP swings 2*|a - 2 mV|
     w = lm.read_wrdata(quiet_file(tmp_path, amps=(0.002, 0.0025, 0.001), vtap_amp=0.002))
     assert lm.ripple_mv(w, 510 * NS, 530 * NS) == pytest.approx(2.0, rel=1e-3)
-
-
-def test_quiet_ripple_share_without_margin_is_failed(tmp_path, capsys):
-    rc, figs = run(quiet_args(quiet_file(tmp_path, levels=(0.89, 0.93, 0.94))), capsys)
-    d = dict(figs)
-    assert rc == 0 and float(d["margin_mv"]) < 0 and d["ripple_share"] == "failed"
-    argv = quiet_args(quiet_file(tmp_path))
-    argv[argv.index("--ripple-from") + 1] = "540n"             # after the window's end
-    assert run(argv, capsys) == (1, [])
 
 
 def vstep_file(tmp_path, raw_peaks=(0.12, 0.24, 0.0), up=0.1, down=0.1, vdd=VDD):

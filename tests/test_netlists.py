@@ -91,6 +91,24 @@ def test_each_detector_path_is_separate_unit_devices():
     assert len(set.union(*bases.values())) == 4
 
 
+def test_bias_bases_sit_on_ibias():
+    """QB and the ICMP sink take their bases straight from IBIAS: a base behind a resistor
+    turns charge pushed into it into gm*R times as much drawn from V_BB."""
+    _, body = subckt("det_core")
+    for words in instances(body, "npn13G2"):
+        if words[1].upper() in ("IBIAS", "ICMP"):
+            assert words[2].upper() == "IBIAS", f"bias base not on IBIAS: {' '.join(words)}"
+
+
+def test_comparator_holds_no_resistor():
+    _, body = subckt("comparator")
+    for line in body:
+        words = line.split()
+        plain = [w.lower() for w in words if "=" not in w]
+        assert not (words[0][0] in "xX" and plain[-1] in ("rppd", "rsil", "rhigh")), line
+        assert words[0][0] not in "rR", f"resistor in the comparator: {line}"
+
+
 def test_comparators_flag_when_the_output_falls_below_the_tap():
     _, body = subckt("lerset_top")
     cmps = instances(body, "comparator")

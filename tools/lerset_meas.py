@@ -303,6 +303,40 @@ def ripple_mv(w, a, b):
                for k in PATHS) / 1e-3
 
 
+def trip_level_mv(w, k, vdd, a, b, f0):
+    """Period mean of out_k - vtap_k where raw_k trips on the pull-down ramp in [a, b], in mV:
+    the mean of its values at raw_k's first rising vdd/2 crossing and at the falling one that
+    follows, so that the comparator's delay cancels to first order. None where raw_k does not
+    both rise and fall in the window."""
+    a, b = window(w, a, b, f"trip level {k}")
+    raw = w.real(f"raw{k}")
+    up = first_rise(w.t, raw, vdd / 2, a, b)
+    if up is None:
+        note(f"trip_margin_mv: raw{k} never trips on its ramp in [{a:g}, {b:g}] s")
+        return None
+    down = first_fall(w.t, raw, vdd / 2, up)
+    if down is None or down > b:
+        note(f"trip_margin_mv: raw{k} does not fall back before {b:g} s")
+        return None
+    lead = 2.0 / f0
+    u, y = period_mean(w.t, w.real(f"out{k}") - w.real(f"vtap{k}"), max(w.t[0], a - lead), b, f0)
+    return float(np.interp(up, u, y) + np.interp(down, u, y)) / 2 / 1e-3
+
+
+def trip_margin_mv(w, vdd, a, b, ramp_from, ramp_to, f0):
+    """Least over the paths of the period mean of out_k - vtap_k over the quiet window [a, b]
+    less that comparator's own trip level, read on its ramp, in mV."""
+    a, b = window(w, a, b, "trip_margin_mv")
+    margins = []
+    for k in PATHS:
+        level = trip_level_mv(w, k, vdd, ramp_from, ramp_to, f0)
+        if level is None:
+            return None
+        _, y = period_mean(w.t, w.real(f"out{k}") - w.real(f"vtap{k}"), a, b, f0)
+        margins.append(float(np.min(y)) / 1e-3 - level)
+    return min(margins)
+
+
 def ripple_share(ripple, margin):
     """ripple / margin; no share where the margin is gone."""
     if not margin > 0:
@@ -499,15 +533,20 @@ def bench_vstep(w, o):
 
 
 def bench_quiet(w, o):
+    """The quiet window [t_from, t_to], then each out_k pulled down and back on a slow ramp in
+    [ramp_from, ramp_to], which reads every comparator's own trip level under the tone."""
     vdd = o.vdd()
-    margin = margin_mv(w, o.t_from, o.t_to)
+    trip_margin = trip_margin_mv(w, vdd, o.t_from, o.t_to, o.ramp_from, o.ramp_to, o.f0)
     ripple = ripple_mv(w, o.ripple_from, o.t_to)
     return [("vote_peak_frac", peak_frac(w, "flag", vdd, o.t_from, o.t_to)),
-            ("margin_mv", margin),
+            ("raw_peak_frac", max(peak_frac(w, f"raw{k}", vdd, o.t_from, o.t_to) for k in PATHS)),
+            ("trip_margin_mv", trip_margin),
+            ("margin_mv", margin_mv(w, o.t_from, o.t_to)),
             ("ripple_mv", ripple),
-            ("ripple_share", ripple_share(ripple, margin)),
+            ("ripple_share", None if trip_margin is None else ripple_share(ripple, trip_margin)),
             ("level_mv", smoothed_peak_mv(w, o.t_from, o.t_to, o.f0, max)),
             ("tap_mv", tap_mv(w, o.t_from, o.t_to)),
+            ("ramp_vote_frac", peak_frac(w, "flag", vdd, o.t_to, o.t_late)),
             ("late_flag_frac", late_flag_frac(w, vdd, o.t_late))]
 
 
@@ -537,7 +576,8 @@ BENCHES = {
     "det_out": (bench_det_out, "time", [("--t-hits", None), ("--t-late", None), ("--window", "20n")]),
     "det_ref": (bench_det_ref, "time", [("--t-hit", None), ("--t-late", None), ("--window", "20n")]),
     "quiet": (bench_quiet, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None),
-                                    ("--ripple-from", None), ("--f0", "2.2g")]),
+                                    ("--ripple-from", None), ("--ramp-from", None),
+                                    ("--ramp-to", None), ("--f0", "2.2g")]),
     "bias_strike": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "tap_step": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "vstep": (bench_vstep, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
