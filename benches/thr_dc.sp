@@ -1,4 +1,4 @@
-thr_dc: threshold string taps at each TH1:TH0 setting and VTAP settling
+thr_dc: threshold string taps at each TH1:TH0 setting and the settling of VTAP1..3
 * ============================================================================
 * thr_dc.sp  threshold string block bench
 * ============================================================================
@@ -80,95 +80,136 @@ XID1 TH1 D1 VCC 0 sg13g2_inv_1
 XID0 TH0 D0 VCC 0 sg13g2_inv_1
 
 * ---- device under test
-XDUT VCC 0 VREF SBOT TH0 TH1 VTAP thr_string
+XDUT VCC 0 VREF SBOT TH0 TH1 VTAP1 VTAP2 VTAP3 thr_string
 
-* ---- three comparator INP gates, 0.15 pF each
-XCL1 VTAP 0 cap_cmim w=10u l=10u
-XCL2 VTAP 0 cap_cmim w=10u l=10u
-XCL3 VTAP 0 cap_cmim w=10u l=10u
+* ---- one comparator INP gate on each tap, 0.15 pF
+XCL1 VTAP1 0 cap_cmim w=10u l=10u
+XCL2 VTAP2 0 cap_cmim w=10u l=10u
+XCL3 VTAP3 0 cap_cmim w=10u l=10u
 
 .tran 0.1n 1000n 0 0.2n
 .control
-save v(vref) v(vtap) v(sbot) v(bb) i(vam) v(xdut.t10)
+save v(vref) v(vtap1) v(vtap2) v(vtap3) v(sbot) v(bb) i(vam) v(xdut.t10)
 run
-let thr = v(vref) - v(vtap)
-meas tran thr10a avg thr from=180n to=200n
-meas tran thr00 avg thr from=380n to=400n
-meas tran thr01 avg thr from=580n to=600n
-meas tran thr11 avg thr from=780n to=800n
-meas tran thr10 avg thr from=980n to=1000n
 meas tran isb avg i(vam) from=980n to=1000n
 meas tran vref10 avg v(vref) from=980n to=1000n
 meas tran vsb10 avg v(sbot) from=980n to=1000n
 meas tran vbb10 avg v(bb) from=980n to=1000n
-* mux offset at the default tap T10
 meas tran vt10 avg v(xdut.t10) from=980n to=1000n
-* settling after each change
-* Counted from the select PWL edge to the last time VTAP is more than 1 mV from its value at
-* the end of that setting.
-meas tran vf1 avg v(vtap) from=380n to=400n
-meas tran vf2 avg v(vtap) from=580n to=600n
-meas tran vf3 avg v(vtap) from=780n to=800n
-meas tran vf4 avg v(vtap) from=980n to=1000n
-let e1 = abs(v(vtap) - vf1)
-let e2 = abs(v(vtap) - vf2)
-let e3 = abs(v(vtap) - vf3)
-let e4 = abs(v(vtap) - vf4)
-meas tran ts1 when e1=1m cross=last from=200n to=400n
-meas tran ts2 when e2=1m cross=last from=400n to=600n
-meas tran ts3 when e3=1m cross=last from=600n to=800n
-meas tran ts4 when e4=1m cross=last from=800n to=1000n
-let s1 = (ts1 - 200n)*1e9
-let s2 = (ts2 - 400n)*1e9
-let s3 = (ts3 - 600n)*1e9
-let s4 = (ts4 - 800n)*1e9
-* undershoot below the lower of the two taps
-meas tran m1 min thr from=200n to=260n
-meas tran m2 min thr from=400n to=460n
-meas tran m3 min thr from=600n to=660n
-meas tran m4 min thr from=800n to=860n
-let u1 = thr00 - m1
-let u2 = thr00 - m2
-let u3 = thr01 - m3
-let u4 = thr10 - m4
-let umax = u1
-if u2 > umax
-  let umax = u2
+
+* ---- each tap node
+* Settling is counted from the select PWL edge to the last time VTAP is more than 1 mV from
+* its value at the end of that setting. Undershoot is taken below the lower of the two taps.
+let smax = 0
+let umax = 0
+let omax = 0
+let s1max = 0
+let s2max = 0
+let s3max = 0
+let s4max = 0
+let thr10_lo = 1
+let thr10_hi = -1
+foreach k 1 2 3
+  let thr = v(vref) - v(vtap$k)
+  meas tran thr10a avg thr from=180n to=200n
+  meas tran thr00 avg thr from=380n to=400n
+  meas tran thr01 avg thr from=580n to=600n
+  meas tran thr11 avg thr from=780n to=800n
+  meas tran thr10 avg thr from=980n to=1000n
+  meas tran vf1 avg v(vtap$k) from=380n to=400n
+  meas tran vf2 avg v(vtap$k) from=580n to=600n
+  meas tran vf3 avg v(vtap$k) from=780n to=800n
+  meas tran vf4 avg v(vtap$k) from=980n to=1000n
+  let e1 = abs(v(vtap$k) - vf1)
+  let e2 = abs(v(vtap$k) - vf2)
+  let e3 = abs(v(vtap$k) - vf3)
+  let e4 = abs(v(vtap$k) - vf4)
+  meas tran ts1 when e1=1m cross=last from=200n to=400n
+  meas tran ts2 when e2=1m cross=last from=400n to=600n
+  meas tran ts3 when e3=1m cross=last from=600n to=800n
+  meas tran ts4 when e4=1m cross=last from=800n to=1000n
+  meas tran m1 min thr from=200n to=260n
+  meas tran m2 min thr from=400n to=460n
+  meas tran m3 min thr from=600n to=660n
+  meas tran m4 min thr from=800n to=860n
+  let s1 = (ts1 - 200n)*1e9
+  let s2 = (ts2 - 400n)*1e9
+  let s3 = (ts3 - 600n)*1e9
+  let s4 = (ts4 - 800n)*1e9
+  let u1 = thr00 - m1
+  let u2 = thr00 - m2
+  let u3 = thr01 - m3
+  let u4 = thr10 - m4
+  if u1 > umax
+    let umax = u1
+  end
+  if u2 > umax
+    let umax = u2
+  end
+  if u3 > umax
+    let umax = u3
+  end
+  if u4 > umax
+    let umax = u4
+  end
+  if s1 > s1max
+    let s1max = s1
+  end
+  if s2 > s2max
+    let s2max = s2
+  end
+  if s3 > s3max
+    let s3max = s3
+  end
+  if s4 > s4max
+    let s4max = s4
+  end
+  let off = abs(vt10 - vf4)
+  if off > omax
+    let omax = off
+  end
+  if thr10 < thr10_lo
+    let thr10_lo = thr10
+  end
+  if thr10 > thr10_hi
+    let thr10_hi = thr10
+  end
+  if $k = 1
+    let thr00_mv = thr00*1e3
+    let thr01_mv = thr01*1e3
+    let thr10_mv = thr10*1e3
+    let thr10_first_mv = thr10a*1e3
+    let thr11_mv = thr11*1e3
+    let rtap10_ohm = thr10/isb
+  end
 end
-if u3 > umax
-  let umax = u3
+let smax = s1max
+if s2max > smax
+  let smax = s2max
 end
-if u4 > umax
-  let umax = u4
+if s3max > smax
+  let smax = s3max
 end
-let smax = s1
-if s2 > smax
-  let smax = s2
+if s4max > smax
+  let smax = s4max
 end
-if s3 > smax
-  let smax = s3
-end
-if s4 > smax
-  let smax = s4
-end
-let thr00_mv = thr00*1e3
-let thr01_mv = thr01*1e3
-let thr10_mv = thr10*1e3
-let thr10_first_mv = thr10a*1e3
-let thr11_mv = thr11*1e3
+
+* ---- figures
+* The taps of path 1, the spread of the default tap over the three paths, and the worst
+* settling and undershoot over the paths.
 let iref_ua = isb*1e6
 let vref_v = vref10
 let sbot_v = vsb10
 let vbe_v = vbb10
-let rtap10_ohm = thr10/isb
-let mux_offset_uv = (vt10 - vf4)*1e6
-let settle_10_00_ns = s1
-let settle_00_01_ns = s2
-let settle_01_11_ns = s3
-let settle_11_10_ns = s4
+let thr10_spread_uv = (thr10_hi - thr10_lo)*1e6
+let mux_offset_uv = omax*1e6
+let settle_10_00_ns = s1max
+let settle_00_01_ns = s2max
+let settle_01_11_ns = s3max
+let settle_11_10_ns = s4max
 let vtap_settle_ns = smax
 let thr_undershoot_mv = umax*1e3
-print thr00_mv thr01_mv thr10_mv thr11_mv thr10_first_mv iref_ua rtap10_ohm mux_offset_uv vref_v sbot_v vbe_v
+print thr00_mv thr01_mv thr10_mv thr11_mv thr10_first_mv thr10_spread_uv iref_ua rtap10_ohm mux_offset_uv vref_v sbot_v vbe_v
 print settle_10_00_ns settle_00_01_ns settle_01_11_ns settle_11_10_ns vtap_settle_ns thr_undershoot_mv
 .endc
 .end

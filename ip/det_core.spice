@@ -122,6 +122,19 @@ XQ3_12 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_13 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 
+* ---- VREF hold
+* C_VR 8 x 7.4 pF from VREF to V_L. Charge pushed into one comparator's tap network leaves
+* through VREF's R_C/2, and the other two taps follow VREF: 59 pF keeps a 0.3 pC push to ~5 mV
+* there. Tied to V_L, so VREF still follows V_L at once.
+XCVR1 VREF VL cap_cmim w=70u l=70u
+XCVR2 VREF VL cap_cmim w=70u l=70u
+XCVR3 VREF VL cap_cmim w=70u l=70u
+XCVR4 VREF VL cap_cmim w=70u l=70u
+XCVR5 VREF VL cap_cmim w=70u l=70u
+XCVR6 VREF VL cap_cmim w=70u l=70u
+XCVR7 VREF VL cap_cmim w=70u l=70u
+XCVR8 VREF VL cap_cmim w=70u l=70u
+
 * ---- reference path, 28 units
 * R_C and C_C from two output units each: V_REF = V_OUT at zero power, same tau_C
 XRBR  IBIAS BR VSS rppd w=2u l=50u

@@ -4,7 +4,7 @@
 # Run from the project's root with the kit's magicrc (make layout).
 
 # ---- device sizes of ip/det_core.spice, um
-# rppd as {w l}, cap_cmim as its side. RB, RC, CS, CC, RCR, CCR, CVL and CBB stand for their
+# rppd as {w l}, cap_cmim as its side. RB, RC, CS, CC, RCR, CCR, CVL, CBB and CVR stand for their
 # numbered instances.
 set size(RL)    {4   4.5}
 set size(RB)    {1   50}
@@ -13,6 +13,7 @@ set size(RC)    {2   7.96}
 set size(RCR)   {2   7.96}
 set size(CVL)   70
 set size(CBB)   70
+set size(CVR)   70
 set size(CS)    27.1
 set size(CC)    16.3
 set size(CCR)   16.3
@@ -21,6 +22,7 @@ set size(CRB)   39
 # ---- bypass plates (top, bottom)
 set plates(CVL) {VL VCC}
 set plates(CBB) {IBIAS VSS}
+set plates(CVR) {VREF VL}
 
 # ---- floorplan
 # HBT sites at the kit cell's own pitch (6.7 x 7.11). The channel of Metal4 tracks runs under
@@ -170,15 +172,17 @@ for {set k 0} {$k < $ncol - 2} {incr k} {
 }
 
 # ============================================================================
-# C_VL and C_BB: 2 x 6 block right of the array
+# C_VL, C_BB and C_VR: 2 x 10 block right of the array
 # ============================================================================
-set block {CVL CVL CVL CVL CBB CBB}
+set block {CVL CVL CVL CVL CBB CBB CVR CVR CVR CVR}
 set count(CVL) 0
 set count(CBB) 0
+set count(CVR) 0
 set cpitch [expr {max($size(CVL), $size(CBB)) + 2.0}]
 set bx [expr {$array_right + 10.0 + $cpitch/2}]
 set by [expr {8.0 + $cpitch/2}]
-for {set c 0} {$c < 6} {incr c} {
+set ncap [llength $block]
+for {set c 0} {$c < $ncap} {incr c} {
     set kind [lindex $block $c]
     set s $size($kind)
     set cx [expr {$bx + $c * $cpitch}]
@@ -191,7 +195,7 @@ for {set c 0} {$c < 6} {incr c} {
     # plates of a column joined over the gap, and to the next column of the same kind
     set e [expr {$s/2 + 0.6}]
     set t [expr {$s/2 - 0.2}]
-    set same [expr {$c < 5 && [lindex $block [expr {$c+1}]] eq $kind}]
+    set same [expr {$c < $ncap - 1 && [lindex $block [expr {$c+1}]] eq $kind}]
     rect metal5 [expr {$cx-$e}] [expr {$by-$e}] [expr {$cx+$e}] [expr {$by+$cpitch+$e}]
     rect metal6 [expr {$cx-$t}] [expr {$by+$t-1}] [expr {$cx+$t}] [expr {$by+$cpitch-$t+1}]
     if {$same} {
@@ -212,7 +216,7 @@ for {set c 0} {$c < 6} {incr c} {
     stack $xv 4.5 3 5
     drop 3 $xv 4.5 $bottom
 }
-set x1 [expr {$bx + 5 * $cpitch + $cpitch/2}]
+set x1 [expr {$bx + ($ncap - 1) * $cpitch + $cpitch/2}]
 
 # ============================================================================
 # resistors and small capacitors, one row under the channel

@@ -271,3 +271,42 @@ offset), and slow_hot raised no flag (fast_cold still flagged in 2.28 ns). Cause
 of an 8-12 mV margin asks for tau_C of ~1.7 ns or an equal filter, and either takes the
 strike's peak at slow_hot too close to the threshold (design review R3-6). Not fixed, though
 the quiet rows hold at every corner and in the samples.
+
+## Single-strike immunity and the step-up
+
+Figures in this section come from `signoff sim` runs at the named corner with det_core
+extracted from its layout, unless said otherwise.
+
+**R_B of 26 kohm lost the operating point at slow_cold and fast_hot.** The plan's probe raised
+R_B about seven times to let the coil's own loss set R_p at X. With R_B = 26 kohm the cw and s11
+benches stopped at both corners with "Transient op failed, timestep too small" after gmin and
+source stepping, and the HBT self-heating model reported a NaN temperature. More gmin or source
+steps and a larger iteration limit did not help. Cause: with the bases fed through 26 kohm the
+operating-point search passes through states that the kit's electro-thermal HBT model cannot
+solve at those corners. 18 and 13 kohm converge. Fix: R_B = 13 kohm, which gives a step-up of
+3.89 at tt against 4.0 with 26 kohm, so little was given up.
+
+**The step-up stops near 4 on the extracted core.** An L_B sweep at tt with R_B = 26 kohm peaked
+at a step-up of 3.9 (L_B 13 nH, S11 -13.5 dB), and R_B of 13 and 6.5 kohm gave 3.89 and 3.6.
+Cause: the L-section can only match an R_p up to about (1/(2 pi f0 C_X))^2/50 Ohm, and C_X is
+~0.34 pF: each C_S leg in series with 14 bases and their 64-69 fF of drawn wiring. Scaling that
+wiring to 55 % in the extracted netlist gave 4.4 at tt. Fix: R_B, R_Bref, C_S and C_RB are
+placed first in the resistor row, under the array, which cut the base wiring to ~56 fF. The
+step-up is 3.56-3.98 over the five corners at L_B = 13.5 nH (budget 4, listed).
+
+**The redrawn core did not widen the threshold window.** With the step-up at 3.6-4.0 the CW
+level rose from 11.1 to 16.4 mV at fast_cold and the smoothed strike peak at phi = pi from 33.5
+to 40.6 mV at slow_hot (old comparator in place), so the span from the coldest quiet level to
+the weakest strike stayed ~24 mV. Cause: the CW level grows as x^2 and the strike's excess as
+I0(x) - 1, but at the hot corner x is ~1/3 smaller than at the cold one, so the cold quiet
+level gains as much as the hot strike. The window note gives the new balance.
+
+**Trip-level ramps on all paths at once voted.** The first quiet bench with trip-level ramps
+pulled all three outputs down together, which raised FLAG during the ramps, so the live strike
+after them could have passed on a flag still high. Fix: one path at a time, and the bench prints
+the vote between the quiet window and the live strike (quiet_ramp_vote).
+
+**The landed comparator latched on the ramp.** On the tt quiet run the old comparator tripped
+on its ramp and stayed high with OUT_k - VTAP_k back at +26 mV, so trip_margin_mv printed
+failed. Cause: its tripping-direction offset and hysteresis (design review R4-3). Fixed by the
+new comparator below.
