@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lerset.toml
 
-.PHONY: setup main test signoff pending layout layout-png rules crossings logic flow model responsivity curves plots clean
+.PHONY: setup main test signoff pending layout layout-png rules crossings logic flow model responsivity curves plots qcrit clean
 
 # Python packages the measurements and tests import; fails clearly where a tool or the kit is missing.
 setup:
@@ -159,6 +159,20 @@ PLOTS ?= flag_delay_phase s11 offset_hist responsivity_power responsivity_amplit
 plots:
 	$(PYTHON) tools/datasheet_plots.py --curves doc/curves --out doc $(PLOTS) \
 	  --check-size doc/det_core_layout.png
+
+# Critical charge of one strike-map net that votes, at one corner: 0.3 pC first, then six
+# halvings between 0 and 0.3 pC, one signoff sim of benches/strike_map_q.sp each, e.g.
+# make qcrit NET=xtop.xdet.bq POL=up CORNER=tt. A run that fails, or whose live strike raises
+# no vote, fails the target. After a netlist change, python3 tools/strike_map.py gen writes the
+# map's decks again.
+NET ?=
+POL ?=
+CORNER ?= tt
+QCRIT_HALVINGS ?= 6
+QCRIT_OUT ?= build/qcrit
+qcrit:
+	@test -n "$(NET)" && test -n "$(POL)" || { echo "qcrit: give NET=node POL=up|dn (and CORNER=tt)"; exit 1; }
+	$(PYTHON) tools/strike_map.py qcrit --net $(NET) --pol $(POL) --corner $(CORNER) --halvings $(QCRIT_HALVINGS) --out $(QCRIT_OUT)
 
 clean:
 	rm -rf build

@@ -2,16 +2,19 @@
 * lerset_front.inc  whole-circuit bench front end
 * ============================================================================
 * A deck sets a_strike (V, 0 for none) and t_strike (s). A setting that has a default here
-* (phi, p_dbm, ac_mag, tap_steps, supply_steps) goes after the include, because the later
-* .param wins.
+* (phi, p_dbm, ac_mag, tap_steps, supply_steps, power_ramp, t_ramp, t_clr) goes after the
+* include, because the later .param wins.
 .include ../ip/lerset_top.spice
 .param f0=2.2e9 tau_s=2n p_dbm=-35 ibias=140u
 * tone amplitude into a matched 50 ohm load
 .param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
 
 * ---- supply, 1 ohm of package and wiring
-.param supply_steps=0
-.if (supply_steps == 0)
+.param supply_steps=0 power_ramp=0 t_ramp=1u
+.if (power_ramp == 1)
+* power_on bench, VCC and IBIAS from 0 over t_ramp
+VSUP VS 0 PWL(0 0 {t_ramp} {vdd})
+.elseif (supply_steps == 0)
 VSUP VS 0 {vdd}
 .else
 * vstep bench, +0.1 V at 20 ns and -0.1 V at 70 ns in 1 ns, each back over 20 ns
@@ -33,7 +36,11 @@ VAC EMF EMF0 dc 0 ac {ac_mag}
 RS EMF RF_IN 50
 
 * ---- bias current into IBIAS
+.if (power_ramp == 1)
+IB VS IBIAS PWL(0 0 {t_ramp} {ibias})
+.else
 IB VS IBIAS {ibias}
+.endif
 
 * ---- digital inputs through kit inverters, TH1:0 = 10 unless tap_steps = 1
 .param tap_steps=0
@@ -47,8 +54,9 @@ VTH0 TH0A 0 PWL(0 {vdd} 120n {vdd} 120.1n 0 320n 0 320.1n {vdd})
 .endif
 XDTH1 TH1 TH1A VS 0 sg13g2_inv_1
 XDTH0 TH0 TH0A VS 0 sg13g2_inv_1
-* one CLR pulse at 4-6 ns arms EVENT
-VCLR CLRA 0 PWL(0 {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd})
+* one CLR pulse at t_clr, 2 ns wide, arms EVENT
+.param t_clr=4n
+VCLR CLRA 0 PWL(0 {vdd} {t_clr} {vdd} {t_clr+0.1n} 0 {t_clr+2n} 0 {t_clr+2.1n} {vdd})
 XDCLR CLR CLRA VS 0 sg13g2_inv_1
 
 * ---- device under test

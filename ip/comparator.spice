@@ -1,65 +1,60 @@
 * ============================================================================
-* comparator.spice  continuous-time comparator with a PTAT trip, one per path
+* comparator.spice  continuous-time comparator, one per path
 * ============================================================================
-* OUT rises when V(INP) - V(INN) exceeds -V_os. In the product INP = VTAP and INN = OUTk,
-* so a raw flag rises when V_REF - V_OUT passes the string's tap less V_os. The preamp pair is
-* 21 : 16 fingers of one width, so V_os ~ n*V_T*ln(21/16) plus the stages' own share: ~12 mV
-* at -40 C, 15 mV at 27 C and 18 mV at 85 C (cmp_step). It lowers the effective threshold most
-* where the detector's response is weakest (hot), and it does not follow the resistor corner.
+* OUT rises when V(INP) - V(INN) exceeds a small positive trip point, +4 to +7 mV over the
+* corners and input common modes (cmp_step, cmp_tied), so with its inputs tied OUT is low.
+* The trip point comes from the mirror ratio M5 : M6 = 9 : 10. No hysteresis.
 .subckt comparator VCC VSS INP INN VBN OUT
 
-* ---- preamp: resistive loads from VCC, gain ~5, output pole ~0.3 ns
-* Equal 2 um fingers on both sides: with unequal finger widths the kit's narrow-width shift
-* of V_T moved the trip point by 15 mV against the ratio's own n*V_T*ln(r).
-XMA1 PA INP TP VSS sg13_lv_nmos w=42u l=1u ng=21 ad=6.16e-12 as=6.74e-12 pd=12.7e-6 ps=14.8e-6
-XMA2 PB INN TP VSS sg13_lv_nmos w=32u l=1u ng=16 ad=4.64e-12 as=5.22e-12 pd=9.7e-6 ps=11.8e-6
-* tail 8x the bias diode, ~80 uA
-XMA7 TP VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=16.08e-6
-* 5 kohm: output common mode ~0.2 V under VCC, where the next pair wants its inputs
-XRA1 VCC PA VSS rppd w=2u l=38u
-XRA2 VCC PB VSS rppd w=2u l=38u
+* ---- input pair
+* 40 um^2 a side in 2 um / 0.7 um fingers: near weak inversion at 40 uA a side, so the ratio
+* sets a trip point that barely moves with the corner. The pair's share of its sigma is ~0.8 mV.
+XM1 D1 INP T VSS sg13_lv_nmos w=58u l=0.7u ng=29 ad=14.12e-12 as=14.12e-12 pd=16.12e-6 ps=16.12e-6
+XM2 D2 INN T VSS sg13_lv_nmos w=58u l=0.7u ng=29 ad=14.12e-12 as=14.12e-12 pd=16.12e-6 ps=16.12e-6
 
-* ---- second stage pair
-* 4 um^2 a device: its mismatch is divided by the preamp's gain
-XM1 D1 PB T VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.92e-12 as=2.72e-12 pd=0.96e-6 ps=9.36e-6
-XM2 D2 PA T VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.92e-12 as=2.72e-12 pd=0.96e-6 ps=9.36e-6
-* tail 4x the bias diode, ~40 uA
-XM7 T VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
+* ---- tail, 16 units of the bias diode, ~80 uA
+XMT T VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=12.08e-6
 
-* ---- PMOS mirror load, level-shifted
-* The pair's drains sit ~0.2 V under VCC, so NMOS followers drive the mirror gates (G1) and
-* the second stage's gate (G2) one V_GS lower, which keeps both pairs out of triode.
-* Small gates (2 um^2): the follower charges G1 in a fraction of a ns.
-XM3 D1 G1 VCC VCC sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
-XM4 D2 G1 VCC VCC sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
-XS1 VCC D1 G1 VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
-XS2 VCC D2 G2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
-* follower sinks 1x the bias diode, ~10 uA
-XM10 G1 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
-XM11 G2 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ad=0.96e-12 as=1.36e-12 pd=0.96e-6 ps=5.36e-6
+* ---- PMOS loads, level-shifted
+* The pair's drains sit ~0.35 V under VCC, so NMOS followers drive the load gates (G1, G2) one
+* V_GS lower and keep the pair out of triode at VCC - 0.12 V. Near the top of the input range
+* the loads run close to triode, so a follower's V_GS error reaches the mirrors: 8 um^2 keeps
+* it near 0.2 mV, and a longer follower loses the 1 ns pulse at slow_hot.
+XS1  VCC D1 G1 VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+XS2  VCC D2 G2 VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+* follower sinks, 4 units, ~20 uA: less current loses the 1 ns pulse at slow_hot
+XMS1 G1 VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+XMS2 G2 VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+* 1 um / 0.6 um fingers at V_ov ~0.3 V: low g_m/I_D for matching, small gates for speed
+XM3  D1 G1 VCC VCC sg13_lv_pmos w=5u l=0.6u ng=5 ad=1.3e-12 as=1.3e-12 pd=3.6e-6 ps=3.6e-6
+XM4  D2 G2 VCC VCC sg13_lv_pmos w=5u l=0.6u ng=5 ad=1.3e-12 as=1.3e-12 pd=3.6e-6 ps=3.6e-6
+
+* ---- current mirrors into X
+* X is sourced by 9/5 of I(M1) and sunk by 10/5 of I(M2), so it rises once I(M1) exceeds
+* 10/9 of I(M2): +6 to +8 mV of the trip point.
+XM5  X G1 VCC VCC sg13_lv_pmos w=9u l=0.6u ng=9 ad=2.26e-12 as=2.26e-12 pd=5.52e-6 ps=5.52e-6
+XM6  Y G2 VCC VCC sg13_lv_pmos w=10u l=0.6u ng=10 ad=2.4e-12 as=2.6e-12 pd=4.8e-6 ps=7.2e-6
+* 9 um^2 a side at V_ov ~0.3 V: ~0.55 mV of the sigma; longer loads the pulse at slow_hot
+XM7  Y Y VSS VSS sg13_lv_nmos w=6u l=1.5u ng=6 ad=1.44e-12 as=1.64e-12 pd=2.88e-6 ps=5.28e-6
+XM8  X Y VSS VSS sg13_lv_nmos w=6u l=1.5u ng=6 ad=1.44e-12 as=1.64e-12 pd=2.88e-6 ps=5.28e-6
 
 * ---- output stage
-* PMOS common source on G2 against a 25 uA sink
-XM5 X G2 VCC VCC sg13_lv_pmos w=5.5u l=0.5u ng=2 ad=1.32e-12 as=1.87e-12 pd=0.96e-6 ps=6.86e-6
-XM6 X VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=5 ad=1.64e-12 as=3.56e-12 pd=3.64e-6 ps=5.56e-6
-* inverter tripping at ~0.55 VCC
-XM8 OUT X VCC VCC sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-6 ps=6.68e-6
-XM9 OUT X VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6
-
-* ---- hysteresis
-* ~5 uA pulled from PA while OUT is high holds a tripped comparator a few mV longer, so a
-* strike opposing the tone at 85 C still gives a raw flag over 2 ns wide.
-XMH  PA OUT NH VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
-XMHS NH VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+* NMOS common source on X against a copy of I(M2) from G2. M10 is a short, wide replica of M7
+* at lower current density, so Z switches with X 0.01-0.13 V under Y and X swings less from its
+* resting level. M8's lower V_DS there takes 0.2-2.9 mV off the trip point, most when hot.
+XM9  Z G2 VCC VCC sg13_lv_pmos w=2u l=0.6u ng=2 ad=0.48e-12 as=0.68e-12 pd=0.96e-6 ps=3.36e-6
+XM10 Z X VSS VSS sg13_lv_nmos w=0.8u l=0.3u ng=1 ad=0.272e-12 as=0.272e-12 pd=1.48e-6 ps=1.48e-6
+* inverter, OUT high when Z falls
+XM11 OUT Z VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=2.68e-6 ps=2.68e-6
+XM12 OUT Z VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=1.68e-6 ps=1.68e-6
 
 * ---- estimated wire loads
-XWPA PA VSS cparasitic c=5f
-XWPB PB VSS cparasitic c=5f
-XWTP TP VSS cparasitic c=5f
-XWT  T  VSS cparasitic c=5f
 XWD1 D1 VSS cparasitic c=5f
 XWD2 D2 VSS cparasitic c=5f
+XWT  T  VSS cparasitic c=5f
 XWG1 G1 VSS cparasitic c=5f
 XWG2 G2 VSS cparasitic c=5f
 XWX  X  VSS cparasitic c=5f
+XWY  Y  VSS cparasitic c=5f
+XWZ  Z  VSS cparasitic c=5f
 .ends comparator

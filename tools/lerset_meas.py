@@ -568,6 +568,52 @@ def bench_offset(w, o):
            [("thr_mv", offset_mv(w, "vref", "vtap1"))]
 
 
+def last_high(t, y, level, a, b):
+    """Last time in [a, b] at which y falls through level and stays under it to b (linear
+    interpolation); a if y never exceeds level there, None if y is still above it at b."""
+    tc, yc = clip(t, y, a, b)
+    above = np.nonzero(yc > level)[0]
+    if not above.size:
+        return a
+    i = above[-1]
+    if i == len(yc) - 1:
+        return None
+    return tc[i] + (yc[i] - level) * (tc[i + 1] - tc[i]) / (yc[i] - yc[i + 1])
+
+
+def wake_ns(w, vdd, t_ramp, t_late):
+    """Time after the ramp's end t_ramp from which every raw flag stays at or under 0.2 of vdd
+    up to the live strike, in ns; 0 where they settle before the ramp ends."""
+    a, b = window(w, w.t[0], t_late, "wake_ns")
+    falls = []
+    for k in PATHS:
+        tf = last_high(w.t, w.real(f"raw{k}"), 0.2 * vdd, a, b)
+        if tf is None:
+            note(f"wake_ns: raw{k} is still above 0.2 of vdd at the live strike")
+            return None
+        falls.append(tf)
+    return max(0.0, max(falls) - t_ramp) / NS
+
+
+def end_frac(w, name, vdd):
+    """The node's value at the end of the file, over vdd."""
+    return float(w.real(name)[-1]) / vdd
+
+
+def bench_power_on(w, o):
+    """VCC and IBIAS ramp until t_ramp; CLR ends at t_armed; the live strike starts at t_late."""
+    vdd = o.vdd()
+    if not o.t_ramp < o.t_armed < o.t_late:
+        raise MeasError(f"power_on: need t_ramp < t_armed < t_late, got {o.t_ramp:g}, "
+                        f"{o.t_armed:g}, {o.t_late:g} s")
+    return [("wake_ns", wake_ns(w, vdd, o.t_ramp, o.t_late)),
+            ("raw_peak_frac", max(peak_frac(w, f"raw{k}", vdd, o.t_armed, o.t_late) for k in PATHS)),
+            ("vote_peak_frac", peak_frac(w, "flag", vdd, o.t_armed, o.t_late)),
+            ("event_peak_frac", peak_frac(w, "event", vdd, o.t_armed, o.t_late)),
+            ("late_flag_frac", late_flag_frac(w, vdd, o.t_late)),
+            ("late_event_frac", end_frac(w, "event", vdd))]
+
+
 # name: (function, scale, [(option, default or None if required)]); an option named --t-hits
 # takes a comma-separated list
 BENCHES = {
@@ -585,6 +631,7 @@ BENCHES = {
     "idd": (bench_idd, "time", [("--t-from", None), ("--t-to", None)]),
     "s11": (bench_s11, "frequency", [("--z0", "50"), ("--freq", "2.2e9")]),
     "offset": (bench_offset, "time", []),
+    "power_on": (bench_power_on, "time", [("--t-ramp", None), ("--t-armed", None), ("--t-late", None)]),
 }
 
 
