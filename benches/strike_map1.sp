@@ -17,7 +17,7 @@ strike_map1: 0.3 pC on junction nets one at a time under the tone, then a 30 mV 
 * xtop.xcmp1.z                 up        1     comparator.z
 * xtop.xthr.na_3               dn        3     thr_string.na_
 * xtop.xthr.p10_2              up        2     thr_string.p10_
-* xtop.xthr.p9_1               dn        1     thr_string.p9_
+* xtop.xthr.p13_1              dn        1     thr_string.p13_
 * xtop.xthr.s0b_3              up        3     thr_string.s0b_
 * xtop.vtap2                   dn        2     vtap
 * ibias                        dn        all   shared
@@ -27,7 +27,7 @@ IHIT_P2_CMP2_X_DN xtop.xcmp2.x 0 EXP(0 {q_hit/180p} 65n 20p 65n 200p)
 IHIT_P1_CMP1_Z_UP 0 xtop.xcmp1.z EXP(0 {q_hit/180p} 90n 20p 90n 200p)
 IHIT_P3_THR_NA_3_DN xtop.xthr.na_3 0 EXP(0 {q_hit/180p} 115n 20p 115n 200p)
 IHIT_P2_THR_P10_2_UP 0 xtop.xthr.p10_2 EXP(0 {q_hit/180p} 140n 20p 140n 200p)
-IHIT_P1_THR_P9_1_DN xtop.xthr.p9_1 0 EXP(0 {q_hit/180p} 165n 20p 165n 200p)
+IHIT_P1_THR_P13_1_DN xtop.xthr.p13_1 0 EXP(0 {q_hit/180p} 165n 20p 165n 200p)
 IHIT_P3_THR_S0B_3_UP 0 xtop.xthr.s0b_3 EXP(0 {q_hit/180p} 190n 20p 190n 200p)
 IHIT_P2_VTAP2_DN xtop.vtap2 0 EXP(0 {q_hit/180p} 215n 20p 215n 200p)
 IHIT_S_IBIAS_DN ibias 0 EXP(0 {q_hit/180p} 240n 20p 240n 200p)
@@ -35,7 +35,7 @@ IHIT_S_VBN_DN xtop.vbn 0 EXP(0 {q_hit/180p} 265n 20p 265n 200p)
 .tran 20p 320n 0 20p
 
 * ---- measured nodes, into wave.dat
-.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xcmp3.d2) v(xtop.xcmp2.x) v(xtop.xcmp1.z) v(xtop.xthr.na_3) v(xtop.xthr.p10_2) v(xtop.xthr.p9_1) v(xtop.xthr.s0b_3) v(ibias) v(xtop.vbn) @ihit_p3_cmp3_d2_dn[current] @ihit_p2_cmp2_x_dn[current] @ihit_p1_cmp1_z_up[current] @ihit_p3_thr_na_3_dn[current] @ihit_p2_thr_p10_2_up[current] @ihit_p1_thr_p9_1_dn[current] @ihit_p3_thr_s0b_3_up[current] @ihit_p2_vtap2_dn[current] @ihit_s_ibias_dn[current] @ihit_s_vbn_dn[current]
+.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xcmp3.d2) v(xtop.xcmp2.x) v(xtop.xcmp1.z) v(xtop.xthr.na_3) v(xtop.xthr.p10_2) v(xtop.xthr.p13_1) v(xtop.xthr.s0b_3) v(ibias) v(xtop.vbn) @ihit_p3_cmp3_d2_dn[current] @ihit_p2_cmp2_x_dn[current] @ihit_p1_cmp1_z_up[current] @ihit_p3_thr_na_3_dn[current] @ihit_p2_thr_p10_2_up[current] @ihit_p1_thr_p13_1_dn[current] @ihit_p3_thr_s0b_3_up[current] @ihit_p2_vtap2_dn[current] @ihit_s_ibias_dn[current] @ihit_s_vbn_dn[current]
 .control
 run
 let flag = v(flag)
@@ -53,13 +53,13 @@ let v_cmp2_x = v(xtop.xcmp2.x)
 let v_cmp1_z = v(xtop.xcmp1.z)
 let v_thr_na_3 = v(xtop.xthr.na_3)
 let v_thr_p10_2 = v(xtop.xthr.p10_2)
-let v_thr_p9_1 = v(xtop.xthr.p9_1)
+let v_thr_p13_1 = v(xtop.xthr.p13_1)
 let v_thr_s0b_3 = v(xtop.xthr.s0b_3)
 let v_ibias = v(ibias)
 let v_vbn = v(xtop.vbn)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_cmp3_d2 v_cmp2_x v_cmp1_z v_thr_na_3 v_thr_p10_2 v_thr_p9_1 v_thr_s0b_3 v_ibias v_vbn
+wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_cmp3_d2 v_cmp2_x v_cmp1_z v_thr_na_3 v_thr_p10_2 v_thr_p13_1 v_thr_s0b_3 v_ibias v_vbn
 
 * ---- charge of each hit, 0.3 pC
 meas tran q_hit1 integ @ihit_p3_cmp3_d2_dn[current] from=39n to=60n
@@ -77,7 +77,7 @@ print q_hit_pc
 meas tran q_hit5 integ @ihit_p2_thr_p10_2_up[current] from=139n to=160n
 let q_hit_pc = q_hit5*1e12
 print q_hit_pc
-meas tran q_hit6 integ @ihit_p1_thr_p9_1_dn[current] from=164n to=185n
+meas tran q_hit6 integ @ihit_p1_thr_p13_1_dn[current] from=164n to=185n
 let q_hit_pc = q_hit6*1e12
 print q_hit_pc
 meas tran q_hit7 integ @ihit_p3_thr_s0b_3_up[current] from=189n to=210n

@@ -16,8 +16,8 @@ strike_map2: 0.3 pC on junction nets one at a time under the tone, then a 30 mV 
 * xtop.xcmp3.x                 up        3     comparator.x
 * xtop.xdet.b2                 up        2     det_core.b
 * xtop.xthr.na_1               up        1     thr_string.na_
-* xtop.xthr.p12_3              dn        3     thr_string.p12_
-* xtop.xthr.p9_2               up        2     thr_string.p9_
+* xtop.xthr.p11_3              dn        3     thr_string.p11_
+* xtop.xthr.p13_2              up        2     thr_string.p13_
 * xtop.xthr.s1_1               dn        1     thr_string.s1_
 * xtop.vtap3                   up        3     vtap
 * ibias                        up        all   shared
@@ -26,8 +26,8 @@ IHIT_P1_CMP1_D2_UP 0 xtop.xcmp1.d2 EXP(0 {q_hit/180p} 40n 20p 40n 200p)
 IHIT_P3_CMP3_X_UP 0 xtop.xcmp3.x EXP(0 {q_hit/180p} 65n 20p 65n 200p)
 IHIT_P2_DET_B2_UP 0 xtop.xdet.b2 EXP(0 {q_hit/180p} 90n 20p 90n 200p)
 IHIT_P1_THR_NA_1_UP 0 xtop.xthr.na_1 EXP(0 {q_hit/180p} 115n 20p 115n 200p)
-IHIT_P3_THR_P12_3_DN xtop.xthr.p12_3 0 EXP(0 {q_hit/180p} 140n 20p 140n 200p)
-IHIT_P2_THR_P9_2_UP 0 xtop.xthr.p9_2 EXP(0 {q_hit/180p} 165n 20p 165n 200p)
+IHIT_P3_THR_P11_3_DN xtop.xthr.p11_3 0 EXP(0 {q_hit/180p} 140n 20p 140n 200p)
+IHIT_P2_THR_P13_2_UP 0 xtop.xthr.p13_2 EXP(0 {q_hit/180p} 165n 20p 165n 200p)
 IHIT_P1_THR_S1_1_DN xtop.xthr.s1_1 0 EXP(0 {q_hit/180p} 190n 20p 190n 200p)
 IHIT_P3_VTAP3_UP 0 xtop.vtap3 EXP(0 {q_hit/180p} 215n 20p 215n 200p)
 IHIT_S_IBIAS_UP 0 ibias EXP(0 {q_hit/180p} 240n 20p 240n 200p)
@@ -35,7 +35,7 @@ IHIT_S_VBN_UP 0 xtop.vbn EXP(0 {q_hit/180p} 265n 20p 265n 200p)
 .tran 20p 320n 0 20p
 
 * ---- measured nodes, into wave.dat
-.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xcmp1.d2) v(xtop.xcmp3.x) v(xtop.xdet.b2) v(xtop.xthr.na_1) v(xtop.xthr.p12_3) v(xtop.xthr.p9_2) v(xtop.xthr.s1_1) v(ibias) v(xtop.vbn) @ihit_p1_cmp1_d2_up[current] @ihit_p3_cmp3_x_up[current] @ihit_p2_det_b2_up[current] @ihit_p1_thr_na_1_up[current] @ihit_p3_thr_p12_3_dn[current] @ihit_p2_thr_p9_2_up[current] @ihit_p1_thr_s1_1_dn[current] @ihit_p3_vtap3_up[current] @ihit_s_ibias_up[current] @ihit_s_vbn_up[current]
+.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xcmp1.d2) v(xtop.xcmp3.x) v(xtop.xdet.b2) v(xtop.xthr.na_1) v(xtop.xthr.p11_3) v(xtop.xthr.p13_2) v(xtop.xthr.s1_1) v(ibias) v(xtop.vbn) @ihit_p1_cmp1_d2_up[current] @ihit_p3_cmp3_x_up[current] @ihit_p2_det_b2_up[current] @ihit_p1_thr_na_1_up[current] @ihit_p3_thr_p11_3_dn[current] @ihit_p2_thr_p13_2_up[current] @ihit_p1_thr_s1_1_dn[current] @ihit_p3_vtap3_up[current] @ihit_s_ibias_up[current] @ihit_s_vbn_up[current]
 .control
 run
 let flag = v(flag)
@@ -52,14 +52,14 @@ let v_cmp1_d2 = v(xtop.xcmp1.d2)
 let v_cmp3_x = v(xtop.xcmp3.x)
 let v_det_b2 = v(xtop.xdet.b2)
 let v_thr_na_1 = v(xtop.xthr.na_1)
-let v_thr_p12_3 = v(xtop.xthr.p12_3)
-let v_thr_p9_2 = v(xtop.xthr.p9_2)
+let v_thr_p11_3 = v(xtop.xthr.p11_3)
+let v_thr_p13_2 = v(xtop.xthr.p13_2)
 let v_thr_s1_1 = v(xtop.xthr.s1_1)
 let v_ibias = v(ibias)
 let v_vbn = v(xtop.vbn)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_cmp1_d2 v_cmp3_x v_det_b2 v_thr_na_1 v_thr_p12_3 v_thr_p9_2 v_thr_s1_1 v_ibias v_vbn
+wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_cmp1_d2 v_cmp3_x v_det_b2 v_thr_na_1 v_thr_p11_3 v_thr_p13_2 v_thr_s1_1 v_ibias v_vbn
 
 * ---- charge of each hit, 0.3 pC
 meas tran q_hit1 integ @ihit_p1_cmp1_d2_up[current] from=39n to=60n
@@ -74,10 +74,10 @@ print q_hit_pc
 meas tran q_hit4 integ @ihit_p1_thr_na_1_up[current] from=114n to=135n
 let q_hit_pc = q_hit4*1e12
 print q_hit_pc
-meas tran q_hit5 integ @ihit_p3_thr_p12_3_dn[current] from=139n to=160n
+meas tran q_hit5 integ @ihit_p3_thr_p11_3_dn[current] from=139n to=160n
 let q_hit_pc = q_hit5*1e12
 print q_hit_pc
-meas tran q_hit6 integ @ihit_p2_thr_p9_2_up[current] from=164n to=185n
+meas tran q_hit6 integ @ihit_p2_thr_p13_2_up[current] from=164n to=185n
 let q_hit_pc = q_hit6*1e12
 print q_hit_pc
 meas tran q_hit7 integ @ihit_p1_thr_s1_1_dn[current] from=189n to=210n

@@ -17,7 +17,7 @@ strike_map4: 0.3 pC on junction nets one at a time under the tone, then a 30 mV 
 * xtop.xcmp2.y                 up        2     comparator.y
 * raw1                         dn        1     raw
 * xtop.xthr.nb_3               up        3     thr_string.nb_
-* xtop.xthr.p8_2               dn        2     thr_string.p8_
+* xtop.xthr.p12_2              dn        2     thr_string.p12_
 * xtop.xthr.s0_1               up        1     thr_string.s0_
 * xtop.xthr.s1b_3              dn        3     thr_string.s1b_
 * xtop.icmp                    up        all   shared
@@ -26,14 +26,14 @@ IHIT_P3_CMP3_G2_DN xtop.xcmp3.g2 0 EXP(0 {q_hit/180p} 65n 20p 65n 200p)
 IHIT_P2_CMP2_Y_UP 0 xtop.xcmp2.y EXP(0 {q_hit/180p} 90n 20p 90n 200p)
 IHIT_P1_RAW1_DN raw1 0 EXP(0 {q_hit/180p} 115n 20p 115n 200p)
 IHIT_P3_THR_NB_3_UP 0 xtop.xthr.nb_3 EXP(0 {q_hit/180p} 140n 20p 140n 200p)
-IHIT_P2_THR_P8_2_DN xtop.xthr.p8_2 0 EXP(0 {q_hit/180p} 165n 20p 165n 200p)
+IHIT_P2_THR_P12_2_DN xtop.xthr.p12_2 0 EXP(0 {q_hit/180p} 165n 20p 165n 200p)
 IHIT_P1_THR_S0_1_UP 0 xtop.xthr.s0_1 EXP(0 {q_hit/180p} 190n 20p 190n 200p)
 IHIT_P3_THR_S1B_3_DN xtop.xthr.s1b_3 0 EXP(0 {q_hit/180p} 215n 20p 215n 200p)
 IHIT_S_ICMP_UP 0 xtop.icmp EXP(0 {q_hit/180p} 240n 20p 240n 200p)
 .tran 20p 295n 0 20p
 
 * ---- measured nodes, into wave.dat
-.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xcmp1.d1) v(xtop.xcmp3.g2) v(xtop.xcmp2.y) v(xtop.xthr.nb_3) v(xtop.xthr.p8_2) v(xtop.xthr.s0_1) v(xtop.xthr.s1b_3) v(xtop.icmp) @ihit_p1_cmp1_d1_dn[current] @ihit_p3_cmp3_g2_dn[current] @ihit_p2_cmp2_y_up[current] @ihit_p1_raw1_dn[current] @ihit_p3_thr_nb_3_up[current] @ihit_p2_thr_p8_2_dn[current] @ihit_p1_thr_s0_1_up[current] @ihit_p3_thr_s1b_3_dn[current] @ihit_s_icmp_up[current]
+.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xcmp1.d1) v(xtop.xcmp3.g2) v(xtop.xcmp2.y) v(xtop.xthr.nb_3) v(xtop.xthr.p12_2) v(xtop.xthr.s0_1) v(xtop.xthr.s1b_3) v(xtop.icmp) @ihit_p1_cmp1_d1_dn[current] @ihit_p3_cmp3_g2_dn[current] @ihit_p2_cmp2_y_up[current] @ihit_p1_raw1_dn[current] @ihit_p3_thr_nb_3_up[current] @ihit_p2_thr_p12_2_dn[current] @ihit_p1_thr_s0_1_up[current] @ihit_p3_thr_s1b_3_dn[current] @ihit_s_icmp_up[current]
 .control
 run
 let flag = v(flag)
@@ -50,13 +50,13 @@ let v_cmp1_d1 = v(xtop.xcmp1.d1)
 let v_cmp3_g2 = v(xtop.xcmp3.g2)
 let v_cmp2_y = v(xtop.xcmp2.y)
 let v_thr_nb_3 = v(xtop.xthr.nb_3)
-let v_thr_p8_2 = v(xtop.xthr.p8_2)
+let v_thr_p12_2 = v(xtop.xthr.p12_2)
 let v_thr_s0_1 = v(xtop.xthr.s0_1)
 let v_thr_s1b_3 = v(xtop.xthr.s1b_3)
 let v_icmp = v(xtop.icmp)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_cmp1_d1 v_cmp3_g2 v_cmp2_y v_thr_nb_3 v_thr_p8_2 v_thr_s0_1 v_thr_s1b_3 v_icmp
+wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_cmp1_d1 v_cmp3_g2 v_cmp2_y v_thr_nb_3 v_thr_p12_2 v_thr_s0_1 v_thr_s1b_3 v_icmp
 
 * ---- charge of each hit, 0.3 pC
 meas tran q_hit1 integ @ihit_p1_cmp1_d1_dn[current] from=39n to=60n
@@ -74,7 +74,7 @@ print q_hit_pc
 meas tran q_hit5 integ @ihit_p3_thr_nb_3_up[current] from=139n to=160n
 let q_hit_pc = q_hit5*1e12
 print q_hit_pc
-meas tran q_hit6 integ @ihit_p2_thr_p8_2_dn[current] from=164n to=185n
+meas tran q_hit6 integ @ihit_p2_thr_p12_2_dn[current] from=164n to=185n
 let q_hit_pc = q_hit6*1e12
 print q_hit_pc
 meas tran q_hit7 integ @ihit_p1_thr_s0_1_up[current] from=189n to=210n

@@ -43,12 +43,12 @@ strike_map_q: one hit of charge q_hit on the net that hit_sel picks, then a 30 m
 * xtop.xthr.nb_3               up        3     thr_string.nb_
 * xtop.xthr.p10_1              dn        1     thr_string.p10_
 * xtop.xthr.p10_2              up        2     thr_string.p10_
-* xtop.xthr.p12_3              dn        3     thr_string.p12_
-* xtop.xthr.p12_1              up        1     thr_string.p12_
-* xtop.xthr.p8_2               dn        2     thr_string.p8_
-* xtop.xthr.p8_3               up        3     thr_string.p8_
-* xtop.xthr.p9_1               dn        1     thr_string.p9_
-* xtop.xthr.p9_2               up        2     thr_string.p9_
+* xtop.xthr.p11_3              dn        3     thr_string.p11_
+* xtop.xthr.p11_1              up        1     thr_string.p11_
+* xtop.xthr.p12_2              dn        2     thr_string.p12_
+* xtop.xthr.p12_3              up        3     thr_string.p12_
+* xtop.xthr.p13_1              dn        1     thr_string.p13_
+* xtop.xthr.p13_2              up        2     thr_string.p13_
 * xtop.xthr.s0_3               dn        3     thr_string.s0_
 * xtop.xthr.s0_1               up        1     thr_string.s0_
 * xtop.xthr.s0b_2              dn        2     thr_string.s0b_
@@ -90,12 +90,12 @@ IHIT_P2_THR_NB_2_DN xtop.xthr.nb_2 0 EXP(0 {hit_sel==28?q_hit/180p:0} 40n 20p 40
 IHIT_P3_THR_NB_3_UP 0 xtop.xthr.nb_3 EXP(0 {hit_sel==29?q_hit/180p:0} 40n 20p 40n 200p)
 IHIT_P1_THR_P10_1_DN xtop.xthr.p10_1 0 EXP(0 {hit_sel==30?q_hit/180p:0} 40n 20p 40n 200p)
 IHIT_P2_THR_P10_2_UP 0 xtop.xthr.p10_2 EXP(0 {hit_sel==31?q_hit/180p:0} 40n 20p 40n 200p)
-IHIT_P3_THR_P12_3_DN xtop.xthr.p12_3 0 EXP(0 {hit_sel==32?q_hit/180p:0} 40n 20p 40n 200p)
-IHIT_P1_THR_P12_1_UP 0 xtop.xthr.p12_1 EXP(0 {hit_sel==33?q_hit/180p:0} 40n 20p 40n 200p)
-IHIT_P2_THR_P8_2_DN xtop.xthr.p8_2 0 EXP(0 {hit_sel==34?q_hit/180p:0} 40n 20p 40n 200p)
-IHIT_P3_THR_P8_3_UP 0 xtop.xthr.p8_3 EXP(0 {hit_sel==35?q_hit/180p:0} 40n 20p 40n 200p)
-IHIT_P1_THR_P9_1_DN xtop.xthr.p9_1 0 EXP(0 {hit_sel==36?q_hit/180p:0} 40n 20p 40n 200p)
-IHIT_P2_THR_P9_2_UP 0 xtop.xthr.p9_2 EXP(0 {hit_sel==37?q_hit/180p:0} 40n 20p 40n 200p)
+IHIT_P3_THR_P11_3_DN xtop.xthr.p11_3 0 EXP(0 {hit_sel==32?q_hit/180p:0} 40n 20p 40n 200p)
+IHIT_P1_THR_P11_1_UP 0 xtop.xthr.p11_1 EXP(0 {hit_sel==33?q_hit/180p:0} 40n 20p 40n 200p)
+IHIT_P2_THR_P12_2_DN xtop.xthr.p12_2 0 EXP(0 {hit_sel==34?q_hit/180p:0} 40n 20p 40n 200p)
+IHIT_P3_THR_P12_3_UP 0 xtop.xthr.p12_3 EXP(0 {hit_sel==35?q_hit/180p:0} 40n 20p 40n 200p)
+IHIT_P1_THR_P13_1_DN xtop.xthr.p13_1 0 EXP(0 {hit_sel==36?q_hit/180p:0} 40n 20p 40n 200p)
+IHIT_P2_THR_P13_2_UP 0 xtop.xthr.p13_2 EXP(0 {hit_sel==37?q_hit/180p:0} 40n 20p 40n 200p)
 IHIT_P3_THR_S0_3_DN xtop.xthr.s0_3 0 EXP(0 {hit_sel==38?q_hit/180p:0} 40n 20p 40n 200p)
 IHIT_P1_THR_S0_1_UP 0 xtop.xthr.s0_1 EXP(0 {hit_sel==39?q_hit/180p:0} 40n 20p 40n 200p)
 IHIT_P2_THR_S0B_2_DN xtop.xthr.s0b_2 0 EXP(0 {hit_sel==40?q_hit/180p:0} 40n 20p 40n 200p)
@@ -109,7 +109,7 @@ IHIT_P3_VTAP3_UP 0 xtop.vtap3 EXP(0 {hit_sel==47?q_hit/180p:0} 40n 20p 40n 200p)
 .tran 20p 95n 0 20p
 
 * ---- measured nodes, into wave.dat
-.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(ibias) v(xtop.icmp) v(xtop.sbot) v(xtop.vbn) v(xtop.xdet.br) v(xtop.xcmp1.d1) v(xtop.xcmp2.d1) v(xtop.xcmp3.d2) v(xtop.xcmp1.d2) v(xtop.xcmp2.g1) v(xtop.xcmp3.g2) v(xtop.xcmp1.t) v(xtop.xcmp2.x) v(xtop.xcmp3.x) v(xtop.xcmp1.y) v(xtop.xcmp2.y) v(xtop.xcmp3.z) v(xtop.xcmp1.z) v(xtop.xdet.b2) v(xtop.xthr.na_3) v(xtop.xthr.na_1) v(xtop.xthr.nb_2) v(xtop.xthr.nb_3) v(xtop.xthr.p10_1) v(xtop.xthr.p10_2) v(xtop.xthr.p12_3) v(xtop.xthr.p12_1) v(xtop.xthr.p8_2) v(xtop.xthr.p8_3) v(xtop.xthr.p9_1) v(xtop.xthr.p9_2) v(xtop.xthr.s0_3) v(xtop.xthr.s0_1) v(xtop.xthr.s0b_2) v(xtop.xthr.s0b_3) v(xtop.xthr.s1_1) v(xtop.xthr.s1_2) v(xtop.xthr.s1b_3) v(xtop.xthr.s1b_1)
+.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(ibias) v(xtop.icmp) v(xtop.sbot) v(xtop.vbn) v(xtop.xdet.br) v(xtop.xcmp1.d1) v(xtop.xcmp2.d1) v(xtop.xcmp3.d2) v(xtop.xcmp1.d2) v(xtop.xcmp2.g1) v(xtop.xcmp3.g2) v(xtop.xcmp1.t) v(xtop.xcmp2.x) v(xtop.xcmp3.x) v(xtop.xcmp1.y) v(xtop.xcmp2.y) v(xtop.xcmp3.z) v(xtop.xcmp1.z) v(xtop.xdet.b2) v(xtop.xthr.na_3) v(xtop.xthr.na_1) v(xtop.xthr.nb_2) v(xtop.xthr.nb_3) v(xtop.xthr.p10_1) v(xtop.xthr.p10_2) v(xtop.xthr.p11_3) v(xtop.xthr.p11_1) v(xtop.xthr.p12_2) v(xtop.xthr.p12_3) v(xtop.xthr.p13_1) v(xtop.xthr.p13_2) v(xtop.xthr.s0_3) v(xtop.xthr.s0_1) v(xtop.xthr.s0b_2) v(xtop.xthr.s0b_3) v(xtop.xthr.s1_1) v(xtop.xthr.s1_2) v(xtop.xthr.s1b_3) v(xtop.xthr.s1b_1)
 .control
 run
 let flag = v(flag)
@@ -147,12 +147,12 @@ let v_thr_nb_2 = v(xtop.xthr.nb_2)
 let v_thr_nb_3 = v(xtop.xthr.nb_3)
 let v_thr_p10_1 = v(xtop.xthr.p10_1)
 let v_thr_p10_2 = v(xtop.xthr.p10_2)
+let v_thr_p11_3 = v(xtop.xthr.p11_3)
+let v_thr_p11_1 = v(xtop.xthr.p11_1)
+let v_thr_p12_2 = v(xtop.xthr.p12_2)
 let v_thr_p12_3 = v(xtop.xthr.p12_3)
-let v_thr_p12_1 = v(xtop.xthr.p12_1)
-let v_thr_p8_2 = v(xtop.xthr.p8_2)
-let v_thr_p8_3 = v(xtop.xthr.p8_3)
-let v_thr_p9_1 = v(xtop.xthr.p9_1)
-let v_thr_p9_2 = v(xtop.xthr.p9_2)
+let v_thr_p13_1 = v(xtop.xthr.p13_1)
+let v_thr_p13_2 = v(xtop.xthr.p13_2)
 let v_thr_s0_3 = v(xtop.xthr.s0_3)
 let v_thr_s0_1 = v(xtop.xthr.s0_1)
 let v_thr_s0b_2 = v(xtop.xthr.s0b_2)
@@ -163,5 +163,5 @@ let v_thr_s1b_3 = v(xtop.xthr.s1b_3)
 let v_thr_s1b_1 = v(xtop.xthr.s1b_1)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_ibias v_icmp v_sbot v_vbn v_det_br v_cmp1_d1 v_cmp2_d1 v_cmp3_d2 v_cmp1_d2 v_cmp2_g1 v_cmp3_g2 v_cmp1_t v_cmp2_x v_cmp3_x v_cmp1_y v_cmp2_y v_cmp3_z v_cmp1_z v_det_b2 v_thr_na_3 v_thr_na_1 v_thr_nb_2 v_thr_nb_3 v_thr_p10_1 v_thr_p10_2 v_thr_p12_3 v_thr_p12_1 v_thr_p8_2 v_thr_p8_3 v_thr_p9_1 v_thr_p9_2 v_thr_s0_3 v_thr_s0_1 v_thr_s0b_2 v_thr_s0b_3 v_thr_s1_1 v_thr_s1_2 v_thr_s1b_3 v_thr_s1b_1
+wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_ibias v_icmp v_sbot v_vbn v_det_br v_cmp1_d1 v_cmp2_d1 v_cmp3_d2 v_cmp1_d2 v_cmp2_g1 v_cmp3_g2 v_cmp1_t v_cmp2_x v_cmp3_x v_cmp1_y v_cmp2_y v_cmp3_z v_cmp1_z v_det_b2 v_thr_na_3 v_thr_na_1 v_thr_nb_2 v_thr_nb_3 v_thr_p10_1 v_thr_p10_2 v_thr_p11_3 v_thr_p11_1 v_thr_p12_2 v_thr_p12_3 v_thr_p13_1 v_thr_p13_2 v_thr_s0_3 v_thr_s0_1 v_thr_s0b_2 v_thr_s0b_3 v_thr_s1_1 v_thr_s1_2 v_thr_s1b_3 v_thr_s1b_1
 .endc

@@ -89,13 +89,13 @@ XCL3 VTAP3 0 cap_cmim w=10u l=10u
 
 .tran 0.1n 1000n 0 0.2n
 .control
-save v(vref) v(vtap1) v(vtap2) v(vtap3) v(sbot) v(bb) i(vam) v(xdut.t10)
+save v(vref) v(vtap1) v(vtap2) v(vtap3) v(sbot) v(bb) i(vam) v(xdut.h12)
 run
 meas tran isb avg i(vam) from=980n to=1000n
 meas tran vref10 avg v(vref) from=980n to=1000n
 meas tran vsb10 avg v(sbot) from=980n to=1000n
 meas tran vbb10 avg v(bb) from=980n to=1000n
-meas tran vt10 avg v(xdut.t10) from=980n to=1000n
+meas tran vt10 avg v(xdut.h12) from=980n to=1000n
 
 * ---- each tap node
 * Settling is counted from the select PWL edge to the last time VTAP is more than 1 mV from
