@@ -15,16 +15,15 @@ XMP1 VBN ICMP VCC VCC sg13_lv_pmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.
 XMN0 VBN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
 
 * ---- strike holds
-* ICMP to VCC, 2 x 7.3 pF: a 0.3 pC hit on the ICMP collectors or the PMOS diode moves the
-* mirror gate ~20 mV instead of collapsing it. Each square stays under MIM.g's 75 um.
+* ICMP to VCC, one 7.3 pF unit: a 0.3 pC hit on the ICMP collectors or the PMOS diode moves
+* the mirror gate ~40 mV instead of collapsing it. Two units were dragged up with VCC during a
+* 1 us power-up ramp faster than the 20 uA sink could pull them down, so the comparators had
+* no bias until ~1 us after the ramp.
 XCIC1 ICMP VCC cap_cmim w=70u l=70u
-XCIC2 ICMP VCC cap_cmim w=70u l=70u
-* VBN to VSS, 4 x 7.3 pF: 0.3 pC of either polarity moves VBN 7-11 mV. A push up raises every
+* VBN to VSS, 2 x 7.3 pF: 0.3 pC of either polarity moves VBN ~20 mV. A push up raises every
 * comparator's current at once, and each X sees its sourcing mirror rise ahead of its sinking one.
 XCBN1 VBN VSS cap_cmim w=70u l=70u
 XCBN2 VBN VSS cap_cmim w=70u l=70u
-XCBN3 VBN VSS cap_cmim w=70u l=70u
-XCBN4 VBN VSS cap_cmim w=70u l=70u
 
 * ---- estimated wire loads
 XWIC ICMP VSS cparasitic c=15f

@@ -310,3 +310,49 @@ the vote between the quiet window and the live strike (quiet_ramp_vote).
 on its ramp and stayed high with OUT_k - VTAP_k back at +26 mV, so trip_margin_mv printed
 failed. Cause: its tripping-direction offset and hysteresis (design review R4-3). Fixed by the
 new comparator below.
+
+**The isolation resistors alone did not isolate the taps.** thr_string's first cut gave each
+comparator its own mux and rppd isolation resistors, so that no MOS diffusion sat on the string.
+At tt under the tone, 0.3 pC pushed into any comparator's own tap node, mux node or isolated tap
+input still raised all three raw flags. Cause: C_T ties each VTAP to VREF, so the charge went
+straight into VREF, which had only ~1 pF to V_L, and VREF jumped 77-95 mV with every tap behind
+it. Fix: C_VR, 59 pF from VREF to V_L in det_core (0.3 pC then moves the other paths 4.8-6.0 mV).
+100 pF gave 3.8 mV and was not taken.
+
+**Comparator: inverter-threshold output stage.** An inverter on the mirror output X gave a
+built-in offset of 2-11 mV that moved with the supply. Cause: the NMOS mirror's drain sat at a
+different voltage from its diode's at the trip point. Fix: the output stage copies the mirror,
+so the 9 : 10 ratio alone sets the trip point.
+
+**Comparator: follower offset.** The first 40-sample runs gave sigma 2.0 mV. Cause: the loads run
+near triode, so a 2 um^2 follower's V_GS error reached the mirrors (0.9 mV alone). Fix: 8 um / 1 um
+followers. A 2 um-long follower matched better but lost the 1 ns pulse at slow_hot.
+
+**Comparator: speed against matching.** Large mirrors at low overdrive made the 10 mV step take
+3.2-3.6 ns at slow_hot and gave no output on a 1 ns, 15 mV pulse. Fix: 0.6 um and 1.5 um mirror
+fingers at ~0.3 V overdrive, 16 tail units and a short, wide output device so that X swings
+less. Cross-coupled loads lowered the trip point and slowed the stage, and hysteresis switched
+from the output stage made the pulse response worse, so neither was kept.
+
+**Comparator: twice the bias current.** To speed up the slow_hot strike, cmp_bias was set to 1:2.
+At slow_hot the trip point then fell to -2.4 mV and the tied-input row failed. Cause: the INN
+side's mirror runs out of headroom as the currents grow (it already trips at +15 % of VBN at
+slow_hot). Reverted.
+
+**Comparator: a variable lost between two .dc runs.** In cmp_step a value set with `let` after
+one `dc` was gone at the next, and ngspice stopped. Fix: `set` each trip point right after its
+measure.
+
+**Threshold for the new comparator.** With the comparator's own +5-6 mV trip point added to the
+landed default tap (~32 mV), neither hot corner flagged the strike opposing the tone (smoothed
+peaks 41.4 and 44.9 mV). A tap of 8 string units (of the landed 13) still missed slow_hot,
+although its smoothed peak passed the trip level by ~9 mV. Cause: at phi = pi the pulse at the
+pins stays above the tap for only ~2 ns, so the comparator sees ~8 mV for ~1 ns. 7 units flagged
+with a 0.72 ns raw flag and 6 units with 1.69 ns, while the quiet margin to the trip point at
+fast_cold fell from 19.1 mV (10 units) to 9.7 and 7.1 mV. Fix: the string in 26 half units with
+the default at 12 (the old 6 units, 19.4 mV at tt) and the other taps at 10, 11 and 13.
+
+**Longer or shorter tau_C at slow_hot.** With the 7-unit tap, C_C 0.64 pF gave raw flags peaking
+at 0.44 of VDD at slow_hot and 0.30 pF 0.60, against 0.81 at 0.40 pF. Cause: a longer tau_C
+lowers the peak faster than it widens the pulse, and a shorter one narrows a pulse that the
+comparator already barely follows. C_C stays at 0.40 pF.
