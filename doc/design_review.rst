@@ -174,3 +174,75 @@ The last table covers the review of the first landing.
      - C_VL and C_BB inside the drawn core; the ICMP hold stays in cmp_bias; lvs in
        signoff/det_core.toml
      - LVS match; held
+
+4. Review of the drawn, modelled and flowed design (R4-1 to R4-8)
+-----------------------------------------------------------------
+
+Figures in this table come from ``signoff sim`` runs of the named benches at the five corners
+on the design of commit 64c0ffd (det_core extracted, the other blocks schematic), and the CI run
+of that commit judges the same rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 20 40 33
+
+   * - id
+     - finding
+     - covered by
+     - figure, status
+   * - R4-1
+     - the threshold network was one node for all three comparators
+     - thr_string gives each comparator its own isolation resistors, mux, select buffers and
+       C_T (VTAP1..3), with no MOS diffusion on the string; det_core holds VREF with C_VR
+       (59 pF to V_L); strike map benches strike_map1..5 (every junction net of det_core,
+       thr_string, cmp_bias and the comparators, 0.3 pC of each polarity, rows
+       strike_mapN_votes and strike_mapN_late); tests/test_strike_map.py checks that the map
+       covers every junction net of the netlists
+     - no shared net votes at any corner; every tap, mux and select net votes nowhere on its
+       own (NA_1 alone: no vote at 0.3 pC, ``make qcrit`` at tt). Open: B2 pushed up votes
+       through X (critical charge 0.11 pC at tt), listed
+   * - R4-2
+     - the bias bases were soft
+     - QB and the ICMP sink take their bases from IBIAS itself (tests/test_netlists.py); the map
+       hits IBIAS both ways, BR, ICMP and VBN; bias_strike and icmp_strike
+     - IBIAS, ICMP and VBN hits raise no raw flag beyond their own path and no vote; bias_strike
+       raw peak ≤ 1.6e-5 of VDD. Open: BR pushed up moves the taps 0.46 V the safe way and
+       leaves the monitor blind for ~50 ns (strike_map3_late), listed
+   * - R4-3
+     - a comparator tripped with its inputs equal
+     - the comparator of the specification (NMOS pair, PMOS loads through followers, CMOS
+       output stage, no resistor: tests/test_netlists.py); bench cmp_tied, rows cmp_tied and
+       cmp_tied_live; cmp_step
+     - trip point +4.95 to +6.08 mV over the corners, tied OUT ≤ 2e-5 of VDD from either state;
+       σ 1.41 mV over 40 samples (budget 1.33 mV, listed)
+   * - R4-4
+     - the quiet rows could not see a comparator at its trip point
+     - quiet bench: rows quiet_raw and quiet_raw_mc judge every raw flag; each output is pulled
+       down on a slow ramp after the quiet window, and quiet_margin is the margin to each
+       comparator's own trip level read there; quiet_ramp_vote
+     - raw peak ≤ 1.5e-5 of VDD; margin to the trip point 13.8 / 9.6 / 16.0 / 18.2 / 7.1 mV
+       (tt / slow_cold / fast_hot / slow_hot / fast_cold); held
+   * - R4-5
+     - the collector loads are not in common centroid
+     - not built in this issue
+     - listed as layout_loads_centroid
+   * - R4-6
+     - taps 00 and 01 were not valid at the fast corners
+     - string in 26 half units, taps at 10 to 13 half units; tap_step holds each tap 100 ns,
+       row tap_step_raw
+     - no raw flag at any tap and corner (≤ 2.4e-5 of VDD); tap 00 leaves 5.1 mV to the trip
+       point at fast_cold (quiet), tap 11 still flags the strike at slow_hot (raw flags
+       1.36 ns); held
+   * - R4-7
+     - the window under mismatch was short at slow_hot
+     - R_B 13 kΩ, L_B 13.5 nH, base network placed by the array; the threshold window note
+     - step-up 3.56-3.98 (budget 4, listed), S11 −12.4 to −18.3 dB; the window from the
+       coldest quiet level to the weakest strike is still ~24 mV, and the mismatch crossings
+       are the next issue's rows (listed)
+   * - R4-8
+     - start-up under the tone raised every raw flag
+     - bench power_on (VCC and IBIAS ramped over 1 µs under the tone, CLR after a stated
+       500 ns, then a live strike), rows power_on_wake, _vote, _event, _late, _event_set;
+       cmp_bias holds cut so that the comparator bias starts during the ramp
+     - wake-up 189 ns at slow_cold and 0 at the other corners; no vote or EVENT after CLR; the
+       live strike sets EVENT at every corner; held

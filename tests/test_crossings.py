@@ -56,6 +56,14 @@ def test_page_names_its_run_and_generator(tmp_path):
     assert re.search(r"\| cold_hv \| ss \| wcs \| wcs \| wcs \| 1\.32 \| -40 \|", page)
 
 
+def test_page_names_the_extracted_cells(tmp_path):
+    config = tmp_path / "with_layout.toml"
+    config.write_text((CASES / "mini.toml").read_text() +
+                      '\n[[cell]]\nname = "det_core"\nlayout = "build/layout/det_core.gds"\n')
+    assert crossings.extracted_cells(config) == ["det_core"]
+    assert crossings.extracted_cells(CASES / "mini.toml") == []
+
+
 def test_one_sample_over_misses_the_row(tmp_path):
     code, page = generate(tmp_path, "sample_miss.csv")
     assert code == 0

@@ -42,6 +42,13 @@ def read_config(path):
     return corners, rows
 
 
+def extracted_cells(path):
+    """Cells that the configuration simulates from their layout, whose runs signoff still
+    labels as schematic."""
+    config = tomllib.loads(Path(path).read_text())
+    return sorted(c["name"] for c in config.get("cell", []) if c.get("layout"))
+
+
 def read_values(path, rows):
     """{(row, corner, sample or 0): (value, netlist)} from signoff's values.csv; a figure printed
     for each path comes as consecutive lines, and the worst of them is kept."""
@@ -158,7 +165,10 @@ def write_page(corners, rows, values, reasons, run):
     plain = [r for r in rows if not r.get("samples")]
     sampled = [r for r in rows if r.get("samples")]
     columns = [c for c in corners if any(c in r.get("corners", corners) for r in plain)]
-    netlists = sorted({netlist for _, netlist in values.values()}) or ["none"]
+    netlists = ", ".join(sorted({netlist for _, netlist in values.values()}) or ["none"])
+    if run.get("extracted"):
+        netlists = (f"{', '.join(run['extracted'])} extracted from its layout (capacitance only), "
+                    f"the other blocks {netlists}")
 
     cases = passed = 0
     misses, gaps = [], []
@@ -171,7 +181,7 @@ def write_page(corners, rows, values, reasons, run):
            f"| commit | {run['commit']} |",
            f"| command | `{run['command']}` |",
            f"| wall time | {run['wall']} |",
-           f"| netlists | {', '.join(netlists)} |",
+           f"| netlists | {netlists} |",
            f"| scope | {run['scope']} |", ""]
 
     out += ["## 1. Corners", "",
@@ -272,6 +282,7 @@ def main(argv=None):
 
     try:
         corners, rows = read_config(args.config)
+        extracted = extracted_cells(args.config)
         benches = args.benches.split(",") if args.benches else []
         only_corners = args.corners.split(",") if args.corners else []
         for corner in only_corners:
@@ -289,7 +300,7 @@ def main(argv=None):
         where = ", ".join(only_corners) if only_corners else "the rows' own corners"
         scope = f"partial run: {', '.join(benches) or 'every bench'} at {where}"
     run = {"date": args.date, "commit": args.commit, "command": args.command, "wall": args.wall,
-           "scope": scope}
+           "scope": scope, "extracted": extracted}
     page, misses, gaps = write_page(corners, rows, values, reasons, run)
     Path(args.out).write_text(page)
     print(f"crossings: wrote {args.out}: {len(misses)} cases miss, {len(gaps)} gave no value")

@@ -263,8 +263,11 @@ def main():
             waves = read_wrdata(folder / f"{name}_strike.dat")
             waves.need_scale("time")
             peaks[name] = {k: peak_dv(waves.t, waves.real(f"dv{k}"), rest[f"dv{k}"]) for k in PATHS}
-            for k in PATHS:
-                strike_rise(waves.t, waves.real(f"dv{k}"), rest[f"dv{k}"], peaks[name][k])
+            # The transistors' strike must act, or the two could agree on the tone alone. A model
+            # that barely responds is a disagreement, which the error figure shows.
+            if name == "tr":
+                for k in PATHS:
+                    strike_rise(waves.t, waves.real(f"dv{k}"), rest[f"dv{k}"], peaks[name][k])
         errors = {k: error_pct(peaks["va"][k], peaks["tr"][k]) for k in PATHS}
         worst = worst_error(list(errors.values()))
     except MeasError as e:

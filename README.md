@@ -8,27 +8,54 @@ detector, three output paths and one shared reference path, each path read as V_
 against one threshold string, three continuous-time comparators and a 2-of-3 vote with a sticky
 event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 
-## 1. Results
+## 1. Block diagram
 
-The datasheet (doc/datasheet.md) gives the block diagram, the pins, the characteristics at each
-corner, the logic, the path model, the curves and what is not verified. Its figures come from the CI run of commit
-32c4440 (`.ci/run` on a clean clone, 18 min 7 s on 8 cores), in which det_core is extracted from
-its layout, the logic is the flow's routed netlist and the other blocks are schematics.
+```
+ RF_IN ─50Ω─ base_coil ── X ─┬─ C_S1 ─ B1 ─[14 × npn13G2]─ OUT1 ─┐  OUTk and VREF hang from V_L
+ (LNA out)   (13.5 nH, Q 10) ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  through R_C ‖ C_C; C_VR holds
+                             └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  VREF to V_L
+ IBIAS ─ QB (28, diode) = V_BB ─ R_B (13 kΩ) to B1..3, R_Bref to BR │
+         reference: BR ─[28 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
+ thr_string: 26 half units; each comparator its own isolation resistors, mux (TH1:0) and VTAPk
+ comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5-6 mV
+ lerset_logic: FLAG = 2 of 3, EVENT set by FLAG and cleared by CLR's rising edge
+```
 
-In that run `signoff run signoff/det_core.toml` ends SIGNOFF PASS, and `signoff run
-signoff/lerset.toml` ends SIGNOFF OPEN. Every locked row is met at every corner, the voted flag
-among them at 2.57 ns at tt and 3.70 ns at slow_hot against 20 ns, and the path model agrees
-with the transistors within 4.8 %. Two project rows stay open after three recorded attempts
-each, the raw-flag width in the tt samples (1.38 ns against 2 ns) and the f0 ripple share of the
-quiet margin (0.29 to 0.86 against 0.25). They stand on the pending list with the stretch rows
-and the unmet budgets.
+## 2. Results
 
-## 2. Commands
+The table gives the main rows at the five corners. Its figures come from `signoff sim` runs of
+each bench on the design of commit 64c0ffd, with det_core extracted from its layout and the
+other blocks as schematics, and the CI run of that commit (`.ci/run` on a clean clone) judges
+the same rows. The datasheet (doc/datasheet.md) has the rest.
+
+| row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.95 ns | 1.92 ns | 2.13 ns | 3.13 ns | 1.23 ns |
+| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 6.0e-5 | 4.6e-5 | 8.5e-5 | 5.7e-5 | 8.0e-5 |
+| 0.3 pC on the reference: highest raw flag (det_ref_raw) | ≤ 0.2 | 1.0e-5 | 1.4e-5 | 2.1e-5 | 1.1e-5 | 1.2e-5 |
+| 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.9e-6 | 2.9e-6 | 4.9e-6 | 2.0e-6 | 2.0e-6 |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.8 mV | 9.6 mV | 16.0 mV | 18.2 mV | 7.1 mV |
+| strike map: hits that vote (strike_map1..5_votes) | 0 | **2** | **3** | **2** | **2** | **3** |
+| comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 1e-7 | 2e-8 | 2e-5 | 3e-6 | 1e-7 |
+| wake-up after a 1 µs power ramp (power_on_wake) | ≤ 500 ns | 0 | 189 ns | 0 | 0 | 0 |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.71 ns | 3.26 ns | 2.18 ns | **1.69 ns** | 3.26 ns |
+| port-to-base step-up (budget) | ≥ 4 | 3.85 | **3.56** | 3.98 | **3.84** | **3.69** |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −18.3 dB | −16.5 dB | −12.4 dB | −14.5 dB | −15.6 dB |
+
+The step-up and S11 come from an L_B sweep on the extracted core (doc/failures.md). The map hit
+that votes is B2 pushed up (critical charge 0.11 pC at tt), which reaches the other paths
+through X; the others that vote in its deck open while B2's aftermath is unsettled, and one of
+them hit alone (NA_1) raises no vote. Figures in bold, and every other unmet row, stand on the pending list
+(signoff/pending), which CI prints. Supply current is 1.51 mA at tt (limit 4 mA).
+
+## 3. Sign-off
 
 `signoff` is a tool this project needs (installed on the machine, with ngspice 45, Magic,
 KLayout and the IHP SG13G2 kit under `$PDK_ROOT`). It is the project's sign-off: only its last
 line **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
 the pending list (signoff/pending), which CI prints.
+
+## 4. Commands
 
 The main job simulates the whole circuit at the typical corner under a 30 mV strike opposing
 the −35 dBm tone, and prints the voted flag's delay as `flag_delay_ns`. Set up, then run it:
@@ -53,7 +80,7 @@ model at the five corners into doc/curves/responsivity.csv. `make curves` record
 datasheet's curves from transistor runs (about 10 minutes on two cores) as CSV files in
 doc/curves, and `make plots` draws their PNGs in doc/ from those files alone.
 
-## 3. Layout of the project
+## 5. Layout of the project
 
 The project's folders hold the following.
 

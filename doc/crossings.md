@@ -10,7 +10,7 @@ The run it comes from is the following.
 | commit | c85c0b1 |
 | command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 8 --out build/crossings` |
 | wall time | 472 s |
-| netlists | schematic |
+| netlists | det_core extracted from its layout (capacitance only), the other blocks schematic |
 | scope | partial run: thr_dc, cmp_step, logic_cells, cw, s11, strike, quiet at the rows' own corners |
 
 ## 1. Corners
