@@ -23,30 +23,33 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 
 ## 2. Results
 
-The table gives the main rows at the five corners. Its figures come from `signoff sim` runs of
-each bench on the design of commit 64c0ffd, with det_core extracted from its layout and the
-other blocks as schematics, and the CI run of that commit (`.ci/run` on a clean clone) judges
-the same rows. The datasheet (doc/datasheet.md) has the rest.
+The table gives the main rows at the five corners. Every figure comes from the CI run of commit
+ecf804c (`.ci/run` on a clean clone with an empty HOME, 2026-12-24), with det_core extracted
+from its layout (capacitance only), the logic as the flow's routed netlist and the other blocks
+as schematics. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.95 ns | 1.92 ns | 2.13 ns | 3.13 ns | 1.23 ns |
-| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 6.0e-5 | 4.6e-5 | 8.5e-5 | 5.7e-5 | 8.0e-5 |
-| 0.3 pC on the reference: highest raw flag (det_ref_raw) | ≤ 0.2 | 1.0e-5 | 1.4e-5 | 2.1e-5 | 1.1e-5 | 1.2e-5 |
+| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 5.8e-5 | 4.6e-5 | 8.5e-5 | 5.7e-5 | 8.0e-5 |
+| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.8e-6 | 5.4e-6 | 6.6e-6 | 4.8e-6 | 3.4e-6 |
 | 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.9e-6 | 2.9e-6 | 4.9e-6 | 2.0e-6 | 2.0e-6 |
 | quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.8 mV | 9.6 mV | 16.0 mV | 18.2 mV | 7.1 mV |
 | strike map: hits that vote (strike_map1..5_votes) | 0 | **2** | **3** | **2** | **2** | **3** |
 | comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 1e-7 | 2e-8 | 2e-5 | 3e-6 | 1e-7 |
 | wake-up after a 1 µs power ramp (power_on_wake) | ≤ 500 ns | 0 | 189 ns | 0 | 0 | 0 |
 | narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.71 ns | 3.26 ns | 2.18 ns | **1.69 ns** | 3.26 ns |
-| port-to-base step-up (budget) | ≥ 4 | 3.85 | **3.56** | 3.98 | **3.84** | **3.69** |
-| S11 at 2.2 GHz (s11) | ≤ −8 dB | −18.3 dB | −16.5 dB | −12.4 dB | −14.5 dB | −15.6 dB |
+| port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.74** | **3.45** | **3.87** | **3.77** | **3.54** |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −18.0 dB | −16.3 dB | −12.3 dB | −14.4 dB | −15.5 dB |
 
-The step-up and S11 come from an L_B sweep on the extracted core (doc/failures.md). The map hit
-that votes is B2 pushed up (critical charge 0.11 pC at tt), which reaches the other paths
-through X; the others that vote in its deck open while B2's aftermath is unsettled, and one of
-them hit alone (NA_1) raises no vote. Figures in bold, and every other unmet row, stand on the pending list
-(signoff/pending), which CI prints. Supply current is 1.51 mA at tt (limit 4 mA).
+The step-up is the model bench's |V_b/V_port| at 2.2 GHz on path 1 (the other paths lie within
+0.4 %). The map hit that votes at every corner is B2 pushed up. The struck bases rise only
+115–150 mV, since their own B–E junctions clamp them, but X follows for about half a carrier
+period and RF_IN moves 24–35 mV, the size of the specified strike, so all three paths see an
+input event (design review, fifth round, R5-1). The other hits counted as votes in that deck
+(NA_1 at every corner, P11_3 at slow_cold and fast_cold) start while B2's raw flag is still high,
+so they prove nothing either way. Figures in bold, and every other unmet row, stand on the
+pending list (signoff/pending), which CI prints. Supply current is 1.51 mA at tt (limit 4 mA).
 
 ## 3. Sign-off
 
