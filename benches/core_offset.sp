@@ -8,7 +8,7 @@ VSUP VS 0 {vdd}
 RSUP VS VCC 1
 IB VS IBIAS 140u
 
-XDUT VCC 0 X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP det_core
+XDUT VCC 0 X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP VL det_core
 
 * ---- loads
 * thirteen 24 ohm units as in the threshold string, so SBOT sits where lerset_top puts it

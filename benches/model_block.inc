@@ -17,7 +17,7 @@ VAC EMF EMF0 dc 0 ac {ac_mag}
 RS EMF RF_IN 50
 XCOIL RF_IN X 0 base_coil
 
-XDUT VCC 0 X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP det_core
+XDUT VCC 0 X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP VL det_core
 
 * ---- string stand-in
 * thirteen 24 ohm units as in thr_string, with its C_SB, so SBOT and VREF sit as in lerset_top

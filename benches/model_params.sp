@@ -27,7 +27,7 @@ set wr_vecnames
 
 * ---- operating point at the bench current
 op
-let vl = v(xdut.vl)
+let vl = v(vl)
 let vref = v(vref)
 let out1 = v(out1)
 let out2 = v(out2)
@@ -82,7 +82,7 @@ wrdata base_z_high.dat z1 z2 z3
 
 * ---- operating point at 10 % more, for n_F
 op
-let vl = v(xdut.vl)
+let vl = v(vl)
 let vref = v(vref)
 let out1 = v(out1)
 let out2 = v(out2)

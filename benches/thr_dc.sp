@@ -4,7 +4,7 @@ thr_dc: threshold string taps at each TH1:TH0 setting and the settling of VTAP1.
 * ============================================================================
 VSUP VCC 0 {vdd}
 
-* ---- V_L stand-in at vdd - 0.11 V, with det_core's reference R_C and C_C
+* ---- V_L stand-in at vdd - 0.11 V, with det_core's reference R_C and C_C and the taps' C_T
 VVL VLN 0 {vdd-0.11}
 XRC1 VLN VREF 0 rppd w=2u l=7.96u
 XRC2 VLN VREF 0 rppd w=2u l=7.96u
@@ -74,28 +74,29 @@ XQR27 SC BB 0 0 npn13G2 Nx=1
 XQR28 SC BB 0 0 npn13G2 Nx=1
 
 * ---- tap select through kit inverters, each PWL the complement, 100 ps edges
-VD1 D1 0 PWL(0 0 200n 0 200.1n {vdd} 600n {vdd} 600.1n 0)
-VD0 D0 0 PWL(0 {vdd} 400n {vdd} 400.1n 0 800n 0 800.1n {vdd})
+* Each setting is held 800 ns, over four of the taps' R_I*C_T at slow_cold, so that it is read settled.
+VD1 D1 0 PWL(0 0 800n 0 800.1n {vdd} 2400n {vdd} 2400.1n 0)
+VD0 D0 0 PWL(0 {vdd} 1600n {vdd} 1600.1n 0 3200n 0 3200.1n {vdd})
 XID1 TH1 D1 VCC 0 sg13g2_inv_1
 XID0 TH0 D0 VCC 0 sg13g2_inv_1
 
 * ---- device under test
-XDUT VCC 0 VREF SBOT TH0 TH1 VTAP1 VTAP2 VTAP3 thr_string
+XDUT VCC 0 VREF SBOT VLN TH0 TH1 VTAP1 VTAP2 VTAP3 thr_string
 
 * ---- one comparator INP gate on each tap, 0.15 pF
 XCL1 VTAP1 0 cap_cmim w=10u l=10u
 XCL2 VTAP2 0 cap_cmim w=10u l=10u
 XCL3 VTAP3 0 cap_cmim w=10u l=10u
 
-.tran 0.1n 1000n 0 0.2n
+.tran 0.1n 4000n 0 0.2n
 .control
 save v(vref) v(vtap1) v(vtap2) v(vtap3) v(sbot) v(bb) i(vam) v(xdut.h12)
 run
-meas tran isb avg i(vam) from=980n to=1000n
-meas tran vref10 avg v(vref) from=980n to=1000n
-meas tran vsb10 avg v(sbot) from=980n to=1000n
-meas tran vbb10 avg v(bb) from=980n to=1000n
-meas tran vt10 avg v(xdut.h12) from=980n to=1000n
+meas tran isb avg i(vam) from=3980n to=4000n
+meas tran vref10 avg v(vref) from=3980n to=4000n
+meas tran vsb10 avg v(sbot) from=3980n to=4000n
+meas tran vbb10 avg v(bb) from=3980n to=4000n
+meas tran vt10 avg v(xdut.h12) from=3980n to=4000n
 
 * ---- each tap node
 * Settling is counted from the select PWL edge to the last time VTAP is more than 1 mV from
@@ -111,31 +112,31 @@ let thr10_lo = 1
 let thr10_hi = -1
 foreach k 1 2 3
   let thr = v(vref) - v(vtap$k)
-  meas tran thr10a avg thr from=180n to=200n
-  meas tran thr00 avg thr from=380n to=400n
-  meas tran thr01 avg thr from=580n to=600n
-  meas tran thr11 avg thr from=780n to=800n
-  meas tran thr10 avg thr from=980n to=1000n
-  meas tran vf1 avg v(vtap$k) from=380n to=400n
-  meas tran vf2 avg v(vtap$k) from=580n to=600n
-  meas tran vf3 avg v(vtap$k) from=780n to=800n
-  meas tran vf4 avg v(vtap$k) from=980n to=1000n
+  meas tran thr10a avg thr from=780n to=800n
+  meas tran thr00 avg thr from=1580n to=1600n
+  meas tran thr01 avg thr from=2380n to=2400n
+  meas tran thr11 avg thr from=3180n to=3200n
+  meas tran thr10 avg thr from=3980n to=4000n
+  meas tran vf1 avg v(vtap$k) from=1580n to=1600n
+  meas tran vf2 avg v(vtap$k) from=2380n to=2400n
+  meas tran vf3 avg v(vtap$k) from=3180n to=3200n
+  meas tran vf4 avg v(vtap$k) from=3980n to=4000n
   let e1 = abs(v(vtap$k) - vf1)
   let e2 = abs(v(vtap$k) - vf2)
   let e3 = abs(v(vtap$k) - vf3)
   let e4 = abs(v(vtap$k) - vf4)
-  meas tran ts1 when e1=1m cross=last from=200n to=400n
-  meas tran ts2 when e2=1m cross=last from=400n to=600n
-  meas tran ts3 when e3=1m cross=last from=600n to=800n
-  meas tran ts4 when e4=1m cross=last from=800n to=1000n
-  meas tran m1 min thr from=200n to=260n
-  meas tran m2 min thr from=400n to=460n
-  meas tran m3 min thr from=600n to=660n
-  meas tran m4 min thr from=800n to=860n
-  let s1 = (ts1 - 200n)*1e9
-  let s2 = (ts2 - 400n)*1e9
-  let s3 = (ts3 - 600n)*1e9
-  let s4 = (ts4 - 800n)*1e9
+  meas tran ts1 when e1=1m cross=last from=800n to=1600n
+  meas tran ts2 when e2=1m cross=last from=1600n to=2400n
+  meas tran ts3 when e3=1m cross=last from=2400n to=3200n
+  meas tran ts4 when e4=1m cross=last from=3200n to=4000n
+  meas tran m1 min thr from=800n to=860n
+  meas tran m2 min thr from=1600n to=1660n
+  meas tran m3 min thr from=2400n to=2460n
+  meas tran m4 min thr from=3200n to=3260n
+  let s1 = (ts1 - 800n)*1e9
+  let s2 = (ts2 - 1600n)*1e9
+  let s3 = (ts3 - 2400n)*1e9
+  let s4 = (ts4 - 3200n)*1e9
   let u1 = thr00 - m1
   let u2 = thr00 - m2
   let u3 = thr01 - m3

@@ -1,9 +1,9 @@
 * ============================================================================
 * det_core.spice  HBT power detector, three outputs and a reference
 * ============================================================================
-.subckt det_core VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP
+.subckt det_core VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP VL
 
-* ---- shared load node V_L
+* ---- shared load node V_L, a port for the taps' C_T
 * R_L ~0.31 kohm carries the four paths' 350 uA: load drop ~0.2 V with R_C*I_C at slow_cold
 XRL VCC VL VSS rppd w=4u l=4.5u
 * C_VL 8 x 7.4 pF to VCC, not VSS: V_L follows a supply step with the comparators' own rail,
@@ -19,9 +19,9 @@ XCVL8 VL VCC cap_cmim w=70u l=70u
 
 * ---- bias mirror QB, 28 units
 * QB's bases sit on IBIAS itself, with no base resistor: a hit pushing charge into a base
-* behind R draws about gm*R times that charge from V_BB, while IBIAS holds it with C_BB and
+* behind R draws about gm*R times that charge from IBIAS, while IBIAS holds it with C_BB and
 * the diode's 1/gm (~0.2 kohm).
-* V_BB bypass 4 x 7.4 pF
+* IBIAS bypass 4 x 7.4 pF
 XCBB1 IBIAS VSS cap_cmim w=70u l=70u
 XCBB2 IBIAS VSS cap_cmim w=70u l=70u
 XCBB3 IBIAS VSS cap_cmim w=70u l=70u
@@ -56,10 +56,25 @@ XQB26 IBIAS IBIAS VSS VSS npn13G2 Nx=1
 XQB27 IBIAS IBIAS VSS VSS npn13G2 Nx=1
 XQB28 IBIAS IBIAS VSS VSS npn13G2 Nx=1
 
+* ---- base feed star BB
+* A push into IBIAS leaves a bump of area Q/gm there whatever C_BB is. R_S*C_ST ~130 ns
+* averages it to ~0.4 mV at the bases for 0.3 pC, and no longer: the star also delays the
+* bases at power-up. The 70 bases' ~0.5 uA drops ~1 mV across R_S, alike for every path.
+XRS   IBIAS BB VSS rppd w=1u l=8.24u
+* C_ST 8 x 7.4 pF
+XCST1 BB VSS cap_cmim w=70u l=70u
+XCST2 BB VSS cap_cmim w=70u l=70u
+XCST3 BB VSS cap_cmim w=70u l=70u
+XCST4 BB VSS cap_cmim w=70u l=70u
+XCST5 BB VSS cap_cmim w=70u l=70u
+XCST6 BB VSS cap_cmim w=70u l=70u
+XCST7 BB VSS cap_cmim w=70u l=70u
+XCST8 BB VSS cap_cmim w=70u l=70u
+
 * ---- output path 1
 * R_B ~13 kohm: the three R_B through C_S no longer set R_p at X, so the step-up is ~3.9. The
 * ~0.34 pF at X caps it there, and 26 kohm gained 3 % but lost the operating point at slow_cold.
-XRB1  IBIAS B1 VSS rppd w=1u l=50u
+XRB1  BB B1 VSS rppd w=1u l=50u
 * C_S 1.1 pF, ~15x the 14 bases with their drawn wiring
 XCS1  X B1 cap_cmim w=27.1u l=27.1u
 * R_C 1.07 kohm at 70 uA: R_C*I_C ~75 mV, offset sigma ~2.4 mV against 28 reference units
@@ -83,7 +98,7 @@ XQ1_13 OUT1 B1 VSS VSS npn13G2 Nx=1
 XQ1_14 OUT1 B1 VSS VSS npn13G2 Nx=1
 
 * ---- output path 2
-XRB2  IBIAS B2 VSS rppd w=1u l=50u
+XRB2  BB B2 VSS rppd w=1u l=50u
 XCS2  X B2 cap_cmim w=27.1u l=27.1u
 XRC2  VL OUT2 VSS rppd w=2u l=7.96u
 XCC2  VL OUT2 cap_cmim w=16.3u l=16.3u
@@ -103,7 +118,7 @@ XQ2_13 OUT2 B2 VSS VSS npn13G2 Nx=1
 XQ2_14 OUT2 B2 VSS VSS npn13G2 Nx=1
 
 * ---- output path 3
-XRB3  IBIAS B3 VSS rppd w=1u l=50u
+XRB3  BB B3 VSS rppd w=1u l=50u
 XCS3  X B3 cap_cmim w=27.1u l=27.1u
 XRC3  VL OUT3 VSS rppd w=2u l=7.96u
 XCC3  VL OUT3 cap_cmim w=16.3u l=16.3u
@@ -122,22 +137,10 @@ XQ3_12 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_13 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 
-* ---- VREF hold
-* C_VR 8 x 7.4 pF from VREF to V_L. Charge pushed into one comparator's tap network leaves
-* through VREF's R_C/2, and the other two taps follow VREF: 59 pF keeps a 0.3 pC push to ~5 mV
-* there. Tied to V_L, so VREF still follows V_L at once.
-XCVR1 VREF VL cap_cmim w=70u l=70u
-XCVR2 VREF VL cap_cmim w=70u l=70u
-XCVR3 VREF VL cap_cmim w=70u l=70u
-XCVR4 VREF VL cap_cmim w=70u l=70u
-XCVR5 VREF VL cap_cmim w=70u l=70u
-XCVR6 VREF VL cap_cmim w=70u l=70u
-XCVR7 VREF VL cap_cmim w=70u l=70u
-XCVR8 VREF VL cap_cmim w=70u l=70u
-
 * ---- reference path, 28 units
-* R_C and C_C from two output units each: V_REF = V_OUT at zero power, same tau_C
-XRBR  IBIAS BR VSS rppd w=2u l=50u
+* R_C and C_C from two output units each: V_REF = V_OUT at zero power. Nothing else holds
+* VREF, so tau_REF stays within a few % of tau_C and a change of the bias reaches both alike.
+XRBR  BB BR VSS rppd w=2u l=50u
 XCRB  BR VSS cap_cmim w=39u l=39u
 XRCR1 VL VREF VSS rppd w=2u l=7.96u
 XRCR2 VL VREF VSS rppd w=2u l=7.96u
@@ -173,7 +176,9 @@ XQR_27 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_28 SBOT BR VSS VSS npn13G2 Nx=1
 
 * ---- comparator-bias sink, 4 units
-* bases on IBIAS like QB's, so no base node of the comparator bias is soft
+* bases on IBIAS like QB's, not on BB: a push into them lands on C_BB and QB's 1/gm, which the
+* star then averages, where on BB it would lift the detector's bases by Q/C_ST (~5 mV at 0.3 pC).
+* ICMP also stays a plain mirror of IBIAS, free of R_S's drop.
 XQC_1 ICMP IBIAS VSS VSS npn13G2 Nx=1
 XQC_2 ICMP IBIAS VSS VSS npn13G2 Nx=1
 XQC_3 ICMP IBIAS VSS VSS npn13G2 Nx=1

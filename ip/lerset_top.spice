@@ -8,10 +8,10 @@
 XCOIL RF_IN X VSS base_coil
 
 * ---- detector, read as V_REF - V_OUTk
-XDET VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP det_core
+XDET VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP VL det_core
 
 * ---- threshold string from VREF
-XTHR VCC VSS VREF SBOT TH0 TH1 VTAP1 VTAP2 VTAP3 thr_string
+XTHR VCC VSS VREF SBOT VL TH0 TH1 VTAP1 VTAP2 VTAP3 thr_string
 
 * ---- comparator bias from ICMP
 XBIAS VCC VSS ICMP VBN cmp_bias

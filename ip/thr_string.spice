@@ -6,9 +6,9 @@
 *
 * No MOS diffusion touches a net that the three comparators share: the string, VREF, SBOT and
 * TH0/TH1 carry only rppd, MIM and gates. Each comparator has its own isolation resistors, mux,
-* select buffers and C_T, so a hit on them moves its own VTAP. Charge pushed into this network
-* still leaves through VREF's R_C, which is why det_core holds VREF with 59 pF to V_L.
-.subckt thr_string VCC VSS VREF SBOT TH0 TH1 VTAP1 VTAP2 VTAP3
+* select buffers and C_T, so a hit on them moves its own VTAP. Charge pushed into a tap drains
+* into the string and out through VREF's R_C, slowly enough that the other taps barely move.
+.subckt thr_string VCC VSS VREF SBOT VL TH0 TH1 VTAP1 VTAP2 VTAP3
 
 * ---- string, 26 rppd half units of ~12 ohm, ~1.6 mV each at 140 uA
 * Identical units, so that tap ratios and R_tap/R_C follow unit counts. 24 um wide for matching.
@@ -72,8 +72,11 @@ XWTH1 TH1  VSS cparasitic c=5f
 * ============================================================================
 * comparator 1
 * ============================================================================
-* C_T ~2 pF from VTAP to VREF: VTAP follows VREF at once, before the mux settles
-XCT_1 VTAP1 VREF cap_cmim w=36.5u l=36.5u
+* C_T 6 pF to V_L, which every comparator input follows. 0.3 pC pushed into the tap lifts it
+* ~50 mV and drains into the string over R_I*C_T ~150 ns: the drain lifts VREF by Q*R_C/2
+* over that time, and the other taps, filtered alike, move < 1 mV. A 2 pF C_T, ~100 ns, left
+* them 0.97 mV at fast_cold.
+XCT_1 VTAP1 VL cap_cmim w=63.2u l=63.2u
 
 * ---- select buffers
 XIS0B_1 S0B_1 TH0   VCC VSS sg13g2_inv_1
@@ -82,12 +85,12 @@ XIS1B_1 S1B_1 TH1   VCC VSS sg13g2_inv_1
 XIS1_1  S1_1  S1B_1 VCC VSS sg13g2_inv_1
 
 * ---- isolation from the string
-* The mux's diffusions sit on these nodes, never on the string. ~4.7 kohm with C_T
-* settles VTAP within 1 mV of a new tap in ~50 ns at slow_cold.
-XRI10_1 H10 P10_1 VSS rppd w=1u l=18u
-XRI11_1 H11 P11_1 VSS rppd w=1u l=18u
-XRI12_1 H12 P12_1 VSS rppd w=1u l=18u
-XRI13_1 H13 P13_1 VSS rppd w=1u l=18u
+* The mux's diffusions sit on these nodes, never on the string. ~25 kohm with C_T
+* settles VTAP within 1 mV of a new tap in ~270 ns at slow_cold.
+XRI10_1 H10 P10_1 VSS rppd w=0.5u l=48u
+XRI11_1 H11 P11_1 VSS rppd w=0.5u l=48u
+XRI12_1 H12 P12_1 VSS rppd w=0.5u l=48u
+XRI13_1 H13 P13_1 VSS rppd w=0.5u l=48u
 
 * ---- mux
 XMNA0_1 P10_1  S0B_1 NA_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -119,7 +122,7 @@ XWS1B_1 S1B_1 VSS cparasitic c=5f
 * ============================================================================
 * comparator 2
 * ============================================================================
-XCT_2 VTAP2 VREF cap_cmim w=36.5u l=36.5u
+XCT_2 VTAP2 VL cap_cmim w=63.2u l=63.2u
 
 * ---- select buffers
 XIS0B_2 S0B_2 TH0   VCC VSS sg13g2_inv_1
@@ -128,10 +131,10 @@ XIS1B_2 S1B_2 TH1   VCC VSS sg13g2_inv_1
 XIS1_2  S1_2  S1B_2 VCC VSS sg13g2_inv_1
 
 * ---- isolation from the string
-XRI10_2 H10 P10_2 VSS rppd w=1u l=18u
-XRI11_2 H11 P11_2 VSS rppd w=1u l=18u
-XRI12_2 H12 P12_2 VSS rppd w=1u l=18u
-XRI13_2 H13 P13_2 VSS rppd w=1u l=18u
+XRI10_2 H10 P10_2 VSS rppd w=0.5u l=48u
+XRI11_2 H11 P11_2 VSS rppd w=0.5u l=48u
+XRI12_2 H12 P12_2 VSS rppd w=0.5u l=48u
+XRI13_2 H13 P13_2 VSS rppd w=0.5u l=48u
 
 * ---- mux
 XMNA0_2 P10_2  S0B_2 NA_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -163,7 +166,7 @@ XWS1B_2 S1B_2 VSS cparasitic c=5f
 * ============================================================================
 * comparator 3
 * ============================================================================
-XCT_3 VTAP3 VREF cap_cmim w=36.5u l=36.5u
+XCT_3 VTAP3 VL cap_cmim w=63.2u l=63.2u
 
 * ---- select buffers
 XIS0B_3 S0B_3 TH0   VCC VSS sg13g2_inv_1
@@ -172,10 +175,10 @@ XIS1B_3 S1B_3 TH1   VCC VSS sg13g2_inv_1
 XIS1_3  S1_3  S1B_3 VCC VSS sg13g2_inv_1
 
 * ---- isolation from the string
-XRI10_3 H10 P10_3 VSS rppd w=1u l=18u
-XRI11_3 H11 P11_3 VSS rppd w=1u l=18u
-XRI12_3 H12 P12_3 VSS rppd w=1u l=18u
-XRI13_3 H13 P13_3 VSS rppd w=1u l=18u
+XRI10_3 H10 P10_3 VSS rppd w=0.5u l=48u
+XRI11_3 H11 P11_3 VSS rppd w=0.5u l=48u
+XRI12_3 H12 P12_3 VSS rppd w=0.5u l=48u
+XRI13_3 H13 P13_3 VSS rppd w=0.5u l=48u
 
 * ---- mux
 XMNA0_3 P10_3  S0B_3 NA_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

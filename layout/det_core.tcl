@@ -4,16 +4,17 @@
 # Run from the project's root with the kit's magicrc (make layout).
 
 # ---- device sizes of ip/det_core.spice, um
-# rppd as {w l}, cap_cmim as its side. RB, RC, CS, CC, RCR, CCR, CVL, CBB and CVR stand for their
+# rppd as {w l}, cap_cmim as its side. RB, RC, CS, CC, RCR, CCR, CVL, CBB and CST stand for their
 # numbered instances.
 set size(RL)    {4   4.5}
+set size(RS)    {1   8.24}
 set size(RB)    {1   50}
 set size(RBR)   {2   50}
 set size(RC)    {2   7.96}
 set size(RCR)   {2   7.96}
 set size(CVL)   70
 set size(CBB)   70
-set size(CVR)   70
+set size(CST)   70
 set size(CS)    27.1
 set size(CC)    16.3
 set size(CCR)   16.3
@@ -22,7 +23,7 @@ set size(CRB)   39
 # ---- bypass plates (top, bottom)
 set plates(CVL) {VL VCC}
 set plates(CBB) {IBIAS VSS}
-set plates(CVR) {VREF VL}
+set plates(CST) {BB VSS}
 
 # ---- floorplan
 # HBT sites at the kit cell's own pitch (6.7 x 7.11). The channel of Metal4 tracks runs under
@@ -31,8 +32,8 @@ set px 6.7
 set py 7.11
 # VSS tracks shield X, VREF and each output from the next track
 set pitch 2.5
-set tracks {VSS VL IBIAS VCC VSS X VSS VREF VSS OUT1 VSS OUT2 VSS OUT3 VSS SBOT ICMP B1 B2 B3 BR}
-set ports  {VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP}
+set tracks {VSS VL IBIAS VCC VSS X VSS VREF VSS OUT1 VSS OUT2 VSS OUT3 VSS SBOT ICMP B1 B2 B3 BR BB}
+set ports  {VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP VL}
 
 # Columns of the 15 x 7 inner array, mirrored about the middle one: every group spans all
 # rows and sits in mirrored column pairs, so each centroid is the array's centre.
@@ -172,12 +173,12 @@ for {set k 0} {$k < $ncol - 2} {incr k} {
 }
 
 # ============================================================================
-# C_VL, C_BB and C_VR: 2 x 10 block right of the array
+# C_VL, C_BB and C_ST: 2 x 10 block right of the array
 # ============================================================================
-set block {CVL CVL CVL CVL CBB CBB CVR CVR CVR CVR}
+set block {CVL CVL CVL CVL CBB CBB CST CST CST CST}
 set count(CVL) 0
 set count(CBB) 0
-set count(CVR) 0
+set count(CST) 0
 set cpitch [expr {max($size(CVL), $size(CBB)) + 2.0}]
 set bx [expr {$array_right + 10.0 + $cpitch/2}]
 set by [expr {8.0 + $cpitch/2}]
@@ -221,7 +222,7 @@ set x1 [expr {$bx + ($ncap - 1) * $cpitch + $cpitch/2}]
 # ============================================================================
 # resistors and small capacitors, one row under the channel
 # ============================================================================
-set ytop_row [expr {[track_y BR] - 6.0}]
+set ytop_row [expr {[track_y [lindex $tracks end]] - 6.0}]
 set x 2.0
 
 # rppd: top terminal and bottom terminal each up on Metal5
@@ -264,10 +265,11 @@ proc capacitor {name s top bottom} {
 
 # base resistors and C_S first, right under the array, so that the base nets' Metal4 tracks
 # stay short: their wiring loads X through C_S and caps the step-up
-resistor XRB1 $size(RB)  IBIAS B1
-resistor XRB2 $size(RB)  IBIAS B2
-resistor XRB3 $size(RB)  IBIAS B3
-resistor XRBR $size(RBR) IBIAS BR
+resistor XRS  $size(RS)  IBIAS BB
+resistor XRB1 $size(RB)  BB B1
+resistor XRB2 $size(RB)  BB B2
+resistor XRB3 $size(RB)  BB B3
+resistor XRBR $size(RBR) BB BR
 capacitor XCS1  $size(CS)  X  B1
 capacitor XCS2  $size(CS)  X  B2
 capacitor XCS3  $size(CS)  X  B3

@@ -10,8 +10,8 @@ IP = Path(__file__).resolve().parent.parent / "ip"
 
 PORTS = {
     "base_coil": "A B VSS",
-    "det_core": "VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP",
-    "thr_string": "VCC VSS VREF SBOT TH0 TH1 VTAP1 VTAP2 VTAP3",
+    "det_core": "VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP VL",
+    "thr_string": "VCC VSS VREF SBOT VL TH0 TH1 VTAP1 VTAP2 VTAP3",
     "cmp_bias": "VCC VSS ICMP VBN",
     "comparator": "VCC VSS INP INN VBN OUT",
     "lerset_top": "VCC VSS RF_IN IBIAS TH0 TH1 CLR RAW1 RAW2 RAW3 FLAG EVENT",
@@ -130,3 +130,25 @@ def test_the_reader_refuses_a_missing_block(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "IP", tmp_path)
     with pytest.raises(AssertionError, match="missing"):
         subckt("det_core")
+
+
+def test_base_resistors_hang_from_the_star():
+    """R_B1..3 and R_Bref from BB, which IBIAS feeds through R_S and which holds MIM to VSS."""
+    _, body = subckt("det_core")
+    by_name = {w[0].upper(): [n.upper() for n in w[1:3]] for w in instances(body, "rppd")}
+    for name, base in (("XRB1", "B1"), ("XRB2", "B2"), ("XRB3", "B3"), ("XRBR", "BR")):
+        assert by_name[name] == ["BB", base], name
+    assert by_name["XRS"] == ["IBIAS", "BB"]
+    star = [w for w in instances(body, "cap_cmim") if [n.upper() for n in w[1:3]] == ["BB", "VSS"]]
+    assert len(star) >= 2
+
+
+def test_no_capacitor_holds_vref_and_each_tap_returns_to_vl():
+    _, core = subckt("det_core")
+    for words in instances(core, "cap_cmim"):
+        nets = {n.upper() for n in words[1:3]}
+        assert nets != {"VREF", "VL"} or words[0].upper().startswith("XCCR"), words
+    _, string = subckt("thr_string")
+    caps = {w[0].upper(): [n.upper() for n in w[1:3]] for w in instances(string, "cap_cmim")}
+    for k in (1, 2, 3):
+        assert caps[f"XCT_{k}"] == [f"VTAP{k}", "VL"]

@@ -614,6 +614,90 @@ def bench_power_on(w, o):
             ("late_event_frac", end_frac(w, "event", vdd))]
 
 
+# ---------------------------------------------------------------- hits on one tap and on the bias
+
+PRE_MOVE = 5e-9         # the level a hit's move is read against: the period mean over this lead
+
+
+def hit_move_mv(w, ys, t_hit, t_end, f0, pre=PRE_MOVE):
+    """Largest |period mean - its mean over the `pre` seconds before t_hit| over [t_hit, t_end]
+    among the signals ys (arrays on w.t), in mV."""
+    a, b = window(w, t_hit - pre - 1.0 / f0, t_end, "hit move")
+    moves = []
+    for y in ys:
+        u, m = period_mean(w.t, y, a, b, f0)
+        before = (u >= t_hit - pre) & (u <= t_hit)
+        after = u >= t_hit
+        if not before.any() or not after.any():
+            raise MeasError(f"hit move: no period mean before or after {t_hit:g} s")
+        moves.append(float(np.max(np.abs(m[after] - np.mean(m[before])))))
+    return max(moves) / 1e-3
+
+
+def level_shift_mv(w, ys, t_hit, t_next, f0, pre=PRE_MOVE):
+    """Largest |period mean over the `pre` seconds before t_next - that before t_hit| among ys:
+    what a hit leaves behind when the next window starts, in mV."""
+    a, b = window(w, t_hit - pre - 1.0 / f0, t_next, "level shift")
+    shifts = []
+    for y in ys:
+        u, m = period_mean(w.t, y, a, b, f0)
+        first = (u >= t_hit - pre) & (u <= t_hit)
+        last = (u >= t_next - pre) & (u <= t_next)
+        shifts.append(abs(float(np.mean(m[last]) - np.mean(m[first]))))
+    return max(shifts) / 1e-3
+
+
+def inputs(w, paths):
+    """out_k - vtap_k of the given paths: what each comparator compares."""
+    return [w.real(f"out{k}") - w.real(f"vtap{k}") for k in paths]
+
+
+def spaced_hits(t_hits, t_late, what):
+    """The hit times in order, each before the next and the last before the live strike."""
+    times = list(t_hits) + [t_late]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasError(f"{what}: hits at {', '.join(f'{t:g}' for t in t_hits)} s and the live "
+                        f"strike at {t_late:g} s are not in order")
+    return times
+
+
+def bench_tap_hit(w, o):
+    """A push into the struck path's tap at t_hit; the other taps' move to the live strike."""
+    vdd, f0, struck = o.vdd(), o.f0, int(o.struck)
+    if struck not in PATHS:
+        raise MeasError(f"tap_hit: struck path {struck} is not one of {PATHS}")
+    others = [k for k in PATHS if k != struck]
+    t0, t1 = spaced_hits([o.t_hit], o.t_late, "tap_hit")
+    vl = w.real("vl")
+    own = hit_move_mv(w, [w.real(f"vtap{struck}") - vl], t0, t1, f0)
+    return [("input_move_mv", hit_move_mv(w, inputs(w, others), t0, t1, f0)),
+            ("tap_move_mv", hit_move_mv(w, [w.real(f"vtap{k}") - vl for k in others], t0, t1, f0)),
+            ("vtap_move_mv", hit_move_mv(w, [w.real(f"vtap{k}") for k in others], t0, t1, f0)),
+            ("struck_move_mv", own),
+            ("nbr_raw_frac", max(peak_frac(w, f"raw{k}", vdd, t0, t1) for k in others)),
+            ("struck_raw_frac", peak_frac(w, f"raw{struck}", vdd, t0, t1)),
+            ("vote_peak_frac", peak_frac(w, "flag", vdd, t0, t1)),
+            ("settled_raw_frac", max(peak_frac(w, f"raw{k}", vdd, t1 - o.settle, t1) for k in PATHS)),
+            ("late_flag_frac", late_flag_frac(w, vdd, t1))]
+
+
+def bench_bias_hits(w, o):
+    """Hits on the bias mirror at t_hits, each read to the next hit or the live strike at t_late:
+    the bases' move and the comparator inputs' move for each, then the raw flags and the vote."""
+    vdd, f0 = o.vdd(), o.f0
+    times = spaced_hits(o.t_hits, o.t_late, "bias_hits")
+    bases = [w.real(f"b{k}") for k in PATHS]
+    figs = []
+    for a, b in zip(times, times[1:]):
+        figs += [("bases_move_mv", hit_move_mv(w, bases, a, b, f0)),
+                 ("input_move_mv", hit_move_mv(w, inputs(w, PATHS), a, b, f0)),
+                 ("inputs_left_mv", level_shift_mv(w, inputs(w, PATHS), a, b, f0))]
+    t0, t1 = times[0], times[-1]
+    figs += [("raw_peak_frac", peak_frac(w, f"raw{k}", vdd, t0, t1)) for k in PATHS]
+    return figs + [("vote_peak_frac", peak_frac(w, "flag", vdd, t0, t1)),
+                   ("late_flag_frac", late_flag_frac(w, vdd, t1))]
+
+
 # name: (function, scale, [(option, default or None if required)]); an option named --t-hits
 # takes a comma-separated list
 BENCHES = {
@@ -625,6 +709,9 @@ BENCHES = {
                                     ("--ripple-from", None), ("--ramp-from", None),
                                     ("--ramp-to", None), ("--f0", "2.2g")]),
     "bias_strike": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
+    "bias_hits": (bench_bias_hits, "time", [("--t-hits", None), ("--t-late", None), ("--f0", "2.2g")]),
+    "tap_hit": (bench_tap_hit, "time", [("--t-hit", None), ("--t-late", None), ("--struck", "3"),
+                                        ("--settle", "10n"), ("--f0", "2.2g")]),
     "tap_step": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "vstep": (bench_vstep, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "cw": (bench_cw, "time", [("--t-from", None), ("--f0", None)]),
