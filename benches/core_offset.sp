@@ -11,7 +11,8 @@ IB VS IBIAS 140u
 XDUT VCC 0 X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP VL det_core
 
 * ---- loads
-* thirteen 24 ohm units as in the threshold string, so SBOT sits where lerset_top puts it
+* thirteen 24 ohm units, the threshold string's 26 half units in pairs, so SBOT sits where
+* lerset_top puts it
 XS1 VREF S1 0 rppd w=12u l=0.85u
 XS2 S1 S2 0 rppd w=12u l=0.85u
 XS3 S2 S3 0 rppd w=12u l=0.85u

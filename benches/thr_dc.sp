@@ -100,7 +100,10 @@ meas tran vt10 avg v(xdut.h12) from=3980n to=4000n
 
 * ---- each tap node
 * Settling is counted from the select PWL edge to the last time VTAP is more than 1 mV from
-* its value at the end of that setting. Undershoot is taken below the lower of the two taps.
+* its value at the end of that setting. Undershoot is VTAP's rise above the higher of its two
+* settled levels, the threshold's dip toward the outputs. It is read on VTAP, not VREF - VTAP:
+* the select edges kick VREF and the string for ~1 ns through the isolation resistors, and no
+* comparator sees VREF.
 let smax = 0
 let umax = 0
 let omax = 0
@@ -117,6 +120,7 @@ foreach k 1 2 3
   meas tran thr01 avg thr from=2380n to=2400n
   meas tran thr11 avg thr from=3180n to=3200n
   meas tran thr10 avg thr from=3980n to=4000n
+  meas tran vf0 avg v(vtap$k) from=780n to=800n
   meas tran vf1 avg v(vtap$k) from=1580n to=1600n
   meas tran vf2 avg v(vtap$k) from=2380n to=2400n
   meas tran vf3 avg v(vtap$k) from=3180n to=3200n
@@ -129,18 +133,30 @@ foreach k 1 2 3
   meas tran ts2 when e2=1m cross=last from=1600n to=2400n
   meas tran ts3 when e3=1m cross=last from=2400n to=3200n
   meas tran ts4 when e4=1m cross=last from=3200n to=4000n
-  meas tran m1 min thr from=800n to=860n
-  meas tran m2 min thr from=1600n to=1660n
-  meas tran m3 min thr from=2400n to=2460n
-  meas tran m4 min thr from=3200n to=3260n
+  meas tran m1 max v(vtap$k) from=800n to=860n
+  meas tran m2 max v(vtap$k) from=1600n to=1660n
+  meas tran m3 max v(vtap$k) from=2400n to=2460n
+  meas tran m4 max v(vtap$k) from=3200n to=3260n
   let s1 = (ts1 - 800n)*1e9
   let s2 = (ts2 - 1600n)*1e9
   let s3 = (ts3 - 2400n)*1e9
   let s4 = (ts4 - 3200n)*1e9
-  let u1 = thr00 - m1
-  let u2 = thr00 - m2
-  let u3 = thr01 - m3
-  let u4 = thr10 - m4
+  let u1 = m1 - vf0
+  if vf1 > vf0
+    let u1 = m1 - vf1
+  end
+  let u2 = m2 - vf1
+  if vf2 > vf1
+    let u2 = m2 - vf2
+  end
+  let u3 = m3 - vf2
+  if vf3 > vf2
+    let u3 = m3 - vf3
+  end
+  let u4 = m4 - vf3
+  if vf4 > vf3
+    let u4 = m4 - vf4
+  end
   if u1 > umax
     let umax = u1
   end

@@ -12,11 +12,12 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 
 ```
  RF_IN ─50Ω─ base_coil ── X ─┬─ C_S1 ─ B1 ─[14 × npn13G2]─ OUT1 ─┐  OUTk and VREF hang from V_L
- (LNA out)   (13.5 nH, Q 10) ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  through R_C ‖ C_C; C_VR holds
-                             └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  VREF to V_L
- IBIAS ─ QB (28, diode) = V_BB ─ R_B (13 kΩ) to B1..3, R_Bref to BR │
+ (LNA out)   (13.5 nH, Q 10) ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  through R_C ‖ C_C, nothing
+                             └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  else on VREF: τ_REF ≈ τ_C
+ IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref to BR
          reference: BR ─[28 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
- thr_string: 26 half units; each comparator its own isolation resistors, mux (TH1:0) and VTAPk
+ thr_string: 26 half units; each comparator its own isolation resistors (25 kΩ), mux (TH1:0)
+             and VTAPk, held by its own C_T (6 pF) to V_L
  comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5-6 mV
  lerset_logic: FLAG = 2 of 3, EVENT set by FLAG and cleared by CLR's rising edge
 ```

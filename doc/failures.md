@@ -356,3 +356,46 @@ the default at 12 (the old 6 units, 19.4 mV at tt) and the other taps at 10, 11 
 at 0.44 of VDD at slow_hot and 0.30 pF 0.60, against 0.81 at 0.40 pF. Cause: a longer tau_C
 lowers the peak faster than it widens the pulse, and a shorter one narrows a pulse that the
 comparator already barely follows. C_C stays at 0.40 pF.
+
+## Taps, VREF and the base feed
+
+Figures in this section come from `signoff sim` runs at the named corner, on the schematic
+netlists where said and otherwise with det_core extracted from its layout.
+
+**The plan's tap candidate sat at the 1 mV row.** With each C_T (2 pF) returned to V_L, the
+isolation resistors at ~50 kohm (R_I*C_T ~100 ns) and C_VR removed, 0.3 pC pushed into VTAP3 at
+fast_cold (tap_hit, schematic) moved the period mean of OUT_j - VTAP_j on the other two paths by
+0.97 mV (5.75 to 4.78 mV, 92 ns after the hit). VTAP1 and VTAP2 themselves rose 4.2 mV, with V_L,
+because the push now lands on C_VL through C_T3, which every comparator input follows. Cause:
+the drain lifts the string's tap node as well as VREF, by Q*(R_C/2 + R_tap)/tau (~0.61 kohm at
+bcs), and bcs shortens tau to ~80 ns at fast_cold, so the neighbours see ~Q*R/(e*tau) = 0.85 mV
+and more. Fix: R_I*C_T ~150 ns (3 pF with ~50 kohm gave 0.77 mV at fast_cold, schematic).
+
+**The struck path stayed high too long for the live strike.** With 3 pF and ~50 kohm, 0.3 pC
+lifted VTAP3 83 mV at slow_cold (schematic) and raw3 stayed high ~390 ns, since the tap drains
+with ~190 ns there and the rest margin is ~7 mV. Cause: the push's own height Q/C_T. Fix: C_T
+6 pF (63.2 um square) with R_I ~25 kohm, the same R_I*C_T, which halves the push (43-52 mV over the
+corners) and brings raw3 down 211-326 ns after the hit (extracted).
+
+**A hit 40 ns after the tone's start read the start-up as a move.** tap_hit at fast_cold with no
+charge (q_hit = 0) printed 0.51 mV of input move from 40 to 500 ns, half of the row: V_L and
+the outputs still settle from the tone's start with R_L*C_VL for ~100 ns. Fix: the hits of
+tap_hit and bias_strike at 100 ns, where the start-up drift left over the window is under
+0.05 mV.
+
+**One bias_strike run with both hits judged the push inside the draw's recovery.** The draw at
+40 ns and the push at 300 ns (fast_hot, schematic) left the bases 0.12 mV short of rest when the
+push came, and the push read 0.41 mV. Cause: the star's R_S*C_ST of ~130 ns and the diode's 1/gm
+make the bases recover over ~150 ns. Fix: one run for each sign (`at` hit_sign = 1, -1), each
+from rest.
+
+**thr_dc read the taps unsettled.** With R_I*C_T ~150 ns the 200 ns tap windows left VTAP
+216 uV from its end value at slow_cold. Fix: each setting held 800 ns. A tap now settles within
+1 mV in ~270 ns at slow_cold, against ~50 ns before.
+
+**thr_dc's threshold dipped 2.6 mV on a tap change.** At tt the 00 to 01 step read
+VREF - VTAP 2.6 mV under the lower tap for ~1 ns (0.025 mV before). Cause: the select edges
+kick the mux's P nodes ~100 mV, which reaches the string and VREF through the isolation
+resistors, and VREF no longer has the three C_T to hold it. VTAP itself moved 0.5 mV down, the
+safe way, and no comparator sees VREF. Fix: the figure is read on VTAP, as its rise above the
+higher of its two settled levels (0.010-0.014 mV over the corners).
