@@ -3,7 +3,8 @@
 * ============================================================================
 * OUT rises when V(INP) - V(INN) exceeds a small positive trip point, +4 to +7 mV over the
 * corners and input common modes (cmp_step, cmp_tied), so with its inputs tied OUT is low.
-* The trip point comes from the mirror ratio M5 : M6 = 9 : 10. No hysteresis.
+* The trip point comes from the mirror ratio M5 : M6 = 9 : 10. No hysteresis. Without bias
+* (VBN at 0) OUT is held low.
 .subckt comparator VCC VSS INP INN VBN OUT
 
 * ---- input pair
@@ -48,6 +49,20 @@ XM10 Z X VSS VSS sg13_lv_nmos w=0.8u l=0.3u ng=1 ad=0.272e-12 as=0.272e-12 pd=1.
 XM11 OUT Z VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=2.68e-6 ps=2.68e-6
 XM12 OUT Z VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=1.68e-6 ps=1.68e-6
 
+* ---- rest state without bias
+* With VBN at 0 every device above is off: X keeps what the supply ramp coupled into it and Z
+* floats, so OUT rested high. U is high while VBN cannot sink the keeper's ~0.3-1 uA (under
+* ~1/5 of a bias unit's current), and then X is pulled down and Z up. Biased, U sits near 0 and
+* both switches are off, so the trip point and the speed do not see them. Every switch acts in
+* the safe direction, so a hit on U or UB can only hold OUT low.
+XMU1 U  VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+XMU2 U  VSS VCC VCC sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
+XMU3 UB U   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1e-12 as=0.1e-12 pd=1.28e-6 ps=1.28e-6
+XMU4 UB U   VCC VCC sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2e-12 as=0.2e-12 pd=1.88e-6 ps=1.88e-6
+* minimum switches, so that X and Z carry no extra load
+XKX  X  U   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
+XKZ  Z  UB  VCC VCC sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
+
 * ---- estimated wire loads
 XWD1 D1 VSS cparasitic c=5f
 XWD2 D2 VSS cparasitic c=5f
@@ -57,4 +72,5 @@ XWG2 G2 VSS cparasitic c=5f
 XWX  X  VSS cparasitic c=5f
 XWY  Y  VSS cparasitic c=5f
 XWZ  Z  VSS cparasitic c=5f
+XWU  U  VSS cparasitic c=2f
 .ends comparator
