@@ -33,6 +33,18 @@ VD2 P2 CM dc 0 pwl(0 0 180n 0 181n 20m)
 XC2 VCC 0 P2 CM VBN O2 comparator
 XC3 VCC 0 P2 CM VBN O3 comparator
 
+* ---- comparators 4 and 5 without bias, on their own supply ramped from 0 in 50 ns
+* Comparator 4 has its inputs tied, comparator 5 is driven 20 mV into the tripping direction.
+VDDU VCCU 0 pwl(0 0 50n {vdd})
+VCMU CMU VCCU -0.2
+VD5 P5 CMU 20m
+XC4 VCCU 0 CMU CMU 0 O4 comparator
+XC5 VCCU 0 P5 CMU 0 O5 comparator
+XL4 Y4 O4 VCCU VCCU 0 sg13g2_nand2_1
+XL5 Y5 O5 VCCU VCCU 0 sg13g2_nand2_1
+XW4 O4 0 cparasitic c=20f
+XW5 O5 0 cparasitic c=20f
+
 * ---- loads, one sg13g2_nand2_1 input (other input high) and 20 fF of wire each
 XL1 Y1 O1 VCC VCC 0 sg13g2_nand2_1
 XL2 Y2 O2 VCC VCC 0 sg13g2_nand2_1
@@ -51,7 +63,7 @@ let vos_mv = vt1*1e3
 print vos_mv
 
 * ---- tied windows, each judged from 5 ns after its last input change
-save v(vcc) v(o1) v(o2) v(o3)
+save v(vcc) v(o1) v(o2) v(o3) v(o4) v(o5)
 tran 20p 200n
 let vd = v(vcc)[0]
 meas tran a1 max v(o1) from=16n to=60n
@@ -76,5 +88,13 @@ let o123 = (o12 + v(o3) - abs(o12 - v(o3)))/2
 meas tran omin min o123 from=195n to=200n
 let live_frac = omin/vd
 print live_frac
+
+* ---- no bias, from the end of the supply ramp, and over the ramp as a share of its end value
+let o45 = (v(o4) + v(o5) + abs(v(o4) - v(o5)))/2
+meas tran u45 max o45 from=50n to=200n
+meas tran u45r max o45 from=0 to=50n
+let unbiased_frac = u45/vd
+let unbiased_ramp_frac = u45r/vd
+print unbiased_frac unbiased_ramp_frac
 .endc
 .end

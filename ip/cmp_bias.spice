@@ -14,18 +14,33 @@ XMP1 VBN ICMP VCC VCC sg13_lv_pmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.
 * 4 units of 2 um / 1 um at ~5 uA each, the unit of every comparator sink
 XMN0 VBN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
 
-* ---- strike holds
-* ICMP to VCC, one 7.3 pF unit: a 0.3 pC hit on the ICMP collectors or the PMOS diode moves
-* the mirror gate ~40 mV instead of collapsing it. Two units were dragged up with VCC during a
-* 1 us power-up ramp faster than the 20 uA sink could pull them down, so the comparators had
-* no bias until ~1 us after the ramp.
-XCIC1 ICMP VCC cap_cmim w=70u l=70u
-* VBN to VSS, 2 x 7.3 pF: 0.3 pC of either polarity moves VBN ~20 mV. A push up raises every
-* comparator's current at once, and each X sees its sourcing mirror rise ahead of its sinking one.
+* ---- VBN hold
+* 2 x 7.3 pF to VSS: 0.3 pC of either polarity moves VBN ~17-20 mV. ICMP has no hold of its
+* own. A 1:1 mirror passes a hit's whole charge on ICMP into VBN either way, so a hold there
+* only spread it in time, and it charged at the sink's 20 uA ahead of this one (~0.2 us).
 XCBN1 VBN VSS cap_cmim w=70u l=70u
 XCBN2 VBN VSS cap_cmim w=70u l=70u
+
+* ---- start-up boost
+* At power-up the hold would charge at the mirror's 20 uA (~0.3 us at slow_cold). A 3x copy
+* of the mirror charges it as well while the sense finds VBN low: a 5/8 copy of the mirror
+* (12.5 uA) against 3/4 of the NMOS diode (15 uA at the final VBN), so S is high only while VBN
+* is a few per cent under its final value. Biased, S is low, SB high and the switch off.
+* The sense reads ICMP through 100 kohm and ~0.12 pF (~12 ns), so that the sub-ns collapse of
+* ICMP under a hit does not open the switch. A push into S opens it for a few ns, which moves
+* VBN less than a push into VBN itself (cmp_step).
+XRF  ICMP F   VSS rppd w=0.5u l=192u
+XCF  F    VCC cap_cmim w=6u l=6u
+XMPS S    F   VCC VCC sg13_lv_pmos w=10u l=1u ng=5 ad=2.4e-12 as=2.8e-12 pd=2.4e-6 ps=6.8e-6
+XMNS S    VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=3 ad=1.44e-12 as=1.84e-12 pd=1.44e-6 ps=5.84e-6
+XMIN SB   S   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1e-12 as=0.1e-12 pd=1.28e-6 ps=1.28e-6
+XMIP SB   S   VCC VCC sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2e-12 as=0.2e-12 pd=1.88e-6 ps=1.88e-6
+XMPB M    ICMP VCC VCC sg13_lv_pmos w=48u l=1u ng=24 ad=11.52e-12 as=11.92e-12 pd=11.52e-6 ps=15.92e-6
+XMSW VBN  SB  M   VCC sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
 
 * ---- estimated wire loads
 XWIC ICMP VSS cparasitic c=15f
 XWBN VBN VSS cparasitic c=30f
+XWS  S    VSS cparasitic c=3f
+XWM  M    VSS cparasitic c=3f
 .ends cmp_bias
