@@ -2,17 +2,18 @@
 * lerset_front.inc  whole-circuit bench front end
 * ============================================================================
 * A deck sets a_strike (V, 0 for none) and t_strike (s). A setting that has a default here
-* (phi, p_dbm, ac_mag, tap_steps, supply_steps, power_ramp, t_ramp, t_clr) goes after the
-* include, because the later .param wins.
+* (phi, p_dbm, ac_mag, tap, tap_steps, t_tap, t_gap, supply_steps, power_ramp, t_ramp, t_clr)
+* goes after the include, because the later .param wins.
 .include ../ip/lerset_top.spice
 .param f0=2.2e9 tau_s=2n p_dbm=-35 ibias=140u
+.param tap=2 tap_steps=0 t_tap=100n t_gap=40n
 * tone amplitude into a matched 50 ohm load
 .param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
 
 * ---- supply, 1 ohm of package and wiring
-.param supply_steps=0 power_ramp=0 t_ramp=1u
+.param supply_steps=0 power_ramp=0 t_ramp=50n
 .if (power_ramp == 1)
-* power_on bench, VCC and IBIAS from 0 over t_ramp
+* power_on bench, VCC from 0 over t_ramp
 VSUP VS 0 PWL(0 0 {t_ramp} {vdd})
 .elseif (supply_steps == 0)
 VSUP VS 0 {vdd}
@@ -29,7 +30,13 @@ RSUP VS VCC 1
 .param phi=3.14159265358979
 * Keep the tone term free of spaces: signoff looks for a row's at = {phi} in the expression only
 * up to its first space.
+* The tap_step bench strikes at the end of each tap's hold, the first at t_strike; t_tap + t_gap
+* must be a whole number of carrier periods, so that every strike meets the tone at one phase.
+.if (tap_steps == 0)
 BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
+.else
+BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0) + (time >= t_strike+t_tap+t_gap ? 2*a_strike*exp(-(time-t_strike-t_tap-t_gap)/tau_s)*sin(2*pi*f0*(time-t_strike-t_tap-t_gap)) : 0) + (time >= t_strike+2*(t_tap+t_gap) ? 2*a_strike*exp(-(time-t_strike-2*(t_tap+t_gap))/tau_s)*sin(2*pi*f0*(time-t_strike-2*(t_tap+t_gap))) : 0) + (time >= t_strike+3*(t_tap+t_gap) ? 2*a_strike*exp(-(time-t_strike-3*(t_tap+t_gap))/tau_s)*sin(2*pi*f0*(time-t_strike-3*(t_tap+t_gap))) : 0)}
+.endif
 * small-signal drive of the s11 and noise benches, 0 V in every transient
 .param ac_mag=0
 VAC EMF EMF0 dc 0 ac {ac_mag}
@@ -37,20 +44,26 @@ RS EMF RF_IN 50
 
 * ---- bias current into IBIAS
 .if (power_ramp == 1)
-IB VS IBIAS PWL(0 0 {t_ramp} {ibias})
+* A PMOS mirror on VCC, fed by a bench current to ground that rises with the supply. IBIAS sits
+* ~0.3 V under VCC at slow_cold, so the mirror is wide and long: it gives 136-140 uA there.
+IREF PD 0 PWL(0 0 {t_ramp} {ibias})
+XPD PD PD VCC VCC sg13_lv_pmos w=160u l=2u ng=32 ad=38.4e-12 as=39.6e-12 pd=40.3e-6 ps=45.1e-6
+XPM PM PD VCC VCC sg13_lv_pmos w=160u l=2u ng=32 ad=38.4e-12 as=39.6e-12 pd=40.3e-6 ps=45.1e-6
+VIBM PM IBIAS 0
 .else
 IB VS IBIAS {ibias}
 .endif
 
-* ---- digital inputs through kit inverters, TH1:0 = 10 unless tap_steps = 1
-.param tap_steps=0
+* ---- digital inputs through kit inverters
+* TH1:0 held at tap (0 to 3 for 00 to 11) from the start, 10 by default, unless tap_steps = 1
 .if (tap_steps == 0)
-VTH1 TH1A 0 0
-VTH0 TH0A 0 {vdd}
+VTH1 TH1A 0 {vdd*(1-floor(tap/2))}
+VTH0 TH0A 0 {vdd*(1-tap+2*floor(tap/2))}
 .else
-* tap_step bench, 10 -> 00 -> 01 -> 11 -> 10 at 20, 120, 220 and 320 ns, each tap held 100 ns
-VTH1 TH1A 0 PWL(0 0 20n 0 20.1n {vdd} 220n {vdd} 220.1n 0)
-VTH0 TH0A 0 PWL(0 {vdd} 120n {vdd} 120.1n 0 320n 0 320.1n {vdd})
+* tap_step bench: 10 -> 00 -> 01 -> 11 -> 10, a change every t_tap + t_gap from 20 ns. Each tap is
+* held t_tap and then struck (BEMF below), and the strike has t_gap to settle.
+VTH1 TH1A 0 PWL(0 0 20n 0 20.1n {vdd} {20e-9+2*(t_tap+t_gap)} {vdd} {20.1e-9+2*(t_tap+t_gap)} 0)
+VTH0 TH0A 0 PWL(0 {vdd} {20e-9+t_tap+t_gap} {vdd} {20.1e-9+t_tap+t_gap} 0 {20e-9+3*(t_tap+t_gap)} 0 {20.1e-9+3*(t_tap+t_gap)} {vdd})
 .endif
 XDTH1 TH1 TH1A VS 0 sg13g2_inv_1
 XDTH0 TH0 TH0A VS 0 sg13g2_inv_1

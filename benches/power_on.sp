@@ -1,14 +1,36 @@
-power_on: VCC and IBIAS ramped under the tone, CLR after the wake-up time, then a 30 mV LNA strike
+power_on: VCC ramped in 50 ns under the tone, IBIAS from a PMOS mirror, CLR at the stated wake-up, then a 30 mV LNA strike
 * ============================================================================
 * power_on.sp  power-up under the tone
 * ============================================================================
-* VCC and IBIAS rise from 0 over 1 us with the tone present. CLR at 1.5 us arms EVENT after the
-* stated 500 ns wake-up time, so no vote may follow it before the live strike at 1.54 us. The
-* comparators rest high until their bias starts, which at slow_cold waits for VCC to pass ~1 V.
+* VCC rises from 0 in 50 ns with the tone present, and IBIAS comes from a PMOS mirror on VCC
+* (the front end). VCC is valid from 47.5 ns (0.95 of vdd), and CLR at 550 ns arms EVENT
+* 502.5 ns later, after the stated 500 ns wake-up time. No vote may follow it before the live
+* strike at 590 ns.
 .include lerset_front.inc
-.param power_ramp=1 t_ramp=1u t_clr=1.5u
+.param power_ramp=1 t_ramp=50n t_clr=550n
 * in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
-.param a_strike=30m t_strike=1.54u
-.tran 20p 1.57u 0 20p
-.include lerset_probes.inc
+.param a_strike=30m t_strike=590n
+.tran 20p 620n 0 20p
+
+.save v(flag) v(raw1) v(raw2) v(raw3) v(event) v(vcc) v(xtop.vbn) i(vibm) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3)
+.control
+run
+let flag = v(flag)
+let raw1 = v(raw1)
+let raw2 = v(raw2)
+let raw3 = v(raw3)
+let event = v(event)
+let vcc = v(vcc)
+let vbn = v(xtop.vbn)
+let iibias = i(vibm)
+let vtap1 = v(xtop.vtap1)
+let vtap2 = v(xtop.vtap2)
+let vtap3 = v(xtop.vtap3)
+let out1 = v(xtop.out1)
+let out2 = v(xtop.out2)
+let out3 = v(xtop.out3)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat flag raw1 raw2 raw3 event vcc vbn iibias vtap1 vtap2 vtap3 out1 out2 out3
+.endc

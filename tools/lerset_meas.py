@@ -516,8 +516,32 @@ def bench_det_ref(w, o):
 
 
 def bench_window(w, o):
-    """bias_strike and tap_step: no raw flag and no vote over [t_from, t_to]."""
+    """bias_strike: no raw flag and no vote over [t_from, t_to]."""
     return _raw_vote_late(w, o.vdd(), o.t_from, o.t_to, o.t_late)
+
+
+TAP_CHANGES = 4        # tap_step: 10 -> 00 -> 01 -> 11 -> 10
+
+
+def tap_windows(t_first, hold, gap, n=TAP_CHANGES):
+    """(change, strike, end) of each tap of tap_step: a change every hold + gap from t_first,
+    the strike hold after its change, and the next change gap after the strike."""
+    if not (hold > 0 and gap > 0):
+        raise MeasError(f"tap_step: hold and gap must be positive, got {hold:g} and {gap:g} s")
+    return [(t_first + k * (hold + gap), t_first + k * (hold + gap) + hold,
+             t_first + (k + 1) * (hold + gap)) for k in range(n)]
+
+
+def bench_tap_step(w, o):
+    """No raw flag and no vote from each tap change to its strike, and every strike raises the
+    vote in its own gap; the margin at the pins is the least over the held windows."""
+    vdd = o.vdd()
+    wins = tap_windows(o.t_first, o.hold, o.gap)
+    return [("raw_peak_frac", max(peak_frac(w, f"raw{k}", vdd, a, b) for a, b, _ in wins
+                                  for k in PATHS)),
+            ("vote_peak_frac", max(peak_frac(w, "flag", vdd, a, b) for a, b, _ in wins)),
+            ("margin_mv", min(margin_mv(w, a, b) for a, b, _ in wins)),
+            ("late_flag_frac", min(peak_frac(w, "flag", vdd, b, c) for _, b, c in wins))]
 
 
 def bench_vstep(w, o):
@@ -568,31 +592,64 @@ def bench_offset(w, o):
            [("thr_mv", offset_mv(w, "vref", "vtap1"))]
 
 
-def last_high(t, y, level, a, b):
-    """Last time in [a, b] at which y falls through level and stays under it to b (linear
-    interpolation); a if y never exceeds level there, None if y is still above it at b."""
+VALID = 0.95            # VCC is valid from when it stays at or over 0.95 of vdd
+VBN_TOL = 0.02          # the comparator bias is up once VBN stays within 2 % of its final value
+PIN_TOL = 1e-3          # and the pins once each period mean of OUT_k - VTAP_k stays within 1 mV
+
+
+def last_outside(t, y, lo, hi, a, b):
+    """Time in [a, b] from which y stays inside [lo, hi] up to b (linear interpolation at the
+    last crossing); a if y never leaves the band there, None if y is outside it at b."""
     tc, yc = clip(t, y, a, b)
-    above = np.nonzero(yc > level)[0]
-    if not above.size:
+    out = np.nonzero((yc < lo) | (yc > hi))[0]
+    if not out.size:
         return a
-    i = above[-1]
+    i = out[-1]
     if i == len(yc) - 1:
         return None
-    return tc[i] + (yc[i] - level) * (tc[i + 1] - tc[i]) / (yc[i] - yc[i + 1])
+    edge = lo if yc[i] < lo else hi
+    return tc[i] + (edge - yc[i]) * (tc[i + 1] - tc[i]) / (yc[i + 1] - yc[i])
 
 
-def wake_ns(w, vdd, t_ramp, t_late):
-    """Time after the ramp's end t_ramp from which every raw flag stays at or under 0.2 of vdd
-    up to the live strike, in ns; 0 where they settle before the ramp ends."""
-    a, b = window(w, w.t[0], t_late, "wake_ns")
+def vcc_valid(w, vdd, t_to):
+    """First time from which vcc stays at or over VALID of vdd up to t_to."""
+    a, b = window(w, w.t[0], t_to, "vcc valid")
+    tv = last_outside(w.t, w.real("vcc"), VALID * vdd, math.inf, a, b)
+    if tv is None or tv == a:
+        raise MeasError(f"vcc valid: vcc is not at or over {VALID:g} of vdd ({VALID * vdd:g} V) "
+                        f"from a time after the start up to {b:g} s")
+    return tv
+
+
+def wake_parts(w, vdd, t_valid, t_late, f0):
+    """Times from t_valid, in ns, after which every raw flag stays at or under 0.2 of vdd, VBN
+    stays within VBN_TOL of its value at t_late, and each period mean of out_k - vtap_k stays
+    within PIN_TOL of its value at t_late; None for a part that has not settled by t_late."""
+    a, b = window(w, t_valid, t_late, "wake")
+    parts = {}
     falls = []
     for k in PATHS:
-        tf = last_high(w.t, w.real(f"raw{k}"), 0.2 * vdd, a, b)
+        tf = last_outside(w.t, w.real(f"raw{k}"), -math.inf, 0.2 * vdd, a, b)
         if tf is None:
-            note(f"wake_ns: raw{k} is still above 0.2 of vdd at the live strike")
-            return None
+            note(f"wake: raw{k} is still above 0.2 of vdd at the live strike")
         falls.append(tf)
-    return max(0.0, max(falls) - t_ramp) / NS
+    parts["raw"] = None if None in falls else max(falls)
+    vbn = w.real("vbn")
+    final = float(np.interp(b, w.t, vbn))
+    parts["vbn"] = last_outside(w.t, vbn, final * (1 - VBN_TOL), final * (1 + VBN_TOL), a, b)
+    pins = []
+    for k in PATHS:
+        u, y = period_mean(w.t, w.real(f"out{k}") - w.real(f"vtap{k}"), a, b, f0)
+        tp = last_outside(u, y, y[-1] - PIN_TOL, y[-1] + PIN_TOL, u[0], u[-1])
+        pins.append(None if tp is None else max(tp - 0.5 / f0, a))
+    parts["pins"] = None if None in pins else max(pins)
+    return {name: None if tv is None else (tv - t_valid) / NS for name, tv in parts.items()}
+
+
+def ibias_ua(w, a, b):
+    """Time mean of the current into IBIAS over [a, b], in uA, of either sign convention."""
+    a, b = window(w, a, b, "ibias_ua")
+    return abs(float(tmean(*clip(w.t, w.real("iibias"), a, b)))) / 1e-6
 
 
 def end_frac(w, name, vdd):
@@ -601,12 +658,21 @@ def end_frac(w, name, vdd):
 
 
 def bench_power_on(w, o):
-    """VCC and IBIAS ramp until t_ramp; CLR ends at t_armed; the live strike starts at t_late."""
+    """VCC ramps from 0; the wake-up counts from VCC valid; CLR ends at t_armed; the live strike
+    starts at t_late. The wake-up is the latest of the raw flags, VBN and the pins settling."""
     vdd = o.vdd()
-    if not o.t_ramp < o.t_armed < o.t_late:
-        raise MeasError(f"power_on: need t_ramp < t_armed < t_late, got {o.t_ramp:g}, "
+    t_valid = vcc_valid(w, vdd, o.t_armed)
+    if not t_valid < o.t_armed < o.t_late:
+        raise MeasError(f"power_on: need VCC valid < t_armed < t_late, got {t_valid:g}, "
                         f"{o.t_armed:g}, {o.t_late:g} s")
-    return [("wake_ns", wake_ns(w, vdd, o.t_ramp, o.t_late)),
+    parts = wake_parts(w, vdd, t_valid, o.t_late, o.f0)
+    wake = None if None in parts.values() else max(parts.values())
+    return [("wake_ns", wake),
+            ("wake_raw_ns", parts["raw"]), ("wake_vbn_ns", parts["vbn"]),
+            ("wake_pins_ns", parts["pins"]),
+            ("valid_ns", t_valid / NS),
+            ("armed_after_valid_ns", (o.t_armed - t_valid) / NS),
+            ("ibias_ua", ibias_ua(w, o.t_late - 20e-9, o.t_late)),
             ("raw_peak_frac", max(peak_frac(w, f"raw{k}", vdd, o.t_armed, o.t_late) for k in PATHS)),
             ("vote_peak_frac", peak_frac(w, "flag", vdd, o.t_armed, o.t_late)),
             ("event_peak_frac", peak_frac(w, "event", vdd, o.t_armed, o.t_late)),
@@ -625,13 +691,13 @@ BENCHES = {
                                     ("--ripple-from", None), ("--ramp-from", None),
                                     ("--ramp-to", None), ("--f0", "2.2g")]),
     "bias_strike": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
-    "tap_step": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
+    "tap_step": (bench_tap_step, "time", [("--t-first", None), ("--hold", None), ("--gap", None)]),
     "vstep": (bench_vstep, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "cw": (bench_cw, "time", [("--t-from", None), ("--f0", None)]),
     "idd": (bench_idd, "time", [("--t-from", None), ("--t-to", None)]),
     "s11": (bench_s11, "frequency", [("--z0", "50"), ("--freq", "2.2e9")]),
     "offset": (bench_offset, "time", []),
-    "power_on": (bench_power_on, "time", [("--t-ramp", None), ("--t-armed", None), ("--t-late", None)]),
+    "power_on": (bench_power_on, "time", [("--t-armed", None), ("--t-late", None), ("--f0", "2.2g")]),
 }
 
 
