@@ -1,11 +1,14 @@
-tap_step: TH1:0 stepped through every tap under the -35 dBm tone, then a 30 mV LNA strike
+tap_step: TH1:0 stepped through every tap under the -35 dBm tone, each tap ended by a 30 mV LNA strike
 * ============================================================================
 * tap_step.sp  tap select stepped under the tone
 * ============================================================================
+* Each tap is held t_tap after its change and then struck; the strike settles over t_gap before
+* the next change. t_tap covers ~10 tap time constants (VTAP within 1 mV of a new tap in 15-27 ns,
+* thr_dc), so the strike meets a settled tap.
 .include lerset_front.inc
-* in phase with the tone, since the late strike only shows the circuit alive
+* in phase with the tone, since the strikes only show the circuit alive at each tap
 .param phi=0
-.param a_strike=30m t_strike=430n
-.param tap_steps=1
-.tran 20p 460n 0 20p
+.param tap_steps=1 t_tap=100n t_gap=40n
+.param a_strike=30m t_strike=120n
+.tran 20p 580n 0 20p
 .include lerset_probes.inc

@@ -509,16 +509,77 @@ def test_vstep_without_vcc_fails(tmp_path, capsys):
     assert run(vstep_args(p), capsys) == (1, [])
 
 
-def test_bias_strike_and_tap_step(tmp_path, capsys):
+def test_bias_strike(tmp_path, capsys):
     t = np.linspace(0, 200 * NS, 2001)
     cols = {"time": t, "flag": np.where(t > 150 * NS, 1.2, 0.06),
             "raw1": t * 0 + 0.12, "raw2": np.where(t > 120 * NS, 1.2, 0.24), "raw3": t * 0}
     p = write(tmp_path / "b.dat", cols)
-    for bench in ("bias_strike", "tap_step"):
-        rc, figs = run([bench, "--file", p, "--vdd", "1.2", "--t-from", "10n", "--t-to", "100n",
-                        "--t-late", "140n"], capsys)
-        assert rc == 0
-        assert [float(v) for _, v in figs] == pytest.approx([0.1, 0.2, 0.0, 0.05, 1.0])
+    rc, figs = run(["bias_strike", "--file", p, "--vdd", "1.2", "--t-from", "10n", "--t-to", "100n",
+                    "--t-late", "140n"], capsys)
+    assert rc == 0
+    assert [float(v) for _, v in figs] == pytest.approx([0.1, 0.2, 0.0, 0.05, 1.0])
+
+
+TAP_ARGS = ["--t-first", "20n", "--hold", "100n", "--gap", "40n", "--vdd", "1.2"]
+
+
+def tap_step_file(tmp_path, struck=(1, 1, 1, 1), glitch=None, margins=(8e-3, 6e-3, 7e-3, 9e-3)):
+    """Four taps changed at 20, 160, 300 and 440 ns, each struck 100 ns later (the vote high for
+    5 ns when `struck`), with OUT_k - VTAP_k at its margin through each hold. glitch = (path,
+    time, level) puts a 2 ns raw pulse in."""
+    t = np.arange(0, 580.05 * NS, 0.1 * NS)
+    flag = np.zeros_like(t)
+    margin = np.full_like(t, 20e-3)
+    for k, (a, b, _) in enumerate(lm.tap_windows(20 * NS, 100 * NS, 40 * NS)):
+        flag[(t >= b + 2 * NS) & (t < b + 7 * NS)] = 1.2 * struck[k]
+        margin[(t >= a) & (t < b)] = margins[k]
+    cols = {"time": t, "flag": flag, "vtap": t * 0 + 0.9}
+    for k in (1, 2, 3):
+        cols[f"raw{k}"] = flag.copy()
+        cols[f"out{k}"] = 0.9 + margin
+    if glitch:
+        k, tg, level = glitch
+        cols[f"raw{k}"] = cols[f"raw{k}"] + np.where((t >= tg) & (t < tg + 2 * NS), level, 0)
+    return write(tmp_path / "tap.dat", cols)
+
+
+def test_tap_step_known_answer(tmp_path, capsys):
+    rc, figs = run(["tap_step", "--file", tap_step_file(tmp_path)] + TAP_ARGS, capsys)
+    assert rc == 0
+    f = dict(figs)
+    assert float(f["raw_peak_frac"]) == pytest.approx(0, abs=1e-12)
+    assert float(f["vote_peak_frac"]) == pytest.approx(0, abs=1e-12)
+    assert float(f["margin_mv"]) == pytest.approx(6.0)
+    assert float(f["late_flag_frac"]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("window", [0, 3])
+def test_tap_step_sees_each_window(tmp_path, capsys, window):
+    # a raw glitch in the first or the last hold, a missed strike in either, a low margin in either
+    a, b, _ = lm.tap_windows(20 * NS, 100 * NS, 40 * NS)[window]
+    struck = [1, 1, 1, 1]
+    struck[window] = 0
+    margins = [8e-3, 8e-3, 8e-3, 8e-3]
+    margins[window] = 3e-3
+    p = tap_step_file(tmp_path, struck=struck, glitch=(2, a + 50 * NS, 0.6), margins=margins)
+    _, figs = run(["tap_step", "--file", p] + TAP_ARGS, capsys)
+    f = dict(figs)
+    assert float(f["raw_peak_frac"]) == pytest.approx(0.5)
+    assert float(f["late_flag_frac"]) == pytest.approx(0, abs=1e-12)
+    assert float(f["margin_mv"]) == pytest.approx(3.0)
+
+
+def test_tap_step_strike_is_not_a_raw_flag(tmp_path, capsys):
+    # the strikes' own flags lie outside the held windows
+    _, figs = run(["tap_step", "--file", tap_step_file(tmp_path)] + TAP_ARGS, capsys)
+    assert float(dict(figs)["raw_peak_frac"]) < 0.01
+
+
+@pytest.mark.parametrize("args", [["--t-first", "20n", "--hold", "150n", "--gap", "40n"],
+                                  ["--t-first", "20n", "--hold", "0", "--gap", "40n"]])
+def test_tap_step_bad_windows_fail(tmp_path, capsys, args):
+    assert run(["tap_step", "--file", tap_step_file(tmp_path), "--vdd", "1.2"] + args,
+               capsys) == (1, [])
 
 
 # ---------------------------------------------------------------- cw, idd, s11, offset
