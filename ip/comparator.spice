@@ -57,6 +57,8 @@ XM12 OUT Z VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=1.6
 * the safe direction, so a hit on U or UB can only hold OUT low.
 XMU1 U  VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
 XMU2 U  VSS VCC VCC sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
+* ~40 fF to VCC, so that U rises with a fast supply ramp instead of at the keeper's current
+XCU  U  VCC cap_cmim w=5u l=5u
 XMU3 UB U   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1e-12 as=0.1e-12 pd=1.28e-6 ps=1.28e-6
 XMU4 UB U   VCC VCC sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2e-12 as=0.2e-12 pd=1.88e-6 ps=1.88e-6
 * minimum switches, so that X and Z carry no extra load
