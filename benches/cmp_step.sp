@@ -1,15 +1,17 @@
-cmp_step: cmp_bias and three comparators on one VBN, trip point, steps, pulse, bias hits
+cmp_step: cmp_bias and three comparators on one VBN, steps, pulse, bias hits and bias faults
 * ============================================================================
-* cmp_step.sp  comparator block bench: trip point, steps, pulse, bias hits
+* cmp_step.sp  comparator block bench: steps, pulse, bias hits, bias faults
 * ============================================================================
-* A DC sweep first finds each comparator's trip point V(INP) - V(INN) for the corner and
-* sample (vos_dc_mv for comparator 1), and every transient event is placed relative to it.
+* A DC sweep first finds each comparator's trip point V(INP) - V(INN) for the corner
+* (vos_dc_mv for comparator 1), and every transient event is placed relative to it. The
+* offset samples run on cmp_dc.
 
 * input common mode below VCC (cmoff=0.4 gives the 0.68 V floor at 1.08 V)
 .param cmoff=0.2
-.param vstep=0.1
 .param tr=100p
 .param t1=5m t2=5m t3=5m vbn0=0.4
+* VBN forced to this multiple of its biased value with tied inputs (the surge stated for cmp_dc)
+.param surge=1.1
 * The 1 ns pulse is pre-emphasised by tau = 1 kohm * (C_C + C_in) so that the pin itself holds
 * 15 mV over the trip point for ~1 ns. ov15_mvns prints the overdrive area that the pin got.
 .param tau=0.6n
@@ -17,10 +19,9 @@ cmp_step: cmp_bias and three comparators on one VBN, trip point, steps, pulse, b
 .param qhit=0.3p
 
 * ---- supplies
-* VCC steps by vstep after 460 ns. Comparator 1 returns through its own source VSS1, so
-* icmp1_ua is its whole current with OUT low. cmp_bias draws through VSB.
-VDD VCC 0 dc {vdd} pwl(0 {vdd} 460n {vdd} 461n {vdd+vstep} 500n {vdd+vstep} 501n {vdd}
-+ 540n {vdd} 541n {vdd-vstep} 580n {vdd-vstep} 581n {vdd})
+* Comparator 1 returns through its own source VSS1, so icmp1_ua is its whole current with OUT
+* low. cmp_bias draws through VSB.
+VDD VCC 0 {vdd}
 VSS1 S1 0 0
 VSB VCC VCCB 0
 VBS VB 0 {vdd}
@@ -42,13 +43,13 @@ XBIAS VCCB 0 ICMP VBN cmp_bias
 
 * ---- input sources from VCC, V(INP) - V(INN) set by VEV, VE2, VE3
 * Comparator 1: 15 mV safe rest, 10 mV step over the trip at 60 ns, back at 120 ns, 1 ns
-* pulse 15 mV over at 180 ns, slow ramps through the trip from 220 ns, rest for the supply
-* steps, 5 mV safe from 640 ns for the bias hits, tied from 1500 ns for the bias faults.
+* pulse 15 mV over at 180 ns, 5 mV safe from 220 ns for the bias hits, tied from 980 ns for
+* the bias faults.
 VINP SP VCC {-cmoff}
 VEV SP SN1 dc -20m pwl(0 {t1-15m} 60n {t1-15m} {60n+tr} {t1+10m} 120n {t1+10m}
 + {120n+tr} {t1-15m} 180n {t1-15m} 180.02n {t1-15m+sl} 180.3n {t1+15m+sl} 180.32n {t1+15m}
 + 181.3n {t1+15m} 181.32n {t1+15m-sl} 181.6n {t1-15m-sl} 181.62n {t1-15m} 220n {t1-15m}
-+ 320n {t1+10m} 420n {t1-15m} 640n {t1-15m} 641n {t1-5m} 1500n {t1-5m} 1501n 0)
++ 221n {t1-5m} 980n {t1-5m} 981n 0)
 * 1 kohm and 0.4 pF, the detector's R_C and C_C
 RP1 SP P1 1k
 CP1 P1 0 0.4p
@@ -57,8 +58,8 @@ CN1 N1 0 0.4p
 XC1 VCC S1 P1 N1 VBN O1 comparator
 
 * comparators 2 and 3, 20 mV either side of the trip as the real VBN load, then 5 mV safe
-VE2 SP SN2 dc -20m pwl(0 {t2-20m} 640n {t2-20m} 641n {t2-5m} 1500n {t2-5m} 1501n 0)
-VE3 SP SN3 dc -20m pwl(0 {t3+20m} 640n {t3+20m} 641n {t3-5m} 1500n {t3-5m} 1501n 0)
+VE2 SP SN2 dc -20m pwl(0 {t2-20m} 220n {t2-20m} 221n {t2-5m} 980n {t2-5m} 981n 0)
+VE3 SP SN3 dc -20m pwl(0 {t3+20m} 220n {t3+20m} 221n {t3-5m} 980n {t3-5m} 981n 0)
 RP2 SP P2 1k
 CP2 P2 0 0.4p
 RN2 SN2 N2 1k
@@ -70,15 +71,21 @@ RN3 SN3 N3 1k
 CN3 N3 0 0.4p
 XC3 VCC 0 P3 N3 VBN O3 comparator
 
-* ---- bias hits, 0.3 pC each: VBN pushed up and pulled down, ICMP pushed up and pulled down
-IH1 0 VBN EXP(0 {qhit/180p} 700n 20p 700n 200p)
-IH2 VBN 0 EXP(0 {qhit/180p} 900n 20p 900n 200p)
-IH3 0 ICMP EXP(0 {qhit/180p} 1100n 20p 1100n 200p)
-IH4 ICMP 0 EXP(0 {qhit/180p} 1300n 20p 1300n 200p)
+* ---- bias hits, 0.3 pC each, 120 ns apart
+* VBN pushed up and pulled down, ICMP pushed up and pulled down, then the start-up boost's
+* sense node S pushed up and its inverter's output SB pulled down
+IH1 0 VBN EXP(0 {qhit/180p} 260n 20p 260n 200p)
+IH2 VBN 0 EXP(0 {qhit/180p} 380n 20p 380n 200p)
+IH3 0 ICMP EXP(0 {qhit/180p} 500n 20p 500n 200p)
+IH4 ICMP 0 EXP(0 {qhit/180p} 620n 20p 620n 200p)
+IH5 0 xbias.s EXP(0 {qhit/180p} 740n 20p 740n 200p)
+IH6 xbias.sb 0 EXP(0 {qhit/180p} 860n 20p 860n 200p)
 
-* ---- bias faults with tied inputs: VBN forced to 0 at 1520 ns, to 1.3 x its value at 1580 ns
-VFC FC 0 pwl(0 0 1519n 0 1520n 1 1620n 1 1621n 0)
-VFV FV 0 pwl(0 0 1570n 0 1580n {1.3*vbn0})
+* ---- bias faults with tied inputs
+* VBN forced from its biased value to surge x that value over 10 ns at 1000 ns, then to 0 at
+* 1070 ns
+VFC FC 0 pwl(0 0 989n 0 990n 1 1110n 1 1111n 0)
+VFV FV 0 pwl(0 {vbn0} 1000n {vbn0} 1010n {surge*vbn0} 1060n {surge*vbn0} 1070n 0)
 SF VBN FV FC 0 swforce
 .model swforce sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
@@ -123,7 +130,8 @@ reset
 save v(vcc) v(o1) v(o2) v(o3) v(n1) v(p1) v(vbn) v(icmp) v(xc1.t) i(vdd) i(vss1) i(vsb)
 + i(vicmp) @n.xc1.xmt.nsg13_lv_nmos[ids] @n.xc1.xm8.nsg13_lv_nmos[ids]
 + @n.xc1.xms1.nsg13_lv_nmos[ids] @ih1[current] @ih2[current] @ih3[current] @ih4[current]
-tran 20p 1640n
++ @ih5[current] @ih6[current]
+tran 20p 1120n
 let vd = v(vcc)[0]
 let ovd = v(p1) - v(n1)
 let vtrip = $trip
@@ -152,34 +160,36 @@ meas tran o1wide integ o1hi from=179n to=200n
 meas tran ovpk max ovd from=179n to=200n
 let ovp = (ovd - vtrip)*((ovd - vtrip) gt 0)
 meas tran ov15 integ ovp from=179n to=200n
-* trip point from the slow ramps
-* The mean of the rising and falling crossings cancels the comparator's delay.
-meas tran tup when v(o1)=vd/2 rise=1 from=220n to=440n
-meas tran tdn when v(o1)=vd/2 fall=1 from=320n to=440n
-meas tran vup find ovd at=tup
-meas tran vdn find ovd at=tdn
 * polarity of all three outputs
 meas tran o2q avg v(o2) from=40n to=58n
 meas tran o3q avg v(o3) from=40n to=58n
-* supply steps, outputs as shares of VCC
-let o12r = (v(o1) + v(o2) + abs(v(o1) - v(o2)))/2/v(vcc)
-let o3r = v(o3)/v(vcc)
-meas tran suplo max o12r from=455n to=640n
-meas tran suphi min o3r from=455n to=640n
 * bias hits, every input 5 mV on the safe side
 let omax = (v(o1) + v(o2) + abs(v(o1) - v(o2)))/2
 let omax3 = (omax + v(o3) + abs(omax - v(o3)))/2
-meas tran hitpk max omax3 from=660n to=1500n
-meas tran q1 integ @ih1[current] from=699n to=720n
-meas tran q2 integ @ih2[current] from=899n to=920n
-meas tran q3 integ @ih3[current] from=1099n to=1120n
-meas tran q4 integ @ih4[current] from=1299n to=1320n
-meas tran vbnhi max v(vbn) from=690n to=890n
-meas tran vbnlo min v(vbn) from=890n to=1090n
+meas tran hitpk max omax3 from=240n to=980n
+meas tran q1 integ @ih1[current] from=259n to=280n
+meas tran q2 integ @ih2[current] from=379n to=400n
+meas tran q3 integ @ih3[current] from=499n to=520n
+meas tran q4 integ @ih4[current] from=619n to=640n
+meas tran q5 integ @ih5[current] from=739n to=760n
+meas tran q6 integ @ih6[current] from=859n to=880n
+* VBN's move for each hit, from its value as the hit starts
+meas tran vbs1 find v(vbn) at=260n
+meas tran vbs2 find v(vbn) at=380n
+meas tran vbs3 find v(vbn) at=500n
+meas tran vbs4 find v(vbn) at=620n
+meas tran vbs5 find v(vbn) at=740n
+meas tran vbs6 find v(vbn) at=860n
+meas tran vbn1 max v(vbn) from=260n to=380n
+meas tran vbn2 min v(vbn) from=380n to=500n
+meas tran vbn3 min v(vbn) from=500n to=620n
+meas tran vbn4 max v(vbn) from=620n to=740n
+meas tran vbn5 max v(vbn) from=740n to=860n
+meas tran vbn6 max v(vbn) from=860n to=980n
 * bias faults, every input tied
-meas tran fltlo max omax3 from=1525n to=1575n
-meas tran flthi max omax3 from=1585n to=1620n
-meas tran vbnf max v(vbn) from=1585n to=1620n
+meas tran flthi max omax3 from=995n to=1065n
+meas tran vbnf max v(vbn) from=995n to=1065n
+meas tran fltlo max omax3 from=1075n to=1110n
 
 let idd_ua = -iddq*1e6
 let icmp1_ua = ilo*1e6
@@ -206,16 +216,14 @@ print full15_frac pulse_width_ns ov15_mvns ov15_pk_mv low_before_frac
 let o2_low_frac = o2q/vd
 let o3_high_frac = o3q/vd
 print o2_low_frac o3_high_frac
-let vos_mv = (vup + vdn)/2*1e3
-let vsplit_mv = (vup - vdn)*1e3
-print vos_mv vsplit_mv
-let sup_low_frac = suplo
-let sup_high_frac = suphi
-print sup_low_frac sup_high_frac
 let hit_peak_frac = hitpk/vd
-let vbn_up_mv = (vbnhi - vbnq)*1e3
-let vbn_down_mv = (vbnq - vbnlo)*1e3
-print hit_peak_frac vbn_up_mv vbn_down_mv
+let vbn_up_mv = (vbn1 - vbs1)*1e3
+let vbn_down_mv = (vbs2 - vbn2)*1e3
+let icmp_push_mv = (vbs3 - vbn3)*1e3
+let icmp_pull_mv = (vbn4 - vbs4)*1e3
+let s_push_mv = (vbn5 - vbs5)*1e3
+let sb_pull_mv = (vbn6 - vbs6)*1e3
+print hit_peak_frac vbn_up_mv vbn_down_mv icmp_push_mv icmp_pull_mv s_push_mv sb_pull_mv
 * each hit's charge, printed under one name
 let q_hit_pc = abs(q1)*1e12
 print q_hit_pc
@@ -224,6 +232,10 @@ print q_hit_pc
 let q_hit_pc = abs(q3)*1e12
 print q_hit_pc
 let q_hit_pc = abs(q4)*1e12
+print q_hit_pc
+let q_hit_pc = abs(q5)*1e12
+print q_hit_pc
+let q_hit_pc = abs(q6)*1e12
 print q_hit_pc
 let vbn_zero_frac = fltlo/vd
 let vbn_surge_frac = flthi/vd

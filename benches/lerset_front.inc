@@ -45,7 +45,7 @@ RS EMF RF_IN 50
 * ---- bias current into IBIAS
 .if (power_ramp == 1)
 * A PMOS mirror on VCC, fed by a bench current to ground that rises with the supply. IBIAS sits
-* ~0.3 V under VCC at slow_cold, so the mirror is wide and long: it gives 136-140 uA there.
+* ~0.3 V under VCC at slow_cold, so the mirror is wide and long: it gives 136-141 uA.
 IREF PD 0 PWL(0 0 {t_ramp} {ibias})
 XPD PD PD VCC VCC sg13_lv_pmos w=160u l=2u ng=32 ad=38.4e-12 as=39.6e-12 pd=40.3e-6 ps=45.1e-6
 XPM PM PD VCC VCC sg13_lv_pmos w=160u l=2u ng=32 ad=38.4e-12 as=39.6e-12 pd=40.3e-6 ps=45.1e-6
