@@ -162,16 +162,17 @@ plots:
 
 # Critical charge of one strike-map net that votes, at one corner: 0.3 pC first, then six
 # halvings between 0 and 0.3 pC, one signoff sim of benches/strike_map_q.sp each, e.g.
-# make qcrit NET=xtop.xdet.bq POL=up CORNER=tt. A run that fails, or whose live strike raises
-# no vote, fails the target. After a netlist change, python3 tools/strike_map.py gen writes the
-# map's decks again.
+# make qcrit NET=xtop.vtap2 POL=up CORNER=tt (POL=bc names a base-collector hit by its
+# collector). A run that fails, or whose live strike raises no vote, fails the target. After a
+# netlist change, python3 tools/strike_map.py gen writes the map's decks again. One path's
+# bases have their own bench, base_hit, which finds its critical charge in one run a corner.
 NET ?=
 POL ?=
 CORNER ?= tt
 QCRIT_HALVINGS ?= 6
 QCRIT_OUT ?= build/qcrit
 qcrit:
-	@test -n "$(NET)" && test -n "$(POL)" || { echo "qcrit: give NET=node POL=up|dn (and CORNER=tt)"; exit 1; }
+	@test -n "$(NET)" && test -n "$(POL)" || { echo "qcrit: give NET=node POL=up|dn|bc (and CORNER=tt)"; exit 1; }
 	$(PYTHON) tools/strike_map.py qcrit --net $(NET) --pol $(POL) --corner $(CORNER) --halvings $(QCRIT_HALVINGS) --out $(QCRIT_OUT)
 
 clean:

@@ -3,39 +3,48 @@ strike_map1: 0.3 pC on junction nets one at a time under the tone, then a 30 mV 
 * strike_map1.sp  strike map, deck 1 of 5
 * ============================================================================
 * Written by tools/strike_map.py gen from ip/*.spice; run it again after a netlist
-* changes. A shared net may raise no vote; a net of one path may raise that path's
-* raw flag only.
+* changes. Each hit's window is its measured recovery (the table in the tool).
+* A shared net may raise no vote and no raw flag; a net of one path may raise that
+* path's raw flag only.
 .include lerset_front.inc
 * in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
-.param a_strike=30m t_strike=290n q_hit=0.3p
+.param a_strike=30m t_strike=160n q_hit=0.3p
 
-* ---- hits, one every 25 ns
-* net                          polarity  path  kind
-* xtop.xcmp3.d2                dn        3     comparator.d2
-* xtop.xcmp2.x                 dn        2     comparator.x
-* xtop.xcmp1.z                 up        1     comparator.z
-* xtop.xthr.na_3               dn        3     thr_string.na_
-* xtop.xthr.p10_2              up        2     thr_string.p10_
-* xtop.xthr.p13_1              dn        1     thr_string.p13_
-* xtop.xthr.s0b_3              up        3     thr_string.s0b_
-* xtop.vtap2                   dn        2     vtap
-* ibias                        dn        all   shared
-* xtop.vbn                     dn        all   shared
-IHIT_P3_CMP3_D2_DN xtop.xcmp3.d2 0 EXP(0 {q_hit/180p} 40n 20p 40n 200p)
-IHIT_P2_CMP2_X_DN xtop.xcmp2.x 0 EXP(0 {q_hit/180p} 65n 20p 65n 200p)
-IHIT_P1_CMP1_Z_UP 0 xtop.xcmp1.z EXP(0 {q_hit/180p} 90n 20p 90n 200p)
-IHIT_P3_THR_NA_3_DN xtop.xthr.na_3 0 EXP(0 {q_hit/180p} 115n 20p 115n 200p)
-IHIT_P2_THR_P10_2_UP 0 xtop.xthr.p10_2 EXP(0 {q_hit/180p} 140n 20p 140n 200p)
-IHIT_P1_THR_P13_1_DN xtop.xthr.p13_1 0 EXP(0 {q_hit/180p} 165n 20p 165n 200p)
-IHIT_P3_THR_S0B_3_UP 0 xtop.xthr.s0b_3 EXP(0 {q_hit/180p} 190n 20p 190n 200p)
-IHIT_P2_VTAP2_DN xtop.vtap2 0 EXP(0 {q_hit/180p} 215n 20p 215n 200p)
-IHIT_S_IBIAS_DN ibias 0 EXP(0 {q_hit/180p} 240n 20p 240n 200p)
-IHIT_S_VBN_DN xtop.vbn 0 EXP(0 {q_hit/180p} 265n 20p 265n 200p)
-.tran 20p 320n 0 20p
+* ---- hits, each in a window that its recovery needs
+* net                          polarity  path  kind                 window
+* xtop.icmp                    up        all   shared               5 ns
+* xtop.vbn                     up        all   shared               6 ns
+* xtop.xcmp1.d2                up        1     comparator.d2        5 ns
+* xtop.xcmp1.x                 dn        1     comparator.x         5 ns
+* xtop.xcmp1.y                 up        1     comparator.y         5 ns
+* raw1                         dn        1     raw                  5 ns
+* xtop.xthr.s1b_1              up        1     thr_string.s1b_      5 ns
+* xtop.out1                    dn        1     out                  6 ns
+* xtop.xthr.s0b_1              dn        1     thr_string.s0b_      5 ns
+* xtop.xthr.s1b_1              dn        1     thr_string.s1b_      10 ns
+* xtop.xthr.p11_1              dn        1     thr_string.p11_      13 ns
+* xtop.xthr.p11_1              up        1     thr_string.p11_      10 ns
+* xtop.xthr.p13_1              dn        1     thr_string.p13_      5 ns
+* xtop.xthr.p13_1              up        1     thr_string.p13_      5 ns
+IHIT_S_ICMP_UP 0 xtop.icmp EXP(0 {q_hit/180p} 70n 20p 70n 200p)
+IHIT_S_VBN_UP 0 xtop.vbn EXP(0 {q_hit/180p} 75n 20p 75n 200p)
+IHIT_P1_CMP1_D2_UP 0 xtop.xcmp1.d2 EXP(0 {q_hit/180p} 81n 20p 81n 200p)
+IHIT_P1_CMP1_X_DN xtop.xcmp1.x 0 EXP(0 {q_hit/180p} 86n 20p 86n 200p)
+IHIT_P1_CMP1_Y_UP 0 xtop.xcmp1.y EXP(0 {q_hit/180p} 91n 20p 91n 200p)
+IHIT_P1_RAW1_DN raw1 0 EXP(0 {q_hit/180p} 96n 20p 96n 200p)
+IHIT_P1_THR_S1B_1_UP 0 xtop.xthr.s1b_1 EXP(0 {q_hit/180p} 101n 20p 101n 200p)
+IHIT_P1_OUT1_DN xtop.out1 0 EXP(0 {q_hit/180p} 106n 20p 106n 200p)
+IHIT_P1_THR_S0B_1_DN xtop.xthr.s0b_1 0 EXP(0 {q_hit/180p} 112n 20p 112n 200p)
+IHIT_P1_THR_S1B_1_DN xtop.xthr.s1b_1 0 EXP(0 {q_hit/180p} 117n 20p 117n 200p)
+IHIT_P1_THR_P11_1_DN xtop.xthr.p11_1 0 EXP(0 {q_hit/180p} 127n 20p 127n 200p)
+IHIT_P1_THR_P11_1_UP 0 xtop.xthr.p11_1 EXP(0 {q_hit/180p} 140n 20p 140n 200p)
+IHIT_P1_THR_P13_1_DN xtop.xthr.p13_1 0 EXP(0 {q_hit/180p} 150n 20p 150n 200p)
+IHIT_P1_THR_P13_1_UP 0 xtop.xthr.p13_1 EXP(0 {q_hit/180p} 155n 20p 155n 200p)
+.tran 20p 175n 0 20p
 
 * ---- measured nodes, into wave.dat
-.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xcmp3.d2) v(xtop.xcmp2.x) v(xtop.xcmp1.z) v(xtop.xthr.na_3) v(xtop.xthr.p10_2) v(xtop.xthr.p13_1) v(xtop.xthr.s0b_3) v(ibias) v(xtop.vbn) @ihit_p3_cmp3_d2_dn[current] @ihit_p2_cmp2_x_dn[current] @ihit_p1_cmp1_z_up[current] @ihit_p3_thr_na_3_dn[current] @ihit_p2_thr_p10_2_up[current] @ihit_p1_thr_p13_1_dn[current] @ihit_p3_thr_s0b_3_up[current] @ihit_p2_vtap2_dn[current] @ihit_s_ibias_dn[current] @ihit_s_vbn_dn[current]
+.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.icmp) v(xtop.vbn) v(xtop.xcmp1.d2) v(xtop.xcmp1.x) v(xtop.xcmp1.y) v(xtop.xthr.s1b_1) v(xtop.xthr.s0b_1) v(xtop.xthr.p11_1) v(xtop.xthr.p13_1) @ihit_s_icmp_up[current] @ihit_s_vbn_up[current] @ihit_p1_cmp1_d2_up[current] @ihit_p1_cmp1_x_dn[current] @ihit_p1_cmp1_y_up[current] @ihit_p1_raw1_dn[current] @ihit_p1_thr_s1b_1_up[current] @ihit_p1_out1_dn[current] @ihit_p1_thr_s0b_1_dn[current] @ihit_p1_thr_s1b_1_dn[current] @ihit_p1_thr_p11_1_dn[current] @ihit_p1_thr_p11_1_up[current] @ihit_p1_thr_p13_1_dn[current] @ihit_p1_thr_p13_1_up[current]
 .control
 run
 let flag = v(flag)
@@ -48,48 +57,60 @@ let vtap3 = v(xtop.vtap3)
 let out1 = v(xtop.out1)
 let out2 = v(xtop.out2)
 let out3 = v(xtop.out3)
-let v_cmp3_d2 = v(xtop.xcmp3.d2)
-let v_cmp2_x = v(xtop.xcmp2.x)
-let v_cmp1_z = v(xtop.xcmp1.z)
-let v_thr_na_3 = v(xtop.xthr.na_3)
-let v_thr_p10_2 = v(xtop.xthr.p10_2)
-let v_thr_p13_1 = v(xtop.xthr.p13_1)
-let v_thr_s0b_3 = v(xtop.xthr.s0b_3)
-let v_ibias = v(ibias)
+let v_icmp = v(xtop.icmp)
 let v_vbn = v(xtop.vbn)
+let v_cmp1_d2 = v(xtop.xcmp1.d2)
+let v_cmp1_x = v(xtop.xcmp1.x)
+let v_cmp1_y = v(xtop.xcmp1.y)
+let v_thr_s1b_1 = v(xtop.xthr.s1b_1)
+let v_thr_s0b_1 = v(xtop.xthr.s0b_1)
+let v_thr_p11_1 = v(xtop.xthr.p11_1)
+let v_thr_p13_1 = v(xtop.xthr.p13_1)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_cmp3_d2 v_cmp2_x v_cmp1_z v_thr_na_3 v_thr_p10_2 v_thr_p13_1 v_thr_s0b_3 v_ibias v_vbn
+wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_icmp v_vbn v_cmp1_d2 v_cmp1_x v_cmp1_y v_thr_s1b_1 v_thr_s0b_1 v_thr_p11_1 v_thr_p13_1
 
 * ---- charge of each hit, 0.3 pC
-meas tran q_hit1 integ @ihit_p3_cmp3_d2_dn[current] from=39n to=60n
+meas tran q_hit1 integ @ihit_s_icmp_up[current] from=69n to=75n
 let q_hit_pc = q_hit1*1e12
 print q_hit_pc
-meas tran q_hit2 integ @ihit_p2_cmp2_x_dn[current] from=64n to=85n
+meas tran q_hit2 integ @ihit_s_vbn_up[current] from=74n to=81n
 let q_hit_pc = q_hit2*1e12
 print q_hit_pc
-meas tran q_hit3 integ @ihit_p1_cmp1_z_up[current] from=89n to=110n
+meas tran q_hit3 integ @ihit_p1_cmp1_d2_up[current] from=80n to=86n
 let q_hit_pc = q_hit3*1e12
 print q_hit_pc
-meas tran q_hit4 integ @ihit_p3_thr_na_3_dn[current] from=114n to=135n
+meas tran q_hit4 integ @ihit_p1_cmp1_x_dn[current] from=85n to=91n
 let q_hit_pc = q_hit4*1e12
 print q_hit_pc
-meas tran q_hit5 integ @ihit_p2_thr_p10_2_up[current] from=139n to=160n
+meas tran q_hit5 integ @ihit_p1_cmp1_y_up[current] from=90n to=96n
 let q_hit_pc = q_hit5*1e12
 print q_hit_pc
-meas tran q_hit6 integ @ihit_p1_thr_p13_1_dn[current] from=164n to=185n
+meas tran q_hit6 integ @ihit_p1_raw1_dn[current] from=95n to=101n
 let q_hit_pc = q_hit6*1e12
 print q_hit_pc
-meas tran q_hit7 integ @ihit_p3_thr_s0b_3_up[current] from=189n to=210n
+meas tran q_hit7 integ @ihit_p1_thr_s1b_1_up[current] from=100n to=106n
 let q_hit_pc = q_hit7*1e12
 print q_hit_pc
-meas tran q_hit8 integ @ihit_p2_vtap2_dn[current] from=214n to=235n
+meas tran q_hit8 integ @ihit_p1_out1_dn[current] from=105n to=112n
 let q_hit_pc = q_hit8*1e12
 print q_hit_pc
-meas tran q_hit9 integ @ihit_s_ibias_dn[current] from=239n to=260n
+meas tran q_hit9 integ @ihit_p1_thr_s0b_1_dn[current] from=111n to=117n
 let q_hit_pc = q_hit9*1e12
 print q_hit_pc
-meas tran q_hit10 integ @ihit_s_vbn_dn[current] from=264n to=285n
+meas tran q_hit10 integ @ihit_p1_thr_s1b_1_dn[current] from=116n to=127n
 let q_hit_pc = q_hit10*1e12
+print q_hit_pc
+meas tran q_hit11 integ @ihit_p1_thr_p11_1_dn[current] from=126n to=140n
+let q_hit_pc = q_hit11*1e12
+print q_hit_pc
+meas tran q_hit12 integ @ihit_p1_thr_p11_1_up[current] from=139n to=150n
+let q_hit_pc = q_hit12*1e12
+print q_hit_pc
+meas tran q_hit13 integ @ihit_p1_thr_p13_1_dn[current] from=149n to=155n
+let q_hit_pc = q_hit13*1e12
+print q_hit_pc
+meas tran q_hit14 integ @ihit_p1_thr_p13_1_up[current] from=154n to=160n
+let q_hit_pc = q_hit14*1e12
 print q_hit_pc
 .endc

@@ -3,39 +3,50 @@ strike_map2: 0.3 pC on junction nets one at a time under the tone, then a 30 mV 
 * strike_map2.sp  strike map, deck 2 of 5
 * ============================================================================
 * Written by tools/strike_map.py gen from ip/*.spice; run it again after a netlist
-* changes. A shared net may raise no vote; a net of one path may raise that path's
-* raw flag only.
+* changes. Each hit's window is its measured recovery (the table in the tool).
+* A shared net may raise no vote and no raw flag; a net of one path may raise that
+* path's raw flag only.
 .include lerset_front.inc
 * in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
-.param a_strike=30m t_strike=290n q_hit=0.3p
+.param a_strike=30m t_strike=158n q_hit=0.3p
 
-* ---- hits, one every 25 ns
-* net                          polarity  path  kind
-* xtop.xcmp1.d2                up        1     comparator.d2
-* xtop.xcmp3.x                 up        3     comparator.x
-* xtop.xdet.b2                 up        2     det_core.b
-* xtop.xthr.na_1               up        1     thr_string.na_
-* xtop.xthr.p11_3              dn        3     thr_string.p11_
-* xtop.xthr.p13_2              up        2     thr_string.p13_
-* xtop.xthr.s1_1               dn        1     thr_string.s1_
-* xtop.vtap3                   up        3     vtap
-* ibias                        up        all   shared
-* xtop.vbn                     up        all   shared
-IHIT_P1_CMP1_D2_UP 0 xtop.xcmp1.d2 EXP(0 {q_hit/180p} 40n 20p 40n 200p)
-IHIT_P3_CMP3_X_UP 0 xtop.xcmp3.x EXP(0 {q_hit/180p} 65n 20p 65n 200p)
-IHIT_P2_DET_B2_UP 0 xtop.xdet.b2 EXP(0 {q_hit/180p} 90n 20p 90n 200p)
-IHIT_P1_THR_NA_1_UP 0 xtop.xthr.na_1 EXP(0 {q_hit/180p} 115n 20p 115n 200p)
-IHIT_P3_THR_P11_3_DN xtop.xthr.p11_3 0 EXP(0 {q_hit/180p} 140n 20p 140n 200p)
-IHIT_P2_THR_P13_2_UP 0 xtop.xthr.p13_2 EXP(0 {q_hit/180p} 165n 20p 165n 200p)
-IHIT_P1_THR_S1_1_DN xtop.xthr.s1_1 0 EXP(0 {q_hit/180p} 190n 20p 190n 200p)
-IHIT_P3_VTAP3_UP 0 xtop.vtap3 EXP(0 {q_hit/180p} 215n 20p 215n 200p)
-IHIT_S_IBIAS_UP 0 ibias EXP(0 {q_hit/180p} 240n 20p 240n 200p)
-IHIT_S_VBN_UP 0 xtop.vbn EXP(0 {q_hit/180p} 265n 20p 265n 200p)
-.tran 20p 320n 0 20p
+* ---- hits, each in a window that its recovery needs
+* net                          polarity  path  kind                 window
+* xtop.icmp                    dn        all   shared               5 ns
+* xtop.vbn                     dn        all   shared               8 ns
+* xtop.xcmp2.d1                dn        2     comparator.d1        5 ns
+* xtop.xcmp2.g1                dn        2     comparator.g1        5 ns
+* xtop.xcmp2.x                 up        2     comparator.x         5 ns
+* xtop.xcmp2.z                 dn        2     comparator.z         5 ns
+* raw2                         up        2     raw                  5 ns
+* xtop.xthr.s1_2               dn        2     thr_string.s1_       5 ns
+* xtop.xthr.s0_2               dn        2     thr_string.s0_       10 ns
+* xtop.xthr.p10_2              dn        2     thr_string.p10_      5 ns
+* xtop.xthr.p10_2              up        2     thr_string.p10_      5 ns
+* xtop.xthr.na_2               dn        2     thr_string.na_       5 ns
+* xtop.xthr.na_2               up        2     thr_string.na_       10 ns
+* xtop.vtap2                   dn        2     vtap                 5 ns
+* xtop.xthr.nb_2               up        2     thr_string.nb_       5 ns
+IHIT_S_ICMP_DN xtop.icmp 0 EXP(0 {q_hit/180p} 70n 20p 70n 200p)
+IHIT_S_VBN_DN xtop.vbn 0 EXP(0 {q_hit/180p} 75n 20p 75n 200p)
+IHIT_P2_CMP2_D1_DN xtop.xcmp2.d1 0 EXP(0 {q_hit/180p} 83n 20p 83n 200p)
+IHIT_P2_CMP2_G1_DN xtop.xcmp2.g1 0 EXP(0 {q_hit/180p} 88n 20p 88n 200p)
+IHIT_P2_CMP2_X_UP 0 xtop.xcmp2.x EXP(0 {q_hit/180p} 93n 20p 93n 200p)
+IHIT_P2_CMP2_Z_DN xtop.xcmp2.z 0 EXP(0 {q_hit/180p} 98n 20p 98n 200p)
+IHIT_P2_RAW2_UP 0 raw2 EXP(0 {q_hit/180p} 103n 20p 103n 200p)
+IHIT_P2_THR_S1_2_DN xtop.xthr.s1_2 0 EXP(0 {q_hit/180p} 108n 20p 108n 200p)
+IHIT_P2_THR_S0_2_DN xtop.xthr.s0_2 0 EXP(0 {q_hit/180p} 113n 20p 113n 200p)
+IHIT_P2_THR_P10_2_DN xtop.xthr.p10_2 0 EXP(0 {q_hit/180p} 123n 20p 123n 200p)
+IHIT_P2_THR_P10_2_UP 0 xtop.xthr.p10_2 EXP(0 {q_hit/180p} 128n 20p 128n 200p)
+IHIT_P2_THR_NA_2_DN xtop.xthr.na_2 0 EXP(0 {q_hit/180p} 133n 20p 133n 200p)
+IHIT_P2_THR_NA_2_UP 0 xtop.xthr.na_2 EXP(0 {q_hit/180p} 138n 20p 138n 200p)
+IHIT_P2_VTAP2_DN xtop.vtap2 0 EXP(0 {q_hit/180p} 148n 20p 148n 200p)
+IHIT_P2_THR_NB_2_UP 0 xtop.xthr.nb_2 EXP(0 {q_hit/180p} 153n 20p 153n 200p)
+.tran 20p 173n 0 20p
 
 * ---- measured nodes, into wave.dat
-.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.xcmp1.d2) v(xtop.xcmp3.x) v(xtop.xdet.b2) v(xtop.xthr.na_1) v(xtop.xthr.p11_3) v(xtop.xthr.p13_2) v(xtop.xthr.s1_1) v(ibias) v(xtop.vbn) @ihit_p1_cmp1_d2_up[current] @ihit_p3_cmp3_x_up[current] @ihit_p2_det_b2_up[current] @ihit_p1_thr_na_1_up[current] @ihit_p3_thr_p11_3_dn[current] @ihit_p2_thr_p13_2_up[current] @ihit_p1_thr_s1_1_dn[current] @ihit_p3_vtap3_up[current] @ihit_s_ibias_up[current] @ihit_s_vbn_up[current]
+.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.icmp) v(xtop.vbn) v(xtop.xcmp2.d1) v(xtop.xcmp2.g1) v(xtop.xcmp2.x) v(xtop.xcmp2.z) v(xtop.xthr.s1_2) v(xtop.xthr.s0_2) v(xtop.xthr.p10_2) v(xtop.xthr.na_2) v(xtop.xthr.nb_2) @ihit_s_icmp_dn[current] @ihit_s_vbn_dn[current] @ihit_p2_cmp2_d1_dn[current] @ihit_p2_cmp2_g1_dn[current] @ihit_p2_cmp2_x_up[current] @ihit_p2_cmp2_z_dn[current] @ihit_p2_raw2_up[current] @ihit_p2_thr_s1_2_dn[current] @ihit_p2_thr_s0_2_dn[current] @ihit_p2_thr_p10_2_dn[current] @ihit_p2_thr_p10_2_up[current] @ihit_p2_thr_na_2_dn[current] @ihit_p2_thr_na_2_up[current] @ihit_p2_vtap2_dn[current] @ihit_p2_thr_nb_2_up[current]
 .control
 run
 let flag = v(flag)
@@ -48,48 +59,65 @@ let vtap3 = v(xtop.vtap3)
 let out1 = v(xtop.out1)
 let out2 = v(xtop.out2)
 let out3 = v(xtop.out3)
-let v_cmp1_d2 = v(xtop.xcmp1.d2)
-let v_cmp3_x = v(xtop.xcmp3.x)
-let v_det_b2 = v(xtop.xdet.b2)
-let v_thr_na_1 = v(xtop.xthr.na_1)
-let v_thr_p11_3 = v(xtop.xthr.p11_3)
-let v_thr_p13_2 = v(xtop.xthr.p13_2)
-let v_thr_s1_1 = v(xtop.xthr.s1_1)
-let v_ibias = v(ibias)
+let v_icmp = v(xtop.icmp)
 let v_vbn = v(xtop.vbn)
+let v_cmp2_d1 = v(xtop.xcmp2.d1)
+let v_cmp2_g1 = v(xtop.xcmp2.g1)
+let v_cmp2_x = v(xtop.xcmp2.x)
+let v_cmp2_z = v(xtop.xcmp2.z)
+let v_thr_s1_2 = v(xtop.xthr.s1_2)
+let v_thr_s0_2 = v(xtop.xthr.s0_2)
+let v_thr_p10_2 = v(xtop.xthr.p10_2)
+let v_thr_na_2 = v(xtop.xthr.na_2)
+let v_thr_nb_2 = v(xtop.xthr.nb_2)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_cmp1_d2 v_cmp3_x v_det_b2 v_thr_na_1 v_thr_p11_3 v_thr_p13_2 v_thr_s1_1 v_ibias v_vbn
+wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_icmp v_vbn v_cmp2_d1 v_cmp2_g1 v_cmp2_x v_cmp2_z v_thr_s1_2 v_thr_s0_2 v_thr_p10_2 v_thr_na_2 v_thr_nb_2
 
 * ---- charge of each hit, 0.3 pC
-meas tran q_hit1 integ @ihit_p1_cmp1_d2_up[current] from=39n to=60n
+meas tran q_hit1 integ @ihit_s_icmp_dn[current] from=69n to=75n
 let q_hit_pc = q_hit1*1e12
 print q_hit_pc
-meas tran q_hit2 integ @ihit_p3_cmp3_x_up[current] from=64n to=85n
+meas tran q_hit2 integ @ihit_s_vbn_dn[current] from=74n to=83n
 let q_hit_pc = q_hit2*1e12
 print q_hit_pc
-meas tran q_hit3 integ @ihit_p2_det_b2_up[current] from=89n to=110n
+meas tran q_hit3 integ @ihit_p2_cmp2_d1_dn[current] from=82n to=88n
 let q_hit_pc = q_hit3*1e12
 print q_hit_pc
-meas tran q_hit4 integ @ihit_p1_thr_na_1_up[current] from=114n to=135n
+meas tran q_hit4 integ @ihit_p2_cmp2_g1_dn[current] from=87n to=93n
 let q_hit_pc = q_hit4*1e12
 print q_hit_pc
-meas tran q_hit5 integ @ihit_p3_thr_p11_3_dn[current] from=139n to=160n
+meas tran q_hit5 integ @ihit_p2_cmp2_x_up[current] from=92n to=98n
 let q_hit_pc = q_hit5*1e12
 print q_hit_pc
-meas tran q_hit6 integ @ihit_p2_thr_p13_2_up[current] from=164n to=185n
+meas tran q_hit6 integ @ihit_p2_cmp2_z_dn[current] from=97n to=103n
 let q_hit_pc = q_hit6*1e12
 print q_hit_pc
-meas tran q_hit7 integ @ihit_p1_thr_s1_1_dn[current] from=189n to=210n
+meas tran q_hit7 integ @ihit_p2_raw2_up[current] from=102n to=108n
 let q_hit_pc = q_hit7*1e12
 print q_hit_pc
-meas tran q_hit8 integ @ihit_p3_vtap3_up[current] from=214n to=235n
+meas tran q_hit8 integ @ihit_p2_thr_s1_2_dn[current] from=107n to=113n
 let q_hit_pc = q_hit8*1e12
 print q_hit_pc
-meas tran q_hit9 integ @ihit_s_ibias_up[current] from=239n to=260n
+meas tran q_hit9 integ @ihit_p2_thr_s0_2_dn[current] from=112n to=123n
 let q_hit_pc = q_hit9*1e12
 print q_hit_pc
-meas tran q_hit10 integ @ihit_s_vbn_up[current] from=264n to=285n
+meas tran q_hit10 integ @ihit_p2_thr_p10_2_dn[current] from=122n to=128n
 let q_hit_pc = q_hit10*1e12
+print q_hit_pc
+meas tran q_hit11 integ @ihit_p2_thr_p10_2_up[current] from=127n to=133n
+let q_hit_pc = q_hit11*1e12
+print q_hit_pc
+meas tran q_hit12 integ @ihit_p2_thr_na_2_dn[current] from=132n to=138n
+let q_hit_pc = q_hit12*1e12
+print q_hit_pc
+meas tran q_hit13 integ @ihit_p2_thr_na_2_up[current] from=137n to=148n
+let q_hit_pc = q_hit13*1e12
+print q_hit_pc
+meas tran q_hit14 integ @ihit_p2_vtap2_dn[current] from=147n to=153n
+let q_hit_pc = q_hit14*1e12
+print q_hit_pc
+meas tran q_hit15 integ @ihit_p2_thr_nb_2_up[current] from=152n to=158n
+let q_hit_pc = q_hit15*1e12
 print q_hit_pc
 .endc

@@ -65,15 +65,128 @@ def test_shared_and_per_path():
     assert (nets["raw3"].path, nets["raw3"].kind) == (3, "raw")
 
 
-def test_plan_hits_every_shared_polarity_and_each_kind_once():
-    nets = list(case_nets().values())
-    hits = sm.plan(nets)
-    shared, kinds = sm.required(nets)
+def test_collector_base_pairs():
+    _, pairs = sm.read_circuit(str(CASE / "ip"), str(CASE / "front.inc"),
+                               sm.kit_cells(str(CASE / "kit.spice")))
+    got = {(p.collector, p.base): (p.path, p.kind) for p in pairs}
+    assert got == {("ibias", "xtop.xdet.bq"): (0, ""),
+                   ("xtop.vref", "xtop.xdet.be"): (0, ""),
+                   ("xtop.out1", "xtop.xdet.b1"): (1, "out:det_core.b"),
+                   ("xtop.out2", "xtop.xdet.b2"): (2, "out:det_core.b"),
+                   ("xtop.out3", "xtop.xdet.b3"): (3, "out:det_core.b")}
+
+
+def case_circuit():
+    return sm.read_circuit(str(CASE / "ip"), str(CASE / "front.inc"),
+                           sm.kit_cells(str(CASE / "kit.spice")))
+
+
+def test_all_hits_cover_every_shared_polarity_and_each_kind_once():
+    nets, pairs = case_circuit()
+    hits = sm.all_hits(nets, pairs)
+    shared, kinds = sm.required(nets, pairs)
     assert {(h.node, h.pol) for h in hits if not h.path} == shared
-    by_node = {n.node: n for n in nets}
-    got = [(by_node[h.node].kind, h.pol) for h in hits if h.path]
+    got = [(h.kind, h.pol) for h in hits if h.path]
     assert sorted(got) == sorted(kinds)
     assert {h.path for h in hits if h.path} == {1, 2, 3}
+    bc = [h for h in hits if h.pol == "bc" and not h.path]
+    assert {(h.node, h.base) for h in bc} == {("ibias", "xtop.xdet.bq"), ("xtop.vref", "xtop.xdet.be")}
+
+
+def test_map_leaves_base_and_reference_hits_to_their_benches(monkeypatch):
+    nets, pairs = case_circuit()
+    monkeypatch.setattr(sm, "REF_NET", "xtop.xdet.be")
+    hits = sm.map_hits(nets, pairs)
+    assert not [h for h in hits if h.kind in ("det_core.b", "out:det_core.b")]
+    assert ("xtop.xdet.be", "up") not in {(h.node, h.pol) for h in hits}
+    # the reference unit's bc hit stays in the map
+    assert ("xtop.vref", "bc") in {(h.node, h.pol) for h in hits}
+
+
+def test_special_nets_must_exist(monkeypatch):
+    nets, pairs = case_circuit()
+    monkeypatch.setattr(sm, "REF_NET", "xtop.xdet.nowhere")
+    with pytest.raises(sm.MapError, match="REF_NET"):
+        sm.map_hits(nets, pairs)
+    monkeypatch.setattr(sm, "REF_NET", "xtop.xdet.be")
+    monkeypatch.setattr(sm, "INPUT_KIND", "det_core.q")
+    with pytest.raises(sm.MapError, match="INPUT_KIND"):
+        sm.map_hits(nets, pairs)
+
+
+# ---------------------------------------------------------------- planning
+
+def tap_hit(kind, pol, path=1):
+    alts = {k: (f"xtop.{kind}{k}", "") for k in (1, 2, 3)}
+    return sm.Hit(alts[path][0], pol, path, kind, alts=alts)
+
+
+TABLE = {"a_up": (5, 5, -50), "a_dn": (5, 5, 48), "b_up": (5, 5, -30), "b_dn": (6, 5, 31),
+         "c_up": (5, 5, -40), "q_dn": (5, 5, 0), "r_up": (8, 5, 1),
+         "ibias_up": (150, 150, 0), "sbot_dn": (120, 5, 0), "vbn_up": (6, 6, 0)}
+
+
+def rec(h):
+    return sm.recovery(h, TABLE)
+
+
+def planned():
+    hits = [tap_hit(k, p, path) for k, p, path in [("a", "up", 1), ("a", "dn", 2), ("b", "up", 3),
+                                                    ("b", "dn", 1), ("c", "up", 2), ("q", "dn", 3),
+                                                    ("r", "up", 1)]]
+    hits += [sm.Hit("ibias", "up"), sm.Hit("xtop.sbot", "dn"), sm.Hit("xtop.vbn", "up")]
+    return hits, sm.plan(hits, rec)
+
+
+def test_plan_deck_shapes():
+    hits, decks = planned()
+    assert sorted(h.key for d in decks for h in d) == sorted(h.key for h in hits)
+    for d in decks:
+        paths = [h.path for h in d]
+        # shared hits first, then hits on one path only
+        first_path = next((i for i, k in enumerate(paths) if k), len(paths))
+        assert all(k == 0 for k in paths[:first_path])
+        assert len(set(paths[first_path:])) <= 1 and 0 not in paths[first_path:]
+    # sbot saves more than a deck's overhead by clearing only, so it closes a deck of shared hits
+    sbot = [d for d in decks if any(h.node == "xtop.sbot" for h in d)]
+    assert len(sbot) == 1 and sbot[0][-1].node == "xtop.sbot" and all(not h.path for h in sbot[0])
+
+
+def test_plan_keeps_the_own_offsets_small():
+    _, decks = planned()
+    # three up pushes meet two down pushes: one up push is left over and closes a deck
+    lasts = [d[-1] for d in decks if d[-1].path]
+    assert "b_up" in {h.key for h in lasts}
+    for d in decks:
+        total = 0
+        for h in d[:-1]:
+            total += rec(h)[2]
+            assert abs(total) <= 50, [x.key for x in d]
+
+
+def test_plan_puts_each_deck_on_its_path_nodes():
+    _, decks = planned()
+    for d in decks:
+        for h in d:
+            if h.path:
+                assert h.node == f"xtop.{h.kind}{h.path}"
+
+
+def test_place_gives_windows_and_the_last_only_clears():
+    hits, decks = planned()
+    deck = next(d for d in decks if d[-1].node == "xtop.sbot")
+    t_strike = sm.place(deck, rec)
+    assert deck[0].t == pytest.approx(sm.T_FIRST)
+    for a, b in zip(deck, deck[1:]):
+        assert b.t - a.t == pytest.approx(rec(a)[0], abs=1e-10)
+    assert t_strike - deck[-1].t == pytest.approx(5e-9, abs=1e-10)
+    assert sm.deck_length(deck, rec) == pytest.approx(t_strike + sm.T_LIVE, abs=1e-10)
+
+
+def test_unknown_key_gets_the_default_window():
+    h = sm.Hit("xtop.nowhere", "up")
+    assert sm.recovery(h, {}) == (sm.DEFAULT_WINDOW[0] * NS, sm.DEFAULT_WINDOW[1] * NS, 0.0)
+    assert sm.recovery(h, {}, uniform=80e-9) == (80e-9, 80e-9, 0.0)
 
 
 def test_unknown_device_fails(tmp_path):
@@ -100,9 +213,9 @@ def test_missing_block_fails(tmp_path):
 
 # ---------------------------------------------------------------- the map against the netlists
 
-def map_decks():
-    decks = sorted(glob.glob(str(ROOT / "benches" / "strike_map[0-9]*.sp")))
-    assert decks, "no benches/strike_map*.sp: run python3 tools/strike_map.py gen"
+def map_decks(pattern="strike_map[0-9]*.sp"):
+    decks = sorted(glob.glob(str(ROOT / "benches" / pattern)))
+    assert decks, f"no benches/{pattern}: run python3 tools/strike_map.py gen"
     return decks
 
 
@@ -110,39 +223,96 @@ def map_hits():
     return [h for d in map_decks() for h in sm.deck_hits(Path(d).read_text())]
 
 
+_CURRENT = re.compile(r"i\w*\s+(\S+)\s+(\S+)\s+exp\(")
+
+
+def bench_hits(name):
+    """(node, pol) of the hit currents of a hand-written bench: up, dn, or bc by collector."""
+    found = set()
+    for line in sm.spice_lines((ROOT / "benches" / f"{name}.sp").read_text()):
+        m = _CURRENT.match(line)
+        if m:
+            plus, minus = m.groups()
+            found.add((minus, "up") if plus == "0" else (plus, "dn") if minus == "0" else (plus, "bc"))
+    assert found, f"benches/{name}.sp has no hit current"
+    return found
+
+
 def test_map_covers_every_junction_net():
-    """The netlists as they are now: every shared net with each polarity, each per-path kind
-    with each polarity. After a netlist change, python3 tools/strike_map.py gen."""
-    nets = sm.circuit_nets()
-    shared, kinds = sm.required(nets)
-    hits = map_hits()
+    """The netlists as they are now: every shared net with each polarity and each bc pair,
+    each per-path kind with each polarity, in the map decks, base_hit (one path's bases) and
+    ref_hit (the reference bases). After a netlist change, python3 tools/strike_map.py gen."""
+    nets, pairs = sm.read_circuit()
+    shared, kinds = sm.required(nets, pairs)
     by_node = {n.node: n for n in nets}
-    missing = shared - {(h.node, h.pol) for h in hits if not h.path}
+    pair_kind = {p.collector: p.kind for p in pairs if not p.shared}
+    hits = {(h.node, h.pol) for h in map_hits()}
+    hits |= bench_hits("base_hit") | bench_hits("ref_hit")
+    missing = shared - hits
     assert not missing, f"shared nets not hit: {sorted(missing)}"
-    have = {(by_node[h.node].kind, h.pol) for h in hits if h.node in by_node and h.path}
+
+    def kind(node, pol):
+        return pair_kind.get(node) if pol == "bc" else by_node[node].kind
+
+    have = {(kind(n, p), p) for n, p in hits if n in by_node and by_node[n].path or
+            (p == "bc" and n in pair_kind)}
     missing = kinds - have
     assert not missing, f"per-path kinds not hit: {sorted(missing)}"
+
+
+def test_base_and_reference_benches_hit_what_the_map_leaves_out():
+    nets, pairs = sm.read_circuit()
+    base = bench_hits("base_hit")
+    kinds = {n.node: n.kind for n in nets}
+    assert {kinds[n] for n, p in base if p == "up"} == {sm.INPUT_KIND}
+    bc = [(n, p) for n, p in base if p == "bc"]
+    assert len(bc) == 1 and any(q.collector == bc[0][0] and sm.input_event(q.kind) for q in pairs)
+    assert bench_hits("ref_hit") == {(sm.REF_NET, "up")}
+    assert not [h for h in map_hits() if sm.input_event(h) or h.node == sm.REF_NET]
 
 
 def test_map_hits_are_current():
     nets = {n.node: n for n in sm.circuit_nets()}
     for h in map_hits():
+        if h.pol == "bc":
+            continue
         assert h.node in nets, f"{h.node} is no junction net now"
         assert h.pol in nets[h.node].pols, f"{h.node} has no {h.pol} junction now"
         assert h.path == nets[h.node].path, f"{h.node}: deck says path {h.path}"
 
 
-def test_map_decks_are_short_and_signed_off():
+def test_map_decks_as_generated():
+    """The committed decks are what gen writes from the netlists and the table now."""
+    nets, pairs = sm.read_circuit()
+    import tempfile
+    with tempfile.TemporaryDirectory() as out:
+        written, _ = sm.generate(out, nets, pairs)
+        for path in written:
+            name = Path(path).name
+            assert (ROOT / "benches" / name).read_text() == Path(path).read_text(), \
+                f"benches/{name} is stale: run python3 tools/strike_map.py gen"
+
+
+def test_map_decks_are_signed_off():
     config = tomllib.loads((ROOT / "signoff" / "lerset.toml").read_text())
     benches = {b["name"]: b for b in config["bench"]}
-    rows = {(r["figure"], r.get("max"), r.get("min")) for r in config["spec"]}
-    for deck in map_decks():
+    rows = {}
+    for r in config["spec"]:
+        rows.setdefault(r["figure"], []).append(r)
+    for deck in map_decks() + map_decks("strike_map_mc[0-9]*.sp"):
         name = Path(deck).stem
-        assert len(sm.deck_hits(Path(deck).read_text())) <= sm.HITS_A_DECK
         assert benches[name]["deck"] == f"benches/{name}.sp"
         assert f"--deck benches/{name}.sp" in benches[name]["post"]
-        assert (f"{name}.votes", 0, None) in rows
-        assert (f"{name}.late_flag_frac", None, 0.8) in rows
+        want = {"votes": ("max", 0), "unsettled": ("max", 0), "raw_frac": ("max", 0.2),
+                "late_flag_frac": ("min", 0.8)}
+        for figure, (side, limit) in want.items():
+            found = rows.get(f"{name}.{figure}")
+            assert found, f"no row on {name}.{figure}"
+            assert found[0].get(side) == limit
+            if "_mc" in name:
+                assert found[0].get("samples") == 10 and found[0].get("corners") == ["fast_cold"]
+            else:
+                assert "samples" not in found[0] and "corners" not in found[0]
 
 
 def test_q_deck_holds_every_map_hit():
@@ -171,12 +341,22 @@ def test_deck_hits_read():
     assert sm.deck_param(DECK, "t_strike") == pytest.approx(115e-9)
 
 
+def test_bc_hit_read_and_written():
+    hit = sm.Hit("xtop.icmp", "bc", base="ibias", t=40e-9)
+    line = sm.source_line(hit, "q_hit/180p")
+    assert line.startswith("IHIT_S_ICMP_IBIAS_BC xtop.icmp ibias EXP(")
+    got = sm.deck_hits(DECK.replace(DECK.splitlines()[3], line))[0]
+    assert (got.node, got.base, got.pol, got.path) == ("xtop.icmp", "ibias", "bc", 0)
+
+
 @pytest.mark.parametrize("bad, why", [
     ("IHIT_S_DET_BQ_UP xtop.xdet.bq 0 EXP(0 {q_hit/180p} 40n 20p 40n 200p)", "pushes the node dn"),
     ("IHIT_S_DET_BQ_UP 0 xtop.xdet.bq EXP(0 {q_hit/180p} 40n 200p 40n 20p)", "20p"),
     ("IHIT_S_DET_BQ_UP 0 xtop.xdet.bq EXP(0 {q_hit/18p} 40n 20p 40n 200p)", "amplitude"),
     ("IHIT_S_DET_BR_UP 0 xtop.xdet.bq EXP(0 {q_hit/180p} 40n 20p 40n 200p)", "does not match"),
     ("IHIT_S_DET_BQ_UP 0 xtop.xdet.bq PULSE(0 1m 40n 20p 200p 1n 2n)", "not understood"),
+    ("IHIT_S_ICMP_IBIAS_BC ibias xtop.icmp EXP(0 {q_hit/180p} 40n 20p 40n 200p)", "does not match"),
+    ("IHIT_S_ICMP_BC xtop.icmp 0 EXP(0 {q_hit/180p} 40n 20p 40n 200p)", "not to ground"),
 ])
 def test_bad_hit_source_fails(bad, why):
     with pytest.raises(sm.MapError, match=why):
@@ -203,27 +383,32 @@ def write_waves(path, cols):
 
 
 T = np.arange(0, 145e-9, 0.05e-9)
+PERIOD = 1 / sm.F0
 
 
 def known_waves(swap_margins=False):
-    """Hit 1 (40 ns): nothing votes, bq rises 50 mV, margins 10 mV. Hit 2 (65 ns): raw1 and
-    raw2 and the vote rise, ibias falls 30 mV, the middle margin -5 mV. Hit 3 (90 ns, path 2):
-    raw2 and raw3 rise to 0.5 and 0.3 of vdd. Live strike at 115 ns: the vote rises."""
+    """Inputs out_k - vtap_k rest at 30 mV, with a 2 mV ripple at f0 that the period mean
+    takes out. Hit 1 (40 ns, shared): no flag, bq rises 50 mV, the inputs go to 10/12/6 mV
+    from 45 to 50 ns. Hit 2 (65 ns, shared): raw1, raw2 and the vote rise from 69 to 76 ns,
+    ibias falls 30 mV, the inputs go to -6/-5/30 mV from 68 to 74 ns. Hit 3 (90 ns, path 2):
+    vtap2 steps up 20 mV for good, raw2 and raw3 rise to 0.5 and 0.3 of vdd. Live strike at
+    115 ns: the vote rises."""
     flag = pulse(T, 70e-9, 75e-9) + pulse(T, 118e-9, 145e-9)
     raw1 = pulse(T, 69e-9, 76e-9) + pulse(T, 117e-9, 145e-9)
     raw2 = pulse(T, 69e-9, 76e-9) + pulse(T, 92e-9, 95e-9, 0.5 * VDD) + pulse(T, 117e-9, 145e-9)
     raw3 = pulse(T, 93e-9, 96e-9, 0.3 * VDD) + pulse(T, 117e-9, 145e-9)
+    ripple = 0.001 * np.sin(2 * np.pi * sm.F0 * T)
     vtap = np.full_like(T, 0.9)
+    vtap2 = vtap + pulse(T, 90.5e-9, 200e-9, 0.02)
     quiet, low = (0.010, 0.012, 0.006), (-0.006, -0.005, 0.030)
     first, second = (low, quiet) if swap_margins else (quiet, low)
-    outs = [0.93 + pulse(T, 45e-9, 50e-9, first[k] - 0.03) + pulse(T, 68e-9, 74e-9, second[k] - 0.03)
-            for k in range(3)]
+    outs = [0.93 + ripple + pulse(T, 45e-9, 50e-9, first[k] - 0.03)
+            + pulse(T, 68e-9, 74e-9, second[k] - 0.03) for k in range(3)]
     out1, out2, out3 = outs
     return {"flag": flag, "raw1": raw1, "raw2": raw2, "raw3": raw3,
-            "vtap1": vtap, "vtap2": vtap, "vtap3": vtap, "out1": out1, "out2": out2, "out3": out3,
+            "vtap1": vtap, "vtap2": vtap2, "vtap3": vtap, "out1": out1, "out2": out2, "out3": out3,
             "v_det_bq": 0.7 + pulse(T, 41e-9, 43e-9, 0.05),
-            "v_ibias": 0.7 - pulse(T, 66e-9, 67e-9, 0.03),
-            "v_vtap2": 0.9 + pulse(T, 90.5e-9, 91e-9, 0.02)}
+            "v_ibias": 0.7 - pulse(T, 66e-9, 67e-9, 0.03)}
 
 
 def meas(tmp_path, capsys, cols, deck=DECK):
@@ -239,22 +424,47 @@ def test_figures_known_answer(tmp_path, capsys):
     assert rc == 0
     assert f["hits"] == "3"
     assert f["votes"] == "1"
+    assert f["unsettled"] == "0"
+    assert float(f["rest_min_mv"]) == pytest.approx(30, abs=0.05)
     # the vote belongs to the second hit's window, not the first's or the third's
     assert float(f["det_bq_up_vote"]) == 0
     assert float(f["ibias_dn_vote"]) == pytest.approx(1.0)
     assert float(f["vtap2_up_vote"]) == 0
     assert float(f["ibias_dn_raw2"]) == pytest.approx(1.0)
     assert float(f["ibias_dn_raw3"]) == 0
-    # a per-path hit on path 2: its own raw2 is allowed, raw3 is foreign
+    # a shared hit's raw flags count, a path-2 hit's own raw2 does not, its raw3 does
+    assert float(f["raw_frac"]) == pytest.approx(1.0)
     assert float(f["vtap2_up_raw2"]) == pytest.approx(0.5)
-    assert float(f["foreign_raw_frac"]) == pytest.approx(0.3)
     # each struck node in its own direction
     assert float(f["det_bq_up_dv_mv"]) == pytest.approx(50, abs=0.01)
     assert float(f["ibias_dn_dv_mv"]) == pytest.approx(30, abs=0.01)
-    assert float(f["det_bq_up_margin_mv"]) == pytest.approx(10, abs=0.01)
-    assert float(f["ibias_dn_margin_mv"]) == pytest.approx(-5, abs=0.01)
-    assert float(f["vote_margin_mv"]) == pytest.approx(-5, abs=0.01)
+    assert float(f["vtap2_up_dv_mv"]) == pytest.approx(20, abs=0.01)
+    assert float(f["det_bq_up_margin_mv"]) == pytest.approx(9, abs=0.1)
+    assert float(f["ibias_dn_margin_mv"]) == pytest.approx(-6, abs=0.1)
+    assert float(f["vote_margin_mv"]) == pytest.approx(-6, abs=0.1)
     assert float(f["late_flag_frac"]) == pytest.approx(1.0)
+    # recoveries: inputs back at 50 ns (and one period of the mean), flags down at 76 ns
+    assert float(f["det_bq_up_settle_ns"]) == pytest.approx(10 + PERIOD / NS, abs=0.06)
+    assert float(f["det_bq_up_clear_ns"]) == pytest.approx(10 + PERIOD / NS, abs=0.06)
+    assert float(f["ibias_dn_settle_ns"]) == pytest.approx(11, abs=0.06)
+    # path 2's own step is not watched; raw3 (0.3 of vdd) is, up to 96 ns
+    assert float(f["vtap2_up_settle_ns"]) == pytest.approx(6, abs=0.06)
+    assert float(f["vtap2_up_own_mv"]) == pytest.approx(-20, abs=0.05)
+
+
+def test_clear_allows_the_safe_side(tmp_path, capsys):
+    cols = known_waves()
+    # after the first hit path 1 sits 3 mV on the safe side until 60 ns
+    cols["out1"] = cols["out1"] + pulse(T, 50e-9, 60e-9, 0.003)
+    _, f = meas(tmp_path, capsys, cols)
+    # the period mean leaves the 0.5 mV band once 1/6 of its period holds the 3 mV
+    tail = PERIOD / NS * (1 - 0.5 / 3)
+    assert float(f["det_bq_up_settle_ns"]) == pytest.approx(20 + tail, abs=0.06)
+    assert float(f["det_bq_up_clear_ns"]) == pytest.approx(10 + PERIOD / NS, abs=0.06)
+    # the same move toward trip holds clear as long as settle
+    cols["out1"] = cols["out1"] - pulse(T, 50e-9, 60e-9, 0.006)
+    _, f = meas(tmp_path, capsys, cols)
+    assert float(f["det_bq_up_clear_ns"]) == pytest.approx(20 + tail, abs=0.06)
 
 
 def test_slow_recovery_shows_as_unsettled(tmp_path, capsys):
@@ -264,8 +474,38 @@ def test_slow_recovery_shows_as_unsettled(tmp_path, capsys):
     _, f = meas(tmp_path, capsys, cols)
     assert f["votes"] == "2"
     assert f["unsettled"] == "1"
-    assert float(f["tail_frac"]) == pytest.approx(1.0)
+    assert f["ibias_dn_settle_ns"] == "failed"
     assert float(f["vtap2_up_vote"]) == pytest.approx(1.0)
+
+
+def test_an_input_off_its_rest_is_unsettled(tmp_path, capsys):
+    cols = known_waves()
+    # path 3 still 0.8 mV toward trip when the second hit starts
+    cols["out3"] = cols["out3"] - pulse(T, 50e-9, 66e-9, 0.0008)
+    _, f = meas(tmp_path, capsys, cols)
+    assert f["unsettled"] == "1"
+    # 0.3 mV is inside the 0.5 mV band
+    cols = known_waves()
+    cols["out3"] = cols["out3"] - pulse(T, 50e-9, 66e-9, 0.0003)
+    _, f = meas(tmp_path, capsys, cols)
+    assert f["unsettled"] == "0"
+
+
+def test_own_path_may_recover_under_a_hit_on_it(tmp_path, capsys):
+    deck = DECK.replace("IHIT_S_IBIAS_DN ibias 0", "IHIT_P2_VTAP2_DN xtop.vtap2 0")
+    cols = known_waves()
+    cols["flag"] = pulse(T, 118e-9, 145e-9)
+    cols["raw1"] = pulse(T, 117e-9, 145e-9)
+    cols["raw2"] = pulse(T, 60e-9, 66e-9) + pulse(T, 117e-9, 145e-9)
+    cols["out1"] = cols["out1"] - pulse(T, 68e-9, 74e-9, -0.03)
+    # path 2 still off when the path-2 hit at 65 ns starts: allowed
+    cols["out2"] = 0.93 + pulse(T, 50e-9, 66e-9, -0.01)
+    cols["out3"] = 0.93 + 0 * T
+    _, f = meas(tmp_path, capsys, cols, deck)
+    assert f["unsettled"] == "0"
+    # the same path-2 leftover under a shared hit is not
+    _, f = meas(tmp_path, capsys, cols)
+    assert f["unsettled"] == "1"
 
 
 def test_vote_stuck_at_the_live_strike_is_no_life(tmp_path, capsys):
@@ -276,17 +516,11 @@ def test_vote_stuck_at_the_live_strike_is_no_life(tmp_path, capsys):
     assert f["late_flag_frac"] == "failed"
 
 
-def test_settled_windows(tmp_path, capsys):
-    _, f = meas(tmp_path, capsys, known_waves())
-    assert f["unsettled"] == "0"
-    assert float(f["tail_frac"]) == 0
-
-
 def test_least_margin_either_order(tmp_path, capsys):
     _, f = meas(tmp_path, capsys, known_waves(swap_margins=True))
-    assert float(f["det_bq_up_margin_mv"]) == pytest.approx(-5, abs=0.01)
-    assert float(f["ibias_dn_margin_mv"]) == pytest.approx(10, abs=0.01)
-    assert float(f["vote_margin_mv"]) == pytest.approx(-5, abs=0.01)
+    assert float(f["det_bq_up_margin_mv"]) == pytest.approx(-6, abs=0.1)
+    assert float(f["ibias_dn_margin_mv"]) == pytest.approx(9, abs=0.1)
+    assert float(f["vote_margin_mv"]) == pytest.approx(-6, abs=0.1)
 
 
 def test_dead_circuit_shows(tmp_path, capsys):
@@ -335,6 +569,30 @@ def test_gated_deck_picks_its_hit(tmp_path, capsys):
     out = capsys.readouterr().out
     assert rc == 0
     assert "ibias_dn_vote = 1" in out and "det_bq" not in out
+
+
+# ---------------------------------------------------------------- recovery table
+
+def test_recovery_table_takes_the_worst_either_order():
+    nets, pairs = case_circuit()
+    deck = DECK.replace("IHIT_S_IBIAS_DN ibias 0", "IHIT_S_IBIAS_DN ibias 0")
+    slow = {"det_bq_up_settle_ns": 30.0, "det_bq_up_clear_ns": 2.0, "ibias_dn_settle_ns": 4.0,
+            "ibias_dn_clear_ns": 4.0, "vtap2_up_settle_ns": 1.0, "vtap2_up_clear_ns": 1.0,
+            "vtap2_up_own_mv": -40.0}
+    fast = {"det_bq_up_settle_ns": 10.0, "det_bq_up_clear_ns": 5.0, "ibias_dn_settle_ns": None,
+            "ibias_dn_clear_ns": 3.0, "vtap2_up_settle_ns": 2.0, "vtap2_up_clear_ns": 0.5,
+            "vtap2_up_own_mv": 25.0}
+    for runs in ([(deck, slow), (deck, fast)], [(deck, fast), (deck, slow)]):
+        table = sm.recovery_table(runs, nets, pairs)
+        assert table["det_bq_up"] == (30.0, 5.0, 0.0)
+        assert table["ibias_dn"] == (None, 4.0, 0.0)
+        assert table["vtap_up"] == (2.0, 1.0, -40.0)
+
+
+def test_recovery_table_needs_the_figures():
+    nets, pairs = case_circuit()
+    with pytest.raises(sm.MapError, match="settle_ns"):
+        sm.recovery_table([(DECK, {"hits": 3.0})], nets, pairs)
 
 
 # ---------------------------------------------------------------- critical charge

@@ -6,15 +6,33 @@
 written from them, the figures of a map run, and the critical charge of a net that votes.
 
     python3 tools/strike_map.py nets
-    python3 tools/strike_map.py gen [--out benches]
+    python3 tools/strike_map.py gen [--out benches] [--uniform NS]
+    python3 tools/strike_map.py table RUN_FOLDER...
     python3 tools/strike_map.py meas --deck DECK [--file PATH] [--vdd V] [--select N]
-    python3 tools/strike_map.py qcrit --net NET --pol up|dn --corner CORNER
+    python3 tools/strike_map.py qcrit --net NET --pol up|dn|bc --corner CORNER
 
 A net pulled down (dn) collects electrons: an HBT collector or emitter, an NMOS diffusion, a
 PMOS well. A net pushed up (up) collects holes: an HBT base, a PMOS diffusion. A kit cell's
-output takes whatever diffusions drive it inside the cell, both for an inverter. meas prints
-`name = value` lines as tools/lerset_meas.py does; a bad file or deck prints no figure and exits
-non-zero.
+output takes whatever diffusions drive it inside the cell, both for an inverter. A
+base-collector hit (bc) is one current from an HBT's collector to its base. The bases of one
+path's detector units (INPUT_KIND) are an input event and have their own bench (base_hit), and
+the reference bases (REF_NET) blind the monitor for a stated time (ref_hit), so the map decks
+leave both out; the sample decks at fast_cold keep REF_NET.
+
+Each hit starts once the vote, every raw flag and every comparator input (OUT_k - VTAP_k,
+averaged over one carrier period) have settled within SETTLE_MV of their rest before the
+deck's first hit. A hit on one path is judged on the other two, whose raw flags must stay low,
+so it may start while its own path still recovers from an earlier hit on that path; a deck's
+hits on one path therefore come last and all on the same path. The last hit of a deck only
+has to clear (no flag up, no input nearer its trip point than SETTLE_MV) before the live
+strike. meas prints `name = value` lines as tools/lerset_meas.py does; a bad file or deck
+prints no figure and exits non-zero.
+
+The windows come from RECOVERY. After a netlist change: gen, run the map and sample decks at
+the five corners (signoff sim ... --samples 0), then `table` on those runs prints each hit's
+measured settle and clear times with a quarter and 3 ns to spare, and its own offset; a hit
+whose window was too short prints None and needs a longer window (`gen --uniform NS` writes
+every window NS long). Copy the figures into RECOVERY and gen again.
 """
 
 import argparse
@@ -30,13 +48,17 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lerset_meas import (MeasError, NS, PATHS, clip, late_flag_frac, peak_frac,  # noqa: E402
-                         read_wrdata, spice_float, window)
+                         period_mean, read_wrdata, spice_float, window)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ("det_core", "thr_string", "cmp_bias", "comparator")
 PER_PATH_BLOCK = "comparator"
 SUPPLY_PORTS = {"vcc", "vss", "vdd"}
 LOW = 0.2                           # a flag that stays low stays at or under 0.2 of vdd
+SETTLE_MV = 0.5                     # a settled comparator input is this close to its rest
+F0 = 2.2e9
+INPUT_KIND = "det_core.b"           # one path's detector bases: base_hit
+REF_NET = "xtop.xdet.br"            # the reference bases: ref_hit and the sample decks
 
 # ---- devices and the polarity that each terminal collects
 HBT = {"npn13g2", "npn13g2l", "npn13g2v"}
@@ -47,11 +69,73 @@ KIT_CELL = re.compile(r"sg13g2_\w+")
 
 # ---- deck timing
 Q_HIT = "0.3p"
-T_FIRST = 40e-9
-T_GAP = 25e-9                       # one hit's window; a slower recovery shows as unsettled
-T_LIVE = 30e-9                      # the live strike's window at the end
-HITS_A_DECK = 10
+T_FIRST = 70e-9                     # the tone's rectified shift is within 0.1 mV by then
+T_LIVE = 15e-9                      # the live strike's window at the end
+Q_WINDOW = 40e-9                    # the q deck's window between its hit and the live strike
 MIN_WINDOW = 5e-9
+DECK_MAX = 700e-9                   # a longer deck is split
+
+# ---- recovery of each hit: (settle ns, clear ns, own mV)
+# settle: the vote, the watched raw flags and inputs back within SETTLE_MV of rest; clear: no
+# flag up and no watched input nearer its trip point than SETTLE_MV, which is all that the
+# last hit before the live strike needs; own: how far a hit on one path leaves its own input
+# OWN_AT after it, which its tap drains slowly. Keys are a shared hit's label or a per-path
+# hit's kind and polarity. Worst of the corners from runs of `gen --uniform` decks (the
+# *_settle_ns, *_clear_ns and *_own_mv figures), rounded up; a hit that is not listed gets
+# DEFAULT_WINDOW, and a window that proves too short shows in the unsettled figure.
+DEFAULT_WINDOW = (20.0, 10.0, 0.0)
+OWN_AT = 5e-9
+OWN_SMALL_MV = 5.0                  # a smaller own offset needs no partner of the other sign
+RECOVERY = {
+    "comparator.d1_dn":      (  5,   5,   0),
+    "comparator.d1_up":      (  5,   5,   0),
+    "comparator.d2_dn":      (  6,   6,   0),
+    "comparator.d2_up":      (  5,   5,   0),
+    "comparator.g1_dn":      (  5,   5,   0),
+    "comparator.g2_dn":      (  5,   5,   0),
+    "comparator.t_dn":       (  6,   6,   0),
+    "comparator.x_dn":       (  5,   5,   0),
+    "comparator.x_up":       (  5,   5,   0),
+    "comparator.y_dn":       (  5,   5,   0),
+    "comparator.y_up":       (  5,   5,   0),
+    "comparator.z_dn":       (  5,   5,   0),
+    "comparator.z_up":       (  5,   5,   0),
+    "det_br_up":             (800,   5,   0),
+    "ibias_dn":              ( 72,   5,   0),
+    "ibias_up":              (154, 154,   0),
+    "icmp_dn":               (  5,   5,   0),
+    "icmp_ibias_bc":         (108, 108,   0),
+    "icmp_up":               (  5,   5,   0),
+    "out_dn":                (  6,   6,  -1),
+    "raw_dn":                (  5,   5,   0),
+    "raw_up":                (  5,   5,   0),
+    "sbot_det_br_bc":        (800,   5,   0),
+    "sbot_dn":               (117,   5,   0),
+    "thr_string.na__dn":     (  5,   5,  24),
+    "thr_string.na__up":     ( 10,   5, -38),
+    "thr_string.nb__dn":     (  5,   5,  50),
+    "thr_string.nb__up":     (  5,   5, -51),
+    "thr_string.p10__dn":    (  5,   5,  19),
+    "thr_string.p10__up":    (  5,   5, -35),
+    "thr_string.p11__dn":    ( 13,   5,  11),
+    "thr_string.p11__up":    ( 10,   5, -28),
+    "thr_string.p12__dn":    (  5,   5,  48),
+    "thr_string.p12__up":    (  5,   5, -49),
+    "thr_string.p13__dn":    (  5,   5,  29),
+    "thr_string.p13__up":    (  5,   5, -43),
+    "thr_string.s0__dn":     ( 10,   5,   1),
+    "thr_string.s0__up":     (  5,   5,   0),
+    "thr_string.s0b__dn":    (  5,   5,   1),
+    "thr_string.s0b__up":    ( 10,   5,   1),
+    "thr_string.s1__dn":     (  5,   5,   0),
+    "thr_string.s1__up":     (  5,   5,   0),
+    "thr_string.s1b__dn":    ( 10,   5,   1),
+    "thr_string.s1b__up":    (  5,   5,   0),
+    "vbn_dn":                (  8,   8,   0),
+    "vbn_up":                (  6,   6,   0),
+    "vtap_dn":               (  5,   5,  51),
+    "vtap_up":               ( 10,   5, -51),
+}
 
 
 class MapError(Exception):
@@ -182,6 +266,19 @@ def block_junctions(sub, cells):
     return nets
 
 
+def block_pairs(sub):
+    """(collector, base) of every HBT whose collector is not its base, each pair once."""
+    pairs = []
+    for name, nodes, model in sub.devices:
+        if model in HBT:
+            if len(nodes) < 3:
+                raise MapError(f"{sub.name}: {name} has {len(nodes)} nodes, an HBT needs c b e")
+            c, b = nodes[0], nodes[1]
+            if c != b and (c, b) not in pairs:
+                pairs.append((c, b))
+    return pairs
+
+
 # ---------------------------------------------------------------- nets of the whole circuit
 
 @dataclass
@@ -190,6 +287,18 @@ class Net:
     pols: tuple
     path: int = 0               # 0 for a net that two or more paths share
     kind: str = ""              # per-path nets: the name with the path's index taken out
+
+    @property
+    def shared(self):
+        return self.path == 0
+
+
+@dataclass
+class Pair:
+    collector: str
+    base: str
+    path: int = 0
+    kind: str = ""              # per-path pairs: collector kind:base kind
 
     @property
     def shared(self):
@@ -215,8 +324,9 @@ def per_path_index(name, names):
     return (stem, int(m.group(2))) if family == set(PATHS) else None
 
 
-def circuit_nets(ip_dir=None, front=None, cells=None):
-    """Every junction net of the analog blocks in lerset_top, as the benches name it."""
+def read_circuit(ip_dir=None, front=None, cells=None):
+    """(nets, pairs): every junction net of the analog blocks in lerset_top and every HBT
+    collector-base pair of them, as the benches name the nodes."""
     ip_dir = ip_dir or os.path.join(ROOT, "ip")
     front = front or os.path.join(ROOT, "benches", "lerset_front.inc")
     cells = cells if cells is not None else kit_cells()
@@ -245,6 +355,7 @@ def circuit_nets(ip_dir=None, front=None, cells=None):
         return bench[net] if net in bench else f"xtop.{net}"
 
     found = {}         # node -> [pols, path, kind]
+    pairs = {}         # (collector, base) -> Pair
 
     def add(node, pols, path, kind):
         entry = found.setdefault(node, [set(), path, kind])
@@ -266,23 +377,44 @@ def circuit_nets(ip_dir=None, front=None, cells=None):
             if not m:
                 raise MapError(f"lerset_top: comparator {inst} has no path index 1-3 in its name")
             cmp_path = int(m.group(1))
-        for net, pols in block_junctions(sub, cells).items():
+
+        def place(net):
+            """(node, path, kind) of a block net, or None for a supply."""
             if net in ports:
                 outer = ports[net]
                 if outer in supplies:
-                    continue
-                node = top_node(outer)
+                    return None
                 family = per_path_index(outer, top_nets)
-                path, kind = (family[1], family[0]) if family else (0, "")
-            else:
-                node = f"xtop.{inst}.{net}"
-                if cmp_path:
-                    path, kind = cmp_path, f"{model}.{net}"
-                else:
-                    family = per_path_index(net, inner)
-                    path, kind = (family[1], f"{model}.{family[0]}") if family else (0, "")
-            add(node, pols, path, kind)
-    return [Net(node, tuple(sorted(v[0])), v[1], v[2]) for node, v in sorted(found.items())]
+                return (top_node(outer),) + ((family[1], family[0]) if family else (0, ""))
+            if net in SUPPLY_PORTS:
+                return None
+            node = f"xtop.{inst}.{net}"
+            if cmp_path:
+                return node, cmp_path, f"{model}.{net}"
+            family = per_path_index(net, inner)
+            return (node,) + ((family[1], f"{model}.{family[0]}") if family else (0, ""))
+
+        for net, pols in block_junctions(sub, cells).items():
+            where = place(net)
+            if where:
+                add(where[0], pols, where[1], where[2])
+        for c, b in block_pairs(sub):
+            wc, wb = place(c), place(b)
+            if not wc or not wb:
+                continue
+            paths = {wc[1], wb[1]} - {0}
+            if len(paths) > 1:
+                raise MapError(f"{inst}: an HBT from {wc[0]} to {wb[0]} joins two paths")
+            path = paths.pop() if paths else 0
+            kind = f"{wc[2] or node_label(wc[0])}:{wb[2] or node_label(wb[0])}" if path else ""
+            pairs.setdefault((wc[0], wb[0]), Pair(wc[0], wb[0], path, kind))
+    nets = [Net(node, tuple(sorted(v[0])), v[1], v[2]) for node, v in sorted(found.items())]
+    return nets, [pairs[k] for k in sorted(pairs)]
+
+
+def circuit_nets(ip_dir=None, front=None, cells=None):
+    """Every junction net of the analog blocks in lerset_top, as the benches name it."""
+    return read_circuit(ip_dir, front, cells)[0]
 
 
 def bench_ports(front, top):
@@ -302,19 +434,24 @@ def bench_ports(front, top):
     raise MapError(f"{front}: no XTOP line instantiating lerset_top")
 
 
-# ---------------------------------------------------------------- the map
+# ---------------------------------------------------------------- hits
 
 @dataclass
 class Hit:
-    node: str
-    pol: str
+    node: str                   # the struck node; a bc hit's collector
+    pol: str                    # up, dn or bc
     path: int = 0
     kind: str = ""
     t: float = 0.0
     gate: int = 0               # the q deck's hit_sel value for this hit; 0 in the map decks
+    base: str = ""              # a bc hit's base
+    window: float = 0.0         # to the next hit or the live strike
+    alts: dict = field(default_factory=dict, repr=False)    # per-path kinds: {path: (node, base)}
 
     @property
     def label(self):
+        if self.pol == "bc":
+            return f"{node_label(self.node)}_{node_label(self.base)}_bc"
         return f"{node_label(self.node)}_{self.pol}"
 
     @property
@@ -322,31 +459,186 @@ class Hit:
         scope = f"P{self.path}" if self.path else "S"
         return f"IHIT_{scope}_{self.label}".upper()
 
+    @property
+    def key(self):
+        """The recovery table's key: a shared hit's label, a per-path hit's kind and polarity."""
+        return f"{self.kind}_{self.pol}" if self.path else self.label
 
-def required(nets):
-    """(shared (node, pol) pairs, per-path (kind, pol) pairs) that the map must hit."""
+    @property
+    def nodes(self):
+        return (self.node, self.base) if self.pol == "bc" else (self.node,)
+
+    def on(self, path):
+        """The same kind and polarity on another path."""
+        if path not in self.alts:
+            raise MapError(f"{self.kind} has no {self.pol} net on path {path}")
+        node, base = self.alts[path]
+        return Hit(node, self.pol, path, self.kind, base=base, alts=self.alts)
+
+
+def required(nets, pairs=()):
+    """(shared (node, pol) pairs, per-path (kind, pol) pairs) that the map, base_hit and
+    ref_hit together must hit; a bc hit counts as (collector, 'bc') or (pair kind, 'bc')."""
     shared = {(n.node, p) for n in nets if n.shared for p in n.pols}
+    shared |= {(p.collector, "bc") for p in pairs if p.shared}
     kinds = {(n.kind, p) for n in nets if not n.shared for p in n.pols}
+    kinds |= {(p.kind, "bc") for p in pairs if not p.shared}
     return shared, kinds
 
 
-def plan(nets):
-    """Every shared net with each of its polarities, then each per-path kind once a polarity,
-    the paths taken in turn."""
+def input_event(hit_or_kind):
+    """A hit (or kind) on one path's detector bases, which base_hit takes."""
+    kind = hit_or_kind if isinstance(hit_or_kind, str) else hit_or_kind.kind
+    return kind == INPUT_KIND or kind.endswith(":" + INPUT_KIND)
+
+
+def all_hits(nets, pairs):
+    """Every shared net with each polarity and each shared bc pair, then each per-path kind
+    (nets and bc pairs) once a polarity, the paths taken in turn."""
     hits = [Hit(n.node, p) for n in nets if n.shared for p in n.pols]
-    for turn, (kind, pol) in enumerate(sorted(required(nets)[1])):
-        have = {n.path: n for n in nets if n.kind == kind and pol in n.pols}
-        k = sorted(have)[turn % len(have)]
-        hits.append(Hit(have[k].node, pol, k, kind))
+    hits += [Hit(p.collector, "bc", base=p.base) for p in pairs if p.shared]
+    by_kind = {}
+    for n in nets:
+        if not n.shared:
+            for pol in n.pols:
+                by_kind.setdefault((n.kind, pol), {})[n.path] = (n.node, "")
+    for p in pairs:
+        if not p.shared:
+            by_kind.setdefault((p.kind, "bc"), {})[p.path] = (p.collector, p.base)
+    for turn, (kind, pol) in enumerate(sorted(by_kind)):
+        alts = by_kind[(kind, pol)]
+        k = sorted(alts)[turn % len(alts)]
+        hits.append(Hit(alts[k][0], pol, k, kind, base=alts[k][1], alts=alts))
     return hits
 
 
-def split(hits, size=HITS_A_DECK):
-    """Hits dealt to the decks in turn, each deck's shared hits last: a hit whose flags stay up
-    past its window then hides at most the shared hits after it, not a deck of others."""
-    n = max(1, math.ceil(len(hits) / size))
-    return [sorted(hits[d::n], key=lambda h: h.path == 0) for d in range(n)]
+def check_special(nets):
+    """INPUT_KIND and REF_NET must still name nets of the netlists."""
+    if not any(n.kind == INPUT_KIND for n in nets):
+        raise MapError(f"no per-path net of kind {INPUT_KIND} in the netlists: set INPUT_KIND in "
+                       f"tools/strike_map.py to the detector bases' kind")
+    if not any(n.node == REF_NET and n.shared for n in nets):
+        raise MapError(f"{REF_NET} is no shared junction net of the netlists: set REF_NET in "
+                       f"tools/strike_map.py to the reference bases")
 
+
+def map_hits(nets, pairs):
+    """The hits of the five-corner map: all but those on the detector bases and the push into
+    the reference bases (the reference units' bc hit stays)."""
+    check_special(nets)
+    return [h for h in all_hits(nets, pairs) if not input_event(h) and h.node != REF_NET]
+
+
+SAMPLE_NETS = ("ibias", "xtop.vbn", "xtop.icmp", "xtop.sbot", REF_NET)
+SAMPLE_TAP = ("vtap", "up")
+
+
+def sample_hits(nets, pairs):
+    """The hits that move every path, for the samples at fast_cold: each polarity of the
+    shared bias and string nets, the reference bases, the bias sink's bc hit (the pair whose
+    base is IBIAS) and one tap pushed up."""
+    check_special(nets)
+    hits = [h for h in all_hits(nets, pairs) if not h.path and h.pol != "bc" and h.node in SAMPLE_NETS]
+    hits += [h for h in all_hits(nets, pairs) if h.pol == "bc" and not h.path and h.base == "ibias"]
+    tap = [n for n in nets if n.kind == SAMPLE_TAP[0] and SAMPLE_TAP[1] in n.pols]
+    if not tap:
+        raise MapError(f"no per-path net of kind {SAMPLE_TAP[0]} with a {SAMPLE_TAP[1]} junction")
+    hits.append(Hit(tap[0].node, SAMPLE_TAP[1], tap[0].path, tap[0].kind))
+    missing = set(SAMPLE_NETS) - {h.node for h in hits}
+    if missing or not any(h.pol == "bc" for h in hits):
+        raise MapError(f"the sample hits miss {sorted(missing) or 'the bc hit on ibias'}")
+    return hits
+
+
+# ---------------------------------------------------------------- decks from the hits
+
+def recovery(hit, table=None, uniform=None):
+    """(settle, clear) in seconds and the own offset in mV of a hit."""
+    if uniform is not None:
+        return uniform, uniform, 0.0
+    settle, clear, own = (table if table is not None else RECOVERY).get(hit.key, DEFAULT_WINDOW)
+    return max(settle * NS, MIN_WINDOW), max(clear * NS, MIN_WINDOW), own
+
+
+def deck_length(hits, rec):
+    """Simulated time of a deck: the hits' windows, the last one only cleared."""
+    if not hits:
+        return T_FIRST + T_LIVE
+    return T_FIRST + sum(rec(h)[0] for h in hits[:-1]) + rec(hits[-1])[1] + T_LIVE
+
+
+def order_path(hits, last, rec):
+    """A deck's hits on one path, each next one the hit that keeps the sum of their own
+    offsets nearest zero, so that the path's tap never drifts far enough to move the other
+    taps; last (if any) closes the deck."""
+    rest, ordered, total = [h for h in hits if h is not last], [], 0.0
+    while rest:
+        pick = min(rest, key=lambda h: (abs(total + rec(h)[2]), -abs(rec(h)[2]), h.key))
+        rest.remove(pick)
+        ordered.append(pick)
+        total += rec(pick)[2]
+    return ordered + ([last] if last else [])
+
+
+def plan(hits, rec=None, deck_max=DECK_MAX):
+    """Decks of hits, each [shared hits] + [hits on one path] or [shared hits] + [one shared
+    hit that only has to clear]. A path's hits whose own offsets find no partner of the other
+    sign close a deck each; a shared hit that saves more by going last than a deck's overhead
+    gets a deck of its own; the rest fill the decks, each in the shortest."""
+    rec = rec or (lambda h: recovery(h))
+    overhead = T_FIRST + T_LIVE
+    mine = sorted((h for h in hits if h.path), key=lambda h: h.key)
+    pos = sorted((h for h in mine if rec(h)[2] >= OWN_SMALL_MV), key=lambda h: -rec(h)[2])
+    neg = sorted((h for h in mine if rec(h)[2] <= -OWN_SMALL_MV), key=lambda h: rec(h)[2])
+    pairs = list(zip(pos, neg))
+    surplus = pos[len(pairs):] + neg[len(pairs):]
+    small = [h for h in mine if abs(rec(h)[2]) < OWN_SMALL_MV]
+    span = sum(rec(h)[0] for h in mine)
+    count = max(len(surplus), min(len(PATHS), len(mine)), math.ceil(span / max(deck_max - overhead, 1e-9)))
+    path_decks = [{"hits": [], "last": None} for _ in range(count if mine else 0)]
+    for d, h in zip(path_decks, surplus):
+        d["last"] = h
+
+    def length(d):
+        return sum(rec(h)[0] for h in d["hits"]) + (rec(d["last"])[1] if d["last"] else 0)
+
+    for group in sorted([list(p) for p in pairs] + [[h] for h in small],
+                        key=lambda g: (-sum(rec(h)[0] for h in g), g[0].key)):
+        min(path_decks, key=length)["hits"] += group
+    decks = []
+    for i, d in enumerate(path_decks):
+        k = PATHS[i % len(PATHS)]
+        moved = [h.on(k) if h.alts else h for h in d["hits"]]
+        last = (d["last"].on(k) if d["last"].alts else d["last"]) if d["last"] else None
+        if moved or last:
+            decks.append(order_path(moved, last, rec))
+
+    shared = sorted((h for h in hits if not h.path), key=lambda h: (-rec(h)[0], h.label))
+    fillers = []
+    for h in shared:
+        if rec(h)[0] - rec(h)[1] > overhead:
+            decks.append([h])
+        else:
+            fillers.append(h)
+    if not decks and fillers:
+        decks.append([fillers.pop()])
+    for h in fillers:
+        min(decks, key=lambda d: deck_length(d, rec)).insert(0, h)
+    return decks
+
+
+def place(hits, rec):
+    """Hit times along a deck; each hit's window runs to the next, the last one's to the live
+    strike. Returns the live strike's time."""
+    t = T_FIRST
+    for i, h in enumerate(hits):
+        h.t = t
+        h.window = rec(h)[1] if i == len(hits) - 1 else rec(h)[0]
+        t = round((t + h.window) / 1e-10) * 1e-10
+    return t
+
+
+# ---------------------------------------------------------------- deck text
 
 PROBES = {"flag": "flag", "raw1": "raw1", "raw2": "raw2", "raw3": "raw3",
           "vtap1": "xtop.vtap1", "vtap2": "xtop.vtap2", "vtap3": "xtop.vtap3",
@@ -362,11 +654,14 @@ def column(node):
 
 
 def seconds(value):
-    return f"{value / NS:g}n"
+    return f"{value / NS:.6g}n"
 
 
 def source_line(hit, amplitude):
-    plus, minus = ("0", hit.node) if hit.pol == "up" else (hit.node, "0")
+    if hit.pol == "bc":
+        plus, minus = hit.node, hit.base
+    else:
+        plus, minus = ("0", hit.node) if hit.pol == "up" else (hit.node, "0")
     t = seconds(hit.t)
     return f"{hit.source} {plus} {minus} EXP(0 {{{amplitude}}} {t} 20p {t} 200p)"
 
@@ -386,7 +681,7 @@ def probes(nodes, charges):
         lines += ["", "* ---- charge of each hit, 0.3 pC"]
         for i, h in enumerate(charges, start=1):
             lines += [f"meas tran q_hit{i} integ @{h.source.lower()}[current] "
-                      f"from={seconds(h.t - 1e-9)} to={seconds(h.t + 20e-9)}",
+                      f"from={seconds(h.t - 1e-9)} to={seconds(h.t + min(h.window, 20e-9))}",
                       f"let q_hit_pc = q_hit{i}*1e12", "print q_hit_pc"]
     return lines + [".endc"]
 
@@ -396,37 +691,45 @@ def banner(name, what):
     return [rule, f"* {name}  {what}", rule]
 
 
-def hit_table(hits):
-    rows = ["* net                          polarity  path  kind"]
+def hit_table(hits, windows=True):
+    rows = ["* net                          polarity  path  kind" + ("                 window" if windows else "")]
     for h in hits:
-        rows.append(f"* {h.node:<28} {h.pol:<9} {h.path or 'all':<5} {h.kind or 'shared'}")
+        net = f"{h.node}>{h.base}" if h.pol == "bc" else h.node
+        row = f"* {net:<28} {h.pol:<9} {h.path or 'all':<5} {h.kind or 'shared':<20}"
+        rows.append((row + f" {h.window / NS:g} ns" if windows else row).rstrip())
     return rows
 
 
-def map_deck(index, count, hits):
-    for i, h in enumerate(hits):
-        h.t = T_FIRST + i * T_GAP
-    t_strike = T_FIRST + len(hits) * T_GAP
-    name = f"strike_map{index}"
+def map_deck(name, what, hits, rec, notes):
+    t_strike = place(hits, rec)
     lines = [f"{name}: 0.3 pC on junction nets one at a time under the tone, then a 30 mV LNA strike"]
-    lines += banner(f"{name}.sp", f"strike map, deck {index} of {count}")
+    lines += banner(f"{name}.sp", what)
     lines += ["* Written by tools/strike_map.py gen from ip/*.spice; run it again after a netlist",
-              "* changes. A shared net may raise no vote; a net of one path may raise that path's",
-              "* raw flag only.",
+              "* changes. Each hit's window is its measured recovery (the table in the tool).",
+              *notes,
               ".include lerset_front.inc",
               "* in phase with the tone, since the late strike only shows the circuit alive",
               ".param phi=0",
               f".param a_strike=30m t_strike={seconds(t_strike)} q_hit={Q_HIT}", "",
-              f"* ---- hits, one every {T_GAP / NS:g} ns"]
+              "* ---- hits, each in a window that its recovery needs"]
     lines += hit_table(hits)
     lines += [source_line(h, "q_hit/180p") for h in hits]
     lines += [f".tran 20p {seconds(t_strike + T_LIVE)} 0 20p", ""]
-    lines += probes([h.node for h in hits], hits)
+    lines += probes([n for h in hits for n in h.nodes], hits)
     return "\n".join(lines) + "\n"
 
 
+MAP_NOTES = ["* A shared net may raise no vote and no raw flag; a net of one path may raise that",
+             "* path's raw flag only."]
+SAMPLE_NOTES = ["* Run with 10 mismatch samples at fast_cold: the hits that move every path.",
+                "* None may raise the vote."]
+
+
 def q_deck(hits):
-    """Every hit of the map at one time, each gated by hit_sel, with its charge q_hit."""
+    """Every hit of the map, a per-path one on each path, at one time, each gated by hit_sel,
+    with its charge q_hit."""
+    hits = [x for h in hits for x in ([h.on(k) for k in sorted(h.alts)] if h.alts else [h])]
+    t_strike = T_FIRST + Q_WINDOW
     lines = ["strike_map_q: one hit of charge q_hit on the net that hit_sel picks, then a 30 mV LNA strike"]
     lines += banner("strike_map_q.sp", "critical charge of one net of the strike map")
     lines += ["* Written by tools/strike_map.py gen from ip/*.spice. make qcrit sets hit_sel and",
@@ -434,46 +737,57 @@ def q_deck(hits):
               ".include lerset_front.inc",
               "* in phase with the tone, since the late strike only shows the circuit alive",
               ".param phi=0",
-              f".param a_strike=30m t_strike={seconds(T_FIRST + T_GAP)}",
+              f".param a_strike=30m t_strike={seconds(t_strike)}",
               f".param hit_sel=0 q_hit={Q_HIT}", "",
               "* ---- hits, hit_sel = 1, 2, ... in this order"]
-    lines += hit_table(hits)
+    lines += hit_table(hits, windows=False)
     for i, h in enumerate(hits, start=1):
-        h.t, h.gate = T_FIRST, i
+        h.t, h.gate, h.window = T_FIRST, i, Q_WINDOW
         lines.append(source_line(h, f"hit_sel=={i}?q_hit/180p:0"))
-    lines += [f".tran 20p {seconds(T_FIRST + T_GAP + T_LIVE)} 0 20p", ""]
-    lines += probes([h.node for h in hits], [])
+    lines += [f".tran 20p {seconds(t_strike + T_LIVE)} 0 20p", ""]
+    lines += probes([n for h in hits for n in h.nodes], [])
     return "\n".join(lines) + "\n"
 
 
-def generate(out_dir, nets):
-    hits = plan(nets)
-    decks = split(hits)
+def generate(out_dir, nets, pairs, uniform=None, table=None):
+    """Write the map decks, the sample decks and the q deck; remove stale map decks."""
+    rec = lambda h: recovery(h, table, uniform)  # noqa: E731
     written = []
-    for i, part in enumerate(decks, start=1):
-        path = os.path.join(out_dir, f"strike_map{i}.sp")
+
+    def write(name, text):
+        path = os.path.join(out_dir, f"{name}.sp")
         with open(path, "w") as f:
-            f.write(map_deck(i, len(decks), part))
+            f.write(text)
         written.append(path)
-    stale = sorted(set(glob.glob(os.path.join(out_dir, "strike_map[0-9]*.sp"))) - set(written))
+
+    decks = plan(map_hits(nets, pairs), rec)
+    for i, hits in enumerate(decks, start=1):
+        write(f"strike_map{i}", map_deck(f"strike_map{i}", f"strike map, deck {i} of {len(decks)}",
+                                         hits, rec, MAP_NOTES))
+    samples = plan(sample_hits(nets, pairs), rec)
+    for i, hits in enumerate(samples, start=1):
+        write(f"strike_map_mc{i}", map_deck(f"strike_map_mc{i}",
+                                            f"hits that move every path, deck {i} of {len(samples)}",
+                                            hits, rec, SAMPLE_NOTES))
+    write("strike_map_q", q_deck(map_hits(nets, pairs)))
+    pattern = os.path.join(out_dir, "strike_map*.sp")
+    stale = sorted(set(glob.glob(pattern)) - set(written))
     for path in stale:
         os.remove(path)
-    path = os.path.join(out_dir, "strike_map_q.sp")
-    with open(path, "w") as f:
-        f.write(q_deck(plan(nets)))
-    return written + [path], stale
+    return written, stale
 
 
 # ---------------------------------------------------------------- reading a deck
 
-_SOURCE = re.compile(r"(ihit_(s|p[123])_(\w+)_(up|dn))\s+(\S+)\s+(\S+)\s+exp\(\s*0\s+\{([^}]*)\}"
+_SOURCE = re.compile(r"(ihit_(s|p[123])_(\w+)_(up|dn|bc))\s+(\S+)\s+(\S+)\s+exp\(\s*0\s+\{([^}]*)\}"
                      r"\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\)")
 _GATE = re.compile(r"hit_sel==(\d+)\?q_hit/180p:0")
 
 
 def deck_hits(text):
     """The hits of a map deck, checked: direction against the name, a 20 ps rise and a 200 ps
-    fall that start together, and the charge parameter in the amplitude."""
+    fall that start together, and the charge parameter in the amplitude. Each hit's window
+    runs to the next hit, the last one's to t_strike when the deck sets it."""
     hits = []
     for line in spice_lines(text):
         if not line.startswith("ihit_"):
@@ -482,13 +796,20 @@ def deck_hits(text):
         if not m:
             raise MapError(f"hit source not understood: {line}")
         name, scope, label, pol, plus, minus, amp, td1, tau1, td2, tau2 = m.groups()
-        if (plus, minus).count("0") != 1:
-            raise MapError(f"{name}: one end must be ground")
-        node, direction = (minus, "up") if plus == "0" else (plus, "dn")
-        if direction != pol:
-            raise MapError(f"{name}: named {pol}, but its current pushes the node {direction}")
-        if node_label(node) != label:
-            raise MapError(f"{name}: its name does not match its node {node}")
+        if pol == "bc":
+            if "0" in (plus, minus):
+                raise MapError(f"{name}: a bc hit runs from a collector to a base, not to ground")
+            node, base = plus, minus
+            if f"{node_label(node)}_{node_label(base)}" != label:
+                raise MapError(f"{name}: its name does not match its nodes {node} and {base}")
+        else:
+            if (plus, minus).count("0") != 1:
+                raise MapError(f"{name}: one end must be ground")
+            node, direction, base = (minus, "up", "") if plus == "0" else (plus, "dn", "")
+            if direction != pol:
+                raise MapError(f"{name}: named {pol}, but its current pushes the node {direction}")
+            if node_label(node) != label:
+                raise MapError(f"{name}: its name does not match its node {node}")
         t1, t2 = spice_float(td1), spice_float(td2)
         if t1 != t2 or spice_float(tau1) != 20e-12 or spice_float(tau2) != 200e-12:
             raise MapError(f"{name}: needs EXP(0 I T 20p T 200p), got {td1} {tau1} {td2} {tau2}")
@@ -496,7 +817,7 @@ def deck_hits(text):
         if amp != "q_hit/180p" and not gate:
             raise MapError(f"{name}: amplitude {{{amp}}} is not q_hit/180p")
         path = 0 if scope == "s" else int(scope[1])
-        hits.append(Hit(node, pol, path, t=t1, gate=int(gate.group(1)) if gate else 0))
+        hits.append(Hit(node, pol, path, t=t1, gate=int(gate.group(1)) if gate else 0, base=base))
     if not hits:
         raise MapError("the deck has no hit source (IHIT_...)")
     return hits
@@ -533,9 +854,11 @@ def middle_margin_mv(w, a, b):
 
 
 def excursion_mv(w, hit, a, b):
-    """How far the struck node moves in its hit's direction from its value at the hit, in mV."""
-    v = clip(w.t, w.real(column(hit.node)), a, b)[1]
-    move = np.max(v) - v[0] if hit.pol == "up" else v[0] - np.min(v)
+    """How far the struck node moves in its hit's direction from its value at the hit, in mV;
+    a bc hit's base, which it pushes up."""
+    node, up = (hit.base, True) if hit.pol == "bc" else (hit.node, hit.pol == "up")
+    v = clip(w.t, w.real(column(node)), a, b)[1]
+    move = np.max(v) - v[0] if up else v[0] - np.min(v)
     return float(move) / 1e-3
 
 
@@ -544,40 +867,115 @@ def windows(hits, t_strike):
     ordered = sorted(hits, key=lambda h: h.t)
     ends = [h.t for h in ordered[1:]] + [t_strike]
     for h, end in zip(ordered, ends):
-        if end - h.t < MIN_WINDOW:
+        if end - h.t < MIN_WINDOW - 1e-12:
             raise MapError(f"{h.source}: its window {h.t:g}..{end:g} s is under "
                            f"{MIN_WINDOW / NS:g} ns")
     return list(zip(ordered, ends))
 
 
-def map_figures(w, hits, t_strike, vdd):
+class Inputs:
+    """Comparator inputs out_k - vtap_k averaged over one carrier period, and their rest
+    before the deck's first hit."""
+
+    def __init__(self, w, t_rest, f0=F0):
+        if t_rest - w.t[0] < 2 / f0:
+            raise MapError(f"the first hit at {t_rest:g} s leaves no rest to read")
+        self.t, means = None, []
+        for k in PATHS:
+            u, m = period_mean(w.t, w.real(f"out{k}") - w.real(f"vtap{k}"), w.t[0], w.t[-1], f0)
+            self.t = u
+            means.append(m)
+        self.v = np.vstack(means)
+        self.rest = np.array([self.at(t_rest)[i] for i in range(len(PATHS))])
+
+    def at(self, t):
+        return np.array([np.interp(t, self.t, row) for row in self.v])
+
+
+def watched(hit):
+    """Indexes (0-based) of the paths whose flags and inputs judge a hit: the other two for a
+    hit on one path, all three for a shared hit."""
+    return [k - 1 for k in PATHS if k != hit.path]
+
+
+def last_bad(t, bad, a, b):
+    """The last time in [a, b] where bad holds, less a; 0 if it never does, None if it still
+    does at b."""
+    inside = (t >= a) & (t <= b)
+    tt, bb = t[inside], bad[inside]
+    if not bb.any():
+        return 0.0
+    if bb[-1]:
+        return None
+    return float(tt[np.nonzero(bb)[0][-1]] - a)
+
+
+def recovery_ns(w, inputs, hit, a, b, vdd, clear_only):
+    """Time from a to the hit's recovery within [a, b], in ns: the vote, the watched raw flags
+    and the watched inputs settled (clear_only: no watched input nearer its trip point than
+    SETTLE_MV); None if it has not recovered by b."""
+    band = SETTLE_MV * 1e-3
+    paths = watched(hit)
+    flags = np.vstack([w.real("flag")] + [w.real(f"raw{k + 1}") for k in paths]) / vdd
+    t_flag = last_bad(w.t, np.max(flags, axis=0) > LOW, a, b)
+    dev = inputs.v[paths] - inputs.rest[paths][:, None]
+    off = (dev < -band) if clear_only else (np.abs(dev) > band)
+    t_in = last_bad(inputs.t, np.any(off, axis=0), a, b)
+    if t_flag is None or t_in is None:
+        return None
+    return max(t_flag, t_in) / NS
+
+
+def own_mv(inputs, hit, b):
+    """How far a hit on one path moves its own input from the hit to OWN_AT after it (or its
+    window's end, if sooner), in mV."""
+    k = hit.path - 1
+    end = min(hit.t + OWN_AT, b)
+    return float(inputs.at(end)[k] - inputs.at(hit.t)[k]) / 1e-3
+
+
+def unsettled_at(w, inputs, hit, vdd):
+    """Whether the vote, a watched raw flag or a watched input is off its rest at the hit's
+    start (the input averaged over the period before it)."""
+    paths = watched(hit)
+    flags = [float(np.interp(hit.t, w.t, w.real(n))) / vdd
+             for n in ["flag"] + [f"raw{k + 1}" for k in paths]]
+    dev = inputs.at(hit.t)[paths] - inputs.rest[paths]
+    return max(flags) > LOW or bool(np.any(np.abs(dev) > SETTLE_MV * 1e-3))
+
+
+def map_figures(w, hits, t_strike, vdd, f0=F0):
+    spans = windows(hits, t_strike)
+    inputs = Inputs(w, spans[0][0].t, f0)
     rows, per_hit = [], []
-    for hit, end in windows(hits, t_strike):
+    for i, (hit, end) in enumerate(spans):
         a, b = window(w, hit.t, end, hit.source)
         vote = peak_frac(w, "flag", vdd, a, b)
         raws = [peak_frac(w, f"raw{k}", vdd, a, b) for k in PATHS]
-        flags = ("flag", "raw1", "raw2", "raw3")
-        start = max(float(np.interp(a, w.t, w.real(n))) / vdd for n in flags)
-        tail = max(peak_frac(w, n, vdd, b - 1e-9, b) for n in flags)
-        if start > LOW:
-            note(f"{hit.source}: a flag is still high from the hit before, so this window "
-                 f"shows that hit too")
+        unsettled = i > 0 and unsettled_at(w, inputs, hit, vdd)
+        if unsettled:
+            note(f"{hit.source}: starts before the vote, the raw flags or the inputs that judge "
+                 f"it have settled")
         margin = middle_margin_mv(w, a, b)
-        moved = excursion_mv(w, hit, a, b) if column(hit.node) in w else None
-        rows.append((hit, vote, raws, tail, margin, start))
+        moved = excursion_mv(w, hit, a, b) if all(column(n) in w for n in hit.nodes) else None
+        rows.append((hit, vote, raws, margin, unsettled))
         per_hit += [(f"{hit.label}_vote", vote)]
         per_hit += [(f"{hit.label}_raw{k}", r) for k, r in zip(PATHS, raws)]
-        per_hit += [(f"{hit.label}_dv_mv", moved), (f"{hit.label}_margin_mv", margin)]
+        per_hit += [(f"{hit.label}_dv_mv", moved), (f"{hit.label}_margin_mv", margin),
+                    (f"{hit.label}_settle_ns", recovery_ns(w, inputs, hit, a, b, vdd, False)),
+                    (f"{hit.label}_clear_ns", recovery_ns(w, inputs, hit, a, b, vdd, True))]
+        if hit.path:
+            per_hit.append((f"{hit.label}_own_mv", own_mv(inputs, hit, b)))
     figs = [("hits", len(rows)),
             ("votes", sum(1 for r in rows if r[1] > LOW)),
             ("vote_peak_frac", max(r[1] for r in rows)),
-            ("vote_margin_mv", min(r[4] for r in rows)),
-            ("tail_frac", max(r[3] for r in rows)),
-            ("unsettled", sum(1 for r in rows if r[5] > LOW))]
-    if any(r[0].path for r in rows):
-        foreign = [raw for hit, _, raws, _, _, _ in rows if hit.path
-                   for k, raw in zip(PATHS, raws) if k != hit.path]
-        figs.append(("foreign_raw_frac", max(foreign)))
+            ("vote_margin_mv", min(r[3] for r in rows)),
+            ("unsettled", sum(1 for r in rows if r[4])),
+            ("rest_min_mv", float(np.min(inputs.rest)) / 1e-3)]
+    shared = [max(raws) for hit, _, raws, _, _ in rows if not hit.path]
+    foreign = [raw for hit, _, raws, _, _ in rows if hit.path
+               for k, raw in zip(PATHS, raws) if k != hit.path]
+    figs.append(("raw_frac", max(shared + foreign)))
     return figs + per_hit + [("late_flag_frac", live_flag_frac(w, vdd, t_strike))]
 
 
@@ -622,7 +1020,7 @@ def cmd_meas(o):
         raise MapError("no file: give --file or set SIGNOFF_DIR")
     w = read_wrdata(path)
     w.need_scale("time")
-    return map_figures(w, hits, deck_param(text, "t_strike"), supply(o.vdd))
+    return map_figures(w, hits, deck_param(text, "t_strike"), supply(o.vdd), o.f0)
 
 
 # ---------------------------------------------------------------- critical charge
@@ -698,15 +1096,78 @@ def cmd_qcrit(o):
 # ---------------------------------------------------------------- commands
 
 def cmd_nets(_):
-    nets = circuit_nets()
+    nets, pairs = read_circuit()
     for n in nets:
         print(f"{n.node:<30} {','.join(n.pols):<6} {'shared' if n.shared else f'path {n.path}'}"
               f"  {n.kind}")
+    for p in pairs:
+        print(f"{p.collector + '>' + p.base:<30} {'bc':<6} {'shared' if p.shared else f'path {p.path}'}"
+              f"  {p.kind}")
+    return []
+
+
+def run_figures(path):
+    """{name: value or None} of a post.log's `name = value` lines."""
+    figures = {}
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MapError(f"cannot read {path}: {e.strerror}") from None
+    for line in lines:
+        m = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if m:
+            figures[m.group(1)] = None if m.group(2) == "failed" else float(m.group(2))
+    return figures
+
+
+def recovery_table(runs, nets, pairs):
+    """{key: (settle ns, clear ns, own mV)} from map runs [(deck text, figures)]: the longest
+    settle and clear and the own offset of largest size over the runs; None where a run's
+    window was too short to show it."""
+    kinds = {(n.node, ""): n.kind for n in nets}
+    kinds.update({(p.collector, p.base): p.kind for p in pairs})
+    table = {}
+    for text, figures in runs:
+        for hit in deck_hits(text):
+            hit.kind = kinds.get((hit.node, hit.base), "") if hit.path else ""
+            if hit.path and not hit.kind:
+                raise MapError(f"{hit.node} is no per-path net of the netlists")
+            if f"{hit.label}_settle_ns" not in figures:
+                raise MapError(f"a run prints no {hit.label}_settle_ns")
+            old = table.get(hit.key, (0.0, 0.0, 0.0))
+            settle, clear = figures[f"{hit.label}_settle_ns"], figures[f"{hit.label}_clear_ns"]
+            own = figures.get(f"{hit.label}_own_mv") or 0.0
+            table[hit.key] = (None if settle is None or old[0] is None else max(settle, old[0]),
+                              None if clear is None or old[1] is None else max(clear, old[1]),
+                              own if abs(own) > abs(old[2]) else old[2])
+    return table
+
+
+def cmd_table(o):
+    nets, pairs = read_circuit(o.ip, o.front)
+    runs = []
+    for folder in o.runs:
+        for log in sorted(glob.glob(os.path.join(folder, "**", "post.log"), recursive=True)):
+            deck = os.path.join(os.path.dirname(log), "run.sp")
+            text = read_deck(deck)
+            if any(line.startswith("ihit_") for line in spice_lines(text)):
+                runs.append((text, run_figures(log)))
+    if not runs:
+        raise MapError(f"no map run (post.log beside a run.sp with hits) under {' '.join(o.runs)}")
+    def window_ns(v):
+        return "None" if v is None else f"{math.ceil(1.25 * v + 3):d}"
+
+    # windows with a quarter and 3 ns to spare; None where a window was too short to tell
+    for key, (settle, clear, own) in sorted(recovery_table(runs, nets, pairs).items()):
+        print(f'    "{key}": ({window_ns(settle)}, {window_ns(clear)}, {own:.0f}),')
     return []
 
 
 def cmd_gen(o):
-    written, stale = generate(o.out, circuit_nets())
+    nets, pairs = read_circuit(o.ip, o.front)
+    uniform = o.uniform * NS if o.uniform is not None else None
+    written, stale = generate(o.out, nets, pairs, uniform)
     for path in written:
         print(f"wrote {path}")
     for path in stale:
@@ -720,20 +1181,29 @@ def main(argv=None):
     sub.add_parser("nets")
     s = sub.add_parser("gen")
     s.add_argument("--out", default=os.path.join(ROOT, "benches"))
+    s.add_argument("--uniform", type=float, help="every window this many ns, to measure recoveries")
+    s.add_argument("--ip", help="netlists other than ip/ (a scratch copy)")
+    s.add_argument("--front", help="bench front end other than benches/lerset_front.inc")
+    s = sub.add_parser("table")
+    s.add_argument("runs", nargs="+", help="signoff sim output folders of map runs")
+    s.add_argument("--ip", help="netlists other than ip/ (a scratch copy)")
+    s.add_argument("--front", help="bench front end other than benches/lerset_front.inc")
     s = sub.add_parser("meas")
     s.add_argument("--deck", required=True)
     s.add_argument("--file")
     s.add_argument("--vdd")
     s.add_argument("--select")
+    s.add_argument("--f0", type=float, default=F0)
     s = sub.add_parser("qcrit")
     s.add_argument("--net", required=True)
-    s.add_argument("--pol", required=True, choices=["up", "dn"])
+    s.add_argument("--pol", required=True, choices=["up", "dn", "bc"])
     s.add_argument("--corner", required=True)
     s.add_argument("--halvings", type=int, default=6)
     s.add_argument("--config", default="signoff/lerset.toml")
     s.add_argument("--out", default="build/qcrit")
     o = p.parse_args(argv)
-    run = {"nets": cmd_nets, "gen": cmd_gen, "meas": cmd_meas, "qcrit": cmd_qcrit}[o.command]
+    run = {"nets": cmd_nets, "gen": cmd_gen, "table": cmd_table, "meas": cmd_meas,
+           "qcrit": cmd_qcrit}[o.command]
     try:
         figures = run(o)
     except (MapError, MeasError) as e:
