@@ -356,3 +356,37 @@ the default at 12 (the old 6 units, 19.4 mV at tt) and the other taps at 10, 11 
 at 0.44 of VDD at slow_hot and 0.30 pF 0.60, against 0.81 at 0.40 pF. Cause: a longer tau_C
 lowers the peak faster than it widens the pulse, and a shorter one narrows a pulse that the
 comparator already barely follows. C_C stays at 0.40 pF.
+
+## Hits on one path's bases
+
+Figures in this section come from `signoff sim` runs of base_hit on the netlists of commit
+ecf804c: 0.3 pC, then 5 halvings of [0, 0.3 pC], pushed into B2 under the tone, the vote read
+over 10 ns after the hit. The critical charge is given as the largest charge that raised no
+vote and the least that did.
+
+**A push into one path's bases is an input event (design review R5-1).** With det_core
+extracted, 0.3 pC pushed into B2 moves RF_IN by 25.7-37.7 mV and X by 94-125 mV over the five
+corners (peak of the excursion with the tone taken out), which all three paths read as an LNA
+strike. The critical charge is 0.056-0.066 pC at fast_cold, 0.075-0.084 pC at slow_cold,
+0.103-0.113 pC at tt, 0.131-0.141 pC at fast_hot and 0.159-0.169 pC at slow_hot. The
+base-collector hit from OUT2 to B2 gives the same within one halving. Cause: the charge that
+reaches X sees C_X = 1/(ω0²·L_B), about 0.39 pF, so immunity at 0.3 pC would need C_X about
+four times larger and L_B a quarter. A series L_B with a shunt C_X matches 50 Ω only while
+ω0·C_X·50 Ω ≤ 1/2, that is C_X ≤ 0.72 pF at 2.2 GHz, where R_p is 100 Ω and the step-up
+from the port to X is √2, so a four times larger C_X can't be matched at all.
+
+Three attempts were made at tt on a scratch copy with det_core as a schematic, each with L_B
+retuned for the best S11 at 2.2 GHz. The schematic lacks the drawn base wiring, so its own
+baseline is a step-up of 4.92 at L_B = 22 nH (S11 −16.7 dB) with a critical charge of
+0.047-0.056 pC. The table gives each attempt's figures.
+
+| attempt | L_B | step-up | S11 | critical charge | RF_IN at 0.3 pC | 30 mV strike |
+|---|---|---|---|---|---|---|
+| (a) 100 Ω rppd in series with each C_S | 22 nH | 3.88 | −9.9 dB | 0.084-0.094 pC | 24.8 mV | flagged |
+| (b) 0.33 pF shunt C_X at X | 9 nH | 3.12 | −10.4 dB | 0.141-0.150 pC | 36.3 mV | flagged |
+| (c) 1 pF from each base to VSS, C_S 2.2 pF | 2.5 nH | 0.64 | −6.9 dB | above 0.3 pC | 22.4 mV | not flagged |
+
+Each attempt buys critical charge with step-up, and the step-up sets the threshold window
+(Threshold window, section 3). Attempt (c) reaches
+0.3 pC only because the monitor no longer sees the specified strike. Not fixed: the critical
+charge and the disturbance at RF_IN are stated in the datasheet, and base_hit holds them.
