@@ -8,7 +8,7 @@ base_hit: critical charge of a hit on one path's bases under the tone, and its d
 * waves give the disturbance at RF_IN and X, then a bisection of [0, 0.3 pC] by halvings;
 * a last run takes the 30 mV LNA strike in phase with the tone instead of a hit. Every run
 * starts from the operating point and strikes at t_hit, when the tone's rectified shift is
-* within 0.3 mV of its rest. tools/hit_meas.py base_hit reads trials.txt, base.dat and bc.dat.
+* within 0.3 mV of its rest. tools/hit_benches.py base_hit reads trials.txt, base.dat and bc.dat.
 .include lerset_front.inc
 .param phi=0 a_strike=0 t_strike=30n
 .param t_hit=30n q_max=0.3p q_base=0 q_bc=0

@@ -6,7 +6,7 @@ ref_hit: 0.3 pC pushed into the reference bases under the tone, then 30 mV LNA s
 * direction, but the monitor is blind until the taps come back. Each live strike opposes the
 * tone (a whole number of carrier periods after t_hit, with phi = pi), the phase of least
 * response. A strike is a current of EMF/50 ohm into RF_IN, which is the same as its EMF in
-* series with the 50 ohm source. tools/hit_meas.py ref_hit reads wave.dat.
+* series with the 50 ohm source. tools/hit_benches.py ref_hit reads wave.dat.
 .include lerset_front.inc
 .param phi=3.14159265358979 a_strike=0 t_strike=30n
 .param t_hit=30n q_hit=0.3p a_live=30m

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_hit_meas.py  base_hit and ref_hit figures on known inputs
+# test_hit_benches.py  base_hit and ref_hit figures on known inputs
 # ============================================================================
 
 import math
@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-import hit_meas as hm  # noqa: E402
+import hit_benches as hb  # noqa: E402
 
 F0 = 2.2e9
 VDD = 1.2
@@ -41,24 +41,24 @@ def bisection_trials(threshold, q_max=0.3e-12, halvings=5, live=1.0, first=True)
 
 def test_critical_charge_known_threshold():
     trials, live = parse(bisection_trials((0.11e-12, 0.07e-12)))
-    low, high = hm.critical_charge(trials["base"], 0.3e-12, 5)
+    low, high = hb.critical_charge(trials["base"], 0.3e-12, 5)
     assert low < 0.11e-12 <= high
     assert high - low == pytest.approx(0.3e-12 / 32, rel=1e-4)
-    low, high = hm.critical_charge(trials["bc"], 0.3e-12, 5)
+    low, high = hb.critical_charge(trials["bc"], 0.3e-12, 5)
     assert low < 0.07e-12 <= high
     assert live == 1.0
 
 
 def test_critical_charge_above_the_range():
     trials, _ = parse(bisection_trials((1e-12, 0.05e-12)))
-    assert hm.critical_charge(trials["base"], 0.3e-12, 5) == (0.3e-12, None)
+    assert hb.critical_charge(trials["base"], 0.3e-12, 5) == (0.3e-12, None)
     assert len(trials["base"]) == 1
 
 
 def parse(text, tmp=Path("/tmp")):
-    path = tmp / "hit_meas_trials.txt"
+    path = tmp / "hit_benches_trials.txt"
     path.write_text(text)
-    return hm.read_trials(str(path))
+    return hb.read_trials(str(path))
 
 
 @pytest.mark.parametrize("edit, why", [
@@ -72,20 +72,20 @@ def parse(text, tmp=Path("/tmp")):
 ])
 def test_garbled_trials_fail(tmp_path, edit, why):
     text = edit(bisection_trials((0.11e-12, 0.07e-12)))
-    with pytest.raises(hm.MeasError, match=why):
+    with pytest.raises(hb.MeasError, match=why):
         parse(text, tmp_path)
 
 
 def test_trials_that_are_no_bisection_fail():
     trials, _ = parse(bisection_trials((0.11e-12, 0.07e-12)))
-    with pytest.raises(hm.MeasError, match="trials"):
-        hm.critical_charge(trials["base"][:-1], 0.3e-12, 5)
+    with pytest.raises(hb.MeasError, match="trials"):
+        hb.critical_charge(trials["base"][:-1], 0.3e-12, 5)
     wrong = list(trials["base"])
     wrong[2] = (wrong[2][0] * 1.1, wrong[2][1])
-    with pytest.raises(hm.MeasError, match="midpoint"):
-        hm.critical_charge(wrong, 0.3e-12, 5)
-    with pytest.raises(hm.MeasError, match="q_max"):
-        hm.critical_charge(trials["base"], 0.2e-12, 5)
+    with pytest.raises(hb.MeasError, match="midpoint"):
+        hb.critical_charge(wrong, 0.3e-12, 5)
+    with pytest.raises(hb.MeasError, match="q_max"):
+        hb.critical_charge(trials["base"], 0.2e-12, 5)
 
 
 def tone_and_kick(t, t_hit, tone, kick, width=0.3e-9):
@@ -98,13 +98,13 @@ def test_disturbance_takes_out_the_tone():
     for tone in (0.0056, 0.02):
         for kick in (0.031, -0.012):
             v = tone_and_kick(t, 30e-9, tone, kick)
-            assert hm.disturbance_mv(t, v, 30e-9, F0) == pytest.approx(abs(kick) / 1e-3, rel=0.01)
+            assert hb.disturbance_mv(t, v, 30e-9, F0) == pytest.approx(abs(kick) / 1e-3, rel=0.01)
 
 
 def test_disturbance_window_outside_the_file_fails():
     t = np.arange(0, 33e-9, 5e-12)
-    with pytest.raises(hm.MeasError, match="outside"):
-        hm.disturbance_mv(t, 0 * t, 30e-9, F0)
+    with pytest.raises(hb.MeasError, match="outside"):
+        hb.disturbance_mv(t, 0 * t, 30e-9, F0)
 
 
 BASE_DECK = """base_hit test
@@ -119,7 +119,7 @@ def write_run(folder, threshold=(0.11e-12, 0.07e-12), kicks=(0.031, 0.018)):
     folder.mkdir(exist_ok=True)
     (folder / "trials.txt").write_text(bisection_trials(threshold))
     t = np.arange(0, 40e-9, 5e-12)
-    for case, kick in zip(hm.CASES, kicks):
+    for case, kick in zip(hb.CASES, kicks):
         cols = {"v(rf_in)": tone_and_kick(t, 30e-9, 0.0056, kick),
                 "v(xtop.x)": tone_and_kick(t, 30e-9, 0.021, 2.5 * kick)}
         lines = [" time " + " ".join(cols)]
@@ -131,7 +131,7 @@ def write_run(folder, threshold=(0.11e-12, 0.07e-12), kicks=(0.031, 0.018)):
 def run_base(tmp_path, capsys, folder):
     deck = tmp_path / "base_hit.sp"
     deck.write_text(BASE_DECK)
-    rc = hm.main(["base_hit", "--dir", str(folder), "--deck", str(deck)])
+    rc = hb.main(["base_hit", "--dir", str(folder), "--deck", str(deck)])
     out = capsys.readouterr().out
     return rc, dict(line.split(" = ") for line in out.splitlines())
 
@@ -202,7 +202,7 @@ def run_ref(tmp_path, capsys, t, cols, periods=PERIODS):
     lines += [f" {x:.9e} " + " ".join(f"{cols[n][i]:.9e}" for n in cols) for i, x in enumerate(t)]
     (tmp_path / "wave.dat").write_text("\n".join(lines) + "\n")
     (tmp_path / "ref_hit.sp").write_text(ref_deck(periods))
-    rc = hm.main(["ref_hit", "--file", str(tmp_path / "wave.dat"), "--deck",
+    rc = hb.main(["ref_hit", "--file", str(tmp_path / "wave.dat"), "--deck",
                   str(tmp_path / "ref_hit.sp"), "--vdd", str(VDD)])
     out = capsys.readouterr().out
     return rc, dict(line.split(" = ") for line in out.splitlines())
@@ -221,10 +221,10 @@ def test_ref_hit_known_answer(tmp_path, capsys):
 
 def test_recovery_either_order():
     delays = [10e-9, 20e-9, 40e-9, 60e-9]
-    assert hm.recovery_ns(delays, [0.0, 1.0, 0.0, 1.0]) == pytest.approx(60)
-    assert hm.recovery_ns(delays, [1.0, 0.0, 1.0, 1.0]) == pytest.approx(40)
-    assert hm.recovery_ns(delays, [1.0, 1.0, 1.0, 1.0]) == pytest.approx(10)
-    assert hm.recovery_ns(delays, [1.0, 1.0, 1.0, 0.5]) is None
+    assert hb.recovery_ns(delays, [0.0, 1.0, 0.0, 1.0]) == pytest.approx(60)
+    assert hb.recovery_ns(delays, [1.0, 0.0, 1.0, 1.0]) == pytest.approx(40)
+    assert hb.recovery_ns(delays, [1.0, 1.0, 1.0, 1.0]) == pytest.approx(10)
+    assert hb.recovery_ns(delays, [1.0, 1.0, 1.0, 0.5]) is None
 
 
 def test_ref_hit_unrecovered_prints_failed(tmp_path, capsys):
@@ -239,8 +239,8 @@ def test_ref_hit_raw_flag_between_strikes(tmp_path, capsys):
 
 @pytest.mark.parametrize("periods, why", [([22, 88, 44], "do not rise"), ([], "no live strike")])
 def test_ref_hit_bad_strikes_fail(tmp_path, capsys, periods, why):
-    with pytest.raises(hm.MapError, match=why):
-        hm.strike_periods(ref_deck(periods))
+    with pytest.raises(hb.MapError, match=why):
+        hb.strike_periods(ref_deck(periods))
     rc, f = run_ref(tmp_path, capsys, *ref_waves([1] * 7), periods=periods)
     assert rc == 1 and not f
 

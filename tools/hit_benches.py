@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # ============================================================================
-# hit_meas.py  figures of the base_hit and ref_hit benches
+# hit_benches.py  figures of the base_hit and ref_hit benches
 # ============================================================================
 """base_hit: critical charge of a hit on one path's bases, from the bisection that the deck
 runs, and the disturbance that a 0.3 pC hit leaves at RF_IN and X.
 ref_hit: recovery after a push into the reference bases, from live strikes at rising delays.
 
-    python3 tools/hit_meas.py base_hit [--dir RUN] [--deck benches/base_hit.sp]
-    python3 tools/hit_meas.py ref_hit [--file wave.dat] [--deck benches/ref_hit.sp] [--vdd V]
+    python3 tools/hit_benches.py base_hit [--dir RUN] [--deck benches/base_hit.sp]
+    python3 tools/hit_benches.py ref_hit [--file wave.dat] [--deck benches/ref_hit.sp] [--vdd V]
 
 Prints `name = value` lines; a missing or garbled input prints no figure and exits non-zero.
 """
@@ -196,11 +196,11 @@ def ref_hit(w, deck_text, vdd, f0=F0):
 # ---------------------------------------------------------------- commands
 
 def note(text):
-    print(f"hit_meas: {text}", file=sys.stderr)
+    print(f"hit_benches: {text}", file=sys.stderr)
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(prog="hit_meas.py", description=__doc__.split("\n")[0])
+    p = argparse.ArgumentParser(prog="hit_benches.py", description=__doc__.split("\n")[0])
     sub = p.add_subparsers(dest="bench", required=True)
     s = sub.add_parser("base_hit")
     s.add_argument("--dir")
@@ -228,7 +228,7 @@ def main(argv=None):
             w.need_scale("time")
             figures = ref_hit(w, text, supply(o.vdd), o.f0)
     except (MapError, MeasError) as e:
-        print(f"hit_meas: error: {e}", file=sys.stderr)
+        print(f"hit_benches: error: {e}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
