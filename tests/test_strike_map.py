@@ -154,14 +154,22 @@ def test_plan_deck_shapes():
 
 def test_plan_keeps_the_own_offsets_small():
     _, decks = planned()
-    # three up pushes meet two down pushes: one up push is left over and closes a deck
+    # the offsets add up to -41 mV: c_up's -40 mV closes a deck, the rest cancel
     lasts = [d[-1] for d in decks if d[-1].path]
-    assert "b_up" in {h.key for h in lasts}
+    assert "c_up" in {h.key for h in lasts}
     for d in decks:
-        total = 0
-        for h in d[:-1]:
-            total += rec(h)[2]
-            assert abs(total) <= 50, [x.key for x in d]
+        sums = np.cumsum([rec(h)[2] for h in d if h.key != "c_up"])
+        assert abs(sums[-1]) <= 3, [x.key for x in d]
+        assert np.all(np.abs(sums) <= 50), [x.key for x in d]
+
+
+def test_plan_offsets_either_sign():
+    # the same hits with every offset's sign turned: the mirror image of the plan
+    flipped = {k: (s, c, -o) for k, (s, c, o) in TABLE.items()}
+    hits, _ = planned()
+    decks = sm.plan(hits, lambda h: sm.recovery(h, flipped))
+    lasts = {d[-1].key for d in decks if d[-1].path}
+    assert "c_up" in lasts
 
 
 def test_plan_puts_each_deck_on_its_path_nodes():

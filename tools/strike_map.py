@@ -80,20 +80,24 @@ DECK_MAX = 700e-9                   # a longer deck is split
 # flag up and no watched input nearer its trip point than SETTLE_MV, which is all that the
 # last hit before the live strike needs; own: how far a hit on one path leaves its own input
 # OWN_AT after it, which its tap drains slowly. Keys are a shared hit's label or a per-path
-# hit's kind and polarity. Worst of the corners from runs of `gen --uniform` decks (the
-# *_settle_ns, *_clear_ns and *_own_mv figures), rounded up; a hit that is not listed gets
-# DEFAULT_WINDOW, and a window that proves too short shows in the unsettled figure.
+# hit's kind and polarity. Worst of the corners from the *_settle_ns, *_clear_ns and *_own_mv
+# figures (`table`), measured with det_core and thr_string of the tap and base-feed repair
+# (taps to V_L through ~25 kohm, R_S*C_ST star) as schematics: the shared hits in 300 ns
+# windows at tt, slow_cold and fast_cold, the per-path hits in 20 ns windows at the five
+# corners. The reference bases and the reference units' bc hit take far longer to settle and
+# only clear. A hit that is not listed gets DEFAULT_WINDOW, and a window that proves too short
+# shows in the unsettled figure.
 DEFAULT_WINDOW = (20.0, 10.0, 0.0)
 OWN_AT = 5e-9
 OWN_SMALL_MV = 5.0                  # a smaller own offset needs no partner of the other sign
 RECOVERY = {
-    "comparator.d1_dn":      (  5,   5,   0),
-    "comparator.d1_up":      (  5,   5,   0),
-    "comparator.d2_dn":      (  6,   6,   0),
-    "comparator.d2_up":      (  5,   5,   0),
+    "comparator.d1_dn":      (  5,   5,   3),
+    "comparator.d1_up":      (  5,   5,   1),
+    "comparator.d2_dn":      (  7,   7,   4),
+    "comparator.d2_up":      (  5,   5,   2),
     "comparator.g1_dn":      (  5,   5,   0),
     "comparator.g2_dn":      (  5,   5,   0),
-    "comparator.t_dn":       (  6,   6,   0),
+    "comparator.t_dn":       (  7,   7,   4),
     "comparator.x_dn":       (  5,   5,   0),
     "comparator.x_up":       (  5,   5,   0),
     "comparator.y_dn":       (  5,   5,   0),
@@ -101,40 +105,40 @@ RECOVERY = {
     "comparator.z_dn":       (  5,   5,   0),
     "comparator.z_up":       (  5,   5,   0),
     "det_br_up":             (800,   5,   0),
-    "ibias_dn":              ( 72,   5,   0),
-    "ibias_up":              (154, 154,   0),
+    "ibias_dn":              ( 91,   5,   0),
+    "ibias_up":              (181, 181,   0),
     "icmp_dn":               (  5,   5,   0),
-    "icmp_ibias_bc":         (108, 108,   0),
+    "icmp_ibias_bc":         (141, 141,   0),
     "icmp_up":               (  5,   5,   0),
-    "out_dn":                (  6,   6,  -1),
+    "out_dn":                (  6,   6,  -2),
     "raw_dn":                (  5,   5,   0),
     "raw_up":                (  5,   5,   0),
     "sbot_det_br_bc":        (800,   5,   0),
-    "sbot_dn":               (117,   5,   0),
-    "thr_string.na__dn":     (  5,   5,  24),
-    "thr_string.na__up":     ( 10,   5, -38),
+    "sbot_dn":               (182,   5,   0),
+    "thr_string.na__dn":     ( 20,   5,  25),
+    "thr_string.na__up":     (  5,   5, -38),
     "thr_string.nb__dn":     (  5,   5,  50),
     "thr_string.nb__up":     (  5,   5, -51),
-    "thr_string.p10__dn":    (  5,   5,  19),
+    "thr_string.p10__dn":    ( 20,   5,  18),
     "thr_string.p10__up":    (  5,   5, -35),
-    "thr_string.p11__dn":    ( 13,   5,  11),
-    "thr_string.p11__up":    ( 10,   5, -28),
+    "thr_string.p11__dn":    ( 20,   5,  10),
+    "thr_string.p11__up":    (  5,   5, -29),
     "thr_string.p12__dn":    (  5,   5,  48),
-    "thr_string.p12__up":    (  5,   5, -49),
-    "thr_string.p13__dn":    (  5,   5,  29),
-    "thr_string.p13__up":    (  5,   5, -43),
-    "thr_string.s0__dn":     ( 10,   5,   1),
+    "thr_string.p12__up":    (  5,   5, -51),
+    "thr_string.p13__dn":    ( 13,   5,  29),
+    "thr_string.p13__up":    (  5,   5, -42),
+    "thr_string.s0__dn":     (  5,   5,   0),
     "thr_string.s0__up":     (  5,   5,   0),
-    "thr_string.s0b__dn":    (  5,   5,   1),
-    "thr_string.s0b__up":    ( 10,   5,   1),
+    "thr_string.s0b__dn":    (  5,   5,   0),
+    "thr_string.s0b__up":    (  5,   5,   0),
     "thr_string.s1__dn":     (  5,   5,   0),
     "thr_string.s1__up":     (  5,   5,   0),
-    "thr_string.s1b__dn":    ( 10,   5,   1),
-    "thr_string.s1b__up":    (  5,   5,   0),
-    "vbn_dn":                (  8,   8,   0),
-    "vbn_up":                (  6,   6,   0),
-    "vtap_dn":               (  5,   5,  51),
-    "vtap_up":               ( 10,   5, -51),
+    "thr_string.s1b__dn":    (  5,   5,   0),
+    "thr_string.s1b__up":    (  5,   5,   1),
+    "vbn_dn":                (  6,   5,   0),
+    "vbn_up":                (  7,   6,   0),
+    "vtap_dn":               (  5,   5,  52),
+    "vtap_up":               (  5,   5, -53),
 }
 
 
@@ -582,29 +586,41 @@ def order_path(hits, last, rec):
 
 def plan(hits, rec=None, deck_max=DECK_MAX):
     """Decks of hits, each [shared hits] + [hits on one path] or [shared hits] + [one shared
-    hit that only has to clear]. A path's hits whose own offsets find no partner of the other
-    sign close a deck each; a shared hit that saves more by going last than a deck's overhead
-    gets a deck of its own; the rest fill the decks, each in the shortest."""
+    hit that only has to clear]. The own offsets of a path's hits add up on its tap, which
+    drains slowly into the string, so the hits that leave large offsets are dealt to the path
+    decks with each deck's sum near zero; what can't cancel closes decks, since the last hit
+    only has to clear. A shared hit that saves more by going last than a deck's overhead gets
+    a deck of its own; the other shared hits open the decks, each in the shortest."""
     rec = rec or (lambda h: recovery(h))
     overhead = T_FIRST + T_LIVE
     mine = sorted((h for h in hits if h.path), key=lambda h: h.key)
-    pos = sorted((h for h in mine if rec(h)[2] >= OWN_SMALL_MV), key=lambda h: -rec(h)[2])
-    neg = sorted((h for h in mine if rec(h)[2] <= -OWN_SMALL_MV), key=lambda h: rec(h)[2])
-    pairs = list(zip(pos, neg))
-    surplus = pos[len(pairs):] + neg[len(pairs):]
+    big = sorted((h for h in mine if abs(rec(h)[2]) >= OWN_SMALL_MV),
+                 key=lambda h: (-abs(rec(h)[2]), h.key))
     small = [h for h in mine if abs(rec(h)[2]) < OWN_SMALL_MV]
     span = sum(rec(h)[0] for h in mine)
-    count = max(len(surplus), min(len(PATHS), len(mine)), math.ceil(span / max(deck_max - overhead, 1e-9)))
+    count = max(min(len(PATHS), len(mine)), math.ceil(span / max(deck_max - overhead, 1e-9)))
     path_decks = [{"hits": [], "last": None} for _ in range(count if mine else 0)]
-    for d, h in zip(path_decks, surplus):
-        d["last"] = h
+
+    # last hits: those that bring the sum of every offset nearest zero
+    total = sum(rec(h)[2] for h in big)
+    for d in path_decks:
+        pick = min(big, key=lambda h: (abs(total - rec(h)[2]), h.key), default=None)
+        if pick is None or abs(total - rec(pick)[2]) >= abs(total):
+            break
+        d["last"] = pick
+        big.remove(pick)
+        total -= rec(pick)[2]
 
     def length(d):
         return sum(rec(h)[0] for h in d["hits"]) + (rec(d["last"])[1] if d["last"] else 0)
 
-    for group in sorted([list(p) for p in pairs] + [[h] for h in small],
-                        key=lambda g: (-sum(rec(h)[0] for h in g), g[0].key)):
-        min(path_decks, key=length)["hits"] += group
+    def offset(d):
+        return sum(rec(h)[2] for h in d["hits"])
+
+    for h in big:
+        min(path_decks, key=lambda d: (abs(offset(d) + rec(h)[2]), length(d)))["hits"].append(h)
+    for h in sorted(small, key=lambda h: (-rec(h)[0], h.key)):
+        min(path_decks, key=length)["hits"].append(h)
     decks = []
     for i, d in enumerate(path_decks):
         k = PATHS[i % len(PATHS)]
