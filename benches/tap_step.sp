@@ -3,8 +3,9 @@ tap_step: TH1:0 stepped through every tap under the -35 dBm tone, each tap ended
 * tap_step.sp  tap select stepped under the tone
 * ============================================================================
 * Each tap is held t_tap after its change and then struck; the strike settles over t_gap before
-* the next change. t_tap covers ~10 tap time constants (VTAP within 1 mV of a new tap in 15-27 ns,
-* thr_dc), so the strike meets a settled tap.
+* the next change. A tap settles with R_I*C_T ~150 ns, so after 100 ns VTAP is still ~0.8 mV
+* from a one-step change. This bench judges the changes themselves; tap_quiet and tap_strike
+* judge each tap held from the start.
 .include lerset_front.inc
 * in phase with the tone, since the strikes only show the circuit alive at each tap
 .param phi=0

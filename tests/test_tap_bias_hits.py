@@ -1,5 +1,5 @@
 # ============================================================================
-# test_hit_meas.py  tap and bias-hit figures of lerset_meas
+# test_tap_bias_hits.py  tap and bias-hit figures of lerset_meas
 # ============================================================================
 
 import sys

@@ -433,3 +433,30 @@ Each attempt buys critical charge with step-up, and the step-up sets the thresho
 (Threshold window, section 3). Attempt (c) reaches
 0.3 pC only because the monitor no longer sees the specified strike. Not fixed: the critical
 charge and the disturbance at RF_IN are stated in the datasheet, and base_hit holds them.
+## Comparator rest state and the bias chain
+
+Figures in this section come from `signoff sim` runs of the named bench on the schematic
+comparator and cmp_bias, before the taps and base feed above were merged.
+
+**Keepers that hold OUT low without bias cost the trip point or the pulse.** Always-on keepers
+on X and Z raised the trip point by 1.2-1.7 mV and cut the 1 ns pulse at slow_hot to 0.79 of
+VDD (0.70 ns wide). A keeper on Z alone left OUT high until ~190 ns after VCC valid at slow_cold,
+and a VBN-gated device in series with M10 lost the pulse (0.30 of VDD). Cause: every one of them
+loads X or Z while the comparator is biased. Fix: a sense node U of its own, high only while VBN
+can't sink a weak keeper's current, which switches X low and Z high and is off once biased
+(trip point moved 0.01 mV).
+
+**The sense node rose too slowly.** Charged by the keeper's ~0.5 uA alone, U left OUT high until
+~57 ns at slow_hot on a 50 ns supply ramp. Fix: 40 fF from U to VCC, so that U rises with the
+supply.
+
+**The start-up boost, first cut.** The boost that charges the VBN hold first read ICMP directly,
+so a 0.3 pC pull from ICMP pushed VBN up 44 mV through it. An NMOS switch then turned off too
+early at slow_cold, and a PMOS used as the sense's filter resistor lagged there. Fix: the sense
+reads ICMP through 100 kohm of rppd and ~0.12 pF, and drives a PMOS switch through an inverter
+(VBN moves 11.7-17.6 mV for 0.3 pC into or out of ICMP).
+
+**cmp_step's VBN surge tripped tied inputs at tt.** The 1.3x surge case forced VBN from 0,
+so it measured a recovery from no bias, not a surge. Fix: the surge starts from the biased VBN
+(cmp_surge, to 1.1x), and cmp_surge_dc finds the largest surge that leaves tied inputs low at
+DC (1.15x at slow_hot, 1.23x in the least of 40 samples at tt).
