@@ -3,15 +3,15 @@ power_on: VCC ramped in 50 ns under the tone, IBIAS from a PMOS mirror, CLR at t
 * power_on.sp  power-up under the tone
 * ============================================================================
 * VCC rises from 0 in 50 ns with the tone present, and IBIAS comes from a PMOS mirror on VCC
-* (the front end). VCC is valid from 47.5 ns (0.95 of vdd), and CLR at 550 ns arms EVENT
-* 502.5 ns later, after the stated 500 ns wake-up time. No vote may follow it before the live
-* strike at 590 ns.
+* (the front end). VCC is valid from 47.5 ns (0.95 of vdd), and CLR at 2350 ns arms EVENT
+* 2302.5 ns later, after the stated 2.3 us wake-up time. No vote may follow it before the live
+* strike at 2390 ns. The base feed's star and the taps' R_I*C_T set the wake-up.
 .include lerset_front.inc
-.param power_ramp=1 t_ramp=50n t_clr=550n
+.param power_ramp=1 t_ramp=50n t_clr=2350n
 * in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
-.param a_strike=30m t_strike=590n
-.tran 20p 620n 0 20p
+.param a_strike=30m t_strike=2390n
+.tran 20p 2420n 0 20p
 
 .save v(flag) v(raw1) v(raw2) v(raw3) v(event) v(vcc) v(xtop.vbn) i(vibm) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3)
 .control

@@ -9,15 +9,15 @@ strike_map_mc1: 0.3 pC on junction nets one at a time under the tone, then a 30 
 .include lerset_front.inc
 * in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
-.param a_strike=30m t_strike=256n q_hit=0.3p
+.param a_strike=30m t_strike=260n q_hit=0.3p
 
 * ---- hits, each in a window that its recovery needs
 * net                          polarity  path  kind                 window
 * ibias                        up        all   shared               181 ns
-* xtop.vtap1                   up        1     vtap                 5 ns
+* xtop.vtap1                   up        1     vtap                 9 ns
 IHIT_S_IBIAS_UP 0 ibias EXP(0 {q_hit/180p} 70n 20p 70n 200p)
 IHIT_P1_VTAP1_UP 0 xtop.vtap1 EXP(0 {q_hit/180p} 251n 20p 251n 200p)
-.tran 20p 271n 0 20p
+.tran 20p 275n 0 20p
 
 * ---- measured nodes, into wave.dat
 .save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(ibias) @ihit_s_ibias_up[current] @ihit_p1_vtap1_up[current]
@@ -42,7 +42,7 @@ wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_ibias
 meas tran q_hit1 integ @ihit_s_ibias_up[current] from=69n to=90n
 let q_hit_pc = q_hit1*1e12
 print q_hit_pc
-meas tran q_hit2 integ @ihit_p1_vtap1_up[current] from=250n to=256n
+meas tran q_hit2 integ @ihit_p1_vtap1_up[current] from=250n to=260n
 let q_hit_pc = q_hit2*1e12
 print q_hit_pc
 .endc

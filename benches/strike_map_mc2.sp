@@ -9,15 +9,15 @@ strike_map_mc2: 0.3 pC on junction nets one at a time under the tone, then a 30 
 .include lerset_front.inc
 * in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
-.param a_strike=30m t_strike=216n q_hit=0.3p
+.param a_strike=30m t_strike=220n q_hit=0.3p
 
 * ---- hits, each in a window that its recovery needs
 * net                          polarity  path  kind                 window
 * xtop.icmp>ibias              bc        all   shared               141 ns
-* xtop.xdet.br                 up        all   shared               5 ns
+* xtop.xdet.br                 up        all   shared               9 ns
 IHIT_S_ICMP_IBIAS_BC xtop.icmp ibias EXP(0 {q_hit/180p} 70n 20p 70n 200p)
 IHIT_S_DET_BR_UP 0 xtop.xdet.br EXP(0 {q_hit/180p} 211n 20p 211n 200p)
-.tran 20p 231n 0 20p
+.tran 20p 235n 0 20p
 
 * ---- measured nodes, into wave.dat
 .save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.icmp) v(ibias) v(xtop.xdet.br) @ihit_s_icmp_ibias_bc[current] @ihit_s_det_br_up[current]
@@ -44,7 +44,7 @@ wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_icmp v_ib
 meas tran q_hit1 integ @ihit_s_icmp_ibias_bc[current] from=69n to=90n
 let q_hit_pc = q_hit1*1e12
 print q_hit_pc
-meas tran q_hit2 integ @ihit_s_det_br_up[current] from=210n to=216n
+meas tran q_hit2 integ @ihit_s_det_br_up[current] from=210n to=220n
 let q_hit_pc = q_hit2*1e12
 print q_hit_pc
 .endc

@@ -72,11 +72,13 @@ XWTH1 TH1  VSS cparasitic c=5f
 * ============================================================================
 * comparator 1
 * ============================================================================
-* C_T 6 pF to V_L, which every comparator input follows. 0.3 pC pushed into the tap lifts it
-* ~50 mV and drains into the string over R_I*C_T ~150 ns: the drain lifts VREF by Q*R_C/2
-* over that time, and the other taps, filtered alike, move < 1 mV. A 2 pF C_T, ~100 ns, left
-* them 0.97 mV at fast_cold.
-XCT_1 VTAP1 VL cap_cmim w=63.2u l=63.2u
+* C_T 6 pF to this comparator's own replica node VR, which follows V_L through a copy of an
+* output's R_C and C_C, so that VTAP moves with V_L as OUT does (a supply step). 0.3 pC pushed
+* into the tap lifts it ~50 mV and drains into the string over R_I*C_T ~150 ns: the drain
+* lifts VREF by Q*R_C/2 over that time, and the other taps, filtered alike, move < 1 mV.
+XCT_1 VTAP1 VR_1 cap_cmim w=63.2u l=63.2u
+XRR_1 VL VR_1 VSS rppd w=2u l=7.96u
+XCR_1 VL VR_1 cap_cmim w=16.3u l=16.3u
 
 * ---- select buffers
 XIS0B_1 S0B_1 TH0   VCC VSS sg13g2_inv_1
@@ -122,7 +124,9 @@ XWS1B_1 S1B_1 VSS cparasitic c=5f
 * ============================================================================
 * comparator 2
 * ============================================================================
-XCT_2 VTAP2 VL cap_cmim w=63.2u l=63.2u
+XCT_2 VTAP2 VR_2 cap_cmim w=63.2u l=63.2u
+XRR_2 VL VR_2 VSS rppd w=2u l=7.96u
+XCR_2 VL VR_2 cap_cmim w=16.3u l=16.3u
 
 * ---- select buffers
 XIS0B_2 S0B_2 TH0   VCC VSS sg13g2_inv_1
@@ -166,7 +170,9 @@ XWS1B_2 S1B_2 VSS cparasitic c=5f
 * ============================================================================
 * comparator 3
 * ============================================================================
-XCT_3 VTAP3 VL cap_cmim w=63.2u l=63.2u
+XCT_3 VTAP3 VR_3 cap_cmim w=63.2u l=63.2u
+XRR_3 VL VR_3 VSS rppd w=2u l=7.96u
+XCR_3 VL VR_3 cap_cmim w=16.3u l=16.3u
 
 * ---- select buffers
 XIS0B_3 S0B_3 TH0   VCC VSS sg13g2_inv_1

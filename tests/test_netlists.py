@@ -150,5 +150,8 @@ def test_no_capacitor_holds_vref_and_each_tap_returns_to_vl():
         assert nets != {"VREF", "VL"} or words[0].upper().startswith("XCCR"), words
     _, string = subckt("thr_string")
     caps = {w[0].upper(): [n.upper() for n in w[1:3]] for w in instances(string, "cap_cmim")}
+    res = {w[0].upper(): [n.upper() for n in w[1:3]] for w in instances(string, "rppd")}
     for k in (1, 2, 3):
-        assert caps[f"XCT_{k}"] == [f"VTAP{k}", "VL"]
+        assert caps[f"XCT_{k}"] == [f"VTAP{k}", f"VR_{k}"]
+        assert caps[f"XCR_{k}"] == ["VL", f"VR_{k}"]
+        assert res[f"XRR_{k}"] == ["VL", f"VR_{k}"]

@@ -187,7 +187,10 @@ def test_place_gives_windows_and_the_last_only_clears():
     assert deck[0].t == pytest.approx(sm.T_FIRST)
     for a, b in zip(deck, deck[1:]):
         assert b.t - a.t == pytest.approx(rec(a)[0], abs=1e-10)
-    assert t_strike - deck[-1].t == pytest.approx(5e-9, abs=1e-10)
+    gap = t_strike - deck[-1].t
+    assert 5e-9 - 1e-10 <= gap < 5e-9 + sm.TONE_GRID
+    assert t_strike / sm.TONE_GRID == pytest.approx(round(t_strike / sm.TONE_GRID), abs=1e-6)
+    assert deck[-1].window == pytest.approx(gap, abs=1e-10)
     assert sm.deck_length(deck, rec) == pytest.approx(t_strike + sm.T_LIVE, abs=1e-10)
 
 

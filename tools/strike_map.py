@@ -74,6 +74,10 @@ T_LIVE = 15e-9                      # the live strike's window at the end
 Q_WINDOW = 40e-9                    # the q deck's window between its hit and the live strike
 MIN_WINDOW = 5e-9
 DECK_MAX = 700e-9                   # a longer deck is split
+# The live strike goes on this grid (11 carrier periods), so that the tone, timed from the
+# strike, starts at a zero crossing as in every other bench. A tone that starts elsewhere in its
+# period leaves the inputs up to ~6 mV off for tens of ns.
+TONE_GRID = 5e-9
 
 # ---- recovery of each hit: (settle ns, clear ns, own mV)
 # settle: the vote, the watched raw flags and inputs back within SETTLE_MV of rest; clear: no
@@ -568,7 +572,8 @@ def deck_length(hits, rec):
     """Simulated time of a deck: the hits' windows, the last one only cleared."""
     if not hits:
         return T_FIRST + T_LIVE
-    return T_FIRST + sum(rec(h)[0] for h in hits[:-1]) + rec(hits[-1])[1] + T_LIVE
+    t = T_FIRST + sum(rec(h)[0] for h in hits[:-1]) + rec(hits[-1])[1]
+    return math.ceil(round(t / TONE_GRID, 6)) * TONE_GRID + T_LIVE
 
 
 def order_path(hits, last, rec):
@@ -651,7 +656,9 @@ def place(hits, rec):
         h.t = t
         h.window = rec(h)[1] if i == len(hits) - 1 else rec(h)[0]
         t = round((t + h.window) / 1e-10) * 1e-10
-    return t
+    t_strike = math.ceil(round(t / TONE_GRID, 6)) * TONE_GRID
+    hits[-1].window = round((t_strike - hits[-1].t) / 1e-10) * 1e-10
+    return t_strike
 
 
 # ---------------------------------------------------------------- deck text

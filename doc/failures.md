@@ -433,6 +433,7 @@ Each attempt buys critical charge with step-up, and the step-up sets the thresho
 (Threshold window, section 3). Attempt (c) reaches
 0.3 pC only because the monitor no longer sees the specified strike. Not fixed: the critical
 charge and the disturbance at RF_IN are stated in the datasheet, and base_hit holds them.
+
 ## Comparator rest state and the bias chain
 
 Figures in this section come from `signoff sim` runs of the named bench on the schematic
@@ -460,3 +461,51 @@ reads ICMP through 100 kohm of rppd and ~0.12 pF, and drives a PMOS switch throu
 so it measured a recovery from no bias, not a surge. Fix: the surge starts from the biased VBN
 (cmp_surge, to 1.1x), and cmp_surge_dc finds the largest surge that leaves tied inputs low at
 DC (1.15x at slow_hot, 1.23x in the least of 40 samples at tt).
+
+## Wake-up from valid supply
+
+Figures in this section come from `signoff sim` runs of a long copy of the power_on bench (CLR
+at 2.4 µs) with det_core extracted, on the merged taps, base feed, comparator and bias chain.
+The wake-up is counted from VCC valid (0.95 of VDD) as power_on counts it.
+
+**The stated 500 ns wake-up was missed at every corner.** With the star and the slow taps in
+place, power_on with CLR at 550 ns left every raw flag high after CLR at fast_hot, and at
+slow_cold and slow_hot the live strike raised no vote. The long runs gave 1735 / 2088 / 1392 /
+1952 / 1506 ns (tt / slow_cold / fast_hot / slow_hot / fast_cold). Cause: three holds in a
+row. IBIAS has to charge C_BB and, through R_S, C_ST (88 pF to ~0.8 V at 140 µA, ~500 ns at
+slow_cold), so the comparator bias (VBN) settles at 670-845 ns. The bases then reach their
+last millivolts through R_S·C_ST (~130 ns, from ~0.2 V away), so the detector's currents settle
+at ~1.0-1.2 µs. Last, the taps follow the ~80 mV that VREF falls below V_L through R_I·C_T
+(~150 ns, ~190 ns at slow_cold), and OUT_k − VTAP_k comes within 1 mV of its final value
+0.4-0.9 µs later. Both time constants are what the tap and bias hits need (design review
+R5-2, R5-3). Two other star designs were run at slow_cold: R_S ~8 kohm with C_ST 16 pF (IBIAS
+no longer starved, VBN at 376 ns, but the bases' own tail longer, raw flags still high at
+fast_hot 550 ns after power-up) and a two-pole star (1.5 kohm with 29 pF, then 6.5 kohm with
+7.4 pF: 1901 ns against 2088 ns, same bases' move). Neither shortens the taps' part, and a
+start-up switch across R_S or an isolation resistor would put a junction on BB or on the
+string, which the map forbids. Fix: the wake-up is stated as 2.3 µs from VCC valid, and
+power_on arms EVENT then.
+
+## Integration method
+
+**Gear at 20 ps under-reads the RF.** The strike bench at slow_hot gave a period-mean peak of
+39.9 mV and raw flags of 1.75 ns with method=gear (reltol 1e-4, 20 ps), against 41.4-41.5 mV
+and 1.90 ns with either gear or the trapezoidal rule at 5 ps, and 41.2 mV and 1.88 ns with the
+trapezoidal rule at 20 ps. Cause: gear's numerical damping at ~23 steps a carrier period takes
+a few per cent off the 2.2 GHz swing at the bases, which the exponential detectors magnify.
+Fix: every bench runs the trapezoidal rule (ngspice's default) at reltol 1e-4. It is also 1.46
+times faster (50 against 73 s for that run), which CI's time needs.
+
+## Supply step with the taps on V_L
+
+**A supply step tripped every comparator at fast_cold once C_T went to V_L.** vstep at fast_cold
+(signoff sim, trapezoidal rule, det_core extracted) raised every raw flag to 1.07 of VDD for
+~2 ns on the +0.1 V step. Cause: V_L follows VCC through C_VL, VTAP followed V_L at once by
+~98 % through its 6 pF C_T, while OUT followed only ~88 % at once (C_C against OUT's own
+capacitance to ground) and the rest over R_C·(C_C + C_OUT), so VTAP stood ~10 mV above OUT for
+~2 ns. With C_T on VREF, which divides like an output, the two had moved alike. Fix: each C_T
+returns to its own replica node VR_k, which hangs from V_L through a copy of an output's
+R_C ‖ C_C, so VTAP follows V_L as OUT does: 1.7e-4 of VDD at fast_cold. For a fast edge C_T is
+then in series with the copy's C_C, so 0.3 pC pushed into a tap lifts it ~290 mV for ~2 ns
+(its own raw flag, which a per-path hit may raise); the other two inputs move 0.55 mV
+(tap_hit at fast_cold).
