@@ -9,20 +9,20 @@ strike_map_mc4: 0.3 pC on junction nets one at a time under the tone, then a 30 
 .include lerset_front.inc
 * in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
-.param a_strike=30m t_strike=90n q_hit=0.3p
+.param a_strike=30m t_strike=100n q_hit=0.3p
 
 * ---- hits, each in a window that its recovery needs
 * net                          polarity  path  kind                 window
-* xtop.icmp                    up        all   shared               5 ns
-* xtop.vbn                     dn        all   shared               6 ns
-* ibias                        dn        all   shared               9 ns
-IHIT_S_ICMP_UP 0 xtop.icmp EXP(0 {q_hit/180p} 70n 20p 70n 200p)
+* xtop.icmp                    dn        all   shared               5 ns
+* xtop.vbn                     dn        all   shared               20 ns
+* ibias                        dn        all   shared               5 ns
+IHIT_S_ICMP_DN xtop.icmp 0 EXP(0 {q_hit/180p} 70n 20p 70n 200p)
 IHIT_S_VBN_DN xtop.vbn 0 EXP(0 {q_hit/180p} 75n 20p 75n 200p)
-IHIT_S_IBIAS_DN ibias 0 EXP(0 {q_hit/180p} 81n 20p 81n 200p)
-.tran 20p 105n 0 20p
+IHIT_S_IBIAS_DN ibias 0 EXP(0 {q_hit/180p} 95n 20p 95n 200p)
+.tran 20p 115n 0 20p
 
 * ---- measured nodes, into wave.dat
-.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.icmp) v(xtop.vbn) v(ibias) @ihit_s_icmp_up[current] @ihit_s_vbn_dn[current] @ihit_s_ibias_dn[current]
+.save v(flag) v(raw1) v(raw2) v(raw3) v(xtop.vtap1) v(xtop.vtap2) v(xtop.vtap3) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.icmp) v(xtop.vbn) v(ibias) @ihit_s_icmp_dn[current] @ihit_s_vbn_dn[current] @ihit_s_ibias_dn[current]
 .control
 run
 let flag = v(flag)
@@ -43,13 +43,13 @@ set wr_vecnames
 wrdata wave.dat flag raw1 raw2 raw3 vtap1 vtap2 vtap3 out1 out2 out3 v_icmp v_vbn v_ibias
 
 * ---- charge of each hit, 0.3 pC
-meas tran q_hit1 integ @ihit_s_icmp_up[current] from=69n to=75n
+meas tran q_hit1 integ @ihit_s_icmp_dn[current] from=69n to=75n
 let q_hit_pc = q_hit1*1e12
 print q_hit_pc
-meas tran q_hit2 integ @ihit_s_vbn_dn[current] from=74n to=81n
+meas tran q_hit2 integ @ihit_s_vbn_dn[current] from=74n to=95n
 let q_hit_pc = q_hit2*1e12
 print q_hit_pc
-meas tran q_hit3 integ @ihit_s_ibias_dn[current] from=80n to=90n
+meas tran q_hit3 integ @ihit_s_ibias_dn[current] from=94n to=100n
 let q_hit_pc = q_hit3*1e12
 print q_hit_pc
 .endc

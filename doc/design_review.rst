@@ -2,11 +2,15 @@ Design review table
 ===================
 
 Each finding of the plan's design reviews is listed below with the bench, row, test or run that
-covers it and the figure it gave. Unless a line names another run, figures come from the CI
-run of commit 32c4440 (``.ci/run`` on a clean clone, 2026-12-24), on det_core extracted from its
-layout (capacitance only), the logic as the flow's routed netlist and the other blocks as
-schematics, over the corners tt, slow_cold, fast_hot, slow_hot and fast_cold. Design failures
-met on the way are in the design failures note.
+covers it and the figure it gave. Unless a line names another run, figures come from
+``signoff run signoff/lerset.toml`` on the design of commit a7e98db (2026-12-25), on det_core
+extracted from its layout (capacitance only), the logic as the flow's routed netlist and the
+other blocks as schematics, over the corners tt, slow_cold, fast_hot, slow_hot and fast_cold.
+Figures given for every corner follow that order. The strike map decks were regenerated after
+that run with windows measured again; their unsettled counts come from ``signoff sim`` runs of
+the regenerated decks at the five corners and over their samples. Design failures
+met on the way are in the design failures note, and findings marked listed stand on the pending
+list.
 
 1. Review of the plan (DR-1 to DR-12)
 -------------------------------------
@@ -26,63 +30,74 @@ The first table covers the twelve findings of the plan's review.
      - tests/test_netlists.py (separate Nx = 1 units, 14 a path, 28 in the reference and in
        QB, no m=); rows offset_p1..3 (offset bench, 40 samples, tt); core_offset in
        signoff/det_core.toml (det_core alone, extracted)
-     - mean ± 3σ within −7.74 … +7.34 mV (limit ±10); σ 1.76–2.45 mV, so the stretch row
-       (≤ 2 mV) is missed on paths 1 and 2 and listed
+     - mean ± 3σ within −6.25 … +6.56 mV (limit ±10); σ 1.87–2.13 mV, so the stretch row
+       (≤ 2 mV) is missed on paths 2 and 3 and listed. core_offset is not part of this run
+       (not run)
    * - DR-2
      - threshold on one unit
-     - row thr_mv (offset bench, 40 samples, default tap now 34 mV, ±13 % as before)
-     - 31.56 … 36.58 mV (29.5 … 38.5); held
+     - row thr_mv (offset bench, 40 samples, default tap now 19.4 mV, ±13 % as before)
+     - 17.16 … 20.55 mV (16.9 … 21.9); held
    * - DR-3
      - V_L dips under a strike
      - row vtap_min, now the worst over the eight phases of strike_phase (R3-8)
-     - 0.806 V at slow_cold, φ = 0 (floor + 50 mV = 0.73 V); held
+     - 0.844 V at slow_cold, φ = 7π/4 (floor + 50 mV = 0.73 V); held
    * - DR-4
      - VTAP lags VREF
      - row nbr_dip (det_out, each output struck in turn)
-     - ≤ 2.38 mV (≤ 5); held
+     - ≤ 0.70 mV (≤ 5); held
    * - DR-5
      - reference base and mirror recover slower
-     - rows bias_strike_raw, det_ref_raw
-     - raw peak ≤ 3.7e-4 of VDD on the mirror strike, ≤ 2.5e-4 on the reference strike; held
+     - rows bias_strike_raw (0.3 pC pushed into and drawn from IBIAS), det_ref_raw; row
+       tau_ratio (core_tau, τ_REF against τ_C from .ac)
+     - raw peak ≤ 1.51e-5 of VDD on the IBIAS hits, ≤ 2.0e-5 on the reference strike;
+       τ_REF/τ_C 0.956–0.978 (0.8–1.2); held
    * - DR-6
      - no room in the threshold window cold
      - rows quiet, quiet_mc, quiet_margin; the threshold window note; crossing quiet_mc at
        fast_cold (the crossings table)
-     - vote ≤ 4.6e-6 of VDD at every corner and in 10 samples; margin at the pins ≥ 14.2 mV;
-       quiet_mc at fast_cold in the crossings ≤ 1.7e-6; the margin to the comparator's own trip
-       point (8.0–11.6 mV) misses the plan's 3σ + 5 mV guard (14.0 mV), listed
+     - vote ≤ 4.82e-6 of VDD at every corner and ≤ 1.9e-6 in 10 samples at tt; margin to the
+       comparator's own trip point ≥ 6.8 mV (fast_cold); the crossing of quiet_mc at
+       fast_cold was not run on this design. The margin at fast_cold and slow_cold (6.8 and
+       8.8 mV) misses the plan's 3σ + 5 mV guard (13.1 mV in the threshold window note),
+       listed
    * - DR-7
      - hot strike too short for the comparator
-     - row flag_delay; rows strike_raw_width and strike_raw_width_mc; cmp_step (block bench)
-     - flag 3.70 ns at slow_hot, φ = π; raw flags ≥ 2.31 ns at the corners, one sample at tt
-       1.38 ns, out of reach after three recorded attempts (listed). The overdrive budget of
-       60 mV·ns is not met (listed), because the strike at φ = π is short
+     - row flag_delay; rows strike_raw_width and strike_raw_width_mc; cmp_step (block bench,
+       row cmp_pulse)
+     - flag 3.16 ns at slow_hot, φ = π; raw flags 1.81 ns at slow_hot against 2 ns, missed
+       after the attempts in the design failures note (listed), 2.25–3.40 ns at the other
+       corners and 2.28–2.92 ns over the 10 samples at tt; a 1 ns pulse 15 mV over the trip
+       point raises OUT at every corner. The overdrive budget of 60 mV·ns is not met at tt,
+       fast_hot and slow_hot (29.3 mV·ns at slow_hot, listed), because the strike at φ = π
+       is short
    * - DR-8
      - CW row at fast_hot, coil match
-     - rows cw_diff, s11
-     - CW ≥ 5.24 mV (≥ 2); S11 −26.8 … −14.2 dB (≤ −8); held. The step-up on the extracted
-       core is 3.0–3.2 against 3.4–3.9 (listed)
+     - rows cw_diff, s11; step-up from the model bench's AC run
+     - CW ≥ 7.38 mV (≥ 2); S11 −17.6 … −12.2 dB (≤ −8); held. The step-up on the extracted
+       core is 3.48–3.90 against 4 (listed)
    * - DR-9
      - latch loses strikes during CLR
      - command bench logic (rtl/lerset_logic.sv in Icarus): FLAG inside a held CLR, at its
        rising edge and 0.3 ns either side; rows logic_bench and logic_reset; fault
        event_clr_level (EVENT cleared by CLR's level); row event_set with the flow's netlist
      - 0 of 114 checks failed, 0 unknown outputs after the first CLR edge; the fault fails
-       logic_bench; EVENT ≥ 0.9991 of VDD after the strike at every corner; closed
+       logic_bench (10 checks); EVENT ≥ 0.9987 of VDD after the strike at every corner;
+       closed
    * - DR-10
      - stays-low rows pass on a dead circuit
      - rows det_out_late, det_ref_late, quiet_late, bias_strike_late, icmp_strike_late,
-       tap_step_late, vstep_late; strike_charge
-     - late flag ≥ 0.999 of VDD on every stays-low bench at every corner; charge
-       0.2995–0.2999 pC; held
+       tap_step_late, vstep_late, tap_hit_late, tap_quiet_late, power_on_late; strike_charge
+     - late flag ≥ 1.006 of VDD on every stays-low bench at every corner; charge
+       0.2989–0.3008 pC; held
    * - DR-11
      - comparator polarity
      - tests/test_netlists.py; rows det_out_raw, det_ref_raw; fault cmp1_inputs_swapped
-     - the swapped-input fault fails det_ref_raw; held
+     - the swapped-input fault fails det_ref_raw (0.99994 of VDD at slow_cold); held
    * - DR-12
      - CI time
-     - the CI run of commit 32c4440
-     - 18 min 7 s on 8 cores (limit 30 min); held
+     - signoff's spec group in the run above; row ci_time
+     - 59.5 min of wall time and 26.3 ks of CPU on 8 cores, against 40 min for all of CI
+       (R5-7); open, listed
 
 2. Cases from the second review of the plan
 -------------------------------------------
@@ -99,20 +114,22 @@ Both cases of the second review are closed.
      - figure, status
    * - 1
      - a strike on the comparator-bias HBTs (ICMP)
-     - bench icmp_strike, rows icmp_strike_raw and icmp_strike_late; cmp_bias holds ICMP with
-       10 pF to VCC and VBN with 3 pF
-     - raw peak ≤ 1.7e-4 of VDD at every corner; held
+     - bench icmp_strike, rows icmp_strike_raw and icmp_strike_late; cmp_bias has no ICMP
+       hold and holds VBN with 2 × 7.3 pF; cmp_step's hits on VBN, ICMP and the start-up
+       sense (row cmp_bias_hit)
+     - raw peak ≤ 1.72e-5 of VDD at every corner; comparator OUT ≤ 3.3e-4 of VDD under the
+       cmp_step hits; held
    * - 2
      - the strike and offset rows on the extracted core
      - signoff/lerset.toml gives det_core its layout key, so every whole-circuit bench
-       simulates the core extracted from the GDS that ``make layout`` builds in the same CI
+       simulates the core extracted from the GDS that ``make layout`` builds in the same
        run; a missing GDS fails
      - flag_delay, flag_delay_mc and offset_p1..3 above are extracted figures; closed
 
 3. Review of the first landing (R3-1 to R3-10)
 -----------------------------------------------
 
-The last table covers the review of the first landing.
+The third table covers the review of the first landing.
 
 .. list-table::
    :header-rows: 1
@@ -126,31 +143,33 @@ The last table covers the review of the first landing.
      - the strike is flagged only at a favourable phase
      - strike and strike20 at φ = π (the locked rows); bench strike_phase, row phase_delay
        (eight phases, every corner)
-     - flag within 1.72–3.70 ns at all 40 phase-corner runs; fixed by the design changes in
+     - flag within 1.04–3.16 ns at all 40 phase-corner runs; fixed by the design changes in
        the design failures note (more units, shorter τ_C, a comparator whose trip falls with
        temperature)
    * - R3-2
      - no strike margin at slow_hot
      - slow_hot and fast_cold are CI corners; the threshold window note
-     - flag 3.70 ns at slow_hot, φ = π; but flag_delay_mc at slow_hot in the crossings
-       (``make crossings`` at c85c0b1) gave no flag in 3 of 10 samples: open, listed, with the
-       window analysis in the threshold window note
+     - flag 3.16 ns at slow_hot, φ = π; but flag_delay_mc at slow_hot in the crossings
+       (``make crossings`` at c85c0b1, not run on this design) gave no flag in 3 of 10
+       samples: open, listed, with the window analysis in the threshold window note
    * - R3-3
      - a dead comparator passes every row
      - rows strike_raw, strike_raw_width, strike_raw_skew and their 10-sample twins; det_out
        strikes each output in turn
-     - least raw peak ≥ 0.997 of VDD, width ≥ 2.31 ns, skew ≤ 0.043 ns (samples: ≥ 0.990,
-       1.38 ns in one of ten, listed, ≤ 0.45 ns). A comparator with INP tied to VSS failed
+     - least raw peak ≥ 0.99996 of VDD, width ≥ 1.81 ns (slow_hot, listed), skew ≤ 0.0241 ns
+       (samples: ≥ 1.002, 2.28–2.92 ns, ≤ 0.212 ns). A comparator with INP tied to VSS failed
        strike_raw in a scratch copy of the earlier circuit, run once when the rows were written
    * - R3-4
      - a fast supply droop sets EVENT
-     - bench vstep, rows vstep_raw, vstep_vote, vstep_late; C_VL returned to VCC; cmp_step's
-       supply step
-     - raw peak ≤ 6.7e-3 of VDD for ±0.1 V in 1 ns at every corner; held
+     - bench vstep, rows vstep_raw, vstep_vote, vstep_late; C_VL returned to VCC; each C_T
+       returned to its replica node VR_k (design failures note, supply step with the taps on
+       V_L)
+     - raw peak ≤ 3.4e-4 of VDD and vote ≤ 1.83e-4 for ±0.1 V in 1 ns at every corner; held
    * - R3-5
      - capacitors over the kit's MIM area
-     - C_VL and C_BB as 70 µm units; drc in signoff/det_core.toml
-     - DRC clean; held
+     - C_VL, C_BB, C_ST and the VBN hold as 70 µm units; drc in signoff/det_core.toml
+     - every cap_cmim in the netlists is at most 70 µm square; DRC is not part of this run
+       (not run)
    * - R3-6
      - shortening τ_C alone cannot open the window
      - attempt 2 in the design failures note
@@ -158,29 +177,29 @@ The last table covers the review of the first landing.
    * - R3-7
      - the ripple is at f0
      - quiet bench: ripple_mv (peak to peak of OUT − VTAP at the pins) and row ripple_share
-     - 0.29–0.86 of the pin margin against the budget of 0.25: out of reach after three
-       recorded attempts, listed
+     - 8.4–16.5 mV peak to peak, 0.49–2.43 of the margin to the trip point against the
+       budget of 0.25; missed after three recorded attempts on the earlier design and
+       C_C 0.64 pF on this one, listed
    * - R3-8
      - vtap_min read at the phase where V_L dips least
      - row vtap_min on strike_phase (worst of eight phases); C_VL 59 pF for 350 µA
-     - 0.806 V (≥ 0.73); held
+     - 0.844 V (≥ 0.73); held
    * - R3-9
      - a tie ring around the HBT array cannot meet LU.b
      - each cell's p+ ring contacted to VSS from the parent (layout/det_core.tcl);
        ``make rules`` (tools/ihp_rules.py lub) in CI
-     - every N+ area within 2.10 µm of a tie (limit 20 µm); held
+     - not part of this run (not run)
    * - R3-10
      - a separate bypass cell cannot reach V_L
-     - C_VL and C_BB inside the drawn core; the ICMP hold stays in cmp_bias; lvs in
-       signoff/det_core.toml
-     - LVS match; held
+     - C_VL, C_BB and C_ST inside the drawn core; no ICMP hold, and the VBN hold in
+       cmp_bias; lvs in signoff/det_core.toml
+     - lvs is not part of this run (not run); netgen's compare of det_core's extraction in
+       this run against its schematic: circuits match uniquely
 
 4. Review of the drawn, modelled and flowed design (R4-1 to R4-8)
 -----------------------------------------------------------------
 
-Figures in this table come from ``signoff sim`` runs of the named benches at the five corners
-on the design of commit 64c0ffd (det_core extracted, the other blocks schematic), and the CI run
-of that commit judges the same rows.
+The fourth table covers the review of the drawn, modelled and flowed design.
 
 .. list-table::
    :header-rows: 1
@@ -192,57 +211,164 @@ of that commit judges the same rows.
      - figure, status
    * - R4-1
      - the threshold network was one node for all three comparators
-     - thr_string gives each comparator its own isolation resistors, mux, select buffers and
-       C_T (VTAP1..3), with no MOS diffusion on the string; det_core holds VREF with C_VR
-       (59 pF to V_L); strike map benches strike_map1..5 (every junction net of det_core,
-       thr_string, cmp_bias and the comparators, 0.3 pC of each polarity, rows
-       strike_mapN_votes and strike_mapN_late); tests/test_strike_map.py checks that the map
-       covers every junction net of the netlists
-     - no shared net votes at any corner; every tap, mux and select net votes nowhere on its
-       own (NA_1 alone: no vote at 0.3 pC, ``make qcrit`` at tt). Open: B2 pushed up votes
-       through X (critical charge 0.11 pC at tt), listed
+     - thr_string gives each comparator its own isolation resistors (~25 kΩ), mux, select
+       buffers and C_T (VTAP1..3), with no MOS diffusion on the string; each C_T returns to
+       that comparator's own replica node VR_k, which follows V_L through a copy of an
+       output's R_C and C_C; C_VR is removed, so only the reference's own R_C and C_C hold
+       VREF (tests/test_netlists.py); strike map benches strike_map1..6 (every shared
+       junction net of det_core, thr_string, cmp_bias and the comparators and each per-path
+       kind on one path, 0.3 pC of each polarity, rows strike_mapN_votes,
+       strike_mapN_unsettled and strike_mapN_late) and the sample decks strike_map_mc1..4
+       (10 samples at fast_cold); tests/test_strike_map.py checks that the map covers every
+       junction net of the netlists
+     - votes 0 in every deck at every corner and sample. The unsettled counts of that run
+       (1–2 a deck in decks 1–3 and in the sample decks 3 and 4) were repaired by windows
+       measured again (design failures note, strike map windows); the regenerated decks,
+       run with ``signoff sim`` at the five corners and their samples, give 0 unsettled and
+       0 votes. One path's bases left the map for base_hit (R5-1); held
    * - R4-2
      - the bias bases were soft
-     - QB and the ICMP sink take their bases from IBIAS itself (tests/test_netlists.py); the map
-       hits IBIAS both ways, BR, ICMP and VBN; bias_strike and icmp_strike
-     - IBIAS, ICMP and VBN hits raise no raw flag beyond their own path and no vote; bias_strike
-       raw peak ≤ 1.6e-5 of VDD. Open: BR pushed up moves the taps 0.46 V the safe way and
-       leaves the monitor blind for ~50 ns (strike_map3_late), listed
+     - QB and the ICMP sink take their bases from IBIAS itself, and the path and reference
+       bases hang from the R_S·C_ST star BB (tests/test_netlists.py); the map hits IBIAS both
+       ways, ICMP, VBN, SBOT and the base-collector hits from ICMP to IBIAS and from SBOT to
+       BR, and the sample decks add BR pushed up; bias_strike (IBIAS, both signs) and
+       icmp_strike; ref_hit for BR
+     - bases move ≤ 0.41 mV (≤ 0.5) and raw peak ≤ 1.51e-5 of VDD on the IBIAS hits,
+       ≤ 1.72e-5 on the ICMP strike; no vote in the map. Open: 0.3 pC pushed into BR moves
+       the taps the safe way, and every later strike is flagged from 250 / 30 / 350 ns /
+       none within 600 ns / 100 ns against 400 ns (ref_hit); slow_hot listed
    * - R4-3
      - a comparator tripped with its inputs equal
      - the comparator of the specification (NMOS pair, PMOS loads through followers, CMOS
-       output stage, no resistor: tests/test_netlists.py); bench cmp_tied, rows cmp_tied and
-       cmp_tied_live; cmp_step
-     - trip point +4.95 to +6.08 mV over the corners, tied OUT ≤ 2e-5 of VDD from either state;
-       σ 1.41 mV over 40 samples (budget 1.33 mV, listed)
+       output stage, no resistor: tests/test_netlists.py); bench cmp_tied, rows cmp_tied,
+       cmp_tied_live and cmp_unbiased; cmp_dc, rows cmp_trip and cmp_offset_sigma; cmp_step
+     - trip point +4.96 to +6.07 mV over the corners, tied OUT ≤ 1.7e-5 of VDD from either
+       state; σ 1.53 mV over 40 samples (budget 1.33 mV, listed)
    * - R4-4
      - the quiet rows could not see a comparator at its trip point
      - quiet bench: rows quiet_raw and quiet_raw_mc judge every raw flag; each output is pulled
        down on a slow ramp after the quiet window, and quiet_margin is the margin to each
        comparator's own trip level read there; quiet_ramp_vote
-     - raw peak ≤ 1.5e-5 of VDD; margin to the trip point 13.8 / 9.6 / 16.0 / 18.2 / 7.1 mV
-       (tt / slow_cold / fast_hot / slow_hot / fast_cold); held
+     - raw peak ≤ 1.5e-5 of VDD (samples ≤ 9.12e-6); margin to the trip point
+       13.2 / 8.8 / 15.7 / 17.1 / 6.8 mV; held
    * - R4-5
      - the collector loads are not in common centroid
-     - not built in this issue
+     - not built yet
      - listed as layout_loads_centroid
    * - R4-6
      - taps 00 and 01 were not valid at the fast corners
-     - string in 26 half units, taps at 10 to 13 half units; tap_step holds each tap 100 ns,
-       row tap_step_raw
-     - no raw flag at any tap and corner (≤ 2.4e-5 of VDD); tap 00 leaves 5.1 mV to the trip
-       point at fast_cold (quiet), tap 11 still flags the strike at slow_hot (raw flags
-       1.36 ns); held
+     - string in 26 half units, taps at 10 to 13 half units; tap_step holds each tap 100 ns
+       and ends each hold with a strike, rows tap_step_raw, tap_step_vote and tap_step_late
+       at fast_cold and slow_hot; the tap rows of R5-6
+     - no raw flag at any tap (≤ 1.8e-5 of VDD); taps 01 / 10 / 11 leave 5.8 / 6.8 / 8.0 mV
+       to the trip point at fast_cold, tap 00 leaves 4.9 mV there (``signoff sim`` of
+       tap_quiet at fast_cold on the same design), so tap 00 is stated valid at the other
+       four corners; tap 11 still flags the strike at slow_hot (raw flags 1.50 ns, vote
+       3.32 ns); held
    * - R4-7
      - the window under mismatch was short at slow_hot
      - R_B 13 kΩ, L_B 13.5 nH, base network placed by the array; the threshold window note
-     - step-up 3.56-3.98 (budget 4, listed), S11 −12.4 to −18.3 dB; the window from the
-       coldest quiet level to the weakest strike is still ~24 mV, and the mismatch crossings
-       are the next issue's rows (listed)
+     - step-up 3.48–3.90 (budget 4, listed), S11 −17.6 to −12.2 dB; the window from the
+       quiet margin at fast_cold to the strike margin at slow_hot is about 23.5 mV
+       (threshold window note), and the mismatch crossings are still the next issue's rows
+       (listed)
    * - R4-8
      - start-up under the tone raised every raw flag
-     - bench power_on (VCC and IBIAS ramped over 1 µs under the tone, CLR after a stated
-       500 ns, then a live strike), rows power_on_wake, _vote, _event, _late, _event_set;
-       cmp_bias holds cut so that the comparator bias starts during the ramp
-     - wake-up 189 ns at slow_cold and 0 at the other corners; no vote or EVENT after CLR; the
-       live strike sets EVENT at every corner; held
+     - bench power_on (VCC from 0 in 50 ns under the tone, IBIAS from a PMOS mirror, wake-up
+       counted from VCC valid, CLR at the stated 2.3 µs, then a live strike), rows
+       power_on_wake, _vote, _event, _late, _event_set; cmp_bias's start-up boost charges
+       the VBN hold, and an unbiased comparator rests low (cmp_unbiased)
+     - wake-up 1747 / 2082 / 1404 / 1956 / 1518 ns (≤ 2300); no vote or EVENT after CLR
+       (≤ 8.45e-6 of VDD); the live strike sets EVENT at every corner (≥ 0.9986 of VDD);
+       held
+
+5. Review of the per-comparator taps and the specification's comparator (R5-1 to R5-8)
+--------------------------------------------------------------------------------------
+
+The fifth table covers the review of the per-comparator taps and the specification's
+comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 20 40 33
+
+   * - id
+     - finding
+     - covered by
+     - figure, status
+   * - R5-1
+     - a hit on one path's bases is an input event
+     - bench base_hit (0.3 pC, then five halvings of [0, 0.3 pC], pushed into B2 under the
+       tone and as a base-collector hit from OUT2 to B2), rows base_hit_qcrit,
+       base_hit_qcrit_bc and base_hit_live; the base nets left the map; three attempts in the
+       design failures note (hits on one path's bases); the datasheet states the critical
+       charge and the disturbance at RF_IN
+     - critical charge 0.103 / 0.075 / 0.131 / 0.159 / 0.056 pC (≥ 0.05), base-collector
+       0.113 / 0.075 / 0.141 / 0.169 / 0.056 pC; 0.3 pC moves RF_IN by
+       32.4 / 28.6 / 34.6 / 37.9 / 25.5 mV; held as an input event
+   * - R5-2
+     - a push into one tap reached both neighbours through C_T and VREF
+     - each C_T returns to its comparator's own replica node VR_k, which follows V_L
+       through a copy of an output's R_C and C_C, behind ~25 kΩ of isolation
+       (tests/test_netlists.py); bench tap_hit (0.3 pC into VTAP3), rows tap_hit_move,
+       tap_hit_tap_move, tap_hit_raw, tap_hit_vote and tap_hit_late; the tap push in the
+       sample deck strike_map_mc1 at fast_cold
+     - the other paths' inputs move 0.46 / 0.47 / 0.49 / 0.38 / 0.55 mV and the other taps
+       against V_L 0.62 / 0.58 / 0.67 / 0.57 / 0.68 mV (≤ 1); raw flags 1 and 2 ≤ 9.92e-5 and
+       vote ≤ 7.8e-5 of VDD; no vote in the sample deck; held
+   * - R5-3
+     - C_VR made VREF 74 times slower than the outputs
+     - C_VR removed, so only the reference's own R_C and C_C (two output units each) hold
+       VREF; the bases fed from IBIAS through the R_S·C_ST star (~130 ns); bench core_tau,
+       row tau_ratio; bench bias_strike (0.3 pC pushed into and drawn from IBIAS), rows
+       bases_move, bias_strike_raw, bias_strike_settled and bias_strike_late; the IBIAS hits
+       in the sample decks strike_map_mc1 and strike_map_mc4 at fast_cold
+     - τ_REF/τ_C 0.974 / 0.962 / 0.959 / 0.978 / 0.956 (0.8–1.2); bases move
+       0.29 / 0.19 / 0.41 / 0.29 / 0.28 mV (≤ 0.5); raw peak ≤ 1.51e-5 of VDD; ≤ 0.31 mV left
+       on the inputs at the live strike; no vote in the sample decks; held
+   * - R5-4
+     - the wake-up held only for a slow ramp and an ideal bias source
+     - bench power_on (VCC from 0 in 50 ns, IBIAS from a PMOS mirror, row power_on_ibias),
+       wake-up counted from VCC valid, rows power_on_wake, power_on_vote, power_on_event and
+       power_on_event_set; an unbiased comparator rests low (cmp_tied, row cmp_unbiased;
+       cmp_step, row cmp_vbn_zero); the wake-up stated at 2.3 µs, since two shorter star
+       designs left the taps' settling as it was (design failures note, wake-up from valid
+       supply)
+     - wake-up 1747 / 2082 / 1404 / 1956 / 1518 ns (≤ 2300); IBIAS 136–141 µA; unbiased OUT
+       ≤ 8.9e-5 of VDD; no vote or EVENT after CLR; held
+   * - R5-5
+     - the strike map's windows were shorter than the recoveries they follow
+     - tools/strike_map.py starts each hit once the vote, the raw flags and the comparator
+       inputs that judge it have settled within 0.5 mV, with windows from measured
+       recoveries and per-path hits last; rows strike_mapN_unsettled and
+       strike_map_mcN_unsettled; base_hit and ref_hit take one path's bases and the reference
+       bases
+     - votes 0 at every corner and sample. The unsettled counts of that run (1–2 a deck in
+       decks 1–3 and in the sample decks 3 and 4) were repaired by windows measured again
+       (design failures note, strike map windows): the regenerated decks, run with
+       ``signoff sim`` at the five corners and over their 10 samples at fast_cold, give 0
+       unsettled, 0 votes, other paths' raw flags ≤ 3.74e-4 of VDD and live strikes
+       ≥ 0.999 of VDD; held
+   * - R5-6
+     - only the default tap was judged
+     - tap_quiet (each tap held from the start), rows tap_quiet_margin, tap_quiet_raw,
+       tap_quiet_ramp_vote and tap_quiet_late at fast_cold and their _00 twins at slow_cold;
+       tap_strike at slow_hot, rows tap_strike_raw and tap_strike_vote; thr_dc, rows
+       thr_tap00..11; tap_step ends each hold with a strike; tap 00 stated valid at tt,
+       slow_cold, fast_hot and slow_hot (the datasheet, threshold)
+     - quiet margin 5.8 / 6.8 / 8.0 mV at fast_cold for taps 01 / 10 / 11 and 6.7 mV for
+       tap 00 at slow_cold (≥ 5); tap 00 leaves 4.9 mV at fast_cold (``signoff sim`` of
+       tap_quiet at fast_cold on the same design); the strike at slow_hot votes in
+       2.93 / 3.04 / 3.16 / 3.32 ns for taps 00 / 01 / 10 / 11; every thr_dc tap within 12 %
+       at every corner; held
+   * - R5-7
+     - CI spent most of its time on long decks for short figures
+     - the trapezoidal rule in every bench (design failures note, integration method), the
+       longest benches started first, the comparator's offset samples on the DC bench
+       cmp_dc, tap_step at its two deciding corners, tap 00's rows at slow_cold; row ci_time
+     - the spec group took 59.5 min of wall time and 26.3 ks of CPU, against 40 min for all
+       of CI; open, listed
+   * - R5-8
+     - the documents described the previous design
+     - this table, the datasheet and the threshold window note, each naming the run above
+     - held

@@ -85,64 +85,82 @@ TONE_GRID = 5e-9
 # last hit before the live strike needs; own: how far a hit on one path leaves its own input
 # OWN_AT after it, which its tap drains slowly. Keys are a shared hit's label or a per-path
 # hit's kind and polarity. Worst of the corners from the *_settle_ns, *_clear_ns and *_own_mv
-# figures (`table`), measured with det_core and thr_string of the tap and base-feed repair
-# (taps to V_L through ~25 kohm, R_S*C_ST star) as schematics: the shared hits in 300 ns
-# windows at tt, slow_cold and fast_cold, the per-path hits in 20 ns windows at the five
-# corners. The reference bases and the reference units' bc hit take far longer to settle and
-# only clear. A hit that is not listed gets DEFAULT_WINDOW, and a window that proves too short
-# shows in the unsettled figure.
+# figures (`table`), each the larger of two measurements. First with det_core and thr_string
+# of the tap and base-feed repair (taps to V_L through ~25 kohm, R_S*C_ST star) as schematics:
+# the shared hits in 300 ns windows at tt, slow_cold and fast_cold, the per-path hits in 20 ns
+# windows at the five corners. Then with each C_T on its replica node and det_core extracted:
+# 150 ns windows for the hits on a tap's string side (P, NA, NB, VTAP) and 60 ns for VBN, at
+# the five corners and over the 10 samples at fast_cold of the sample decks. The reference
+# bases and the reference units' bc hit take far longer to settle and only clear. A hit that
+# is not listed gets DEFAULT_WINDOW, and a window that proves too short shows in the unsettled
+# figure.
 DEFAULT_WINDOW = (20.0, 10.0, 0.0)
 OWN_AT = 5e-9
 OWN_SMALL_MV = 5.0                  # a smaller own offset needs no partner of the other sign
 RECOVERY = {
-    "comparator.d1_dn":      (  5,   5,   3),
-    "comparator.d1_up":      (  5,   5,   1),
-    "comparator.d2_dn":      (  7,   7,   4),
-    "comparator.d2_up":      (  5,   5,   2),
-    "comparator.g1_dn":      (  5,   5,   0),
-    "comparator.g2_dn":      (  5,   5,   0),
-    "comparator.t_dn":       (  7,   7,   4),
-    "comparator.x_dn":       (  5,   5,   0),
-    "comparator.x_up":       (  5,   5,   0),
-    "comparator.y_dn":       (  5,   5,   0),
-    "comparator.y_up":       (  5,   5,   0),
-    "comparator.z_dn":       (  5,   5,   0),
-    "comparator.z_up":       (  5,   5,   0),
-    "det_br_up":             (800,   5,   0),
-    "ibias_dn":              ( 91,   5,   0),
-    "ibias_up":              (181, 181,   0),
-    "icmp_dn":               (  5,   5,   0),
-    "icmp_ibias_bc":         (141, 141,   0),
-    "icmp_up":               (  5,   5,   0),
-    "out_dn":                (  6,   6,  -2),
-    "raw_dn":                (  5,   5,   0),
-    "raw_up":                (  5,   5,   0),
-    "sbot_det_br_bc":        (800,   5,   0),
-    "sbot_dn":               (182,   5,   0),
-    "thr_string.na__dn":     ( 20,   5,  25),
-    "thr_string.na__up":     (  5,   5, -38),
-    "thr_string.nb__dn":     (  5,   5,  50),
-    "thr_string.nb__up":     (  5,   5, -51),
-    "thr_string.p10__dn":    ( 20,   5,  18),
-    "thr_string.p10__up":    (  5,   5, -35),
-    "thr_string.p11__dn":    ( 20,   5,  10),
-    "thr_string.p11__up":    (  5,   5, -29),
-    "thr_string.p12__dn":    (  5,   5,  48),
-    "thr_string.p12__up":    (  5,   5, -51),
-    "thr_string.p13__dn":    ( 13,   5,  29),
-    "thr_string.p13__up":    (  5,   5, -42),
-    "thr_string.s0__dn":     (  5,   5,   0),
-    "thr_string.s0__up":     (  5,   5,   0),
-    "thr_string.s0b__dn":    (  5,   5,   0),
-    "thr_string.s0b__up":    (  5,   5,   0),
-    "thr_string.s1__dn":     (  5,   5,   0),
-    "thr_string.s1__up":     (  5,   5,   0),
-    "thr_string.s1b__dn":    (  5,   5,   0),
-    "thr_string.s1b__up":    (  5,   5,   1),
-    "vbn_dn":                (  6,   5,   0),
-    "vbn_up":                (  7,   6,   0),
-    "vtap_dn":               (  5,   5,  52),
-    "vtap_up":               (  5,   5, -53),
+    "bias_m_up":            (   3,    3,    0),
+    "bias_s_dn":            (   3,    3,    0),
+    "bias_s_up":            (   3,    3,    0),
+    "bias_sb_dn":           (  15,    3,    0),
+    "bias_sb_up":           (   3,    3,    0),
+    "comparator.d1_dn":     (   5,    5,   -1),
+    "comparator.d1_up":     (   5,    5,    0),
+    "comparator.d2_dn":     (   7,    7,    0),
+    "comparator.d2_up":     (   5,    5,    1),
+    "comparator.g1_dn":     (   5,    5,    0),
+    "comparator.g2_dn":     (   5,    5,    0),
+    "comparator.t_dn":      (   7,    7,    1),
+    "comparator.u_dn":      (   3,    3,    0),
+    "comparator.u_up":      (   3,    3,    0),
+    "comparator.ub_dn":     (   3,    3,    0),
+    "comparator.ub_up":     (   3,    3,    0),
+    "comparator.x_dn":      (   5,    5,    0),
+    "comparator.x_up":      (   5,    5,    0),
+    "comparator.y_dn":      (   5,    5,    0),
+    "comparator.y_up":      (   5,    5,    0),
+    "comparator.z_dn":      (   5,    5,    0),
+    "comparator.z_up":      (   5,    5,    0),
+    "det_br_up":            ( 800,    5,    0),
+    "ibias_dn":             (  91,    5,    0),
+    "ibias_up":             ( 181,  181,    0),
+    "icmp_dn":              (   5,    5,    0),
+    "icmp_ibias_bc":        ( 141,  141,    0),
+    "icmp_up":              (   5,    5,    0),
+    "out_dn":               (   6,    6,   -3),
+    "raw_dn":               (   5,    5,    0),
+    "raw_up":               (   5,    5,    0),
+    "sbot_det_br_bc":       ( 800,    5,    0),
+    "sbot_dn":              ( 182,    5,    0),
+    # a pull on a tap's string side after hits that left the struck tap 20-38 mV off: the
+    # others stayed 0.5-0.6 mV off, on the safe side, for ~30 ns more (deck 1 at four corners; NA at fast_hot ~45 ns)
+    "thr_string.na__dn":    (  50,    5,   23),
+    "thr_string.na__up":    (   9,    9,  -36),
+    "thr_string.nb__dn":    (  40,    5,   46),
+    "thr_string.nb__up":    (   5,    5,  -48),
+    "thr_string.p10__dn":   (  40,    5,   17),
+    # measured 4 ns after its opposite push, and otherwise only as a deck's last hit: 30 ns,
+    # the longest settle of a hit on a tap's string side
+    "thr_string.p10__up":   (  30,    5,  -32),
+    "thr_string.p11__dn":   (  40,    5,   10),
+    "thr_string.p11__up":   (   9,    9,  -27),
+    "thr_string.p12__dn":   (  40,    5,   45),
+    "thr_string.p12__up":   (   5,    5,  -48),
+    "thr_string.p13__dn":   (  40,    5,   26),
+    "thr_string.p13__up":   (   9,    9,  -40),
+    "thr_string.s0__dn":    (   5,    5,    0),
+    "thr_string.s0__up":    (   5,    5,    0),
+    "thr_string.s0b__dn":   (   5,    5,    0),
+    "thr_string.s0b__up":   (   5,    5,    0),
+    "thr_string.s1__dn":    (   5,    5,    0),
+    "thr_string.s1__up":    (   5,    5,    0),
+    "thr_string.s1b__dn":   (   5,    5,    0),
+    "thr_string.s1b__up":   (   5,    5,    1),
+    "vbn_dn":               (  20,   20,    0),
+    # a push into VBN after a hit that left 0.3 mV crossed back under 0.5 mV only ~13 ns
+    # later (sample deck at fast_cold)
+    "vbn_up":               (  25,    6,    0),
+    "vtap_dn":              (   5,    5,   49),
+    "vtap_up":              (   5,    5,  -49),
 }
 
 

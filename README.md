@@ -17,40 +17,46 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
  IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref to BR
          reference: BR ─[28 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
  thr_string: 26 half units; each comparator its own isolation resistors (25 kΩ), mux (TH1:0)
-             and VTAPk, held by its own C_T (6 pF) to V_L
+             and VTAPk, held by its own C_T (6 pF) to VR_k, a copy of an output's R_C ‖ C_C from V_L
  comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5-6 mV
  lerset_logic: FLAG = 2 of 3, EVENT set by FLAG and cleared by CLR's rising edge
 ```
 
 ## 2. Results
 
-The table gives the main rows at the five corners. Every figure comes from the CI run of commit
-ecf804c (`.ci/run` on a clean clone with an empty HOME, 2026-12-24), with det_core extracted
-from its layout (capacitance only), the logic as the flow's routed netlist and the other blocks
-as schematics. The datasheet (doc/datasheet.md) has the rest.
+The table gives the main rows at the five corners. Every figure comes from `signoff run
+signoff/lerset.toml` on the design of commit a7e98db (2026-12-25), with det_core extracted from
+its layout (capacitance only), the logic as the flow's routed netlist in kit cells and the other
+blocks as schematics. The strike map's rows come from the map decks of this commit, whose
+windows were measured again after that run. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.95 ns | 1.92 ns | 2.13 ns | 3.13 ns | 1.23 ns |
-| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 5.8e-5 | 4.6e-5 | 8.5e-5 | 5.7e-5 | 8.0e-5 |
-| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.8e-6 | 5.4e-6 | 6.6e-6 | 4.8e-6 | 3.4e-6 |
-| 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.9e-6 | 2.9e-6 | 4.9e-6 | 2.0e-6 | 2.0e-6 |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.8 mV | 9.6 mV | 16.0 mV | 18.2 mV | 7.1 mV |
-| strike map: hits that vote (strike_map1..5_votes) | 0 | **2** | **3** | **2** | **2** | **3** |
-| comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 1e-7 | 2e-8 | 2e-5 | 3e-6 | 1e-7 |
-| wake-up after a 1 µs power ramp (power_on_wake) | ≤ 500 ns | 0 | 189 ns | 0 | 0 | 0 |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.71 ns | 3.26 ns | 2.18 ns | **1.69 ns** | 3.26 ns |
-| port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.74** | **3.45** | **3.87** | **3.77** | **3.54** |
-| S11 at 2.2 GHz (s11) | ≤ −8 dB | −18.0 dB | −16.3 dB | −12.3 dB | −14.4 dB | −15.5 dB |
+| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.16 ns | 3.16 ns | 1.25 ns |
+| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 7.7e-5 | 5.4e-5 | 7.3e-5 | 6.4e-5 | 8.1e-5 |
+| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.1e-6 | 4.6e-6 | 5.9e-6 | 3.8e-6 | 2.9e-6 |
+| 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 1.9e-6 | 1.9e-6 |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.8 mV | 15.7 mV | 17.1 mV | 6.8 mV |
+| strike map: hits that vote (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.46 mV | 0.47 mV | 0.49 mV | 0.38 mV | 0.55 mV |
+| critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.103 pC | 0.075 pC | 0.131 pC | 0.159 pC | 0.056 pC |
+| 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | 250 ns | 30 ns | 350 ns | **> 600 ns** | 100 ns |
+| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1747 ns | 2082 ns | 1404 ns | 1956 ns | 1518 ns |
+| comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 4e-7 | 2e-7 | 2e-5 | 3e-6 | 4e-7 |
+| ±0.1 V supply step: highest raw flag (vstep_raw) | ≤ 0.2 | 2.2e-4 | 3.0e-4 | 2.1e-4 | 3.4e-4 | 1.7e-4 |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.81 ns** | 3.34 ns |
+| port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.77** | **3.49** | **3.88** | **3.81** | **3.55** |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.1 dB | −12.3 dB | −14.1 dB | −15.4 dB |
 
 The step-up is the model bench's |V_b/V_port| at 2.2 GHz on path 1 (the other paths lie within
-0.4 %). The map hit that votes at every corner is B2 pushed up. The struck bases rise only
-115–150 mV, since their own B–E junctions clamp them, but X follows for about half a carrier
-period and RF_IN moves 24–35 mV, the size of the specified strike, so all three paths see an
-input event (design review, fifth round, R5-1). The other hits counted as votes in that deck
-(NA_1 at every corner, P11_3 at slow_cold and fast_cold) start while B2's raw flag is still high,
-so they prove nothing either way. Figures in bold, and every other unmet row, stand on the
-pending list (signoff/pending), which CI prints. Supply current is 1.51 mA at tt (limit 4 mA).
+0.4 %). A hit on one path's bases is an input event (design review, fifth round, R5-1): 0.3 pC
+moves RF_IN by 26–38 mV, the size of the specified strike, so base_hit states the charge that
+raises the vote instead. After 0.3 pC into the reference bases every tap falls, the safe way,
+and the monitor is blind until the taps' slow drain has brought them back; at slow_hot none of
+the strikes up to 600 ns after the hit was flagged. Tap 00 is valid at tt, slow_cold, fast_hot
+and slow_hot; at fast_cold its quiet margin is 4.9 mV. Figures in bold, and every other unmet
+row, stand on the pending list (signoff/pending), which CI prints. Supply current is 1.52 mA at
+tt (limit 4 mA).
 
 ## 3. Sign-off
 
@@ -96,7 +102,7 @@ The project's folders hold the following.
 | layout/ | det_core's Magic script, the EXTBlock fix for rppd and the layout picture's script |
 | model/ | the Verilog-A path model (det_path.va) |
 | benches/ | the benches, with lerset_front.inc (source, supply, bias, inputs and loads) |
-| tools/ | the waveform measurements (lerset_meas.py), the LU.b and wide-line space measurement (ihp_rules.py), the logic's bench runner (logic_bench.py), flow reader (flow_report.py) and kit-cell netlist writer (gates_to_spice.py), the crossings table (crossings.py), the model bench (model_bench.py), the model's sweeps (responsivity.py) and the datasheet's curves and plots (curves.py, datasheet_plots.py) |
+| tools/ | the waveform measurements (lerset_meas.py), the strike map's deck writer and measurement (strike_map.py), the base and reference hit measurements (hit_benches.py), the LU.b and wide-line space measurement (ihp_rules.py), the logic's bench runner (logic_bench.py), flow reader (flow_report.py) and kit-cell netlist writer (gates_to_spice.py), the crossings table (crossings.py), the model bench (model_bench.py), the model's sweeps (responsivity.py) and the datasheet's curves and plots (curves.py, datasheet_plots.py) |
 | tests/ | the tests of the tools, the netlist rules and the planted faults (tests/faults/, applied to a copy) |
 | signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
 | crossings/, curves/ | the configurations of the crossings and of the datasheet's curves, outside CI |

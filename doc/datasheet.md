@@ -1,39 +1,43 @@
 # lerset_sensor datasheet
 
 lerset_sensor is a single-event transient monitor for the receive chain of an S-band radio at
-2.2 GHz, built as transistor-level IP on IHP SG13G2. It watches the LNA output through one SiGe
-HBT power detector with three output paths and one shared reference path. Each path is read as
-V_REF − V_OUT against a common threshold string, three continuous-time comparators give the raw
-flags, and a 2-of-3 vote sets a sticky event latch. A strike transient at the LNA output raises
-the voted flag within 20 ns at every corner, while a strike on one of the detector's own outputs
-or on its reference path does not.
+2.2 GHz, built as transistor-level IP on IHP SG13G2. It watches the LNA output through one SiGe HBT
+power detector with three output paths and one shared reference path. Each path is read as
+V_REF − V_OUT against its own tap of one threshold string, three continuous-time comparators give
+the raw flags, and a 2-of-3 vote sets a sticky event latch. A strike transient at the LNA output
+raises the voted flag within 20 ns at every corner. A strike on the monitor itself does not, whether
+it lands on a detector output, the reference path, the bias, the string, a tap or a comparator. The
+exception is a hit on one path's bases. The bases share the input node with the other paths, so such
+a hit moves RF_IN about as much as the specified strike, and the monitor reads it as an input event.
+Its critical charge is stated in section 4.5.
 
 ## 1. Block diagram
 
 The signal chain is drawn below. Only det_core is laid out. The other blocks are schematics.
 
 ```
- RF_IN ─50Ω─ base_coil ── X ─┬─ C_S1 ─ B1 ─[14 × npn13G2]─ OUT1 ─┐  each OUTk and VREF hangs from
- (LNA out)   (L_B 12.5 nH,   ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  V_L through R_C ‖ C_C
-              Q = 10)        └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  V_L = VCC − R_L·ΣI (C_VL to VCC)
- IBIAS ─ QB (28 units, diode) = V_BB ─ R_B to every base           │
-         reference: BR (RF-grounded) ─[28 × npn13G2]─ SBOT         │
-                                                                   ▼
- thr_string: VREF ─ 13-unit rppd string ─ SBOT, tap by TH1:0 → VTAP
- comparator ×3: INP = VTAP, INN = OUTk → RAWk high when V_REF − V_OUTk > tap − V_os(T)
- lerset_logic: FLAG = 2 of 3 (RAW1..3), EVENT set by FLAG, cleared by CLR's rising edge
- cmp_bias: the detector's ICMP sink (4 HBT units) → VBN for the three comparators
+ RF_IN ─50Ω─ base_coil ── X ─┬─ C_S1 ─ B1 ─[14 × npn13G2]─ OUT1 ─┐  OUTk and VREF hang from V_L
+ (LNA out)   (13.5 nH, Q 10) ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  through R_C ‖ C_C, nothing
+                             └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  else on VREF: τ_REF ≈ τ_C
+ IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref to BR
+         reference: BR ─[28 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
+         V_L = VCC − R_L·ΣI, C_VL (59 pF) to VCC                    │
+         ICMP sink (4 units on IBIAS) → cmp_bias → VBN              ▼
+ thr_string: 26 half units; each comparator its own isolation resistors (25 kΩ), mux (TH1:0)
+             and VTAPk, held by its own C_T (6 pF) to VR_k, a copy of R_C ‖ C_C from V_L
+ comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5–6 mV
+ lerset_logic: FLAG = 2 of 3, EVENT set by FLAG and cleared by CLR's rising edge
 ```
 
 The blocks and their files are listed in the next table.
 
 | block | source | contents |
 |---|---|---|
-| base_coil | ip/base_coil.spice | off-core base coil, lumped (12.5 nH, Q = 10 at 2.2 GHz) |
-| det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units), three output paths of 14 and a reference path of 28 npn13G2 units, loads, bypass arrays, ICMP sink (4 units) |
-| thr_string | ip/thr_string.spice | 13-unit rppd string, four taps, transmission-gate mux |
-| cmp_bias | ip/cmp_bias.spice | PMOS mirror of ICMP into the NMOS diode VBN |
-| comparator | ip/comparator.spice | resistively loaded preamp (21 : 16 pair), mirror-load stage, PMOS output stage, inverter, hysteresis |
+| base_coil | ip/base_coil.spice | off-core base coil, lumped (13.5 nH, Q = 10 at 2.2 GHz), 30 fF of substrate capacitance at each end |
+| det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units) on IBIAS with C_BB (29.6 pF), base feed star BB (R_S ≈ 2.2 kΩ, C_ST 58.8 pF to VSS), three output paths of 14 npn13G2 units (R_B ≈ 13 kΩ, C_S 1.1 pF, R_C 1.07 kΩ ‖ C_C 0.40 pF), reference path of 28 units (R_C/2 ‖ 2·C_C, no other capacitor on VREF), shared load R_L ≈ 0.31 kΩ with C_VL (59 pF) to VCC, ICMP sink (4 units) |
+| thr_string | ip/thr_string.spice | 26 rppd half units of ~12 Ω (~1.6 mV each) with C_SB (2 pF) across them, a dummy comparator input on VREF, and for each comparator its own select buffers, four isolation resistors (~25 kΩ), a two-level transmission-gate mux and C_T (6 pF) to its replica node VR_k |
+| cmp_bias | ip/cmp_bias.spice | 1:1 PMOS mirror of ICMP (~20 µA) into the NMOS diode VBN, VBN hold (2 × 7.3 pF), start-up boost that charges the hold while VBN is low |
+| comparator | ip/comparator.spice | sg13_lv NMOS pair (58 µm / 0.7 µm a side) with level-shifted PMOS loads, 9 : 10 mirrors that set a trip point of +4 to +7 mV, CMOS output stage, a sense node that holds OUT low while unbiased, no hysteresis |
 | lerset_logic | rtl/lerset_logic.sv | vote and sticky latch, simulated in the benches as the flow's routed netlist in kit cells |
 | lerset_top | ip/lerset_top.spice | the whole IP |
 
@@ -57,8 +61,8 @@ Every CMOS output is specified with a 20 fF load.
 
 ## 3. Operating conditions
 
-The IP is characterised at the five corners below. Each pairs the MOS process corner with the
-HBT, resistor and capacitor corners of the same sense.
+The IP is characterised at the five corners below. Each pairs the MOS process corner with the HBT,
+resistor and capacitor corners of the same sense.
 
 | corner | MOS | HBT, rppd, MIM | VCC | temperature |
 |---|---|---|---|---|
@@ -68,71 +72,197 @@ HBT, resistor and capacitor corners of the same sense.
 | slow_hot | ss | wcs | 1.08 V | 85 °C |
 | fast_cold | ff | bcs | 1.32 V | −40 °C |
 
-The strike used throughout is A·exp(−t/τ)·cos(2πf0·t) with A = 30 mV, τ = 2 ns and f0 = 2.2 GHz,
-on a −35 dBm CW tone, both as delivered into a matched 50 Ω load. Unless a row says otherwise,
-the strike opposes the tone (φ = π), which gives the least response.
+The strike used throughout is A·exp(−t/τ)·cos(2πf0·t) with A = 30 mV, τ = 2 ns and f0 = 2.2 GHz, on
+a −35 dBm CW tone, both as delivered into a matched 50 Ω load. Unless a row says otherwise, the
+strike opposes the tone (φ = π), which gives the least response. The live strike that ends every
+"stays low" bench only shows that the circuit is still alive, and it is applied in phase with the
+tone. A hit on one of the monitor's own nodes is a double-exponential current of 0.3 pC with 20 ps
+rise and 200 ps fall.
 
 ## 4. Electrical characteristics
 
-All figures in this section come from one CI run: `.ci/run` on a clean clone of commit
-32c4440, 2026-12-24 03:10–03:28 UTC, which ran `signoff run signoff/lerset.toml` and
-`signoff run signoff/det_core.toml`. det_core is **extracted** from its layout (capacitance
-only). The coil, string, comparators and bias are **schematics**, and the logic is the flow's
-routed netlist in kit cells with its extracted net capacitances. Flags are given as the peak of
-the pin voltage over VCC. Rows with samples use fixed-seed mismatch at tt.
+All figures in this section come from one run: `signoff run signoff/lerset.toml` on the design of
+commit a7e98db, 2026-12-25. det_core is extracted from its layout (capacitance only). The coil,
+string, comparators and bias are schematics, and the logic is the flow's routed netlist in kit
+cells. Every bench runs ngspice's trapezoidal rule at a 20 ps step with reltol 1e-4. Flags are given
+as the peak of the pin voltage over VCC, so a flag rises at 0.8 or more and stays low at 0.2 or
+less. Rows with samples use fixed-seed mismatch at tt, except the strike map's sample decks, which
+run at fast_cold. Figures in bold miss their limit and stand on the project's pending list.
 
-The binding characteristics are given first, at each corner.
+### 4.1 Binding characteristics
 
-| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
-|---|---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 2.57 ns | 2.65 ns | 2.63 ns | 3.70 ns | 1.90 ns |
-| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 2.43–2.69 ns | | | | |
-| 0.3 pC on each output, least struck raw flag (det_out_raw) | ≥ 0.8 | 0.9996 | 1.003 | 0.9994 | 0.9998 | 0.9995 |
-| 0.3 pC on each output, voted flag (det_out_vote) | ≤ 0.2 | 5.7e-5 | 4.5e-5 | 7.2e-5 | 5.1e-5 | 7.2e-5 |
-| 0.3 pC on the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 1.6e-4 | 2.2e-4 | 2.5e-4 | 2.3e-4 | 1.2e-4 |
-| 0.3 pC on the reference, voted flag (det_ref_vote) | ≤ 0.2 | 2.9e-6 | 4.4e-6 | 5.7e-6 | 3.8e-6 | 2.6e-6 |
-| 500 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.6e-6 | 2.6e-6 | 4.6e-6 | 1.9e-6 | 1.6e-6 |
-| the same, 10 samples (quiet_mc) | ≤ 0.2 | ≤ 1.7e-6 | | | | |
-| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −7.74 to +7.34 mV | | | | |
-| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 7.98 mV | 13.0 mV | 5.25 mV | 6.11 mV | 11.1 mV |
-| S11 at 2.2 GHz (s11) | ≤ −8 dB | −22.8 dB | −24.3 dB | −14.2 dB | −26.8 dB | −15.2 dB |
-| supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 1.11 mA | | | | |
-| path model against transistors, worst path (model_agreement) | ≤ 20 % | 2.2 % | 1.3 % | 4.8 % | 4.1 % | 0.5 % |
-
-The offsets per path are −6.09 to +7.34 mV (path 1), −7.74 to +6.97 mV (path 2) and −5.57 to
-+5.02 mV (path 3). The logic's rows are in section 5.
-
-The project's own characteristics follow, from the same run.
+The specification's rows are given first, at each corner.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 2.13–2.57 ns | 2.44–2.65 ns | 1.99–2.63 ns | 2.73–3.70 ns | 1.72–1.90 ns |
-| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.949 V | 0.806 V | 1.093 V | 0.819 V | 1.079 V |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 3.04 ns | 3.15 ns | 3.45 ns | 2.31 ns | 3.23 ns |
-| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | **1.38**–3.48 ns | | | | |
-| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.018 ns | 0.011 ns | 0.028 ns | 0.043 ns | 0.013 ns |
-| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.09–0.45 ns | | | | |
-| EVENT after the strike (event_set) | ≥ 0.8 | 0.9991 | 0.9991 | 0.9992 | 0.9991 | 0.9991 |
-| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 29.5–38.5 mV | 31.6–36.6 mV | | | | |
-| quiet margin at the comparator pins (quiet_margin) | ≥ 5 mV | 21.0 mV | 17.7 mV | 21.7 mV | 26.0 mV | 14.2 mV |
-| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.45** | **0.63** | **0.38** | **0.29** | **0.86** |
-| neighbours' dip on an output strike (nbr_dip) | ≤ 5 mV | 1.80 mV | 1.19 mV | 2.38 mV | 1.40 mV | 2.20 mV |
-| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 6.0e-4 | 8.1e-4 | 6.7e-3 | 1.0e-3 | 4.2e-4 |
-| 0.3 pC on the bias mirror, highest raw flag (bias_strike_raw) | ≤ 0.2 | 1.8e-5 | 1.8e-5 | 3.7e-4 | 1.5e-5 | 3.3e-5 |
-| 0.3 pC on the comparator bias, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 2.0e-5 | 2.4e-5 | 1.7e-4 | 2.4e-5 | 2.0e-5 |
-| tap select stepped under the tone, voted flag (tap_step_vote) | ≤ 0.2 | 3.2e-6 | 3.0e-6 | 6.5e-6 | 2.8e-6 | 3.4e-6 |
-| noise at the comparator pins, rms, estimate from .noise (noise) | | 0.24 mV | 0.26 mV | 0.23 mV | 0.24 mV | 0.25 mV |
+| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.16 ns | 3.16 ns | 1.25 ns |
+| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.88–2.07 ns |  |  |  |  |
+| 0.3 pC drawn from each output, least struck raw flag (det_out_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
+| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 7.67e-5 | 5.44e-5 | 7.34e-5 | 6.38e-5 | 8.11e-5 |
+| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 9.63e-6 | 1.38e-5 | 1.98e-5 | 9.73e-6 | 1.18e-5 |
+| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.06e-6 | 4.57e-6 | 5.93e-6 | 3.82e-6 | 2.85e-6 |
+| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.83e-6 | 2.84e-6 | 4.82e-6 | 1.94e-6 | 1.93e-6 |
+| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.76e-6 to 1.88e-6 |  |  |  |  |
+| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −6.25 to +6.56 mV |  |  |  |  |
+| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 11.0 mV | 16.3 mV | 7.99 mV | 7.39 mV | 16.6 mV |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.1 dB | −12.2 dB | −14.1 dB | −15.4 dB |
+| supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 1.51 mA |  |  |  |  |
+| path model against transistors, worst path (model_agreement) | ≤ 20 % | 2.46 % | 1.64 % | 0.808 % | 0.629 % | 2.10 % |
 
-Figures in bold miss their limit and stand on the project's pending list. After every
-"stays low" bench, a 30 mV strike still raises the vote (late_flag_frac 0.999 or more), which
-shows that the circuit was alive. The comparator's own random offset is σ = 1.53 mV over 40
-samples (cmp_step).
+The offsets per path are −5.39 to +5.85 mV (path 1), −6.25 to +6.56 mV (path 2) and −6.05 to
++6.43 mV (path 3). The logic's rows are in section 5.
+
+The stretch rows gate nothing. The offset σ is 1.87, **2.13** and **2.08** mV on paths 1, 2 and 3
+against 2 mV, and the comparator's own σ is **1.53** mV against 1.33 mV (cmp_offset_sigma, section
+4.7). The 20 mV strike opposing the tone raised the vote only at fast_cold (1.97 ns), and at no
+other corner (flag_delay_20mv).
+
+### 4.2 Strike and quiet tone
+
+The project's own rows on the LNA strike and on the quiet tone follow.
+
+| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns | 1.68–1.94 ns | 1.49–2.16 ns | 2.21–3.16 ns | 1.04–1.25 ns |
+| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V | 0.844 V | 1.11 V | 0.868 V | 1.10 V |
+| least raw flag on the strike (strike_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
+| the same, 10 samples (strike_raw_mc) | ≥ 0.8 | 1.00 |  |  |  |  |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.81** ns | 3.34 ns |
+| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | 2.28–2.92 ns |  |  |  |  |
+| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00934 ns | 0.00704 ns | 0.0157 ns | 0.0241 ns | 0.00746 ns |
+| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0263–0.212 ns |  |  |  |  |
+| EVENT after the strike (event_set) | ≥ 0.8 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
+| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 8.34e-6 | 1.20e-5 | 1.46e-5 | 7.64e-6 | 1.10e-5 |
+| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 7.96e-6 to 9.12e-6 |  |  |  |  |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.76 mV | 15.7 mV | 17.1 mV | 6.81 mV |
+| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.891** | **1.50** | **0.697** | **0.492** | **2.43** |
+| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.2–20.6 mV |  |  |  |  |
+| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.204 mV | 0.210 mV | 0.205 mV | 0.196 mV | 0.212 mV |
+
+### 4.3 Hits on the detector, the bias, a tap and the supply
+
+Each hit below runs under the tone and is followed by a live strike. The bias hits are 0.3 pC pushed
+into and drawn from IBIAS, one run a sign, each from rest, and each figure is the worse of the two.
+
+| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.175 mV | 0.279 mV | 0.252 mV | 0.0540 mV | 0.697 mV |
+| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.974 | 0.962 | 0.959 | 0.978 | 0.956 |
+| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.287 mV | 0.185 mV | 0.413 mV | 0.285 mV | 0.278 mV |
+| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 8.48e-6 | 1.22e-5 | 1.51e-5 | 7.72e-6 | 1.13e-5 |
+| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.195 mV | 0.308 mV | 0.107 mV | 0.259 mV | 0.164 mV |
+| 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.08e-5 | 1.50e-5 | 1.72e-5 | 1.12e-5 | 1.28e-5 |
+| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.456 mV | 0.471 mV | 0.493 mV | 0.376 mV | 0.546 mV |
+| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.617 mV | 0.576 mV | 0.669 mV | 0.569 mV | 0.677 mV |
+| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 5.83e-5 | 4.27e-5 | 9.92e-5 | 4.30e-5 | 8.52e-5 |
+| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.51e-5 | 5.02e-5 | 6.33e-5 | 5.24e-5 | 7.77e-5 |
+| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.25e-4 | 2.99e-4 | 2.05e-4 | 3.37e-4 | 1.70e-4 |
+| the same, voted flag (vstep_vote) | ≤ 0.2 | 1.17e-4 | 1.57e-4 | 1.09e-4 | 1.83e-4 | 8.43e-5 |
+
+### 4.4 Strike map
+
+The strike map hits the junction nets of det_core, thr_string, cmp_bias and the comparators one at a
+time, under the −35 dBm tone, with 0.3 pC of each polarity that a net's junctions give. Every net
+shared by the paths that carries a junction is hit, and each kind of per-path net is hit on one of
+the three paths. A hit starts once the vote, the raw flags and the comparator inputs that judge it
+have settled within 0.5 mV, and every deck ends with a live strike. A hit on a shared net may raise
+no raw flag, and a hit on one path's net may raise that path's raw flag only. The six decks hold 56
+hits. One path's bases and the reference bases have their own benches (section 4.5). The table sums
+the six decks at each corner. The decks were regenerated after the run named above, with windows
+measured again (the design failures note, strike map windows), so the figures of this table come
+from `signoff sim` runs of the decks of this design at the five corners, and those of the sample
+decks 3 and 4 from their 10 samples at fast_cold.
+
+| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| hits that raise the vote, six decks (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
+| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 8.39e-5 | 6.38e-5 | 1.16e-4 | 6.42e-5 | 8.74e-5 |
+| hits that start before their judges settle (strike_map1..6_unsettled) | 0 | 0 | 0 | 0 | 0 | 0 |
+| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.01 | 1.01 | 1.01 | 1.01 |
+
+The hits that move every path run again in four decks, each with 10 mismatch samples at fast_cold,
+where the quiet margin is least. They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
+pulled down, the base-collector hit from ICMP to IBIAS, a push into the reference bases and a push
+into one tap. Over the four decks and their 40 sample runs no run raised the vote and no hit
+started unsettled; the highest raw flag of a shared hit or another path is 3.74e-4 of VCC and the
+least live strike 0.999 of VCC (strike_map_mc1..4).
+
+### 4.5 Hits on a path's bases and on the reference bases
+
+A hit on one path's bases reaches X through its C_S and the other bases within half a carrier
+period, and it moves RF_IN about as much as the specified strike. All three paths read it as an
+input event, so it is stated as a critical charge, not held to zero votes. The base_hit bench pushes
+charge into B2 under the tone (base), or drives the units' base-collector current from OUT2 to B2
+(bc), first at 0.3 pC and then by five halvings of [0, 0.3 pC]. The critical charge is the largest
+charge that raised no vote. The disturbance is the peak excursion at 0.3 pC with the tone taken out.
+
+| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.103 pC | 0.0750 pC | 0.131 pC | 0.159 pC | 0.0563 pC |
+| least charge that raised the vote, push into B2, pC |  | 0.113 | 0.0844 | 0.141 | 0.169 | 0.0656 |
+| critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.113 pC | 0.0750 pC | 0.141 pC | 0.169 pC | 0.0563 pC |
+| RF_IN moved by 0.3 pC into B2, mV |  | 32.4 | 28.6 | 34.6 | 37.9 | 25.5 |
+| X moved by 0.3 pC into B2, mV |  | 113 | 100 | 123 | 126 | 93.7 |
+
+A push into the reference bases (BR) raises the reference current, so VREF, the string and every tap
+fall. That is the safe direction, but the monitor is blind until the taps come back. The ref_hit
+bench pushes 0.3 pC into BR under the tone and then applies 23 live strikes opposing the tone at
+delays from 10 to 600 ns. The recovery time is the delay after which every strike raised the vote.
+
+| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.36e-5 | 3.18e-5 | 3.03e-5 | 9.58e-6 | 2.50e-5 |
+| recovery time after the push (ref_hit_recovery) | ≤ 400 ns | 250 ns | 30 ns | 350 ns | **none up to 600 ns** | 100 ns |
+| strikes that raised the vote, of 23 |  | 11 | 21 | 7 | 0 | 17 |
+
+### 4.6 Power-up
+
+The power_on bench ramps VCC from 0 in 50 ns under the tone, with IBIAS drawn from a PMOS mirror on
+VCC. The wake-up is counted from VCC valid (0.95 of VCC) as the latest of three times: every raw
+flag low, VBN within 2 % of its final value, and each comparator input within 1 mV of its final
+value. CLR arms EVENT at the stated wake-up time of 2.3 µs, and a live strike follows 38 ns after
+CLR.
+
+| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1750 ns | 2080 ns | 1400 ns | 1960 ns | 1520 ns |
+| raw flags low, ns |  | 1190 | 1660 | 878 | 1240 | 1190 |
+| VBN within 2 %, ns |  | 754 | 824 | 681 | 845 | 667 |
+| comparator inputs within 1 mV, ns |  | 1750 | 2080 | 1400 | 1960 | 1520 |
+| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 4.02e-6 | 2.99e-6 | 8.19e-6 | 2.99e-6 | 5.37e-6 |
+| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 4.07e-6 | 3.19e-6 | 8.45e-6 | 3.15e-6 | 5.84e-6 |
+| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.02 | 1.01 |
+| the same, EVENT (power_on_event_set) | ≥ 0.8 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
+| IBIAS from the PMOS mirror once awake (power_on_ibias) | 133 to 147 µA | 140 µA | 136 µA | 141 µA | 139 µA | 140 µA |
+
+### 4.7 Comparator and its bias
+
+The comparator's block benches run three comparators on one cmp_bias, fed from four npn13G2 units at
+20 µA as in det_core.
+
+| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| trip point V(INP) − V(INN) at DC (cmp_trip) | 4 to 7 mV | 5.67 mV | 4.97 mV | 6.07 mV | 5.93 mV | 4.96 mV |
+| random offset σ, 40 samples (cmp_offset_sigma, stretch) | ≤ 1.33 mV | **1.53** mV |  |  |  |  |
+| inputs tied at VCC − 0.12, − 0.2 and − 0.4 V, OUT (cmp_tied) | ≤ 0.2 | 3.84e-7 | 2.28e-7 | 1.69e-5 | 3.16e-6 | 3.91e-7 |
+| unbiased, on a 50 ns supply ramp, 20 mV to trip, OUT (cmp_unbiased) | ≤ 0.2 | 6.29e-5 | 7.64e-5 | 6.66e-5 | 8.85e-5 | 5.00e-5 |
+| 1 ns pulse 15 mV over the trip point, OUT (cmp_pulse) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
+| 0.3 pC on VBN, ICMP and the start-up sense, OUT (cmp_bias_hit) | ≤ 0.2 | 7.90e-5 | 4.55e-5 | 3.30e-4 | 1.20e-4 | 6.22e-5 |
+| VBN forced to 0 with tied inputs, OUT (cmp_vbn_zero) | ≤ 0.2 | 4.21e-9 | −2.07e-8 | 6.57e-6 | 2.94e-8 | 9.92e-7 |
+| VBN surged to 1.1 × in 10 ns with tied inputs, OUT (cmp_surge) | ≤ 0.2 | 3.10e-5 | 3.17e-5 | 7.20e-5 | 3.01e-4 | 1.18e-5 |
+| VBN surge that tied inputs bear at DC (cmp_surge_dc) | ≥ 1.1 × VBN | 1.28 × VBN | 2.00 × VBN | 1.38 × VBN | 1.15 × VBN | 1.42 × VBN |
+
+The benches' own checks follow. Every live strike after a stays-low window raised the vote (0.999 of
+VCC or more), and every hit integrated to 0.296 to 0.302 pC. The supply step measured 99.9 to 100 mV
+at the pin, the forced VBN surge 1.10 × VBN, and CLR armed EVENT 2305 ns after VCC valid. The
+trip-level ramps of the quiet benches raised no vote (9.66e-5 of VCC at most), and the push into
+VTAP3 lifted that tap by 280 to 287 mV against V_L.
 
 ## 5. Logic
 
 The vote and latch obey the function table below. The latch holds EVENT's complement in a flop
-clocked by CLR whose asynchronous reset is FLAG, so a FLAG inside a held CLR, or at its rising
-edge, is kept.
+clocked by CLR whose asynchronous reset is FLAG, so a FLAG inside a held CLR, or at its rising edge,
+is kept.
 
 | FLAG | CLR | EVENT next |
 |---|---|---|
@@ -140,13 +270,15 @@ edge, is kept.
 | 0 | rising edge | 0 |
 | 0 | high, low or falling | unchanged |
 
-EVENT is undefined at power-up until the first CLR edge. FLAG is high while at least two of
-RAW1..3 are high.
+EVENT is undefined at power-up until the first CLR edge. FLAG is high while at least two of RAW1..3
+are high.
 
-The logic's figures come from the same CI run. The bench and reset test run the RTL in Icarus.
-The flow is the kit's stock OpenROAD flow with sg13g2_stdcell, at its slow (1.08 V, 125 °C) and
-fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. RAW1..3 to FLAG and to the latch are
-bounded to 0.05–1 ns, and CLR clocks the latch.
+The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` on the design
+of commit a7e98db, 2026-12-25, in which det_core is extracted (capacitance only), the other analog
+blocks are schematics and the logic is the flow's routed netlist. The bench and the reset test run
+the RTL in Icarus. The flow is the kit's stock OpenROAD flow with sg13g2_stdcell, at its slow
+(1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. RAW1..3 to FLAG and to
+the latch are bounded to 0.05–1 ns, and CLR clocks the latch.
 
 | characteristic (row) | limit | value |
 |---|---|---|
@@ -156,78 +288,125 @@ bounded to 0.05–1 ns, and CLR clocks the latch.
 | worst setup slack, slow / fast (flow_setup) | ≥ 0 ns | 0.324 / 0.718 ns |
 | worst hold slack, slow / fast (flow_hold) | ≥ 0 ns | 0.388 / 0.132 ns |
 
-The routed block holds 12 kit cells, a tie cell among them, on a 99.4 × 99.1 µm die. Its netlist
-replaces the hand-written vote and latch in every whole-circuit bench. FLAG follows the second
-raw flag by 0.36 ns at tt (logic_cells bench, `signoff sim` at tt on the CI run's clone of
-commit 32c4440).
+The routed block holds 12 kit cells, a tie cell among them, on a 99.4 × 99.1 µm die (the flow's
+build that the run simulates). Its netlist replaces the hand-written vote and latch in every
+whole-circuit bench. FLAG follows the second raw flag by 0.36 ns at tt. That figure comes from an
+older run (logic_cells bench, `signoff sim` at tt on the CI run's clone of commit 32c4440), because
+no row of this run uses the logic_cells bench.
 
 ## 6. Threshold
 
-The threshold V_REF − V_TAP is set by TH1:0, as listed below (thr_dc bench, `signoff sim` at tt
-on the CI run's clone of commit 32c4440, string as schematic). Each comparator applies the tap
-less its own built-in offset V_os, about 12 mV at −40 °C, 15 mV at 27 °C and 18 mV at 85 °C, so
-the effective threshold falls where the detector responds least.
+The threshold V_REF − V_TAP is set by TH1:0, which selects a node of the 26-unit string for each
+comparator's own mux. The figures of this section come from the run of section 4,
+`signoff run signoff/lerset.toml` on the design of commit a7e98db, 2026-12-25, in which det_core is
+extracted (capacitance only), the other blocks are schematics and the logic is the flow's routed
+netlist. The table gives the taps from the thr_dc block bench, whose string (a schematic) runs from
+28 sink units at 140 µA with a stand-in for V_L, and each of its rows holds the tap within 12 % of
+its value at tt. The last line gives the default tap in the whole circuit (strike bench), where the
+reference units carry less than 5 µA each (I_C in section 7).
 
-| TH1 | TH0 | tap at 27 °C |
-|---|---|---|
-| 0 | 0 | 27.1 mV |
-| 0 | 1 | 30.5 mV |
-| 1 | 0 | 33.9 mV (default) |
-| 1 | 1 | 40.7 mV |
+| TH1:TH0 | node | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|---|
+| 00 | H10 | 14.9 to 19 mV | 17.0 mV | 18.4 mV | 15.6 mV | 18.2 mV | 15.9 mV |
+| 01 | H11 | 16.4 to 20.9 mV | 18.6 mV | 20.1 mV | 17.2 mV | 19.9 mV | 17.4 mV |
+| 10 (default) | H12 | 17.9 to 22.8 mV | 20.4 mV | 22.1 mV | 18.7 mV | 21.8 mV | 19.0 mV |
+| 11 | H13 | 19.4 to 24.7 mV | 22.0 mV | 23.8 mV | 20.3 mV | 23.4 mV | 20.6 mV |
+| 10, whole circuit | H12 |  | 18.8 mV | 20.0 mV | 18.0 mV | 18.4 mV | 18.6 mV |
 
-The threshold window that this gives at each corner is in the threshold window note,
-section 3.
+In the whole circuit the default tap spans 17.2 to 20.6 mV over 40 mismatch samples at tt (thr_mv,
+mean ± 3σ). A comparator trips when V(INP) − V(INN) passes its own trip point of +4 to +7 mV
+(section 4.7), so RAWk rises when V_REF − V_OUTk passes the tap by that much. With its inputs tied a
+comparator's output stays low, so a common collapse of bias and threshold raises no raw flag. A new
+tap settles within 1 mV in 170 to 270 ns over the corners (thr_dc), since each tap is held by its
+C_T behind ~25 kΩ.
+
+Every tap is a product setting at the corners where its rows run. Taps 01, 10 and 11 are valid at
+all five corners. Tap 00 is valid at tt, slow_cold, fast_hot and slow_hot only. At fast_cold its
+quiet margin to the trip point is 4.9 mV, under the 5 mV row, so no row runs it there. That figure
+is the one the sign-off configuration records as its reason, and it was not measured in this run,
+where tap 01 keeps the least margin of the three taps run at fast_cold. Each tap is held from the
+start of its run. The quiet margin is judged where it is least (fast_cold, and slow_cold for tap
+00), the strike where its response is least (slow_hot).
+
+| characteristic (row) | corner | limit | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|---|---|
+| quiet margin to the trip point (tap_quiet_margin) | slow_cold (00), fast_cold | ≥ 5 mV | 6.69 mV | 5.82 mV | 6.83 mV | 8.01 mV |
+| 160 ns of tone, highest raw flag (tap_quiet_raw) | slow_cold (00), fast_cold | ≤ 0.2 | 1.17e-5 | 1.12e-5 | 1.10e-5 | 1.09e-5 |
+| 30 mV strike, least raw flag (tap_strike_raw) | slow_hot | ≥ 0.8 | 1.00 | 1.00 | 1.00 | 1.00 |
+| 30 mV strike, voted flag delay (tap_strike_vote) | slow_hot | ≤ 20 ns | 2.93 ns | 3.04 ns | 3.16 ns | 3.32 ns |
+
+The tap_step bench steps TH1:0 through 10, 00, 01, 11 and back to 10 under the tone, holds each tap
+100 ns after its change and then strikes.
+
+| characteristic (row) | limit | fast_cold | slow_hot |
+|---|---|---|---|
+| highest raw flag (tap_step_raw) | ≤ 0.2 | 1.77e-5 | 1.13e-5 |
+| voted flag (tap_step_vote) | ≤ 0.2 | 1.01e-5 | 4.52e-6 |
+| least strike at the end of a hold, voted flag (tap_step_late) | ≥ 0.8 | 1.01 | 1.02 |
 
 ## 7. Path model
 
-The Verilog-A model model/det_path.va describes one path. The base swing is the port voltage
-through a band-pass of peak gain g at f0, less the drop that the bases' own extra input current
-makes across the base network. The collector current is I_C·exp(v_be/(n_F·V_T)), and the output
-obeys C_C·dv/dt = (i_C − I_C) − v/R_C with v = V_REF − V_OUT. The model bench takes every
-parameter from block simulations of base_coil and the extracted det_core at the same corner,
-then runs the model and the transistors under the same 30 mV strike at φ = π. The parameters of
-path 1 and the agreement in the CI run of commit 32c4440 are listed below. C_C is the effective
-capacitance at the output, which includes the HBTs' collector capacitance and the wiring.
+The Verilog-A model model/det_path.va describes one path. The base swing is the port voltage through
+a band-pass of peak gain g at f0, less the drop that the bases' own extra input current makes across
+the base network. The collector current is I_C·exp(v_be/(n_F·V_T)), and the output obeys C_C·dv/dt =
+(i_C − I_C) − v/R_C with v = V_REF − V_OUT. The model bench takes every parameter from block
+simulations of base_coil and the extracted det_core at the same corner, then runs the model and the
+transistors under the same 30 mV strike at φ = π. The parameters of path 1 and the worst error of
+the three paths are listed below. They come from the run of section 4,
+`signoff run signoff/lerset.toml` on the design of commit a7e98db, 2026-12-25, with det_core
+extracted (capacitance only) and base_coil as a schematic. C_C is the effective capacitance at the
+output, which includes the HBTs' collector capacitance and the wiring.
 
 | corner | I_C | R_C | C_C | g | n_F | bandwidth | transistor peak | model peak | worst error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 69.8 µA | 1063 Ω | 580 fF | 3.09 | 1.030 | 1.33 GHz | 51.3 mV | 50.1 mV | 2.2 % |
-| slow_cold | 69.7 µA | 1158 Ω | 661 fF | 2.95 | 1.023 | 1.31 GHz | 77.5 mV | 76.5 mV | 1.3 % |
-| fast_hot | 70.1 µA | 968 Ω | 516 fF | 3.12 | 1.038 | 1.43 GHz | 36.2 mV | 34.5 mV | 4.8 % |
-| slow_hot | 69.3 µA | 1177 Ω | 623 fF | 3.17 | 1.041 | 1.23 GHz | 38.2 mV | 36.7 mV | 4.1 % |
-| fast_cold | 70.2 µA | 954 Ω | 543 fF | 2.90 | 1.018 | 1.50 GHz | 73.2 mV | 72.8 mV | 0.5 % |
+| tt | 64.6 µA | 1062 Ω | 581 fF | 3.77 | 1.029 | 1.08 GHz | 63.3 mV | 64.7 mV | 2.46 % |
+| slow_cold | 62.8 µA | 1156 Ω | 655 fF | 3.49 | 1.022 | 1.10 GHz | 89.6 mV | 90.9 mV | 1.64 % |
+| fast_hot | 67.4 µA | 966 Ω | 520 fF | 3.88 | 1.037 | 1.13 GHz | 48.5 mV | 48.8 mV | 0.808 % |
+| slow_hot | 59.0 µA | 1176 Ω | 619 fF | 3.81 | 1.040 | 1.02 GHz | 43.2 mV | 42.9 mV | 0.629 % |
+| fast_cold | 68.3 µA | 953 Ω | 548 fF | 3.55 | 1.017 | 1.22 GHz | 94.5 mV | 96.1 mV | 2.10 % |
 
-The peaks are those of path 1, measured as the largest one-period mean of V_REF − V_OUT after
-the strike less its value with no RF. The model has no saturation, so it holds only while the
-output stays in the range that the transistors were compared over.
+The peaks are those of path 1, measured as the largest one-period mean of V_REF − V_OUT after the
+strike less its value with no RF. The model has no saturation, so it holds only while the output
+stays in the range that the transistors were compared over, up to 94.5 mV in this run. The gain g is
+also the port-to-base step-up at 2.2 GHz.
 
 ## 8. Typical characteristics
 
 The curves below are drawn by tools/datasheet_plots.py (`make plots`) from the CSV files in
 doc/curves, which `make curves` and `make responsivity` record. Each plot names its run in a
-footnote. The transistor curves were recorded at commit 797c7b5 and the model curves at commit
-1d9497c, which hold the same design as the CI run.
+footnote. They were not recorded again for the design of section 4. The transistor curves come from
+commit 797c7b5 and the model curves from commit 1d9497c, an earlier design with a 12.5 nH base coil,
+a 13-unit string, a resistively loaded preamp in the comparator and no base feed star. The figures
+of the current design for the same quantities are those of sections 4 and 7, and the figures quoted
+below the plots come from the run of section 4, `signoff run signoff/lerset.toml` on the design of
+commit a7e98db, 2026-12-25, with det_core extracted (capacitance only), the other blocks as
+schematics and the logic as the flow's routed netlist.
 
 Figure 1 shows the voted flag's delay against the tone's phase at the strike, on transistors
-(det_core extracted). The strike opposing the tone (φ = π) is the slowest at every corner.
+(det_core extracted), for the design of commit 797c7b5. The strike opposing the tone (φ = π) was the
+slowest at every corner. In the run of section 4 the delay over the eight phases is 1.04 to 3.16 ns
+(phase_delay), and the strike opposing the tone is again the slowest at every corner.
 
 ![flag delay against strike phase](flag_delay_phase.png)
 
-Figure 2 shows S11 from 1.5 to 3 GHz on transistors. S11 is at most −10 dB from 2.125 to
-2.375 GHz at all five corners.
+Figure 2 shows S11 from 1.5 to 3 GHz on transistors, for the design of commit 797c7b5, where S11 was
+at most −10 dB from 2.125 to 2.375 GHz at all five corners. With the 13.5 nH coil of the current
+design, S11 at 2.2 GHz is −17.6 to −12.2 dB (section 4.1). The band edges of the current design were
+not run.
 
 ![S11 against frequency](s11.png)
 
 Figure 3 shows the zero-power offset of each path over 40 fixed-seed mismatch samples at tt
-(det_core extracted).
+(det_core extracted), for the design of commit 797c7b5. The current figures are in section 4.1.
 
 ![offset histogram](offset_hist.png)
 
-Figures 4 and 5 show the model's responsivity, the least of the three paths. The CW output
-against input power grows as the square of the tone's amplitude up to about −30 dBm. The strike's
-peak against its amplitude is drawn at the phases 0, π/2 and π of the −35 dBm tone. The dashed
-line marks the highest peak that the model bench compared with the transistors (77.7 mV). Above
-it the model, which has no saturation, overstates the response.
+Figures 4 and 5 show the model's responsivity at commit 1d9497c, the least of the three paths. The
+CW output against input power grows as the square of the tone's amplitude up to about −30 dBm. The
+strike's peak against its amplitude is drawn at the phases 0, π/2 and π of the −35 dBm tone. The
+dashed line marks the highest peak that the model bench had then compared with the transistors
+(77.7 mV). Above it the model, which has no saturation, overstates the response. The model's
+parameters of the current design are in section 7.
 
 ![responsivity against input power](responsivity_power.png)
 
@@ -235,24 +414,44 @@ it the model, which has no saturation, overstates the response.
 
 ## 9. Typical application
 
-RF_IN connects to the LNA output after its DC block. The input is matched to 50 Ω at 2.2 GHz
-(S11 in section 4 and the curve in section 8). IBIAS takes 140 µA into the pin. Every figure in
-this datasheet was obtained with an ideal 140 µA source, so the monitor's behaviour with another
-current reference is not characterised.
+RF_IN connects to the LNA output after its DC block. The input is matched to 50 Ω at 2.2 GHz (S11 in
+section 4.1). IBIAS takes 140 µA into the pin. The power-up bench draws it from a PMOS mirror on
+VCC, which gave 136 to 141 µA once awake, and every other bench uses an ideal 140 µA source, so the
+monitor's behaviour with another current reference is not characterised.
 
-After power-up, VCC and IBIAS must settle before EVENT is armed. The V_BB bypass in det_core
-is sized to settle in about 1 µs, after which one CLR pulse defines EVENT as 0. Power-up itself
-is not simulated (section 11). The host reads EVENT, and
-clears it with a rising edge of CLR. A strike that arrives while CLR is high, or at its edge, is
-kept. TH1:0 = 10 is the default tap. A lower tap raises the flag on smaller strikes, but it takes the
-same millivolts from the quiet margin at the fast corners, which is 8.0 to 8.5 mV at the
-default tap against the comparators' own trip points (the threshold window note, section 3).
+After VCC is valid, the host waits 2.3 µs and then gives one CLR pulse, which defines EVENT as 0.
+The comparator bias, the bases behind the base feed star and the taps behind their isolation
+resistors settle in series, and the slowest corner took 2080 ns (section 4.6). An unbiased
+comparator rests low, but until the taps have settled a raw flag can rise, so EVENT is only defined
+after that CLR. The host reads EVENT, and clears it with a rising edge of CLR. A strike that arrives
+while CLR is high, or at its edge, is kept.
+
+TH1:0 = 10 is the default tap. A lower tap raises the flag on smaller strikes and with wider raw
+flags, but it takes the same millivolts from the quiet margin, which is least at fast_cold. Tap 00
+must not be used at fast_cold (section 6). A change of TH1:0 kicks every VTAP toward the outputs
+by up to 6.1 mV for about 2 ns (thr_dc's undershoot: 3.9 / 2.1 / 6.1 / 2.2 / 6.1 mV at tt /
+slow_cold / fast_hot / slow_hot / fast_cold), since the mux's charge lands on C_T in series with
+its replica's C_C. The tap_step bench saw no raw flag from it at fast_cold and slow_hot, but the
+host should clear EVENT after a tap change.
+
+Two kinds of hit on the monitor itself need the host's attention. A hit of more than the critical
+charge on one path's bases (0.0563 to 0.159 pC over the corners, section 4.5) raises the vote as an
+LNA strike would, because it moves RF_IN by about the strike's amplitude. A push into the reference
+bases lowers every tap, which is the safe direction, but the monitor can miss a strike after it, for
+up to 350 ns at tt, slow_cold, fast_hot and fast_cold, and for longer than the bench's 600 ns at
+slow_hot (section 4.5).
 
 ## 10. Layout
 
-det_core is drawn by one Magic script (layout/det_core.tcl) and measures 560 × 265 µm. Its 17 × 9
-sites place every output path, the reference and QB on a common centroid, with edge dummies,
-each cell's p+ ring contacted to VSS, and C_VL and C_BB as unit arrays of 70 µm MIM squares.
+det_core is drawn by one Magic script (layout/det_core.tcl) and measures 848 × 264 µm. Its HBT array
+of 17 × 9 sites places the three output paths, the reference, QB and the ICMP sink in mirrored
+column pairs about the array's centre, with the outer ring of sites as dummies and each cell's p+
+ring contacted to VSS. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares (8, 4 and 8). The
+base resistors and C_S sit first in the row under the array, so that the base nets' wiring, which
+loads X through C_S, stays short. The collector loads R_C and C_C are interleaved with the
+reference's in a plain row, not yet split about a common centre. DRC, LVS and the drawn core's own
+offset row are judged by its own configuration (signoff/det_core.toml), which the run of section 4
+does not include.
 
 ![det_core layout](det_core_layout.png)
 
@@ -264,31 +463,47 @@ The following points are not verified, or are verified only in part.
 
 - Only det_core is laid out. The coil, string, comparators, bias and logic are simulated as
   schematics with estimated wire loads, and the logic as the flow's routed netlist with its own
-  extracted net capacitances. No layout of the whole IP exists.
-- det_core is extracted for capacitance only. Wiring resistance is not extracted, and Magic
-  extracts no inductance.
-- The base coil is a lumped model (12.5 nH, Q = 10), because the kit has no inductor model for
+  extracted net capacitances. No layout of the whole IP exists, and det_core's DRC and LVS are not
+  part of the run of section 4.
+- det_core is extracted for capacitance only. Wiring resistance is not extracted, and Magic extracts
+  no inductance.
+- The base coil is a lumped model (13.5 nH, Q = 10), because the kit has no inductor model for
   ngspice.
 - Noise is an estimate from .noise at the quiescent point. ngspice has no periodic noise analysis
   and its devices are silent in a transient, so no transient run includes noise.
-- Mismatch is run at tt only (10 samples on the strike and quiet rows, 40 on the offsets). At
-  the slow_hot crossing, run outside CI by `make crossings` at commit c85c0b1, the strike
-  opposing the tone gave no voted flag in 3 of 10 samples (the crossings table).
-- The raw-flag width in the 10 tt samples (1.38 ns in one sample against 2 ns) and the f0 ripple
-  share of the quiet margin (0.29 to 0.86 against 0.25) are not met. Three attempts at each are
-  recorded in the design failures note, under the rows left open.
+- Mismatch is run at tt only (10 samples on the strike and quiet rows, 40 on the offsets, the
+  default tap and the comparator's trip point), and at fast_cold for the strike map's sample decks.
+  The mismatch crossings were last run at commit c85c0b1 on an earlier design, where the strike
+  opposing the tone gave no voted flag at slow_hot in 3 of 10 samples. They were not run on this
+  design.
+- Rows not met in the run of section 4, which stand on the pending list:
+  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 2.43 at worst
+    against ≤ 0.25.
+  - The narrowest raw flag on the strike opposing the tone (strike_raw_width), missed at slow_hot,
+    1.81 ns at worst against ≥ 2 ns.
+  - The recovery after a push into the reference bases (ref_hit_recovery), missed at slow_hot, where
+    none of the 23 strikes up to 600 ns after the push raised the vote, against ≤ 400 ns.
+  - CI's time (ci_time on the pending list): the run of section 4 took 59.5 minutes of signoff's
+    spec group on 8 cores against 40 minutes for all of CI.
+- Budgets of the plan that are not rows are missed as well. The strike's overdrive above the tap at
+  the pins is 29.3 to 160 mV·ns over the corners (strike bench) against 60 mV·ns, and the
+  port-to-base step-up g is 3.49 to 3.88 (section 7) against 4.
 - The path model has no saturation. It was compared with the transistors under the 30 mV strike
-  only, up to a peak of 77.7 mV, and its curves above that level are not checked.
-- The model bench compares the model with base_coil and det_core alone, whose outputs carry
-  small gate stand-ins (an estimated 20 fF from their area) where a comparator's input presents
-  about 0.13 pF (cmp_step .ac at tt). Its peaks (51.3 mV at tt) therefore sit above the whole
+  only, up to a peak of 94.5 mV, and its curves above that level are not checked.
+- The model bench compares the model with base_coil and det_core alone, whose outputs carry small
+  gate stand-ins in place of the comparators' inputs. Its peaks therefore sit above the whole
   circuit's strike response, and the model's C_C does not include the comparators.
-- Power-up is not simulated. Every bench starts from the operating point and defines EVENT with
-  one CLR pulse.
-- Strikes are applied at the LNA output, on each detector output, on the reference path, on the
-  bias mirror and on the comparator-bias HBTs. Strikes on the string, the comparators' own nodes
-  and the logic are not simulated.
-- The logic block's KLayout density and coverage rules are not counted, because they are met at
-  chip level after fill.
-- Stretch rows gate nothing. The 20 mV strike raises no voted flag at any corner, and the offset
-  σ is above 2 mV on paths 1 and 2.
+- Power-up is simulated with one supply ramp (from 0 in 50 ns) and IBIAS from a PMOS mirror that
+  rises with the supply. Slower ramps, a supply that dips and recovers, and an IBIAS that arrives
+  after VCC are not simulated.
+- The strike map hits each net at 0.3 pC only and states no critical charge for the nets that raise
+  no vote. Each kind of per-path net is hit on one of the three paths. The logic's cells, FLAG,
+  EVENT and the input pins are not struck.
+- A hit on one path's bases is an input event. Its critical charge is stated (section 4.5), and a
+  larger hit raises the vote.
+- Tap 00 is not valid at fast_cold (section 6).
+- The curves of section 8 show an earlier design and were not recorded again, and FLAG's delay
+  behind the second raw flag (section 5) comes from an older run.
+- The logic block's KLayout density and coverage rules are not counted, because they are met at chip
+  level after fill.
+- Stretch rows gate nothing and are missed in part (section 4.1 and 4.7).

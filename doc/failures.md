@@ -509,3 +509,50 @@ R_C ‖ C_C, so VTAP follows V_L as OUT does: 1.7e-4 of VDD at fast_cold. For a 
 then in series with the copy's C_C, so 0.3 pC pushed into a tap lifts it ~290 mV for ~2 ns
 (its own raw flag, which a per-path hit may raise); the other two inputs move 0.55 mV
 (tap_hit at fast_cold).
+
+**A tap change now kicks VTAP up to 6 mV.** thr_dc reads VTAP's rise above the higher of its
+two settled levels at 3.9 / 2.1 / 6.1 / 2.2 / 6.1 mV (tt / slow_cold / fast_hot / slow_hot /
+fast_cold) for ~2 ns on a select edge, against 0.010-0.014 mV with C_T on V_L (signoff run of
+a7e98db's design). Cause: the mux's charge on a select edge lands on C_T in series with the
+copy's C_C, not on C_T alone. All three taps switch together, so the kick is common to the
+three comparators. It is shorter than the comparators' response: tap_step raises no raw flag
+at fast_cold (kick 6.1 mV against a quiet margin of 6.8 mV) or slow_hot (1.8e-5 and 1.1e-5 of
+VDD). Not repaired; the datasheet tells the host to clear EVENT after a tap change.
+
+## Strike map windows with the taps on V_L
+
+**The map's inputs were read against a tone started off its zero crossing.** The live strike of
+a map deck fell at any time, and the tone, timed from it, started elsewhere in its period, which
+left every comparator input up to ~6 mV off its rest for tens of ns: 11 / 14 / 6 windows of
+decks 1-3 opened unsettled at fast_cold (`signoff sim` on the merged design). Fix: the live
+strike goes on a 5 ns grid (11 carrier periods), as in every other bench: 1 / 2 / 1.
+
+**A hit on one path's mux or tap moves the other two inputs 0.5-0.7 mV for 50-300 ns.** In the
+signoff run of a7e98db's design, 1-2 windows a deck of decks 1-3 opened with the other two paths
+0.53-0.69 mV off their rest (the map's band is 0.5 mV), each after a hit on a P, NA or NB node
+or a tap, and in the sample decks the VBN hits settled later than the corner runs had shown.
+Cause: the pushed charge drains into the string and out through VREF's R_C, an area Q·R_C/2 at
+VREF, which the other taps' R_I·C_T (~150 ns) turn into a move of ~0.7 mV; for a tap push it
+peaks ~250 ns after the hit (tap_hit: 0.46-0.55 mV at the inputs, within its 1 mV row). The
+recovery table had been measured before the taps' final values, in windows too short to show
+it. A first repair measured those hits again in 150 ns windows at the five corners (and the
+VBN hits, in 60 ns windows, over the 10 samples at fast_cold): each settled within 3-27 ns on
+its own, yet the regenerated decks still opened 1-2 windows unsettled in deck 1 at four
+corners, in deck 6 at fast_hot and in one sample deck. Cause: a path's mux and tap hits leave
+its own input 10-40 mV off, and the drain of that running sum into the string, not the last
+hit alone, keeps the other inputs 0.5-0.6 mV off on the safe side; a VBN push that follows a
+hit leaving 0.3 mV crossed back under 0.5 mV only after ~13 ns. Fix: every pull on a tap's
+string side gets 40 ns (NA 50 ns) and a VBN push 25 ns: no unsettled window in the decks'
+runs at the five corners and over the samples (`signoff sim`, map decks of this design).
+
+## Recovery after a reference hit
+
+**At slow_hot no strike is flagged within 600 ns after 0.3 pC into BR.** ref_hit gives 250 /
+30 / 350 / none / 100 ns (tt / slow_cold / fast_hot / slow_hot / fast_cold) against the stated
+400 ns (signoff run of a7e98db's design). Cause: BR rises ~85 mV, the reference current surges
+and VREF with every tap falls ~0.46 V for ~15 ns; each VTAP integrates that through R_I·C_T into
+37-80 mV on the safe side, which drains with ~250 ns at slow_hot (still 4.6 mV 590 ns after
+the hit), and the slow_hot strike stays past its trip point for only 1.8 ns (strike_raw_width).
+A stiffer BR would need more C_RB at the same R_Bref = R_B/2 (the base-current drops must
+match), which breaks R_Bref·C_RB = R_B·(C_S + C_base), or a faster tap drain, which the tap
+hits forbid. Not repaired: the row stays unmet and the datasheet gives the figure per corner.

@@ -1,66 +1,68 @@
 # Threshold window
 
 The monitor must stay quiet on the tone at the coldest, strongest corner and still flag a strike
-opposing the tone at the hottest, weakest one. This page sets the quiet floor against the
-strike's peak at each corner, both measured against the effective threshold that the
-comparators apply.
+opposing the tone at the hottest, weakest one. This page sets the quiet level against the
+strike's peak at each corner, both measured against the comparators' trip point.
 
 ## 1. Source of the figures
 
-All figures come from one run on this landing's design, det_core extracted from its layout:
+Every figure comes from the `signoff run signoff/lerset.toml` on the design of commit a7e98db
+(2026-12-25), with det_core extracted from its layout (capacitance only), the logic as the
+flow's routed netlist and the other blocks as schematics. The strike is the 30 mV strike
+opposing the tone (φ = π) on the strike bench; the quiet level and the ripple come from the
+quiet bench, the trip point from the ramp at the end of the quiet bench. Levels and peaks are
+V_REF − V_OUT averaged over one carrier period (tools/lerset_meas.py, figures level_mv and
+peak_mv), the envelope that the comparators follow. The ripple is the peak-to-peak of
+OUT − VTAP at the comparator pins over the last 20 ns of the quiet window. The default tap
+(TH1:0 = 10) is used throughout.
 
-    signoff sim signoff/lerset.toml strike quiet cw cmp_step \
-        --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --samples 0 -j 8 --out build/window
+## 2. Trip point
 
-The offset spreads come from the 40-sample rows of the `signoff run` of the same landing (tt).
-The strike is the 30 mV strike opposing the tone (φ = π). Peaks and levels are V_REF − V_OUT
-averaged over one carrier period (tools/lerset_meas.py, figures peak_mv and level_mv), so
-they are the envelope that the comparators follow. The ripple is the peak-to-peak of
-OUT − VTAP at the comparator pins over the last 20 ns of the quiet run.
+A comparator trips when V_REF − V_OUT passes its tap by its trip point, which is built in (the
+NMOS pair's sizes) and positive at every corner, so equal inputs leave it low. The trip point
+below is read in the whole circuit under the tone, on the slow ramp that the quiet bench puts on
+each output after its quiet window: the tap, less the quiet level, less the quiet margin row.
+The comparator alone at DC (cmp_step) gives 5.67 / 4.97 / 6.07 / 5.93 / 4.96 mV.
 
-## 2. Effective threshold
-
-A comparator trips when V_REF − V_OUT passes the tap less its built-in offset V_os (cmp_step,
-vos_dc_mv). The offset rises with temperature and does not follow the resistor corner, while
-the tap does. The table gives both and their difference.
-
-| corner | tap (mV) | V_os (mV) | effective threshold (mV) |
+| corner | tap (mV) | trip point (mV) | effective threshold (mV) |
 |---|---|---|---|
-| tt | 33.8 | 15.4 | 18.4 |
-| slow_cold | 36.5 | 12.6 | 23.9 |
-| fast_hot | 31.2 | 17.4 | 13.8 |
-| slow_hot | 35.9 | 18.1 | 17.8 |
-| fast_cold | 31.7 | 12.4 | 19.3 |
+| tt | 18.8 | 5.6 | 24.4 |
+| slow_cold | 20.0 | 5.5 | 25.5 |
+| fast_hot | 18.0 | 5.9 | 23.8 |
+| slow_hot | 18.4 | 6.1 | 24.5 |
+| fast_cold | 18.6 | 5.2 | 23.8 |
 
-## 3. Quiet floor and strike peak
+## 3. Quiet level and strike peak
 
-The quiet floor is the tone's period-mean level, half the ripple, three sigma of the offsets
-and a 5 mV guard. The offsets' sigma at tt is 3.0 mV (paths up to 2.45 mV, comparator 1.53 mV,
-threshold 0.84 mV, combined as a root sum of squares), so 3σ is 9.0 mV. The margins in the last
-two columns are taken against the effective threshold, with the level (quiet) and the peak
-(strike) as measured.
+The quiet margin is the effective threshold less the quiet level (row quiet_margin); the strike
+margin is the strike's peak less the effective threshold.
 
-| corner | CW (mV) | quiet level (mV) | ripple p-p (mV) | quiet floor (mV) | strike peak (mV) | quiet margin (mV) | strike margin (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 8.0 | 8.1 | 9.4 | 26.8 | 45.2 | 10.3 | 26.8 |
-| slow_cold | 13.0 | 13.2 | 11.1 | 32.8 | 68.9 | 10.7 | 45.0 |
-| fast_hot | 5.2 | 5.3 | 8.3 | 23.5 | 32.0 | 8.5 | 18.2 |
-| slow_hot | 6.1 | 6.2 | 7.5 | 24.0 | 33.5 | 11.6 | 15.7 |
-| fast_cold | 11.1 | 11.3 | 12.2 | 31.4 | 65.8 | 8.0 | 46.5 |
+| corner | CW (mV) | quiet level (mV) | ripple p-p (mV) | strike peak (mV) | quiet margin (mV) | strike margin (mV) |
+|---|---|---|---|---|---|---|
+| tt | 11.1 | 11.2 | 11.7 | 59.9 | 13.2 | 35.5 |
+| slow_cold | 16.3 | 16.5 | 13.1 | 85.6 | 8.8 | 60.1 |
+| fast_hot | 8.0 | 8.1 | 11.0 | 45.9 | 15.7 | 22.0 |
+| slow_hot | 7.4 | 7.5 | 8.4 | 41.2 | 17.1 | 16.7 |
+| fast_cold | 16.7 | 16.8 | 16.5 | 92.5 | 6.8 | 68.7 |
 
 ## 4. Reading
 
 Every corner flags the strike opposing the tone and stays quiet on the tone, in the corner runs
-and in the 10 mismatch samples at tt. The quiet margin to the comparators' trip point is
-8.0–11.6 mV, which is 2.7–3.9 σ of the offsets. The full floor, which adds half the ripple
-and the 5 mV guard, lies above the effective threshold at every corner, so the window does not
-meet the plan's guard. The comparators' bandwidth filters most of the ripple, which is why the
-quiet rows still hold. The strike margin is least at slow_hot (15.7 mV, about 5 σ). In the
-crossings 3 of 10 mismatch samples there gave no voted flag (5 of 10 before the flow's
-netlist replaced the hand-written vote and latch), so the comparators need more
-than that on a pulse this short.
+and in the 10 mismatch samples at tt. The quiet margin is least at fast_cold (6.8 mV, 1.8 mV
+over the 5 mV row) and the strike margin least at slow_hot (16.7 mV). Their sum at that pair
+of corners, about 23.5 mV, is the window. The offsets' sigma at tt is about 2.7 mV (paths up
+to 2.13 mV, comparator 1.53 mV, threshold 0.57 mV, as a root sum of squares), so 3σ is 8.1 mV;
+the quiet margin at fast_cold is 2.5σ, under the plan's guard of 3σ + 5 mV (budget_quiet_guard
+on the pending list).
 
-Quiet margin and strike margin trade one for one as the tap moves. Their sum, about 24 mV at
-the weakest pair of corners (fast_cold quiet, slow_hot strike), is the window. It would need
-about 28 mV to give both sides 3σ, the guard and a few millivolts of comparator overdrive. The
-levers that were tried and what each gave are recorded in doc/failures.md.
+The ripple at fast_cold is 16.5 mV peak to peak against the 6.8 mV margin: the comparators
+filter it, so no raw flag rises, but the ripple row (1/4 of the margin) is missed at every
+corner. At slow_hot the strike's peak clears the threshold by 16.7 mV, yet only for 1.8 ns
+(strike_raw_width, 2 ns), because the strike decays with 2 ns: a threshold lower by one half
+unit (1.6 mV) would give it ~0.3 ns more and take the same from the fast_cold quiet margin.
+
+Each tap moves both margins by its own step, 1.6-1.7 mV a half unit. Tap 00 leaves 4.9 mV of
+quiet margin at fast_cold (`signoff sim` of tap_quiet at fast_cold on the same design), so the
+datasheet states it valid at the other four corners; taps 01 and 11 leave 5.8 and 8.0 mV there,
+and every tap flags the strike at slow_hot (tap_strike). The levers that were tried and what
+each gave are in the design failures note.
