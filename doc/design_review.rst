@@ -7,8 +7,9 @@ covers it and the figure it gave. Unless a line names another run, figures come 
 extracted from its layout (capacitance only), the logic as the flow's routed netlist and the
 other blocks as schematics, over the corners tt, slow_cold, fast_hot, slow_hot and fast_cold.
 Figures given for every corner follow that order. The strike map decks were regenerated after
-that run with windows measured again; their unsettled counts come from ``signoff sim`` runs of
-the regenerated decks at the five corners and over their samples. Design failures
+that run with windows measured again; their unsettled counts, votes, raw flags and live strikes come from the CI run of commit
+50243ad (``.ci/run`` on a clean clone with an empty HOME), which gave the same figure for every
+other row. Design failures
 met on the way are in the design failures note, and findings marked listed stand on the pending
 list.
 
@@ -95,9 +96,9 @@ The first table covers the twelve findings of the plan's review.
      - the swapped-input fault fails det_ref_raw (0.99994 of VDD at slow_cold); held
    * - DR-12
      - CI time
-     - signoff's spec group in the run above; row ci_time
-     - 59.5 min of wall time and 26.3 ks of CPU on 8 cores, against 40 min for all of CI
-       (R5-7); open, listed
+     - the CI run of commit 50243ad; row ci_time
+     - 55.4 min on 8 cores (signoff 3136 s; 23.4 ks of CPU in the whole-circuit runs),
+       against 40 min for all of CI (R5-7); open, listed
 
 2. Cases from the second review of the plan
 -------------------------------------------
@@ -224,7 +225,7 @@ The fourth table covers the review of the drawn, modelled and flowed design.
      - votes 0 in every deck at every corner and sample. The unsettled counts of that run
        (1–2 a deck in decks 1–3 and in the sample decks 3 and 4) were repaired by windows
        measured again (design failures note, strike map windows); the regenerated decks,
-       run with ``signoff sim`` at the five corners and their samples, give 0 unsettled and
+       in the CI run of 50243ad at the five corners and their samples, give 0 unsettled and
        0 votes. One path's bases left the map for base_hit (R5-1); held
    * - R4-2
      - the bias bases were soft
@@ -345,8 +346,8 @@ comparator.
        bases
      - votes 0 at every corner and sample. The unsettled counts of that run (1–2 a deck in
        decks 1–3 and in the sample decks 3 and 4) were repaired by windows measured again
-       (design failures note, strike map windows): the regenerated decks, run with
-       ``signoff sim`` at the five corners and over their 10 samples at fast_cold, give 0
+       (design failures note, strike map windows): the regenerated decks, in the CI run of
+       50243ad at the five corners and over their 10 samples at fast_cold, give 0
        unsettled, 0 votes, other paths' raw flags ≤ 3.74e-4 of VDD and live strikes
        ≥ 0.999 of VDD; held
    * - R5-6
@@ -366,8 +367,8 @@ comparator.
      - the trapezoidal rule in every bench (design failures note, integration method), the
        longest benches started first, the comparator's offset samples on the DC bench
        cmp_dc, tap_step at its two deciding corners, tap 00's rows at slow_cold; row ci_time
-     - the spec group took 59.5 min of wall time and 26.3 ks of CPU, against 40 min for all
-       of CI; open, listed
+     - CI of commit 50243ad took 55.4 min (signoff 3136 s, 23.4 ks of CPU in the
+       whole-circuit runs), against 40 min for all of CI; open, listed
    * - R5-8
      - the documents described the previous design
      - this table, the datasheet and the threshold window note, each naming the run above

@@ -18,7 +18,7 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
          reference: BR ─[28 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
  thr_string: 26 half units; each comparator its own isolation resistors (25 kΩ), mux (TH1:0)
              and VTAPk, held by its own C_T (6 pF) to VR_k, a copy of an output's R_C ‖ C_C from V_L
- comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5-6 mV
+ comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5–6 mV
  lerset_logic: FLAG = 2 of 3, EVENT set by FLAG and cleared by CLR's rising edge
 ```
 
@@ -27,8 +27,11 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 The table gives the main rows at the five corners. Every figure comes from `signoff run
 signoff/lerset.toml` on the design of commit a7e98db (2026-12-25), with det_core extracted from
 its layout (capacitance only), the logic as the flow's routed netlist in kit cells and the other
-blocks as schematics. The strike map's rows come from the map decks of this commit, whose
-windows were measured again after that run. The datasheet (doc/datasheet.md) has the rest.
+blocks as schematics. The strike map's decks were regenerated after that run with windows
+measured again; their rows come from the CI run of commit 50243ad (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), which gave the same figure
+for every other row (55 min 22 s on 8 cores, SIGNOFF PASS for det_core and SIGNOFF OPEN for
+lerset with its three failed rows on the pending list). The datasheet (doc/datasheet.md) has the
+rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|

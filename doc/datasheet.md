@@ -169,9 +169,9 @@ have settled within 0.5 mV, and every deck ends with a live strike. A hit on a s
 no raw flag, and a hit on one path's net may raise that path's raw flag only. The six decks hold 56
 hits. One path's bases and the reference bases have their own benches (section 4.5). The table sums
 the six decks at each corner. The decks were regenerated after the run named above, with windows
-measured again (the design failures note, strike map windows), so the figures of this table come
-from `signoff sim` runs of the decks of this design at the five corners, and those of the sample
-decks 3 and 4 from their 10 samples at fast_cold.
+measured again (the design failures note, strike map windows), so the figures of this table and of the
+sample decks come from the CI run of commit 50243ad (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), which gave the same figures as the run
+above for every row outside the map.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -483,8 +483,8 @@ The following points are not verified, or are verified only in part.
     1.81 ns at worst against ≥ 2 ns.
   - The recovery after a push into the reference bases (ref_hit_recovery), missed at slow_hot, where
     none of the 23 strikes up to 600 ns after the push raised the vote, against ≤ 400 ns.
-  - CI's time (ci_time on the pending list): the run of section 4 took 59.5 minutes of signoff's
-    spec group on 8 cores against 40 minutes for all of CI.
+  - CI's time (ci_time on the pending list): the CI run of commit 50243ad took 55.4 minutes on 8
+    cores against 40.
 - Budgets of the plan that are not rows are missed as well. The strike's overdrive above the tap at
   the pins is 29.3 to 160 mV·ns over the corners (strike bench) against 60 mV·ns, and the
   port-to-base step-up g is 3.49 to 3.88 (section 7) against 4.
