@@ -74,8 +74,9 @@ XWTH1 TH1  VSS cparasitic c=5f
 * ============================================================================
 * C_T 6 pF to this comparator's own replica node VR, which follows V_L through a copy of an
 * output's R_C and C_C, so that VTAP moves with V_L as OUT does (a supply step). 0.3 pC pushed
-* into the tap lifts it ~50 mV and drains into the string over R_I*C_T ~150 ns: the drain
-* lifts VREF by Q*R_C/2 over that time, and the other taps, filtered alike, move < 1 mV.
+* into the tap lifts it ~280 mV for ~2 ns (C_T in series with the copy's C_C), then ~50 mV,
+* and drains into the string over R_I*C_T ~150 ns: the drain lifts VREF by Q*R_C/2 over that
+* time, and the other taps, filtered alike, move < 1 mV.
 XCT_1 VTAP1 VR_1 cap_cmim w=63.2u l=63.2u
 XRR_1 VL VR_1 VSS rppd w=2u l=7.96u
 XCR_1 VL VR_1 cap_cmim w=16.3u l=16.3u

@@ -21,7 +21,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lerset_meas import MeasError, NS, PATHS, clip, read_wrdata, window  # noqa: E402
+from lerset_meas import MeasError, NS, PATHS, clip, print_figures, read_wrdata, window  # noqa: E402
 from strike_map import (F0, LOW, Inputs, MapError, deck_param, read_deck,  # noqa: E402
                         spice_lines, supply)
 
@@ -230,8 +230,7 @@ def main(argv=None):
     except (MapError, MeasError) as e:
         print(f"hit_benches: error: {e}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

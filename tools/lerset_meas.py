@@ -807,6 +807,12 @@ def parser():
     return p
 
 
+def print_figures(figures):
+    """Each (name, value) as the "name = number" line that signoff reads; None as failed."""
+    for name, value in figures:
+        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     o = parser().parse_args(argv)
     func, scale, _ = BENCHES[o.bench]
@@ -834,8 +840,7 @@ def main(argv=None):
     except MeasError as e:
         print(f"lerset_meas: error: {e}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -48,7 +48,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lerset_meas import (MeasError, NS, PATHS, clip, late_flag_frac, peak_frac,  # noqa: E402
-                         period_mean, read_wrdata, spice_float, window)
+                         period_mean, print_figures, read_wrdata, spice_float, window)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ("det_core", "thr_string", "cmp_bias", "comparator")
@@ -1250,8 +1250,7 @@ def main(argv=None):
     except (MapError, MeasError) as e:
         print(f"strike_map: error: {e}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
