@@ -553,6 +553,31 @@ runs at the five corners and over the samples (`signoff sim`, map decks of this 
 and VREF with every tap falls ~0.46 V for ~15 ns; each VTAP integrates that through R_I·C_T into
 37-80 mV on the safe side, which drains with ~250 ns at slow_hot (still 4.6 mV 590 ns after
 the hit), and the slow_hot strike stays past its trip point for only 1.8 ns (strike_raw_width).
-A stiffer BR would need more C_RB at the same R_Bref = R_B/2 (the base-current drops must
-match), which breaks R_Bref·C_RB = R_B·(C_S + C_base), or a faster tap drain, which the tap
-hits forbid. Not repaired: the row stays unmet and the datasheet gives the figure per corner.
+Three attempts were run at slow_hot on scratch copies of the netlists with det_core as a
+schematic (`signoff sim` of ref_hit, and of tap_hit or core_tau for the cost). As a schematic
+the design recovers in 350 ns there (7 of 23 strikes flagged, the inputs 36.7 mV on the safe
+side at worst), against none within 600 ns extracted.
+
+| attempt | recovery at slow_hot | safe-side excursion | cost |
+|---|---|---|---|
+| (a) C_RB four times larger (4 × 39 µm MIM) | 275 ns | 16.4 mV | τ_REF/τ_C 1.018; R_Bref·C_RB no longer equals the paths' base time constant |
+| (b) 1 kΩ rppd and 14.8 pF from BR to VSS, in parallel with C_RB | 200 ns | 18.2 mV | τ_REF/τ_C 1.037; two 70 µm MIM squares more in det_core |
+| (c) isolation resistors halved (R_I ≈ 12.5 kΩ) | 275 ns | 57.1 mV | the other inputs move 0.88 mV for a tap push at fast_cold (0.52 mV before, row 1 mV) |
+
+Attempt (b) holds BR's fast excursion without moving its DC level or the slow common-mode
+time constant much, and it is the candidate; it changes det_core, which is drawn, so it needs the
+layout and an extracted run at the five corners before it can land. Not repaired here: the row
+stays unmet and the datasheet gives the figure per corner.
+
+## CI time
+
+**CI took 55.4 min on 8 cores against 40 (design review R5-7).** The CI run of 50243ad spent
+23.4 ks of CPU in whole-circuit runs, power_on (4.3 ks, five runs of 2.42 µs for a wake-up
+of 1.4-2.1 µs) and the quiet bench (3.9 ks, 15 runs of 690 ns, 11 of them for locked rows)
+first. Three attempts: (1) the trapezoidal rule instead of gear, 1.46 times faster a run
+(integration method, above); (2) a 30 or 40 ps step bound instead of 20 ps, 5 and 16 % faster
+on the strike bench at slow_hot (76 / 72 / 64 s, peak 41.18 / 41.10 / 41.11 mV), since the step
+is set by the local error, so not taken; (3) the rows of the longest benches listed first,
+since signoff starts benches in the order of their rows (the locked rows' first): the spec
+group went from 59.5 to 49.8 min. Cause: the whole circuit costs ~0.35-0.5 s of CPU per
+simulated ns, and the rows need ~55 µs of simulated time. Not repaired: listed as ci_time.
