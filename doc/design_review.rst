@@ -237,7 +237,8 @@ The fourth table covers the review of the drawn, modelled and flowed design.
      - bases move ≤ 0.41 mV (≤ 0.5) and raw peak ≤ 1.51e-5 of VDD on the IBIAS hits,
        ≤ 1.72e-5 on the ICMP strike; no vote in the map. Open: 0.3 pC pushed into BR moves
        the taps the safe way, and every later strike is flagged from 250 / 30 / 350 ns /
-       none within 600 ns / 100 ns against 400 ns (ref_hit); slow_hot listed
+       none within 600 ns / 100 ns against 400 ns (ref_hit); slow_hot listed, with three
+       attempts in the design failures note (recovery after a reference hit)
    * - R4-3
      - a comparator tripped with its inputs equal
      - the comparator of the specification (NMOS pair, PMOS loads through followers, CMOS
