@@ -2,6 +2,9 @@ cmp_dc: cmp_bias and three comparators at DC, trip points and the VBN surge that
 * ============================================================================
 * cmp_dc.sp  comparator DC bench: trip points and tolerated VBN surge
 * ============================================================================
+* The comparators alone are a small circuit, where sparse factors faster than the KLU that
+* the sign-off options ask for.
+.option sparse
 * The offset samples run here, not on cmp_step's transient.
 
 * input common mode below VCC

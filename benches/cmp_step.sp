@@ -2,6 +2,9 @@ cmp_step: cmp_bias and three comparators on one VBN, steps, pulse, bias hits and
 * ============================================================================
 * cmp_step.sp  comparator block bench: steps, pulse, bias hits, bias faults
 * ============================================================================
+* The comparators alone are a small circuit, where sparse factors faster than the KLU that
+* the sign-off options ask for.
+.option sparse
 * A DC sweep first finds each comparator's trip point V(INP) - V(INN) for the corner
 * (vos_dc_mv for comparator 1), and every transient event is placed relative to it. The
 * offset samples run on cmp_dc.

@@ -2,6 +2,9 @@ cmp_tied: three comparators on one VBN with their inputs tied, from both states
 * ============================================================================
 * cmp_tied.sp  comparator block bench: OUT low with tied inputs
 * ============================================================================
+* The comparators alone are a small circuit, where sparse factors faster than the KLU that
+* the sign-off options ask for.
+.option sparse
 
 * ---- supplies and the ICMP sink, 4 npn13G2 units at 20 uA as in det_core
 VDD VCC 0 {vdd}

@@ -565,9 +565,20 @@ side at worst), against none within 600 ns extracted.
 | (c) isolation resistors halved (R_I ≈ 12.5 kΩ) | 275 ns | 57.1 mV | the other inputs move 0.88 mV for a tap push at fast_cold (0.52 mV before, row 1 mV) |
 
 Attempt (b) holds BR's fast excursion without moving its DC level or the slow common-mode
-time constant much, and it is the candidate; it changes det_core, which is drawn, so it needs the
-layout and an extracted run at the five corners before it can land. Not repaired here: the row
-stays unmet and the datasheet gives the figure per corner.
+time constant much, and it was the candidate. (d) It was then drawn into det_core (R_SN and two
+C_SN squares beside C_RB; DRC and LVS passed) and run extracted at the five corners (`signoff
+sim` of ref_hit, 2026-12-25): 10 / 10 / 325 / none / 10 ns, against 250 / 30 / 350 / none /
+100 without it. At slow_hot the inputs still sit 5.6-5.8 mV on the safe side of their level
+before the hit 570 ns after it. A run of the slow_hot deck with BR, BB, VREF, SBOT and V_L
+saved shows why: C_SN takes the hit's charge and gives it back through R_BR, so BR stays up
+(+4.5 mV at 200 ns, +0.7 mV at 600 ns) and the reference current with it. Whatever capacitance
+sits on BR, the charge leaves through the DC path, so ∫ΔV_BR dt ≈ Q·R_BR and the reference's
+extra charge ≈ g_m·Q·R_BR (~10 pC for 0.3 pC at tt) are set by R_BR alone; R_BR = R_B/2 is what
+gives the reference's bases the paths' I_B·R drop (~1.3 mV at tt, with β across corners). The
+snubber also delays the reference at power-up (R_BR·(C_RB + C_SN) ~110 ns): power_on at tt
+gave a wake-up of 2153 ns against 1747 ns. Since every corner but slow_hot already meets the
+400 ns row without it, it was not kept. Not repaired: the row stays unmet at slow_hot and the
+datasheet gives the figure per corner.
 
 ## CI time
 
