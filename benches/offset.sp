@@ -4,6 +4,8 @@ offset: zero-power V_REF - V_OUTk and the threshold V_REF - V_TAP
 * ============================================================================
 .include lerset_front.inc
 .param a_strike=0 t_strike=1 p_dbm=-300
+* sparse: under KLU one of the 40 mismatch samples found no operating point
+.option sparse
 .control
 op
 let p1_mv = (v(xtop.vref) - v(xtop.out1))*1e3
