@@ -25,23 +25,23 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 ## 2. Results
 
 The table gives the main rows at the five corners. Every figure comes from `signoff run
-signoff/lerset.toml` on the design of commit a7e98db (2026-12-25), with det_core extracted from
-its layout (capacitance only), the logic as the flow's routed netlist in kit cells and the other
-blocks as schematics. The strike map's decks were regenerated after that run with windows
-measured again; their rows come from the CI run of commit 50243ad (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), which gave the same figure
-for every other row (55 min 22 s on 8 cores, SIGNOFF PASS for det_core and SIGNOFF OPEN for
-lerset with its three failed rows on the pending list). The datasheet (doc/datasheet.md) has the
+signoff/lerset.toml` in the CI run of commit df3068d (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-25: 34.5 min on 8 cores), with det_core extracted from its layout (capacitance
+only), the logic as the flow's routed netlist in kit cells and the other blocks as schematics.
+That run lost one of the offset bench's 40 mismatch samples to an operating point that KLU did
+not find; the offset bench now runs sparse, and its rows, run again with `signoff sim` at tt on
+commit 2d44e39, gave the figures of the earlier runs. The datasheet (doc/datasheet.md) has the
 rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.16 ns | 3.16 ns | 1.25 ns |
-| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 7.7e-5 | 5.4e-5 | 7.3e-5 | 6.4e-5 | 8.1e-5 |
+| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.17 ns | 3.16 ns | 1.26 ns |
+| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 7.0e-5 | 4.5e-5 | 9.4e-5 | 6.2e-5 | 7.2e-5 |
 | 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.1e-6 | 4.6e-6 | 5.9e-6 | 3.8e-6 | 2.9e-6 |
 | 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 1.9e-6 | 1.9e-6 |
 | quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.8 mV | 15.7 mV | 17.1 mV | 6.8 mV |
 | strike map: hits that vote (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.46 mV | 0.47 mV | 0.49 mV | 0.38 mV | 0.55 mV |
+| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.45 mV | 0.47 mV | 0.49 mV | 0.38 mV | 0.55 mV |
 | critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.103 pC | 0.075 pC | 0.131 pC | 0.159 pC | 0.056 pC |
 | 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | 250 ns | 30 ns | 350 ns | **> 600 ns** | 100 ns |
 | wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1747 ns | 2082 ns | 1404 ns | 1956 ns | 1518 ns |

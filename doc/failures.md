@@ -591,4 +591,17 @@ on the strike bench at slow_hot (76 / 72 / 64 s, peak 41.18 / 41.10 / 41.11 mV),
 is set by the local error, so not taken; (3) the rows of the longest benches listed first,
 since signoff starts benches in the order of their rows (the locked rows' first): the spec
 group went from 59.5 to 49.8 min. Cause: the whole circuit costs ~0.35-0.5 s of CPU per
-simulated ns, and the rows need ~55 µs of simulated time. Not repaired: listed as ci_time.
+simulated ns, and the rows need ~55 µs of simulated time. (4) A profile of the quiet bench
+(tt, 100 ns, ngspice's rusage and perf) showed the step at its 20 ps bound almost everywhere,
+~10 % of the steps rejected by the local-error test, three Newton iterations a step and 80 % of
+the time in the devices' load (PSP103 half of it). With trtol 20 the rejections stop; KLU factors
+faster on the whole circuit (sparse stays on the comparator benches, which run faster on it, on
+.noise, which KLU refuses, and on the offset bench, where KLU left one sample without an
+operating point). The quiet bench at tt took 143 s against 187 s with the same figures within
+0.01 mV, the strike bench at slow_hot 27 s against 45 s with its peak 41.13 against 41.18 mV
+and its raw flag 1.807 against 1.813 ns. A 25 or 30 ps bound on top ran 1.2 and 1.5 times faster
+again but moved the slow_hot strike's peak by 0.3 and 0.5 mV, so the step stays at 20 ps.
+(5) phase_delay and vtap_min, the two rows of strike_phase, run at the corner that decides each
+at every phase (slow_hot and slow_cold in the five-corner run of a7e98db): 16 runs instead of 40.
+Fixed: the CI run of df3068d took 34.5 min (signoff 1939 s, 14.3 ks of CPU in the whole-circuit
+runs).
