@@ -81,13 +81,16 @@ rise and 200 ps fall.
 
 ## 4. Electrical characteristics
 
-All figures in this section come from one run: `signoff run signoff/lerset.toml` on the design of
-commit a7e98db, 2026-12-25. det_core is extracted from its layout (capacitance only). The coil,
-string, comparators and bias are schematics, and the logic is the flow's routed netlist in kit
-cells. Every bench runs ngspice's trapezoidal rule at a 20 ps step with reltol 1e-4. Flags are given
-as the peak of the pin voltage over VCC, so a flag rises at 0.8 or more and stays low at 0.2 or
-less. Rows with samples use fixed-seed mismatch at tt, except the strike map's sample decks, which
-run at fast_cold. Figures in bold miss their limit and stand on the project's pending list.
+All figures in this section come from one run, `signoff run signoff/lerset.toml` in the CI run of
+commit df3068d (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), except the offset rows
+(section 4.1) and the corners at which phase_delay and vtap_min no longer run (section 4.2).
+det_core is extracted from its layout (capacitance only). The coil, string, comparators and bias
+are schematics, and the logic is the flow's routed netlist in kit cells. Every bench runs ngspice's
+trapezoidal rule at a 20 ps step with reltol 1e-4 and trtol 20. The whole-circuit benches solve
+with KLU, and the noise and comparator benches with sparse. Flags are given as the peak of the pin
+voltage over VCC, so a flag rises at 0.8 or more and stays low at 0.2 or less. Rows with samples
+use fixed-seed mismatch at tt, except the strike map's sample decks, which run at fast_cold. Figures
+in bold miss their limit and stand on the project's pending list.
 
 ### 4.1 Binding characteristics
 
@@ -95,22 +98,26 @@ The specification's rows are given first, at each corner.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.16 ns | 3.16 ns | 1.25 ns |
+| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.98 ns | 1.93 ns | 2.17 ns | 3.16 ns | 1.26 ns |
 | the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.88–2.07 ns |  |  |  |  |
 | 0.3 pC drawn from each output, least struck raw flag (det_out_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
-| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 7.67e-5 | 5.44e-5 | 7.34e-5 | 6.38e-5 | 8.11e-5 |
-| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 9.63e-6 | 1.38e-5 | 1.98e-5 | 9.73e-6 | 1.18e-5 |
-| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.06e-6 | 4.57e-6 | 5.93e-6 | 3.82e-6 | 2.85e-6 |
+| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 7.03e-5 | 4.55e-5 | 9.37e-5 | 6.21e-5 | 7.23e-5 |
+| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 9.63e-6 | 1.39e-5 | 1.97e-5 | 9.73e-6 | 1.17e-5 |
+| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.09e-6 | 4.56e-6 | 5.92e-6 | 3.80e-6 | 2.86e-6 |
 | 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.83e-6 | 2.84e-6 | 4.82e-6 | 1.94e-6 | 1.93e-6 |
 | the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.76e-6 to 1.88e-6 |  |  |  |  |
 | zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −6.25 to +6.56 mV |  |  |  |  |
-| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 11.0 mV | 16.3 mV | 7.99 mV | 7.39 mV | 16.6 mV |
+| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 11.0 mV | 16.3 mV | 7.98 mV | 7.38 mV | 16.6 mV |
 | S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.1 dB | −12.2 dB | −14.1 dB | −15.4 dB |
 | supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 1.51 mA |  |  |  |  |
-| path model against transistors, worst path (model_agreement) | ≤ 20 % | 2.46 % | 1.64 % | 0.808 % | 0.629 % | 2.10 % |
+| path model against transistors, worst path (model_agreement) | ≤ 20 % | 2.45 % | 1.65 % | 0.806 % | 0.622 % | 2.09 % |
 
 The offsets per path are −5.39 to +5.85 mV (path 1), −6.25 to +6.56 mV (path 2) and −6.05 to
-+6.43 mV (path 3). The logic's rows are in section 5.
++6.43 mV (path 3). The CI run lost one of the offset bench's 40 mismatch samples to an operating
+point that KLU did not find, so the offset rows (offset_p1..3, offset_sigma_p1..3 and thr_mv) come
+from `signoff sim signoff/lerset.toml offset --corner tt` on commit 2d44e39, with all 40 samples
+on sparse. That run gave the same figures as the signoff run of commit a7e98db. The logic's rows
+are in section 5.
 
 The stretch rows gate nothing. The offset σ is 1.87, **2.13** and **2.08** mV on paths 1, 2 and 3
 against 2 mV, and the comparator's own σ is **1.53** mV against 1.33 mV (cmp_offset_sigma, section
@@ -123,21 +130,25 @@ The project's own rows on the LNA strike and on the quiet tone follow.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns | 1.68–1.94 ns | 1.49–2.16 ns | 2.21–3.16 ns | 1.04–1.25 ns |
-| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V | 0.844 V | 1.11 V | 0.868 V | 1.10 V |
+| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns (a7e98db) | 1.68–1.94 ns (a7e98db) | 1.49–2.16 ns (a7e98db) | 2.21–3.16 ns | 1.04–1.25 ns (a7e98db) |
+| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V (a7e98db) | 0.844 V | 1.11 V (a7e98db) | 0.868 V (a7e98db) | 1.10 V (a7e98db) |
 | least raw flag on the strike (strike_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
 | the same, 10 samples (strike_raw_mc) | ≥ 0.8 | 1.00 |  |  |  |  |
 | narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.81** ns | 3.34 ns |
-| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | 2.28–2.92 ns |  |  |  |  |
-| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00934 ns | 0.00704 ns | 0.0157 ns | 0.0241 ns | 0.00746 ns |
-| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0263–0.212 ns |  |  |  |  |
+| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | 2.27–2.92 ns |  |  |  |  |
+| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00943 ns | 0.00702 ns | 0.0159 ns | 0.0243 ns | 0.00741 ns |
+| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0263–0.213 ns |  |  |  |  |
 | EVENT after the strike (event_set) | ≥ 0.8 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
-| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 8.34e-6 | 1.20e-5 | 1.46e-5 | 7.64e-6 | 1.10e-5 |
+| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 8.34e-6 | 1.20e-5 | 1.46e-5 | 7.63e-6 | 1.10e-5 |
 | the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 7.96e-6 to 9.12e-6 |  |  |  |  |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.76 mV | 15.7 mV | 17.1 mV | 6.81 mV |
-| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.891** | **1.50** | **0.697** | **0.492** | **2.43** |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.78 mV | 15.7 mV | 17.1 mV | 6.82 mV |
+| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.890** | **1.49** | **0.697** | **0.491** | **2.43** |
 | threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.2–20.6 mV |  |  |  |  |
 | noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.204 mV | 0.210 mV | 0.205 mV | 0.196 mV | 0.212 mV |
+
+phase_delay now runs at slow_hot only and vtap_min at slow_cold only, the corners that decided
+each row at every phase in the signoff run of commit a7e98db. Their figures at the other corners,
+marked a7e98db, come from that run.
 
 ### 4.3 Hits on the detector, the bias, a tap and the supply
 
@@ -146,17 +157,17 @@ into and drawn from IBIAS, one run a sign, each from rest, and each figure is th
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.175 mV | 0.279 mV | 0.252 mV | 0.0540 mV | 0.697 mV |
+| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.219 mV | 0.250 mV | 0.238 mV | 0.0585 mV | 0.673 mV |
 | τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.974 | 0.962 | 0.959 | 0.978 | 0.956 |
-| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.287 mV | 0.185 mV | 0.413 mV | 0.285 mV | 0.278 mV |
+| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.288 mV | 0.184 mV | 0.413 mV | 0.284 mV | 0.277 mV |
 | the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 8.48e-6 | 1.22e-5 | 1.51e-5 | 7.72e-6 | 1.13e-5 |
-| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.195 mV | 0.308 mV | 0.107 mV | 0.259 mV | 0.164 mV |
+| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.196 mV | 0.308 mV | 0.108 mV | 0.260 mV | 0.165 mV |
 | 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.08e-5 | 1.50e-5 | 1.72e-5 | 1.12e-5 | 1.28e-5 |
-| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.456 mV | 0.471 mV | 0.493 mV | 0.376 mV | 0.546 mV |
-| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.617 mV | 0.576 mV | 0.669 mV | 0.569 mV | 0.677 mV |
-| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 5.83e-5 | 4.27e-5 | 9.92e-5 | 4.30e-5 | 8.52e-5 |
-| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.51e-5 | 5.02e-5 | 6.33e-5 | 5.24e-5 | 7.77e-5 |
-| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.25e-4 | 2.99e-4 | 2.05e-4 | 3.37e-4 | 1.70e-4 |
+| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.455 mV | 0.470 mV | 0.493 mV | 0.375 mV | 0.545 mV |
+| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.618 mV | 0.576 mV | 0.669 mV | 0.569 mV | 0.677 mV |
+| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 7.24e-5 | 4.33e-5 | 1.23e-4 | 4.33e-5 | 1.01e-4 |
+| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.95e-5 | 4.85e-5 | 8.80e-5 | 5.22e-5 | 8.38e-5 |
+| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.25e-4 | 2.99e-4 | 2.05e-4 | 3.38e-4 | 1.70e-4 |
 | the same, voted flag (vstep_vote) | ≤ 0.2 | 1.17e-4 | 1.57e-4 | 1.09e-4 | 1.83e-4 | 8.43e-5 |
 
 ### 4.4 Strike map
@@ -168,23 +179,20 @@ the three paths. A hit starts once the vote, the raw flags and the comparator in
 have settled within 0.5 mV, and every deck ends with a live strike. A hit on a shared net may raise
 no raw flag, and a hit on one path's net may raise that path's raw flag only. The six decks hold 56
 hits. One path's bases and the reference bases have their own benches (section 4.5). The table sums
-the six decks at each corner. The decks were regenerated after the run named above, with windows
-measured again (the design failures note, strike map windows), so the figures of this table and of the
-sample decks come from the CI run of commit 50243ad (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), which gave the same figures as the run
-above for every row outside the map.
+the six decks at each corner.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | hits that raise the vote, six decks (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 8.39e-5 | 6.38e-5 | 1.16e-4 | 6.42e-5 | 8.74e-5 |
+| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 7.77e-5 | 6.45e-5 | 1.21e-4 | 6.59e-5 | 1.00e-4 |
 | hits that start before their judges settle (strike_map1..6_unsettled) | 0 | 0 | 0 | 0 | 0 | 0 |
-| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.01 | 1.01 | 1.01 | 1.01 |
+| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.01 | 1.00 |
 
 The hits that move every path run again in four decks, each with 10 mismatch samples at fast_cold,
 where the quiet margin is least. They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
 pulled down, the base-collector hit from ICMP to IBIAS, a push into the reference bases and a push
 into one tap. Over the four decks and their 40 sample runs no run raised the vote and no hit
-started unsettled; the highest raw flag of a shared hit or another path is 3.74e-4 of VCC and the
+started unsettled; the highest raw flag of a shared hit or another path is 3.80e-4 of VCC and the
 least live strike 0.999 of VCC (strike_map_mc1..4).
 
 ### 4.5 Hits on a path's bases and on the reference bases
@@ -201,8 +209,8 @@ charge that raised no vote. The disturbance is the peak excursion at 0.3 pC with
 | critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.103 pC | 0.0750 pC | 0.131 pC | 0.159 pC | 0.0563 pC |
 | least charge that raised the vote, push into B2, pC |  | 0.113 | 0.0844 | 0.141 | 0.169 | 0.0656 |
 | critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.113 pC | 0.0750 pC | 0.141 pC | 0.169 pC | 0.0563 pC |
-| RF_IN moved by 0.3 pC into B2, mV |  | 32.4 | 28.6 | 34.6 | 37.9 | 25.5 |
-| X moved by 0.3 pC into B2, mV |  | 113 | 100 | 123 | 126 | 93.7 |
+| RF_IN moved by 0.3 pC into B2, mV |  | 32.5 | 28.8 | 34.6 | 37.9 | 25.6 |
+| X moved by 0.3 pC into B2, mV |  | 113 | 99.5 | 123 | 126 | 93.3 |
 
 A push into the reference bases (BR) raises the reference current, so VREF, the string and every tap
 fall. That is the safe direction, but the monitor is blind until the taps come back. The ref_hit
@@ -211,7 +219,7 @@ delays from 10 to 600 ns. The recovery time is the delay after which every strik
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.36e-5 | 3.18e-5 | 3.03e-5 | 9.58e-6 | 2.50e-5 |
+| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.40e-5 | 3.32e-5 | 3.03e-5 | 9.61e-6 | 2.70e-5 |
 | recovery time after the push (ref_hit_recovery) | ≤ 400 ns | 250 ns | 30 ns | 350 ns | **none up to 600 ns** | 100 ns |
 | strikes that raised the vote, of 23 |  | 11 | 21 | 7 | 0 | 17 |
 
@@ -226,12 +234,12 @@ CLR.
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1750 ns | 2080 ns | 1400 ns | 1960 ns | 1520 ns |
-| raw flags low, ns |  | 1190 | 1660 | 878 | 1240 | 1190 |
+| raw flags low, ns |  | 1180 | 1660 | 878 | 1240 | 1190 |
 | VBN within 2 %, ns |  | 754 | 824 | 681 | 845 | 667 |
 | comparator inputs within 1 mV, ns |  | 1750 | 2080 | 1400 | 1960 | 1520 |
-| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 4.02e-6 | 2.99e-6 | 8.19e-6 | 2.99e-6 | 5.37e-6 |
-| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 4.07e-6 | 3.19e-6 | 8.45e-6 | 3.15e-6 | 5.84e-6 |
-| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.02 | 1.01 |
+| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 3.91e-6 | 2.99e-6 | 8.48e-6 | 2.99e-6 | 5.86e-6 |
+| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 3.72e-6 | 3.19e-6 | 8.98e-6 | 3.15e-6 | 6.07e-6 |
+| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.01 | 1.01 |
 | the same, EVENT (power_on_event_set) | ≥ 0.8 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
 | IBIAS from the PMOS mirror once awake (power_on_ibias) | 133 to 147 µA | 140 µA | 136 µA | 141 µA | 139 µA | 140 µA |
 
@@ -253,9 +261,9 @@ The comparator's block benches run three comparators on one cmp_bias, fed from f
 | VBN surge that tied inputs bear at DC (cmp_surge_dc) | ≥ 1.1 × VBN | 1.28 × VBN | 2.00 × VBN | 1.38 × VBN | 1.15 × VBN | 1.42 × VBN |
 
 The benches' own checks follow. Every live strike after a stays-low window raised the vote (0.999 of
-VCC or more), and every hit integrated to 0.296 to 0.302 pC. The supply step measured 99.9 to 100 mV
+VCC or more), and every hit integrated to 0.295 to 0.302 pC. The supply step measured 99.9 to 100 mV
 at the pin, the forced VBN surge 1.10 × VBN, and CLR armed EVENT 2305 ns after VCC valid. The
-trip-level ramps of the quiet benches raised no vote (9.66e-5 of VCC at most), and the push into
+trip-level ramps of the quiet benches raised no vote (9.76e-5 of VCC at most), and the push into
 VTAP3 lifted that tap by 280 to 287 mV against V_L.
 
 ## 5. Logic
@@ -273,8 +281,8 @@ is kept.
 EVENT is undefined at power-up until the first CLR edge. FLAG is high while at least two of RAW1..3
 are high.
 
-The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` on the design
-of commit a7e98db, 2026-12-25, in which det_core is extracted (capacitance only), the other analog
+The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` in the CI run
+of commit df3068d, 2026-12-25, in which det_core is extracted (capacitance only), the other analog
 blocks are schematics and the logic is the flow's routed netlist. The bench and the reset test run
 the RTL in Icarus. The flow is the kit's stock OpenROAD flow with sg13g2_stdcell, at its slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. RAW1..3 to FLAG and to
@@ -298,7 +306,7 @@ no row of this run uses the logic_cells bench.
 
 The threshold V_REF − V_TAP is set by TH1:0, which selects a node of the 26-unit string for each
 comparator's own mux. The figures of this section come from the run of section 4,
-`signoff run signoff/lerset.toml` on the design of commit a7e98db, 2026-12-25, in which det_core is
+`signoff run signoff/lerset.toml` in the CI run of commit df3068d, 2026-12-25, in which det_core is
 extracted (capacitance only), the other blocks are schematics and the logic is the flow's routed
 netlist. The table gives the taps from the thr_dc block bench, whose string (a schematic) runs from
 28 sink units at 140 µA with a stand-in for V_L, and each of its rows holds the tap within 12 % of
@@ -314,11 +322,11 @@ reference units carry less than 5 µA each (I_C in section 7).
 | 10, whole circuit | H12 |  | 18.8 mV | 20.0 mV | 18.0 mV | 18.4 mV | 18.6 mV |
 
 In the whole circuit the default tap spans 17.2 to 20.6 mV over 40 mismatch samples at tt (thr_mv,
-mean ± 3σ). A comparator trips when V(INP) − V(INN) passes its own trip point of +4 to +7 mV
-(section 4.7), so RAWk rises when V_REF − V_OUTk passes the tap by that much. With its inputs tied a
-comparator's output stays low, so a common collapse of bias and threshold raises no raw flag. A new
-tap settles within 1 mV in 170 to 270 ns over the corners (thr_dc), since each tap is held by its
-C_T behind ~25 kΩ.
+mean ± 3σ, from the offset run of commit 2d44e39 named in section 4.1). A comparator trips when
+V(INP) − V(INN) passes its own trip point of +4 to +7 mV (section 4.7), so RAWk rises when
+V_REF − V_OUTk passes the tap by that much. With its inputs tied a comparator's output stays low,
+so a common collapse of bias and threshold raises no raw flag. A new tap settles within 1 mV in 170
+to 270 ns over the corners (thr_dc), since each tap is held by its C_T behind ~25 kΩ.
 
 Every tap is a product setting at the corners where its rows run. Taps 01, 10 and 11 are valid at
 all five corners. Tap 00 is valid at tt, slow_cold, fast_hot and slow_hot only. At fast_cold its
@@ -330,7 +338,7 @@ start of its run. The quiet margin is judged where it is least (fast_cold, and s
 
 | characteristic (row) | corner | limit | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|---|
-| quiet margin to the trip point (tap_quiet_margin) | slow_cold (00), fast_cold | ≥ 5 mV | 6.69 mV | 5.82 mV | 6.83 mV | 8.01 mV |
+| quiet margin to the trip point (tap_quiet_margin) | slow_cold (00), fast_cold | ≥ 5 mV | 6.70 mV | 5.83 mV | 6.83 mV | 8.02 mV |
 | 160 ns of tone, highest raw flag (tap_quiet_raw) | slow_cold (00), fast_cold | ≤ 0.2 | 1.17e-5 | 1.12e-5 | 1.10e-5 | 1.09e-5 |
 | 30 mV strike, least raw flag (tap_strike_raw) | slow_hot | ≥ 0.8 | 1.00 | 1.00 | 1.00 | 1.00 |
 | 30 mV strike, voted flag delay (tap_strike_vote) | slow_hot | ≤ 20 ns | 2.93 ns | 3.04 ns | 3.16 ns | 3.32 ns |
@@ -340,9 +348,9 @@ The tap_step bench steps TH1:0 through 10, 00, 01, 11 and back to 10 under the t
 
 | characteristic (row) | limit | fast_cold | slow_hot |
 |---|---|---|---|
-| highest raw flag (tap_step_raw) | ≤ 0.2 | 1.77e-5 | 1.13e-5 |
-| voted flag (tap_step_vote) | ≤ 0.2 | 1.01e-5 | 4.52e-6 |
-| least strike at the end of a hold, voted flag (tap_step_late) | ≥ 0.8 | 1.01 | 1.02 |
+| highest raw flag (tap_step_raw) | ≤ 0.2 | 1.82e-5 | 1.12e-5 |
+| voted flag (tap_step_vote) | ≤ 0.2 | 1.03e-5 | 4.51e-6 |
+| least strike at the end of a hold, voted flag (tap_step_late) | ≥ 0.8 | 1.00 | 1.02 |
 
 ## 7. Path model
 
@@ -353,17 +361,17 @@ the base network. The collector current is I_C·exp(v_be/(n_F·V_T)), and the ou
 simulations of base_coil and the extracted det_core at the same corner, then runs the model and the
 transistors under the same 30 mV strike at φ = π. The parameters of path 1 and the worst error of
 the three paths are listed below. They come from the run of section 4,
-`signoff run signoff/lerset.toml` on the design of commit a7e98db, 2026-12-25, with det_core
+`signoff run signoff/lerset.toml` in the CI run of commit df3068d, 2026-12-25, with det_core
 extracted (capacitance only) and base_coil as a schematic. C_C is the effective capacitance at the
 output, which includes the HBTs' collector capacitance and the wiring.
 
 | corner | I_C | R_C | C_C | g | n_F | bandwidth | transistor peak | model peak | worst error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 64.6 µA | 1062 Ω | 581 fF | 3.77 | 1.029 | 1.08 GHz | 63.3 mV | 64.7 mV | 2.46 % |
-| slow_cold | 62.8 µA | 1156 Ω | 655 fF | 3.49 | 1.022 | 1.10 GHz | 89.6 mV | 90.9 mV | 1.64 % |
-| fast_hot | 67.4 µA | 966 Ω | 520 fF | 3.88 | 1.037 | 1.13 GHz | 48.5 mV | 48.8 mV | 0.808 % |
-| slow_hot | 59.0 µA | 1176 Ω | 619 fF | 3.81 | 1.040 | 1.02 GHz | 43.2 mV | 42.9 mV | 0.629 % |
-| fast_cold | 68.3 µA | 953 Ω | 548 fF | 3.55 | 1.017 | 1.22 GHz | 94.5 mV | 96.1 mV | 2.10 % |
+| tt | 64.6 µA | 1062 Ω | 581 fF | 3.77 | 1.029 | 1.08 GHz | 63.3 mV | 64.7 mV | 2.45 % |
+| slow_cold | 62.8 µA | 1156 Ω | 655 fF | 3.49 | 1.022 | 1.10 GHz | 89.6 mV | 90.9 mV | 1.65 % |
+| fast_hot | 67.4 µA | 966 Ω | 520 fF | 3.88 | 1.037 | 1.13 GHz | 48.5 mV | 48.8 mV | 0.806 % |
+| slow_hot | 59.0 µA | 1176 Ω | 619 fF | 3.81 | 1.040 | 1.02 GHz | 43.2 mV | 42.9 mV | 0.622 % |
+| fast_cold | 68.3 µA | 953 Ω | 548 fF | 3.55 | 1.017 | 1.22 GHz | 94.5 mV | 96.1 mV | 2.09 % |
 
 The peaks are those of path 1, measured as the largest one-period mean of V_REF − V_OUT after the
 strike less its value with no RF. The model has no saturation, so it holds only while the output
@@ -378,13 +386,14 @@ footnote. They were not recorded again for the design of section 4. The transist
 commit 797c7b5 and the model curves from commit 1d9497c, an earlier design with a 12.5 nH base coil,
 a 13-unit string, a resistively loaded preamp in the comparator and no base feed star. The figures
 of the current design for the same quantities are those of sections 4 and 7, and the figures quoted
-below the plots come from the run of section 4, `signoff run signoff/lerset.toml` on the design of
-commit a7e98db, 2026-12-25, with det_core extracted (capacitance only), the other blocks as
+below the plots come from the run of section 4, `signoff run signoff/lerset.toml` in the CI run of
+commit df3068d, 2026-12-25, with det_core extracted (capacitance only), the other blocks as
 schematics and the logic as the flow's routed netlist.
 
 Figure 1 shows the voted flag's delay against the tone's phase at the strike, on transistors
 (det_core extracted), for the design of commit 797c7b5. The strike opposing the tone (φ = π) was the
-slowest at every corner. In the run of section 4 the delay over the eight phases is 1.04 to 3.16 ns
+slowest at every corner. Over the eight phases the delay is 2.21 to 3.16 ns at slow_hot in the run
+of section 4 and 1.04 to 2.16 ns at the other corners in the signoff run of commit a7e98db
 (phase_delay), and the strike opposing the tone is again the slowest at every corner.
 
 ![flag delay against strike phase](flag_delay_phase.png)
@@ -429,7 +438,7 @@ while CLR is high, or at its edge, is kept.
 TH1:0 = 10 is the default tap. A lower tap raises the flag on smaller strikes and with wider raw
 flags, but it takes the same millivolts from the quiet margin, which is least at fast_cold. Tap 00
 must not be used at fast_cold (section 6). A change of TH1:0 kicks every VTAP toward the outputs
-by up to 6.1 mV for about 2 ns (thr_dc's undershoot: 3.9 / 2.1 / 6.1 / 2.2 / 6.1 mV at tt /
+by up to 6.2 mV for about 2 ns (thr_dc's undershoot: 3.8 / 2.0 / 6.1 / 2.1 / 6.2 mV at tt /
 slow_cold / fast_hot / slow_hot / fast_cold), since the mux's charge lands on C_T in series with
 its replica's C_C. The tap_step bench saw no raw flag from it at fast_cold and slow_hot, but the
 host should clear EVENT after a tap change.
@@ -483,10 +492,8 @@ The following points are not verified, or are verified only in part.
     1.81 ns at worst against ≥ 2 ns.
   - The recovery after a push into the reference bases (ref_hit_recovery), missed at slow_hot, where
     none of the 23 strikes up to 600 ns after the push raised the vote, against ≤ 400 ns.
-  - CI's time (ci_time on the pending list): the CI run of commit 50243ad took 55.4 minutes on 8
-    cores against 40.
 - Budgets of the plan that are not rows are missed as well. The strike's overdrive above the tap at
-  the pins is 29.3 to 160 mV·ns over the corners (strike bench) against 60 mV·ns, and the
+  the pins is 29.2 to 160 mV·ns over the corners (strike bench) against 60 mV·ns, and the
   port-to-base step-up g is 3.49 to 3.88 (section 7) against 4.
 - The path model has no saturation. It was compared with the transistors under the 30 mV strike
   only, up to a peak of 94.5 mV, and its curves above that level are not checked.
