@@ -6,15 +6,19 @@ strike's peak at each corner, both measured against the comparators' trip point.
 
 ## 1. Source of the figures
 
-Every figure comes from the `signoff run signoff/lerset.toml` on the design of commit a7e98db
-(2026-12-25), with det_core extracted from its layout (capacitance only), the logic as the
-flow's routed netlist and the other blocks as schematics. The strike is the 30 mV strike
+Every figure comes from `signoff run signoff/lerset.toml` in the CI run of commit df3068d
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-25), with det_core extracted from its
+layout (capacitance only), the logic as the flow's routed netlist and the other blocks as
+schematics. The CI run lost one of its 40 offset samples to an operating point that KLU did not
+find, so the spreads of the paths and the threshold in section 4 come from
+`signoff sim signoff/lerset.toml offset --corner tt` on commit 2d44e39 (40 samples on sparse),
+which gave the same figures as the signoff run of commit a7e98db. The strike is the 30 mV strike
 opposing the tone (φ = π) on the strike bench; the quiet level and the ripple come from the
 quiet bench, the trip point from the ramp at the end of the quiet bench. Levels and peaks are
 V_REF − V_OUT averaged over one carrier period (tools/lerset_meas.py, figures level_mv and
-peak_mv), the envelope that the comparators follow. The ripple is the peak-to-peak of
-OUT − VTAP at the comparator pins over the last 20 ns of the quiet window. The default tap
-(TH1:0 = 10) is used throughout.
+peak_mv), the envelope that the comparators follow. The ripple is the peak-to-peak of OUT − VTAP
+at the comparator pins over the last 20 ns of the quiet window. The default tap (TH1:0 = 10) is
+used throughout.
 
 ## 2. Trip point
 
@@ -39,25 +43,25 @@ margin is the strike's peak less the effective threshold.
 
 | corner | CW (mV) | quiet level (mV) | ripple p-p (mV) | strike peak (mV) | quiet margin (mV) | strike margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 11.1 | 11.2 | 11.7 | 59.9 | 13.2 | 35.5 |
+| tt | 11.1 | 11.1 | 11.7 | 59.9 | 13.2 | 35.5 |
 | slow_cold | 16.3 | 16.5 | 13.1 | 85.6 | 8.8 | 60.1 |
-| fast_hot | 8.0 | 8.1 | 11.0 | 45.9 | 15.7 | 22.0 |
-| slow_hot | 7.4 | 7.5 | 8.4 | 41.2 | 17.1 | 16.7 |
-| fast_cold | 16.7 | 16.8 | 16.5 | 92.5 | 6.8 | 68.7 |
+| fast_hot | 8.0 | 8.1 | 11.0 | 45.7 | 15.7 | 21.9 |
+| slow_hot | 7.4 | 7.4 | 8.4 | 41.1 | 17.1 | 16.6 |
+| fast_cold | 16.7 | 16.8 | 16.5 | 92.4 | 6.8 | 68.6 |
 
 ## 4. Reading
 
 Every corner flags the strike opposing the tone and stays quiet on the tone, in the corner runs
 and in the 10 mismatch samples at tt. The quiet margin is least at fast_cold (6.8 mV, 1.8 mV
-over the 5 mV row) and the strike margin least at slow_hot (16.7 mV). Their sum at that pair
-of corners, about 23.5 mV, is the window. The offsets' sigma at tt is about 2.7 mV (paths up
+over the 5 mV row) and the strike margin least at slow_hot (16.6 mV). Their sum at that pair
+of corners, about 23.4 mV, is the window. The offsets' sigma at tt is about 2.7 mV (paths up
 to 2.13 mV, comparator 1.53 mV, threshold 0.57 mV, as a root sum of squares), so 3σ is 8.1 mV;
 the quiet margin at fast_cold is 2.5σ, under the plan's guard of 3σ + 5 mV (budget_quiet_guard
 on the pending list).
 
 The ripple at fast_cold is 16.5 mV peak to peak against the 6.8 mV margin: the comparators
 filter it, so no raw flag rises, but the ripple row (1/4 of the margin) is missed at every
-corner. At slow_hot the strike's peak clears the threshold by 16.7 mV, yet only for 1.8 ns
+corner. At slow_hot the strike's peak clears the threshold by 16.6 mV, yet only for 1.8 ns
 (strike_raw_width, 2 ns), because the strike decays with 2 ns: a threshold lower by one half
 unit (1.6 mV) would give it ~0.3 ns more and take the same from the fast_cold quiet margin.
 
