@@ -3,15 +3,17 @@ Design review table
 
 Each finding of the plan's design reviews is listed below with the bench, row, test or run that
 covers it and the figure it gave. Unless a line names another run, figures come from
-``signoff run signoff/lerset.toml`` on the design of commit a7e98db (2026-12-25), on det_core
-extracted from its layout (capacitance only), the logic as the flow's routed netlist and the
-other blocks as schematics, over the corners tt, slow_cold, fast_hot, slow_hot and fast_cold.
-Figures given for every corner follow that order. The strike map decks were regenerated after
-that run with windows measured again; their unsettled counts, votes, raw flags and live strikes come from the CI run of commit
-50243ad (``.ci/run`` on a clean clone with an empty HOME), which gave the same figure for every
-other row. Design failures
-met on the way are in the design failures note, and findings marked listed stand on the pending
-list.
+``signoff run signoff/lerset.toml`` in the CI run of commit df3068d (``.ci/run`` on a clean clone
+with an empty HOME, 2026-12-25), on det_core extracted from its layout (capacitance only), the
+logic as the flow's routed netlist and the other blocks as schematics, over the corners tt,
+slow_cold, fast_hot, slow_hot and fast_cold. Figures given for every corner follow that order.
+That run lost one of the offset bench's 40 mismatch samples to an operating point that KLU did
+not find, so the offset rows (offset_p1..3, offset_sigma_p1..3 and thr_mv) come from
+``signoff sim signoff/lerset.toml offset --corner tt`` on commit 2d44e39 (40 samples on sparse),
+which gave the same figures as the signoff run of commit a7e98db. The rows phase_delay and
+vtap_min now run only at slow_hot and slow_cold, and their figures at the other corners are
+those of the signoff run of a7e98db. Design failures met on the way are in the design failures
+note, and findings marked listed stand on the pending list.
 
 1. Review of the plan (DR-1 to DR-12)
 -------------------------------------
@@ -31,21 +33,23 @@ The first table covers the twelve findings of the plan's review.
      - tests/test_netlists.py (separate Nx = 1 units, 14 a path, 28 in the reference and in
        QB, no m=); rows offset_p1..3 (offset bench, 40 samples, tt); core_offset in
        signoff/det_core.toml (det_core alone, extracted)
-     - mean ± 3σ within −6.25 … +6.56 mV (limit ±10); σ 1.87–2.13 mV, so the stretch row
-       (≤ 2 mV) is missed on paths 2 and 3 and listed. core_offset is not part of this run
+     - mean ± 3σ within −6.25 … +6.56 mV (limit ±10); σ 1.87–2.13 mV (offset run of 2d44e39,
+       the same as in the signoff run of a7e98db), so the stretch row (≤ 2 mV) is missed on
+       paths 2 and 3 and listed. core_offset is not part of this run
        (not run)
    * - DR-2
      - threshold on one unit
      - row thr_mv (offset bench, 40 samples, default tap now 19.4 mV, ±13 % as before)
-     - 17.16 … 20.55 mV (16.9 … 21.9); held
+     - 17.16 … 20.55 mV (16.9 … 21.9), from the offset run of 2d44e39; held
    * - DR-3
      - V_L dips under a strike
-     - row vtap_min, now the worst over the eight phases of strike_phase (R3-8)
+     - row vtap_min, now the worst over the eight phases of strike_phase at slow_cold, its
+       deciding corner (R3-8)
      - 0.844 V at slow_cold, φ = 7π/4 (floor + 50 mV = 0.73 V); held
    * - DR-4
      - VTAP lags VREF
      - row nbr_dip (det_out, each output struck in turn)
-     - ≤ 0.70 mV (≤ 5); held
+     - ≤ 0.67 mV (≤ 5); held
    * - DR-5
      - reference base and mirror recover slower
      - rows bias_strike_raw (0.3 pC pushed into and drawn from IBIAS), det_ref_raw; row
@@ -67,9 +71,9 @@ The first table covers the twelve findings of the plan's review.
        row cmp_pulse)
      - flag 3.16 ns at slow_hot, φ = π; raw flags 1.81 ns at slow_hot against 2 ns, missed
        after the attempts in the design failures note (listed), 2.25–3.40 ns at the other
-       corners and 2.28–2.92 ns over the 10 samples at tt; a 1 ns pulse 15 mV over the trip
+       corners and 2.27–2.92 ns over the 10 samples at tt; a 1 ns pulse 15 mV over the trip
        point raises OUT at every corner. The overdrive budget of 60 mV·ns is not met at tt,
-       fast_hot and slow_hot (29.3 mV·ns at slow_hot, listed), because the strike at φ = π
+       fast_hot and slow_hot (29.2 mV·ns at slow_hot, listed), because the strike at φ = π
        is short
    * - DR-8
      - CW row at fast_hot, coil match
@@ -88,17 +92,17 @@ The first table covers the twelve findings of the plan's review.
      - stays-low rows pass on a dead circuit
      - rows det_out_late, det_ref_late, quiet_late, bias_strike_late, icmp_strike_late,
        tap_step_late, vstep_late, tap_hit_late, tap_quiet_late, power_on_late; strike_charge
-     - late flag ≥ 1.006 of VDD on every stays-low bench at every corner; charge
-       0.2989–0.3008 pC; held
+     - late flag ≥ 1.002 of VDD on every stays-low bench at every corner; charge
+       0.3002–0.3024 pC; held
    * - DR-11
      - comparator polarity
      - tests/test_netlists.py; rows det_out_raw, det_ref_raw; fault cmp1_inputs_swapped
-     - the swapped-input fault fails det_ref_raw (0.99994 of VDD at slow_cold); held
+     - the swapped-input fault fails det_ref_raw (0.99992 of VDD at slow_cold); held
    * - DR-12
      - CI time
-     - the CI run of commit 50243ad; row ci_time
-     - 55.4 min on 8 cores (signoff 3136 s; 23.4 ks of CPU in the whole-circuit runs),
-       against 40 min for all of CI (R5-7); open, listed
+     - the CI run of commit df3068d
+     - 34.5 min on 8 cores (signoff 1939 s; 14.3 ks of CPU in the whole-circuit runs),
+       against 40 min for all of CI (R5-7); held
 
 2. Cases from the second review of the plan
 -------------------------------------------
@@ -143,10 +147,11 @@ The third table covers the review of the first landing.
    * - R3-1
      - the strike is flagged only at a favourable phase
      - strike and strike20 at φ = π (the locked rows); bench strike_phase, row phase_delay
-       (eight phases, every corner)
-     - flag within 1.04–3.16 ns at all 40 phase-corner runs; fixed by the design changes in
-       the design failures note (more units, shorter τ_C, a comparator whose trip falls with
-       temperature)
+       (eight phases at slow_hot, where the flag was latest at every phase)
+     - flag within 2.21–3.16 ns at the eight phases at slow_hot, and within 1.04–2.16 ns at
+       the other four corners in the signoff run of a7e98db (40 of 40 phase-corner runs
+       flagged); fixed by the design changes in the design failures note (more units,
+       shorter τ_C, a comparator whose trip falls with temperature)
    * - R3-2
      - no strike margin at slow_hot
      - slow_hot and fast_cold are CI corners; the threshold window note
@@ -157,8 +162,8 @@ The third table covers the review of the first landing.
      - a dead comparator passes every row
      - rows strike_raw, strike_raw_width, strike_raw_skew and their 10-sample twins; det_out
        strikes each output in turn
-     - least raw peak ≥ 0.99996 of VDD, width ≥ 1.81 ns (slow_hot, listed), skew ≤ 0.0241 ns
-       (samples: ≥ 1.002, 2.28–2.92 ns, ≤ 0.212 ns). A comparator with INP tied to VSS failed
+     - least raw peak ≥ 0.99995 of VDD, width ≥ 1.81 ns (slow_hot, listed), skew ≤ 0.0243 ns
+       (samples: ≥ 1.002, 2.27–2.92 ns, ≤ 0.213 ns). A comparator with INP tied to VSS failed
        strike_raw in a scratch copy of the earlier circuit, run once when the rows were written
    * - R3-4
      - a fast supply droop sets EVENT
@@ -183,7 +188,8 @@ The third table covers the review of the first landing.
        C_C 0.64 pF on this one, listed
    * - R3-8
      - vtap_min read at the phase where V_L dips least
-     - row vtap_min on strike_phase (worst of eight phases); C_VL 59 pF for 350 µA
+     - row vtap_min on strike_phase (worst of eight phases, at slow_cold); C_VL 59 pF for
+       350 µA
      - 0.844 V (≥ 0.73); held
    * - R3-9
      - a tie ring around the HBT array cannot meet LU.b
@@ -222,11 +228,10 @@ The fourth table covers the review of the drawn, modelled and flowed design.
        strike_mapN_unsettled and strike_mapN_late) and the sample decks strike_map_mc1..4
        (10 samples at fast_cold); tests/test_strike_map.py checks that the map covers every
        junction net of the netlists
-     - votes 0 in every deck at every corner and sample. The unsettled counts of that run
-       (1–2 a deck in decks 1–3 and in the sample decks 3 and 4) were repaired by windows
-       measured again (design failures note, strike map windows); the regenerated decks,
-       in the CI run of 50243ad at the five corners and their samples, give 0 unsettled and
-       0 votes. One path's bases left the map for base_hit (R5-1); held
+     - votes 0 and unsettled 0 in every deck at every corner and sample. The unsettled
+       counts of the signoff run of a7e98db (1–2 a deck in decks 1–3 and in the sample decks
+       3 and 4) were repaired by windows measured again (design failures note, strike map
+       windows). One path's bases left the map for base_hit (R5-1); held
    * - R4-2
      - the bias bases were soft
      - QB and the ICMP sink take their bases from IBIAS itself, and the path and reference
@@ -237,8 +242,10 @@ The fourth table covers the review of the drawn, modelled and flowed design.
      - bases move ≤ 0.41 mV (≤ 0.5) and raw peak ≤ 1.51e-5 of VDD on the IBIAS hits,
        ≤ 1.72e-5 on the ICMP strike; no vote in the map. Open: 0.3 pC pushed into BR moves
        the taps the safe way, and every later strike is flagged from 250 / 30 / 350 ns /
-       none within 600 ns / 100 ns against 400 ns (ref_hit); slow_hot listed, with three
-       attempts in the design failures note (recovery after a reference hit)
+       none within 600 ns / 100 ns against 400 ns (ref_hit); slow_hot listed. Three attempts
+       on the schematic and a fourth, the snubber R_SN + C_SN drawn on BR and extracted
+       (10 / 10 / 325 / none / 10 ns, but a wake-up of 2153 ns at tt against 1747 ns, not
+       kept), are in the design failures note (recovery after a reference hit)
    * - R4-3
      - a comparator tripped with its inputs equal
      - the comparator of the specification (NMOS pair, PMOS loads through followers, CMOS
@@ -265,13 +272,13 @@ The fourth table covers the review of the drawn, modelled and flowed design.
      - no raw flag at any tap (≤ 1.8e-5 of VDD); taps 01 / 10 / 11 leave 5.8 / 6.8 / 8.0 mV
        to the trip point at fast_cold, tap 00 leaves 4.9 mV there (``signoff sim`` of
        tap_quiet at fast_cold on the same design), so tap 00 is stated valid at the other
-       four corners; tap 11 still flags the strike at slow_hot (raw flags 1.50 ns, vote
+       four corners; tap 11 still flags the strike at slow_hot (raw flags 1.49 ns, vote
        3.32 ns); held
    * - R4-7
      - the window under mismatch was short at slow_hot
      - R_B 13 kΩ, L_B 13.5 nH, base network placed by the array; the threshold window note
      - step-up 3.48–3.90 (budget 4, listed), S11 −17.6 to −12.2 dB; the window from the
-       quiet margin at fast_cold to the strike margin at slow_hot is about 23.5 mV
+       quiet margin at fast_cold to the strike margin at slow_hot is about 23.4 mV
        (threshold window note), and the mismatch crossings are still the next issue's rows
        (listed)
    * - R4-8
@@ -281,7 +288,7 @@ The fourth table covers the review of the drawn, modelled and flowed design.
        power_on_wake, _vote, _event, _late, _event_set; cmp_bias's start-up boost charges
        the VBN hold, and an unbiased comparator rests low (cmp_unbiased)
      - wake-up 1747 / 2082 / 1404 / 1956 / 1518 ns (≤ 2300); no vote or EVENT after CLR
-       (≤ 8.45e-6 of VDD); the live strike sets EVENT at every corner (≥ 0.9986 of VDD);
+       (≤ 8.98e-6 of VDD); the live strike sets EVENT at every corner (≥ 0.9986 of VDD);
        held
 
 5. Review of the per-comparator taps and the specification's comparator (R5-1 to R5-8)
@@ -307,7 +314,7 @@ comparator.
        charge and the disturbance at RF_IN
      - critical charge 0.103 / 0.075 / 0.131 / 0.159 / 0.056 pC (≥ 0.05), base-collector
        0.113 / 0.075 / 0.141 / 0.169 / 0.056 pC; 0.3 pC moves RF_IN by
-       32.4 / 28.6 / 34.6 / 37.9 / 25.5 mV; held as an input event
+       32.5 / 28.8 / 34.6 / 37.9 / 25.6 mV; held as an input event
    * - R5-2
      - a push into one tap reached both neighbours through C_T and VREF
      - each C_T returns to its comparator's own replica node VR_k, which follows V_L
@@ -315,9 +322,9 @@ comparator.
        (tests/test_netlists.py); bench tap_hit (0.3 pC into VTAP3), rows tap_hit_move,
        tap_hit_tap_move, tap_hit_raw, tap_hit_vote and tap_hit_late; the tap push in the
        sample deck strike_map_mc1 at fast_cold
-     - the other paths' inputs move 0.46 / 0.47 / 0.49 / 0.38 / 0.55 mV and the other taps
-       against V_L 0.62 / 0.58 / 0.67 / 0.57 / 0.68 mV (≤ 1); raw flags 1 and 2 ≤ 9.92e-5 and
-       vote ≤ 7.8e-5 of VDD; no vote in the sample deck; held
+     - the other paths' inputs move 0.45 / 0.47 / 0.49 / 0.38 / 0.55 mV and the other taps
+       against V_L 0.62 / 0.58 / 0.67 / 0.57 / 0.68 mV (≤ 1); raw flags 1 and 2 ≤ 1.23e-4 and
+       vote ≤ 8.8e-5 of VDD; no vote in the sample deck; held
    * - R5-3
      - C_VR made VREF 74 times slower than the outputs
      - C_VR removed, so only the reference's own R_C and C_C (two output units each) hold
@@ -326,7 +333,7 @@ comparator.
        bases_move, bias_strike_raw, bias_strike_settled and bias_strike_late; the IBIAS hits
        in the sample decks strike_map_mc1 and strike_map_mc4 at fast_cold
      - τ_REF/τ_C 0.974 / 0.962 / 0.959 / 0.978 / 0.956 (0.8–1.2); bases move
-       0.29 / 0.19 / 0.41 / 0.29 / 0.28 mV (≤ 0.5); raw peak ≤ 1.51e-5 of VDD; ≤ 0.31 mV left
+       0.29 / 0.18 / 0.41 / 0.28 / 0.28 mV (≤ 0.5); raw peak ≤ 1.51e-5 of VDD; ≤ 0.31 mV left
        on the inputs at the live strike; no vote in the sample decks; held
    * - R5-4
      - the wake-up held only for a slow ramp and an ideal bias source
@@ -345,12 +352,12 @@ comparator.
        recoveries and per-path hits last; rows strike_mapN_unsettled and
        strike_map_mcN_unsettled; base_hit and ref_hit take one path's bases and the reference
        bases
-     - votes 0 at every corner and sample. The unsettled counts of that run (1–2 a deck in
-       decks 1–3 and in the sample decks 3 and 4) were repaired by windows measured again
-       (design failures note, strike map windows): the regenerated decks, in the CI run of
-       50243ad at the five corners and over their 10 samples at fast_cold, give 0
-       unsettled, 0 votes, other paths' raw flags ≤ 3.74e-4 of VDD and live strikes
-       ≥ 0.999 of VDD; held
+     - votes 0 at every corner and sample. The unsettled counts of the signoff run of
+       a7e98db (1–2 a deck in decks 1–3 and in the sample decks 3 and 4) were repaired by
+       windows measured again (design failures note, strike map windows): the regenerated
+       decks, at the five corners and over their 10 samples at fast_cold, give 0 unsettled,
+       0 votes, other paths' raw flags ≤ 3.80e-4 of VDD and live strikes ≥ 0.999 of VDD;
+       held
    * - R5-6
      - only the default tap was judged
      - tap_quiet (each tap held from the start), rows tap_quiet_margin, tap_quiet_raw,
@@ -367,9 +374,16 @@ comparator.
      - CI spent most of its time on long decks for short figures
      - the trapezoidal rule in every bench (design failures note, integration method), the
        longest benches started first, the comparator's offset samples on the DC bench
-       cmp_dc, tap_step at its two deciding corners, tap 00's rows at slow_cold; row ci_time
-     - CI of commit 50243ad took 55.4 min (signoff 3136 s, 23.4 ks of CPU in the
-       whole-circuit runs), against 40 min for all of CI; open, listed
+       cmp_dc, tap_step at its two deciding corners, tap 00's rows at slow_cold; then trtol
+       20 and KLU (1.3–1.7 times faster a run, figures within 0.1 mV) and strike_phase's
+       rows at their deciding corners (16 runs instead of 40), in the design failures note
+       (CI time); the CI run of commit df3068d
+     - CI of commit df3068d took 34.5 min (2071 s) on 8 cores, signoff 1939 s, with 14.3 ks
+       of CPU in the whole-circuit runs (power_on 2.77 ks, quiet 2.43 ks, ref_hit 0.77 ks,
+       base_hit 0.66 ks, tap_hit 0.63 ks, strike_map_mc1 0.63 ks, strike_map_mc2 0.55 ks,
+       bias_strike 0.55 ks, strike 0.45 ks), against 40 min for all of CI. It failed only on
+       one offset sample, which the next commit repaired by running the offset bench on
+       sparse; held
    * - R5-8
      - the documents described the previous design
      - this table, the datasheet and the threshold window note, each naming the run above
