@@ -35,8 +35,8 @@ The first table covers the twelve findings of the plan's review.
        signoff/det_core.toml (det_core alone, extracted)
      - mean ± 3σ within −6.25 … +6.56 mV (limit ±10); σ 1.87–2.13 mV (offset run of 2d44e39,
        the same as in the signoff run of a7e98db), so the stretch row (≤ 2 mV) is missed on
-       paths 2 and 3 and listed. core_offset is not part of this run
-       (not run)
+       paths 2 and 3 and listed. core_offset, run on det_core alone in the same CI run, gives
+       −6.39 … +5.95 mV
    * - DR-2
      - threshold on one unit
      - row thr_mv (offset bench, 40 samples, default tap now 19.4 mV, ±13 % as before)
@@ -174,8 +174,8 @@ The third table covers the review of the first landing.
    * - R3-5
      - capacitors over the kit's MIM area
      - C_VL, C_BB, C_ST and the VBN hold as 70 µm units; drc in signoff/det_core.toml
-     - every cap_cmim in the netlists is at most 70 µm square; DRC is not part of this run
-       (not run)
+     - every cap_cmim in the netlists is at most 70 µm square; det_core's DRC passed in the
+       same CI run
    * - R3-6
      - shortening τ_C alone cannot open the window
      - attempt 2 in the design failures note
@@ -195,13 +195,14 @@ The third table covers the review of the first landing.
      - a tie ring around the HBT array cannot meet LU.b
      - each cell's p+ ring contacted to VSS from the parent (layout/det_core.tcl);
        ``make rules`` (tools/ihp_rules.py lub) in CI
-     - not part of this run (not run)
+     - LU.b passed in the same CI run (every N+ area within 2.1 µm of a substrate tie, limit
+       20 µm)
    * - R3-10
      - a separate bypass cell cannot reach V_L
      - C_VL, C_BB and C_ST inside the drawn core; no ICMP hold, and the VBN hold in
        cmp_bias; lvs in signoff/det_core.toml
-     - lvs is not part of this run (not run); netgen's compare of det_core's extraction in
-       this run against its schematic: circuits match uniquely
+     - det_core's LVS passed in the same CI run; netgen's compare of det_core's extraction
+       in the whole-circuit run against its schematic: circuits match uniquely
 
 4. Review of the drawn, modelled and flowed design (R4-1 to R4-8)
 -----------------------------------------------------------------

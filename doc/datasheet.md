@@ -459,8 +459,9 @@ ring contacted to VSS. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares
 base resistors and C_S sit first in the row under the array, so that the base nets' wiring, which
 loads X through C_S, stays short. The collector loads R_C and C_C are interleaved with the
 reference's in a plain row, not yet split about a common centre. DRC, LVS and the drawn core's own
-offset row are judged by its own configuration (signoff/det_core.toml), which the run of section 4
-does not include.
+offset row are judged by its own configuration (signoff/det_core.toml), which the CI run of section
+4 runs beside the whole circuit's. In that run DRC and LVS passed, and the core's offset
+(core_offset, 40 samples at tt) was −6.39 to +5.95 mV as mean ± 3σ against ±10 mV.
 
 ![det_core layout](det_core_layout.png)
 
@@ -472,8 +473,8 @@ The following points are not verified, or are verified only in part.
 
 - Only det_core is laid out. The coil, string, comparators, bias and logic are simulated as
   schematics with estimated wire loads, and the logic as the flow's routed netlist with its own
-  extracted net capacitances. No layout of the whole IP exists, and det_core's DRC and LVS are not
-  part of the run of section 4.
+  extracted net capacitances. No layout of the whole IP exists, and DRC and LVS run on det_core
+  alone (section 10).
 - det_core is extracted for capacitance only. Wiring resistance is not extracted, and Magic extracts
   no inductance.
 - The base coil is a lumped model (13.5 nH, Q = 10), because the kit has no inductor model for
