@@ -35,7 +35,7 @@ rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.17 ns | 3.16 ns | 1.26 ns |
+| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.98 ns | 1.93 ns | 2.17 ns | 3.16 ns | 1.26 ns |
 | 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 7.0e-5 | 4.5e-5 | 9.4e-5 | 6.2e-5 | 7.2e-5 |
 | 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.1e-6 | 4.6e-6 | 5.9e-6 | 3.8e-6 | 2.9e-6 |
 | 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 1.9e-6 | 1.9e-6 |

@@ -604,4 +604,29 @@ again but moved the slow_hot strike's peak by 0.3 and 0.5 mV, so the step stays 
 (5) phase_delay and vtap_min, the two rows of strike_phase, run at the corner that decides each
 at every phase (slow_hot and slow_cold in the five-corner run of a7e98db): 16 runs instead of 40.
 Fixed: the CI run of df3068d took 34.5 min (signoff 1939 s, 14.3 ks of CPU in the whole-circuit
-runs).
+runs). KLU's operating point is less robust than sparse's: that run lost one offset sample
+(timestep too small in the transient operating point), and a scratch strike run at slow_hot lost
+one sample that sparse solved; the offset bench now runs sparse, and every run of the sign-off
+uses fixed seeds, so CI meets the same operating points each time.
+
+## Offset sigma per path (stretch row)
+
+**Offset σ 1.87 / 2.13 / 2.08 mV against 2 mV (extracted, 40 samples at tt).** Cause: the kit
+draws each npn13G2 instance's area with 10 % σ, so at R_C·I_C ≈ 75 mV the offset is about
+7.5 mV·√(1/N_path + 1/N_ref), 2.45 mV for 14 and 28 units. Three attempts on scratch copies of
+the schematics, each scaling the units with R_C, C_C, R_B, R_L and the string's width so that
+R_C·I_C, τ_C and the threshold stay (`signoff sim` of offset at tt with 40 samples and of strike
+at slow_hot, det_core as a schematic, 2026-12-25; the schematic design gives σ 2.33 / 1.98 /
+2.45 mV and a strike peak of 55.4 mV, raw flag 2.38 ns, at slow_hot):
+
+| attempt | σ paths 1 / 2 / 3 | strike peak at slow_hot | raw flag at slow_hot |
+|---|---|---|---|
+| (1) 21 units a path, 42 reference, C_S × 1.5 | 1.66 / 1.47 / 1.94 mV | 42.5 mV | 1.92 ns |
+| (2) the same with C_S kept at 1.1 pF | (same units) | 40.9 mV | 1.74 ns |
+| (3) 18 units a path, 36 reference, C_S × 1.29 | 1.75 / 1.40 / 1.99 mV | 48.7 mV | 2.28 ns |
+
+Every extra unit adds base capacitance that X sees through C_S, so the step-up and the strike
+response fall (−12 % at 18 units, −23 % at 21 on the schematic), and the strike at slow_hot is
+already the tightest row (strike_raw_width, 1.81 ns extracted). 18 units also take 100 µA more
+from the supply and 20 more HBT units. Not taken: the stretch row gates nothing, while the
+loss would land on the locked strike rows at slow_hot; the row stays on the pending list.
