@@ -630,3 +630,26 @@ response fall (−12 % at 18 units, −23 % at 21 on the schematic), and the str
 already the tightest row (strike_raw_width, 1.81 ns extracted). 18 units also take 100 µA more
 from the supply and 20 more HBT units. Not taken: the stretch row gates nothing, while the
 loss would land on the locked strike rows at slow_hot; the row stays on the pending list.
+
+## The 20 mV strike at every corner (stretch row)
+
+**The 20 mV strike opposing the tone raises the vote only at fast_cold (1.97 ns).** Its
+period-mean peak is 21.1 / 32.0 / 15.8 / 14.5 / 33.0 mV (tt / slow_cold / fast_hot / slow_hot /
+fast_cold, CI run of df3068d) against effective thresholds of 23.8-25.5 mV (tap 18.0-20.0 mV plus
+the comparator's 5.2-6.1 mV trip point), which a ~2 ns pulse must pass by several mV before the
+comparator switches (a 1 ns pulse needs 15 mV over the trip point, cmp_step). Three attempts:
+(1) Tap 00, 3.1-3.3 mV lower (`signoff sim` of strike20 with tap 00 at four corners, extracted
+det_core, 2026-12-25): the vote also rises at slow_cold (2.48 ns), but not at tt (peak 21.1 mV
+against 15.7 + 5.6), fast_hot (15.8 against 15.0 + 5.9) or slow_hot (14.5 against 15.4 + 6.1);
+tap 00 is not valid at fast_cold (quiet margin 4.9 mV).
+(2) A threshold that falls with temperature, the string in rhigh (tc1 −2300 ppm/K in the kit's
+model, against 170 ppm/K for rppd, which the loads are): estimated from the measured taps, the
+tap at slow_hot falls 12.6 % and at fast_cold rises 16 %, so tap 00 at slow_hot gives
+13.4 + 6.1 = 19.5 mV against the 14.5 mV peak. Not run: it misses on the estimate.
+(3) More step-up: the probe in the design review's fourth round (R4-7: R_B × 7.3, L_B 22 nH,
+step-up 4.55 at tt) raised the 30 mV strike's peak at slow_hot 1.68 times and the CW level at
+fast_cold 2.1 times; scaled to this design the 20 mV peak at slow_hot would be ~24 mV against a
+~24.5 mV threshold, while the fast_cold CW level would reach the threshold. Not run here.
+Cause: at slow_hot the 20 mV strike's peak is smaller than the comparator's trip point plus any
+tap that keeps the fast_cold tone quiet; the span from the coldest CW level to the weakest hot
+strike is what the window lacks (threshold window note). Out of reach on this detector.
