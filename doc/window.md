@@ -70,3 +70,31 @@ quiet margin at fast_cold (`signoff sim` of tap_quiet at fast_cold on the same d
 datasheet states it valid at the other four corners; taps 01 and 11 leave 5.8 and 8.0 mV there,
 and every tap flags the strike at slow_hot (tap_strike). The levers that were tried and what
 each gave are in the design failures note.
+
+## 5. Budget at every corner
+
+The plan sizes the window against every offset: the quiet margin must hold 3σ + 5 mV, and the
+strike margin the same plus the overdrive that the comparator needs for a 1 ns pulse, 15 mV over
+its trip point (cmp_step's pulse row, which raises a full swing at every corner). σ is the root
+sum of squares at tt above (paths 2.13 mV at worst, comparator 1.53 mV, threshold 0.57 mV:
+3σ = 8.1 mV), since only tt has 40 samples; the offsets in mV follow R_C·I_C, which moves little
+over the corners. The guard is then 13.1 mV for the quiet margin and 28.1 mV for the strike
+margin. The step-up budget is 4 and the S11 budget −10 dB. Margins are those of section 3;
+step-up and S11 come from the model and s11 benches of the same run.
+
+| corner | quiet margin (mV) | over 3σ + 5 mV | strike margin (mV) | over 3σ + 5 + 15 mV | step-up | S11 (dB) |
+|---|---|---|---|---|---|---|
+| tt | 13.2 | +0.1 | 35.5 | +7.4 | 3.77 | −17.6 |
+| slow_cold | 8.8 | −4.3 | 60.1 | +32.0 | 3.49 | −16.1 |
+| fast_hot | 15.7 | +2.6 | 21.9 | −6.2 | 3.88 | −12.3 |
+| slow_hot | 17.1 | +4.0 | 16.6 | −11.5 | 3.81 | −14.1 |
+| fast_cold | 6.8 | −6.3 | 68.6 | +40.5 | 3.55 | −15.4 |
+
+Both guards are missed at the weakest pair, fast_cold for the tone (6.3 mV short) and slow_hot
+for the strike (11.5 mV short), the quiet guard also at slow_cold and the strike guard at
+fast_hot: the window would need
+about 41 mV at that pair against the 23.4 mV it has. These stand on the pending list as
+budget_quiet_guard and budget_overdrive, with the step-up (3.49-3.88 against 4) as
+budget_stepup; S11 is within its budget at every corner. Every row of the specification holds
+at every corner even so, and the mismatch rows at the extreme corners show what the short guard
+costs in samples.
