@@ -77,10 +77,15 @@ XCST8 BB VSS cap_cmim w=70u l=70u
 XRB1  BB B1 VSS rppd w=1u l=50u
 * C_S 1.1 pF, ~15x the 14 bases with their drawn wiring
 XCS1  X B1 cap_cmim w=27.1u l=27.1u
-* R_C 1.07 kohm at 70 uA: R_C*I_C ~75 mV, offset sigma ~2.4 mV against 28 reference units
-XRC1  VL OUT1 VSS rppd w=2u l=7.96u
+* R_C 1.06 kohm at 70 uA: R_C*I_C ~75 mV, offset sigma ~2.4 mV against 28 reference units
+* Two halves in common centroid with the reference's. Each half is 2.13 kohm, and l=16.19u
+* rather than twice 7.96u because each half carries both 17.5 ohm contact ends again.
+XRC1A VL OUT1 VSS rppd w=2u l=16.19u
+XRC1B VL OUT1 VSS rppd w=2u l=16.19u
 * C_C 0.40 pF: tau_C ~0.43 ns, short so that a strike opposing the tone still peaks
-XCC1  VL OUT1 cap_cmim w=16.3u l=16.3u
+* two 0.20 pF halves, 7 um wide to keep the load row and the output tracks short
+XCC1A VL OUT1 cap_cmim w=7u l=18.9u
+XCC1B VL OUT1 cap_cmim w=7u l=18.9u
 * 14 separate units: the kit draws each instance's area with 10 % sigma
 XQ1_1 OUT1 B1 VSS VSS npn13G2 Nx=1
 XQ1_2 OUT1 B1 VSS VSS npn13G2 Nx=1
@@ -100,8 +105,10 @@ XQ1_14 OUT1 B1 VSS VSS npn13G2 Nx=1
 * ---- output path 2
 XRB2  BB B2 VSS rppd w=1u l=50u
 XCS2  X B2 cap_cmim w=27.1u l=27.1u
-XRC2  VL OUT2 VSS rppd w=2u l=7.96u
-XCC2  VL OUT2 cap_cmim w=16.3u l=16.3u
+XRC2A VL OUT2 VSS rppd w=2u l=16.19u
+XRC2B VL OUT2 VSS rppd w=2u l=16.19u
+XCC2A VL OUT2 cap_cmim w=7u l=18.9u
+XCC2B VL OUT2 cap_cmim w=7u l=18.9u
 XQ2_1 OUT2 B2 VSS VSS npn13G2 Nx=1
 XQ2_2 OUT2 B2 VSS VSS npn13G2 Nx=1
 XQ2_3 OUT2 B2 VSS VSS npn13G2 Nx=1
@@ -120,8 +127,10 @@ XQ2_14 OUT2 B2 VSS VSS npn13G2 Nx=1
 * ---- output path 3
 XRB3  BB B3 VSS rppd w=1u l=50u
 XCS3  X B3 cap_cmim w=27.1u l=27.1u
-XRC3  VL OUT3 VSS rppd w=2u l=7.96u
-XCC3  VL OUT3 cap_cmim w=16.3u l=16.3u
+XRC3A VL OUT3 VSS rppd w=2u l=16.19u
+XRC3B VL OUT3 VSS rppd w=2u l=16.19u
+XCC3A VL OUT3 cap_cmim w=7u l=18.9u
+XCC3B VL OUT3 cap_cmim w=7u l=18.9u
 XQ3_1 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_2 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_3 OUT3 B3 VSS VSS npn13G2 Nx=1
@@ -138,14 +147,18 @@ XQ3_13 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 
 * ---- reference path, 28 units
-* R_C and C_C from two output units each: V_REF = V_OUT at zero power. Nothing else holds
+* R_C and C_C from four output halves each: V_REF = V_OUT at zero power. Nothing else holds
 * VREF, so tau_REF stays within a few % of tau_C and a change of the bias reaches both alike.
 XRBR  BB BR VSS rppd w=2u l=50u
 XCRB  BR VSS cap_cmim w=39u l=39u
-XRCR1 VL VREF VSS rppd w=2u l=7.96u
-XRCR2 VL VREF VSS rppd w=2u l=7.96u
-XCCR1 VL VREF cap_cmim w=16.3u l=16.3u
-XCCR2 VL VREF cap_cmim w=16.3u l=16.3u
+XRCR1 VL VREF VSS rppd w=2u l=16.19u
+XRCR2 VL VREF VSS rppd w=2u l=16.19u
+XRCR3 VL VREF VSS rppd w=2u l=16.19u
+XRCR4 VL VREF VSS rppd w=2u l=16.19u
+XCCR1 VL VREF cap_cmim w=7u l=18.9u
+XCCR2 VL VREF cap_cmim w=7u l=18.9u
+XCCR3 VL VREF cap_cmim w=7u l=18.9u
+XCCR4 VL VREF cap_cmim w=7u l=18.9u
 XQR_1 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_2 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_3 SBOT BR VSS VSS npn13G2 Nx=1

@@ -4,20 +4,20 @@
 # Run from the project's root with the kit's magicrc (make layout).
 
 # ---- device sizes of ip/det_core.spice, um
-# rppd as {w l}, cap_cmim as its side. RB, RC, CS, CC, RCR, CCR, CVL, CBB and CST stand for their
-# numbered instances.
+# rppd as {w l}, cap_cmim as its side or {w l}; RC and CC also stand for the load halves and
+# dummies. The halves' widths are written 2.0 and 7.0 because expr halves an integer to one.
 set size(RL)    {4   4.5}
 set size(RS)    {1   8.24}
 set size(RB)    {1   50}
 set size(RBR)   {2   50}
-set size(RC)    {2   7.96}
-set size(RCR)   {2   7.96}
+set size(RC)    {2.0 16.19}
+set size(RCR)   {2.0 16.19}
 set size(CVL)   70
 set size(CBB)   70
 set size(CST)   70
 set size(CS)    27.1
-set size(CC)    16.3
-set size(CCR)   16.3
+set size(CC)    {7.0 18.9}
+set size(CCR)   {7.0 18.9}
 set size(CRB)   39
 
 # ---- bypass plates (top, bottom)
@@ -273,19 +273,81 @@ resistor XRBR $size(RBR) BB BR
 capacitor XCS1  $size(CS)  X  B1
 capacitor XCS2  $size(CS)  X  B2
 capacitor XCS3  $size(CS)  X  B3
-capacitor XCRB  $size(CRB) BR VSS
 
-# collector loads and their shunts, interleaved alike with the reference's between the outputs
-resistor XRC1  $size(RC) VL OUT1
-resistor XRCR1 $size(RCR) VL VREF
-resistor XRC2  $size(RC) VL OUT2
-resistor XRCR2 $size(RCR) VL VREF
-resistor XRC3  $size(RC) VL OUT3
-capacitor XCC1  $size(CC) VL OUT1
-capacitor XCCR1 $size(CCR) VL VREF
-capacitor XCC2  $size(CC) VL OUT2
-capacitor XCCR2 $size(CCR) VL VREF
-capacitor XCC3  $size(CC) VL OUT3
+# ---- collector loads in common centroid
+# R_C and C_C halves in two rows mirrored about one centre xc, each resistor under its own
+# capacitor: D 3 2 1 R R | R R 1 2 3 D in each. Each output's track runs from its first array
+# column out to its outer half, ~0.13 fF/um, so the block sits right after C_S and path 1,
+# whose columns start furthest left, takes the inner halves.
+set loads {D 3 2 1 R R R R 1 2 3 D}
+set load_net(1) OUT1
+set load_net(2) OUT2
+set load_net(3) OUT3
+set load_net(R) VREF
+set half(1) {A B}
+set half(2) {A B}
+set half(3) {A B}
+set half(R) {1 2 3 4}
+# End dummies with both terminals on VL: LVS drops them as shorted, and their parasitics land
+# on V_L's 59 pF. Each outer half then has a half, not an open edge, beside it.
+set load_net(D) VL
+set half(D) {1 2}
+
+# One half: the capacitor under the channel, its bottom plate up on Metal5 at the outer edge,
+# and the resistor below it, its top end on that plate and its bottom end on a TopMetal1 lane
+# that also takes the top plate up at the inner edge. Separate drops for the resistor, beside
+# the capacitor's, added ~7 fF a half from the output to VL.
+proc load_half {suffix cx csize rsize net side} {
+    global ytop_row
+    lassign $csize w l
+    set cy [expr {$ytop_row - 2.0 - $l/2 - 0.6}]
+    at [expr {$cx - $w/2 - 0.6}] [expr {$cy - $l/2 - 0.6}]
+    magic::gencell sg13g2::cap_cmim XCC$suffix w $w l $l wmax 75 lmax 75
+    drop 5 [expr {$cx - $side * ($w/2 - 0.2)}] [expr {$cy + $l/2}] $net
+
+    lassign $rsize rw rl
+    set plate [expr {$cy - $l/2 - 0.6}]
+    set ry [expr {$plate - 2.0 - $rl/2 - 0.43}]
+    at [expr {$cx - $rw/2}] [expr {$ry - $rl/2 - 0.43}]
+    magic::gencell sg13g2::rppd XRC$suffix w $rw l $rl bar 0 guard 0
+    set yt [expr {$ry + $rl/2 + 0.24}]
+    set yb [expr {$ry - $rl/2 - 0.24}]
+    stack $cx $yt 2 5
+    rect metal5 [expr {$cx-0.25}] [expr {$yt-0.25}] [expr {$cx+0.25}] [expr {$plate+0.3}]
+
+    set xt [expr {$cx + $side * ($w/2 - 1.1)}]
+    set xs [expr {$xt + $side * 0.25}]
+    rect metal2 [expr {min($cx, $xs)}] [expr {$yb-0.185}] [expr {max($cx, $xs)}] [expr {$yb+0.185}]
+    stack $xt $yb 2 5
+    crect metal5 $xt $yb 0.8 0.8
+    crect via5 $xt $yb 0.62 0.62
+    set yv [expr {$ytop_row + 0.5}]
+    rect metal6 [expr {$xt-0.82}] [expr {$yb-0.82}] [expr {$xt+0.82}] [expr {$yv+0.82}]
+    crect metal5 $xt $yv 0.8 0.8
+    crect via5 $xt $yv 0.62 0.62
+    drop 5 $xt $yv VL 0.8
+}
+
+lassign $size(CC) cw
+set lpitch [expr {$cw + 2.8}]
+set nload [llength $loads]
+set mid [expr {($nload - 1) / 2.0}]
+set xc [expr {$x + $mid * $lpitch + $cw/2 + 0.6}]
+
+# the right half is the left one mirrored
+array unset seen
+for {set i 0} {$i < $nload} {incr i} {
+    set group [lindex $loads $i]
+    set suffix $group[lindex $half($group) [incr seen($group)]-1]
+    set key [expr {$group eq "R" ? "R" : ""}]
+    set side [expr {$i < $mid ? 1 : -1}]
+    load_half $suffix [expr {$xc + ($i - $mid) * $lpitch}] $size(CC$key) $size(RC$key) \
+        $load_net($group) $side
+}
+set x [expr {$xc + $mid * $lpitch + $cw/2 + 0.6 + 4.0}]
+
+# C_RB past the loads: BR holds 2.3 pF, so its longer track adds nothing of note
+capacitor XCRB  $size(CRB) BR VSS
 resistor XRL  $size(RL)  VCC   VL
 
 # ============================================================================

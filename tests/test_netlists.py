@@ -91,6 +91,24 @@ def test_each_detector_path_is_separate_unit_devices():
     assert len(set.union(*bases.values())) == 4
 
 
+def test_collector_loads_are_halves_of_one_size():
+    """Each output's R_C and C_C are two halves and the reference's four, all of one size, so
+    that the layout mirrors them about one centre."""
+    _, body = subckt("det_core")
+    for model in ("rppd", "cap_cmim"):
+        loads = {}
+        for line in body:
+            words = line.split()
+            plain = [w for w in words if "=" not in w]
+            if words[0][0] in "xX" and plain[-1].lower() == model and plain[1].upper() == "VL":
+                sizes = tuple(sorted(w.lower() for w in words if w.lower().startswith(("w=", "l="))))
+                loads.setdefault(plain[2].upper(), []).append(sizes)
+        counts = {node: len(loads.get(node, [])) for node in ("OUT1", "OUT2", "OUT3", "VREF")}
+        assert counts == {"OUT1": 2, "OUT2": 2, "OUT3": 2, "VREF": 4}, (model, counts)
+        sizes = {s for node in counts for s in loads[node]}
+        assert len(sizes) == 1, (model, sizes)
+
+
 def test_bias_bases_sit_on_ibias():
     """QB and the ICMP sink take their bases straight from IBIAS: a base behind a resistor
     turns charge pushed into it into gm*R times as much drawn from V_BB."""
