@@ -208,6 +208,35 @@ long parallel tracks side by side. Fix: each signal track spans only its own dro
 is 2.5 µm, and VSS tracks run between X, VREF and the outputs. The extracted netlist then shows
 1.4 fF or less between any two of OUT1..3 and VREF, and no coupling from X to them.
 
+**Load halves in one long row (τ_C +4.9 %).** The first common-centroid layout put the twelve
+R_C halves in a row between the two halves of a row of twelve C_C halves (11.51 µm squares),
+272 µm in all. On the extracted core, core_tau gave τ_C 0.726 ns against 0.692 ns at tt and
+tau_ratio 0.930–0.953 over the five corners (0.956–0.978 before), and `signoff extract` gave
+87 / 84 / 81 fF of wiring on OUT1..3 against 55 / 59 / 63 fF. Cause: each output track runs
+from its first array column out to its outer half, at about 0.13 fF/µm against its VSS shields,
+and the outer halves sat 90–210 µm past the ends of the old tracks. Fix: C_C halves 7 µm wide at a 9.8 µm pitch, the
+resistors in a second row at the same pitch, the block right after C_S with C_RB moved past it,
+and path 1, whose columns start furthest left, on the inner halves.
+
+**Drops of VL and the output side by side (18.6 fF from OUT1 to VL).** With the resistor row over
+the capacitor row, each half had four Metal5 drops, and the extraction gave 18.6 fF from OUT1 to
+VL against 4.0 fF before, in parallel with C_C. Strapping each resistor's lower end over to its
+capacitor's drop still left τ_C at 0.706 ns (+2.0 %) at tt. Cause: drops of the two ends of each
+half ran up side by side, 1.25–1.6 µm apart. Fix: each resistor hangs under its own capacitor, its top end
+on the bottom plate and its bottom end on the top plate's TopMetal1 lane, so that a half has one
+drop a net. OUT1..3 then carry 60.5 / 61.2 / 62.2 fF of wiring and τ_C is 0.700 ns (+1.2 %) at
+tt, of which about 3 fF is the body capacitance that the rppd model gives the longer halves.
+
+**Capacitor halves 0.5 µm off (M5.b, 13 errors).** With the halves' width written 7, the
+capacitors and their drops landed 0.5 µm from where the script meant, and bottom-plate drops came
+within 0.2 µm of the resistors' Metal5 pads. Cause: Tcl's expr divides an integer by an integer as integers, so w/2 was 3
+for w = 7. Fix: the halves' sizes are written 2.0 and 7.0.
+
+**VREF shorted to VL by the load resistor R_L.** The first build with the halves failed LVS
+("the ports VREF and VL are shorted"). Cause: the loop placed the capacitors first and the
+resistors last, so the running x that places R_L ended inside the load block, and R_L landed on
+the right-hand capacitors. Fix: x is set past the last capacitor once the block is placed.
+
 ## Path model
 
 **Static step-up (model bench, first form).** With the base swing as g times the port voltage
