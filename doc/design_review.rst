@@ -33,9 +33,9 @@ The first table covers the twelve findings of the plan's review.
      - tests/test_netlists.py (separate Nx = 1 units, 14 a path, 28 in the reference and in
        QB, no m=); rows offset_p1..3 (offset bench, 40 samples, tt); core_offset in
        signoff/det_core.toml (det_core alone, extracted)
-     - mean ± 3σ within −6.25 … +6.56 mV (limit ±10); σ 1.87–2.13 mV (offset run of 2d44e39,
-       the same as in the signoff run of a7e98db), so the stretch row (≤ 2 mV) is missed on
-       paths 2 and 3 and listed. core_offset, run on det_core alone in the same CI run, gives
+     - mean ± 3σ within −7.17 … +6.72 mV (limit ±10); σ 2.22 / 2.32 / 2.16 mV (offset run
+       of 815c0ed, loads in common centroid), so the stretch row (≤ 2 mV) is missed and
+       listed, with three recorded attempts (design failures note, offset sigma per path). core_offset, run on det_core alone in the same CI run, gives
        −6.39 … +5.95 mV
    * - DR-2
      - threshold on one unit
@@ -263,8 +263,13 @@ The fourth table covers the review of the drawn, modelled and flowed design.
        13.2 / 8.8 / 15.7 / 17.1 / 6.8 mV; held
    * - R4-5
      - the collector loads are not in common centroid
-     - not built yet
-     - listed as layout_loads_centroid
+     - layout/det_core.tcl: R_C and C_C of each output as two halves, the reference's as four,
+       ordered D 3 2 1 R R | R R 1 2 3 D about one centre with end dummies; test_netlists
+       checks the halves; rows offset_p1..3, offset_sigma_p1..3 and core_offset run on the
+       extracted core
+     - det_core sign-off of 815c0ed: DRC and LVS pass (152 devices); the outputs' wiring
+       spreads 1.7 fF across the paths against 7.9 fF before; offset 3σ −7.17 … +6.72 mV,
+       σ 2.22 / 2.32 / 2.16 mV (offset run of 815c0ed); held
    * - R4-6
      - taps 00 and 01 were not valid at the fast corners
      - string in 26 half units, taps at 10 to 13 half units; tap_step holds each tap 100 ns

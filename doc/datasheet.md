@@ -106,21 +106,22 @@ The specification's rows are given first, at each corner.
 | 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.09e-6 | 4.56e-6 | 5.92e-6 | 3.80e-6 | 2.86e-6 |
 | 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.83e-6 | 2.84e-6 | 4.82e-6 | 1.94e-6 | 1.93e-6 |
 | the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.76e-6 to 1.88e-6 |  |  |  |  |
-| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −6.25 to +6.56 mV |  |  |  |  |
+| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −7.17 to +6.72 mV |  |  |  |  |
 | CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 11.0 mV | 16.3 mV | 7.98 mV | 7.38 mV | 16.6 mV |
 | S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.1 dB | −12.2 dB | −14.1 dB | −15.4 dB |
 | supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 1.51 mA |  |  |  |  |
 | path model against transistors, worst path (model_agreement) | ≤ 20 % | 2.45 % | 1.65 % | 0.806 % | 0.622 % | 2.09 % |
 
-The offsets per path are −5.39 to +5.85 mV (path 1), −6.25 to +6.56 mV (path 2) and −6.05 to
-+6.43 mV (path 3). The CI run lost one of the offset bench's 40 mismatch samples to an operating
-point that KLU did not find, so the offset rows (offset_p1..3, offset_sigma_p1..3 and thr_mv) come
-from `signoff sim signoff/lerset.toml offset --corner tt` on commit 2d44e39, with all 40 samples
-on sparse. That run gave the same figures as the signoff run of commit a7e98db. The logic's rows
+The offsets per path are −6.80 to +6.53 mV (path 1), −7.17 to +6.72 mV (path 2) and −6.54 to
++6.40 mV (path 3). They come from `signoff sim signoff/lerset.toml offset --corner tt` (40
+samples, on sparse) on commit 815c0ed, whose collector loads are in common centroid (section 10):
+the CI run lost one of the offset bench's samples to an operating point that KLU did not find,
+and the loads' halves draw other mismatch values at the same seed (pooled over 160 samples the
+σ is the same within ±0.11 mV as before the change). The logic's rows
 are in section 5.
 
-The stretch rows gate nothing. The offset σ is 1.87, **2.13** and **2.08** mV on paths 1, 2 and 3
-against 2 mV, and the comparator's own σ is **1.53** mV against 1.33 mV (cmp_offset_sigma, section
+The stretch rows gate nothing. The offset σ is **2.22**, **2.32** and **2.16** mV on paths 1, 2 and 3
+against 2 mV (commit 815c0ed, above), and the comparator's own σ is **1.53** mV against 1.33 mV (cmp_offset_sigma, section
 4.7). The 20 mV strike opposing the tone raised the vote only at fast_cold (1.97 ns), and at no
 other corner (flag_delay_20mv).
 
@@ -457,8 +458,11 @@ of 17 × 9 sites places the three output paths, the reference, QB and the ICMP s
 column pairs about the array's centre, with the outer ring of sites as dummies and each cell's p+
 ring contacted to VSS. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares (8, 4 and 8). The
 base resistors and C_S sit first in the row under the array, so that the base nets' wiring, which
-loads X through C_S, stays short. The collector loads R_C and C_C are interleaved with the
-reference's in a plain row, not yet split about a common centre. DRC, LVS and the drawn core's own
+loads X through C_S, stays short. The collector loads are in common centroid (design review
+R4-5): each output's R_C and C_C are two halves in parallel and the reference's four, in one row
+of capacitors with a row of resistors under it, ordered D 3 2 1 R R | R R 1 2 3 D and mirrored
+about one centre, with an end dummy on V_L at each end, so every output's load shares the
+reference's centroid (commit 815c0ed; its det_core sign-off passed DRC and LVS, 152 devices). DRC, LVS and the drawn core's own
 offset row are judged by its own configuration (signoff/det_core.toml), which the CI run of section
 4 runs beside the whole circuit's. In that run DRC and LVS passed, and the core's offset
 (core_offset, 40 samples at tt) was −6.39 to +5.95 mV as mean ± 3σ against ±10 mV.

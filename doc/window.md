@@ -54,10 +54,9 @@ margin is the strike's peak less the effective threshold.
 Every corner flags the strike opposing the tone and stays quiet on the tone, in the corner runs
 and in the 10 mismatch samples at tt. The quiet margin is least at fast_cold (6.8 mV, 1.8 mV
 over the 5 mV row) and the strike margin least at slow_hot (16.6 mV). Their sum at that pair
-of corners, about 23.4 mV, is the window. The offsets' sigma at tt is about 2.7 mV (paths up
-to 2.13 mV, comparator 1.53 mV, threshold 0.57 mV, as a root sum of squares), so 3σ is 8.1 mV;
-the quiet margin at fast_cold is 2.5σ, under the plan's guard of 3σ + 5 mV (budget_quiet_guard
-on the pending list).
+of corners, about 23.4 mV, is the window. With the loads in common centroid the offsets' sigma
+at tt is about 2.8 mV (section 5), so 3σ is 8.5 mV; the quiet margin at fast_cold is 2.4σ, under
+the plan's guard of 3σ + 5 mV (budget_quiet_guard on the pending list).
 
 The ripple at fast_cold is 16.5 mV peak to peak against the 6.8 mV margin: the comparators
 filter it, so no raw flag rises, but the ripple row (1/4 of the margin) is missed at every
@@ -76,25 +75,27 @@ each gave are in the design failures note.
 The plan sizes the window against every offset: the quiet margin must hold 3σ + 5 mV, and the
 strike margin the same plus the overdrive that the comparator needs for a 1 ns pulse, 15 mV over
 its trip point (cmp_step's pulse row, which raises a full swing at every corner). σ is the root
-sum of squares at tt above (paths 2.13 mV at worst, comparator 1.53 mV, threshold 0.57 mV:
-3σ = 8.1 mV), since only tt has 40 samples; the offsets in mV follow R_C·I_C, which moves little
-over the corners. The guard is then 13.1 mV for the quiet margin and 28.1 mV for the strike
-margin. The step-up budget is 4 and the S11 budget −10 dB. Margins are those of section 3;
-step-up and S11 come from the model and s11 benches of the same run.
+sum of squares at tt, since only tt has 40 samples, on the loads in common centroid (`signoff
+sim` of the offset bench at tt on commit 815c0ed, 40 samples: paths 2.22 / 2.32 / 2.16 mV,
+threshold 0.46 mV) with the comparator's 1.53 mV (cmp_dc, CI run of df3068d): σ = 2.82 mV and
+3σ = 8.5 mV. The offsets in mV follow R_C·I_C, which moves little over the corners. The guard
+is then 13.5 mV for the quiet margin and 28.5 mV for the strike margin. The step-up budget is
+4 and the S11 budget −10 dB. Margins are those of section 3; step-up and S11 come from the model
+and s11 benches of the CI run of df3068d.
 
 | corner | quiet margin (mV) | over 3σ + 5 mV | strike margin (mV) | over 3σ + 5 + 15 mV | step-up | S11 (dB) |
 |---|---|---|---|---|---|---|
-| tt | 13.2 | +0.1 | 35.5 | +7.4 | 3.77 | −17.6 |
-| slow_cold | 8.8 | −4.3 | 60.1 | +32.0 | 3.49 | −16.1 |
-| fast_hot | 15.7 | +2.6 | 21.9 | −6.2 | 3.88 | −12.3 |
-| slow_hot | 17.1 | +4.0 | 16.6 | −11.5 | 3.81 | −14.1 |
-| fast_cold | 6.8 | −6.3 | 68.6 | +40.5 | 3.55 | −15.4 |
+| tt | 13.2 | −0.3 | 35.5 | +7.0 | 3.77 | −17.6 |
+| slow_cold | 8.8 | −4.7 | 60.1 | +31.6 | 3.49 | −16.1 |
+| fast_hot | 15.7 | +2.2 | 21.9 | −6.6 | 3.88 | −12.3 |
+| slow_hot | 17.1 | +3.6 | 16.6 | −11.9 | 3.81 | −14.1 |
+| fast_cold | 6.8 | −6.7 | 68.6 | +40.1 | 3.55 | −15.4 |
 
-Both guards are missed at the weakest pair, fast_cold for the tone (6.3 mV short) and slow_hot
-for the strike (11.5 mV short), the quiet guard also at slow_cold and the strike guard at
-fast_hot: the window would need
-about 41 mV at that pair against the 23.4 mV it has. These stand on the pending list as
-budget_quiet_guard and budget_overdrive, with the step-up (3.49-3.88 against 4) as
-budget_stepup; S11 is within its budget at every corner. Every row of the specification holds
-at every corner even so, and the mismatch rows at the extreme corners show what the short guard
-costs in samples.
+Both guards are missed at the weakest pair, fast_cold for the tone (6.7 mV short) and slow_hot
+for the strike (11.9 mV short), the quiet guard also at slow_cold and tt and the strike guard
+at fast_hot: the window would need about 42 mV at that pair against the 23.4 mV it has.
+These stand on the pending list as budget_quiet_guard and budget_overdrive, with the step-up
+(3.49-3.88 against 4) as budget_stepup; S11 is within its budget at every corner. Every row of
+the specification holds at every corner even so; the mismatch rows at the extreme corners
+(slow_hot and fast_hot for the strike, fast_cold and slow_cold for the tone, 10 samples each)
+show what the short guard costs in samples.
