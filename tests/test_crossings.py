@@ -81,6 +81,15 @@ def test_a_run_without_a_value_fails_loudly(tmp_path, capsys):
     assert "no value in 1 of 3 samples" in page
 
 
+def test_a_sample_row_without_values_gives_the_logs_count(tmp_path, capsys):
+    code, page = generate(tmp_path, "sample_gap.csv", log="sample_gap.log")
+    assert code == 1
+    assert "| slow_hot | 3 |  |  | ≤ 20 | ns | no value |" in page
+    assert "- flag_delay_mc at slow_hot: 1 of 3 runs gave no value" in page
+    assert "3 of 3 samples" not in page
+    assert "flag_delay_mc at slow_hot gave no value: 1 of 3 runs" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("values", ["not_a_number.csv", "bad_header.csv", "unknown_corner.csv",
                                     "duplicate.csv", "short_line.csv", "wrong_unit.csv",
                                     "absent.csv"])

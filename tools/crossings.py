@@ -185,7 +185,7 @@ def write_page(corners, rows, values, reasons, run):
            f"| scope | {run['scope']} |", ""]
 
     out += ["## 1. Corners", "",
-            "The crossings of process, passives, supply and temperature, and the two locked corners "
+            "The crossings of process, passives, supply and temperature, and the locked corners "
             "of the mismatch runs, are the following.", ""]
     out += corner_table(corners) + [""]
 
@@ -234,7 +234,12 @@ def write_page(corners, rows, values, reasons, run):
             present = [v for v, _ in filter(None, got)]
             lost = len(got) - len(present)
             outside = [v for v in present if not within(row, v)]
-            if lost:
+            if not present:
+                # signoff writes none of a row's values when any of its runs gave none, so how
+                # many failed is told only by the log's reason
+                gaps.append((row["name"], corner))
+                result = "no value"
+            elif lost:
                 gaps.append((row["name"], f"{corner} ({lost} of {len(got)} samples)"))
                 result = f"no value in {lost} of {len(got)} samples"
             elif outside:
