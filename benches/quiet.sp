@@ -3,6 +3,9 @@ quiet: 520 ns of the -35 dBm tone with no strike, trip levels on a ramp, then a 
 * quiet.sp  quiet tone, comparator trip levels, live strike
 * ============================================================================
 .include lerset_front.inc
+* sparse: under KLU one of the 10 mismatch samples at slow_cold found no operating point.
+* Sparse gives the same figures for 11 % more CPU.
+.option sparse
 * in phase with the tone, since the late strike only shows the circuit alive
 .param phi=0
 .param a_strike=30m t_strike=660n
