@@ -66,8 +66,8 @@ rules:
 	$(KLAYOUT_PYTHON) tools/ihp_rules.py spacing $(DET_CORE_GDS) --top det_core || status=1; \
 	exit $$status
 
-# Each block's shortest bench at the corner crossings, and the two mismatch runs, outside CI;
-# writes doc/crossings.md. A partial run names its benches and corners, e.g.
+# Each block's shortest bench at the corner crossings, and the quiet mismatch run at fast_cold,
+# outside CI; writes doc/crossings.md. A partial run names its benches and corners, e.g.
 # make crossings CROSS_BENCHES=cw CROSS_CORNERS=ff_wcs_hot (rows with samples are left out).
 CROSS_CONFIG := crossings/crossings.toml
 CROSS_BENCHES ?= thr_dc cmp_step logic_cells cw s11 strike quiet
