@@ -284,9 +284,14 @@ The fourth table covers the review of the drawn, modelled and flowed design.
      - the window under mismatch was short at slow_hot
      - R_B 13 kΩ, L_B 13.5 nH, base network placed by the array; the threshold window note
      - step-up 3.48–3.90 (budget 4, listed), S11 −17.6 to −12.2 dB; the window from the
-       quiet margin at fast_cold to the strike margin at slow_hot is about 23.4 mV
-       (threshold window note), and the mismatch crossings are still the next issue's rows
-       (listed)
+       quiet margin at fast_cold to the strike margin at slow_hot is about 23.4 mV against
+       ~42 mV that 3σ + 5 mV on each side and 15 mV of overdrive would need (threshold window
+       note, budget at every corner; listed). The mismatch crossings are rows now, 10 samples
+       each (``signoff sim`` on 63d9741, loads in common centroid): flag_delay_mc_hot votes in
+       every sample at slow_hot (2.71–3.81 ns) and fast_hot (1.88–2.42 ns); strike_raw_mc_hot
+       has one raw flag under 0.8 of VDD in 5 of 10 samples at slow_hot (listed);
+       quiet_mc_cold and quiet_raw_mc_cold at fast_cold and slow_cold are in the closing
+       CI run
    * - R4-8
      - start-up under the tone raised every raw flag
      - bench power_on (VCC from 0 in 50 ns under the tone, IBIAS from a PMOS mirror, wake-up
