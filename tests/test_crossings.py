@@ -125,6 +125,21 @@ def test_partial_run(tmp_path):
     assert "1 of 1 cases pass." in page
 
 
+def test_every_bench_named_is_a_whole_run(tmp_path):
+    code, page = generate(tmp_path, "good.csv", extra=["--benches", "thr_dc,strike,cw"])
+    assert code == 0
+    assert "| scope | every row at its corners |" in page
+    values = tmp_path / "values.csv"
+    values.write_text("".join(line for line in (CASES / "good.csv").read_text().splitlines(True)
+                              if not line.startswith("flag_delay")))
+    out = tmp_path / "partial.md"
+    code = crossings.main(["--config", str(CASES / "mini.toml"), "--values", str(values),
+                           "--commit", "c", "--date", "d", "--command", "x",
+                           "--benches", "thr_dc,cw", "--out", str(out)])
+    assert code == 0
+    assert "| scope | partial run: thr_dc, cw at the rows' own corners |" in out.read_text()
+
+
 def test_partial_run_refuses_values_outside_it(tmp_path):
     code, page = generate(tmp_path, "good.csv", extra=["--benches", "cw", "--corners", "cold_hv"])
     assert code == 2 and page is None

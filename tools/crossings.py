@@ -293,6 +293,7 @@ def main(argv=None):
         for corner in only_corners:
             if corner not in corners:
                 raise CrossingsError(f"corner {corner} is not in {args.config}")
+        every_bench = {row["figure"].split(".")[0] for row in rows}
         rows = select(rows, corners, benches, only_corners)
         values = read_values(args.values, rows)
         reasons = read_reasons(args.log)
@@ -301,7 +302,7 @@ def main(argv=None):
         return 2
 
     scope = "every row at its corners"
-    if benches or only_corners:
+    if only_corners or not every_bench <= set(benches or every_bench):
         where = ", ".join(only_corners) if only_corners else "the rows' own corners"
         scope = f"partial run: {', '.join(benches) or 'every bench'} at {where}"
     run = {"date": args.date, "commit": args.commit, "command": args.command, "wall": args.wall,
