@@ -682,3 +682,35 @@ fast_cold 2.1 times; scaled to this design the 20 mV peak at slow_hot would be ~
 Cause: at slow_hot the 20 mV strike's peak is smaller than the comparator's trip point plus any
 tap that keeps the fast_cold tone quiet; the span from the coldest CW level to the weakest hot
 strike is what the window lacks (threshold window note). Out of reach on this detector.
+
+## Mismatch at the deciding corners
+
+**One raw flag stays low on the slow_hot strike in 5 of 10 mismatch samples.** strike_raw_mc_hot
+(30 mV strike opposing the tone, 10 fixed-seed samples, det_core extracted with its loads in
+common centroid, `signoff sim` of the strike bench at slow_hot and fast_hot on 63d9741) gave a
+least raw flag of 0.96 / 0.64 / 0.007 / 0.97 / 1.00 / 0.001 / 0.78 / 1.00 / 0.18 / 1.00 of VDD
+at slow_hot (samples 1-10) against 0.8; the vote rose in all 10 (2.71-3.81 ns), and at fast_hot
+every raw flag rose in every sample. Before the loads were split (16b0594) the same row missed
+in 3 of 10. Cause: at slow_hot the nominal strike passes the trip point for only 1.8 ns
+(strike_raw_width), and its peak clears the effective threshold by 16.6 mV, against 3 σ of
+offsets (8.5 mV) plus the 15 mV that a 1 ns pulse needs (threshold window note, budget at every
+corner): a path whose offset lies ~1.5 σ on the safe side misses. Not repaired: the row stands
+on the pending list, with strike_raw_width and budget_overdrive, which share the cause.
+
+**One raw flag rises on the quiet tone in 1 of 10 samples at fast_cold.** quiet_raw_mc_cold
+(520 ns of the −35 dBm tone, 10 samples at fast_cold and at slow_cold, same run) gave 0.999 of
+VDD on one comparator in sample 5 at fast_cold, whose margin to that comparator's trip point is
+gone; the other 19 samples stay at or under 2.7e-5 of VDD with margins of 3.6-11.0 mV, and the
+vote stays low in all 20. Cause: the nominal quiet margin at fast_cold is 6.8 mV, 2.4 σ of the
+offsets, against the 3 σ + 5 mV of the plan (budget_quiet_guard); the tap cannot rise without
+taking the same millivolts from the slow_hot strike above. Not repaired: listed.
+
+**Under KLU one mismatch sample in ten found no operating point.** The strike bench at fast_hot
+(sample 7) and at slow_hot (sample 4), and the quiet bench at slow_cold (sample 4), stopped with
+"Transient op failed, timestep too small". Every run, with either solver, meets NaN in the HBTs'
+self-heating limiter on its first iteration; sparse's gmin stepping recovers from it, while in
+these samples KLU's gmin and source stepping did not, nor did itl1 = 500, gminsteps = 50,
+srcsteps = 50 or noopiter. Fix: both benches ask for sparse, which found every operating point.
+In the runs that both solvers completed the figures agree to the sixth digit, and sparse costs
+4 % more CPU on the strike bench (30.3 against 29.1 s) and 11 % on the quiet bench (182 against
+165 s).
