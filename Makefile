@@ -40,30 +40,40 @@ flow:
 	$(PYTHON) tools/flow_report.py
 	$(PYTHON) tools/gates_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef --out build/logic/lerset_logic.spice
 
-# det_core's GDS from its Magic script, with EXTBlock added over the rppd bodies.
+# Each drawn block's GDS from its Magic script (layout/BLOCK.tcl writes build/layout/BLOCK.gds),
+# with EXTBlock added over the rppd bodies of the blocks that have them.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BLOCKS := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+RPPD_BLOCKS := det_core thr_string cmp_bias
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/det_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/det_core.tcl > build/layout/magic.log 2>&1 </dev/null
-	test -s build/layout/det_core.gds
-	$${PYTHON_EXE:-python3} layout/fix_rppd.py build/layout/det_core.gds
+	@for b in $(LAYOUT_BLOCKS); do \
+	  rm -f build/layout/$$b.gds; \
+	  echo "magic layout/$$b.tcl > build/layout/$$b.magic.log"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$b.tcl > build/layout/$$b.magic.log 2>&1 </dev/null; \
+	  test -s build/layout/$$b.gds || { echo "layout: layout/$$b.tcl wrote no build/layout/$$b.gds (build/layout/$$b.magic.log)"; exit 1; }; \
+	  case " $(RPPD_BLOCKS) " in *" $$b "*) $${PYTHON_EXE:-python3} layout/fix_rppd.py build/layout/$$b.gds || exit 1;; esac; \
+	done
 
-# A small picture of the layout for the documents.
+# A small picture of each drawn block for the documents.
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/det_core.gds doc/det_core_layout.png
+	@for b in $(LAYOUT_BLOCKS); do \
+	  $${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/$$b.gds doc/$${b}_layout.png || exit 1; \
+	done
 
-# The project's own measurement of LU.b and the wide-line space rules on the drawn core
-# (after make layout); both run, and either failing fails the target.
+# The project's own measurement of LU.b and the wide-line space rules on each drawn block
+# (after make layout); every block is measured, and any one failing fails the target.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-DET_CORE_GDS := build/layout/det_core.gds
 
 rules:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "rules: PYTHON_EXE (the Python with the klayout module) is not set"; exit 1; }
-	@test -f $(DET_CORE_GDS) || { echo "rules: $(DET_CORE_GDS) is missing (make layout builds it)"; exit 1; }
 	@status=0; \
-	$(KLAYOUT_PYTHON) tools/ihp_rules.py lub $(DET_CORE_GDS) --top det_core || status=1; \
-	$(KLAYOUT_PYTHON) tools/ihp_rules.py spacing $(DET_CORE_GDS) --top det_core || status=1; \
+	for b in $(LAYOUT_BLOCKS); do \
+	  gds=build/layout/$$b.gds; \
+	  test -f $$gds || { echo "rules: $$gds is missing (make layout builds it)"; status=1; continue; }; \
+	  $(KLAYOUT_PYTHON) tools/ihp_rules.py lub $$gds --top $$b || status=1; \
+	  $(KLAYOUT_PYTHON) tools/ihp_rules.py spacing $$gds --top $$b || status=1; \
+	done; \
 	exit $$status
 
 # Each block's shortest bench at the corner crossings, and the quiet mismatch run at fast_cold,
