@@ -12,6 +12,7 @@ XMP1 VBN ICMP VCC VCC sg13_lv_pmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.
 
 * ---- NMOS diode
 * 4 units of 2 um / 1 um at ~5 uA each, the unit of every comparator sink
+* Drawn as single fingers interleaved with XMNS's about one centre.
 XMN0 VBN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
 
 * ---- VBN hold
@@ -35,12 +36,7 @@ XMPS S    F   VCC VCC sg13_lv_pmos w=10u l=1u ng=5 ad=2.4e-12 as=2.8e-12 pd=2.4e
 XMNS S    VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=3 ad=1.44e-12 as=1.84e-12 pd=1.44e-6 ps=5.84e-6
 XMIN SB   S   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1e-12 as=0.1e-12 pd=1.28e-6 ps=1.28e-6
 XMIP SB   S   VCC VCC sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2e-12 as=0.2e-12 pd=1.88e-6 ps=1.88e-6
+* XMPB is drawn in two halves of 12 fingers, one each side of the mirror in its diffusion
 XMPB M    ICMP VCC VCC sg13_lv_pmos w=48u l=1u ng=24 ad=11.52e-12 as=11.92e-12 pd=11.52e-6 ps=15.92e-6
 XMSW VBN  SB  M   VCC sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6
-
-* ---- estimated wire loads
-XWIC ICMP VSS cparasitic c=15f
-XWBN VBN VSS cparasitic c=30f
-XWS  S    VSS cparasitic c=3f
-XWM  M    VSS cparasitic c=3f
 .ends cmp_bias
