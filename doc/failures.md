@@ -237,6 +237,18 @@ for w = 7. Fix: the halves' sizes are written 2.0 and 7.0.
 resistors last, so the running x that places R_L ended inside the load block, and R_L landed on
 the right-hand capacitors. Fix: x is set past the last capacitor once the block is placed.
 
+## cmp_bias layout
+
+**Metal1 area at XMIN's strips (M1.d, 2 errors).** The first build of layout/cmp_bias.tcl
+failed the kit deck twice at XMIN (`signoff run signoff/cmp_bias.toml --only drc,lvs`,
+2026-12-25). Cause: on a 0.3 µm finger the generator's source and drain Metal1 is 0.3 × 0.21 µm,
+0.063 µm² against 0.09 µm². Fix: both strips run on 0.45 µm further on Metal1, away from the gate.
+
+**TopMetal1 notch between the holds (TM1.b, 2 errors).** The two 70 µm holds sit at a 71.2 µm
+pitch so that their bottom plates abut, which leaves their top plates 1.6 µm apart. A 10 µm
+TopMetal1 bridge joined them, and the deck flagged the gap on either side of it against 1.64 µm
+(same run). Fix: TopMetal1 fills the gap over the whole height of the plates.
+
 ## Path model
 
 **Static step-up (model bench, first form).** With the base swing as g times the port voltage
