@@ -1,5 +1,5 @@
 # ============================================================================
-# plot_layout.py  PNG of the det_core GDS, drawn with KLayout
+# plot_layout.py  PNG of a drawn block's GDS, by KLayout
 # ============================================================================
 import os
 import struct
