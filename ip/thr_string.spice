@@ -59,16 +59,6 @@ XMDUM VSS VREF VSS VSS sg13_lv_nmos w=1.1u l=2.5u ng=1 as=0.374p ad=0.374p ps=2.
 * carries the gate. The NMOS is nearly off there and is kept so that the gate conducts at any
 * level.
 
-* ---- estimated wire loads, shared
-XWVR  VREF VSS cparasitic c=10f
-XWSB  SBOT VSS cparasitic c=10f
-XWH10 H10 VSS cparasitic c=3f
-XWH11 H11 VSS cparasitic c=3f
-XWH12 H12 VSS cparasitic c=3f
-XWH13 H13 VSS cparasitic c=3f
-XWTH0 TH0  VSS cparasitic c=5f
-XWTH1 TH1  VSS cparasitic c=5f
-
 * ============================================================================
 * comparator 1
 * ============================================================================
@@ -109,19 +99,6 @@ XMPV0_1 NA_1  S1_1  VTAP1 VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p p
 XMNV1_1 NB_1  S1_1  VTAP1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPV1_1 NB_1  S1B_1 VTAP1 VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ---- estimated wire loads
-XWVTAP1 VTAP1 VSS cparasitic c=20f
-XWNA_1 NA_1 VSS cparasitic c=3f
-XWNB_1 NB_1 VSS cparasitic c=3f
-XWP10_1 P10_1 VSS cparasitic c=3f
-XWP11_1 P11_1 VSS cparasitic c=3f
-XWP12_1 P12_1 VSS cparasitic c=3f
-XWP13_1 P13_1 VSS cparasitic c=3f
-XWS0_1 S0_1 VSS cparasitic c=5f
-XWS0B_1 S0B_1 VSS cparasitic c=5f
-XWS1_1 S1_1 VSS cparasitic c=5f
-XWS1B_1 S1B_1 VSS cparasitic c=5f
-
 * ============================================================================
 * comparator 2
 * ============================================================================
@@ -155,19 +132,6 @@ XMPV0_2 NA_2  S1_2  VTAP2 VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p p
 XMNV1_2 NB_2  S1_2  VTAP2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPV1_2 NB_2  S1B_2 VTAP2 VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ---- estimated wire loads
-XWVTAP2 VTAP2 VSS cparasitic c=20f
-XWNA_2 NA_2 VSS cparasitic c=3f
-XWNB_2 NB_2 VSS cparasitic c=3f
-XWP10_2 P10_2 VSS cparasitic c=3f
-XWP11_2 P11_2 VSS cparasitic c=3f
-XWP12_2 P12_2 VSS cparasitic c=3f
-XWP13_2 P13_2 VSS cparasitic c=3f
-XWS0_2 S0_2 VSS cparasitic c=5f
-XWS0B_2 S0B_2 VSS cparasitic c=5f
-XWS1_2 S1_2 VSS cparasitic c=5f
-XWS1B_2 S1B_2 VSS cparasitic c=5f
-
 * ============================================================================
 * comparator 3
 * ============================================================================
@@ -200,17 +164,4 @@ XMNV0_3 NA_3  S1B_3 VTAP3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XMPV0_3 NA_3  S1_3  VTAP3 VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNV1_3 NB_3  S1_3  VTAP3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPV1_3 NB_3  S1B_3 VTAP3 VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* ---- estimated wire loads
-XWVTAP3 VTAP3 VSS cparasitic c=20f
-XWNA_3 NA_3 VSS cparasitic c=3f
-XWNB_3 NB_3 VSS cparasitic c=3f
-XWP10_3 P10_3 VSS cparasitic c=3f
-XWP11_3 P11_3 VSS cparasitic c=3f
-XWP12_3 P12_3 VSS cparasitic c=3f
-XWP13_3 P13_3 VSS cparasitic c=3f
-XWS0_3 S0_3 VSS cparasitic c=5f
-XWS0B_3 S0B_3 VSS cparasitic c=5f
-XWS1_3 S1_3 VSS cparasitic c=5f
-XWS1B_3 S1B_3 VSS cparasitic c=5f
 .ends thr_string
