@@ -237,6 +237,40 @@ for w = 7. Fix: the halves' sizes are written 2.0 and 7.0.
 resistors last, so the running x that places R_L ended inside the load block, and R_L landed on
 the right-hand capacitors. Fix: x is set past the last capacitor once the block is placed.
 
+## thr_string layout
+
+**Top plates of C_R and C_T too close (TM1.b, 3 errors).** The first build hung each C_R right
+under its C_T with the Metal5 frames abutting, to make VR_k one plate, and the kit deck found
+the two TopMetal1 plates 1.6 µm apart against 1.64 µm, once a lane. Cause: the generator insets
+the top plate 0.8 µm from the Metal5 frame on every side, and abutting frames leave twice that
+between the top plates. Fix: C_R sits 0.2 µm lower, and a Metal5 strip joins the two bottom
+plates across the gap.
+
+**Default tap over its window at tt (thr_tap_default1..3, open).** On the extracted string alone
+(thr_tap bench, TH1:0 = 10, `signoff run signoff/thr_string.toml` on 317a02f, 2026-12-25) the
+40 mismatch samples at tt give V_REF − V_TAP a mean of 20.46 mV and σ of 0.52 mV. Mean ± 3σ
+then spans 18.90–22.02 mV against 16.9–21.9 mV. Each tap gives the same figure to 0.3 µV, and
+the schematic gives 18.90–22.02 mV as well. The table gives each corner from `signoff sim
+signoff/thr_string.toml thr_tap` on the same commit, 40 samples a corner and one nominal run
+(--samples 0).
+
+| corner | nominal | mean | σ | mean ± 3σ |
+|---|---|---|---|---|
+| tt | 20.35 mV | 20.46 mV | 0.52 mV | 18.90–22.02 mV |
+| slow_cold | 22.01 mV | 22.13 mV | 0.56 mV | 20.44–23.82 mV |
+| fast_hot | 18.74 mV | 18.84 mV | 0.48 mV | 17.40–20.28 mV |
+| slow_hot | 21.71 mV | 21.84 mV | 0.56 mV | 20.17–23.50 mV |
+| fast_cold | 19.03 mV | 19.13 mV | 0.49 mV | 17.67–20.60 mV |
+
+Cause: the bench feeds the string the whole 140 µA through thr_dc's 28 to 28 npn13G2 mirror,
+and the default tap sits at 20.35 mV at tt against the row's centre of 19.4 mV (18.8 mV in the
+whole circuit, datasheet section 6, where the reference units carry less). σ is the mirror's,
+2.5 % of the string current, while the 12 units to the tap vary by 0.10 %. At the slow corners
+the rppd's wcs corner adds 8 % to the string. The extracted layout moves the upper bound by
+0.004 mV. Not repaired: the units are those of ip/thr_string.spice, which the whole-circuit
+threshold rows hold, and neither the string nor the bench's stand-in was changed to meet the
+block row.
+
 ## Path model
 
 **Static step-up (model bench, first form).** With the base swing as g times the port voltage
