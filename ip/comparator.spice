@@ -8,10 +8,12 @@
 .subckt comparator VCC VSS INP INN VBN OUT
 
 * ---- input pair
-* 40 um^2 a side in 2 um / 0.7 um fingers: near weak inversion at 40 uA a side, so the ratio
+* 40 um^2 a side in 2.9 um / 0.7 um fingers: near weak inversion at 40 uA a side, so the ratio
 * sets a trip point that barely moves with the corner. The pair's share of its sigma is ~0.8 mV.
-XM1 D1 INP T VSS sg13_lv_nmos w=58u l=0.7u ng=29 ad=14.12e-12 as=14.12e-12 pd=16.12e-6 ps=16.12e-6
-XM2 D2 INN T VSS sg13_lv_nmos w=58u l=0.7u ng=29 ad=14.12e-12 as=14.12e-12 pd=16.12e-6 ps=16.12e-6
+* 20 fingers a side, not 29 of 2 um (same 58 um): the layout's common centroid, ten two-finger
+* units a side in ABAB over BABA rows, needs an even count.
+XM1 D1 INP T VSS sg13_lv_nmos w=58u l=0.7u ng=20 ad=11.02e-12 as=19.72e-12 pd=7.6e-6 ps=71.6e-6
+XM2 D2 INN T VSS sg13_lv_nmos w=58u l=0.7u ng=20 ad=11.02e-12 as=19.72e-12 pd=7.6e-6 ps=71.6e-6
 
 * ---- tail, 16 units of the bias diode, ~80 uA
 XMT T VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=12.08e-6
@@ -36,8 +38,9 @@ XM4  D2 G2 VCC VCC sg13_lv_pmos w=5u l=0.6u ng=5 ad=1.3e-12 as=1.3e-12 pd=3.6e-6
 XM5  X G1 VCC VCC sg13_lv_pmos w=9u l=0.6u ng=9 ad=2.26e-12 as=2.26e-12 pd=5.52e-6 ps=5.52e-6
 XM6  Y G2 VCC VCC sg13_lv_pmos w=10u l=0.6u ng=10 ad=2.4e-12 as=2.6e-12 pd=4.8e-6 ps=7.2e-6
 * 9 um^2 a side at V_ov ~0.3 V: ~0.55 mV of the sigma; longer loads the pulse at slow_hot
-XM7  Y Y VSS VSS sg13_lv_nmos w=6u l=1.5u ng=6 ad=1.44e-12 as=1.64e-12 pd=2.88e-6 ps=5.28e-6
-XM8  X Y VSS VSS sg13_lv_nmos w=6u l=1.5u ng=6 ad=1.44e-12 as=1.64e-12 pd=2.88e-6 ps=5.28e-6
+* 3 fingers of 2 um, not 6 of 1 um (same 6 um): M8 is drawn half as wide, and so is X's track
+XM7  Y Y VSS VSS sg13_lv_nmos w=6u l=1.5u ng=3 ad=1.44e-12 as=1.44e-12 pd=3.44e-6 ps=3.44e-6
+XM8  X Y VSS VSS sg13_lv_nmos w=6u l=1.5u ng=3 ad=1.44e-12 as=1.44e-12 pd=3.44e-6 ps=3.44e-6
 
 * ---- output stage
 * NMOS common source on X against a copy of I(M2) from G2. M10 is a short, wide replica of M7
@@ -65,14 +68,4 @@ XMU4 UB U   VCC VCC sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2e-12 as=0.2e-12 pd=1.
 XKX  X  U   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
 XKZ  Z  UB  VCC VCC sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
 
-* ---- estimated wire loads
-XWD1 D1 VSS cparasitic c=5f
-XWD2 D2 VSS cparasitic c=5f
-XWT  T  VSS cparasitic c=5f
-XWG1 G1 VSS cparasitic c=5f
-XWG2 G2 VSS cparasitic c=5f
-XWX  X  VSS cparasitic c=5f
-XWY  Y  VSS cparasitic c=5f
-XWZ  Z  VSS cparasitic c=5f
-XWU  U  VSS cparasitic c=2f
 .ends comparator
