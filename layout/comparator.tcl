@@ -33,42 +33,47 @@ set unit(KZ)  {pmos 0.15 0.13 1  UB  {VCC Z}}
 # the generator's full-length gate contact on the 10 um gate comes too close to the strips
 set unit(MU2) {pmos 0.15 10   1  VSS {VCC U} {polycov 20}}
 
-# ---- rows, bottom to top
-# units; source and drain tracks below the row, nearest first, the last one on the tie; gate
-# tracks above the row, nearest first. A track that no unit of its row reaches is a shield
-# across the row, and "-" leaves a track's place empty. X and Z set the comparator's speed: they keep to the two rows of the output
-# stage, and neither runs beside its own inverted copy (X beside Z, Z beside OUT), whose
-# coupling the gain multiplies. Nor do D1 and D2 or G1 and G2 run side by side.
-set rows {
-    {{MT MT}
-     {T VSS} {VBN}}
-    {{ND A B A B A B A B A B ND}
-     {D1 T D2 VSS} {INP VSS INN}}
-    {{ND B A B A B A B A B A ND}
-     {D2 T D1 VSS} {INN VSS INP}}
-    {{K1 S1 S2 K2}
-     {G1 VCC G2 VSS} {D1 VBN D2}}
-    {{M7 M8 M10 KX M12 MU3 MU1}
-     {X - Y OUT UB U VSS} {Y Z VSS U VBN}}
-    {{M6 M5 M9 KZ M11}
-     {X - Z Y VCC} {G1 VCC G2 UB OUT}}
-    {{M3 M4 MU4 MU2}
-     {D1 UB D2 U VCC} {G1 VCC G2 U VSS}}
+
+# ---- floorplan, bottom to top
+# Channels of Metal3 tracks, listed bottom to top, alternate with rows of units. A row's units
+# send their source and drain strips to the channel below and their gates to the one above,
+# or the other way round in a flipped row or for a unit in `turned`. A track marked * lies
+# over the tie of its row, "-" leaves a track's place empty, and a track that no strip reaches
+# is a shield across its rows. Complementary nets (D1 and D2, G1 and G2) never run side by
+# side, and neither does X beside Z or Z beside OUT, whose coupling the gain multiplies.
+# X and Z set the comparator's speed: the output stage's NMOS row is flipped to face the
+# PMOS row across one channel, so that X needs one track and Z two.
+set plan {
+    {VSS* T}
+    {{MT MT} 0}
+    {VBN - VSS* D2 T D1}
+    {{ND A B A B A B A B A B ND} 0}
+    {INP VSS INN - VSS* D1 T D2}
+    {{ND B A B A B A B A B A ND} 0}
+    {INN VSS INP - VSS* G2 VCC G1}
+    {{K1 S1 S2 K2} 0}
+    {D1 VBN D2 - UB U VCC*}
+    {{M3 M4 MU4 MU2} 0}
+    {G1 VSS G2 - U VBN Y - Z OUT}
+    {{M7 M8 M10 KX M12 MU3 MU1} 1}
+    {VSS* UB U Z - X - Y VCC*}
+    {{M6 M5 M9 KZ M11} 0}
+    {G1 VCC G2 UB OUT}
 }
+# M10's gate and M12's join X and Z in the shared channel, and M11's joins Z there too
+set turned {M10 M12 M11}
 
-# Upside down, with the gate contact below: M10's gate joins X and M11's joins Z on the tracks
-# that already carry them, so that neither net needs a third track.
-set flipped {M10 M11}
-
-# ---- spines, Metal4 columns that join each net's tracks
-set spines {VSS INP T INN D1 G1 X VBN Z U UB OUT Y G2 D2 VCC}
+# ---- spines, Metal4 columns that join each net's tracks across channels
+set spines {VSS INP T INN D1 G1 VBN Z U UB OUT Y G2 D2 VCC}
 set ports  {VCC VSS INP INN VBN OUT}
 set wide   {VCC VSS}
 
-# ---- floorplan
+# ---- sizes
 set pitch  0.9
 set spitch 1.0
 set xc     0.0
+set gap(nmos) 0.4
+set gap(pmos) 0.0
 
 # ---- helpers
 proc g {v} {return [expr {round($v * 200) / 200.0}]}
@@ -96,24 +101,6 @@ proc via1 {x y {reach 0}} {
     crect via1 $x $y 0.2 0.2
 }
 
-# One channel of Metal3 tracks: each stub lands on the last track of its net, through the tie
-# too if that is the one; a track that no stub reaches spans the row as a shield.
-proc tracks {nets yts stubs xa xb {ytie ""}} {
-    global span
-    foreach net $nets yt $yts {set track($net) $yt}
-    foreach stub $stubs {
-        lassign $stub net sx sy
-        set yt $track($net)
-        rect metal2 [expr {$sx-0.1}] [expr {min($sy, $yt-0.15)}] [expr {$sx+0.1}] [expr {max($sy, $yt+0.15)}]
-        crect via2 $sx $yt 0.2 0.2
-        if {$yt == $ytie} {crect via1 $sx $yt 0.2 0.2}
-        lappend span($net,$yt) $sx
-    }
-    foreach net $nets yt $yts {
-        if {$net ne "-" && ![info exists span($net,$yt)]} {lappend span($net,$yt) $xa $xb}
-    }
-}
-
 # ---- start
 drc off
 units microns
@@ -122,16 +109,23 @@ load comparator
 # ============================================================================
 # device rows
 # ============================================================================
-# Each unit is placed by its lower left corner. Its source and drain strips take a via at
-# their lower end and a Metal2 stub down to the row's tracks; the gate contact on top takes
-# one up. The offsets below are those of the kit's generator with the gate contact on top.
-set gap(nmos) 0.4
-set gap(pmos) 0.0
+# Each unit is placed by its lower left corner. The offsets below are those of the kit's
+# generator: strips start 0.25 um above the cell's edge (0.38 um in the n-well, 0.175 um for
+# an NMOS under 0.3 um), and the gate contact's centre is 0.15 um inside the other edge. Each
+# strip and the gate take a via1 and a Metal2 stub, recorded as {net x y side} for the
+# channel below (side 1) or above (side -1).
 set y 0.0
 set count 0
-
-foreach row $rows {
-    lassign $row names sd_tracks gate_tracks
+set nplan [llength $plan]
+for {set k 0} {$k < $nplan} {incr k} {
+    set item [lindex $plan $k]
+    if {$k % 2 == 0} {
+        set n 0
+        foreach net $item {lappend ytrack($k) [expr {$y + $pitch * ([incr n] - 0.5)}]}
+        set y [expr {$y + $pitch * [llength $item] + 0.2}]
+        continue
+    }
+    lassign $item names flip_row
 
     # width, for centring on xc
     set width 0.0
@@ -140,20 +134,15 @@ foreach row $rows {
         set p [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
         set width [expr {$width + $nf * $p + 0.3 + ($model eq "pmos" ? 0.62 : 0) + $gap($model)}]
     }
+    set kind($k) $model
     set x [expr {$xc - ($width - $gap($model)) / 2.0}]
     set xa $x
-
-    # the row sits above its source and drain tracks
-    set ytie [expr {$y + 0.5}]
-    set yrow [expr {$ytie + $pitch * [llength $sd_tracks] + 0.2}]
-    set top $yrow
-    set stubs_sd {}
-    set stubs_gate {}
+    set top $y
 
     foreach name $names {
         lassign $unit($name) model w l nf gate strips options
-        at $x $yrow
-        set flip [expr {[lsearch $flipped $name] >= 0}]
+        set flip [expr {$flip_row != ([lsearch $turned $name] >= 0)}]
+        at $x $y
         magic::gencell sg13g2::sg13_lv_$model X$name\_[incr count] w $w l $l nf $nf \
             guard 0 topc [expr {!$flip}] botc $flip conn_gates [expr {$nf > 1}] \
             viasrc 0 viadrn 0 viagate 0 {*}$options
@@ -163,91 +152,158 @@ foreach row $rows {
 
         set off [expr {$model eq "pmos" ? 0.31 : 0.0}]
         set p [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
-        # strips start 0.25 um up (0.38 in the n-well); an NMOS under 0.3 um has its own
         set sb [expr {$model eq "pmos" ? 0.38 : ($w < 0.3 ? 0.175 : 0.25)}]
         set gx [expr {$x0 + $off + 0.15 + $p / 2.0}]
-        if {!$flip} {
-            for {set k 0} {$k <= $nf} {incr k} {
-                set sx [expr {$x0 + $off + 0.15 + $k * $p}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set sx [expr {$x0 + $off + 0.15 + $j * $p}]
+            if {!$flip} {
                 set sy [expr {$y0 + $sb + 0.035}]
                 via1 $sx $sy -0.15
-                lappend stubs_sd [list [lindex $strips $k] $sx [expr {$sy + 0.1}]]
-            }
-            set gy [expr {$y1 - 0.15}]
-            via1 $gx $gy 0.15
-            lappend stubs_gate [list $gate $gx [expr {$gy - 0.1}]]
-        } else {
-            # the same device upside down: gate to the lower tracks, strips to the upper ones
-            for {set k 0} {$k <= $nf} {incr k} {
-                set sx [expr {$x0 + $off + 0.15 + $k * $p}]
+                lappend stubs([expr {$k-1}]) [list [lindex $strips $j] $sx [expr {$sy + 0.1}] -1]
+            } else {
                 set sy [expr {$y1 - $sb - 0.035}]
                 via1 $sx $sy 0.15
-                lappend stubs_gate [list [lindex $strips $k] $sx [expr {$sy - 0.1}]]
+                lappend stubs([expr {$k+1}]) [list [lindex $strips $j] $sx [expr {$sy - 0.1}] 1]
             }
+        }
+        if {!$flip} {
+            set gy [expr {$y1 - 0.15}]
+            via1 $gx $gy 0.15
+            lappend stubs([expr {$k+1}]) [list $gate $gx [expr {$gy - 0.1}] 1]
+        } else {
             set gy [expr {$y0 + 0.15}]
             via1 $gx $gy -0.15
-            lappend stubs_sd [list $gate $gx [expr {$gy + 0.1}]]
+            lappend stubs([expr {$k-1}]) [list $gate $gx [expr {$gy + 0.1}] -1]
         }
         set x [expr {$x1 + $gap($model)}]
     }
-    set xb [expr {$x - $gap($model)}]
-
-    # ---- source and drain tracks, the last one over the substrate or well tie
-    set yts {}
-    set n 0
-    foreach net $sd_tracks {
-        incr n
-        lappend yts [expr {$n == [llength $sd_tracks] ? $ytie : $yrow - 0.2 - $pitch * ($n - 0.5)}]
-    }
-    tracks $sd_tracks $yts $stubs_sd $xa $xb $ytie
-    if {$model eq "nmos"} {
-        rect psd [expr {$xa-0.3}] [expr {$ytie-0.18}] [expr {$xb+0.3}] [expr {$ytie+0.18}]
-        set contact psc
-    } else {
-        rect nwell [expr {$xa-0.6}] [expr {$ytie-0.6}] [expr {$xb+0.6}] $top
-        rect nsd [expr {$xa-0.3}] [expr {$ytie-0.18}] [expr {$xb+0.3}] [expr {$ytie+0.18}]
-        set contact nsc
-    }
-    rect metal1 [expr {$xa-0.3}] [expr {$ytie-0.15}] [expr {$xb+0.3}] [expr {$ytie+0.15}]
-    rect $contact [expr {$xa-0.2}] [expr {$ytie-0.08}] [expr {$xb+0.2}] [expr {$ytie+0.08}]
-    lappend span([lindex $sd_tracks end],$ytie) [expr {$xa-0.3}] [expr {$xb+0.3}]
-
-    # ---- gate tracks
-    set yts {}
-    set n 0
-    foreach net $gate_tracks {lappend yts [expr {$top + 0.2 + $pitch * ([incr n] - 0.5)}]}
-    tracks $gate_tracks $yts $stubs_gate $xa $xb
-    set y [expr {$top + 0.2 + $pitch * [llength $gate_tracks] + 0.3}]
-    lappend extent $xa $xb
+    set extent($k) [list $xa [expr {$x - $gap($model)}]]
+    set bottom($k) $y
+    set rowtop($k) $top
+    set y [expr {$top + 0.2}]
 }
-set ytop $y
+set ytop [expr {$y - 0.2}]
+
+# ============================================================================
+# channels
+# ============================================================================
+# A stub from the row below lands on the lowest track of its net, one from the row above on
+# the highest. Stubs of two nets from both rows that meet in x must not overlap: the script
+# stops there.
+for {set k 0} {$k < $nplan} {incr k 2} {
+    set nets [lindex $plan $k]
+    set ys $ytrack($k)
+    set rows_here {}
+    foreach r [list [expr {$k-1}] [expr {$k+1}]] {
+        if {[info exists extent($r)]} {lappend rows_here $r}
+    }
+
+    set placed {}
+    if {![info exists stubs($k)]} {set stubs($k) {}}
+    foreach stub $stubs($k) {
+        lassign $stub net sx sy side
+        set found {}
+        foreach name $nets yt $ys {
+            if {[string trimright $name *] eq $net} {lappend found $yt}
+        }
+        if {$found eq ""} {error "channel $k has no track for $net"}
+        set yt [expr {$side > 0 ? [lindex $found 0] : [lindex $found end]}]
+        set joined 0
+        foreach other $placed {
+            lassign $other onet ox oyt oside
+            if {$oside == $side || abs($ox - $sx) >= 0.41} continue
+            if {$onet eq $net && $oyt == $yt} {
+                # one net from both sides, a little apart: joined on the track, under one via
+                rect metal2 [expr {min($ox, $sx) - 0.1}] [expr {$yt-0.15}] [expr {max($ox, $sx) + 0.1}] [expr {$yt+0.15}]
+                set joined 1
+                continue
+            }
+            set ylow [expr {$side > 0 ? $yt : $oyt}]
+            set yhigh [expr {$side > 0 ? $oyt : $yt}]
+            if {$yhigh - $ylow < 0.51} {lappend clashes "channel $k: $net at $sx and $onet at $ox"}
+        }
+        lappend placed [list $net $sx $yt $side]
+        rect metal2 [expr {$sx-0.1}] [expr {min($sy, $yt-0.15)}] [expr {$sx+0.1}] [expr {max($sy, $yt+0.15)}]
+        if {$joined} continue
+        crect via2 $sx $yt 0.2 0.2
+        lappend span($net,$yt) $sx
+        set tie [lsearch -exact $nets $net*]
+        if {$tie >= 0 && $yt == [lindex $ys $tie]} {
+            crect via1 $sx $yt 0.2 0.2
+        }
+    }
+
+    # shields and ties span their rows
+    set xs_rows {}
+    foreach r $rows_here {lappend xs_rows {*}$extent($r)}
+    foreach name $nets yt $ys {
+        set net [string trimright $name *]
+        if {$net eq "-"} continue
+        if {![info exists span($net,$yt)]} {lappend span($net,$yt) {*}$xs_rows}
+        if {$name eq $net} continue
+
+        # the tie: p+ to VSS beside its NMOS row, n+ to VCC in its PMOS row's well
+        set want [expr {$net eq "VSS" ? "nmos" : "pmos"}]
+        set tx {}
+        foreach r $rows_here {if {$kind($r) eq $want} {lappend tx {*}$extent($r)}}
+        set xa [expr {[tcl::mathfunc::min {*}$tx] - 0.3}]
+        set xb [expr {[tcl::mathfunc::max {*}$tx] + 0.3}]
+        lappend span($net,$yt) $xa $xb
+        set diff [expr {$net eq "VSS" ? "psd" : "nsd"}]
+        rect $diff $xa [expr {$yt-0.18}] $xb [expr {$yt+0.18}]
+        rect metal1 $xa [expr {$yt-0.15}] $xb [expr {$yt+0.15}]
+        rect [expr {$net eq "VSS" ? "psc" : "nsc"}] [expr {$xa+0.1}] [expr {$yt-0.08}] [expr {$xb-0.1}] [expr {$yt+0.08}]
+        if {$net eq "VCC"} {
+            foreach r $rows_here {
+                if {$kind($r) ne "pmos"} continue
+                set ya [expr {min($yt - 0.6, $bottom($r))}]
+                set yb [expr {max($yt + 0.6, $rowtop($r))}]
+                rect nwell [expr {$xa-0.3}] $ya [expr {$xb+0.3}] $yb
+            }
+        }
+    }
+}
+
+if {[info exists clashes]} {error "stubs meet: [join $clashes {; }]"}
 
 # ============================================================================
 # tracks and spines
 # ============================================================================
-set xmin [tcl::mathfunc::min {*}$extent]
-set xmax [tcl::mathfunc::max {*}$extent]
+# a net on tracks in more than one channel, a port, or U (it reaches XCU) takes a spine
+foreach key [array names span] {
+    lassign [split $key ,] net yt
+    lappend rungs($net) $yt
+}
+set needed {}
+foreach net $spines {
+    if {[llength $rungs($net)] > 1 || $net in $ports || $net eq "U"} {lappend needed $net}
+}
 
 # spine columns in the middle of the block, the supplies 1 um wide at its sides
 set xs 0.0
-foreach net $spines {
-    set sw [expr {[lsearch $wide $net] >= 0 ? 1.0 : 0.3}]
-    if {[info exists swidth]} {set xs [expr {$xs + $last / 2 + $spitch - 0.3 + $sw / 2}]}
+array unset swidth
+foreach net $needed {
+    set sw [expr {$net in $wide ? 1.0 : 0.3}]
+    if {[array size swidth] > 0} {set xs [expr {$xs + $last / 2 + $spitch - 0.3 + $sw / 2}]}
     set spine($net) $xs
     set swidth($net) $sw
     set last $sw
 }
-foreach net $spines {set spine($net) [expr {$spine($net) - $xs / 2.0 + $xc}]}
+foreach net $needed {set spine($net) [expr {$spine($net) - $xs / 2.0 + $xc}]}
 
 # every track runs from its first stub to its last and to its net's spine
 foreach key [array names span] {
     lassign [split $key ,] net yt
-    set xs $spine($net)
+    set xs [expr {[info exists spine($net)] ? $spine($net) : [lindex $span($key) 0]}]
     set xa [expr {min([tcl::mathfunc::min {*}$span($key)], $xs) - 0.25}]
     set xb [expr {max([tcl::mathfunc::max {*}$span($key)], $xs) + 0.25}]
-    rect metal3 $xa [expr {$yt-0.15}] $xb [expr {$yt+0.15}]
-    crect via3 $xs $yt 0.2 0.2
-    lappend rungs($net) $yt
+    rect metal3 $xa [expr {$yt-0.1}] $xb [expr {$yt+0.1}]
+    if {[info exists spine($net)]} {
+        crect via3 $xs $yt 0.2 0.2
+    } else {
+        box [g [expr {$xa+0.05}]]um [g [expr {$yt-0.1}]]um [g [expr {$xa+0.25}]]um [g [expr {$yt+0.1}]]um
+        label $net c metal3
+    }
 }
 
 # ---- XCU over the top row, on the U spine
@@ -270,7 +326,7 @@ lappend rungs(U) $yv
 
 # The supplies run the block's height, the inputs from its bottom edge and OUT to its top edge,
 # every other spine from its first track to its last.
-foreach net $spines {
+foreach net $needed {
     set sw $swidth($net)
     set xs $spine($net)
     set ya [expr {[tcl::mathfunc::min {*}$rungs($net)] - 0.25}]
