@@ -2,7 +2,6 @@ cmp_trip: one comparator at VCC - 0.2 V, trip point swept from tied inputs
 * ============================================================================
 * cmp_trip.sp  trip point of one comparator from tied inputs
 * ============================================================================
-.option sparse
 
 * ---- supply and VBN, a stand-in for cmp_bias's NMOS diode at 20 uA
 VDD VCC 0 {vdd}

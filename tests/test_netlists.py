@@ -127,6 +127,30 @@ def test_comparator_holds_no_resistor():
         assert words[0][0] not in "rR", f"resistor in the comparator: {line}"
 
 
+def test_drawn_blocks_carry_no_wire_estimates():
+    """A block with a layout script is simulated extracted, so its netlist holds no estimated
+    wire loads (cparasitic) to count twice."""
+    drawn = sorted(p.stem for p in (IP.parent / "layout").glob("*.tcl"))
+    assert "comparator" in drawn
+    for name in drawn:
+        _, body = subckt(name)
+        assert not instances(body, "cparasitic"), name
+
+
+def test_comparator_pair_halves_are_equal_and_even():
+    """XM1 and XM2 have one size, in an even number of fingers for the common centroid."""
+    _, body = subckt("comparator")
+    sizes = {}
+    for line in body:
+        words = line.split()
+        if words[0].upper() in ("XM1", "XM2"):
+            sizes[words[0].upper()] = {w.split("=")[0].lower(): w.split("=")[1].lower() for w in words if "=" in w}
+    assert set(sizes) == {"XM1", "XM2"}
+    for key in ("w", "l", "ng"):
+        assert sizes["XM1"][key] == sizes["XM2"][key], key
+    assert int(sizes["XM1"]["ng"]) % 2 == 0
+
+
 def test_comparators_flag_when_the_output_falls_below_the_tap():
     _, body = subckt("lerset_top")
     cmps = instances(body, "comparator")
