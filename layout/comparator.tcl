@@ -33,7 +33,6 @@ set unit(KZ)  {pmos 0.15 0.13 1  UB  {VCC Z}}
 # the generator's full-length gate contact on the 10 um gate comes too close to the strips
 set unit(MU2) {pmos 0.15 10   1  VSS {VCC U} {polycov 20}}
 
-
 # ---- floorplan, bottom to top
 # Channels of Metal3 tracks, listed bottom to top, alternate with rows of units. A row's units
 # send their source and drain strips to the channel below and their gates to the one above,
@@ -113,7 +112,7 @@ load comparator
 # generator: strips start 0.25 um above the cell's edge (0.38 um in the n-well, 0.175 um for
 # an NMOS under 0.3 um), and the gate contact's centre is 0.15 um inside the other edge. Each
 # strip and the gate take a via1 and a Metal2 stub, recorded as {net x y side} for the
-# channel below (side 1) or above (side -1).
+# channel it enters: side 1 rises into the channel above, -1 falls into the one below.
 set y 0.0
 set count 0
 set nplan [llength $plan]

@@ -714,3 +714,41 @@ srcsteps = 50 or noopiter. Fix: both benches ask for sparse, which found every o
 In the runs that both solvers completed the figures agree to the sixth digit, and sparse costs
 4 % more CPU on the strike bench (30.3 against 29.1 s) and 11 % on the quiet bench (182 against
 165 s).
+
+## Comparator layout
+
+**Wiring of the first drawn comparator.** The first cut of layout/comparator.tcl drew every
+device in small units, interdigitated across 34 µm rows, with Metal3 tracks at 0.6 µm pitch and
+the Metal4 spines side by side. Its extraction carried 38 fF of wiring on X, 25 fF on Z, 43 and
+56 fF on D1 and D2 and 33 and 43 fF on G1 and G2, much of it between complementary nets (D1 to
+D2 20 fF, X to Y 16 fF, G1 to G2 16 fF). `signoff sim` of cmp_step with that comparator
+extracted (scratch configuration, uncommitted layout, 2026-12-25) took 3.81 ns for the 10 mV
+step at tt and 4.67 ns at slow_hot, against 1.64 and 2.02 ns on the schematic without wire
+loads, and the 1 ns pulse raised no OUT at either corner. Cause: every net spread over its
+devices' whole row, and coupling between nets that move in opposite directions counts twice. On
+the schematic at tt, 10 fF added on X cost 0.25 ns of step delay, on Z 0.17 ns, on D1 and D2
+together 0.05 ns, and on any other net less. Fix: every device but the input pair drawn whole
+and side by side with its match, tracks at 0.9 µm and spines at 1 µm pitch, no complementary
+nets side by side, M7 and M8 in 2 µm fingers, and the output stage's NMOS row flipped to face
+its PMOS row across one channel, with M10, M11 and M12 turned, so that X needs one track and Z
+two. The extraction of f8f7f2e carries 7.0 fF on X, 5.9 fF on Z, 22 and 23 fF on D1 and D2, and
+13 and 19 fF on G1 and G2.
+
+**The 1 ns pulse at slow_hot with the comparator extracted (open).** `signoff sim` of cmp_step
+at the five corners on a scratch configuration that lists the drawn comparator (extracted,
+d1ad197) and cmp_bias's schematic (2026-12-25; cmp_step without its three device-current probes,
+which need the schematic's device names) gave a 10 mV step delay of 2.11 / 2.04 / 2.16 / 2.60 /
+1.70 ns (tt / slow_cold / fast_hot / slow_hot / fast_cold), and the 1 ns pulse 15 mV over the
+trip point raised OUT to 0.29 of VDD at slow_hot against the 0.8 of cmp_pulse; it rose fully at
+the other four corners. The schematic of ae9b005, with 5 fF estimated on each net, gave 1.92 and
+2.39 ns at tt and slow_hot and passed the pulse. Cause: D1 and D2, G1 and G2, Y and T carry
+about 3 to 7 times the estimates, and at slow_hot each fF on X still costs ~40 ps. Scratch runs
+of cmp_step's first 205 ns at slow_hot saved ~0.3 ns with X's wiring taken out of the extracted
+netlist and ~0.25 ns with Z's. Not repaired in this cut: the comparator's bias or a hand-drawn
+output stage is the lead's choice.
+
+**DRC on the smallest devices.** The first builds failed M1.d (Metal1 area) at the via pads of
+the 0.15 µm and 0.3 µm devices, M1.b at MU2, whose generator drew its gate contact along the
+whole 10 µm gate 0.145 µm from the strips, and V2.b where stubs of one net from the two facing
+rows land 0.375 µm apart. Fix: the via pads reach away from the gate by 0.15 µm, MU2's gate
+contact covers 20 % of the gate, and such stubs are joined on the track under one via.
