@@ -438,6 +438,23 @@ def test_quiet_ripple_is_peak_to_peak_of_the_worst_path(tmp_path, capsys):
         assert float(d["ramp_vote_frac"]) == 0
 
 
+def test_quiet_cold_drops_only_the_ramp_vote(tmp_path, capsys):
+    # every ramp at once raises the vote from 545 to 560 ns; quiet_cold does not print it
+    p = quiet_file(tmp_path)
+    w = lm.read_wrdata(p)
+    cols = {"time": w.t, **{name: w.real(name) for name in w.cols}}
+    cols["flag"] = np.where((w.t > 545 * NS) & (w.t < 560 * NS), 1.2, cols["flag"])
+    p = write(tmp_path / "cold.dat", cols)
+    rc, quiet = run(quiet_args(p), capsys)
+    rc_cold, cold = run(["quiet_cold"] + quiet_args(p)[1:], capsys)
+    assert rc == rc_cold == 0
+    assert float(dict(quiet)["ramp_vote_frac"]) == pytest.approx(1)
+    assert cold == [(n, v) for n, v in quiet if n != "ramp_vote_frac"]
+    argv = ["quiet_cold"] + quiet_args(p)[1:]
+    argv[argv.index("--ramp-to") + 1] = "700n"                 # past the file's end
+    assert run(argv, capsys) == (1, [])
+
+
 def test_quiet_trip_margin_picks_the_worst_path_in_both_orders(tmp_path, capsys):
     for trips, want in (((-0.005, 0.012, -0.008), 18.0), ((0.012, -0.005, -0.008), 8.0),
                         ((-0.005, -0.005, 0.030), 10.0)):

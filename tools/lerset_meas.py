@@ -574,6 +574,12 @@ def bench_quiet(w, o):
             ("late_flag_frac", late_flag_frac(w, vdd, o.t_late))]
 
 
+def bench_quiet_cold(w, o):
+    """The quiet bench's figures where every out_k is pulled down on one ramp at once: the vote
+    that the ramp raises is not a figure."""
+    return [(name, value) for name, value in bench_quiet(w, o) if name != "ramp_vote_frac"]
+
+
 def bench_cw(w, o):
     a, b, n = whole_periods(w, o.t_from, o.f0)
     return [("diff_mv", diff_mv(w, k, a, b)) for k in PATHS] + [("vb_mv", vb_mv(w, a, n, o.f0))]
@@ -774,6 +780,10 @@ BENCHES = {
     "quiet": (bench_quiet, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None),
                                     ("--ripple-from", None), ("--ramp-from", None),
                                     ("--ramp-to", None), ("--f0", "2.2g")]),
+    "quiet_cold": (bench_quiet_cold, "time", [("--t-from", None), ("--t-to", None),
+                                              ("--t-late", None), ("--ripple-from", None),
+                                              ("--ramp-from", None), ("--ramp-to", None),
+                                              ("--f0", "2.2g")]),
     "bias_strike": (bench_window, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None)]),
     "bias_hits": (bench_bias_hits, "time", [("--t-hits", None), ("--t-late", None), ("--f0", "2.2g")]),
     "tap_hit": (bench_tap_hit, "time", [("--t-hit", None), ("--t-late", None), ("--struck", "3"),

@@ -638,6 +638,16 @@ runs). KLU's operating point is less robust than sparse's: that run lost one off
 one sample that sparse solved; the offset bench now runs sparse, and every run of the sign-off
 uses fixed seeds, so CI meets the same operating points each time.
 
+**CI took 53.1 min on 8 cores against 45 with the mismatch rows at the deciding corners.** The
+CI run of 85efa80 (3184 s, signoff 3062 s, other work running at nice 19 beside it) spent ~19 ks
+of CPU in ngspice, sampled every 5 s: the quiet bench 6.2 ks (35 runs of 690 ns, 20 of them the
+cold mismatch rows), power_on 2.7 ks, the strike maps 3.1 ks, strike 1.3 ks (35 runs), base_hit,
+ref_hit and tap_hit 0.7 ks each. About 6.2 runs went at a time on average, never 8. Cause: the
+four mismatch rows add 40 whole-circuit runs, 20 of them 690 ns long, and sparse (which both
+benches need, see the mismatch rows below) costs 4-11 % more a run. (6) The cold quiet rows moved
+to quiet_cold, a deck that stops once they are read: 500 ns of tone, one ramp for all three trip
+levels and the live strike, 590 ns in all, ~0.5 ks less. Not repaired: listed as ci_time.
+
 ## Offset sigma per path (stretch row)
 
 **Offset σ 1.87 / 2.13 / 2.08 mV against 2 mV (extracted, 40 samples at tt).** Cause: the kit
