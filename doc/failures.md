@@ -646,7 +646,8 @@ ref_hit and tap_hit 0.7 ks each. About 6.2 runs went at a time on average, never
 four mismatch rows add 40 whole-circuit runs, 20 of them 690 ns long, and sparse (which both
 benches need, see the mismatch rows below) costs 4-11 % more a run. (6) The cold quiet rows moved
 to quiet_cold, a deck that stops once they are read: 500 ns of tone, one ramp for all three trip
-levels and the live strike, 590 ns in all, ~0.5 ks less. Not repaired: listed as ci_time.
+levels and the live strike, 590 ns in all, ~0.5 ks less. Fixed, just: the CI run of 3dd677b
+took 45.0 min (2700 s, signoff 2569 s, three single `signoff sim` runs at nice 19 beside it).
 
 ## Offset sigma per path (stretch row)
 
