@@ -25,41 +25,63 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 ## 2. Results
 
 The table gives the main rows at the five corners. Every figure comes from `signoff run
-signoff/lerset.toml` in the CI run of commit df3068d (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-25: 34.5 min on 8 cores), with det_core extracted from its layout (capacitance
-only), the logic as the flow's routed netlist in kit cells and the other blocks as schematics.
-That run lost one of the offset bench's 40 mismatch samples to an operating point that KLU did
-not find; the offset bench now runs sparse, and its rows, run again with `signoff sim` at tt on
-commit 2d44e39, gave the figures of the earlier runs. The datasheet (doc/datasheet.md) has the
-rest.
+signoff/lerset.toml` in the CI run of 3dd677b (`.ci/run` on a clean clone with an empty HOME,
+2026-12-25: 45.0 min on 8 cores, with other work running beside it at nice 19). In that run
+det_core is extracted from its layout (capacitance only), the logic is the flow's routed netlist
+in kit cells, and the coil, string, comparators and bias are schematics with estimated wire
+loads. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.98 ns | 1.93 ns | 2.17 ns | 3.16 ns | 1.26 ns |
-| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 7.0e-5 | 4.5e-5 | 9.4e-5 | 6.2e-5 | 7.2e-5 |
+| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.17 ns | 3.16 ns | 1.26 ns |
+| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 7.1e-5 | 4.6e-5 | 9.5e-5 | 6.2e-5 | 7.2e-5 |
 | 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.1e-6 | 4.6e-6 | 5.9e-6 | 3.8e-6 | 2.9e-6 |
 | 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 1.9e-6 | 1.9e-6 |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.8 mV | 15.7 mV | 17.1 mV | 6.8 mV |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.8 mV | 15.7 mV | 17.0 mV | 6.8 mV |
 | strike map: hits that vote (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.45 mV | 0.47 mV | 0.49 mV | 0.38 mV | 0.55 mV |
+| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.45 mV | 0.47 mV | 0.49 mV | 0.38 mV | 0.54 mV |
 | critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.103 pC | 0.075 pC | 0.131 pC | 0.159 pC | 0.056 pC |
 | 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | 250 ns | 30 ns | 350 ns | **> 600 ns** | 100 ns |
 | wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1747 ns | 2082 ns | 1404 ns | 1956 ns | 1518 ns |
 | comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 4e-7 | 2e-7 | 2e-5 | 3e-6 | 4e-7 |
 | ±0.1 V supply step: highest raw flag (vstep_raw) | ≤ 0.2 | 2.2e-4 | 3.0e-4 | 2.1e-4 | 3.4e-4 | 1.7e-4 |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.81 ns** | 3.34 ns |
-| port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.77** | **3.49** | **3.88** | **3.81** | **3.55** |
-| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.1 dB | −12.3 dB | −14.1 dB | −15.4 dB |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.82 ns** | 3.34 ns |
+| port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.77** | **3.49** | **3.89** | **3.81** | **3.56** |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.0 dB | −12.2 dB | −14.0 dB | −15.4 dB |
 
 The step-up is the model bench's |V_b/V_port| at 2.2 GHz on path 1 (the other paths lie within
 0.4 %). A hit on one path's bases is an input event (design review, fifth round, R5-1): 0.3 pC
 moves RF_IN by 26–38 mV, the size of the specified strike, so base_hit states the charge that
 raises the vote instead. After 0.3 pC into the reference bases every tap falls, the safe way,
 and the monitor is blind until the taps' slow drain has brought them back; at slow_hot none of
-the strikes up to 600 ns after the hit was flagged. Tap 00 is valid at tt, slow_cold, fast_hot
-and slow_hot; at fast_cold its quiet margin is 4.9 mV. Figures in bold, and every other unmet
-row, stand on the pending list (signoff/pending), which CI prints. Supply current is 1.52 mA at
-tt (limit 4 mA).
+the strikes up to 600 ns after the hit was flagged. Supply current is 1.51 mA at tt (limit
+4 mA). Tap 00 is valid at tt, slow_cold, fast_hot and slow_hot. At fast_cold its quiet margin is
+4.9 mV, a figure from a `signoff sim` of tap_quiet outside CI (datasheet, section 6).
+
+The same run is the first CI run to carry the mismatch rows at the deciding corners, 10
+fixed-seed samples at each. The strike opposing the tone runs at slow_hot and fast_hot, where its
+peak clears the threshold least. The quiet tone runs at fast_cold and slow_cold, where the quiet
+margin is least, on the quiet_cold bench (500 ns of tone, one ramp for the three trip levels,
+then a live strike).
+
+| row | limit | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns |  | 1.88–2.42 ns | 2.71–3.81 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.9997–0.9999 | **0.001–1.00, under 0.8 in 5 of 10** |  |
+| 500 ns of tone: voted flag (quiet_mc_cold) | ≤ 0.2 | 2.8e-6–2.9e-6 |  |  | 1.9e-6–8.0e-5 |
+| 500 ns of tone: highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 1.2e-5–2.7e-5 |  |  | **0.999 in sample 5**, ≤ 1.5e-5 in the other 9 |
+| live strike after the tone (quiet_late_mc_cold) | ≥ 0.8 | 1.02 |  |  | 1.00–1.01 |
+| strike map sample decks, highest raw flag (strike_map_mc1..4_raw) | ≤ 0.2 |  |  |  | **0.999 in sample 5**, ≤ 1.7e-4 in the other 9 |
+| strike map sample decks, hits that vote (strike_map_mc1..4_votes) | 0 |  |  |  | 0 |
+
+The rows that miss all stand on the pending list. On the strike at slow_hot one comparator stays
+under 0.8 of VDD in 5 of the 10 samples (strike_raw_mc_hot). Under the tone at fast_cold raw1 is
+high in sample 5 (quiet_raw_mc_cold), and so it is in the strike map's sample decks in that
+sample before any hit (strike_map_mc1..4_raw, and 1–2 hits counted unsettled in decks mc2 to
+mc4, strike_map_mc2..4_unsettled). In that draw path 1's offset is +6.8 mV (offset bench, tt
+sample 5) against a quiet margin of 6.8 mV at fast_cold. The vote holds in every sample: it
+rises on every strike and stays low under every tone and every hit. Figures in bold, and every
+other unmet row, stand on the pending list (signoff/pending), which CI prints.
 
 ## 3. Sign-off
 
