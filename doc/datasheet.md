@@ -82,15 +82,17 @@ rise and 200 ps fall.
 ## 4. Electrical characteristics
 
 All figures in this section come from one run, `signoff run signoff/lerset.toml` in the CI run of
-commit df3068d (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), except the offset rows
-(section 4.1) and the corners at which phase_delay and vtap_min no longer run (section 4.2).
-det_core is extracted from its layout (capacitance only). The coil, string, comparators and bias
-are schematics, and the logic is the flow's routed netlist in kit cells. Every bench runs ngspice's
+3dd677b (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), except the corners at which
+phase_delay and vtap_min no longer run (section 4.2). In that run det_core is extracted from its
+layout (capacitance only), the logic is the flow's routed netlist in kit cells, and the coil,
+string, comparators and bias are schematics with estimated wire loads. Every bench runs ngspice's
 trapezoidal rule at a 20 ps step with reltol 1e-4 and trtol 20. The whole-circuit benches solve
-with KLU, and the noise and comparator benches with sparse. Flags are given as the peak of the pin
-voltage over VCC, so a flag rises at 0.8 or more and stays low at 0.2 or less. Rows with samples
-use fixed-seed mismatch at tt, except the strike map's sample decks, which run at fast_cold. Figures
-in bold miss their limit and stand on the project's pending list.
+with KLU, except the strike, quiet, quiet_cold and offset benches, which solve with sparse because
+KLU found no operating point in single mismatch samples. The noise and comparator benches also
+solve with sparse. Flags are given as the peak of the pin voltage over VCC, so a flag rises at 0.8
+or more and stays low at 0.2 or less. Rows with samples use fixed-seed mismatch at tt, except the
+mismatch rows at the deciding corners (section 4.8) and the strike map's sample decks, which run
+at fast_cold. Figures in bold miss their limit and stand on the project's pending list.
 
 ### 4.1 Binding characteristics
 
@@ -98,32 +100,39 @@ The specification's rows are given first, at each corner.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.98 ns | 1.93 ns | 2.17 ns | 3.16 ns | 1.26 ns |
-| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.88–2.07 ns |  |  |  |  |
+| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.17 ns | 3.16 ns | 1.26 ns |
+| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.76–2.14 ns |  |  |  |  |
 | 0.3 pC drawn from each output, least struck raw flag (det_out_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
-| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 7.03e-5 | 4.55e-5 | 9.37e-5 | 6.21e-5 | 7.23e-5 |
-| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 9.63e-6 | 1.39e-5 | 1.97e-5 | 9.73e-6 | 1.17e-5 |
-| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.09e-6 | 4.56e-6 | 5.92e-6 | 3.80e-6 | 2.86e-6 |
-| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.83e-6 | 2.84e-6 | 4.82e-6 | 1.94e-6 | 1.93e-6 |
-| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.76e-6 to 1.88e-6 |  |  |  |  |
+| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 7.07e-5 | 4.56e-5 | 9.53e-5 | 6.20e-5 | 7.18e-5 |
+| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 9.58e-6 | 1.38e-5 | 1.97e-5 | 9.69e-6 | 1.16e-5 |
+| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.08e-6 | 4.56e-6 | 5.92e-6 | 3.79e-6 | 2.86e-6 |
+| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.83e-6 | 2.84e-6 | 4.82e-6 | 1.93e-6 | 1.93e-6 |
+| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.78e-6 to 1.91e-6 |  |  |  |  |
 | zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −7.17 to +6.72 mV |  |  |  |  |
-| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 11.0 mV | 16.3 mV | 7.98 mV | 7.38 mV | 16.6 mV |
-| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.1 dB | −12.2 dB | −14.1 dB | −15.4 dB |
+| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 11.1 mV | 16.3 mV | 7.99 mV | 7.41 mV | 16.6 mV |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.0 dB | −12.2 dB | −14.0 dB | −15.4 dB |
 | supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 1.51 mA |  |  |  |  |
-| path model against transistors, worst path (model_agreement) | ≤ 20 % | 2.45 % | 1.65 % | 0.806 % | 0.622 % | 2.09 % |
+| path model against transistors, worst path (model_agreement) | ≤ 20 % | 2.52 % | 1.72 % | 0.870 % | 0.587 % | 2.15 % |
 
 The offsets per path are −6.80 to +6.53 mV (path 1), −7.17 to +6.72 mV (path 2) and −6.54 to
-+6.40 mV (path 3). They come from `signoff sim signoff/lerset.toml offset --corner tt` (40
-samples, on sparse) on commit 815c0ed, whose collector loads are in common centroid (section 10):
-the CI run lost one of the offset bench's samples to an operating point that KLU did not find,
-and the loads' halves draw other mismatch values at the same seed (pooled over 160 samples the
-σ is the same within ±0.11 mV as before the change). The logic's rows
-are in section 5.
++6.40 mV (path 3), over the offset bench's 40 samples on the extracted core, whose collector
+loads are in common centroid (section 10). The logic's rows are in section 5.
 
-The stretch rows gate nothing. The offset σ is **2.22**, **2.32** and **2.16** mV on paths 1, 2 and 3
-against 2 mV (commit 815c0ed, above), and the comparator's own σ is **1.53** mV against 1.33 mV (cmp_offset_sigma, section
-4.7). The 20 mV strike opposing the tone raised the vote only at fast_cold (1.97 ns), and at no
-other corner (flag_delay_20mv).
+The stretch rows gate nothing. The offset σ per path and the comparator's own σ are given below.
+The comparator's σ comes from its block bench (cmp_offset_sigma, section 4.7).
+
+| characteristic (row) | limit | path 1 | path 2 | path 3 |
+|---|---|---|---|---|
+| offset σ over 40 samples at tt, extracted det_core (offset_sigma_p1..3) | ≤ 2 mV | **2.22 mV** | **2.32 mV** | **2.16 mV** |
+| comparator's own offset σ over 40 samples at tt (cmp_offset_sigma) | ≤ 1.33 mV | **1.53 mV** |  |  |
+
+The 20 mV strike opposing the tone (strike20 bench) raised the vote at fast_cold only. The peak is
+the largest one-period mean of V_REF − V_OUT after the strike, less its value with no RF.
+
+| characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| voted flag delay, 20 mV strike at φ = π (flag_delay_20mv) | ≤ 20 ns | **none** | **none** | **none** | **none** | 1.98 ns |
+| peak of the 20 mV strike at the outputs, mV |  | 21.1 | 32.0 | 15.8 | 14.5 | 33.0 |
 
 ### 4.2 Strike and quiet tone
 
@@ -135,17 +144,17 @@ The project's own rows on the LNA strike and on the quiet tone follow.
 | least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V (a7e98db) | 0.844 V | 1.11 V (a7e98db) | 0.868 V (a7e98db) | 1.10 V (a7e98db) |
 | least raw flag on the strike (strike_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
 | the same, 10 samples (strike_raw_mc) | ≥ 0.8 | 1.00 |  |  |  |  |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.81** ns | 3.34 ns |
-| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | 2.27–2.92 ns |  |  |  |  |
-| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00943 ns | 0.00702 ns | 0.0159 ns | 0.0243 ns | 0.00741 ns |
-| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0263–0.213 ns |  |  |  |  |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.82** ns | 3.34 ns |
+| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | 2.44–2.93 ns |  |  |  |  |
+| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00867 ns | 0.00802 ns | 0.0148 ns | 0.0222 ns | 0.00699 ns |
+| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0394–0.230 ns |  |  |  |  |
 | EVENT after the strike (event_set) | ≥ 0.8 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
-| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 8.34e-6 | 1.20e-5 | 1.46e-5 | 7.63e-6 | 1.10e-5 |
-| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 7.96e-6 to 9.12e-6 |  |  |  |  |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.78 mV | 15.7 mV | 17.1 mV | 6.82 mV |
-| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.890** | **1.49** | **0.697** | **0.491** | **2.43** |
-| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.2–20.6 mV |  |  |  |  |
-| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.204 mV | 0.210 mV | 0.205 mV | 0.196 mV | 0.212 mV |
+| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 8.32e-6 | 1.20e-5 | 1.46e-5 | 7.62e-6 | 1.09e-5 |
+| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 8.17e-6 to 9.16e-6 |  |  |  |  |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.76 mV | 15.7 mV | 17.0 mV | 6.82 mV |
+| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.887** | **1.49** | **0.694** | **0.490** | **2.41** |
+| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.4–20.2 mV |  |  |  |  |
+| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.203 mV | 0.210 mV | 0.204 mV | 0.196 mV | 0.211 mV |
 
 phase_delay now runs at slow_hot only and vtap_min at slow_cold only, the corners that decided
 each row at every phase in the signoff run of commit a7e98db. Their figures at the other corners,
@@ -158,17 +167,17 @@ into and drawn from IBIAS, one run a sign, each from rest, and each figure is th
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.219 mV | 0.250 mV | 0.238 mV | 0.0585 mV | 0.673 mV |
-| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.974 | 0.962 | 0.959 | 0.978 | 0.956 |
+| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.232 mV | 0.268 mV | 0.257 mV | 0.0623 mV | 0.659 mV |
+| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.964 | 0.953 | 0.949 | 0.969 | 0.946 |
 | 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.288 mV | 0.184 mV | 0.413 mV | 0.284 mV | 0.277 mV |
-| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 8.48e-6 | 1.22e-5 | 1.51e-5 | 7.72e-6 | 1.13e-5 |
-| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.196 mV | 0.308 mV | 0.108 mV | 0.260 mV | 0.165 mV |
+| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 8.46e-6 | 1.21e-5 | 1.50e-5 | 7.71e-6 | 1.12e-5 |
+| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.197 mV | 0.308 mV | 0.109 mV | 0.261 mV | 0.162 mV |
 | 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.08e-5 | 1.50e-5 | 1.72e-5 | 1.12e-5 | 1.28e-5 |
-| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.455 mV | 0.470 mV | 0.493 mV | 0.375 mV | 0.545 mV |
-| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.618 mV | 0.576 mV | 0.669 mV | 0.569 mV | 0.677 mV |
-| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 7.24e-5 | 4.33e-5 | 1.23e-4 | 4.33e-5 | 1.01e-4 |
-| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.95e-5 | 4.85e-5 | 8.80e-5 | 5.22e-5 | 8.38e-5 |
-| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.25e-4 | 2.99e-4 | 2.05e-4 | 3.38e-4 | 1.70e-4 |
+| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.454 mV | 0.468 mV | 0.492 mV | 0.375 mV | 0.542 mV |
+| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.616 mV | 0.574 mV | 0.667 mV | 0.568 mV | 0.674 mV |
+| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 7.23e-5 | 4.32e-5 | 1.23e-4 | 4.32e-5 | 1.02e-4 |
+| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.96e-5 | 4.86e-5 | 8.80e-5 | 5.28e-5 | 8.49e-5 |
+| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.25e-4 | 2.99e-4 | 2.05e-4 | 3.37e-4 | 1.70e-4 |
 | the same, voted flag (vstep_vote) | ≤ 0.2 | 1.17e-4 | 1.57e-4 | 1.09e-4 | 1.83e-4 | 8.43e-5 |
 
 ### 4.4 Strike map
@@ -185,16 +194,19 @@ the six decks at each corner.
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | hits that raise the vote, six decks (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 7.77e-5 | 6.45e-5 | 1.21e-4 | 6.59e-5 | 1.00e-4 |
+| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 7.83e-5 | 6.39e-5 | 1.21e-4 | 6.54e-5 | 1.00e-4 |
 | hits that start before their judges settle (strike_map1..6_unsettled) | 0 | 0 | 0 | 0 | 0 | 0 |
-| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.01 | 1.00 |
+| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.01 | 1.00 | 1.01 | 1.00 |
 
 The hits that move every path run again in four decks, each with 10 mismatch samples at fast_cold,
 where the quiet margin is least. They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
 pulled down, the base-collector hit from ICMP to IBIAS, a push into the reference bases and a push
-into one tap. Over the four decks and their 40 sample runs no run raised the vote and no hit
-started unsettled; the highest raw flag of a shared hit or another path is 3.80e-4 of VCC and the
-least live strike 0.999 of VCC (strike_map_mc1..4).
+into one tap. Over the four decks and their 40 sample runs no hit raised the vote, and every live
+strike raised it (0.999 of VCC or more). In sample 5, where path 1's offset is +6.8 mV, raw1 is
+already high under the tone before the first hit, so the highest raw flag is **0.999** of VCC on
+every deck and **1 to 2** windows of decks mc2 to mc4 count as unsettled (strike_map_mc1..4_raw and
+strike_map_mc2..4_unsettled, section 4.8). In the other 9 samples the highest raw flag of a shared
+hit or another path is 1.66e-4 of VCC and no hit started unsettled.
 
 ### 4.5 Hits on a path's bases and on the reference bases
 
@@ -210,8 +222,8 @@ charge that raised no vote. The disturbance is the peak excursion at 0.3 pC with
 | critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.103 pC | 0.0750 pC | 0.131 pC | 0.159 pC | 0.0563 pC |
 | least charge that raised the vote, push into B2, pC |  | 0.113 | 0.0844 | 0.141 | 0.169 | 0.0656 |
 | critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.113 pC | 0.0750 pC | 0.141 pC | 0.169 pC | 0.0563 pC |
-| RF_IN moved by 0.3 pC into B2, mV |  | 32.5 | 28.8 | 34.6 | 37.9 | 25.6 |
-| X moved by 0.3 pC into B2, mV |  | 113 | 99.5 | 123 | 126 | 93.3 |
+| RF_IN moved by 0.3 pC into B2, mV |  | 32.5 | 28.8 | 34.7 | 37.9 | 25.6 |
+| X moved by 0.3 pC into B2, mV |  | 113 | 99.6 | 123 | 126 | 93.4 |
 
 A push into the reference bases (BR) raises the reference current, so VREF, the string and every tap
 fall. That is the safe direction, but the monitor is blind until the taps come back. The ref_hit
@@ -220,7 +232,7 @@ delays from 10 to 600 ns. The recovery time is the delay after which every strik
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.40e-5 | 3.32e-5 | 3.03e-5 | 9.61e-6 | 2.70e-5 |
+| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.29e-5 | 3.20e-5 | 3.03e-5 | 9.60e-6 | 2.65e-5 |
 | recovery time after the push (ref_hit_recovery) | ≤ 400 ns | 250 ns | 30 ns | 350 ns | **none up to 600 ns** | 100 ns |
 | strikes that raised the vote, of 23 |  | 11 | 21 | 7 | 0 | 17 |
 
@@ -235,12 +247,12 @@ CLR.
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1750 ns | 2080 ns | 1400 ns | 1960 ns | 1520 ns |
-| raw flags low, ns |  | 1180 | 1660 | 878 | 1240 | 1190 |
+| raw flags low, ns |  | 1190 | 1660 | 878 | 1240 | 1190 |
 | VBN within 2 %, ns |  | 754 | 824 | 681 | 845 | 667 |
 | comparator inputs within 1 mV, ns |  | 1750 | 2080 | 1400 | 1960 | 1520 |
-| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 3.91e-6 | 2.99e-6 | 8.48e-6 | 2.99e-6 | 5.86e-6 |
-| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 3.72e-6 | 3.19e-6 | 8.98e-6 | 3.15e-6 | 6.07e-6 |
-| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.01 | 1.01 |
+| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 3.91e-6 | 2.99e-6 | 8.46e-6 | 2.99e-6 | 5.86e-6 |
+| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 3.73e-6 | 3.19e-6 | 8.97e-6 | 3.15e-6 | 6.07e-6 |
+| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.01 | 1.01 |
 | the same, EVENT (power_on_event_set) | ≥ 0.8 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
 | IBIAS from the PMOS mirror once awake (power_on_ibias) | 133 to 147 µA | 140 µA | 136 µA | 141 µA | 139 µA | 140 µA |
 
@@ -262,10 +274,74 @@ The comparator's block benches run three comparators on one cmp_bias, fed from f
 | VBN surge that tied inputs bear at DC (cmp_surge_dc) | ≥ 1.1 × VBN | 1.28 × VBN | 2.00 × VBN | 1.38 × VBN | 1.15 × VBN | 1.42 × VBN |
 
 The benches' own checks follow. Every live strike after a stays-low window raised the vote (0.999 of
-VCC or more), and every hit integrated to 0.295 to 0.302 pC. The supply step measured 99.9 to 100 mV
+VCC or more), and every hit integrated to 0.296 to 0.302 pC. The supply step measured 99.9 to 100 mV
 at the pin, the forced VBN surge 1.10 × VBN, and CLR armed EVENT 2305 ns after VCC valid. The
-trip-level ramps of the quiet benches raised no vote (9.76e-5 of VCC at most), and the push into
-VTAP3 lifted that tap by 280 to 287 mV against V_L.
+trip-level ramps of the quiet and tap_quiet benches, which pull one output at a time, raised no vote
+(9.27e-5 of VCC at most), and the push into VTAP3 lifted that tap by 280 to 287 mV against V_L.
+
+### 4.8 Mismatch at the deciding corners
+
+The strike and the quiet tone also run with 10 fixed-seed mismatch samples at the corners that
+decide them. The strike opposing the tone runs at slow_hot and fast_hot, where its peak clears the
+threshold least (threshold window note). The quiet tone runs at fast_cold and slow_cold, where the
+quiet margin is least, on the quiet_cold bench: 500 ns of the −35 dBm tone, then one ramp that
+pulls the three outputs down together to read each comparator's trip level, then a live strike in
+phase with the tone. Sample k runs with the same seed on every bench and at every corner, and the
+offset bench's sample k at tt gives the offsets of that draw.
+
+| characteristic (row) | limit | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns |  | 1.88–2.42 ns | 2.71–3.81 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.9997–0.9999 | **0.00139–1.00** |  |
+| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.78e-6 to 2.91e-6 |  |  | 1.89e-6 to 8.04e-5 |
+| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 1.18e-5 to 2.74e-5 |  |  | **1.06e-5 to 0.999** |
+| live strike after the tone and the ramp (quiet_late_mc_cold) | ≥ 0.8 | 1.02 |  |  | 1.00–1.01 |
+
+The strike's samples are listed below. The least raw flag is the lowest of the three paths.
+
+| sample | slow_hot, voted flag delay | slow_hot, least raw flag | fast_hot, voted flag delay | fast_hot, least raw flag |
+|---|---|---|---|---|
+| 1 | 3.19 ns | 0.962 | 2.19 ns | 0.9997 |
+| 2 | 3.53 ns | **0.642** | 2.34 ns | 0.9998 |
+| 3 | 3.64 ns | **0.00683** | 2.32 ns | 0.9998 |
+| 4 | 3.20 ns | 0.971 | 2.19 ns | 0.9997 |
+| 5 | 2.71 ns | 1.00 | 1.88 ns | 0.9997 |
+| 6 | 3.42 ns | **0.00139** | 2.30 ns | 0.9999 |
+| 7 | 3.41 ns | **0.781** | 2.29 ns | 0.9997 |
+| 8 | 2.97 ns | 1.00 | 2.06 ns | 0.9999 |
+| 9 | 3.81 ns | **0.181** | 2.42 ns | 0.9998 |
+| 10 | 3.17 ns | 1.00 | 2.17 ns | 0.9998 |
+
+The quiet tone's samples are listed below. The trip margin is the least, over the three paths, of
+the period mean of OUT_k − VTAP_k under the tone less that comparator's own trip level read on the
+ramp (trip_margin_mv of the bench's measurement). It is not a row of its own.
+
+| sample | fast_cold, voted flag | fast_cold, highest raw flag | fast_cold, trip margin | fast_cold, live strike | slow_cold, voted flag | slow_cold, highest raw flag | slow_cold, trip margin | slow_cold, live strike |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 1.95e-6 | 1.13e-5 | 7.69 mV | 1.00 | 2.89e-6 | 1.27e-5 | 9.43 mV | 1.02 |
+| 2 | 1.95e-6 | 1.34e-5 | 5.06 mV | 1.01 | 2.82e-6 | 1.18e-5 | 6.87 mV | 1.02 |
+| 3 | 1.95e-6 | 1.12e-5 | 7.31 mV | 1.01 | 2.86e-6 | 1.23e-5 | 9.32 mV | 1.02 |
+| 4 | 1.92e-6 | 1.14e-5 | 6.68 mV | 1.00 | 2.91e-6 | 1.27e-5 | 8.36 mV | 1.02 |
+| 5 | 8.04e-5 | **0.999** | failed | 1.00 | 2.91e-6 | 2.74e-5 | failed | 1.02 |
+| 6 | 1.89e-6 | 1.09e-5 | 7.31 mV | 1.01 | 2.84e-6 | 1.22e-5 | 8.97 mV | 1.02 |
+| 7 | 1.96e-6 | 1.13e-5 | 9.30 mV | 1.00 | 2.87e-6 | 1.25e-5 | 11.0 mV | 1.02 |
+| 8 | 1.95e-6 | 1.49e-5 | 4.55 mV | 1.01 | 2.88e-6 | 1.21e-5 | 6.39 mV | 1.02 |
+| 9 | 1.89e-6 | 1.06e-5 | 7.95 mV | 1.01 | 2.78e-6 | 1.21e-5 | 9.98 mV | 1.02 |
+| 10 | 1.94e-6 | 1.24e-5 | 5.03 mV | 1.00 | 2.82e-6 | 1.26e-5 | 6.72 mV | 1.02 |
+
+The vote holds in every sample. It rises on every strike, at slow_hot within 3.81 ns, and it stays
+low under the tone in all 20 quiet samples (8.04e-5 of VCC at most), after which every live strike
+raises it. Two rows miss, and both stand on the pending list. At slow_hot one comparator stays
+under 0.8 of VCC in 5 of the 10 samples (strike_raw_mc_hot): the strike passes the nominal trip
+point there for only 1.8 ns (strike_raw_width), and a path whose offset lies on the safe side
+misses. At fast_cold raw1 is high under the tone in sample 5 (quiet_raw_mc_cold). In that draw path
+1's offset is +6.8 mV (offset bench, tt sample 5), as large as the quiet margin of 6.82 mV at
+fast_cold, and the strike map's sample decks miss in the same sample (section 4.4). Its trip
+margin reads failed because raw1 never trips on the ramp, being high already. At slow_cold the same
+sample keeps every raw flag low under the tone (2.74e-5 of VCC), but raw1, once tripped on the
+ramp, had not fallen back by the end of the ramp window (552 ns), so its trip level was not read
+either. The trip margin of sample 8 at fast_cold, 4.55 mV, is under the 5 mV that the quiet_margin
+row asks at the nominal corner.
 
 ## 5. Logic
 
@@ -283,8 +359,8 @@ EVENT is undefined at power-up until the first CLR edge. FLAG is high while at l
 are high.
 
 The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` in the CI run
-of commit df3068d, 2026-12-25, in which det_core is extracted (capacitance only), the other analog
-blocks are schematics and the logic is the flow's routed netlist. The bench and the reset test run
+of 3dd677b, 2026-12-25, in which det_core is extracted (capacitance only), the other analog blocks
+are schematics and the logic is the flow's routed netlist. The bench and the reset test run
 the RTL in Icarus. The flow is the kit's stock OpenROAD flow with sg13g2_stdcell, at its slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. RAW1..3 to FLAG and to
 the latch are bounded to 0.05–1 ns, and CLR clocks the latch.
@@ -306,9 +382,9 @@ no row of this run uses the logic_cells bench.
 ## 6. Threshold
 
 The threshold V_REF − V_TAP is set by TH1:0, which selects a node of the 26-unit string for each
-comparator's own mux. The figures of this section come from the run of section 4,
-`signoff run signoff/lerset.toml` in the CI run of commit df3068d, 2026-12-25, in which det_core is
-extracted (capacitance only), the other blocks are schematics and the logic is the flow's routed
+comparator's own mux. The figures of this section come from `signoff run signoff/lerset.toml` in
+the CI run of commit df3068d (2026-12-25), an earlier run than that of section 4, in which det_core
+is extracted (capacitance only), the other blocks are schematics and the logic is the flow's routed
 netlist. The table gives the taps from the thr_dc block bench, whose string (a schematic) runs from
 28 sink units at 140 µA with a stand-in for V_L, and each of its rows holds the tap within 12 % of
 its value at tt. The last line gives the default tap in the whole circuit (strike bench), where the
@@ -323,11 +399,13 @@ reference units carry less than 5 µA each (I_C in section 7).
 | 10, whole circuit | H12 |  | 18.8 mV | 20.0 mV | 18.0 mV | 18.4 mV | 18.6 mV |
 
 In the whole circuit the default tap spans 17.2 to 20.6 mV over 40 mismatch samples at tt (thr_mv,
-mean ± 3σ, from the offset run of commit 2d44e39 named in section 4.1). A comparator trips when
-V(INP) − V(INN) passes its own trip point of +4 to +7 mV (section 4.7), so RAWk rises when
-V_REF − V_OUTk passes the tap by that much. With its inputs tied a comparator's output stays low,
-so a common collapse of bias and threshold raises no raw flag. A new tap settles within 1 mV in 170
-to 270 ns over the corners (thr_dc), since each tap is held by its C_T behind ~25 kΩ.
+mean ± 3σ, from `signoff sim signoff/lerset.toml offset --corner tt` on commit 2d44e39, 40 samples
+on sparse, before det_core's loads went into common centroid; 17.4 to 20.2 mV in the run of section
+4). A comparator trips when V(INP) − V(INN) passes its own trip point of +4 to +7 mV (section 4.7),
+so RAWk rises when V_REF − V_OUTk passes the tap by that much. With its inputs tied a comparator's
+output stays low, so a common collapse of bias and threshold raises no raw flag. A new tap settles
+within 1 mV in 170 to 270 ns over the corners (thr_dc), since each tap is held by its C_T behind ~25
+kΩ.
 
 Every tap is a product setting at the corners where its rows run. Taps 01, 10 and 11 are valid at
 all five corners. Tap 00 is valid at tt, slow_cold, fast_hot and slow_hot only. At fast_cold its
@@ -361,9 +439,9 @@ the base network. The collector current is I_C·exp(v_be/(n_F·V_T)), and the ou
 (i_C − I_C) − v/R_C with v = V_REF − V_OUT. The model bench takes every parameter from block
 simulations of base_coil and the extracted det_core at the same corner, then runs the model and the
 transistors under the same 30 mV strike at φ = π. The parameters of path 1 and the worst error of
-the three paths are listed below. They come from the run of section 4,
-`signoff run signoff/lerset.toml` in the CI run of commit df3068d, 2026-12-25, with det_core
-extracted (capacitance only) and base_coil as a schematic. C_C is the effective capacitance at the
+the three paths are listed below. They come from `signoff run signoff/lerset.toml` in the CI run
+of commit df3068d (2026-12-25), an earlier run than that of section 4, with det_core extracted
+(capacitance only) and base_coil as a schematic. C_C is the effective capacitance at the
 output, which includes the HBTs' collector capacitance and the wiring.
 
 | corner | I_C | R_C | C_C | g | n_F | bandwidth | transistor peak | model peak | worst error |
@@ -388,8 +466,8 @@ commit 797c7b5 and the model curves from commit 1d9497c, an earlier design with 
 a 13-unit string, a resistively loaded preamp in the comparator and no base feed star. The figures
 of the current design for the same quantities are those of sections 4 and 7, and the figures quoted
 below the plots come from the run of section 4, `signoff run signoff/lerset.toml` in the CI run of
-commit df3068d, 2026-12-25, with det_core extracted (capacitance only), the other blocks as
-schematics and the logic as the flow's routed netlist.
+3dd677b, 2026-12-25, with det_core extracted (capacitance only), the other blocks as schematics and
+the logic as the flow's routed netlist.
 
 Figure 1 shows the voted flag's delay against the tone's phase at the strike, on transistors
 (det_core extracted), for the design of commit 797c7b5. The strike opposing the tone (φ = π) was the
@@ -458,14 +536,16 @@ of 17 × 9 sites places the three output paths, the reference, QB and the ICMP s
 column pairs about the array's centre, with the outer ring of sites as dummies and each cell's p+
 ring contacted to VSS. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares (8, 4 and 8). The
 base resistors and C_S sit first in the row under the array, so that the base nets' wiring, which
-loads X through C_S, stays short. The collector loads are in common centroid (design review
-R4-5): each output's R_C and C_C are two halves in parallel and the reference's four, in one row
-of capacitors with a row of resistors under it, ordered D 3 2 1 R R | R R 1 2 3 D and mirrored
-about one centre, with an end dummy on V_L at each end, so every output's load shares the
-reference's centroid (commit 815c0ed; its det_core sign-off passed DRC and LVS, 152 devices). DRC, LVS and the drawn core's own
-offset row are judged by its own configuration (signoff/det_core.toml), which the CI run of section
-4 runs beside the whole circuit's. In that run DRC and LVS passed, and the core's offset
-(core_offset, 40 samples at tt) was −6.39 to +5.95 mV as mean ± 3σ against ±10 mV.
+loads X through C_S, stays short. The collector loads are in common centroid (design review R4-5):
+each output's R_C and C_C are two halves in parallel and the reference's four, in one row of
+capacitors with a row of resistors under it, ordered D 3 2 1 R R | R R 1 2 3 D and mirrored about
+one centre, with an end dummy on V_L at each end, so every output's load shares the reference's
+centroid (commit 815c0ed; its det_core sign-off passed DRC and LVS, 152 devices). DRC, LVS and the
+drawn core's own offset row are judged by its own configuration (signoff/det_core.toml), which the
+CI run of section 4 runs beside the whole circuit's. In that run DRC, LVS and core_offset (40
+samples at tt, mean ± 3σ within ±10 mV) passed; the records kept from that run hold no core_offset
+figure. In the CI run of df3068d, before the loads went into common centroid, core_offset was −6.39
+to +5.95 mV.
 
 ![det_core layout](det_core_layout.png)
 
@@ -485,21 +565,37 @@ The following points are not verified, or are verified only in part.
   ngspice.
 - Noise is an estimate from .noise at the quiescent point. ngspice has no periodic noise analysis
   and its devices are silent in a transient, so no transient run includes noise.
-- Mismatch is run at tt only (10 samples on the strike and quiet rows, 40 on the offsets, the
-  default tap and the comparator's trip point), and at fast_cold for the strike map's sample decks.
-  The mismatch crossings were last run at commit c85c0b1 on an earlier design, where the strike
-  opposing the tone gave no voted flag at slow_hot in 3 of 10 samples. They were not run on this
-  design.
+- Mismatch runs at tt (10 samples on the strike and quiet rows, 40 on the offsets, the default
+  tap and the comparator's trip point) and at the deciding corners: 10 samples of the strike at
+  slow_hot and fast_hot, 10 of the quiet tone at fast_cold and slow_cold (section 4.8), and the
+  strike map's sample decks at fast_cold. The run of section 4 is the first CI run that carries the
+  mismatch rows at the deciding corners. Every other row runs at its corners without mismatch.
+- The corner crossings run only outside CI (`make crossings`, doc/crossings.md). They are the
+  block benches thr_dc, cmp_step and logic_cells and the whole-circuit cw, s11 and strike benches
+  at six crossings of process, passives, supply and temperature, each run once without
+  mismatch, and the quiet bench with 10 mismatch samples at fast_cold for the trip margin and the
+  live strike after the tone (quiet_margin_mc and quiet_late_mc). The whole-circuit benches other
+  than cw, s11, strike and quiet do not run at the crossings.
 - Rows not met in the run of section 4, which stand on the pending list:
-  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 2.43 at worst
+  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 2.41 at worst
     against ≤ 0.25.
   - The narrowest raw flag on the strike opposing the tone (strike_raw_width), missed at slow_hot,
-    1.81 ns at worst against ≥ 2 ns.
+    1.82 ns at worst against ≥ 2 ns.
   - The recovery after a push into the reference bases (ref_hit_recovery), missed at slow_hot, where
     none of the 23 strikes up to 600 ns after the push raised the vote, against ≤ 400 ns.
+  - The least raw flag on the strike in the samples at slow_hot (strike_raw_mc_hot), under 0.8 of
+    VCC in 5 of 10 samples, 0.00139 at worst, while the vote rises in every sample.
+  - The highest raw flag under the tone in the samples at fast_cold (quiet_raw_mc_cold), 0.999 of
+    VCC in sample 5, where path 1's offset is +6.8 mV, while the vote stays low in every sample.
+  - The strike map's sample decks in the same sample at fast_cold (strike_map_mc1..4_raw, 0.999 of
+    VCC, and strike_map_mc2..4_unsettled, 1 to 2 windows), because raw1 is high under the tone
+    before any hit. No hit raises the vote in any sample.
 - Budgets of the plan that are not rows are missed as well. The strike's overdrive above the tap at
-  the pins is 29.2 to 160 mV·ns over the corners (strike bench) against 60 mV·ns, and the
-  port-to-base step-up g is 3.49 to 3.88 (section 7) against 4.
+  the pins is 29.4 to 160 mV·ns over the corners (strike bench) against 60 mV·ns, and the
+  port-to-base step-up g on path 1 is 3.49 to 3.89 (model bench) against 4, both in the run of
+  section 4. The quiet margin at fast_cold, slow_cold and tt, and the strike margin at slow_hot and
+  fast_hot, are short of the guards that the plan sizes against every offset (threshold window
+  note, budget at every corner).
 - The path model has no saturation. It was compared with the transistors under the 30 mV strike
   only, up to a peak of 94.5 mV, and its curves above that level are not checked.
 - The model bench compares the model with base_coil and det_core alone, whose outputs carry small
