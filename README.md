@@ -58,6 +58,13 @@ the strikes up to 600 ns after the hit was flagged. Supply current is 1.51 mA at
 4 mA). Tap 00 is valid at tt, slow_cold, fast_hot and slow_hot. At fast_cold its quiet margin is
 4.9 mV, a figure from a `signoff sim` of tap_quiet outside CI (datasheet, section 6).
 
+The stretch rows gate nothing, and each is missed. The offset σ on the extracted core is 2.22,
+2.32 and 2.16 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at tt), and
+the comparator's own σ is 1.53 mV against 1.33 mV (cmp_offset_sigma). The 20 mV strike opposing
+the tone raised the vote at fast_cold only, in 1.98 ns (flag_delay_20mv). Its peak at the
+outputs was 21.1, 32.0, 15.8, 14.5 and 33.0 mV at tt, slow_cold, fast_hot, slow_hot and
+fast_cold.
+
 The same run is the first CI run to carry the mismatch rows at the deciding corners, 10
 fixed-seed samples at each. The strike opposing the tone runs at slow_hot and fast_hot, where its
 peak clears the threshold least. The quiet tone runs at fast_cold and slow_cold, where the quiet
