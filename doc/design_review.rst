@@ -267,9 +267,12 @@ The fourth table covers the review of the drawn, modelled and flowed design.
        ordered D 3 2 1 R R | R R 1 2 3 D about one centre with end dummies; test_netlists
        checks the halves; rows offset_p1..3, offset_sigma_p1..3 and core_offset run on the
        extracted core
-     - det_core sign-off of 815c0ed: DRC and LVS pass (152 devices); the outputs' wiring
-       spreads 1.7 fF across the paths against 7.9 fF before; offset 3σ −7.17 … +6.72 mV,
-       σ 2.22 / 2.32 / 2.16 mV (offset run of 815c0ed); held
+     - in the CI run of 3dd677b, on det_core extracted (capacitance only): offset mean ± 3σ
+       −6.80 … +6.53 / −7.17 … +6.72 / −6.54 … +6.40 mV on paths 1 / 2 / 3 (limit ±10),
+       σ 2.22 / 2.32 / 2.16 mV over 40 samples at tt (stretch row ≤ 2 mV, listed); det_core's
+       DRC, LVS and core_offset passed in the same run. The det_core sign-off of 815c0ed
+       counted 152 devices, and there the outputs' wiring spreads 1.7 fF across the paths
+       against 7.9 fF before; held
    * - R4-6
      - taps 00 and 01 were not valid at the fast corners
      - string in 26 half units, taps at 10 to 13 half units; tap_step holds each tap 100 ns
@@ -282,16 +285,22 @@ The fourth table covers the review of the drawn, modelled and flowed design.
        3.32 ns); held
    * - R4-7
      - the window under mismatch was short at slow_hot
-     - R_B 13 kΩ, L_B 13.5 nH, base network placed by the array; the threshold window note
-     - step-up 3.48–3.90 (budget 4, listed), S11 −17.6 to −12.2 dB; the window from the
-       quiet margin at fast_cold to the strike margin at slow_hot is about 23.4 mV against
-       ~42 mV that 3σ + 5 mV on each side and 15 mV of overdrive would need (threshold window
-       note, budget at every corner; listed). The mismatch crossings are rows now, 10 samples
-       each (``signoff sim`` on 63d9741, loads in common centroid): flag_delay_mc_hot votes in
-       every sample at slow_hot (2.71–3.81 ns) and fast_hot (1.88–2.42 ns); strike_raw_mc_hot
-       has one raw flag under 0.8 of VDD in 5 of 10 samples at slow_hot (listed);
-       quiet_mc_cold and quiet_raw_mc_cold at fast_cold and slow_cold are in the closing
-       CI run
+     - R_B 13 kΩ, L_B 13.5 nH, base network placed by the array; the threshold window note;
+       rows flag_delay_mc_hot and strike_raw_mc_hot (strike bench, 10 samples at slow_hot and
+       at fast_hot), quiet_mc_cold, quiet_raw_mc_cold and quiet_late_mc_cold (quiet_cold
+       bench: 500 ns of tone, one ramp for the three trip levels, then a live strike, 10
+       samples at fast_cold and at slow_cold)
+     - in the CI run of 3dd677b, on det_core extracted (capacitance only): step-up 3.49–3.90
+       over the paths (budget 4, listed), S11 −17.6 to −12.2 dB; the window from the quiet
+       margin at fast_cold to the strike margin at slow_hot is about 23.5 mV against ~42 mV
+       that 3σ + 5 mV on each side and 15 mV of overdrive would need (threshold window note,
+       budget at every corner; listed). The mismatch rows: flag_delay_mc_hot votes in every
+       sample at slow_hot (2.71–3.81 ns) and fast_hot (1.88–2.42 ns); strike_raw_mc_hot has
+       one raw flag under 0.8 of VDD in 5 of 10 samples at slow_hot (0.00139 at worst,
+       listed) and every raw flag ≥ 0.9997 at fast_hot; quiet_mc_cold stays low in all 20
+       samples (≤ 8.04e-5 of VDD); quiet_raw_mc_cold has raw1 at 0.999 of VDD in sample 5 at
+       fast_cold, where path 1's offset is +6.8 mV (listed), and ≤ 2.74e-5 in the other 19;
+       quiet_late_mc_cold ≥ 1.001 in all 20. The vote holds in every sample; open, listed
    * - R4-8
      - start-up under the tone raised every raw flag
      - bench power_on (VCC from 0 in 50 ns under the tone, IBIAS from a PMOS mirror, wake-up
