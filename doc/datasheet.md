@@ -331,17 +331,16 @@ ramp (trip_margin_mv of the bench's measurement). It is not a row of its own.
 
 The vote holds in every sample. It rises on every strike, at slow_hot within 3.81 ns, and it stays
 low under the tone in all 20 quiet samples (8.04e-5 of VCC at most), after which every live strike
-raises it. Two rows miss, and both stand on the pending list. At slow_hot one comparator stays
-under 0.8 of VCC in 5 of the 10 samples (strike_raw_mc_hot): the strike passes the nominal trip
-point there for only 1.8 ns (strike_raw_width), and a path whose offset lies on the safe side
-misses. At fast_cold raw1 is high under the tone in sample 5 (quiet_raw_mc_cold). In that draw path
-1's offset is +6.8 mV (offset bench, tt sample 5), as large as the quiet margin of 6.82 mV at
-fast_cold, and the strike map's sample decks miss in the same sample (section 4.4). Its trip
-margin reads failed because raw1 never trips on the ramp, being high already. At slow_cold the same
-sample keeps every raw flag low under the tone (2.74e-5 of VCC), but raw1, once tripped on the
-ramp, had not fallen back by the end of the ramp window (552 ns), so its trip level was not read
-either. The trip margin of sample 8 at fast_cold, 4.55 mV, is under the 5 mV that the quiet_margin
-row asks at the nominal corner.
+raises it. Two of these rows miss, and both stand on the pending list. At slow_hot one comparator
+stays under 0.8 of VCC in 5 of the 10 samples (strike_raw_mc_hot), where the strike passes the
+nominal trip point for only 1.8 ns (strike_raw_width). At fast_cold raw1 is high under the tone in
+sample 5 (quiet_raw_mc_cold). In that draw path 1's offset is +6.8 mV (offset bench, tt sample 5),
+as large as the quiet margin of 6.82 mV at fast_cold, and the strike map's sample decks miss in the
+same sample (section 4.4). The trip margin of that sample reads failed because raw1, high already,
+never trips on the ramp. At slow_cold the same sample keeps every raw flag low under the tone
+(2.74e-5 of VCC), but raw1, once tripped on the ramp, had not fallen back by the end of the ramp
+window (552 ns), so its trip level was not read either. The trip margin of sample 8 at fast_cold,
+4.55 mV, is under the 5 mV that the quiet_margin row asks at the nominal corner.
 
 ## 5. Logic
 
