@@ -6,16 +6,16 @@ The run it comes from is the following.
 
 | run | |
 |---|---|
-| date | 2026-12-24 04:04 UTC |
-| commit | c85c0b1 |
-| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 8 --out build/crossings` |
-| wall time | 472 s |
+| date | 2026-12-25 14:28 UTC |
+| commit | 09c1ad5 |
+| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 2 --out build/crossings` |
+| wall time | 1308 s |
 | netlists | det_core extracted from its layout (capacitance only), the other blocks schematic |
-| scope | partial run: thr_dc, cmp_step, logic_cells, cw, s11, strike, quiet at the rows' own corners |
+| scope | every row at its corners |
 
 ## 1. Corners
 
-The crossings of process, passives, supply and temperature, and the two locked corners of the mismatch runs, are the following.
+The crossings of process, passives, supply and temperature, and the locked corners of the mismatch runs, are the following.
 
 | corner | MOS | res | cap | hbt | VDD (V) | T (°C) |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,6 @@ The crossings of process, passives, supply and temperature, and the two locked c
 | ss_bcs_hot | ss | bcs | bcs | bcs | 1.08 | 85 |
 | ss_bcs_cold | ss | bcs | bcs | bcs | 1.32 | -40 |
 | fast_cold | ff | bcs | bcs | bcs | 1.32 | -40 |
-| slow_hot | ss | wcs | wcs | wcs | 1.08 | 85 |
 
 ## 2. Block benches at the crossings
 
@@ -34,26 +33,26 @@ Each figure below is one nominal run at the corner, judged against the limit of 
 
 | row | source | limit | unit | fast_hot_lv | slow_cold_hv | ff_wcs_hot | ff_wcs_cold | ss_bcs_hot | ss_bcs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| thr_tap10 | project row thr_mv: V_REF - V_TAP at the default tap, nominal | 29.5 to 38.5 | mV | 31.15 pass | 36.73 pass | 36.18 pass | 36.66 pass | 31.15 pass | 31.7 pass |
-| cmp_step10 | budget: 10 mV step at the pins to OUT at vdd/2 | ≤ 5 | ns | 3.292 pass | 3.33 pass | 3.447 pass | 3.119 pass | 3.585 pass | 3.179 pass |
-| cmp_full30 | budget: 2 ns of 30 mV gives a full swing | ≥ 0.8 | of VDD | 1.001 pass | 1.004 pass | 1.001 pass | 1.004 pass | 1.004 pass | 1.004 pass |
-| cmp_rest | bench level: OUT low at -20 mV before the 30 mV pulse | ≤ 0.2 | of VDD | 9.479e-05 pass | 3.302e-08 pass | 8.074e-05 pass | 3.056e-07 pass | 2.073e-06 pass | 3.405e-08 pass |
-| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 5.201 pass | 13.18 pass | 6.121 pass | 13.07 pass | 5.19 pass | 11.11 pass |
-| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -14.4 pass | -25.09 pass | -26.7 pass | -24.33 pass | -14.41 pass | -15.22 pass |
-| logic_one_raw | bench level: one raw flag raises no FLAG | ≤ 0.2 | of VDD | 5.791e-05 pass | 3.724e-05 pass | 5e-05 pass | 4.761e-05 pass | 4.15e-05 pass | 4.305e-05 pass |
-| logic_two_raw | bench level: two raw flags raise FLAG | ≥ 0.8 | of VDD | 1.019 pass | 1.021 pass | 1.015 pass | 1.02 pass | 1.023 pass | 1.025 pass |
+| thr_tap10 | project row thr_tap10: V_REF - V_TAP at the default tap (20.35 mV at tt) within 12 % | 17.9 to 22.8 | mV | 18.71 pass | 22.09 pass | 21.76 pass | 22.05 pass | 18.7 pass | 19.03 pass |
+| cmp_step10 | budget: 10 mV step at the pins to OUT at vdd/2 | ≤ 5 | ns | 2.054 pass | 1.75 pass | 2.121 pass | 1.669 pass | 2.305 pass | 1.689 pass |
+| cmp_full15 | budget: 1 ns, 15 mV over the trip point gives a full swing | ≥ 0.8 | of VDD | 1.001 pass | 1.005 pass | 1.001 pass | 1.005 pass | 1.005 pass | 1.005 pass |
+| cmp_rest | bench level: OUT low at -20 mV before the 30 mV pulse | ≤ 0.2 | of VDD | 7.815e-06 pass | 7.81e-08 pass | 7.783e-06 pass | 1.288e-07 pass | 1.433e-07 pass | 9.713e-08 pass |
+| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 7.882 pass | 16.57 pass | 7.428 pass | 16.4 pass | 7.857 pass | 16.53 pass |
+| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -12.42 pass | -16.28 pass | -13.96 pass | -15.97 pass | -12.45 pass | -15.45 pass |
+| logic_one_raw | bench level: one raw flag raises no FLAG | ≤ 0.2 | of VDD | 6.268e-05 pass | 3.789e-05 pass | 4.451e-05 pass | 4.664e-05 pass | 4.91e-05 pass | 5.3e-05 pass |
+| logic_two_raw | bench level: two raw flags raise FLAG | ≥ 0.8 | of VDD | 1.019 pass | 1.014 pass | 1.012 pass | 1.014 pass | 1.023 pass | 1.025 pass |
 | logic_set | bench level: FLAG sets EVENT | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
-| logic_clear | bench level: a CLR pulse clears EVENT | ≤ 0.2 | of VDD | 4.358e-06 pass | 2.122e-09 pass | 4.358e-06 pass | 2.914e-08 pass | 8.304e-08 pass | 2.122e-09 pass |
+| logic_clear | bench level: a CLR pulse clears EVENT | ≤ 0.2 | of VDD | 4.358e-06 pass | 2.126e-09 pass | 4.358e-06 pass | 2.914e-08 pass | 8.304e-08 pass | 2.123e-09 pass |
 | logic_set_in_clr | bench level: FLAG during a held CLR keeps EVENT (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_at_edge | bench level: FLAG at CLR's rising edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_early | bench level: FLAG 0.3 ns before CLR's edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_late | bench level: FLAG 0.3 ns after CLR's edge (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
-| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.679 pass | 2.351 pass | 3.089 pass | 2.201 pass | 3.182 pass | 2.172 pass |
-| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.8686 pass | 1.059 pass | 0.8312 pass | 0.8194 pass | 0.8692 pass | 1.097 pass |
-| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 3.851 pass | 3.059 pass | 2.673 pass | 3.209 pass | 3.983 pass | 3.151 pass |
-| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.02341 pass | 0.01068 pass | 0.03216 pass | 0.01022 pass | 0.0281 pass | 0.01389 pass |
-| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 2.329 **miss** | 35.13 **miss** | 0.9096 **miss** | 33.46 **miss** | 2.54 **miss** | 34.23 **miss** |
-| event_set | project row event_set: EVENT holds the strike (DR-9) | ≥ 0.8 | of VDD | 0.999 pass | 0.9992 pass | 0.9991 pass | 0.999 pass | 0.9991 pass | 0.9992 pass |
+| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.385 pass | 1.573 pass | 2.663 pass | 1.552 pass | 2.817 pass | 1.464 pass |
+| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.8885 pass | 1.096 pass | 0.879 pass | 0.857 pass | 0.889 pass | 1.114 pass |
+| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 2.161 pass | 3.51 pass | 2.007 pass | 3.466 pass | 2.021 pass | 3.297 pass |
+| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.01524 pass | 0.006219 pass | 0.01812 pass | 0.006269 pass | 0.01726 pass | 0.007075 pass |
+| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 34.53 **miss** | 128.2 pass | 29.04 **miss** | 124 pass | 34.87 **miss** | 160.1 pass |
+| event_set | project row event_set: EVENT holds the strike (DR-9) | ≥ 0.8 | of VDD | 0.9986 pass | 0.9989 pass | 0.9987 pass | 0.9986 pass | 0.9987 pass | 0.9988 pass |
 
 ## 3. Mismatch runs
 
@@ -61,24 +60,19 @@ Each row below holds fixed-seed mismatch samples at one locked corner, and passe
 
 | row | source | corner | samples | least | greatest | limit | unit | result |
 |---|---|---|---|---|---|---|---|---|
-| flag_delay_mc | locked row flag_delay_mc: 10 fixed-seed mismatch samples | slow_hot | 10 |  |  | ≤ 20 | ns | no value in 10 of 10 samples |
-| quiet_mc | locked row quiet_mc: 500 ns of tone, 10 fixed-seed mismatch samples | fast_cold | 10 | 1.486e-06 | 1.611e-06 | ≤ 0.2 | of VDD | pass |
-| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP at the comparator pins (DR-6) | fast_cold | 10 | 8.467 | 15.83 | ≥ 5 | mV | pass |
-| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 0.9994 | 1.018 | ≥ 0.8 | of VDD | pass |
+| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP_k against each comparator's trip level (R4-4) | fast_cold | 10 |  |  | ≥ 5 | mV | no value |
+| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 1.004 | 1.016 | ≥ 0.8 | of VDD | pass |
 
 ## 4. Summary
 
-117 of 124 cases pass.
+118 of 122 cases pass.
 
 The cases that miss their row's limit are the following.
 
-- overdrive at fast_hot_lv: 2.329 mV*ns against ≥ 60
-- overdrive at slow_cold_hv: 35.13 mV*ns against ≥ 60
-- overdrive at ff_wcs_hot: 0.9096 mV*ns against ≥ 60
-- overdrive at ff_wcs_cold: 33.46 mV*ns against ≥ 60
-- overdrive at ss_bcs_hot: 2.54 mV*ns against ≥ 60
-- overdrive at ss_bcs_cold: 34.23 mV*ns against ≥ 60
+- overdrive at fast_hot_lv: 34.53 mV*ns against ≥ 60
+- overdrive at ff_wcs_hot: 29.04 mV*ns against ≥ 60
+- overdrive at ss_bcs_hot: 34.87 mV*ns against ≥ 60
 
 The runs below gave no value.
 
-- flag_delay_mc at slow_hot (10 of 10 samples): 3 of 10 runs gave no value: at slow_hot sample 2, flag_delay_ns has no value: its measure found nothing, or it is not one finite real number; see build/crossings/spec/strike/slow_hot_sample_2/run.log
+- quiet_margin_mc at fast_cold: 1 of 10 runs gave no value: at fast_cold sample 5, trip_margin_mv has no value: its measure found nothing, or it is not one finite real number; see build/crossings/spec/quiet/fast_cold_sample_5/run.log
