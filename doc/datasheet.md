@@ -569,12 +569,16 @@ The following points are not verified, or are verified only in part.
   slow_hot and fast_hot, 10 of the quiet tone at fast_cold and slow_cold (section 4.8), and the
   strike map's sample decks at fast_cold. The run of section 4 is the first CI run that carries the
   mismatch rows at the deciding corners. Every other row runs at its corners without mismatch.
-- The corner crossings run only outside CI (`make crossings`, doc/crossings.md). They are the
-  block benches thr_dc, cmp_step and logic_cells and the whole-circuit cw, s11 and strike benches
-  at six crossings of process, passives, supply and temperature, each run once without
-  mismatch, and the quiet bench with 10 mismatch samples at fast_cold for the trip margin and the
-  live strike after the tone (quiet_margin_mc and quiet_late_mc). The whole-circuit benches other
-  than cw, s11, strike and quiet do not run at the crossings.
+- The corner crossings run only outside CI (`make crossings`, doc/crossings.md). They are the block
+  benches thr_dc, cmp_step and logic_cells and the whole-circuit cw, s11 and strike benches at six
+  crossings of process, passives, supply and temperature, each run once without mismatch, and the
+  quiet bench with 10 mismatch samples at fast_cold for the trip margin and the live strike after
+  the tone (quiet_margin_mc and quiet_late_mc). The whole-circuit benches other than cw, s11,
+  strike and quiet do not run at the crossings. In their last run (doc/crossings.md,
+  `make crossings` on commit 09c1ad5, 2026-12-25, det_core extracted for capacitance only) every
+  row holds at the six crossings except the overdrive budget at fast_hot_lv, ff_wcs_hot and
+  ss_bcs_hot (29.0 to 34.9 mV·ns against 60 mV·ns). quiet_margin_mc gave no value in sample 5 at
+  fast_cold, where raw1 is high under the tone, and its sample 8 leaves 4.50 mV against 5 mV.
 - Rows not met in the run of section 4, which stand on the pending list:
   - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 2.41 at worst
     against ≤ 0.25.
