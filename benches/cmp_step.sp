@@ -131,9 +131,7 @@ reset
 * ---- events
 * reset drops the save list, so it is given again
 save v(vcc) v(o1) v(o2) v(o3) v(n1) v(p1) v(vbn) v(icmp) v(xc1.t) i(vdd) i(vss1) i(vsb)
-+ i(vicmp) @n.xc1.xmt.nsg13_lv_nmos[ids] @n.xc1.xm8.nsg13_lv_nmos[ids]
-+ @n.xc1.xms1.nsg13_lv_nmos[ids] @ih1[current] @ih2[current] @ih3[current] @ih4[current]
-+ @ih5[current] @ih6[current]
++ i(vicmp) @ih1[current] @ih2[current] @ih3[current] @ih4[current] @ih5[current] @ih6[current]
 tran 20p 1120n
 let vd = v(vcc)[0]
 let ovd = v(p1) - v(n1)
@@ -146,10 +144,6 @@ meas tran icq avg i(vicmp) from=40n to=58n
 meas tran vbnq avg v(vbn) from=40n to=58n
 meas tran vicq avg v(icmp) from=40n to=58n
 meas tran vtq avg v(xc1.t) from=40n to=58n
-* tail, X sink and one follower sink of comparator 1 (schematic device currents), OUT low
-meas tran itq avg @n.xc1.xmt.nsg13_lv_nmos[ids] from=40n to=58n
-meas tran imq avg @n.xc1.xm8.nsg13_lv_nmos[ids] from=40n to=58n
-meas tran ifq avg @n.xc1.xms1.nsg13_lv_nmos[ids] from=40n to=58n
 * 10 mV step, from the pin crossing the trip point to OUT at vdd/2, and back
 meas tran tin when ovd=vtrip rise=1 from=59n
 meas tran tout when v(o1)=vd/2 rise=1 from=59n
@@ -198,14 +192,11 @@ let idd_ua = -iddq*1e6
 let icmp1_ua = ilo*1e6
 let ibias_ua = ibq*1e6
 let ipercmp_ua = (ilo + ibq/3)*1e6
-let itail_ua = itq*1e6
-let isink_ua = imq*1e6
-let ifollow_ua = ifq*1e6
 let icmp_ua = icq*1e6
 let vbn_v = vbnq
 let vicmp_v = vicq
 let vtail_v = vtq
-print idd_ua icmp1_ua ibias_ua ipercmp_ua itail_ua isink_ua ifollow_ua icmp_ua
+print idd_ua icmp1_ua ibias_ua ipercmp_ua icmp_ua
 print vbn_v vicmp_v vtail_v
 let t10_ns = (tout - tin)*1e9
 let t10f_ns = (toutf - tinf)*1e9

@@ -26,19 +26,19 @@ XDUT VCC 0 ICMP VBN cmp_bias
 * ---- VBN gates of comparators 1-3
 * tail and follower sinks in saturation, drains on VCC; the rest-state switch against its
 * keeper, which holds it in triode near 0 V as in the comparator
-XT1  VCC VBN 0 0 sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=12.08e-6
-XSA1 VCC VBN 0 0 sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
-XSB1 VCC VBN 0 0 sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+XT1  VCC VBN 0 0 sg13_lv_nmos w=36u l=1u ng=18 ad=8.64e-12 as=9.04e-12 pd=8.64e-6 ps=13.04e-6
+XSA1 VCC VBN 0 0 sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
+XSB1 VCC VBN 0 0 sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
 XU1  U1  VBN 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
 XK1  U1  0 VCC VCC sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
-XT2  VCC VBN 0 0 sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=12.08e-6
-XSA2 VCC VBN 0 0 sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
-XSB2 VCC VBN 0 0 sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+XT2  VCC VBN 0 0 sg13_lv_nmos w=36u l=1u ng=18 ad=8.64e-12 as=9.04e-12 pd=8.64e-6 ps=13.04e-6
+XSA2 VCC VBN 0 0 sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
+XSB2 VCC VBN 0 0 sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
 XU2  U2  VBN 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
 XK2  U2  0 VCC VCC sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
-XT3  VCC VBN 0 0 sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=12.08e-6
-XSA3 VCC VBN 0 0 sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
-XSB3 VCC VBN 0 0 sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+XT3  VCC VBN 0 0 sg13_lv_nmos w=36u l=1u ng=18 ad=8.64e-12 as=9.04e-12 pd=8.64e-6 ps=13.04e-6
+XSA3 VCC VBN 0 0 sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
+XSB3 VCC VBN 0 0 sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
 XU3  U3  VBN 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
 XK3  U3  0 VCC VCC sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05e-12 as=0.05e-12 pd=0.9e-6 ps=0.9e-6
 

@@ -15,8 +15,10 @@
 XM1 D1 INP T VSS sg13_lv_nmos w=58u l=0.7u ng=20 ad=11.02e-12 as=19.72e-12 pd=7.6e-6 ps=71.6e-6
 XM2 D2 INN T VSS sg13_lv_nmos w=58u l=0.7u ng=20 ad=11.02e-12 as=19.72e-12 pd=7.6e-6 ps=71.6e-6
 
-* ---- tail, 16 units of the bias diode, ~80 uA
-XMT T VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e-6 ps=12.08e-6
+* ---- tail, 18 units of the bias diode, ~90 uA
+* 16 units lost the 1 ns pulse at slow_hot once the wiring was drawn; 20 let a 1.1x VBN surge
+* trip tied inputs
+XMT T VBN VSS VSS sg13_lv_nmos w=36u l=1u ng=18 ad=8.64e-12 as=9.04e-12 pd=8.64e-6 ps=13.04e-6
 
 * ---- PMOS loads, level-shifted
 * The pair's drains sit ~0.35 V under VCC, so NMOS followers drive the load gates (G1, G2) one
@@ -25,9 +27,9 @@ XMT T VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 ad=7.68e-12 as=8.08e-12 pd=7.68e
 * it near 0.2 mV, and a longer follower loses the 1 ns pulse at slow_hot.
 XS1  VCC D1 G1 VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
 XS2  VCC D2 G2 VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
-* follower sinks, 4 units, ~20 uA: less current loses the 1 ns pulse at slow_hot
-XMS1 G1 VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
-XMS2 G2 VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.92e-12 as=2.32e-12 pd=1.92e-6 ps=6.32e-6
+* follower sinks, 8 units, ~40 uA: they charge G1 and G2, the slow nodes of the drawn comparator
+XMS1 G1 VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
+XMS2 G2 VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=8 ad=3.84e-12 as=4.24e-12 pd=3.84e-6 ps=8.24e-6
 * 1 um / 0.6 um fingers at V_ov ~0.3 V: low g_m/I_D for matching, small gates for speed
 XM3  D1 G1 VCC VCC sg13_lv_pmos w=5u l=0.6u ng=5 ad=1.3e-12 as=1.3e-12 pd=3.6e-6 ps=3.6e-6
 XM4  D2 G2 VCC VCC sg13_lv_pmos w=5u l=0.6u ng=5 ad=1.3e-12 as=1.3e-12 pd=3.6e-6 ps=3.6e-6

@@ -10,12 +10,12 @@
 set unit(A)   {nmos 2.9  0.7  2  INP {T D1 T}}
 set unit(B)   {nmos 2.9  0.7  2  INN {T D2 T}}
 set unit(ND)  {nmos 2.9  0.7  2  VSS {VSS VSS VSS}}
-set unit(MT)  {nmos 2    1    8  VBN {VSS T VSS T VSS T VSS T VSS}}
+set unit(MT)  {nmos 2    1    9  VBN {VSS T VSS T VSS T VSS T VSS T}}
 set unit(MU1) {nmos 2    1    1  VBN {U VSS}}
 set unit(S1)  {nmos 2    1    4  D1  {G1 VCC G1 VCC G1}}
 set unit(S2)  {nmos 2    1    4  D2  {G2 VCC G2 VCC G2}}
-set unit(K1)  {nmos 2    1    4  VBN {VSS G1 VSS G1 VSS}}
-set unit(K2)  {nmos 2    1    4  VBN {VSS G2 VSS G2 VSS}}
+set unit(K1)  {nmos 2    1    8  VBN {VSS G1 VSS G1 VSS G1 VSS G1 VSS}}
+set unit(K2)  {nmos 2    1    8  VBN {VSS G2 VSS G2 VSS G2 VSS G2 VSS}}
 set unit(M7)  {nmos 2    1.5  3  Y   {VSS Y VSS Y}}
 set unit(M8)  {nmos 2    1.5  3  Y   {VSS X VSS X}}
 set unit(M10) {nmos 0.8  0.3  1  X   {VSS Z}}

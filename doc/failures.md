@@ -790,7 +790,7 @@ its PMOS row across one channel, with M10, M11 and M12 turned, so that X needs o
 two. The extraction of f8f7f2e carries 7.0 fF on X, 5.9 fF on Z, 22 and 23 fF on D1 and D2, and
 13 and 19 fF on G1 and G2.
 
-**The 1 ns pulse at slow_hot with the comparator extracted (open).** `signoff sim` of cmp_step
+**The 1 ns pulse at slow_hot with the comparator extracted.** `signoff sim` of cmp_step
 at the five corners on a scratch configuration that lists the drawn comparator (extracted,
 d1ad197) and cmp_bias's schematic (2026-12-25; cmp_step without its three device-current probes,
 which need the schematic's device names) gave a 10 mV step delay of 2.11 / 2.04 / 2.16 / 2.60 /
@@ -800,8 +800,13 @@ the other four corners. The schematic of ae9b005, with 5 fF estimated on each ne
 2.39 ns at tt and slow_hot and passed the pulse. Cause: D1 and D2, G1 and G2, Y and T carry
 about 3 to 7 times the estimates, and at slow_hot each fF on X still costs ~40 ps. Scratch runs
 of cmp_step's first 205 ns at slow_hot saved ~0.3 ns with X's wiring taken out of the extracted
-netlist and ~0.25 ns with Z's. Not repaired in this cut: the comparator's bias or a hand-drawn
-output stage is the lead's choice.
+netlist and ~0.25 ns with Z's. The slow nodes are G1 and G2, which the
+follower sinks charge. Attempts, each drawn, DRC and LVS clean, and `signoff sim` of cmp_step at
+slow_hot with every drawn block extracted (uncommitted layouts, 2026-12-25): follower sinks of
+6 units gave 0.54 of VDD, 8 units 0.64; 8 units with a tail of 20 units 1.00, but a 1.1x VBN
+surge then tripped tied inputs (cmp_surge 0.92 of VDD); 8 units with a tail of 18 units 0.96,
+the surge row met (7.5e-4), the 10 mV step in 2.41 ns and the trip point 6.05 mV. Fix: the last,
+~50 uA more a comparator; at fast_cold the same run gives 1.00, 1.59 ns and 5.36 mV.
 
 **DRC on the smallest devices.** The first builds failed M1.d (Metal1 area) at the via pads of
 the 0.15 µm and 0.3 µm devices, M1.b at MU2, whose generator drew its gate contact along the
