@@ -813,3 +813,18 @@ the 0.15 µm and 0.3 µm devices, M1.b at MU2, whose generator drew its gate con
 whole 10 µm gate 0.145 µm from the strips, and V2.b where stubs of one net from the two facing
 rows land 0.375 µm apart. Fix: the via pads reach away from the gate by 0.15 µm, MU2's gate
 contact covers 20 % of the gate, and such stubs are joined on the track under one via.
+
+## Drawn blocks in the whole-circuit benches
+
+**Extracted, the comparator, string and bias made every whole-circuit run 2.5-3 times slower.**
+With all four drawn blocks extracted (capacitance only), the strike bench at slow_hot took 97 s
+alone against ~35 s with the comparator, string and bias as schematics, and a quiet_cold run
+~320 s against ~150 s (`signoff sim` on d0bf088, 2026-12-25), which puts CI near 110 min against
+60. Cause: Magic extracts each finger as its own device, so the drawn comparator holds 136 MOS
+against the schematic's 26 (its input pair alone 48, dummies included), and cmp_bias 59 against
+13; PSP's load dominates the run time. The same runs also showed the drawn blocks' effect: the
+strike at slow_hot gave raw flags of 1.68 ns (1.80 ns on the schematics) and, over 10 samples,
+no vote in samples 7 and 9, where two comparators missed (the samples draw other values, since
+the extracted netlists hold other devices). Not repaired: lerset.toml simulates the three as
+schematics, listed as drawn_blocks_in_benches. Next: the comparator and bias drawn with fewer,
+wider fingers, and the slow_hot strike margin (budget_overdrive).
