@@ -530,23 +530,122 @@ slow_hot (section 4.5).
 
 ## 10. Layout
 
-det_core is drawn by one Magic script (layout/det_core.tcl) and measures 848 × 264 µm. Its HBT array
-of 17 × 9 sites places the three output paths, the reference, QB and the ICMP sink in mirrored
-column pairs about the array's centre, with the outer ring of sites as dummies and each cell's p+
-ring contacted to VSS. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares (8, 4 and 8). The
-base resistors and C_S sit first in the row under the array, so that the base nets' wiring, which
-loads X through C_S, stays short. The collector loads are in common centroid (design review R4-5):
-each output's R_C and C_C are two halves in parallel and the reference's four, in one row of
-capacitors with a row of resistors under it, ordered D 3 2 1 R R | R R 1 2 3 D and mirrored about
-one centre, with an end dummy on V_L at each end, so every output's load shares the reference's
-centroid (commit 815c0ed; its det_core sign-off passed DRC and LVS, 152 devices). DRC, LVS and the
-drawn core's own offset row are judged by its own configuration (signoff/det_core.toml), which the
-CI run of section 4 runs beside the whole circuit's. In that run DRC, LVS and core_offset (40
-samples at tt, mean ± 3σ within ±10 mV) passed; the records kept from that run hold no core_offset
-figure. In the CI run of df3068d, before the loads went into common centroid, core_offset was −6.39
-to +5.95 mV.
+Four analog blocks are drawn: det_core, the comparator, thr_string and cmp_bias. Each is a Magic
+script (layout/BLOCK.tcl) that places kit devices and writes build/layout/BLOCK.gds (`make
+layout`). Each has its own sign-off configuration (signoff/BLOCK.toml), which runs the kit's DRC,
+LVS against the block's schematic, the extraction (capacitance only) and one bench on the
+extracted block alone. Each configuration also plants one layout fault
+(tests/faults/, applied to a copy), which LVS must refuse. `make rules` measures LU.b and the
+wide-line spacing on every GDS. `.ci/run` runs the four configurations before the whole
+circuit's, and the figures of this section come from the CI run of 636fd73 (2026-12-25) unless a
+sentence names another run.
+
+The drawn blocks and their own sign-off are listed below.
+
+| block | script | configuration | size | rows on the extracted block | planted fault |
+|---|---|---|---|---|---|
+| det_core | layout/det_core.tcl | signoff/det_core.toml | 848 × 264 µm | core_offset | one HBT column of path 1 given to path 2 |
+| comparator | layout/comparator.tcl | signoff/comparator.toml | 36.6 × 71.2 µm | cmp_trip_tied | one source strip of the follower XS2 on G1 |
+| thr_string | layout/thr_string.tcl | signoff/thr_string.toml | 263.1 × 95.0 µm | thr_tap_default1..3 | the NMOS of each H12 mux gate on S0 in place of S0B |
+| cmp_bias | layout/cmp_bias.tcl | signoff/cmp_bias.toml | 142.4 × 91.2 µm | vbn_current, vbn_settle | one mirror drain of XMP1 given to XMP0 |
+
+In that run every block passed DRC and LVS and met its rows, LVS refused each
+planted fault, and `make rules` passed on every GDS. The whole-circuit benches simulate only
+det_core extracted (section 11).
+
+### 10.1 det_core
+
+det_core's HBT array of 17 × 9 sites places the three output paths, the reference, QB and the
+ICMP sink in mirrored column pairs about the array's centre, with the outer ring of sites as
+dummies and each cell's p+ ring contacted to VSS. C_VL, C_BB and C_ST are unit arrays of 70 µm
+MIM squares (8, 4 and 8). The base resistors and C_S sit first in the row under the array, so
+that the base nets' wiring, which loads X through C_S, stays short. The collector loads are in
+common centroid (design review R4-5). Each output's R_C and C_C are two halves in parallel and
+the reference's four, in one row of capacitors with a row of resistors under it, ordered
+D 3 2 1 R R | R R 1 2 3 D and mirrored about one centre, with an end dummy on V_L at each end, so
+every output's load shares the reference's centroid (commit 815c0ed, whose det_core sign-off
+passed DRC and LVS with 152 devices).
+
+The core_offset bench runs the extracted core alone at zero power, and the row core_offset holds
+V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at tt. In the CI run of df3068d,
+before the loads went into common centroid, it was −6.39 to +5.95 mV.
 
 ![det_core layout](det_core_layout.png)
+
+### 10.2 Comparator
+
+The comparator is drawn in seven rows of kit devices, with channels of Metal3 tracks between the
+rows and Metal4 spines that join each net's tracks across them. The input pair takes the two
+middle rows as ten two-finger units a side (2.9 µm / 0.7 µm fingers), ordered ABAB over BABA so
+that both halves share one centroid, with a dummy unit on VSS at each end of both rows. Every
+other device is drawn whole beside its match: the followers S1 and S2 between the follower sinks,
+the loads M3 and M4, the mirrors M5 and M6, and M7 and M8. The tail is two units of 9 fingers in
+the bottom row. Each NMOS row has a p+ tie to VSS along it, and each PMOS row an n+ tie to VCC in
+its well. Complementary nets (D1 and D2, G1 and G2) never run on neighbouring tracks, and neither
+do X and Z or Z and OUT. The output stage's NMOS row is flipped to face its PMOS row across one
+channel, so that X takes one track and Z two, because those two nodes set the comparator's speed
+(design failures note, comparator layout).
+
+The cmp_trip bench holds the extracted comparator alone at VCC − 0.2 V with its inputs tied, on a
+stand-in for cmp_bias's NMOS diode at 20 µA, and sweeps V(INP) − V(INN) away from 0 until OUT
+crosses VCC/2. A sample that trips on the wrong side gives a negative trip point. The row
+cmp_trip_tied holds the mean ± 3σ of 40 samples within 0 to 11 mV at each of the five corners. It
+was met at every corner, and its lowest end, 2.24 mV, is at fast_cold.
+
+The picture shows the layout of commit d1ad197, in which the follower sinks had 4 fingers and the
+tail 16 (section 4.7).
+
+![comparator layout](comparator_layout.png)
+
+### 10.3 thr_string
+
+thr_string holds three lanes, one for each comparator, each a translated copy of the first, and
+the string column on their right. A lane holds C_T (63.2 µm MIM) with its four isolation
+resistors beside it, and under it C_R, R_R, the mux and the select buffers (kit inverters,
+sg13g2_inv_1). C_R hangs under C_T, and their bottom plates are one Metal5 plate, the replica
+node VR_k. The string's 26 units (rppd, 24 µm wide) are stacked at a 2 µm pitch with a dummy at
+each end, shorted to VREF and to SBOT, and each tap is the plate that two neighbouring units
+share. C_SB sits under the string, and the dummy comparator input on VREF beside its top. The tap
+bus runs over the lanes on Metal4 and starts over the first C_T, so that every C_T has the bus
+alike above it. The channel of supply, V_L and select tracks runs under the lanes, so that no
+select line comes near a tap. Each mux's PMOS well is tied to VCC, and its NMOS have a substrate
+tie beside them.
+
+The thr_tap bench feeds the extracted string alone from thr_dc's stand-ins, which are the whole
+140 µA through a mirror of 28 to 28 npn13G2 units and V_L at VCC − 0.11 V behind a copy of the
+reference's R_C and C_C. With TH1:0 = 10, the rows thr_tap_default1..3 hold V_REF − V_TAPk,
+mean ± 3σ of 40 samples at tt, within 17.9 to 22.8 mV, the window of thr_tap10 (20.35 mV within
+12 %). Each tap gave a mean of 20.46 mV and σ of 0.52 mV, so 18.90 to 22.02 mV. The three taps
+read one string through their own muxes and differ by under 1 µV, and most of σ is the stand-in
+mirror's (design failures note, thr_string layout).
+
+![thr_string layout](thr_string_layout.png)
+
+### 10.4 cmp_bias
+
+The two VBN holds (70 µm MIM) sit at the bottom of cmp_bias with their bottom plates abutted. The
+NMOS row lies above them on its VSS rail, then a Metal3 channel and the PMOS row under its VCC
+rail, and the sense's filter (XRF, 192 µm of rppd in four bars, and XCF) is placed on the right.
+The PMOS mirror XMP0 : XMP1 is 16 fingers of 2 µm / 1 µm in one diffusion, with its drains
+ordered A B B A A B B A (A for XMP0, B for XMP1), so that both share one centroid. XMPB is split
+into halves of 12 fingers, one each side of the mirror in the same diffusion, so that the mirror
+has matching neighbours on both sides, and an end dummy closes the diffusion at each end. The
+NMOS diode XMN0 and the sense XMNS are drawn as 4 and 3 single fingers, ordered D A B A B A B A D
+with dummies on VSS at the ends, so that both centroids fall on the middle unit. The n-well is
+tied along the VCC rail, and a p+ tie under the VSS rail runs the block's whole width, which
+keeps every N+ area within about 3 µm of it (LU.b asks 20 µm).
+
+The cmp_vbn bench runs the extracted bias alone on an ICMP sink of four npn13G2 units at 20 µA,
+as in det_core, under the VBN gates of three comparators (tail, follower sinks and rest-state
+switch, sized as in ip/comparator.spice), with the supply ramped from 0 in 50 ns. The row
+vbn_current holds the settled NMOS diode current within 18 to 22 µA (10 % of the sink). The row
+vbn_settle asks that VBN come within 2 % of its final value by 2300 ns after VCC valid, the
+stated wake-up, in which power_on_wake counts it. The current was 20.02 to 20.72 µA over the five
+corners, and VBN settled in 30 to 102 ns.
+
+![cmp_bias layout](cmp_bias_layout.png)
+
+### 10.5 Logic
 
 The logic's block from the flow measures 99.4 × 99.1 µm (a 64 µm core).
 
