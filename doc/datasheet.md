@@ -653,12 +653,24 @@ The logic's block from the flow measures 99.4 × 99.1 µm (a 64 µm core).
 
 The following points are not verified, or are verified only in part.
 
-- Only det_core is laid out. The coil, string, comparators, bias and logic are simulated as
-  schematics with estimated wire loads, and the logic as the flow's routed netlist with its own
-  extracted net capacitances. No layout of the whole IP exists, and DRC and LVS run on det_core
-  alone (section 10).
-- det_core is extracted for capacitance only. Wiring resistance is not extracted, and Magic extracts
-  no inductance.
+- det_core, the comparator, thr_string and cmp_bias are drawn, and each passes DRC, LVS and its
+  own rows alone (section 10). No layout of the whole IP exists, so DRC and LVS of the whole and
+  the wiring between the blocks are not checked.
+- The whole-circuit benches (signoff/lerset.toml) simulate det_core extracted from its layout, the
+  comparator, thr_string and cmp_bias as schematics without wire loads, the base coil as its
+  lumped model, and the logic as the flow's routed netlist with its own extracted net
+  capacitances. The estimated wire loads left those three schematics when the blocks were drawn,
+  so that LVS compares the layout with the devices alone. The three blocks are not extracted in
+  these benches because Magic extracts each finger as its own device (136 MOS in a comparator
+  against the schematic's 26, and 59 in cmp_bias against 13), which made every whole-circuit run
+  2.5 to 3 times slower (the strike bench at slow_hot took 97 s against about 35 s) and would put
+  CI near 110 min. With all four drawn blocks extracted, the strike at slow_hot gave a narrowest
+  raw flag of 1.68 ns against 1.80 ns on the schematics, and over 10 samples the vote did not
+  rise in samples 7 and 9 (`signoff sim` on d0bf088, 2026-12-25). Those samples draw other values
+  than on the schematics, since the extracted netlists hold other devices. The item stands on
+  the pending list (drawn_blocks_in_benches).
+- The drawn blocks are extracted for capacitance only. Wiring resistance is not extracted, and Magic
+  extracts no inductance.
 - The base coil is a lumped model (13.5 nH, Q = 10), because the kit has no inductor model for
   ngspice.
 - Noise is an estimate from .noise at the quiescent point. ngspice has no periodic noise analysis
