@@ -85,14 +85,16 @@ All figures in this section come from one run, `signoff run signoff/lerset.toml`
 3dd677b (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), except the corners at which
 phase_delay and vtap_min no longer run (section 4.2). In that run det_core is extracted from its
 layout (capacitance only), the logic is the flow's routed netlist in kit cells, and the coil,
-string, comparators and bias are schematics with estimated wire loads. Every bench runs ngspice's
-trapezoidal rule at a 20 ps step with reltol 1e-4 and trtol 20. The whole-circuit benches solve
-with KLU, except the strike, quiet, quiet_cold and offset benches, which solve with sparse because
-KLU found no operating point in single mismatch samples. The noise and comparator benches also
-solve with sparse. Flags are given as the peak of the pin voltage over VCC, so a flag rises at 0.8
-or more and stays low at 0.2 or less. Rows with samples use fixed-seed mismatch at tt, except the
-mismatch rows at the deciding corners (section 4.8) and the strike map's sample decks, which run
-at fast_cold. Figures in bold miss their limit and stand on the project's pending list.
+string, comparators and bias are schematics with estimated wire loads. Since that run the
+comparator's tail and follower sinks have grown (section 4.7), and the whole-circuit benches
+simulate the comparator, string and bias as schematics without wire loads (section 11). Every bench
+runs ngspice's trapezoidal rule at a 20 ps step with reltol 1e-4 and trtol 20. The whole-circuit
+benches solve with KLU, except the strike, quiet, quiet_cold and offset benches, which solve with
+sparse because KLU found no operating point in single mismatch samples. The noise and comparator
+benches also solve with sparse. Flags are given as the peak of the pin voltage over VCC, so a flag
+rises at 0.8 or more and stays low at 0.2 or less. Rows with samples use fixed-seed mismatch at tt,
+except the mismatch rows at the deciding corners (section 4.8) and the strike map's sample decks,
+which run at fast_cold. Figures in bold miss their limit and stand on the project's pending list.
 
 ### 4.1 Binding characteristics
 
@@ -260,6 +262,33 @@ CLR.
 
 The comparator's block benches run three comparators on one cmp_bias, fed from four npn13G2 units at
 20 µA as in det_core.
+
+The comparator's tail is 18 units of the bias diode (~90 µA) and each follower sink 8 units
+(~40 µA), against 16 and 4 units in the design that the run of this section measured. Each
+comparator draws about 50 µA more than before, 150 µA for the three. The sizes were raised for
+the 1 ns pulse at slow_hot (cmp_pulse) once the comparator was drawn. Extracted, its wiring loads
+D1 and D2, G1 and G2, Y and T with 3 to 7 times the estimates that the schematic carried, and G1
+and G2, which the follower sinks charge, are its slow nodes. The drawn comparator of commit
+d1ad197, extracted in cmp_step with cmp_bias as a schematic, raised OUT to 0.29 of VCC on the
+pulse at slow_hot. The attempts below were each drawn, DRC and LVS clean, and run as `signoff
+sim` of cmp_step at slow_hot with every drawn block extracted (uncommitted layouts, 2026-12-25).
+
+| follower sinks | tail | 1 ns pulse, OUT (cmp_pulse, ≥ 0.8) | 1.1 × VBN surge, tied inputs, OUT (cmp_surge, ≤ 0.2) |
+|---|---|---|---|
+| 6 units | 16 units | 0.54 |  |
+| 8 units | 16 units | 0.64 |  |
+| 8 units | 20 units | 1.00 | 0.92 |
+| 8 units (kept) | 18 units (kept) | 0.96 | 7.5e-4 |
+
+With the sizes kept, the same run gave a 10 mV step delay of 2.41 ns and a trip point of 6.05 mV
+at slow_hot, and at fast_cold a pulse of 1.00 of VCC, 1.59 ns and 5.36 mV. The drawn comparator's
+own row, cmp_trip_tied on its extracted netlist at the five corners, is given in section 10.2, and
+the bias's rows vbn_current and vbn_settle, under three comparators' VBN gates at these sizes, in
+section 10.4.
+
+The table below comes from the run of this section, on the earlier comparator (tail 16 units,
+follower sinks 4) as a schematic with estimated wire loads. The whole-circuit configuration now
+runs these benches on the comparator's schematic without wire loads (section 11).
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
