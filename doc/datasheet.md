@@ -13,7 +13,8 @@ Its critical charge is stated in section 4.5.
 
 ## 1. Block diagram
 
-The signal chain is drawn below. Only det_core is laid out. The other blocks are schematics.
+The signal chain is drawn below. det_core, the comparator, thr_string and cmp_bias are drawn
+(section 10), the base coil is a lumped model off the core, and the logic comes from the flow.
 
 ```
  RF_IN ─50Ω─ base_coil ── X ─┬─ C_S1 ─ B1 ─[14 × npn13G2]─ OUT1 ─┐  OUTk and VREF hang from V_L
@@ -35,9 +36,9 @@ The blocks and their files are listed in the next table.
 |---|---|---|
 | base_coil | ip/base_coil.spice | off-core base coil, lumped (13.5 nH, Q = 10 at 2.2 GHz), 30 fF of substrate capacitance at each end |
 | det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units) on IBIAS with C_BB (29.6 pF), base feed star BB (R_S ≈ 2.2 kΩ, C_ST 58.8 pF to VSS), three output paths of 14 npn13G2 units (R_B ≈ 13 kΩ, C_S 1.1 pF, R_C 1.07 kΩ ‖ C_C 0.40 pF), reference path of 28 units (R_C/2 ‖ 2·C_C, no other capacitor on VREF), shared load R_L ≈ 0.31 kΩ with C_VL (59 pF) to VCC, ICMP sink (4 units) |
-| thr_string | ip/thr_string.spice | 26 rppd half units of ~12 Ω (~1.6 mV each) with C_SB (2 pF) across them, a dummy comparator input on VREF, and for each comparator its own select buffers, four isolation resistors (~25 kΩ), a two-level transmission-gate mux and C_T (6 pF) to its replica node VR_k |
-| cmp_bias | ip/cmp_bias.spice | 1:1 PMOS mirror of ICMP (~20 µA) into the NMOS diode VBN, VBN hold (2 × 7.3 pF), start-up boost that charges the hold while VBN is low |
-| comparator | ip/comparator.spice | sg13_lv NMOS pair (58 µm / 0.7 µm a side) with level-shifted PMOS loads, 9 : 10 mirrors that set a trip point of +4 to +7 mV, CMOS output stage, a sense node that holds OUT low while unbiased, no hysteresis |
+| thr_string | ip/thr_string.spice, layout/thr_string.tcl | 26 rppd half units of ~12 Ω (~1.6 mV each) with C_SB (2 pF) across them, a dummy comparator input on VREF, and for each comparator its own select buffers, four isolation resistors (~25 kΩ), a two-level transmission-gate mux and C_T (6 pF) to its replica node VR_k |
+| cmp_bias | ip/cmp_bias.spice, layout/cmp_bias.tcl | 1:1 PMOS mirror of ICMP (~20 µA) into the NMOS diode VBN, VBN hold (2 × 7.3 pF), start-up boost that charges the hold while VBN is low |
+| comparator | ip/comparator.spice, layout/comparator.tcl | sg13_lv NMOS pair (58 µm / 0.7 µm a side) on a tail of 18 bias units (~90 µA), level-shifted PMOS loads through followers with sinks of 8 units, 9 : 10 mirrors that set a trip point of +4 to +7 mV, CMOS output stage, a sense node that holds OUT low while unbiased, no hysteresis |
 | lerset_logic | rtl/lerset_logic.sv | vote and sticky latch, simulated in the benches as the flow's routed netlist in kit cells |
 | lerset_top | ip/lerset_top.spice | the whole IP |
 
