@@ -29,7 +29,10 @@ signoff/lerset.toml` in the CI run of 3dd677b (`.ci/run` on a clean clone with a
 2026-12-25: 45.0 min on 8 cores, with other work running beside it at nice 19). In that run
 det_core is extracted from its layout (capacitance only), the logic is the flow's routed netlist
 in kit cells, and the coil, string, comparators and bias are schematics with estimated wire
-loads. The datasheet (doc/datasheet.md) has the rest.
+loads. Since that run the comparator's tail and follower sinks have grown, and the whole-circuit
+benches simulate det_core extracted, the comparator, string and bias as schematics without wire
+loads although all three are drawn, and the logic as the flow's netlist (datasheet, sections 4.7,
+10 and 11). The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -110,17 +113,22 @@ Run the tests:
 
 `make flow` runs the stock ORFS flow of the logic into build/flow (about 40 s), prints its
 slacks and violations, and writes build/logic/lerset_logic.spice, which every whole-circuit
-bench needs. `make logic` runs the logic's RTL bench and reset test in Icarus.
-`make layout` builds det_core's GDS into build/layout, and `make rules` measures LU.b and the
-wide-line spacing rules on it. `make signoff` runs every check of signoff/lerset.toml, and
-`signoff run signoff/det_core.toml` the drawn core's DRC, LVS and row. `.ci/run` does all of
-these and prints the pending list. `signoff sim signoff/lerset.toml BENCH --corner tt` runs one
-bench at one corner while designing. `make crossings` runs each block's shortest bench at the
-corner crossings, outside CI, and writes doc/crossings.md. `make model` compiles the path model
-model/det_path.va with OpenVAF (the model bench needs it), and `make responsivity` sweeps the
-model at the five corners into doc/curves/responsivity.csv. `make curves` records the
-datasheet's curves from transistor runs (about 10 minutes on two cores) as CSV files in
-doc/curves, and `make plots` draws their PNGs in doc/ from those files alone.
+bench needs. `make logic` runs the logic's RTL bench and reset test in Icarus. `make layout`
+builds the GDS of every drawn block (det_core, comparator, thr_string and cmp_bias) from its
+Magic script layout/BLOCK.tcl into build/layout/BLOCK.gds, `make rules` measures LU.b and the
+wide-line spacing rules on each, and `make layout-png` draws each block's picture
+doc/BLOCK_layout.png. `make signoff` runs every check of signoff/lerset.toml. The drawn blocks
+have their own configurations (signoff/det_core.toml, signoff/comparator.toml,
+signoff/thr_string.toml and signoff/cmp_bias.toml), and `signoff run signoff/BLOCK.toml` runs a
+block's DRC, LVS, its rows on the extracted block alone and a planted layout fault that LVS must
+refuse. `.ci/run` runs the tests, `make model`, `make layout`, `make rules`, `make flow` and the
+five configurations, and prints the pending list. `signoff sim signoff/lerset.toml BENCH
+--corner tt` runs one bench at one corner while designing. `make crossings` runs each block's
+shortest bench at the corner crossings, outside CI, and writes doc/crossings.md. `make model`
+compiles the path model model/det_path.va with OpenVAF (the model bench needs it), and `make
+responsivity` sweeps the model at the five corners into doc/curves/responsivity.csv. `make
+curves` records the datasheet's curves from transistor runs (about 10 minutes on two cores) as
+CSV files in doc/curves, and `make plots` draws their PNGs in doc/ from those files alone.
 
 ## 5. Layout of the project
 
@@ -131,7 +139,7 @@ The project's folders hold the following.
 | ip/ | the blocks, one SPICE subcircuit a file, with the reasons for the sizes beside the devices |
 | rtl/ | the logic in SystemVerilog |
 | flow/ | the logic's ORFS configuration, SDC and flow script |
-| layout/ | det_core's Magic script, the EXTBlock fix for rppd and the layout picture's script |
+| layout/ | the Magic script of every drawn block (det_core, comparator, thr_string, cmp_bias), the EXTBlock fix for rppd and the layout pictures' script |
 | model/ | the Verilog-A path model (det_path.va) |
 | benches/ | the benches, with lerset_front.inc (source, supply, bias, inputs and loads) |
 | tools/ | the waveform measurements (lerset_meas.py), the strike map's deck writer and measurement (strike_map.py), the base and reference hit measurements (hit_benches.py), the LU.b and wide-line space measurement (ihp_rules.py), the logic's bench runner (logic_bench.py), flow reader (flow_report.py) and kit-cell netlist writer (gates_to_spice.py), the crossings table (crossings.py), the model bench (model_bench.py), the model's sweeps (responsivity.py) and the datasheet's curves and plots (curves.py, datasheet_plots.py) |
