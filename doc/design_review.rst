@@ -173,9 +173,10 @@ The third table covers the review of the first landing.
      - raw peak ≤ 3.4e-4 of VDD and vote ≤ 1.83e-4 for ±0.1 V in 1 ns at every corner; held
    * - R3-5
      - capacitors over the kit's MIM area
-     - C_VL, C_BB, C_ST and the VBN hold as 70 µm units; drc in signoff/det_core.toml
+     - C_VL, C_BB, C_ST and the VBN hold as 70 µm units; drc in signoff/det_core.toml, and
+       for the VBN hold, drawn as two 70 µm MIM in cmp_bias, in signoff/cmp_bias.toml
      - every cap_cmim in the netlists is at most 70 µm square; det_core's DRC passed in the
-       same CI run
+       same CI run, and cmp_bias's in the CI run of 636fd73
    * - R3-6
      - shortening τ_C alone cannot open the window
      - attempt 2 in the design failures note
@@ -194,15 +195,16 @@ The third table covers the review of the first landing.
    * - R3-9
      - a tie ring around the HBT array cannot meet LU.b
      - each cell's p+ ring contacted to VSS from the parent (layout/det_core.tcl);
-       ``make rules`` (tools/ihp_rules.py lub) in CI
+       ``make rules`` (tools/ihp_rules.py lub) in CI, on the GDS of every drawn block
      - LU.b passed in the same CI run (every N+ area within 2.1 µm of a substrate tie, limit
-       20 µm)
+       20 µm), and on the comparator, thr_string and cmp_bias in the CI run of 636fd73
    * - R3-10
      - a separate bypass cell cannot reach V_L
      - C_VL, C_BB and C_ST inside the drawn core; no ICMP hold, and the VBN hold in
-       cmp_bias; lvs in signoff/det_core.toml
+       cmp_bias; lvs in signoff/det_core.toml and signoff/cmp_bias.toml
      - det_core's LVS passed in the same CI run; netgen's compare of det_core's extraction
-       in the whole-circuit run against its schematic: circuits match uniquely
+       in the whole-circuit run against its schematic: circuits match uniquely; cmp_bias's
+       LVS, the VBN hold included, passed in the CI run of 636fd73
 
 4. Review of the drawn, modelled and flowed design (R4-1 to R4-8)
 -----------------------------------------------------------------
@@ -251,9 +253,13 @@ The fourth table covers the review of the drawn, modelled and flowed design.
      - a comparator tripped with its inputs equal
      - the comparator of the specification (NMOS pair, PMOS loads through followers, CMOS
        output stage, no resistor: tests/test_netlists.py); bench cmp_tied, rows cmp_tied,
-       cmp_tied_live and cmp_unbiased; cmp_dc, rows cmp_trip and cmp_offset_sigma; cmp_step
+       cmp_tied_live and cmp_unbiased; cmp_dc, rows cmp_trip and cmp_offset_sigma; cmp_step;
+       the drawn comparator extracted alone, bench cmp_trip from tied inputs, row
+       cmp_trip_tied (signoff/comparator.toml, 40 samples at each corner)
      - trip point +4.96 to +6.07 mV over the corners, tied OUT ≤ 1.7e-5 of VDD from either
-       state; σ 1.53 mV over 40 samples (budget 1.33 mV, listed)
+       state; σ 1.53 mV over 40 samples (budget 1.33 mV, listed); on the drawn comparator,
+       with its tail at 18 units and its follower sinks at 8, cmp_trip_tied's mean ± 3σ
+       within 0 … 11 mV at every corner, lowest 2.24 mV at fast_cold (CI run of 636fd73)
    * - R4-4
      - the quiet rows could not see a comparator at its trip point
      - quiet bench: rows quiet_raw and quiet_raw_mc judge every raw flag; each output is pulled
