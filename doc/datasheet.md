@@ -561,14 +561,13 @@ slow_hot (section 4.5).
 ## 10. Layout
 
 Four analog blocks are drawn: det_core, the comparator, thr_string and cmp_bias. Each is a Magic
-script (layout/BLOCK.tcl) that places kit devices and writes build/layout/BLOCK.gds (`make
-layout`). Each has its own sign-off configuration (signoff/BLOCK.toml), which runs the kit's DRC,
-LVS against the block's schematic, the extraction (capacitance only) and one bench on the
-extracted block alone. Each configuration also plants one layout fault
-(tests/faults/, applied to a copy), which LVS must refuse. `make rules` measures LU.b and the
-wide-line spacing on every GDS. `.ci/run` runs the four configurations before the whole
-circuit's, and the figures of this section come from the CI run of 636fd73 (2026-12-25) unless a
-sentence names another run.
+script (layout/BLOCK.tcl) that places kit devices and writes build/layout/BLOCK.gds (`make layout`).
+Each has its own sign-off configuration (signoff/BLOCK.toml), which runs the kit's DRC, LVS against
+the block's schematic, the extraction (capacitance only) and one bench on the extracted block alone.
+Each configuration also plants one layout fault (tests/faults/, applied to a copy), which LVS must
+refuse. `make rules` measures LU.b and the wide-line spacing on every GDS. `.ci/run` runs the four
+configurations before the whole circuit's, and the figures of this section come from the CI run of
+636fd73 (2026-12-25) unless a sentence names another run.
 
 The drawn blocks and their own sign-off are listed below.
 
@@ -576,12 +575,12 @@ The drawn blocks and their own sign-off are listed below.
 |---|---|---|---|---|---|
 | det_core | layout/det_core.tcl | signoff/det_core.toml | 848 × 264 µm | core_offset | one HBT column of path 1 given to path 2 |
 | comparator | layout/comparator.tcl | signoff/comparator.toml | 36.6 × 71.2 µm | cmp_trip_tied | one source strip of the follower XS2 on G1 |
-| thr_string | layout/thr_string.tcl | signoff/thr_string.toml | 263.1 × 95.0 µm | thr_tap_default1..3 | the NMOS of each H12 mux gate on S0 in place of S0B |
+| thr_string | layout/thr_string.tcl | signoff/thr_string.toml | 263.1 × 95.0 µm | thr_tap_default1..3 | the NMOS of the H12 mux gate in each lane on S0 in place of S0B |
 | cmp_bias | layout/cmp_bias.tcl | signoff/cmp_bias.toml | 142.4 × 91.2 µm | vbn_current, vbn_settle | one mirror drain of XMP1 given to XMP0 |
 
-In that run every block passed DRC and LVS and met its rows, LVS refused each
-planted fault, and `make rules` passed on every GDS. The whole-circuit benches simulate only
-det_core extracted (section 11).
+In that run every block passed DRC and LVS and met its rows, LVS refused each planted fault, and
+`make rules` passed on every GDS. The whole-circuit benches simulate only det_core extracted
+(section 11).
 
 ### 10.1 det_core
 
@@ -605,16 +604,16 @@ before the loads went into common centroid, it was −6.39 to +5.95 mV.
 ### 10.2 Comparator
 
 The comparator is drawn in seven rows of kit devices, with channels of Metal3 tracks between the
-rows and Metal4 spines that join each net's tracks across them. The input pair takes the two
-middle rows as ten two-finger units a side (2.9 µm / 0.7 µm fingers), ordered ABAB over BABA so
-that both halves share one centroid, with a dummy unit on VSS at each end of both rows. Every
-other device is drawn whole beside its match: the followers S1 and S2 between the follower sinks,
-the loads M3 and M4, the mirrors M5 and M6, and M7 and M8. The tail is two units of 9 fingers in
-the bottom row. Each NMOS row has a p+ tie to VSS along it, and each PMOS row an n+ tie to VCC in
-its well. Complementary nets (D1 and D2, G1 and G2) never run on neighbouring tracks, and neither
-do X and Z or Z and OUT. The output stage's NMOS row is flipped to face its PMOS row across one
-channel, so that X takes one track and Z two, because those two nodes set the comparator's speed
-(design failures note, comparator layout).
+rows and Metal4 spines that join each net's tracks across them. The input pair takes the two rows
+above the tail as ten two-finger units a side (2.9 µm / 0.7 µm fingers), ordered ABAB over BABA so
+that both halves share one centroid, with a dummy unit on VSS at each end of both rows. The other
+matched devices are each drawn whole beside their match: the followers S1 and S2 between the
+follower sinks, the loads M3 and M4, the mirrors M5 and M6, and M7 and M8. The tail is two units of
+9 fingers in the bottom row. Each NMOS row has a p+ tie to VSS in a channel beside it, and each PMOS
+row an n+ tie to VCC in its well. Complementary nets (D1 and D2, G1 and G2) never run on
+neighbouring tracks, and neither do X and Z or Z and OUT. The output stage's NMOS row is flipped to
+face its PMOS row across one channel, so that X takes one track and Z two, because those two nodes
+set the comparator's speed (design failures note, comparator layout).
 
 The cmp_trip bench holds the extracted comparator alone at VCC − 0.2 V with its inputs tied, on a
 stand-in for cmp_bias's NMOS diode at 20 µA, and sweeps V(INP) − V(INN) away from 0 until OUT
@@ -622,8 +621,8 @@ crosses VCC/2. A sample that trips on the wrong side gives a negative trip point
 cmp_trip_tied holds the mean ± 3σ of 40 samples within 0 to 11 mV at each of the five corners. It
 was met at every corner, and its lowest end, 2.24 mV, is at fast_cold.
 
-The picture shows the layout of commit d1ad197, in which the follower sinks had 4 fingers and the
-tail 16 (section 4.7).
+The picture shows the layout of commit d1ad197, in which the follower sinks had 4 units and the tail
+16 (section 4.7).
 
 ![comparator layout](comparator_layout.png)
 
