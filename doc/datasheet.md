@@ -596,8 +596,8 @@ every output's load shares the reference's centroid (commit 815c0ed, whose det_c
 passed DRC and LVS with 152 devices).
 
 The core_offset bench runs the extracted core alone at zero power, and the row core_offset holds
-V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at tt. In the CI run of df3068d,
-before the loads went into common centroid, it was −6.39 to +5.95 mV.
+V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at tt. It was −6.94 to +7.31 mV,
+against −6.39 to +5.95 mV in the CI run of df3068d, before the loads went into common centroid.
 
 ![det_core layout](det_core_layout.png)
 
@@ -619,10 +619,8 @@ The cmp_trip bench holds the extracted comparator alone at VCC − 0.2 V with it
 stand-in for cmp_bias's NMOS diode at 20 µA, and sweeps V(INP) − V(INN) away from 0 until OUT
 crosses VCC/2. A sample that trips on the wrong side gives a negative trip point. The row
 cmp_trip_tied holds the mean ± 3σ of 40 samples within 0 to 11 mV at each of the five corners. It
-was met at every corner, and its lowest end, 2.24 mV, is at fast_cold.
-
-The picture shows the layout of commit d1ad197, in which the follower sinks had 4 units and the tail
-16 (section 4.7).
+was 2.87 to 9.32 mV at tt, 2.28 to 8.58 mV at slow_cold, 3.20 to 9.85 mV at fast_hot, 2.68 to
+9.44 mV at slow_hot and 2.24 to 8.52 mV at fast_cold.
 
 ![comparator layout](comparator_layout.png)
 
