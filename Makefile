@@ -164,11 +164,11 @@ curves: layout flow
 	exit $$status
 
 # The PNG curves in doc/ from the committed CSV files alone, each under 150 kB, and the size of
-# the layout picture.
+# every layout picture.
 PLOTS ?= flag_delay_phase s11 offset_hist responsivity_power responsivity_amplitude
 plots:
 	$(PYTHON) tools/datasheet_plots.py --curves doc/curves --out doc $(PLOTS) \
-	  --check-size doc/det_core_layout.png
+	  --check-size $(wildcard doc/*_layout.png)
 
 # Critical charge of one strike-map net that votes, at one corner: 0.3 pC first, then six
 # halvings between 0 and 0.3 pC, one signoff sim of benches/strike_map_q.sp each, e.g.
