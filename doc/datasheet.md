@@ -89,10 +89,11 @@ layout (capacitance only), the logic is the flow's routed netlist in kit cells, 
 string, comparators and bias are schematics with estimated wire loads. Since that run the
 comparator's tail and follower sinks have grown (section 4.7), and the whole-circuit benches
 simulate the comparator, string and bias as schematics without wire loads (section 11). Every bench
-runs ngspice's trapezoidal rule at a 20 ps step with reltol 1e-4 and trtol 20. The whole-circuit
-benches solve with KLU, except the strike, quiet, quiet_cold and offset benches, which solve with
-sparse because KLU found no operating point in single mismatch samples. The noise and comparator
-benches also solve with sparse. Flags are given as the peak of the pin voltage over VCC, so a flag
+runs ngspice's trapezoidal rule at a 20 ps step with reltol 1e-4 and trtol 20. In that run the
+whole-circuit benches solved with KLU, except the strike, quiet, quiet_cold and offset benches,
+which solved with sparse because KLU found no operating point in single mismatch samples; since
+the comparator grew, every bench solves with sparse, because KLU found no operating point at
+fast_hot on any whole-circuit bench. Flags are given as the peak of the pin voltage over VCC, so a flag
 rises at 0.8 or more and stays low at 0.2 or less. Rows with samples use fixed-seed mismatch at tt,
 except the mismatch rows at the deciding corners (section 4.8) and the strike map's sample decks,
 which run at fast_cold. Figures in bold miss their limit and stand on the project's pending list.

@@ -828,3 +828,12 @@ no vote in samples 7 and 9, where two comparators missed (the samples draw other
 the extracted netlists hold other devices). Not repaired: lerset.toml simulates the three as
 schematics, listed as drawn_blocks_in_benches. Next: the comparator and bias drawn with fewer,
 wider fingers, and the slow_hot strike margin (budget_overdrive).
+
+**KLU found no operating point at fast_hot with the larger comparator.** In the CI run of 636fd73,
+after the comparator's tail went to 18 units and its follower sinks to 8, every whole-circuit
+bench that solved with KLU stopped at fast_hot with "Transient op failed, timestep too small"
+(19 runs, cw, s11, det_out, det_ref, the strike maps, the hits, vstep, core_tau among them); the
+benches on sparse (strike, quiet, quiet_cold, offset) ran, and so did every other corner. Cause:
+as in the mismatch samples above, KLU's gmin and source stepping do not recover from the HBTs'
+self-heating limiter where sparse's do. Fix: the sign-off options ask for sparse for every bench;
+cw at fast_hot then gives 7.99 mV, as before.
