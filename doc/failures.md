@@ -837,3 +837,10 @@ benches on sparse (strike, quiet, quiet_cold, offset) ran, and so did every othe
 as in the mismatch samples above, KLU's gmin and source stepping do not recover from the HBTs'
 self-heating limiter where sparse's do. Fix: the sign-off options ask for sparse for every bench;
 cw at fast_hot then gives 7.99 mV, as before.
+
+**The base hit's critical charge fell under 0.05 pC at fast_cold with the faster comparator.**
+In the CI run of 64b9d61 base_hit gave 0.047 pC at fast_cold (base and base-collector hits)
+against 0.05, and 0.056 pC with the earlier comparator (CI run of 3dd677b). Cause: the larger
+tail and follower sinks that the drawn wiring needs at slow_hot let the comparators follow the
+hit's RF_IN disturbance, an input event of 25-38 mV, sooner. Not repaired: listed; the base hit
+stays an input event (hits on one path's bases, above).
