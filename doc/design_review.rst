@@ -353,12 +353,15 @@ comparator.
        vote ≤ 8.8e-5 of VDD; no vote in the sample deck; held
    * - R5-3
      - C_VR made VREF 74 times slower than the outputs
-     - C_VR removed, so only the reference's own R_C and C_C (two output units each) hold
-       VREF; the bases fed from IBIAS through the R_S·C_ST star (~130 ns); bench core_tau,
+     - C_VR removed, so only the reference's own R_C and C_C hold VREF: four load halves,
+       each a 7 × 18.9 µm MIM to V_L beside its rppd, in the common-centroid row, which is
+       R_C/2 with 2·C_C and so τ_C again; the bases fed from IBIAS through the R_S·C_ST star (~130 ns); bench core_tau,
        row tau_ratio; bench bias_strike (0.3 pC pushed into and drawn from IBIAS), rows
        bases_move, bias_strike_raw, bias_strike_settled and bias_strike_late; the IBIAS hits
        in the sample decks strike_map_mc1 and strike_map_mc4 at fast_cold
-     - τ_REF/τ_C 0.974 / 0.962 / 0.959 / 0.978 / 0.956 (0.8–1.2); bases move
+     - τ_REF/τ_C 0.920 / 0.909 / 0.918 / 0.930 / 0.901 (0.8–1.2; τ_REF 0.53–0.77 ns, CI run of
+       64b9d61, whose comparators and string are schematics without wire loads; 0.946–0.969 in
+       the CI run of 3dd677b); bases move
        0.29 / 0.18 / 0.41 / 0.28 / 0.28 mV (≤ 0.5); raw peak ≤ 1.51e-5 of VDD; ≤ 0.31 mV left
        on the inputs at the live strike; no vote in the sample decks; held
    * - R5-4
