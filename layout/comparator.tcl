@@ -75,20 +75,7 @@ set gap(nmos) 0.4
 set gap(pmos) 0.0
 
 # ---- helpers
-proc g {v} {return [expr {round($v * 200) / 200.0}]}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [g $x0]um [g $y0]um [g $x1]um [g $y1]um
-    paint $layer
-}
-
-proc crect {layer x y w h} {
-    rect $layer [expr {$x-$w/2.0}] [expr {$y-$h/2.0}] [expr {$x+$w/2.0}] [expr {$y+$h/2.0}]
-}
-
-proc at {x y} {
-    box [g $x]um [g $y]um [g $x]um [g $y]um
-}
+source layout/lib/draw.tcl
 
 # via1 onto a device's Metal1, with pads that stay within the kit's strip pitch; the Metal1
 # pad reaches out by `reach` (down if negative) to make up the least area on the smallest strips
