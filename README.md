@@ -139,7 +139,7 @@ The project's folders hold the following.
 | ip/ | the blocks, one SPICE subcircuit a file, with the reasons for the sizes beside the devices |
 | rtl/ | the logic in SystemVerilog |
 | flow/ | the logic's ORFS configuration, SDC and flow script |
-| layout/ | the Magic script of every drawn block (det_core, comparator, thr_string, cmp_bias), the EXTBlock fix for rppd and the layout pictures' script |
+| layout/ | the Magic script of every drawn block (det_core, comparator, thr_string, cmp_bias), their shared drawing helpers (layout/lib), the EXTBlock fix for rppd and the layout pictures' script |
 | model/ | the Verilog-A path model (det_path.va) |
 | benches/ | the benches, with lerset_front.inc (source, supply, bias, inputs and loads) |
 | tools/ | the waveform measurements (lerset_meas.py), the strike map's deck writer and measurement (strike_map.py), the base and reference hit measurements (hit_benches.py), the LU.b and wide-line space measurement (ihp_rules.py), the logic's bench runner (logic_bench.py), flow reader (flow_report.py) and kit-cell netlist writer (gates_to_spice.py), the crossings table (crossings.py), the model bench (model_bench.py), the model's sweeps (responsivity.py) and the datasheet's curves and plots (curves.py, datasheet_plots.py) |
