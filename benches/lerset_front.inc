@@ -24,18 +24,19 @@ VSUP VS 0 PWL(0 {vdd} 20n {vdd} 21n {vdd+0.1} 40n {vdd+0.1} 60n {vdd} 70n {vdd} 
 RSUP VS VCC 1
 
 * ---- RF source, an EMF behind 50 ohm
-* The strike starts at a zero crossing of its own carrier at t_strike. phi = pi opposes the
-* tone to it (the tone crosses zero falling as the strike's carrier crosses zero rising), which
-* is the phase of least response.
-.param phi=3.14159265358979
+* The strike A*exp(-t/tau)*cos(2*pi*f0*t) starts at t_strike with its carrier at a crest.
+* phi = pi opposes the tone to it (the tone stands at its opposite crest), which is the phase of
+* least response. The tone grows in over t_on from the start of the run, since a tone switched
+* on at a crest is a step at the input that sets raw flags for ~15 ns.
+.param phi=3.14159265358979 t_on=1n
 * Keep the tone term free of spaces: signoff looks for a row's at = {phi} in the expression only
 * up to its first space.
 * The tap_step bench strikes at the end of each tap's hold, the first at t_strike; t_tap + t_gap
 * must be a whole number of carrier periods, so that every strike meets the tone at one phase.
 .if (tap_steps == 0)
-BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
+BEMF EMF0 0 V={2*a_cw*(1-exp(-time/t_on))*cos(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*cos(2*pi*f0*(time-t_strike)) : 0)}
 .else
-BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0) + (time >= t_strike+t_tap+t_gap ? 2*a_strike*exp(-(time-t_strike-t_tap-t_gap)/tau_s)*sin(2*pi*f0*(time-t_strike-t_tap-t_gap)) : 0) + (time >= t_strike+2*(t_tap+t_gap) ? 2*a_strike*exp(-(time-t_strike-2*(t_tap+t_gap))/tau_s)*sin(2*pi*f0*(time-t_strike-2*(t_tap+t_gap))) : 0) + (time >= t_strike+3*(t_tap+t_gap) ? 2*a_strike*exp(-(time-t_strike-3*(t_tap+t_gap))/tau_s)*sin(2*pi*f0*(time-t_strike-3*(t_tap+t_gap))) : 0)}
+BEMF EMF0 0 V={2*a_cw*(1-exp(-time/t_on))*cos(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*cos(2*pi*f0*(time-t_strike)) : 0) + (time >= t_strike+t_tap+t_gap ? 2*a_strike*exp(-(time-t_strike-t_tap-t_gap)/tau_s)*cos(2*pi*f0*(time-t_strike-t_tap-t_gap)) : 0) + (time >= t_strike+2*(t_tap+t_gap) ? 2*a_strike*exp(-(time-t_strike-2*(t_tap+t_gap))/tau_s)*cos(2*pi*f0*(time-t_strike-2*(t_tap+t_gap))) : 0) + (time >= t_strike+3*(t_tap+t_gap) ? 2*a_strike*exp(-(time-t_strike-3*(t_tap+t_gap))/tau_s)*cos(2*pi*f0*(time-t_strike-3*(t_tap+t_gap))) : 0)}
 .endif
 * small-signal drive of the s11 and noise benches, 0 V in every transient
 .param ac_mag=0

@@ -3,7 +3,7 @@
 * ============================================================================
 * A deck sets a_strike, t_strike, p_dbm, phi and ac_mag. The source is that of
 * lerset_front.inc, so a_cw and a_strike are amplitudes into a matched port.
-.param f0=2.2e9 tau_s=2n ibias=140u
+.param f0=2.2e9 tau_s=2n ibias=140u t_on=1n
 .param a_cw={sqrt(2*50*1e-3*pwr(10, p_dbm/10))}
 
 * ---- supply and bias
@@ -12,7 +12,7 @@ RSUP VS VCC 1
 IB VS IBIAS {ibias}
 
 * ---- RF source and base coil
-BEMF EMF0 0 V={2*a_cw*sin(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*sin(2*pi*f0*(time-t_strike)) : 0)}
+BEMF EMF0 0 V={2*a_cw*(1-exp(-time/t_on))*cos(2*pi*f0*(time-t_strike)+phi) + (time >= t_strike ? 2*a_strike*exp(-(time-t_strike)/tau_s)*cos(2*pi*f0*(time-t_strike)) : 0)}
 VAC EMF EMF0 dc 0 ac {ac_mag}
 RS EMF RF_IN 50
 XCOIL RF_IN X 0 base_coil

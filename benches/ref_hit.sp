@@ -10,7 +10,7 @@ ref_hit: 0.3 pC pushed into the reference bases under the tone, then 30 mV LNA s
 .include lerset_front.inc
 .param phi=3.14159265358979 a_strike=0 t_strike=30n
 .param t_hit=30n q_hit=0.3p a_live=30m
-.func live(t, ts) {t >= ts ? 2*a_live*exp(-(t-ts)/tau_s)*sin(2*pi*f0*(t-ts))/50 : 0}
+.func live(t, ts) {t >= ts ? 2*a_live*exp(-(t-ts)/tau_s)*cos(2*pi*f0*(t-ts))/50 : 0}
 
 * ---- hit on the reference bases
 IHIT 0 xtop.xdet.br EXP(0 {q_hit/180p} {t_hit} 20p {t_hit} 200p)

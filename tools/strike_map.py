@@ -75,8 +75,8 @@ Q_WINDOW = 40e-9                    # the q deck's window between its hit and th
 MIN_WINDOW = 5e-9
 DECK_MAX = 700e-9                   # a longer deck is split
 # The live strike goes on this grid (11 carrier periods), so that the tone, timed from the
-# strike, starts at a zero crossing as in every other bench. A tone that starts elsewhere in its
-# period leaves the inputs up to ~6 mV off for tens of ns.
+# strike, starts at the phase it has in every other bench. A tone switched on at its crest
+# without lerset_front.inc's ramp left the inputs up to ~6 mV off for tens of ns.
 TONE_GRID = 5e-9
 
 # ---- recovery of each hit: (settle ns, clear ns, own mV)
