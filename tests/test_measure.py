@@ -359,6 +359,64 @@ def test_det_out_garbled_hit_list_is_refused(tmp_path):
         lm.main(argv)
 
 
+def out_hit_file(tmp_path, inputs=(0.004, 0.002, 0.003), quiet_raw=(0.0, 0.0, 0.0), f0=2.2e9):
+    """det_out's hits 120 ns later, after a quiet window from 100 ns: out_k - vtap_k sits at
+    inputs[k-1] with a 5 mV f0 ripple about it, and raw_k at quiet_raw[k-1] under the tone."""
+    base = det_out_file(tmp_path)
+    w = lm.read_wrdata(base)
+    t = np.linspace(0, 280 * NS, 28001)
+    shift = 120 * NS
+    cols = {"time": t, "vtap": t * 0 + 0.9}
+    for name in ["flag"] + [f"raw{k}" for k in (1, 2, 3)] + [f"out{k}" for k in (1, 2, 3)]:
+        cols[name] = np.interp(t - shift, w.t, w.real(name))
+    for k in (1, 2, 3):
+        ripple = 0.005 * np.sin(2 * np.pi * f0 * t)
+        cols[f"out{k}"] = cols[f"out{k}"] - 0.93 + 0.9 + inputs[k - 1] + ripple
+        cols[f"raw{k}"] = cols[f"raw{k}"] + np.where(t < 160 * NS, quiet_raw[k - 1], 0.0)
+    return write(tmp_path / "out_hit.dat", cols)
+
+
+def out_hit_args(p):
+    return ["out_hit", "--file", p, "--vdd", "1.2", "--t-from", "100n",
+            "--t-hits", "160n,190n,220n", "--t-late", "250n"]
+
+
+def test_out_hit(tmp_path, capsys):
+    rc, figs = run(out_hit_args(out_hit_file(tmp_path)), capsys)
+    d = dict(figs)
+    assert rc == 0
+    assert [n for n, _ in figs][:2] == ["quiet_raw_frac", "quiet_input_mv"]
+    assert float(d["quiet_raw_frac"]) == pytest.approx(0.0, abs=1e-9)
+    # the period mean of the nearest input, path 2, not the ripple's trough at -3 mV
+    assert float(d["quiet_input_mv"]) == pytest.approx(2.0, abs=0.05)
+    assert float(d["vote_peak_frac"]) == pytest.approx(0.3 / 1.2)
+    assert float(d["raw_peak_frac"]) == pytest.approx(1.0 / 1.2)
+
+
+def test_out_hit_nearest_input_and_standing_flag_either_order(tmp_path):
+    o = type("O", (), {"vdd": lambda self: VDD, "t_from": 100 * NS, "f0": 2.2e9, "window": 20 * NS,
+                       "t_hits": [160 * NS, 190 * NS, 220 * NS], "t_late": 250 * NS})()
+    for inputs, want in (((-0.003, 0.002, 0.004), -3.0), ((0.004, 0.002, -0.001), -1.0)):
+        w = lm.read_wrdata(out_hit_file(tmp_path, inputs=inputs))
+        assert dict(lm.bench_out_hit(w, o))["quiet_input_mv"] == pytest.approx(want, abs=0.05)
+    for raw, want in (((1.2, 0.0, 0.0), 1.0), ((0.0, 0.0, 0.6), 0.5)):
+        w = lm.read_wrdata(out_hit_file(tmp_path, quiet_raw=raw))
+        assert dict(lm.bench_out_hit(w, o))["quiet_raw_frac"] == pytest.approx(want)
+
+
+def test_out_hit_quiet_window_after_the_first_hit_fails(tmp_path, capsys):
+    argv = out_hit_args(out_hit_file(tmp_path))
+    argv[argv.index("--t-from") + 1] = "170n"
+    assert run(argv, capsys) == (1, [])
+
+
+def test_out_hit_without_taps_fails(tmp_path, capsys):
+    t = np.linspace(0, 280 * NS, 2801)
+    p = write(tmp_path / "no_tap.dat", {"time": t, "flag": t * 0, "raw1": t * 0, "raw2": t * 0,
+                                         "raw3": t * 0, "out1": t * 0, "out2": t * 0, "out3": t * 0})
+    assert run(out_hit_args(p), capsys) == (1, [])
+
+
 def test_det_ref_three_paths(tmp_path, capsys):
     p = det_file(tmp_path, raw_peaks=(0.6, 1.2, 0.3))
     rc, figs = run(["det_ref", "--file", p, "--vdd", "1.2", "--t-hit", "60n", "--t-late", "100n"],

@@ -505,6 +505,22 @@ def bench_det_out(w, o):
             ("late_flag_frac", late_flag_frac(w, vdd, o.t_late))]
 
 
+def input_mean_mv(w, a, b, f0):
+    """Least over the paths of the period mean of out_k - vtap_k over [a, b], in mV: how far
+    the nearest comparator input sits from its tie, positive on the safe side."""
+    a, b = window(w, a, b, "input_mean_mv")
+    return min(float(np.min(period_mean(w.t, w.real(f"out{k}") - w.real(f"vtap{k}"), a, b, f0)[1]))
+               for k in PATHS) / 1e-3
+
+
+def bench_out_hit(w, o):
+    """det_out's hits after a quiet window [t_from, first hit]: the raw flags and the nearest
+    comparator input under the tone alone, then det_out's figures."""
+    vdd, t_first = o.vdd(), min(o.t_hits)
+    return [("quiet_raw_frac", max(peak_frac(w, f"raw{k}", vdd, o.t_from, t_first) for k in PATHS)),
+            ("quiet_input_mv", input_mean_mv(w, o.t_from, t_first, o.f0))] + bench_det_out(w, o)
+
+
 def _raw_vote_late(w, vdd, a, b, t_late):
     figs = [("raw_peak_frac", peak_frac(w, f"raw{k}", vdd, a, b)) for k in PATHS]
     return figs + [("vote_peak_frac", peak_frac(w, "flag", vdd, a, b)),
@@ -776,6 +792,8 @@ BENCHES = {
     "strike": (bench_strike, "time", [("--t-strike", None), ("--window", "40n"), ("--f0", "2.2g")]),
     "strike_phase": (bench_strike_phase, "time", [("--t-strike", None), ("--window", "30n")]),
     "det_out": (bench_det_out, "time", [("--t-hits", None), ("--t-late", None), ("--window", "20n")]),
+    "out_hit": (bench_out_hit, "time", [("--t-from", None), ("--t-hits", None), ("--t-late", None),
+                                        ("--window", "20n"), ("--f0", "2.2g")]),
     "det_ref": (bench_det_ref, "time", [("--t-hit", None), ("--t-late", None), ("--window", "20n")]),
     "quiet": (bench_quiet, "time", [("--t-from", None), ("--t-to", None), ("--t-late", None),
                                     ("--ripple-from", None), ("--ramp-from", None),
