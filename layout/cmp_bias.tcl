@@ -5,14 +5,16 @@
 
 # ---- floorplan, um
 # The two VBN holds sit at the bottom, the NMOS row above them on its VSS rail, then the
-# Metal3 channel, the PMOS row under its VCC rail, and the filter on the right.
+# Metal3 channel and the PMOS row under its VCC rail, with the filter right of the PMOS row.
 set hold     70
 set y_vss    73.6
 set y_nt     76.5
 set pitch    1.0
 set tracks   {S SB VBN ICMP M F}
 set y_pb     [expr {$y_nt + 1.2 + [llength $tracks] * $pitch}]
-set y_vcc    [expr {$y_pb + 4.9}]
+set row      12
+set y_vcc    [expr {$y_pb + $row + 1.5}]
+set x_well0  0.7
 set ports    {VCC VSS ICMP VBN}
 
 # ---- helpers
@@ -125,45 +127,56 @@ proc n_gate {x0 x1 xv name} {
     drop $xv [expr {$y_nt+0.35}] $name
 }
 
-# ---- PMOS row: XMPB halves, XMP0/XMP1, XMPB halves in one diffusion
-# 42 fingers of 2 um / 1 um: an end dummy, 12 of XMPB, the mirror's 16, 12 of XMPB, an end
-# dummy. Sources and both ends are on VCC, and each drain serves two fingers. XMPB is split in
-# halves about the mirror (48 um / 1 um in all), so that the mirror's neighbours match on both
-# sides.
-# Mirror drains A B B A A B B A, A = XMP0 (ICMP), B = XMP1 (VBN).
-set mirror {ICMP VBN VBN ICMP ICMP VBN VBN ICMP}
-set nf 42
-set x_a 30.33
-pmos $x_a 2 1 $nf
-for {set k 0} {$k <= $nf} {incr k} {
-    set x [strip $x_a 1 $nf $k]
-    if {$k % 2 || $k == 0 || $k == $nf} {
-        p_up $x 2
-    } elseif {$k >= 14 && $k <= 28} {
-        drop $x [expr {$y_pb+0.2}] [lindex $mirror [expr {($k - 14) / 2}]]
-    } else {
-        drop $x [expr {$y_pb+0.2}] M
+# ---- PMOS row: XMPB half, XMP0/XMP1, XMPB half
+# The mirror is three diffusions of two 8 um / 1 um fingers: an end dummy and an XMP0
+# finger, XMP1's two, then an XMP0 finger and an end dummy. Each mirror finger has its drain
+# at a diffusion's end and its source on a strip shared with its neighbour, so all four see
+# the same edges. Mirror drains A B B A, A = XMP0 (ICMP), B = XMP1 (VBN).
+set drains {ICMP VBN VBN ICMP}
+lassign $drains d0 d1 d2 d3
+set half   [expr {2 * 0.69 + 0.15}]
+set m_step [expr {2 * $half + 0.6}]
+set b_step [expr {2 * $half + 0.8}]
+set x_m [expr {$x_well0 + 1.0 + $half + $b_step + $m_step}]
+foreach c {-1 0 1} nets [list "VCC VCC $d0" "$d1 VCC $d2" "$d3 VCC VCC"] {
+    set xc [expr {$x_m + $c * $m_step}]
+    pmos $xc 8 1 2
+    foreach k {0 1 2} net $nets {
+        set x [strip $xc 1 2 $k]
+        if {$net eq "VCC"} {p_up $x 8} else {drop $x [expr {$y_pb+0.2}] $net}
     }
 }
-p_gate [gate $x_a 1 $nf 1] [gate $x_a 1 $nf 40] [gate $x_a 1 $nf 20] ICMP
+p_gate [gate [expr {$x_m - $m_step}] 1 2 1] [gate [expr {$x_m + $m_step}] 1 2 0] \
+    [gate $x_m 1 2 0] ICMP
 
 # end dummies: gate contact on Metal1 to the outer strip
-foreach {k side} {0 1 42 -1} {
-    set x [strip $x_a 1 $nf $k]
+foreach {c k side} {-1 0 1 1 2 -1} {
+    set x [strip [expr {$x_m + $c * $m_step}] 1 2 $k]
     set xg [expr {$x + $side * 0.69}]
     rect metal1 [expr {min($x - $side*0.15, $xg)}] [expr {$y_pb-0.30}] \
         [expr {max($x - $side*0.15, $xg)}] [expr {$y_pb+0.2}]
 }
-set x_end [expr {[strip $x_a 1 $nf $nf] + 0.15}]
+
+# XMPB, 48 um / 1 um, in two halves of two 12 um fingers, one each side of the mirror, with
+# the gate via on the outer finger. Wider fingers leave the model's range: a PMOS finger's
+# current falls behind w from ~14 um.
+foreach c {-1 1} outer {0 1} {
+    set xc [expr {$x_m + $c * ($m_step + $b_step)}]
+    pmos $xc 12 1 2
+    p_up [strip $xc 1 2 0] 12
+    drop [strip $xc 1 2 1] [expr {$y_pb+0.2}] M
+    p_up [strip $xc 1 2 2] 12
+    p_gate [gate $xc 1 2 0] [gate $xc 1 2 1] [gate $xc 1 2 $outer] ICMP
+}
+set x_end [expr {$x_m + $m_step + $b_step + $half}]
 
 # ---- XMPS, the sense's 5/8 copy of the mirror, gate on the filtered ICMP
-set x_ps [expr {$x_end + 0.8 + 3.6}]
-pmos $x_ps 2 1 5
-for {set k 0} {$k <= 5} {incr k} {
-    set x [strip $x_ps 1 5 $k]
-    if {$k % 2} {drop $x [expr {$y_pb+0.2}] S} else {p_up $x 2}
-}
-p_gate [gate $x_ps 1 5 0] [gate $x_ps 1 5 4] [gate $x_ps 1 5 2] F
+# one 10 um finger, within 1 % of 5/8 of the mirror's 8 um fingers
+set x_ps [expr {$x_end + 0.8 + 0.84}]
+pmos $x_ps 10 1 1
+drop [strip $x_ps 1 1 0] [expr {$y_pb+0.2}] S
+p_up [strip $x_ps 1 1 1] 10
+p_gate $x_ps $x_ps $x_ps F
 
 # ---- XMIP and XMSW
 # The short devices' strips sit 0.51 um apart, so their gates leave sideways to a via 1 um off.
@@ -173,7 +186,7 @@ proc p_side_gate {x name} {
     cut 1 [expr {$x+1.0}] [expr {$y_pb-0.35}] 0.4
     drop [expr {$x+1.0}] [expr {$y_pb-0.35}] $name
 }
-set x_ip [expr {$x_ps + 3.6 + 0.8 + 0.405}]
+set x_ip [expr {$x_ps + 0.84 + 0.8 + 0.405}]
 pmos $x_ip 0.6 0.13 1
 drop [strip $x_ip 0.13 1 0] [expr {$y_pb+0.2}] SB
 p_up [strip $x_ip 0.13 1 1] 0.6
@@ -187,27 +200,21 @@ p_side_gate $x_sw SB
 set x_pend [expr {$x_sw + 0.405}]
 
 # ---- NMOS row: XMN0 and XMNS
-# Single fingers of 2 um / 1 um, all facing one way, D A B A B A B A D: A = XMN0 (4, the
-# diode), B = XMNS (3, the sense), D = dummies on VSS. Both centroids fall on the middle unit.
-set units {D A B A B A B A D}
+# Single fingers of 2 um / 1 um, all facing one way, A B A B A B A: A = XMN0 (4, the diode),
+# B = XMNS (3, the sense). Both centroids fall on the middle unit. The row sits right of the
+# PMOS row, so that no drop from above meets one from below on the lower tracks.
+set units {A B A B A B A}
 set upitch 2.1
-set x_n 2.0
+set x_n [expr {$x_pend + 3.0}]
 set i 0
 foreach u $units {
     set x [expr {$x_n + $i * $upitch}]
     nmos $x 2 1 1
     n_down [strip $x 1 1 1] 2
-    switch $u {
-        A {drop [strip $x 1 1 0] [expr {$y_nt-0.2}] VBN}
-        B {drop [strip $x 1 1 0] [expr {$y_nt-0.2}] S}
-        D {
-            n_down [strip $x 1 1 0] 2
-            rect metal1 [expr {$x+0.3}] [expr {$y_nt-0.25}] [expr {$x+0.84}] [expr {$y_nt+0.30}]
-        }
-    }
+    drop [strip $x 1 1 0] [expr {$y_nt-0.2}] [expr {$u eq "A" ? "VBN" : "S"}]
     incr i
 }
-n_gate [expr {$x_n + $upitch}] [expr {$x_n + 7 * $upitch}] [expr {$x_n + 4 * $upitch}] VBN
+n_gate $x_n [expr {$x_n + 6 * $upitch}] [expr {$x_n + 3 * $upitch}] VBN
 
 # ---- XMIN
 set x_in [expr {$x_n + [llength $units] * $upitch + 0.3}]
@@ -227,7 +234,6 @@ drop [expr {$x_in+1.0}] [expr {$y_nt+0.35}] S
 # The n-well spans the PMOS row, tied along the VCC rail. The p+ tie under the VSS rail runs
 # the whole width, so every N+ area lies within ~3 um of it (LU.b asks 20 um).
 set x_right [expr {2 * ($hold + 1.2)}]
-set x_well0 [expr {$x_a - 29.13 - 0.5}]
 set x_well1 [expr {$x_pend + 0.5}]
 rect nwell $x_well0 [expr {$y_pb-0.4}] $x_well1 [expr {$y_vcc+0.6}]
 rect nsd [expr {$x_well0+0.5}] [expr {$y_vcc-0.2}] [expr {$x_well1-0.5}] [expr {$y_vcc+0.2}]
@@ -263,7 +269,7 @@ foreach x {8 60 90 135} {
 }
 
 # top plate up on TopMetal1 to the VBN track
-set x_vbn 40.0
+set x_vbn $x_m
 set y_t [track_y VBN]
 lappend span(VBN) $x_vbn
 rect metal6 [expr {$x_vbn-0.82}] [expr {$y_hold}] [expr {$x_vbn+0.82}] [expr {$y_t+0.82}]
@@ -274,13 +280,14 @@ stack $x_vbn $y_t 3 5
 # ============================================================================
 # filter: XCF and XRF
 # ============================================================================
-# XCF, 6 um MIM: bottom plate on a Metal5 tab to the VCC rail, top plate down on TopMetal1
-# to the F track
+# XCF, 6 um MIM: bottom plate on a Metal5 tab up to the VCC rail, top plate down on
+# TopMetal1 to the F track
 set x_cf [expr {$x_pend + 6.4}]
 set y_cf [expr {$y_pb + 3.9}]
 place [device cap_cmim w 6 l 6 wmax 75 lmax 75] $x_cf $y_cf
 set x_tab [expr {$x_cf - 4.6}]
-rect metal5 [expr {$x_tab-0.4}] [expr {$y_vcc-0.4}] [expr {$x_cf-3.0}] [expr {$y_vcc+0.4}]
+rect metal5 [expr {$x_tab-0.4}] [expr {$y_cf-0.4}] [expr {$x_cf-3.0}] [expr {$y_cf+0.4}]
+rect metal5 [expr {$x_tab-0.4}] [expr {$y_cf-0.4}] [expr {$x_tab+0.4}] [expr {$y_vcc+0.4}]
 stack $x_tab $y_vcc 2 5
 rect metal2 [expr {$x_well1-1.0}] [expr {$y_vcc-0.3}] [expr {$x_tab+0.25}] [expr {$y_vcc+0.3}]
 set y_t [track_y F]
