@@ -10,6 +10,7 @@ set size(RL)    {4   4.5}
 set size(RS)    {1   8.24}
 set size(RB)    {1   50}
 set size(RBR)   {2   50}
+set size(RBX)   {1   18}
 set size(RC)    {2.0 16.19}
 set size(RCR)   {2.0 16.19}
 set size(CVL)   70
@@ -35,8 +36,9 @@ set pitch 2.5
 set tracks {VSS VL IBIAS VCC VSS X VSS VREF VSS OUT1 VSS OUT2 VSS OUT3 VSS SBOT ICMP B1 B2 B3 BR BB}
 set ports  {VCC VSS X IBIAS VREF OUT1 OUT2 OUT3 SBOT ICMP VL}
 
-# Columns of the 15 x 7 inner array, mirrored about the middle one: every group spans all
-# rows and sits in mirrored column pairs, so each centroid is the array's centre.
+# Columns of the 15 x 7 inner array, mirrored about the middle one. Each group sits in mirrored
+# column pairs over all rows, and the middle column in rows mirrored about the middle row, so
+# each centroid is the array's centre.
 set columns {R Q 1 2 3 Q R C R Q 3 2 1 Q R}
 set rows 7
 set net(R) {SBOT BR}
@@ -45,8 +47,12 @@ set net(1) {OUT1 B1}
 set net(2) {OUT2 B2}
 set net(3) {OUT3 B3}
 set net(C) {ICMP IBIAS}
-# the middle column holds the 4 ICMP units, mirrored about the middle row
+# the middle column holds the 4 ICMP units, mirrored about the middle row, and the
+# reference's 29th unit at the array's centre
 set sink_rows {0 1 5 6}
+set centre_row 3
+# the centre unit's collector and base lines sit this far outside the ICMP and IBIAS lines
+set jog 1.2
 
 # ---- helpers
 source layout/lib/draw.tcl
@@ -111,7 +117,8 @@ for {set i 0} {$i < $ncol} {incr i} {
         set r [expr {$j - 1}]
         set group [lindex $columns $k]
         set active [expr {$k >= 0 && $k < $ncol - 2 && $r >= 0 && $r < $rows}]
-        if {$active && $group eq "C" && [lsearch $sink_rows $r] < 0} {set active 0}
+        set centre [expr {$active && $group eq "C" && $r == $centre_row}]
+        if {$active && $group eq "C" && [lsearch $sink_rows $r] < 0 && !$centre} {set active 0}
         if {!$active} {
             # dummy: collector and base shorted to the emitter
             crect metal1 $cx [expr {$cy+0.875}] 0.6 0.35
@@ -120,13 +127,17 @@ for {set i 0} {$i < $ncol} {incr i} {
         }
 
         # collector up to the column's Metal3 line at cx - 0.6, base to cx + 0.6
-        # The Metal2 landings stay 0.25 um off the emitter's wide Metal2.
-        foreach {dx yv y2 h2} {-0.6 1.13 1.15 0.26  0.6 -1.14 -1.155 0.25} {
-            set xv [expr {$cx + $dx}]
+        # The Metal2 landings stay 0.25 um off the emitter's wide Metal2. The centre unit's
+        # landings run out by jog to its own lines, under the ICMP and IBIAS lines.
+        set shift [expr {$centre ? $jog : 0}]
+        foreach {side yv y2 h2} {-1 1.13 1.15 0.26  1 -1.14 -1.155 0.25} {
+            set xv [expr {$cx + $side * 0.6}]
+            set xl [expr {$xv + $side * $shift}]
             crect metal1 $xv [expr {$cy+$yv}] 0.4 0.2
-            crect metal2 $xv [expr {$cy+$y2}] 0.7 $h2
+            rect metal2 [expr {min($xv,$xl)-0.35}] [expr {$cy+$y2-$h2/2}] \
+                [expr {max($xv,$xl)+0.35}] [expr {$cy+$y2+$h2/2}]
             crect via1 $xv [expr {$cy+$yv}] 0.2 0.2
-            crect via2 $xv [expr {$cy+$yv}] 0.2 0.2
+            crect via2 $xl [expr {$cy+$yv}] 0.2 0.2
         }
     }
 }
@@ -156,6 +167,13 @@ for {set k 0} {$k < $ncol - 2} {incr k} {
     drop 3 [expr {$cx - 0.6}] $y0 $cnet
     drop 3 [expr {$cx + 0.6}] $y0 $bnet
 }
+
+# the centre unit's lines, from its landings down
+set cx [expr {$px * ($ncol / 2) + 3.35}]
+set cy [expr {$ya + $py * ($centre_row + 1)}]
+lassign $net(R) cnet bnet
+drop 3 [expr {$cx - 0.6 - $jog}] [expr {$cy + 1.13}] $cnet
+drop 3 [expr {$cx + 0.6 + $jog}] [expr {$cy - 1.14}] $bnet
 
 # ============================================================================
 # C_VL, C_BB and C_ST: 2 x 10 block right of the array
@@ -210,7 +228,8 @@ set x1 [expr {$bx + ($ncap - 1) * $cpitch + $cpitch/2}]
 set ytop_row [expr {[track_y [lindex $tracks end]] - 6.0}]
 set x 2.0
 
-# rppd: top terminal and bottom terminal each up on Metal5
+# rppd: top terminal and bottom terminal each up on Metal5, or the top only up to Metal3 for
+# an internal net; returns the top terminal's place
 proc resistor {name size top bottom} {
     global x ytop_row
     lassign $size w l
@@ -221,13 +240,18 @@ proc resistor {name size top bottom} {
     magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
     set yt [expr {$cy + $l/2 + 0.24}]
     set yb [expr {$cy - $l/2 - 0.24}]
-    stack $cx $yt 2 5
-    drop 5 $cx $yt $top
+    if {$top eq ""} {
+        stack $cx $yt 2 3
+    } else {
+        stack $cx $yt 2 5
+        drop 5 $cx $yt $top
+    }
     set xr [expr {$cx + $w/2 + 1.0}]
     rect metal2 $cx [expr {$yb-0.185}] [expr {$xr+0.25}] [expr {$yb+0.185}]
     stack $xr $yb 2 5
     drop 5 $xr $yb $bottom
     set x [expr {$xr + 3.0}]
+    return [list $cx $yt]
 }
 
 # cap_cmim: bottom plate straight up on Metal5, top plate up on TopMetal1 then Metal5
@@ -254,7 +278,14 @@ resistor XRS  $size(RS)  IBIAS BB
 resistor XRB1 $size(RB)  BB B1
 resistor XRB2 $size(RB)  BB B2
 resistor XRB3 $size(RB)  BB B3
-resistor XRBR $size(RBR) BB BR
+
+# the reference's R_B and R_BX joined at their top ends on Metal3, so BRX needs no track
+lassign [resistor XRBR $size(RBR) {} BB] xjoin yjoin
+set xend_join [lindex [resistor XRBX $size(RBX) {} BR] 0]
+rect metal3 $xjoin [expr {$yjoin-0.25}] $xend_join [expr {$yjoin+0.25}]
+box [g [expr {$xjoin+0.5}]]um [g [expr {$yjoin-0.2}]]um [g [expr {$xjoin+1.3}]]um [g [expr {$yjoin+0.2}]]um
+label BRX c metal3
+
 capacitor XCS1  $size(CS)  X  B1
 capacitor XCS2  $size(CS)  X  B2
 capacitor XCS3  $size(CS)  X  B3

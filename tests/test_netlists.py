@@ -80,8 +80,9 @@ def test_each_detector_path_is_separate_unit_devices():
         by_collector.setdefault(words[1].upper(), []).append(words)
     for node in ("OUT1", "OUT2", "OUT3"):
         assert len(by_collector.get(node, [])) == 14, f"{node}: {len(by_collector.get(node, []))} units"
-    # reference at the same current a unit, its R_C half an output's
-    assert len(by_collector.get("SBOT", [])) == 28
+    # reference at about the same current a unit, its R_C half an output's; the 29th unit
+    # makes up the share that R_BX's base-current drop takes off at 27 C
+    assert len(by_collector.get("SBOT", [])) == 29
     # mirror QB (collector at IBIAS) and ICMP sink
     assert len(by_collector.get("IBIAS", [])) == 28
     assert len(by_collector.get("ICMP", [])) == 4
@@ -175,11 +176,13 @@ def test_the_reader_refuses_a_missing_block(tmp_path, monkeypatch):
 
 
 def test_base_resistors_hang_from_the_star():
-    """R_B1..3 and R_Bref from BB, which IBIAS feeds through R_S and which holds MIM to VSS."""
+    """R_B1..3 and R_Bref from BB, which IBIAS feeds through R_S and which holds MIM to VSS;
+    the reference's R_BX in series with R_Bref."""
     _, body = subckt("det_core")
     by_name = {w[0].upper(): [n.upper() for n in w[1:3]] for w in instances(body, "rppd")}
-    for name, base in (("XRB1", "B1"), ("XRB2", "B2"), ("XRB3", "B3"), ("XRBR", "BR")):
+    for name, base in (("XRB1", "B1"), ("XRB2", "B2"), ("XRB3", "B3"), ("XRBR", "BRX")):
         assert by_name[name] == ["BB", base], name
+    assert by_name["XRBX"] == ["BRX", "BR"]
     assert by_name["XRS"] == ["IBIAS", "BB"]
     star = [w for w in instances(body, "cap_cmim") if [n.upper() for n in w[1:3]] == ["BB", "VSS"]]
     assert len(star) >= 2
