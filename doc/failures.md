@@ -249,6 +249,21 @@ pitch so that their bottom plates abut, which leaves their top plates 1.6 µm ap
 TopMetal1 bridge joined them, and the deck flagged the gap on either side of it against 1.64 µm
 (same run). Fix: TopMetal1 fills the gap over the whole height of the plates.
 
+**Wider NMOS fingers copied VBN low.** The redraw with fewer fingers first drew the NMOS diode
+XMN0 as two 4 µm fingers and XMNS as one 6 µm finger. Cause: in the kit's PSP model a 4 µm
+NMOS finger carries 12-18 % more current per µm than a 2 µm one at ~5 µA a unit, so the
+comparators' 2 µm sink units would copy VBN that much low (~17.5 µA on the bench's copy at
+−40 °C, under vbn_current's 18 µA). Fix: XMN0 and XMNS stay single 2 µm / 1 µm units.
+
+**XMPB as two 24 µm fingers gave half its current.** Drawn as one 24 µm finger each side of
+the mirror, XMPB gave 32 µA where 60 µA was meant (tt, same bias). Cause: the model's PMOS
+current falls behind W above ~14 µm a finger. Fix: XMPB in 12 µm fingers, within 1 % of the
+narrower fingers' current per µm.
+
+**Metal2 notch at the mirror's gate via (M2.b).** The kit deck flagged 0.18 µm against 0.21 µm
+where the mirror's gate via sat under the middle diffusion's VCC strip. Fix: the via moved to a
+finger's centre, as on every other device.
+
 ## thr_string layout
 
 **Top plates of C_R and C_T too close (TM1.b, 3 errors).** The first build hung each C_R right
@@ -813,6 +828,52 @@ the 0.15 µm and 0.3 µm devices, M1.b at MU2, whose generator drew its gate con
 whole 10 µm gate 0.145 µm from the strips, and V2.b where stubs of one net from the two facing
 rows land 0.375 µm apart. Fix: the via pads reach away from the gate by 0.15 µm, MU2's gate
 contact covers 20 % of the gate, and such stubs are joined on the track under one via.
+
+**Tail in wide fingers.** The redraw with fewer, wider fingers first put XMT in eight 6 µm
+fingers, and `signoff sim` of cmp_dc on the schematic with ng=8 gave a tolerated VBN surge of
+1.057x at slow_hot against 1.115x with ng=24 (cmp_surge_dc, 1.1x), and a trip point of 4.53 mV
+against 5.93 mV. Cause: at the bias diode's V_GS a 6 µm finger carries 1.18-1.39 times the
+current a µm of a 2 µm one over the five corners, so the tail ran at ~30 units of the diode.
+Fix: XMT keeps the diode's 2 µm fingers in two facing rows of twelve. The follower sinks carry
+1.26-1.53 times the current a µm in 8 µm fingers (~55 µA at tt against 40) and changed neither
+figure, so they are drawn wide.
+
+**Metal3 area on short tracks (M3.d, 4 errors).** The first build left G1's track in the gate
+channel and D1's and D2's in the follower gates' channel 0.5 µm long, 0.1 µm² against 0.144 µm².
+Cause: each net had one stub there, right under its spine. Fix: every track is at least 0.8 µm
+long.
+
+**VCC and VSS shorted (LVS).** Once strips joined the tie beside their row on Metal1, the
+channel between the followers and the loads tied the loads' VCC strips to the VSS tie. Cause:
+the script chose the tie of a channel from the first strip it recorded, not from each strip's
+own side. Fix: each strip joins the tie on its own side.
+
+**Ties reached only through the substrate (LVS).** With every strip on Metal1, three ties had no
+via between their Metal1 and their track, and LVS found devices that reached VSS or VCC only
+through the well or substrate. Fix: each tie's Metal1 runs on to its spine and meets its track
+there under via1 and via2, with a 0.4 µm Metal2 pad (M2.d refused 0.3 µm).
+
+**Metal2 space at M10's drain (M2.b, 2 errors).** M10's drain leaves past its own gate contact,
+so that Z stays in the channel of X, Y and Z, and the first via sat 0.2 µm from the gate's
+Metal2 pad against 0.21 µm. Fix: the via sits 0.6 µm inside the cell's edge, and a 0.6 µm Metal2
+jog takes the stub away from the gate.
+
+**Trip point over mismatch at fast_hot (cmp_trip_tied 11.42 mV).** With M7 and M8 at 6 µm / 1 µm
+the drawn comparator gave mean + 3σ of 11.42 mV at fast_hot against 11 (σ 1.60 mV over its 40
+samples). Cause: the sizes, not the drawing: at fast_hot 300 samples gave 10.69 mV on that
+layout, 10.65 mV on the layout before the redraw and 11.26 mV on the schematic. Without their
+mismatch (100 samples, schematic) the pair takes ~1.0 mV of the 1.64 mV σ, M7 and M8 0.84 mV,
+M3 to M6 0.82 mV and the followers and sinks 0.56 mV. A 1 % narrower M8, which takes the trip
+point down, left a 1.1x VBN surge within 0.1 % of tripping tied inputs at slow_hot (cmp_surge_dc
+1.099x). Fix: M7 and M8 at 8 µm / 1 µm, whose lower V_GS gives M6 the headroom for a 1.1x surge
+(1.38x or more at every corner), and M8 2.5 % narrower than M7, which takes the trip point to
+4.4-5.4 mV (cmp_dc on the schematic).
+
+**A wider M7 and M8 crossed X's track.** Drawn as four 2 µm fingers each, M7 and M8 widened their
+row, and the build stopped where M7's Y stub met M5's X drains on the shared Metal2 track of Y, X
+and Z. Three 2.67 µm fingers kept the row's width but left a 0.14 µm Metal1 notch under M8's gate
+join (M1.b). Fix: four 2 µm fingers, the row moved 1.6 µm left and M9, M11 and KZ 3.2 µm right,
+so that each net's stubs stay over its own stretch of the track.
 
 ## Drawn blocks in the whole-circuit benches
 
