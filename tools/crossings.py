@@ -188,6 +188,10 @@ def write_page(corners, rows, values, reasons, run):
             "The crossings of process, passives, supply and temperature, and the locked corners "
             "of the mismatch runs, are the following.", ""]
     out += corner_table(corners) + [""]
+    out += ["The HBT corner moves with the passives in these crossings, so slow HBTs with "
+            "low-resistance rppd and fast HBTs with high-resistance rppd are not among them. "
+            "Those two crossings run in CI, with every drawn block extracted, in the threshold "
+            "window's configuration (signoff/window.toml).", ""]
 
     out += ["## 2. Block benches at the crossings", ""]
     if not plain:
