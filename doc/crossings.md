@@ -6,10 +6,10 @@ The run it comes from is the following.
 
 | run | |
 |---|---|
-| date | 2026-12-25 14:28 UTC |
-| commit | 09c1ad5 |
-| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 2 --out build/crossings` |
-| wall time | 1308 s |
+| date | 2026-12-26 09:53 UTC |
+| commit | 675b947 |
+| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 3 --out build/crossings` |
+| wall time | 1194 s |
 | netlists | det_core extracted from its layout (capacitance only), the other blocks schematic |
 | scope | every row at its corners |
 
@@ -27,6 +27,8 @@ The crossings of process, passives, supply and temperature, and the locked corne
 | ss_bcs_cold | ss | bcs | bcs | bcs | 1.32 | -40 |
 | fast_cold | ff | bcs | bcs | bcs | 1.32 | -40 |
 
+The HBT corner moves with the passives in these crossings, so slow HBTs with low-resistance rppd and fast HBTs with high-resistance rppd are not among them. Those two crossings run in CI, with every drawn block extracted, in the threshold window's configuration (signoff/window.toml).
+
 ## 2. Block benches at the crossings
 
 Each figure below is one nominal run at the corner, judged against the limit of the row named in the second column.
@@ -34,11 +36,11 @@ Each figure below is one nominal run at the corner, judged against the limit of 
 | row | source | limit | unit | fast_hot_lv | slow_cold_hv | ff_wcs_hot | ff_wcs_cold | ss_bcs_hot | ss_bcs_cold |
 |---|---|---|---|---|---|---|---|---|---|
 | thr_tap10 | project row thr_tap10: V_REF - V_TAP at the default tap (20.35 mV at tt) within 12 % | 17.9 to 22.8 | mV | 18.71 pass | 22.09 pass | 21.76 pass | 22.05 pass | 18.7 pass | 19.03 pass |
-| cmp_step10 | budget: 10 mV step at the pins to OUT at vdd/2 | ≤ 5 | ns | 2.054 pass | 1.75 pass | 2.121 pass | 1.669 pass | 2.305 pass | 1.689 pass |
-| cmp_full15 | budget: 1 ns, 15 mV over the trip point gives a full swing | ≥ 0.8 | of VDD | 1.001 pass | 1.005 pass | 1.001 pass | 1.005 pass | 1.005 pass | 1.005 pass |
-| cmp_rest | bench level: OUT low at -20 mV before the 30 mV pulse | ≤ 0.2 | of VDD | 7.815e-06 pass | 7.81e-08 pass | 7.783e-06 pass | 1.288e-07 pass | 1.433e-07 pass | 9.713e-08 pass |
-| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 7.882 pass | 16.57 pass | 7.428 pass | 16.4 pass | 7.857 pass | 16.53 pass |
-| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -12.42 pass | -16.28 pass | -13.96 pass | -15.97 pass | -12.45 pass | -15.45 pass |
+| cmp_step10 | budget: 10 mV step at the pins to OUT at vdd/2 | ≤ 5 | ns | 1.445 pass | 1.18 pass | 1.46 pass | 1.135 pass | 1.617 pass | 1.17 pass |
+| cmp_full15 | budget: 1 ns, 15 mV over the trip point gives a full swing | ≥ 0.8 | of VDD | 1.003 pass | 1.009 pass | 1.003 pass | 1.009 pass | 1.009 pass | 1.01 pass |
+| cmp_rest | bench level: OUT low at -20 mV before the 30 mV pulse | ≤ 0.2 | of VDD | 7.538e-06 pass | 1.053e-07 pass | 7.54e-06 pass | 1.579e-07 pass | 1.559e-07 pass | 1.107e-07 pass |
+| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 6.876 pass | 17.12 pass | 9.188 pass | 16.95 pass | 6.856 pass | 15.21 pass |
+| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -12.53 pass | -15.98 pass | -13.81 pass | -15.68 pass | -12.55 pass | -15.63 pass |
 | logic_one_raw | bench level: one raw flag raises no FLAG | ≤ 0.2 | of VDD | 6.268e-05 pass | 3.789e-05 pass | 4.451e-05 pass | 4.664e-05 pass | 4.91e-05 pass | 5.3e-05 pass |
 | logic_two_raw | bench level: two raw flags raise FLAG | ≥ 0.8 | of VDD | 1.019 pass | 1.014 pass | 1.012 pass | 1.014 pass | 1.023 pass | 1.025 pass |
 | logic_set | bench level: FLAG sets EVENT | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
@@ -47,12 +49,12 @@ Each figure below is one nominal run at the corner, judged against the limit of 
 | logic_set_at_edge | bench level: FLAG at CLR's rising edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_early | bench level: FLAG 0.3 ns before CLR's edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_late | bench level: FLAG 0.3 ns after CLR's edge (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
-| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.385 pass | 1.573 pass | 2.663 pass | 1.552 pass | 2.817 pass | 1.464 pass |
-| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.8885 pass | 1.096 pass | 0.879 pass | 0.857 pass | 0.889 pass | 1.114 pass |
-| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 2.161 pass | 3.51 pass | 2.007 pass | 3.466 pass | 2.021 pass | 3.297 pass |
-| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.01524 pass | 0.006219 pass | 0.01812 pass | 0.006269 pass | 0.01726 pass | 0.007075 pass |
-| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 34.53 **miss** | 128.2 pass | 29.04 **miss** | 124 pass | 34.87 **miss** | 160.1 pass |
-| event_set | project row event_set: EVENT holds the strike (DR-9) | ≥ 0.8 | of VDD | 0.9986 pass | 0.9989 pass | 0.9987 pass | 0.9986 pass | 0.9987 pass | 0.9988 pass |
+| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.139 pass | 1.531 pass | 2.305 pass | 1.534 pass | 2.531 pass | 1.461 pass |
+| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.8851 pass | 1.096 pass | 0.8813 pass | 0.8563 pass | 0.8857 pass | 1.109 pass |
+| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 1.773 **miss** | 2.994 pass | 1.861 **miss** | 2.978 pass | 1.655 **miss** | 2.721 pass |
+| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.01409 pass | 0.005593 pass | 0.01357 pass | 0.005443 pass | 0.01536 pass | 0.00517 pass |
+| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 27.81 **miss** | 114.6 pass | 25.75 **miss** | 110.3 pass | 28.14 **miss** | 119.8 pass |
+| event_set | project row event_set: EVENT holds the strike (DR-9) | ≥ 0.8 | of VDD | 0.9981 pass | 0.9983 pass | 0.9981 pass | 0.9981 pass | 0.9982 pass | 0.9983 pass |
 
 ## 3. Mismatch runs
 
@@ -60,19 +62,19 @@ Each row below holds fixed-seed mismatch samples at one locked corner, and passe
 
 | row | source | corner | samples | least | greatest | limit | unit | result |
 |---|---|---|---|---|---|---|---|---|
-| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP_k against each comparator's trip level (R4-4) | fast_cold | 10 |  |  | ≥ 5 | mV | no value |
-| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 1.004 | 1.016 | ≥ 0.8 | of VDD | pass |
+| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP_k against each comparator's trip level (R4-4) | fast_cold | 10 | 3.32 | 10.84 | ≥ 5 | mV | **miss** (2 of 10) |
+| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 1.005 | 1.014 | ≥ 0.8 | of VDD | pass |
 
 ## 4. Summary
 
-118 of 122 cases pass.
+115 of 122 cases pass.
 
 The cases that miss their row's limit are the following.
 
-- overdrive at fast_hot_lv: 34.53 mV*ns against ≥ 60
-- overdrive at ff_wcs_hot: 29.04 mV*ns against ≥ 60
-- overdrive at ss_bcs_hot: 34.87 mV*ns against ≥ 60
-
-The runs below gave no value.
-
-- quiet_margin_mc at fast_cold: 1 of 10 runs gave no value: at fast_cold sample 5, trip_margin_mv has no value: its measure found nothing, or it is not one finite real number; see build/crossings/spec/quiet/fast_cold_sample_5/run.log
+- raw_width at fast_hot_lv: 1.773 ns against ≥ 2
+- raw_width at ff_wcs_hot: 1.861 ns against ≥ 2
+- raw_width at ss_bcs_hot: 1.655 ns against ≥ 2
+- overdrive at fast_hot_lv: 27.81 mV*ns against ≥ 60
+- overdrive at ff_wcs_hot: 25.75 mV*ns against ≥ 60
+- overdrive at ss_bcs_hot: 28.14 mV*ns against ≥ 60
+- quiet_margin_mc at fast_cold, 2 of 10 samples: 3.32 mV against ≥ 5
