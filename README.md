@@ -14,84 +14,95 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
  RF_IN ─50Ω─ base_coil ── X ─┬─ C_S1 ─ B1 ─[14 × npn13G2]─ OUT1 ─┐  OUTk and VREF hang from V_L
  (LNA out)   (13.5 nH, Q 10) ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  through R_C ‖ C_C, nothing
                              └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  else on VREF: τ_REF ≈ τ_C
- IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref to BR
-         reference: BR ─[28 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
+ IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref + R_BX to BR
+         reference: BR ─[29 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
  thr_string: 26 half units; each comparator its own isolation resistors (25 kΩ), mux (TH1:0)
              and VTAPk, held by its own C_T (6 pF) to VR_k, a copy of an output's R_C ‖ C_C from V_L
- comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5–6 mV
+ comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5–6.5 mV
  lerset_logic: FLAG = 2 of 3, EVENT set by FLAG and cleared by CLR's rising edge
 ```
 
 ## 2. Results
 
 The table gives the main rows at the five corners. Every figure comes from `signoff run
-signoff/lerset.toml` in the CI run of 3dd677b (`.ci/run` on a clean clone with an empty HOME,
-2026-12-25: 45.0 min on 8 cores, with other work running beside it at nice 19). In that run
-det_core is extracted from its layout (capacitance only), the logic is the flow's routed netlist
-in kit cells, and the coil, string, comparators and bias are schematics with estimated wire
-loads. Since that run the comparator's tail and follower sinks have grown, and the whole-circuit
-benches simulate det_core extracted, the comparator, string and bias as schematics without wire
-loads although all three are drawn, and the logic as the flow's netlist (datasheet, sections 4.7,
-10 and 11). The datasheet (doc/datasheet.md) has the rest.
+signoff/lerset.toml` in a clean clone of 7b2fe92 (2026-12-26, five runs at a time beside
+signoff/window.toml on three). In that run det_core is extracted from its layout (capacitance
+only), the logic is the flow's routed netlist in kit cells, and the coil, string, comparators and
+bias are schematics without wire loads. The strike's carrier starts at a crest, with the tone at
+its opposite crest. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.17 ns | 3.16 ns | 1.26 ns |
-| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 7.1e-5 | 4.6e-5 | 9.5e-5 | 6.2e-5 | 7.2e-5 |
-| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.1e-6 | 4.6e-6 | 5.9e-6 | 3.8e-6 | 2.9e-6 |
-| 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 1.9e-6 | 1.9e-6 |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.8 mV | 15.7 mV | 17.0 mV | 6.8 mV |
+| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.83 ns | 1.84 ns | 1.94 ns | 2.70 ns | 1.30 ns |
+| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 6.9e-5 | 6.0e-5 | 1.1e-4 | 6.0e-5 | 1.0e-4 |
+| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.9e-6 | 5.7e-6 | 6.6e-6 | 5.0e-6 | 3.5e-6 |
+| 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 2.0e-6 | 2.0e-6 |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.6 mV | 7.9 mV | 17.4 mV | 15.1 mV | 8.5 mV |
 | strike map: hits that vote (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.45 mV | 0.47 mV | 0.49 mV | 0.38 mV | 0.54 mV |
-| critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.103 pC | 0.075 pC | 0.131 pC | 0.159 pC | 0.056 pC |
-| 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | 250 ns | 30 ns | 350 ns | **> 600 ns** | 100 ns |
-| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1747 ns | 2082 ns | 1404 ns | 1956 ns | 1518 ns |
-| comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 4e-7 | 2e-7 | 2e-5 | 3e-6 | 4e-7 |
-| ±0.1 V supply step: highest raw flag (vstep_raw) | ≤ 0.2 | 2.2e-4 | 3.0e-4 | 2.1e-4 | 3.4e-4 | 1.7e-4 |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.82 ns** | 3.34 ns |
-| port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.77** | **3.49** | **3.89** | **3.81** | **3.56** |
-| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.0 dB | −12.2 dB | −14.0 dB | −15.4 dB |
+| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.63 mV | 0.71 mV | 0.58 mV | 0.46 mV | 0.89 mV |
+| critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.056 pC | **0.028 pC** | 0.094 pC | 0.094 pC | **0.028 pC** |
+| 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | 350 ns | 150 ns | **450 ns** | **> 600 ns** | 200 ns |
+| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1760 ns | 2091 ns | 1418 ns | 1957 ns | 1537 ns |
+| comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 4.7e-7 | 2.3e-7 | 1.6e-5 | 4.5e-7 | 8.2e-7 |
+| ±0.1 V supply step: highest raw flag (vstep_raw) | ≤ 0.2 | 2.3e-4 | 5.9e-4 | 2.2e-4 | 3.5e-4 | 1.8e-4 |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.35 ns | 2.93 ns | **1.83 ns** | **1.76 ns** | 2.76 ns |
+| port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.77** | **3.49** | **3.89** | **3.80** | **3.56** |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.5 dB | −15.8 dB | −12.3 dB | −13.9 dB | −15.6 dB |
 
 The step-up is the model bench's |V_b/V_port| at 2.2 GHz on path 1 (the other paths lie within
 0.4 %). A hit on one path's bases is an input event (design review, fifth round, R5-1): 0.3 pC
-moves RF_IN by 26–38 mV, the size of the specified strike, so base_hit states the charge that
-raises the vote instead. After 0.3 pC into the reference bases every tap falls, the safe way,
-and the monitor is blind until the taps' slow drain has brought them back; at slow_hot none of
-the strikes up to 600 ns after the hit was flagged. Supply current is 1.51 mA at tt (limit
-4 mA). Tap 00 is valid at tt, slow_cold, fast_hot and slow_hot. At fast_cold its quiet margin is
-4.9 mV, a figure from a `signoff sim` of tap_quiet outside CI (datasheet, section 6).
+moves RF_IN by 26–35 mV, the size of the specified strike, so base_hit states the charge that
+raises the vote instead. After 0.3 pC into the reference bases every tap falls, the safe way, and
+the monitor is blind until the taps' slow drain has brought them back. At slow_hot none of the
+strikes up to 600 ns after the hit was flagged. Supply current is 2.21 mA at tt (limit 4 mA).
 
-The stretch rows gate nothing, and each is missed. The offset σ on the extracted core is 2.22,
-2.32 and 2.16 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at tt), and
-the comparator's own σ is 1.53 mV against 1.33 mV (cmp_offset_sigma). The 20 mV strike opposing
-the tone raised the vote at fast_cold only, in 1.98 ns (flag_delay_20mv). Its peak at the
-outputs was 21.1, 32.0, 15.8, 14.5 and 33.0 mV at tt, slow_cold, fast_hot, slow_hot and
-fast_cold.
+The stretch rows gate nothing, and each is missed. The offset σ on the extracted core is 2.34,
+2.82 and 2.37 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at tt), and the
+comparator's own σ is 1.67 mV against 1.33 mV (cmp_offset_sigma). The 20 mV strike opposing the
+tone raised the vote at no corner (flag_delay_20mv). Its peak at the outputs was 18.0, 27.2, 13.0,
+13.6 and 28.3 mV at tt, slow_cold, fast_hot, slow_hot and fast_cold.
 
-The same run is the first CI run to carry the mismatch rows at the deciding corners, 10
-fixed-seed samples at each. The strike opposing the tone runs at slow_hot and fast_hot, where its
-peak clears the threshold least. The quiet tone runs at fast_cold and slow_cold, where the quiet
-margin is least, on the quiet_cold bench (500 ns of tone, one ramp for the three trip levels,
-then a live strike).
+The same run carries the mismatch rows at the deciding corners, 10 fixed-seed samples at each. The
+strike opposing the tone runs at slow_hot and fast_hot, where its peak clears the threshold least.
+The quiet tone runs at fast_cold and slow_cold, where the quiet margin is least, on the quiet_cold
+bench (500 ns of tone, one ramp for the three trip levels, then a live strike).
 
 | row | limit | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns |  | 1.88–2.42 ns | 2.71–3.81 ns |  |
-| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.9997–0.9999 | **0.001–1.00, under 0.8 in 5 of 10** |  |
-| 500 ns of tone: voted flag (quiet_mc_cold) | ≤ 0.2 | 2.8e-6–2.9e-6 |  |  | 1.9e-6–8.0e-5 |
-| 500 ns of tone: highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 1.2e-5–2.7e-5 |  |  | **0.999 in sample 5**, ≤ 1.5e-5 in the other 9 |
-| live strike after the tone (quiet_late_mc_cold) | ≥ 0.8 | 1.02 |  |  | 1.00–1.01 |
-| strike map sample decks, highest raw flag (strike_map_mc1..4_raw) | ≤ 0.2 |  |  |  | **0.999 in sample 5**, ≤ 1.7e-4 in the other 9 |
+| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns |  | 1.78–2.07 ns | 2.46–2.88 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.999–1.00 | **0.50–1.00, under 0.8 in sample 2** |  |
+| 500 ns of tone: voted flag (quiet_mc_cold) | ≤ 0.2 | 2.7e-6–2.9e-6 |  |  | 1.9e-6–2.0e-6 |
+| 500 ns of tone: highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.0e-5–1.2e-4 |  |  | 1.7e-5–8.3e-5 |
+| live strike after the tone (quiet_late_mc_cold) | ≥ 0.8 | 1.01–1.02 |  |  | 1.00–1.01 |
+| strike map sample decks, highest raw flag (strike_map_mc1..4_raw) | ≤ 0.2 |  |  |  | 2.3e-5–4.6e-4 |
 | strike map sample decks, hits that vote (strike_map_mc1..4_votes) | 0 |  |  |  | 0 |
 
-The rows that miss all stand on the pending list. On the strike at slow_hot one comparator stays
-under 0.8 of VDD in 5 of the 10 samples (strike_raw_mc_hot). Under the tone at fast_cold raw1 is
-high in sample 5 (quiet_raw_mc_cold), and so it is in the strike map's sample decks in that
-sample before any hit (strike_map_mc1..4_raw, and 1–2 hits counted unsettled in decks mc2 to
-mc4, strike_map_mc2..4_unsettled). In that draw path 1's offset is +6.8 mV (offset bench, tt
-sample 5) against a quiet margin of 6.8 mV at fast_cold. The vote holds in every sample: it
-rises on every strike and stays low under every tone and every hit. Figures in bold, and every
-other unmet row, stand on the pending list (signoff/pending), which CI prints.
+On these schematics the vote holds in every sample: it rises on every strike and stays low under
+every tone and every hit. One comparator stays under 0.8 of VDD on the strike in sample 2 at
+slow_hot (strike_raw_mc_hot).
+
+The threshold window's configuration (signoff/window.toml) runs the whole IP with det_core, the
+comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_hot and fast_cold and
+at two crossings of the HBT corner against the passives: ss MOS with wcs HBT and bcs rppd and MIM at
+1.08 V and 85 °C (hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at 1.32 V and −40 °C
+(cold crossing). Its figures come from the same clone. The out_hit bench draws 0.3 pC from each
+output collector in turn under the tone, then strikes.
+
+| row | limit | slow_hot | hot crossing | fast_cold | cold crossing |
+|---|---|---|---|---|---|
+| voted flag after the strike (strike_slow_hot) | ≤ 20 ns | 2.88 ns | 2.96 ns |  |  |
+| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.62–3.39 ns |  |  |  |
+| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | **0.14–1.00, under 0.8 in 4** |  |  |  |
+| tone alone: highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 3.1e-5 at most | 0.017 at most |
+| 0.3 pC on each output: voted flag, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 1.0e-4 at most | **1.01 in sample 5**, 7.7e-5 at most in the other 9 |
+
+With the drawn blocks extracted the vote rises on the strike in all 20 samples at slow_hot, and
+without mismatch at the hot crossing, though one comparator stays under 0.8 of VDD in 4 of the 20
+samples. No raw flag
+stands high under the tone alone. In sample 5 at the cold crossing path 1's comparator input sits at
+its trip point under the tone, so the hit on OUT1 leaves raw1 high, and the hits on the other two
+outputs then raise the vote. Figures in bold, and every other unmet row, stand on the pending list
+(signoff/pending), which CI prints.
 
 ## 3. Sign-off
 
@@ -121,8 +132,9 @@ doc/BLOCK_layout.png. `make signoff` runs every check of signoff/lerset.toml. Th
 have their own configurations (signoff/det_core.toml, signoff/comparator.toml,
 signoff/thr_string.toml and signoff/cmp_bias.toml), and `signoff run signoff/BLOCK.toml` runs a
 block's DRC, LVS, its rows on the extracted block alone and a planted layout fault that LVS must
-refuse. `.ci/run` runs the tests, `make model`, `make layout`, `make rules`, `make flow` and the
-five configurations, and prints the pending list. `signoff sim signoff/lerset.toml BENCH
+refuse. `signoff run signoff/window.toml` runs the threshold window's rows on the whole IP with
+every drawn block extracted. `.ci/run` runs the tests, `make model`, `make layout`, `make rules`,
+`make flow` and the six configurations, and prints the pending list. `signoff sim signoff/lerset.toml BENCH
 --corner tt` runs one bench at one corner while designing. `make crossings` runs each block's
 shortest bench at the corner crossings, outside CI, and writes doc/crossings.md. `make model`
 compiles the path model model/det_path.va with OpenVAF (the model bench needs it), and `make

@@ -905,3 +905,80 @@ against 0.05, and 0.056 pC with the earlier comparator (CI run of 3dd677b). Caus
 tail and follower sinks that the drawn wiring needs at slow_hot let the comparators follow the
 hit's RF_IN disturbance, an input event of 25-38 mV, sooner. Not repaired: listed; the base hit
 stays an input event (hits on one path's bases, above).
+
+## The threshold window on the drawn blocks
+
+Figures in this section come from `signoff sim` runs, with every drawn block extracted (capacitance
+only) where the run is of signoff/window.toml, and from a scratch bench that drives one comparator
+(schematic, with the extracted wiring of the drawn cell added as capacitors) with the inputs that a
+whole-circuit run gave, its input shifted in steps to find the shift at which the raw flag no longer
+reaches VDD/2 on the strike (the strike margin) and at which it rises under the tone (the quiet
+margin).
+
+**The specified strike was missed at slow_hot on the drawn blocks.** With the strike's carrier
+starting at a crest, as the locked limits write it, and the comparator, string and bias extracted as
+well as det_core, the 30 mV strike opposing the tone raised no vote at slow_hot (least raw flag 0.54
+of VDD for 0.31 ns) and, at ss MOS, wcs HBT, bcs rppd and MIM, 1.08 V and 85 °C, no raw flag at all
+(0.008 of VDD); with the three blocks as schematics both raised every raw flag (1.33 and 0.92 ns).
+The same netlists with the comparator alone extracted gave 0.50 of VDD, and with the string and bias
+alone extracted 1.00. Cause: the drawn comparator's wiring. In the scratch bench at slow_hot the
+schematic needed the strike's period mean to pass its trip point by ~9 mV, the schematic with the
+drawn wiring by ~11 mV, and removing the wiring on X alone restored a full swing; the strike passes
+the trip point by ~11 mV for ~1.5 ns there. The crest onset gives a narrower pulse than the
+zero-crossing onset the benches had used (raw flags of 1.33 against 1.82 ns at slow_hot on the
+schematics). The benches had not shown it: they started the carrier at a zero crossing, simulated
+the comparator, string and bias as schematics, moved the HBT corner with the passives in every
+crossing, and hit no output collector in the mismatch samples.
+
+**First attempt: a faster comparator and a tighter drawing.** On the scratch bench the sum of the
+two margins (slow_hot strike, fast_cold tone) was 7.4 mV with the drawn wiring, and at the crossing
+pair (slow HBTs with fast passives hot, fast HBTs with slow passives cold) 3.3 mV. Tried, each
+against its trip point's range with tied inputs and the 1.1x VBN surge: a tail of 24 to 30 units,
+loads and mirrors 1.5 and 2 times wider, the NMOS mirror at 1 µm instead of 1.5 µm or 1.5 times
+wider, M10 1.5 and 2 times wider, follower sinks of 10 and 12 units, and a PMOS from Z into X for
+positive feedback. The feedback slowed X through its gate-drain capacitance; tails of 28 and 30
+units, the loads twice as wide, and a 26-unit tail with the NMOS mirror at 1.5 µm let a 1.1x VBN
+surge take the trip point below zero at slow_hot; the NMOS mirror at 6 µm / 1 µm bore only 1.099x
+(cmp_surge_dc, 1.1x) once M8 was narrowed to bring the fast_hot trip point within the tied-input row
+(cmp_trip_tied, 11.42 mV against 11 at 3σ before). Kept: a tail of 24 units, loads and mirrors 1.5
+times wider, the NMOS mirror 8 µm / 1 µm, M5's fingers 2 % wider than M6's and M10 1.5 times wider,
+drawn with short X, Y and Z (comparator layout, above): the sums became ~9.7 and ~5.4 mV on the old
+wiring, and the drawn wiring of X, Y and Z fell from 7.0, 14.8 and 5.9 fF to 4.1, 7.4 and 2.2 fF.
+
+**Second attempt: a threshold that follows the HBT corner and temperature.** The strike's peak and
+the tone's level move ±13 % with the HBT corner beyond the base swing (cw bench, −40 °C: 13.3 mV at
+wcs HBT with bcs passives against 21.7 mV at bcs HBT with wcs passives), while the tap follows rppd
+alone (~R^0.75, since a quarter of a string unit is its contacts). A resistor in series with the
+reference bases (R_BX) drops their base current, which grows as β falls: slow and hot, where the
+strike is weakest, the reference current and the threshold fall, and with fast HBTs and cold, where
+the tone is strongest, they rise. Offset bench, DC, det_core as a schematic: 29 units and 4.7 kΩ
+move the threshold by −2.5 mV at slow_hot, −1.5 mV at the hot crossing, +1.7 mV at fast_cold and
++1.8 mV at the cold crossing (−0.8 mV at wcs HBT and −40 °C), with V_REF = V_OUT within 0.2 mV at 27
+°C; 30 units with 9.5 kΩ gave −4.3 / −2.5 / +3.8 / +4.1 mV and 31 to 34 units up to ±9 mV, but they
+put the extracted core's zero-power offset at slow_hot past +10 mV at 3σ (core_offset, +9.13 mV with
+29 units). Kept: 29 units with R_BX = 4.7 kΩ.
+
+**Third attempt: the tap.** With both parts in, every drawn block extracted (window bench
+configuration, no mismatch), tap 01 in place of 10 widened the raw flags on the strike from 1.82 to
+2.01 ns at slow_hot and from 1.44 to 1.65 ns at the hot crossing, and took the cold crossing's
+nearest comparator input under the tone from +0.98 to −0.83 mV of its tie, and fast_cold's from
++3.22 to +1.65 mV: one half unit trades one end of the window for the other. Kept: tap 10.
+
+**What stands.** The run of signoff/window.toml beside the others in a clean clone of 7b2fe92
+(2026-12-26, every drawn block extracted) gives, at slow_hot without mismatch, the vote in 2.88 ns
+with raw flags of 1.74 ns, and at the hot crossing 2.96 ns and 1.32 ns. Over 20 samples at slow_hot
+the vote rises in every sample (2.62-3.39 ns), but one comparator stays under 0.8 of VDD in 4 of
+them (samples 1, 16, 18 and 19; 0.14 of VDD at worst, strike_slow_hot_raw_mc). Under the tone no raw
+flag rises in the 10 samples at fast_cold or at the cold crossing (0.0169 of VDD at most), and no
+single output hit raises the vote at fast_cold. At the cold crossing sample 5's nearest comparator
+input (path 1) sits 7.0 mV past its tie under the tone, at that comparator's trip point: the hit on
+OUT1 raises raw1, which stays high, and the hits on paths 2 and 3 then raise the vote (1.01 of VDD,
+out_hit_vote_mc). Both rows stand on the pending list.
+
+**The base hit's critical charge fell at every corner with the faster comparator.** In the run of
+signoff/lerset.toml in the same clone, a push into B2 raised the vote from 0.066 / 0.038 / 0.103 /
+0.103 / 0.038 pC (tt / slow_cold / fast_hot / slow_hot / fast_cold), against 0.113 / 0.084 /
+0.141 / 0.169 / 0.066 pC in the CI run of 3dd677b, so base_hit_qcrit (0.05 pC) now misses at both
+cold corners. Cause: the hit is an input event of ~3 mV at RF_IN for every 0.03 pC, shorter than
+the strike, and the comparator that flags the 1 ns strike on its drawn wiring also follows that
+shorter disturbance. Not repaired: a slower comparator loses the strike at slow_hot. Listed.
