@@ -417,3 +417,27 @@ comparator.
      - the documents described the previous design
      - this table, the datasheet and the threshold window note, each naming the run above
      - held
+
+6. Issues after the fifth review
+--------------------------------
+
+The sixth table covers the issues filed on the fifth review's landing. Its figures come from the
+runs of ``signoff/lerset.toml`` and ``signoff/window.toml`` in a clean clone of 7b2fe92
+(2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 20 40 33
+
+   * - id
+     - finding
+     - covered by
+     - figure, status
+   * - window
+     - drawn blocks miss the strike slow and hot; tone nears trip cold
+     - ``signoff/window.toml``; faster comparator, β-tracking reference bias
+     - vote in 20 of 20 samples; raw flag short in 4; one output hit votes in 1 of 10; listed
+   * - documents
+     - strike waveform, vote scope, supply current
+     - datasheet and README from these runs
+     - 2.21 mA at tt; held

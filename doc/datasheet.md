@@ -1,12 +1,15 @@
 # lerset_sensor datasheet
 
-lerset_sensor is a single-event transient monitor for the receive chain of an S-band radio at
-2.2 GHz, built as transistor-level IP on IHP SG13G2. It watches the LNA output through one SiGe HBT
-power detector with three output paths and one shared reference path. Each path is read as
-V_REF − V_OUT against its own tap of one threshold string, three continuous-time comparators give
-the raw flags, and a 2-of-3 vote sets a sticky event latch. A strike transient at the LNA output
-raises the voted flag within 20 ns at every corner. A strike on the monitor itself does not, whether
-it lands on a detector output, the reference path, the bias, the string, a tap or a comparator. The
+lerset_sensor is a single-event transient monitor for the receive chain of an S-band radio at 2.2
+GHz, built as transistor-level IP on IHP SG13G2. It watches the LNA output through one SiGe HBT
+power detector with three output paths and one shared reference path. Each path is read as V_REF −
+V_OUT against its own tap of one threshold string, three continuous-time comparators give the raw
+flags, and a 2-of-3 vote sets a sticky event latch. A strike transient at the LNA output raises the
+voted flag within 20 ns at every corner, within 3.4 ns in every mismatch sample that was run, also
+with every drawn block extracted (section 4.9). A strike on the monitor itself does not, whether it
+lands on a detector output, the reference path, the bias, the string, a tap or a comparator, with
+the comparator, string and bias as schematics. With every drawn block extracted, a hit on one output
+raises the vote in 1 of the 20 cold mismatch samples that were run (section 4.9). The other
 exception is a hit on one path's bases. The bases share the input node with the other paths, so such
 a hit moves RF_IN about as much as the specified strike, and the monitor reads it as an input event.
 Its critical charge is stated in section 4.5.
@@ -20,13 +23,13 @@ The signal chain is drawn below. det_core, the comparator, thr_string and cmp_bi
  RF_IN ─50Ω─ base_coil ── X ─┬─ C_S1 ─ B1 ─[14 × npn13G2]─ OUT1 ─┐  OUTk and VREF hang from V_L
  (LNA out)   (13.5 nH, Q 10) ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  through R_C ‖ C_C, nothing
                              └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  else on VREF: τ_REF ≈ τ_C
- IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref to BR
-         reference: BR ─[28 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
+ IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref + R_BX to BR
+         reference: BR ─[29 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
          V_L = VCC − R_L·ΣI, C_VL (59 pF) to VCC                    │
          ICMP sink (4 units on IBIAS) → cmp_bias → VBN              ▼
  thr_string: 26 half units; each comparator its own isolation resistors (25 kΩ), mux (TH1:0)
              and VTAPk, held by its own C_T (6 pF) to VR_k, a copy of R_C ‖ C_C from V_L
- comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5–6 mV
+ comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5–6.5 mV
  lerset_logic: FLAG = 2 of 3, EVENT set by FLAG and cleared by CLR's rising edge
 ```
 
@@ -35,10 +38,10 @@ The blocks and their files are listed in the next table.
 | block | source | contents |
 |---|---|---|
 | base_coil | ip/base_coil.spice | off-core base coil, lumped (13.5 nH, Q = 10 at 2.2 GHz), 30 fF of substrate capacitance at each end |
-| det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units) on IBIAS with C_BB (29.6 pF), base feed star BB (R_S ≈ 2.2 kΩ, C_ST 58.8 pF to VSS), three output paths of 14 npn13G2 units (R_B ≈ 13 kΩ, C_S 1.1 pF, R_C 1.07 kΩ ‖ C_C 0.40 pF), reference path of 28 units (R_C/2 ‖ 2·C_C, no other capacitor on VREF), shared load R_L ≈ 0.31 kΩ with C_VL (59 pF) to VCC, ICMP sink (4 units) |
+| det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units) on IBIAS with C_BB (29.6 pF), base feed star BB (R_S ≈ 2.2 kΩ, C_ST 58.8 pF to VSS), three output paths of 14 npn13G2 units (R_B ≈ 13 kΩ, C_S 1.1 pF, R_C 1.07 kΩ ‖ C_C 0.40 pF), reference path of 29 units on R_Bref and R_BX (4.7 kΩ, which lowers the threshold when β falls, section 6), with R_C/2 ‖ 2·C_C and no other capacitor on VREF, shared load R_L ≈ 0.31 kΩ with C_VL (59 pF) to VCC, ICMP sink (4 units) |
 | thr_string | ip/thr_string.spice, layout/thr_string.tcl | 26 rppd half units of ~12 Ω (~1.6 mV each) with C_SB (2 pF) across them, a dummy comparator input on VREF, and for each comparator its own select buffers, four isolation resistors (~25 kΩ), a two-level transmission-gate mux and C_T (6 pF) to its replica node VR_k |
 | cmp_bias | ip/cmp_bias.spice, layout/cmp_bias.tcl | 1:1 PMOS mirror of ICMP (~20 µA) into the NMOS diode VBN, VBN hold (2 × 7.3 pF), start-up boost that charges the hold while VBN is low |
-| comparator | ip/comparator.spice, layout/comparator.tcl | sg13_lv NMOS pair (58 µm / 0.7 µm a side) on a tail of 18 bias units (~90 µA), level-shifted PMOS loads through followers with sinks of 8 units, 9 : 10 mirrors that set a trip point of +4 to +7 mV, CMOS output stage, a sense node that holds OUT low while unbiased, no hysteresis |
+| comparator | ip/comparator.spice, layout/comparator.tcl | sg13_lv NMOS pair (58 µm / 0.7 µm a side) on a tail of 24 bias units (~120 µA), PMOS loads (7.5 µm / 0.6 µm) level-shifted through followers with sinks of ~55 µA, 9.18 : 10 PMOS mirrors into an 8 µm / 1 µm NMOS mirror that set a trip point of +5 to +6.5 mV, CMOS output stage, a sense node that holds OUT low while unbiased, no hysteresis |
 | lerset_logic | rtl/lerset_logic.sv | vote and sticky latch, simulated in the benches as the flow's routed netlist in kit cells |
 | lerset_top | ip/lerset_top.spice | the whole IP |
 
@@ -74,29 +77,29 @@ resistor and capacitor corners of the same sense.
 | fast_cold | ff | bcs | 1.32 V | −40 °C |
 
 The strike used throughout is A·exp(−t/τ)·cos(2πf0·t) with A = 30 mV, τ = 2 ns and f0 = 2.2 GHz, on
-a −35 dBm CW tone, both as delivered into a matched 50 Ω load. Unless a row says otherwise, the
-strike opposes the tone (φ = π), which gives the least response. The live strike that ends every
+a −35 dBm CW tone, both as delivered into a matched 50 Ω load. t counts from the strike's onset, so
+its carrier starts at a crest, as charge dumped into the LNA's output tank gives, and every bench
+applies it so. The tone grows in over 1 ns from the start of a run. Unless a row says otherwise, the
+strike opposes the tone (φ = π): the tone stands at its opposite crest at the strike's onset, which
+gives the least response. The live strike that ends every
 "stays low" bench only shows that the circuit is still alive, and it is applied in phase with the
 tone. A hit on one of the monitor's own nodes is a double-exponential current of 0.3 pC with 20 ps
 rise and 200 ps fall.
 
 ## 4. Electrical characteristics
 
-All figures in this section come from one run, `signoff run signoff/lerset.toml` in the CI run of
-3dd677b (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), except the corners at which
-phase_delay and vtap_min no longer run (section 4.2). In that run det_core is extracted from its
-layout (capacitance only), the logic is the flow's routed netlist in kit cells, and the coil,
-string, comparators and bias are schematics with estimated wire loads. Since that run the
-comparator's tail and follower sinks have grown (section 4.7), and the whole-circuit benches
-simulate the comparator, string and bias as schematics without wire loads (section 11). Every bench
-runs ngspice's trapezoidal rule at a 20 ps step with reltol 1e-4 and trtol 20. In that run the
-whole-circuit benches solved with KLU, except the strike, quiet, quiet_cold and offset benches,
-which solved with sparse because KLU found no operating point in single mismatch samples; since
-the comparator grew, every bench solves with sparse, because KLU found no operating point at
-fast_hot on any whole-circuit bench. Flags are given as the peak of the pin voltage over VCC, so a flag
-rises at 0.8 or more and stays low at 0.2 or less. Rows with samples use fixed-seed mismatch at tt,
-except the mismatch rows at the deciding corners (section 4.8) and the strike map's sample decks,
-which run at fast_cold. Figures in bold miss their limit and stand on the project's pending list.
+All figures in this section come from one run, `signoff run signoff/lerset.toml` in a clean clone of
+7b2fe92 (2026-12-26, five runs at a time beside signoff/window.toml on three), except the corners
+at which phase_delay and vtap_min do not run (section 4.2) and section 4.9, which comes from
+`signoff run signoff/window.toml` in the same clone. In the run of lerset.toml det_core is
+extracted from its layout (capacitance only), the logic is the flow's routed netlist in kit cells,
+and the coil, string, comparators and bias are schematics without wire loads. In the run of
+window.toml every drawn block is extracted. Every bench runs ngspice's trapezoidal rule at a 20 ps
+step with reltol 1e-4 and trtol 20, on ngspice's sparse solver. Flags are given as the peak of the
+pin voltage over VCC, so a flag rises at 0.8 or more and stays low at 0.2 or less. Rows with samples
+use fixed-seed mismatch at tt, except the mismatch rows at the deciding corners (section 4.8), the
+strike map's sample decks, which run at fast_cold, and section 4.9. Figures in bold miss their
+limit and stand on the project's pending list.
 
 ### 4.1 Binding characteristics
 
@@ -104,39 +107,39 @@ The specification's rows are given first, at each corner.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.98 ns | 1.94 ns | 2.17 ns | 3.16 ns | 1.26 ns |
-| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.76–2.14 ns |  |  |  |  |
+| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.83 ns | 1.84 ns | 1.94 ns | 2.70 ns | 1.30 ns |
+| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.71–1.90 ns |  |  |  |  |
 | 0.3 pC drawn from each output, least struck raw flag (det_out_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
-| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 7.07e-5 | 4.56e-5 | 9.53e-5 | 6.20e-5 | 7.18e-5 |
-| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 9.58e-6 | 1.38e-5 | 1.97e-5 | 9.69e-6 | 1.16e-5 |
-| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.08e-6 | 4.56e-6 | 5.92e-6 | 3.79e-6 | 2.86e-6 |
-| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.83e-6 | 2.84e-6 | 4.82e-6 | 1.93e-6 | 1.93e-6 |
-| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.78e-6 to 1.91e-6 |  |  |  |  |
-| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −7.17 to +6.72 mV |  |  |  |  |
-| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 11.1 mV | 16.3 mV | 7.99 mV | 7.41 mV | 16.6 mV |
-| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.6 dB | −16.0 dB | −12.2 dB | −14.0 dB | −15.4 dB |
-| supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 1.51 mA |  |  |  |  |
-| path model against transistors, worst path (model_agreement) | ≤ 20 % | 2.52 % | 1.72 % | 0.870 % | 0.587 % | 2.15 % |
+| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 6.87e-5 | 6.03e-5 | 1.06e-4 | 6.04e-5 | 1.00e-4 |
+| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 1.58e-5 | 2.28e-5 | 2.43e-5 | 1.63e-5 | 1.85e-5 |
+| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.94e-6 | 5.67e-6 | 6.63e-6 | 5.01e-6 | 3.46e-6 |
+| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.84e-6 | 2.84e-6 | 4.84e-6 | 1.95e-6 | 1.95e-6 |
+| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.76e-6 to 1.91e-6 |  |  |  |  |
+| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −8.88 to +8.04 mV |  |  |  |  |
+| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 10.9 mV | 16.9 mV | 6.91 mV | 9.17 mV | 15.3 mV |
+| S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.5 dB | −15.8 dB | −12.3 dB | −13.9 dB | −15.6 dB |
+| supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 2.21 mA |  |  |  |  |
+| path model against transistors, worst path (model_agreement) | ≤ 20 % | 7.35 % | 8.81 % | 5.80 % | 4.09 % | 11.5 % |
 
-The offsets per path are −6.80 to +6.53 mV (path 1), −7.17 to +6.72 mV (path 2) and −6.54 to
-+6.40 mV (path 3), over the offset bench's 40 samples on the extracted core, whose collector
-loads are in common centroid (section 10). The logic's rows are in section 5.
+The offsets per path are −7.49 to +6.58 mV (path 1), −8.88 to +8.04 mV (path 2) and −7.40 to
++6.82 mV (path 3), over the offset bench's 40 samples on the extracted core, whose collector loads
+are in common centroid (section 10). The logic's rows are in section 5.
 
 The stretch rows gate nothing. The offset σ per path and the comparator's own σ are given below.
 The comparator's σ comes from its block bench (cmp_offset_sigma, section 4.7).
 
 | characteristic (row) | limit | path 1 | path 2 | path 3 |
 |---|---|---|---|---|
-| offset σ over 40 samples at tt, extracted det_core (offset_sigma_p1..3) | ≤ 2 mV | **2.22 mV** | **2.32 mV** | **2.16 mV** |
-| comparator's own offset σ over 40 samples at tt (cmp_offset_sigma) | ≤ 1.33 mV | **1.53 mV** |  |  |
+| offset σ over 40 samples at tt, extracted det_core (offset_sigma_p1..3) | ≤ 2 mV | **2.34 mV** | **2.82 mV** | **2.37 mV** |
+| comparator's own offset σ over 40 samples at tt (cmp_offset_sigma) | ≤ 1.33 mV | **1.67 mV** |  |  |
 
-The 20 mV strike opposing the tone (strike20 bench) raised the vote at fast_cold only. The peak is
-the largest one-period mean of V_REF − V_OUT after the strike, less its value with no RF.
+The 20 mV strike opposing the tone (strike20 bench) raised the vote at no corner. The peak is the
+largest one-period mean of V_REF − V_OUT after the strike, less its value with no RF.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag delay, 20 mV strike at φ = π (flag_delay_20mv) | ≤ 20 ns | **none** | **none** | **none** | **none** | 1.98 ns |
-| peak of the 20 mV strike at the outputs, mV |  | 21.1 | 32.0 | 15.8 | 14.5 | 33.0 |
+| voted flag delay, 20 mV strike at φ = π (flag_delay_20mv) | ≤ 20 ns | **none** | **none** | **none** | **none** | **none** |
+| peak of the 20 mV strike at the outputs, mV |  | 18.0 | 27.2 | 13.0 | 13.6 | 28.3 |
 
 ### 4.2 Strike and quiet tone
 
@@ -144,25 +147,27 @@ The project's own rows on the LNA strike and on the quiet tone follow.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns (a7e98db) | 1.68–1.94 ns (a7e98db) | 1.49–2.16 ns (a7e98db) | 2.21–3.16 ns | 1.04–1.25 ns (a7e98db) |
-| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V (a7e98db) | 0.844 V | 1.11 V (a7e98db) | 0.868 V (a7e98db) | 1.10 V (a7e98db) |
+| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns (a7e98db) | 1.68–1.94 ns (a7e98db) | 1.49–2.16 ns (a7e98db) | 1.91–2.70 ns | 1.04–1.25 ns (a7e98db) |
+| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V (a7e98db) | 0.846 V | 1.11 V (a7e98db) | 0.868 V (a7e98db) | 1.10 V (a7e98db) |
 | least raw flag on the strike (strike_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
 | the same, 10 samples (strike_raw_mc) | ≥ 0.8 | 1.00 |  |  |  |  |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.81 ns | 3.40 ns | 2.25 ns | **1.82** ns | 3.34 ns |
-| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | 2.44–2.93 ns |  |  |  |  |
-| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00867 ns | 0.00802 ns | 0.0148 ns | 0.0222 ns | 0.00699 ns |
-| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0394–0.230 ns |  |  |  |  |
-| EVENT after the strike (event_set) | ≥ 0.8 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
-| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 8.32e-6 | 1.20e-5 | 1.46e-5 | 7.62e-6 | 1.09e-5 |
-| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 8.17e-6 to 9.16e-6 |  |  |  |  |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.2 mV | 8.76 mV | 15.7 mV | 17.0 mV | 6.82 mV |
-| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.887** | **1.49** | **0.694** | **0.490** | **2.41** |
-| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.4–20.2 mV |  |  |  |  |
-| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.203 mV | 0.210 mV | 0.204 mV | 0.196 mV | 0.211 mV |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.35 ns | 2.93 ns | **1.83 ns** | **1.76 ns** | 2.76 ns |
+| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | **1.99**–2.69 ns |  |  |  |  |
+| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00734 ns | 0.00756 ns | 0.0136 ns | 0.0149 ns | 0.00460 ns |
+| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0105–0.301 ns |  |  |  |  |
+| EVENT after the strike (event_set) | ≥ 0.8 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
+| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 1.36e-5 | 2.02e-5 | 1.93e-5 | 1.26e-5 | 1.76e-5 |
+| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 1.30e-5 to 1.63e-5 |  |  |  |  |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.6 mV | 7.86 mV | 17.4 mV | 15.1 mV | 8.49 mV |
+| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.832** | **1.61** | **0.604** | **0.539** | **1.87** |
+| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.4–20.3 mV |  |  |  |  |
+| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.204 mV | 0.211 mV | 0.205 mV | 0.196 mV | 0.213 mV |
 
-phase_delay now runs at slow_hot only and vtap_min at slow_cold only, the corners that decided
-each row at every phase in the signoff run of commit a7e98db. Their figures at the other corners,
-marked a7e98db, come from that run.
+phase_delay runs at slow_hot only and vtap_min at slow_cold only, the corners that decided each
+row at every phase in the signoff run of commit a7e98db. Their figures at the other corners, marked
+a7e98db, come from that run, on an earlier design whose strike started at a zero crossing. The
+strike opposing the tone (φ = π) is the slowest of the eight phases at slow_hot (2.70 ns, against
+1.91 ns in phase with the tone).
 
 ### 4.3 Hits on the detector, the bias, a tap and the supply
 
@@ -171,18 +176,18 @@ into and drawn from IBIAS, one run a sign, each from rest, and each figure is th
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.232 mV | 0.268 mV | 0.257 mV | 0.0623 mV | 0.659 mV |
-| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.964 | 0.953 | 0.949 | 0.969 | 0.946 |
-| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.288 mV | 0.184 mV | 0.413 mV | 0.284 mV | 0.277 mV |
-| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 8.46e-6 | 1.21e-5 | 1.50e-5 | 7.71e-6 | 1.12e-5 |
-| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.197 mV | 0.308 mV | 0.109 mV | 0.261 mV | 0.162 mV |
-| 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.08e-5 | 1.50e-5 | 1.72e-5 | 1.12e-5 | 1.28e-5 |
-| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.454 mV | 0.468 mV | 0.492 mV | 0.375 mV | 0.542 mV |
-| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.616 mV | 0.574 mV | 0.667 mV | 0.568 mV | 0.674 mV |
-| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 7.23e-5 | 4.32e-5 | 1.23e-4 | 4.32e-5 | 1.02e-4 |
-| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.96e-5 | 4.86e-5 | 8.80e-5 | 5.28e-5 | 8.49e-5 |
-| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.25e-4 | 2.99e-4 | 2.05e-4 | 3.37e-4 | 1.70e-4 |
-| the same, voted flag (vstep_vote) | ≤ 0.2 | 1.17e-4 | 1.57e-4 | 1.09e-4 | 1.83e-4 | 8.43e-5 |
+| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.165 mV | 0.255 mV | 0.128 mV | 0.0535 mV | 0.333 mV |
+| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.912 | 0.902 | 0.909 | 0.928 | 0.884 |
+| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.291 mV | 0.187 mV | 0.416 mV | 0.287 mV | 0.280 mV |
+| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 1.38e-5 | 2.02e-5 | 1.99e-5 | 1.27e-5 | 1.81e-5 |
+| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.232 mV | 0.343 mV | 0.129 mV | 0.304 mV | 0.178 mV |
+| 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.80e-5 | 2.52e-5 | 2.37e-5 | 1.88e-5 | 2.08e-5 |
+| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.629 mV | 0.711 mV | 0.580 mV | 0.463 mV | 0.890 mV |
+| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.617 mV | 0.580 mV | 0.660 mV | 0.541 mV | 0.719 mV |
+| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 6.70e-5 | 4.43e-5 | 8.70e-5 | 5.40e-5 | 1.20e-4 |
+| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.92e-5 | 4.19e-5 | 7.29e-5 | 5.84e-5 | 9.19e-5 |
+| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.34e-4 | 5.89e-4 | 2.16e-4 | 3.50e-4 | 1.79e-4 |
+| the same, voted flag (vstep_vote) | ≤ 0.2 | 1.19e-4 | 1.61e-4 | 1.10e-4 | 1.86e-4 | 8.52e-5 |
 
 ### 4.4 Strike map
 
@@ -198,19 +203,16 @@ the six decks at each corner.
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | hits that raise the vote, six decks (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 7.83e-5 | 6.39e-5 | 1.21e-4 | 6.54e-5 | 1.00e-4 |
+| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 8.12e-5 | 6.60e-5 | 1.22e-4 | 5.92e-5 | 1.16e-4 |
 | hits that start before their judges settle (strike_map1..6_unsettled) | 0 | 0 | 0 | 0 | 0 | 0 |
-| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.01 | 1.00 | 1.01 | 1.00 |
+| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.01 | 1.00 |
 
 The hits that move every path run again in four decks, each with 10 mismatch samples at fast_cold,
 where the quiet margin is least. They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
 pulled down, the base-collector hit from ICMP to IBIAS, a push into the reference bases and a push
-into one tap. Over the four decks and their 40 sample runs no hit raised the vote, and every live
-strike raised it (0.999 of VCC or more). In sample 5, where path 1's offset is +6.8 mV, raw1 is
-already high under the tone before the first hit, so the highest raw flag is **0.999** of VCC on
-every deck and **1 to 2** windows of decks mc2 to mc4 count as unsettled (strike_map_mc1..4_raw and
-strike_map_mc2..4_unsettled, section 4.8). In the other 9 samples the highest raw flag of a shared
-hit or another path is 1.66e-4 of VCC and no hit started unsettled.
+into one tap. Over the four decks and their 40 sample runs no hit raised the vote and no hit started
+unsettled, the highest raw flag of a shared hit or another path was 4.64e-4 of VCC (sample 2, deck
+mc3), and every live strike raised the vote (0.999 of VCC or more).
 
 ### 4.5 Hits on a path's bases and on the reference bases
 
@@ -223,11 +225,11 @@ charge that raised no vote. The disturbance is the peak excursion at 0.3 pC with
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.103 pC | 0.0750 pC | 0.131 pC | 0.159 pC | 0.0563 pC |
-| least charge that raised the vote, push into B2, pC |  | 0.113 | 0.0844 | 0.141 | 0.169 | 0.0656 |
-| critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.113 pC | 0.0750 pC | 0.141 pC | 0.169 pC | 0.0563 pC |
-| RF_IN moved by 0.3 pC into B2, mV |  | 32.5 | 28.8 | 34.7 | 37.9 | 25.6 |
-| X moved by 0.3 pC into B2, mV |  | 113 | 99.6 | 123 | 126 | 93.4 |
+| critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.0563 pC | **0.0281 pC** | 0.0938 pC | 0.0938 pC | **0.0281 pC** |
+| least charge that raised the vote, push into B2, pC |  | 0.0656 | 0.0375 | 0.103 | 0.103 | 0.0375 |
+| critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.0656 pC | **0.0375 pC** | 0.0938 pC | 0.0938 pC | **0.0281 pC** |
+| RF_IN moved by 0.3 pC into B2, mV |  | 30.9 | 26.4 | 33.3 | 34.6 | 25.6 |
+| X moved by 0.3 pC into B2, mV |  | 93.3 | 80.8 | 105 | 110 | 72.8 |
 
 A push into the reference bases (BR) raises the reference current, so VREF, the string and every tap
 fall. That is the safe direction, but the monitor is blind until the taps come back. The ref_hit
@@ -236,9 +238,9 @@ delays from 10 to 600 ns. The recovery time is the delay after which every strik
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.29e-5 | 3.20e-5 | 3.03e-5 | 9.60e-6 | 2.65e-5 |
-| recovery time after the push (ref_hit_recovery) | ≤ 400 ns | 250 ns | 30 ns | 350 ns | **none up to 600 ns** | 100 ns |
-| strikes that raised the vote, of 23 |  | 11 | 21 | 7 | 0 | 17 |
+| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.49e-5 | 5.64e-5 | 3.15e-5 | 1.54e-5 | 5.76e-5 |
+| recovery time after the push (ref_hit_recovery) | ≤ 400 ns | 350 ns | 150 ns | **450 ns** | **none up to 600 ns** | 200 ns |
+| strikes that raised the vote, of 23 |  | 7 | 15 | 4 | 0 | 13 |
 
 ### 4.6 Power-up
 
@@ -250,65 +252,46 @@ CLR.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1750 ns | 2080 ns | 1400 ns | 1960 ns | 1520 ns |
-| raw flags low, ns |  | 1190 | 1660 | 878 | 1240 | 1190 |
-| VBN within 2 %, ns |  | 754 | 824 | 681 | 845 | 667 |
-| comparator inputs within 1 mV, ns |  | 1750 | 2080 | 1400 | 1960 | 1520 |
-| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 3.91e-6 | 2.99e-6 | 8.46e-6 | 2.99e-6 | 5.86e-6 |
-| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 3.73e-6 | 3.19e-6 | 8.97e-6 | 3.15e-6 | 6.07e-6 |
-| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.01 | 1.01 |
-| the same, EVENT (power_on_event_set) | ≥ 0.8 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
+| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1760 ns | 2091 ns | 1418 ns | 1957 ns | 1537 ns |
+| raw flags low, ns |  | 1194 | 1689 | 877 | 1285 | 1162 |
+| VBN within 2 %, ns |  | 760 | 828 | 689 | 851 | 671 |
+| comparator inputs within 1 mV, ns |  | 1760 | 2091 | 1418 | 1957 | 1537 |
+| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 2.68e-6 | 2.79e-6 | 7.59e-6 | 1.93e-6 | 4.69e-6 |
+| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 2.47e-6 | 2.96e-6 | 8.05e-6 | 2.05e-6 | 4.90e-6 |
+| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.02 | 1.01 |
+| the same, EVENT (power_on_event_set) | ≥ 0.8 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
 | IBIAS from the PMOS mirror once awake (power_on_ibias) | 133 to 147 µA | 140 µA | 136 µA | 141 µA | 139 µA | 140 µA |
 
 ### 4.7 Comparator and its bias
 
 The comparator's block benches run three comparators on one cmp_bias, fed from four npn13G2 units at
-20 µA as in det_core.
-
-The comparator's tail is 18 units of the bias diode (~90 µA) and each follower sink 8 units
-(~40 µA), against 16 and 4 units in the design that the run of this section measured. Each
-comparator draws about 50 µA more than before, 150 µA for the three. The sizes were raised for
-the 1 ns pulse at slow_hot (cmp_pulse) once the comparator was drawn. Extracted, its wiring loads
-D1 and D2, G1 and G2, Y and T with 3 to 7 times the estimates that the schematic carried, and G1
-and G2, which the follower sinks charge, are its slow nodes. The drawn comparator of commit
-d1ad197, extracted in cmp_step with cmp_bias as a schematic, raised OUT to 0.29 of VCC on the
-pulse at slow_hot. The attempts below were each drawn, DRC and LVS clean, and run as `signoff
-sim` of cmp_step at slow_hot with every drawn block extracted (uncommitted layouts, 2026-12-25).
-
-| follower sinks | tail | 1 ns pulse, OUT (cmp_pulse, ≥ 0.8) | 1.1 × VBN surge, tied inputs, OUT (cmp_surge, ≤ 0.2) |
-|---|---|---|---|
-| 6 units | 16 units | 0.54 |  |
-| 8 units | 16 units | 0.64 |  |
-| 8 units | 20 units | 1.00 | 0.92 |
-| 8 units (kept) | 18 units (kept) | 0.96 | 7.5e-4 |
-
-With the sizes kept, the same run gave a 10 mV step delay of 2.41 ns and a trip point of 6.05 mV
-at slow_hot, and at fast_cold a pulse of 1.00 of VCC, 1.59 ns and 5.36 mV. The drawn comparator's
-own row, cmp_trip_tied on its extracted netlist at the five corners, is given in section 10.2, and
-the bias's rows vbn_current and vbn_settle, under three comparators' VBN gates at these sizes, in
-section 10.4.
-
-The table below comes from the run of this section, on the earlier comparator (tail 16 units,
-follower sinks 4) as a schematic with estimated wire loads. The whole-circuit configuration now
-runs these benches on the comparator's schematic without wire loads (section 11).
+20 µA as in det_core. The comparator's tail is 24 units of the bias diode (~120 µA) and each
+follower sink about 55 µA, sizes chosen so that the drawn comparator, with its wiring, flags the
+strike at slow_hot without mismatch (design failures note, threshold window on the drawn blocks).
+In this run the
+benches simulate the comparator and cmp_bias as schematics without wire loads. The drawn
+comparator's own row, cmp_trip_tied on its extracted netlist at the five corners, is given in
+section 10.2, and the bias's rows vbn_current and vbn_settle, under three comparators' VBN gates at
+these sizes, in section 10.4.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| trip point V(INP) − V(INN) at DC (cmp_trip) | 4 to 7 mV | 5.67 mV | 4.97 mV | 6.07 mV | 5.93 mV | 4.96 mV |
-| random offset σ, 40 samples (cmp_offset_sigma, stretch) | ≤ 1.33 mV | **1.53** mV |  |  |  |  |
-| inputs tied at VCC − 0.12, − 0.2 and − 0.4 V, OUT (cmp_tied) | ≤ 0.2 | 3.84e-7 | 2.28e-7 | 1.69e-5 | 3.16e-6 | 3.91e-7 |
-| unbiased, on a 50 ns supply ramp, 20 mV to trip, OUT (cmp_unbiased) | ≤ 0.2 | 6.29e-5 | 7.64e-5 | 6.66e-5 | 8.85e-5 | 5.00e-5 |
-| 1 ns pulse 15 mV over the trip point, OUT (cmp_pulse) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
-| 0.3 pC on VBN, ICMP and the start-up sense, OUT (cmp_bias_hit) | ≤ 0.2 | 7.90e-5 | 4.55e-5 | 3.30e-4 | 1.20e-4 | 6.22e-5 |
-| VBN forced to 0 with tied inputs, OUT (cmp_vbn_zero) | ≤ 0.2 | 4.21e-9 | −2.07e-8 | 6.57e-6 | 2.94e-8 | 9.92e-7 |
-| VBN surged to 1.1 × in 10 ns with tied inputs, OUT (cmp_surge) | ≤ 0.2 | 3.10e-5 | 3.17e-5 | 7.20e-5 | 3.01e-4 | 1.18e-5 |
-| VBN surge that tied inputs bear at DC (cmp_surge_dc) | ≥ 1.1 × VBN | 1.28 × VBN | 2.00 × VBN | 1.38 × VBN | 1.15 × VBN | 1.42 × VBN |
+| trip point V(INP) − V(INN) at DC (cmp_trip) | 4 to 7 mV | 5.65 mV | 5.03 mV | 6.13 mV | 6.16 mV | 5.00 mV |
+| random offset σ, 40 samples (cmp_offset_sigma, stretch) | ≤ 1.33 mV | **1.67** mV |  |  |  |  |
+| inputs tied at VCC − 0.12, − 0.2 and − 0.4 V, OUT (cmp_tied) | ≤ 0.2 | 4.72e-7 | 2.27e-7 | 1.64e-5 | 4.48e-7 | 8.22e-7 |
+| unbiased, on a 50 ns supply ramp, 20 mV to trip, OUT (cmp_unbiased) | ≤ 0.2 | 6.28e-5 | 7.62e-5 | 6.66e-5 | 8.82e-5 | 5.00e-5 |
+| 1 ns pulse 15 mV over the trip point, OUT (cmp_pulse) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.01 | 1.01 |
+| 0.3 pC on VBN, ICMP and the start-up sense, OUT (cmp_bias_hit) | ≤ 0.2 | 9.36e-5 | 7.82e-5 | 2.61e-4 | 1.38e-4 | 7.37e-5 |
+| VBN forced to 0 with tied inputs, OUT (cmp_vbn_zero) | ≤ 0.2 | 3.09e-8 | −2.21e-8 | 6.55e-6 | −1.85e-8 | 1.74e-6 |
+| VBN surged to 1.1 × in 10 ns with tied inputs, OUT (cmp_surge) | ≤ 0.2 | 5.40e-5 | 7.52e-5 | 8.19e-5 | 2.75e-4 | 2.38e-5 |
+| VBN surge that tied inputs bear at DC (cmp_surge_dc) | ≥ 1.1 × VBN | ≥ 2.0 × VBN | ≥ 2.0 × VBN | 1.43 × VBN | ≥ 2.0 × VBN | ≥ 2.0 × VBN |
 
-The benches' own checks follow. Every live strike after a stays-low window raised the vote (0.999 of
-VCC or more), and every hit integrated to 0.296 to 0.302 pC. The supply step measured 99.9 to 100 mV
-at the pin, the forced VBN surge 1.10 × VBN, and CLR armed EVENT 2305 ns after VCC valid. The
+cmp_surge_dc searches up to 2 × VBN, so 2.0 means that tied inputs bore the whole search. The
+benches' own checks follow. Every live strike after a stays-low window raised the vote (0.999 of
+VCC or more), and every hit integrated to 0.295 to 0.302 pC. The supply step measured 99.9 to
+100 mV at the pin, the forced VBN surge 1.10 × VBN, and CLR armed EVENT 2305 ns after VCC valid. The
 trip-level ramps of the quiet and tap_quiet benches, which pull one output at a time, raised no vote
-(9.27e-5 of VCC at most), and the push into VTAP3 lifted that tap by 280 to 287 mV against V_L.
+(9.41e-5 of VCC at most), and the push into VTAP3 lifted that tap by 280 to 289 mV against V_L.
 
 ### 4.8 Mismatch at the deciding corners
 
@@ -322,26 +305,26 @@ offset bench's sample k at tt gives the offsets of that draw.
 
 | characteristic (row) | limit | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns |  | 1.88–2.42 ns | 2.71–3.81 ns |  |
-| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.9997–0.9999 | **0.00139–1.00** |  |
-| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.78e-6 to 2.91e-6 |  |  | 1.89e-6 to 8.04e-5 |
-| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 1.18e-5 to 2.74e-5 |  |  | **1.06e-5 to 0.999** |
-| live strike after the tone and the ramp (quiet_late_mc_cold) | ≥ 0.8 | 1.02 |  |  | 1.00–1.01 |
+| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns |  | 1.78–2.07 ns | 2.46–2.88 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.999–1.00 | **0.498–1.00** |  |
+| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.71e-6 to 2.94e-6 |  |  | 1.88e-6 to 2.01e-6 |
+| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.01e-5 to 1.19e-4 |  |  | 1.69e-5 to 8.32e-5 |
+| live strike after the tone and the ramp (quiet_late_mc_cold) | ≥ 0.8 | 1.01–1.02 |  |  | 1.00–1.01 |
 
 The strike's samples are listed below. The least raw flag is the lowest of the three paths.
 
 | sample | slow_hot, voted flag delay | slow_hot, least raw flag | fast_hot, voted flag delay | fast_hot, least raw flag |
 |---|---|---|---|---|
-| 1 | 3.19 ns | 0.962 | 2.19 ns | 0.9997 |
-| 2 | 3.53 ns | **0.642** | 2.34 ns | 0.9998 |
-| 3 | 3.64 ns | **0.00683** | 2.32 ns | 0.9998 |
-| 4 | 3.20 ns | 0.971 | 2.19 ns | 0.9997 |
-| 5 | 2.71 ns | 1.00 | 1.88 ns | 0.9997 |
-| 6 | 3.42 ns | **0.00139** | 2.30 ns | 0.9999 |
-| 7 | 3.41 ns | **0.781** | 2.29 ns | 0.9997 |
-| 8 | 2.97 ns | 1.00 | 2.06 ns | 0.9999 |
-| 9 | 3.81 ns | **0.181** | 2.42 ns | 0.9998 |
-| 10 | 3.17 ns | 1.00 | 2.17 ns | 0.9998 |
+| 1 | 2.70 ns | 1.00 | 1.95 ns | 1.00 |
+| 2 | 2.78 ns | **0.498** | 1.97 ns | 0.999 |
+| 3 | 2.72 ns | 1.00 | 1.97 ns | 0.999 |
+| 4 | 2.71 ns | 1.00 | 1.94 ns | 1.00 |
+| 5 | 2.46 ns | 1.00 | 1.78 ns | 1.00 |
+| 6 | 2.73 ns | 1.00 | 1.96 ns | 1.00 |
+| 7 | 2.88 ns | 1.00 | 2.07 ns | 1.00 |
+| 8 | 2.67 ns | 1.00 | 1.91 ns | 1.00 |
+| 9 | 2.87 ns | 1.00 | 2.06 ns | 1.00 |
+| 10 | 2.64 ns | 1.00 | 1.89 ns | 1.00 |
 
 The quiet tone's samples are listed below. The trip margin is the least, over the three paths, of
 the period mean of OUT_k − VTAP_k under the tone less that comparator's own trip level read on the
@@ -349,29 +332,61 @@ ramp (trip_margin_mv of the bench's measurement). It is not a row of its own.
 
 | sample | fast_cold, voted flag | fast_cold, highest raw flag | fast_cold, trip margin | fast_cold, live strike | slow_cold, voted flag | slow_cold, highest raw flag | slow_cold, trip margin | slow_cold, live strike |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1.95e-6 | 1.13e-5 | 7.69 mV | 1.00 | 2.89e-6 | 1.27e-5 | 9.43 mV | 1.02 |
-| 2 | 1.95e-6 | 1.34e-5 | 5.06 mV | 1.01 | 2.82e-6 | 1.18e-5 | 6.87 mV | 1.02 |
-| 3 | 1.95e-6 | 1.12e-5 | 7.31 mV | 1.01 | 2.86e-6 | 1.23e-5 | 9.32 mV | 1.02 |
-| 4 | 1.92e-6 | 1.14e-5 | 6.68 mV | 1.00 | 2.91e-6 | 1.27e-5 | 8.36 mV | 1.02 |
-| 5 | 8.04e-5 | **0.999** | failed | 1.00 | 2.91e-6 | 2.74e-5 | failed | 1.02 |
-| 6 | 1.89e-6 | 1.09e-5 | 7.31 mV | 1.01 | 2.84e-6 | 1.22e-5 | 8.97 mV | 1.02 |
-| 7 | 1.96e-6 | 1.13e-5 | 9.30 mV | 1.00 | 2.87e-6 | 1.25e-5 | 11.0 mV | 1.02 |
-| 8 | 1.95e-6 | 1.49e-5 | 4.55 mV | 1.01 | 2.88e-6 | 1.21e-5 | 6.39 mV | 1.02 |
-| 9 | 1.89e-6 | 1.06e-5 | 7.95 mV | 1.01 | 2.78e-6 | 1.21e-5 | 9.98 mV | 1.02 |
-| 10 | 1.94e-6 | 1.24e-5 | 5.03 mV | 1.00 | 2.82e-6 | 1.26e-5 | 6.72 mV | 1.02 |
+| 1 | 1.97e-6 | 1.86e-5 | 10.8 mV | 1.01 | 2.94e-6 | 2.21e-5 | 9.56 mV | 1.02 |
+| 2 | 1.88e-6 | 8.32e-5 | 3.37 mV | 1.01 | 2.71e-6 | 1.19e-4 | failed | 1.02 |
+| 3 | 1.91e-6 | 1.75e-5 | 8.62 mV | 1.01 | 2.74e-6 | 2.06e-5 | 7.89 mV | 1.01 |
+| 4 | 1.93e-6 | 1.74e-5 | 7.54 mV | 1.01 | 2.78e-6 | 2.03e-5 | 7.12 mV | 1.02 |
+| 5 | 1.96e-6 | 4.97e-5 | 4.23 mV | 1.00 | 2.77e-6 | 7.04e-5 | 3.96 mV | 1.02 |
+| 6 | 1.91e-6 | 1.74e-5 | 8.82 mV | 1.01 | 2.75e-6 | 2.02e-5 | 8.11 mV | 1.02 |
+| 7 | 1.93e-6 | 1.78e-5 | 9.41 mV | 1.00 | 2.81e-6 | 2.13e-5 | 8.49 mV | 1.02 |
+| 8 | 2.01e-6 | 1.82e-5 | 7.91 mV | 1.00 | 2.92e-6 | 2.17e-5 | 7.34 mV | 1.02 |
+| 9 | 1.94e-6 | 1.69e-5 | 8.81 mV | 1.01 | 2.84e-6 | 2.01e-5 | 8.11 mV | 1.02 |
+| 10 | 1.95e-6 | 2.05e-5 | 6.33 mV | 1.01 | 2.81e-6 | 2.28e-5 | 6.16 mV | 1.02 |
 
-The vote holds in every sample. It rises on every strike, at slow_hot within 3.81 ns, and it stays
-low under the tone in all 20 quiet samples (8.04e-5 of VCC at most), after which every live strike
-raises it. Two of these rows miss, and both stand on the pending list. At slow_hot one comparator
-stays under 0.8 of VCC in 5 of the 10 samples (strike_raw_mc_hot), where the strike passes the
-nominal trip point for only 1.8 ns (strike_raw_width). At fast_cold raw1 is high under the tone in
-sample 5 (quiet_raw_mc_cold). In that draw path 1's offset is +6.8 mV (offset bench, tt sample 5),
-as large as the quiet margin of 6.82 mV at fast_cold, and the strike map's sample decks miss in the
-same sample (section 4.4). The trip margin of that sample reads failed because raw1, high already,
-never trips on the ramp. At slow_cold the same sample keeps every raw flag low under the tone
-(2.74e-5 of VCC), but raw1, once tripped on the ramp, had not fallen back by the end of the ramp
-window (552 ns), so its trip level was not read either. The trip margin of sample 8 at fast_cold,
-4.55 mV, is under the 5 mV that the quiet_margin row asks at the nominal corner.
+On the comparator, thr_string and cmp_bias as schematics without wire loads, the vote holds in
+every sample. It rises on every strike, at slow_hot within 2.88 ns, and it stays low under the tone
+in all 20 quiet samples (2.94e-6 of VCC at most), after which every live strike raises it. One row
+misses and stands on the pending list. At slow_hot one comparator reaches only 0.498 of VCC in
+sample 2 (strike_raw_mc_hot), where the strike passes the nominal trip point for only 1.76 ns
+(strike_raw_width). Under the tone no raw flag rises in any sample, but the trip margins of samples
+2 and 5 at fast_cold (3.37 and 4.23 mV) and of sample 5 at slow_cold (3.96 mV) are under the 5 mV
+that the quiet_margin row asks at the nominal corner. The trip margin of sample 2 at slow_cold
+reads failed because one comparator, once tripped on the ramp, had not fallen back by the end of
+the ramp window (552 ns), so its trip level was not read.
+
+### 4.9 The threshold window on the drawn blocks
+
+The threshold window's configuration runs the whole IP with det_core, the comparator, thr_string
+and cmp_bias all extracted (capacitance only), at slow_hot and fast_cold and at two crossings of
+the HBT corner against the passives that narrow the window most: ss MOS with wcs HBT and bcs rppd
+and MIM at 1.08 V and 85 °C (the hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at
+1.32 V and −40 °C (the cold crossing). The strike bench runs at the hot end, with 20 samples at
+slow_hot. The out_hit bench reads the raw flags and the nearest comparator input under the tone
+alone (80 to 110 ns), then draws 0.3 pC from each output collector in turn, and ends with a live
+strike, with 10 samples at each cold corner. The nearest input is the least period mean of
+OUT_k − VTAP_k, positive on the safe side of the tie.
+
+| characteristic (row) | limit | slow_hot | hot crossing | fast_cold | cold crossing |
+|---|---|---|---|---|---|
+| voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.88 ns | 2.96 ns |  |  |
+| narrowest raw flag on the strike, no mismatch, ns |  | 1.74 | 1.32 |  |  |
+| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.62–3.39 ns |  |  |  |
+| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | **0.144–1.00, under 0.8 in 4** |  |  |  |
+| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 1.57e-5 to 3.05e-5 | 1.48e-5 to 0.0169 |
+| nearest comparator input under the tone, 10 samples, mV |  |  |  | −3.50 to +5.06 | −7.00 to +3.17 |
+| 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  | 1.00e-4 | 7.80e-5 |
+| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 7.71e-5 to 1.02e-4 | **6.07e-5 to 1.01, over 0.2 in sample 5** |
+| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  | 0.999–1.00 | 0.999–1.00 |
+| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  | 1.00–1.01 | 1.00–1.01 |
+| charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  | 0.301 pC |  |
+
+With every drawn block extracted, the specified strike raises the vote in all 20 samples at
+slow_hot and without mismatch at the hot crossing, but one comparator stays under 0.8 of VCC in
+samples 1, 16, 18 and 19 (0.69, 0.38, 0.32 and 0.14 of VCC), so the vote there rests on the other
+two. Under the tone alone no raw flag rises in any sample. In sample 5 at the cold crossing path 1's
+comparator input sits 7.0 mV past its tie under the tone, at that comparator's trip point. The hit
+on OUT1 raises raw1, which then stays high, and the hits on OUT2 and OUT3 each raise the vote (1.01
+of VCC). Both misses stand on the pending list.
 
 ## 5. Logic
 
@@ -388,9 +403,9 @@ is kept.
 EVENT is undefined at power-up until the first CLR edge. FLAG is high while at least two of RAW1..3
 are high.
 
-The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` in the CI run
-of 3dd677b, 2026-12-25, in which det_core is extracted (capacitance only), the other analog blocks
-are schematics and the logic is the flow's routed netlist. The bench and the reset test run
+The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` in a clean
+clone of 7b2fe92, 2026-12-26, in which det_core is extracted (capacitance only), the other analog
+blocks are schematics and the logic is the flow's routed netlist. The bench and the reset test run
 the RTL in Icarus. The flow is the kit's stock OpenROAD flow with sg13g2_stdcell, at its slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. RAW1..3 to FLAG and to
 the latch are bounded to 0.05–1 ns, and CLR clocks the latch.
@@ -412,13 +427,11 @@ no row of this run uses the logic_cells bench.
 ## 6. Threshold
 
 The threshold V_REF − V_TAP is set by TH1:0, which selects a node of the 26-unit string for each
-comparator's own mux. The figures of this section come from `signoff run signoff/lerset.toml` in
-the CI run of commit df3068d (2026-12-25), an earlier run than that of section 4, in which det_core
-is extracted (capacitance only), the other blocks are schematics and the logic is the flow's routed
-netlist. The table gives the taps from the thr_dc block bench, whose string (a schematic) runs from
-28 sink units at 140 µA with a stand-in for V_L, and each of its rows holds the tap within 12 % of
-its value at tt. The last line gives the default tap in the whole circuit (strike bench), where the
-reference units carry less than 5 µA each (I_C in section 7).
+comparator's own mux. The figures of this section come from the run of section 4. The table gives
+the taps from the thr_dc block bench, whose string (a schematic) runs from 28 sink units at 140 µA
+with a stand-in for V_L, and each of its rows holds the tap within 12 % of its value at tt. The last
+line gives the default tap in the whole circuit (strike bench), where the reference units carry
+less than 5 µA each (I_C in section 7).
 
 | TH1:TH0 | node | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|---|
@@ -426,40 +439,42 @@ reference units carry less than 5 µA each (I_C in section 7).
 | 01 | H11 | 16.4 to 20.9 mV | 18.6 mV | 20.1 mV | 17.2 mV | 19.9 mV | 17.4 mV |
 | 10 (default) | H12 | 17.9 to 22.8 mV | 20.4 mV | 22.1 mV | 18.7 mV | 21.8 mV | 19.0 mV |
 | 11 | H13 | 19.4 to 24.7 mV | 22.0 mV | 23.8 mV | 20.3 mV | 23.4 mV | 20.6 mV |
-| 10, whole circuit | H12 |  | 18.8 mV | 20.0 mV | 18.0 mV | 18.4 mV | 18.6 mV |
+| 10, whole circuit | H12 |  | 19.0 mV | 20.0 mV | 18.3 mV | 18.0 mV | 19.2 mV |
 
-In the whole circuit the default tap spans 17.2 to 20.6 mV over 40 mismatch samples at tt (thr_mv,
-mean ± 3σ, from `signoff sim signoff/lerset.toml offset --corner tt` on commit 2d44e39, 40 samples
-on sparse, before det_core's loads went into common centroid; 17.4 to 20.2 mV in the run of section
-4). A comparator trips when V(INP) − V(INN) passes its own trip point of +4 to +7 mV (section 4.7),
-so RAWk rises when V_REF − V_OUTk passes the tap by that much. With its inputs tied a comparator's
-output stays low, so a common collapse of bias and threshold raises no raw flag. A new tap settles
-within 1 mV in 170 to 270 ns over the corners (thr_dc), since each tap is held by its C_T behind ~25
-kΩ.
+In the whole circuit the default tap spans 17.4 to 20.3 mV over 40 mismatch samples at tt (thr_mv,
+mean ± 3σ). The reference's bases see R_Bref and R_BX in series, and R_BX drops their base current,
+which grows as β falls. Slow and hot, where the strike's response is least, the reference current
+and the threshold fall about 2 mV, and with fast HBTs and cold, where the tone's level is highest,
+they rise about 2 mV (offset bench at DC on the schematic, design failures note, threshold window on
+the drawn blocks). This is why the whole-circuit tap at slow_hot lies 2 mV under that at slow_cold,
+while thr_dc, which has no R_BX, gives both alike. A comparator trips when V(INP) − V(INN) passes its
+own trip point of +5 to +6.5 mV (section 4.7), so RAWk rises when V_REF − V_OUTk passes the tap by
+that much. With its inputs tied a comparator's output stays low, so a common collapse of bias and
+threshold raises no raw flag. A new tap settles within 1 mV in 170 to 270 ns over the corners
+(thr_dc), since each tap is held by its C_T behind ~25 kΩ.
 
 Every tap is a product setting at the corners where its rows run. Taps 01, 10 and 11 are valid at
-all five corners. Tap 00 is valid at tt, slow_cold, fast_hot and slow_hot only. At fast_cold its
-quiet margin to the trip point is 4.9 mV, under the 5 mV row, so no row runs it there. That figure
-is the one the sign-off configuration records as its reason, and it was not measured in this run,
-where tap 01 keeps the least margin of the three taps run at fast_cold. Each tap is held from the
-start of its run. The quiet margin is judged where it is least (fast_cold, and slow_cold for tap
-00), the strike where its response is least (slow_hot).
+all five corners. Tap 00 is stated valid at tt, slow_cold, fast_hot and slow_hot only, and no row
+runs it at fast_cold, where its quiet margin was 4.9 mV in a `signoff sim` of tap_quiet on an
+earlier design (before the reference tracked β), under the 5 mV row. Each tap is held from the start
+of its run. The quiet margin is judged where it is least (fast_cold, and slow_cold for tap 00), the
+strike where its response is least (slow_hot).
 
 | characteristic (row) | corner | limit | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|---|
-| quiet margin to the trip point (tap_quiet_margin) | slow_cold (00), fast_cold | ≥ 5 mV | 6.70 mV | 5.83 mV | 6.83 mV | 8.02 mV |
-| 160 ns of tone, highest raw flag (tap_quiet_raw) | slow_cold (00), fast_cold | ≤ 0.2 | 1.17e-5 | 1.12e-5 | 1.10e-5 | 1.09e-5 |
+| quiet margin to the trip point (tap_quiet_margin) | slow_cold (00), fast_cold | ≥ 5 mV | 5.54 mV | 6.91 mV | 8.50 mV | 10.1 mV |
+| 160 ns of tone, highest raw flag (tap_quiet_raw) | slow_cold (00), fast_cold | ≤ 0.2 | 2.80e-5 | 1.84e-5 | 1.76e-5 | 1.74e-5 |
 | 30 mV strike, least raw flag (tap_strike_raw) | slow_hot | ≥ 0.8 | 1.00 | 1.00 | 1.00 | 1.00 |
-| 30 mV strike, voted flag delay (tap_strike_vote) | slow_hot | ≤ 20 ns | 2.93 ns | 3.04 ns | 3.16 ns | 3.32 ns |
+| 30 mV strike, voted flag delay (tap_strike_vote) | slow_hot | ≤ 20 ns | 2.55 ns | 2.62 ns | 2.70 ns | 2.79 ns |
 
 The tap_step bench steps TH1:0 through 10, 00, 01, 11 and back to 10 under the tone, holds each tap
 100 ns after its change and then strikes.
 
 | characteristic (row) | limit | fast_cold | slow_hot |
 |---|---|---|---|
-| highest raw flag (tap_step_raw) | ≤ 0.2 | 1.82e-5 | 1.12e-5 |
-| voted flag (tap_step_vote) | ≤ 0.2 | 1.03e-5 | 4.51e-6 |
-| least strike at the end of a hold, voted flag (tap_step_late) | ≥ 0.8 | 1.00 | 1.02 |
+| highest raw flag (tap_step_raw) | ≤ 0.2 | 3.99e-5 | 2.12e-5 |
+| voted flag (tap_step_vote) | ≤ 0.2 | 1.31e-5 | 5.63e-6 |
+| least strike at the end of a hold, voted flag (tap_step_late) | ≥ 0.8 | 1.00 | 1.01 |
 
 ## 7. Path model
 
@@ -469,23 +484,23 @@ the base network. The collector current is I_C·exp(v_be/(n_F·V_T)), and the ou
 (i_C − I_C) − v/R_C with v = V_REF − V_OUT. The model bench takes every parameter from block
 simulations of base_coil and the extracted det_core at the same corner, then runs the model and the
 transistors under the same 30 mV strike at φ = π. The parameters of path 1 and the worst error of
-the three paths are listed below. They come from `signoff run signoff/lerset.toml` in the CI run
-of commit df3068d (2026-12-25), an earlier run than that of section 4, with det_core extracted
-(capacitance only) and base_coil as a schematic. C_C is the effective capacitance at the
-output, which includes the HBTs' collector capacitance and the wiring.
+the three paths are listed below. They come from the run of section 4, with det_core extracted
+(capacitance only) and base_coil as a schematic. C_C is the effective capacitance at the output,
+which includes the HBTs' collector capacitance and the wiring.
 
 | corner | I_C | R_C | C_C | g | n_F | bandwidth | transistor peak | model peak | worst error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 64.6 µA | 1062 Ω | 581 fF | 3.77 | 1.029 | 1.08 GHz | 63.3 mV | 64.7 mV | 2.45 % |
-| slow_cold | 62.8 µA | 1156 Ω | 655 fF | 3.49 | 1.022 | 1.10 GHz | 89.6 mV | 90.9 mV | 1.65 % |
-| fast_hot | 67.4 µA | 966 Ω | 520 fF | 3.88 | 1.037 | 1.13 GHz | 48.5 mV | 48.8 mV | 0.806 % |
-| slow_hot | 59.0 µA | 1176 Ω | 619 fF | 3.81 | 1.040 | 1.02 GHz | 43.2 mV | 42.9 mV | 0.622 % |
-| fast_cold | 68.3 µA | 953 Ω | 548 fF | 3.55 | 1.017 | 1.22 GHz | 94.5 mV | 96.1 mV | 2.09 % |
+| tt | 64.5 µA | 1065 Ω | 591 fF | 3.77 | 1.029 | 1.08 GHz | 60.0 mV | 64.3 mV | 7.35 % |
+| slow_cold | 62.6 µA | 1161 Ω | 666 fF | 3.49 | 1.022 | 1.10 GHz | 82.5 mV | 89.6 mV | 8.81 % |
+| fast_hot | 67.2 µA | 968 Ω | 530 fF | 3.89 | 1.037 | 1.13 GHz | 46.6 mV | 49.2 mV | 5.80 % |
+| slow_hot | 59.0 µA | 1181 Ω | 628 fF | 3.80 | 1.039 | 1.02 GHz | 40.6 mV | 42.2 mV | 4.09 % |
+| fast_cold | 68.1 µA | 952 Ω | 558 fF | 3.56 | 1.017 | 1.21 GHz | 87.3 mV | 97.0 mV | 11.5 % |
 
 The peaks are those of path 1, measured as the largest one-period mean of V_REF − V_OUT after the
-strike less its value with no RF. The model has no saturation, so it holds only while the output
-stays in the range that the transistors were compared over, up to 94.5 mV in this run. The gain g is
-also the port-to-base step-up at 2.2 GHz.
+strike less its value with no RF. The model overstates the peak at every corner, most at the cold
+corners, where the transistors' peak is largest. The model has no saturation, so it holds only
+while the output stays in the range that the transistors were compared over, up to 87.3 mV in this
+run. The gain g is also the port-to-base step-up at 2.2 GHz.
 
 ## 8. Typical characteristics
 
@@ -495,21 +510,22 @@ footnote. They were not recorded again for the design of section 4. The transist
 commit 797c7b5 and the model curves from commit 1d9497c, an earlier design with a 12.5 nH base coil,
 a 13-unit string, a resistively loaded preamp in the comparator and no base feed star. The figures
 of the current design for the same quantities are those of sections 4 and 7, and the figures quoted
-below the plots come from the run of section 4, `signoff run signoff/lerset.toml` in the CI run of
-3dd677b, 2026-12-25, with det_core extracted (capacitance only), the other blocks as schematics and
+below the plots come from the run of section 4, `signoff run signoff/lerset.toml` in a clean clone of
+7b2fe92, 2026-12-26, with det_core extracted (capacitance only), the other blocks as schematics and
 the logic as the flow's routed netlist.
 
 Figure 1 shows the voted flag's delay against the tone's phase at the strike, on transistors
 (det_core extracted), for the design of commit 797c7b5. The strike opposing the tone (φ = π) was the
-slowest at every corner. Over the eight phases the delay is 2.21 to 3.16 ns at slow_hot in the run
-of section 4 and 1.04 to 2.16 ns at the other corners in the signoff run of commit a7e98db
-(phase_delay), and the strike opposing the tone is again the slowest at every corner.
+slowest at every corner. Over the eight phases the delay is 1.91 to 2.70 ns at slow_hot in the run
+of section 4, with the strike's carrier starting at a crest, and 1.04 to 2.16 ns at the other
+corners in the signoff run of commit a7e98db (phase_delay), on an earlier design whose strike started
+at a zero crossing. The strike opposing the tone is again the slowest.
 
 ![flag delay against strike phase](flag_delay_phase.png)
 
 Figure 2 shows S11 from 1.5 to 3 GHz on transistors, for the design of commit 797c7b5, where S11 was
 at most −10 dB from 2.125 to 2.375 GHz at all five corners. With the 13.5 nH coil of the current
-design, S11 at 2.2 GHz is −17.6 to −12.2 dB (section 4.1). The band edges of the current design were
+design, S11 at 2.2 GHz is −17.5 to −12.3 dB (section 4.1). The band edges of the current design were
 not run.
 
 ![S11 against frequency](s11.png)
@@ -539,7 +555,7 @@ monitor's behaviour with another current reference is not characterised.
 
 After VCC is valid, the host waits 2.3 µs and then gives one CLR pulse, which defines EVENT as 0.
 The comparator bias, the bases behind the base feed star and the taps behind their isolation
-resistors settle in series, and the slowest corner took 2080 ns (section 4.6). An unbiased
+resistors settle in series, and the slowest corner took 2091 ns (section 4.6). An unbiased
 comparator rests low, but until the taps have settled a raw flag can rise, so EVENT is only defined
 after that CLR. The host reads EVENT, and clears it with a rising edge of CLR. A strike that arrives
 while CLR is high, or at its edge, is kept.
@@ -547,17 +563,17 @@ while CLR is high, or at its edge, is kept.
 TH1:0 = 10 is the default tap. A lower tap raises the flag on smaller strikes and with wider raw
 flags, but it takes the same millivolts from the quiet margin, which is least at fast_cold. Tap 00
 must not be used at fast_cold (section 6). A change of TH1:0 kicks every VTAP toward the outputs
-by up to 6.2 mV for about 2 ns (thr_dc's undershoot: 3.8 / 2.0 / 6.1 / 2.1 / 6.2 mV at tt /
+by up to 6.8 mV for about 2 ns (thr_dc's undershoot: 4.5 / 2.5 / 6.7 / 2.6 / 6.8 mV at tt /
 slow_cold / fast_hot / slow_hot / fast_cold), since the mux's charge lands on C_T in series with
 its replica's C_C. The tap_step bench saw no raw flag from it at fast_cold and slow_hot, but the
 host should clear EVENT after a tap change.
 
 Two kinds of hit on the monitor itself need the host's attention. A hit of more than the critical
-charge on one path's bases (0.0563 to 0.159 pC over the corners, section 4.5) raises the vote as an
+charge on one path's bases (0.0281 to 0.0938 pC over the corners, section 4.5) raises the vote as an
 LNA strike would, because it moves RF_IN by about the strike's amplitude. A push into the reference
 bases lowers every tap, which is the safe direction, but the monitor can miss a strike after it, for
-up to 350 ns at tt, slow_cold, fast_hot and fast_cold, and for longer than the bench's 600 ns at
-slow_hot (section 4.5).
+up to 350 ns at tt, 150 ns at slow_cold, 450 ns at fast_hot and 200 ns at fast_cold, and for longer
+than the bench's 600 ns at slow_hot (section 4.5).
 
 ## 10. Layout
 
@@ -567,61 +583,69 @@ Each has its own sign-off configuration (signoff/BLOCK.toml), which runs the kit
 the block's schematic, the extraction (capacitance only) and one bench on the extracted block alone.
 Each configuration also plants one layout fault (tests/faults/, applied to a copy), which LVS must
 refuse. `make rules` measures LU.b and the wide-line spacing on every GDS. `.ci/run` runs the four
-configurations before the whole circuit's, and the figures of this section come from the CI run of
-636fd73 (2026-12-25) unless a sentence names another run.
+configurations before the whole circuit's. The figures of this section come from `signoff run` of
+the four configurations in a clean clone of 675b947 (2026-12-26) unless a sentence names another
+run.
 
 The drawn blocks and their own sign-off are listed below.
 
 | block | script | configuration | size | rows on the extracted block | planted fault |
 |---|---|---|---|---|---|
-| det_core | layout/det_core.tcl | signoff/det_core.toml | 848 × 264 µm | core_offset | one HBT column of path 1 given to path 2 |
-| comparator | layout/comparator.tcl | signoff/comparator.toml | 36.6 × 71.2 µm | cmp_trip_tied | one source strip of the follower XS2 on G1 |
+| det_core | layout/det_core.tcl | signoff/det_core.toml | 847.9 × 263.8 µm | core_offset | one HBT column of path 1 given to path 2 |
+| comparator | layout/comparator.tcl | signoff/comparator.toml | 39.8 × 69.4 µm | cmp_trip_tied | the source strip of the follower XS2 on VSS |
 | thr_string | layout/thr_string.tcl | signoff/thr_string.toml | 263.1 × 95.0 µm | thr_tap_default1..3 | the NMOS of the H12 mux gate in each lane on S0 in place of S0B |
-| cmp_bias | layout/cmp_bias.tcl | signoff/cmp_bias.toml | 142.4 × 91.2 µm | vbn_current, vbn_settle | one mirror drain of XMP1 given to XMP0 |
+| cmp_bias | layout/cmp_bias.tcl | signoff/cmp_bias.toml | 142.4 × 97.8 µm | vbn_current, vbn_settle | one mirror drain of XMP1 given to XMP0 |
 
-In that run every block passed DRC and LVS and met its rows, LVS refused each planted fault, and
-`make rules` passed on every GDS. The whole-circuit benches simulate only det_core extracted
-(section 11).
+In that run every block passed DRC and LVS and met its rows, and LVS refused each planted fault.
+`make rules` passed on every GDS in the same clone. The whole-circuit configuration simulates only
+det_core extracted. The threshold window's configuration (signoff/window.toml) simulates all four
+extracted (section 4.9).
 
 ### 10.1 det_core
 
 det_core's HBT array of 17 × 9 sites places the three output paths, the reference, QB and the
 ICMP sink in mirrored column pairs about the array's centre, with the outer ring of sites as
-dummies and each cell's p+ ring contacted to VSS. C_VL, C_BB and C_ST are unit arrays of 70 µm
-MIM squares (8, 4 and 8). The base resistors and C_S sit first in the row under the array, so
-that the base nets' wiring, which loads X through C_S, stays short. The collector loads are in
-common centroid (design review R4-5). Each output's R_C and C_C are two halves in parallel and
-the reference's four, in one row of capacitors with a row of resistors under it, ordered
-D 3 2 1 R R | R R 1 2 3 D and mirrored about one centre, with an end dummy on V_L at each end, so
-every output's load shares the reference's centroid (commit 815c0ed, whose det_core sign-off
-passed DRC and LVS with 152 devices).
+dummies and each cell's p+ ring contacted to VSS. The reference's 29th unit takes the site at the
+array's centre. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares (8, 4 and 8). The base
+resistors, R_BX and C_S sit first in the row under the array, so that the base nets' wiring, which
+loads X through C_S, stays short. The collector loads are in common centroid (design review
+R4-5). Each output's R_C and C_C are two halves in parallel and the reference's four, in one row of
+capacitors with a row of resistors under it, ordered D 3 2 1 R R | R R 1 2 3 D and mirrored about
+one centre, with an end dummy on V_L at each end, so every output's load shares the reference's
+centroid.
 
 The core_offset bench runs the extracted core alone at zero power, and the row core_offset holds
-V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at tt. It was −6.94 to +7.31 mV,
-against −6.39 to +5.95 mV in the CI run of df3068d, before the loads went into common centroid.
+V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at tt. It was −7.53 to +7.46 mV. The
+row runs at tt only. The same bench at the other four corners gave −7.11 to +8.45 mV (slow_cold),
+−8.17 to +6.40 mV (fast_hot), −5.21 to +9.13 mV (slow_hot) and −8.68 to +6.05 mV (fast_cold)
+(`signoff sim` of core_offset on the layout of 59149bb, 2026-12-26), because R_BX moves the mean
+with β.
 
 ![det_core layout](det_core_layout.png)
 
 ### 10.2 Comparator
 
-The comparator is drawn in seven rows of kit devices, with channels of Metal3 tracks between the
-rows and Metal4 spines that join each net's tracks across them. The input pair takes the two rows
-above the tail as ten two-finger units a side (2.9 µm / 0.7 µm fingers), ordered ABAB over BABA so
-that both halves share one centroid, with a dummy unit on VSS at each end of both rows. The other
-matched devices are each drawn whole beside their match: the followers S1 and S2 between the
-follower sinks, the loads M3 and M4, the mirrors M5 and M6, and M7 and M8. The tail is two units of
-9 fingers in the bottom row. Each NMOS row has a p+ tie to VSS in a channel beside it, and each PMOS
-row an n+ tie to VCC in its well. Complementary nets (D1 and D2, G1 and G2) never run on
-neighbouring tracks, and neither do X and Z or Z and OUT. The output stage's NMOS row is flipped to
-face its PMOS row across one channel, so that X takes one track and Z two, because those two nodes
-set the comparator's speed (design failures note, comparator layout).
+The comparator is drawn in nine rows of kit devices, with channels of Metal3 tracks between the
+rows and Metal4 spines that join each net's tracks across them. The tail XMT is two rows of twelve
+2 µm fingers that face each other across T, in the bias diode's own finger width, because a wider
+finger carries more current per µm at the diode's V_GS. The input pair takes the two rows above as
+four two-finger units a side (7.25 µm / 0.7 µm fingers), ordered ABAB over BABA so that both halves
+share one centroid, with a dummy on VSS at each end of both rows. The other matched devices are each
+drawn whole beside their match: the follower sinks (two 8 µm fingers) beside the followers S1 and
+S2, the loads M3 and M4, the mirrors M5 and M6, and M7 and M8 (four 2 µm fingers). Each NMOS row has
+a p+ tie to VSS in a channel beside it, and each PMOS row an n+ tie to VCC in its well.
+Complementary nets (D1 and D2, G1 and G2) never run on neighbouring tracks, and neither do X and Z
+or Z and OUT. The mirror row faces the output stage's NMOS row across one channel that holds X, Y
+and Z on Metal2, because those nodes set the comparator's speed. Extracted, the comparator holds 99
+MOS, and its wiring puts 4.1 fF on X, 2.2 fF on Z, 7.4 fF on Y and 12.6 fF on each of D1 and D2
+(design failures note, comparator layout).
 
 The cmp_trip bench holds the extracted comparator alone at VCC − 0.2 V with its inputs tied, on a
 stand-in for cmp_bias's NMOS diode at 20 µA, and sweeps V(INP) − V(INN) away from 0 until OUT
 crosses VCC/2. A sample that trips on the wrong side gives a negative trip point. The row
 cmp_trip_tied holds the mean ± 3σ of 40 samples within 0 to 11 mV at each of the five corners. It
-was 2.87 to 9.32 mV at tt, 2.28 to 8.58 mV at slow_cold, 3.20 to 9.85 mV at fast_hot, 2.68 to
-9.44 mV at slow_hot and 2.24 to 8.52 mV at fast_cold.
+was 1.38 to 10.02 mV at tt, 1.01 to 9.20 mV at slow_cold, 1.58 to 10.74 mV at fast_hot, 1.74 to
+10.69 mV at slow_hot and 0.85 to 9.23 mV at fast_cold.
 
 ![comparator layout](comparator_layout.png)
 
@@ -654,14 +678,15 @@ mirror's (design failures note, thr_string layout).
 The two VBN holds (70 µm MIM) sit at the bottom of cmp_bias with their bottom plates abutted. The
 NMOS row lies above them on its VSS rail, then a Metal3 channel and the PMOS row under its VCC
 rail, and the sense's filter (XRF, 192 µm of rppd in four bars, and XCF) is placed on the right.
-The PMOS mirror XMP0 : XMP1 is 16 fingers of 2 µm / 1 µm in one diffusion, with its drains
-ordered A B B A A B B A (A for XMP0, B for XMP1), so that both share one centroid. XMPB is split
-into halves of 12 fingers, one each side of the mirror in the same diffusion, so that the mirror
-has matching neighbours on both sides, and an end dummy closes the diffusion at each end. The
-NMOS diode XMN0 and the sense XMNS are drawn as 4 and 3 single fingers, ordered D A B A B A B A D
-with dummies on VSS at the ends, so that both centroids fall on the middle unit. The n-well is
-tied along the VCC rail, and a p+ tie under the VSS rail runs the block's whole width, which
-keeps every N+ area within about 3 µm of it (LU.b asks 20 µm).
+The PMOS mirror XMP0 : XMP1 is three diffusions of two 8 µm / 1 µm fingers, an end dummy and an XMP0
+finger, XMP1's two, then an XMP0 finger and an end dummy, with every drain at a diffusion's end,
+ordered A B B A (A for XMP0, B for XMP1), so that both share one centroid. XMPB is split into
+halves of two 12 µm fingers, one each side of the mirror. PMOS fingers stay at 12 µm or less,
+since the model's current falls behind W in wider ones. The NMOS diode XMN0 and the sense XMNS are
+drawn as 4 and 3 single 2 µm fingers, ordered A B A B A B A, so that both centroids fall on the
+middle unit. The n-well is tied along the VCC rail, and a p+ tie under the VSS rail runs the block's
+whole width, which keeps every N+ area within about 3 µm of it (LU.b asks 20 µm). Extracted, the
+bias holds 21 MOS.
 
 The cmp_vbn bench runs the extracted bias alone on an ICMP sink of four npn13G2 units at 20 µA,
 as in det_core, under the VBN gates of three comparators (tail, follower sinks and rest-state
@@ -669,7 +694,7 @@ switch, sized as in ip/comparator.spice), with the supply ramped from 0 in 50 ns
 vbn_current holds the settled NMOS diode current within 18 to 22 µA (10 % of the sink). The row
 vbn_settle asks that VBN come within 2 % of its final value by 2300 ns after VCC valid, the
 stated wake-up, in which power_on_wake counts it. The current was 20.02 to 20.72 µA over the five
-corners, and VBN settled in 30 to 102 ns.
+corners, and VBN settled in 25.5 to 89.9 ns.
 
 ![cmp_bias layout](cmp_bias_layout.png)
 
@@ -684,19 +709,19 @@ The following points are not verified, or are verified only in part.
 - det_core, the comparator, thr_string and cmp_bias are drawn, and each passes DRC, LVS and its
   own rows alone (section 10). No layout of the whole IP exists, so DRC and LVS of the whole and
   the wiring between the blocks are not checked.
-- The whole-circuit benches (signoff/lerset.toml) simulate det_core extracted from its layout, the
-  comparator, thr_string and cmp_bias as schematics without wire loads, the base coil as its
-  lumped model, and the logic as the flow's routed netlist with its own extracted net
-  capacitances. The estimated wire loads left those three schematics when the blocks were drawn,
-  so that LVS compares the layout with the devices alone. The three blocks are not extracted in
-  these benches because Magic extracts each finger as its own device (136 MOS in a comparator
-  against the schematic's 26, and 59 in cmp_bias against 13), which made every whole-circuit run
-  2.5 to 3 times slower (the strike bench at slow_hot took 97 s against about 35 s) and would put
-  CI near 110 min. With all four drawn blocks extracted, the strike at slow_hot gave a narrowest
-  raw flag of 1.68 ns against 1.80 ns on the schematics, and over 10 samples the vote did not
-  rise in samples 7 and 9 (`signoff sim` on d0bf088, 2026-12-25). Those samples draw other values
-  than on the schematics, since the extracted netlists hold other devices. The item stands on
-  the pending list (drawn_blocks_in_benches).
+- The whole-circuit benches of signoff/lerset.toml simulate det_core extracted from its layout, the
+  comparator, thr_string and cmp_bias as schematics without wire loads, the base coil as its lumped
+  model, and the logic as the flow's routed netlist with its own extracted net capacitances.
+  Extracted, the three blocks make a whole-circuit run 1.6 to 2.8 times longer (99 MOS in a
+  comparator against the schematic's 26, and 21 in cmp_bias against 13), which would take CI past
+  two hours. Only the threshold window's configuration (section 4.9) runs every drawn block
+  extracted, on the strike at slow_hot and at the hot crossing and on the output hits at the cold
+  corners. The item stands on the pending list (drawn_blocks_in_benches).
+- With the drawn comparator, thr_string and cmp_bias extracted, the specified strike raises the vote
+  in every sample, but one comparator stays under 0.8 of VCC in 4 of the 20 samples at slow_hot.
+  Where a comparator input sits at its trip point under the tone (sample 5 at tt MOS, bcs HBT and
+  wcs rppd and MIM, 1.32 V and −40 °C), a 0.3 pC hit drawn from that path's output collector leaves
+  its raw flag high, and a hit on another path's output then raises the vote (section 4.9).
 - The drawn blocks are extracted for capacitance only. Wiring resistance is not extracted, and Magic
   extracts no inductance.
 - The base coil is a lumped model (13.5 nH, Q = 10), because the kit has no inductor model for
@@ -704,42 +729,45 @@ The following points are not verified, or are verified only in part.
 - Noise is an estimate from .noise at the quiescent point. ngspice has no periodic noise analysis
   and its devices are silent in a transient, so no transient run includes noise.
 - Mismatch runs at tt (10 samples on the strike and quiet rows, 40 on the offsets, the default
-  tap and the comparator's trip point) and at the deciding corners: 10 samples of the strike at
-  slow_hot and fast_hot, 10 of the quiet tone at fast_cold and slow_cold (section 4.8), and the
-  strike map's sample decks at fast_cold. The run of section 4 is the first CI run that carries the
-  mismatch rows at the deciding corners. Every other row runs at its corners without mismatch.
-- The corner crossings run only outside CI (`make crossings`, doc/crossings.md). They are the block
+  tap and the comparator's trip point), at the deciding corners (10 samples of the strike at
+  slow_hot and fast_hot, 10 of the quiet tone at fast_cold and slow_cold, section 4.8), in the
+  strike map's sample decks at fast_cold, and in the threshold window's configuration (20 samples
+  of the strike at slow_hot, 10 of the output hits at fast_cold and at the cold crossing, section
+  4.9). Every other row runs at its corners without mismatch.
+- The corner crossings of `make crossings` (doc/crossings.md) run outside CI. They are the block
   benches thr_dc, cmp_step and logic_cells and the whole-circuit cw, s11 and strike benches at six
   crossings of process, passives, supply and temperature, each run once without mismatch, and the
   quiet bench with 10 mismatch samples at fast_cold for the trip margin and the live strike after
-  the tone (quiet_margin_mc and quiet_late_mc). The whole-circuit benches other than cw, s11,
-  strike and quiet do not run at the crossings. In their last run (doc/crossings.md,
-  `make crossings` on commit 09c1ad5, 2026-12-25, det_core extracted for capacitance only) every
-  row holds at the six crossings except the overdrive budget at fast_hot_lv, ff_wcs_hot and
-  ss_bcs_hot (29.0 to 34.9 mV·ns against 60 mV·ns). quiet_margin_mc gave no value in sample 5 at
-  fast_cold, where raw1 is high under the tone, and its sample 8 leaves 4.50 mV against 5 mV.
-- Rows not met in the run of section 4, which stand on the pending list:
-  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 2.41 at worst
+  the tone (quiet_margin_mc and quiet_late_mc). The HBT corner moves with the passives, so slow HBTs
+  with low-resistance rppd and fast HBTs with high-resistance rppd are not among these crossings.
+  Those two run in CI in the threshold window's configuration. In the last run of `make crossings`
+  (commit 675b947, 2026-12-26, det_core extracted for capacitance only) the raw flags on the strike
+  stand 1.66 to 1.86 ns at fast_hot_lv, ff_wcs_hot and ss_bcs_hot against 2 ns, the overdrive budget
+  is missed there (25.8 to 28.1 mV·ns against 60 mV·ns), and quiet_margin_mc leaves 3.32 mV in the
+  worst of its 10 samples against 5 mV, under 5 mV in 2. Every other case holds.
+- Rows not met in the runs of section 4, which stand on the pending list:
+  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 1.87 at worst
     against ≤ 0.25.
-  - The narrowest raw flag on the strike opposing the tone (strike_raw_width), missed at slow_hot,
-    1.82 ns at worst against ≥ 2 ns.
-  - The recovery after a push into the reference bases (ref_hit_recovery), missed at slow_hot, where
-    none of the 23 strikes up to 600 ns after the push raised the vote, against ≤ 400 ns.
-  - The least raw flag on the strike in the samples at slow_hot (strike_raw_mc_hot), under 0.8 of
-    VCC in 5 of 10 samples, 0.00139 at worst, while the vote rises in every sample.
-  - The highest raw flag under the tone in the samples at fast_cold (quiet_raw_mc_cold), 0.999 of
-    VCC in sample 5, where path 1's offset is +6.8 mV, while the vote stays low in every sample.
-  - The strike map's sample decks in the same sample at fast_cold (strike_map_mc1..4_raw, 0.999 of
-    VCC, and strike_map_mc2..4_unsettled, 1 to 2 windows), because raw1 is high under the tone
-    before any hit. No hit raises the vote in any sample.
+  - The narrowest raw flag on the strike opposing the tone (strike_raw_width), missed at slow_hot
+    and fast_hot, 1.76 ns at worst against ≥ 2 ns, and in sample 2 at tt (1.99 ns).
+  - The recovery after a push into the reference bases (ref_hit_recovery), missed at fast_hot
+    (450 ns) and at slow_hot, where none of the 23 strikes up to 600 ns after the push raised the
+    vote, against ≤ 400 ns.
+  - The critical charge of a hit on one path's bases (base_hit_qcrit and base_hit_qcrit_bc), 0.028
+    to 0.038 pC at slow_cold and fast_cold against ≥ 0.05 pC.
+  - The least raw flag on the strike in the samples at slow_hot (strike_raw_mc_hot), 0.498 of VCC
+    in sample 2 of 10, while the vote rises in every sample.
+  - In the threshold window's configuration, the least raw flag on the strike in 4 of 20 samples
+    at slow_hot (strike_slow_hot_raw_mc) and the vote after an output hit in sample 5 at the cold
+    crossing (out_hit_vote_mc).
 - Budgets of the plan that are not rows are missed as well. The strike's overdrive above the tap at
-  the pins is 29.4 to 160 mV·ns over the corners (strike bench) against 60 mV·ns, and the
+  the pins is 26.6 to 118 mV·ns over the corners (strike bench) against 60 mV·ns, and the
   port-to-base step-up g on path 1 is 3.49 to 3.89 (model bench) against 4, both in the run of
   section 4. The quiet margin at fast_cold, slow_cold and tt, and the strike margin at slow_hot and
   fast_hot, are short of the guards that the plan sizes against every offset (threshold window
   note, budget at every corner).
 - The path model has no saturation. It was compared with the transistors under the 30 mV strike
-  only, up to a peak of 94.5 mV, and its curves above that level are not checked.
+  only, up to a peak of 87.3 mV, and its curves above that level are not checked.
 - The model bench compares the model with base_coil and det_core alone, whose outputs carry small
   gate stand-ins in place of the comparators' inputs. Its peaks therefore sit above the whole
   circuit's strike response, and the model's C_C does not include the comparators.
@@ -751,7 +779,7 @@ The following points are not verified, or are verified only in part.
   EVENT and the input pins are not struck.
 - A hit on one path's bases is an input event. Its critical charge is stated (section 4.5), and a
   larger hit raises the vote.
-- Tap 00 is not valid at fast_cold (section 6).
+- Tap 00 is not stated valid at fast_cold (section 6).
 - The curves of section 8 show an earlier design and were not recorded again, and FLAG's delay
   behind the second raw flag (section 5) comes from an older run.
 - The logic block's KLayout density and coverage rules are not counted, because they are met at chip
