@@ -359,11 +359,12 @@ comparator.
        row tau_ratio; bench bias_strike (0.3 pC pushed into and drawn from IBIAS), rows
        bases_move, bias_strike_raw, bias_strike_settled and bias_strike_late; the IBIAS hits
        in the sample decks strike_map_mc1 and strike_map_mc4 at fast_cold
-     - τ_REF/τ_C 0.920 / 0.909 / 0.918 / 0.930 / 0.901 (0.8–1.2; τ_REF 0.53–0.77 ns, CI run of
-       64b9d61, whose comparators and string are schematics without wire loads; 0.946–0.969 in
-       the CI run of 3dd677b); bases move
-       0.29 / 0.18 / 0.41 / 0.28 / 0.28 mV (≤ 0.5); raw peak ≤ 1.51e-5 of VDD; ≤ 0.31 mV left
-       on the inputs at the live strike; no vote in the sample decks; held
+     - τ_REF/τ_C 0.912 / 0.902 / 0.909 / 0.928 / 0.884 (0.8–1.2; τ_REF 0.53–0.77 ns against
+       τ_C 0.60–0.83 ns, so VREF answers a change of the reference current as fast as the
+       outputs); bases move 0.29 / 0.19 / 0.42 / 0.29 / 0.28 mV (≤ 0.5); raw peak ≤ 2.02e-5 of
+       VDD; ≤ 0.34 mV left on the inputs at the live strike; no vote in the sample decks (all
+       from ``.ci/run`` on a clean clone of cf50c45, 2026-12-26, det_core extracted, comparators
+       and string as schematics); held
    * - R5-4
      - the wake-up held only for a slow ramp and an ideal bias source
      - bench power_on (VCC from 0 in 50 ns, IBIAS from a PMOS mirror, row power_on_ibias),

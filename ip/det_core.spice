@@ -147,8 +147,9 @@ XQ3_13 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 
 * ---- reference path, 29 units
-* R_C and C_C from four output halves each. Nothing else holds VREF, so tau_REF stays within
-* a few % of tau_C and a change of the bias reaches both alike.
+* R_C and C_C from four output halves each: R_C/2 with 2*C_C. Nothing else holds VREF, so
+* tau_REF is tau_C (0.88-0.93 of it with the string's loads) and a change of the bias reaches
+* both alike.
 * R_BX drops the 29 units' base current by ~1 mV more than R_B drops the outputs', which takes
 * their 29th unit's share off at 27 C, so V_REF = V_OUT at zero power there. The drop grows
 * as beta falls, so the reference current, and with it the threshold, falls ~2 mV when slow

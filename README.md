@@ -49,18 +49,19 @@ its opposite crest. The datasheet (doc/datasheet.md) has the rest.
 | port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.77** | **3.49** | **3.89** | **3.80** | **3.56** |
 | S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.5 dB | −15.8 dB | −12.3 dB | −13.9 dB | −15.6 dB |
 
-The step-up is the model bench's |V_b/V_port| at 2.2 GHz on path 1 (the other paths lie within
-0.4 %). A hit on one path's bases is an input event (design review, fifth round, R5-1): 0.3 pC
-moves RF_IN by 26–35 mV, the size of the specified strike, so base_hit states the charge that
-raises the vote instead. After 0.3 pC into the reference bases every tap falls, the safe way, and
-the monitor is blind until the taps' slow drain has brought them back. At slow_hot none of the
-strikes up to 600 ns after the hit was flagged. Supply current is 2.21 mA at tt (limit 4 mA).
+The step-up is the model bench's |V_b/V_port| at 2.2 GHz on path 1, from an AC run of base_coil
+(schematic) and det_core (extracted) in the same run (the other paths lie within 0.4 %). A hit on
+one path's bases is an input event (design review, fifth round, R5-1): 0.3 pC moves RF_IN by 26–35
+mV, the size of the specified strike, so base_hit states the charge that raises the vote instead.
+After 0.3 pC into the reference bases every tap falls, the safe way, and the monitor is blind until
+the taps' slow drain has brought them back. At slow_hot none of the strikes up to 600 ns after the
+hit was flagged. Supply current is 2.21 mA at tt in the same run (limit 4 mA).
 
-The stretch rows gate nothing, and each is missed. The offset σ on the extracted core is 2.34,
-2.82 and 2.37 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at tt), and the
-comparator's own σ is 1.67 mV against 1.33 mV (cmp_offset_sigma). The 20 mV strike opposing the
-tone raised the vote at no corner (flag_delay_20mv). Its peak at the outputs was 18.0, 27.2, 13.0,
-13.6 and 28.3 mV at tt, slow_cold, fast_hot, slow_hot and fast_cold.
+The stretch rows gate nothing, and each is missed in the same run. The offset σ on the extracted
+core is 2.34, 2.82 and 2.37 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at
+tt), and the comparator's own σ is 1.67 mV against 1.33 mV (cmp_offset_sigma). The 20 mV strike
+opposing the tone raised the vote at no corner (flag_delay_20mv). Its peak at the outputs was 18.0,
+27.2, 13.0, 13.6 and 28.3 mV at tt, slow_cold, fast_hot, slow_hot and fast_cold.
 
 The same run carries the mismatch rows at the deciding corners, 10 fixed-seed samples at each. The
 strike opposing the tone runs at slow_hot and fast_hot, where its peak clears the threshold least.

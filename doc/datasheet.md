@@ -189,6 +189,11 @@ into and drawn from IBIAS, one run a sign, each from rest, and each figure is th
 | ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.34e-4 | 5.89e-4 | 2.16e-4 | 3.50e-4 | 1.79e-4 |
 | the same, voted flag (vstep_vote) | ≤ 0.2 | 1.19e-4 | 1.61e-4 | 1.10e-4 | 1.86e-4 | 8.52e-5 |
 
+VREF is held only by the reference's own load, four of the outputs' R_C and C_C halves to V_L
+(R_C/2 with 2·C_C), so it answers a change of the reference current as fast as an output does. The
+core_tau bench gives τ_REF = 0.64 / 0.72 / 0.56 / 0.77 / 0.53 ns against τ_C = 0.71 / 0.80 / 0.62 /
+0.83 / 0.60 ns at tt / slow_cold / fast_hot / slow_hot / fast_cold.
+
 ### 4.4 Strike map
 
 The strike map hits the junction nets of det_core, thr_string, cmp_bias and the comparators one at a

@@ -709,6 +709,13 @@ to quiet_cold, a deck that stops once they are read: 500 ns of tone, one ramp fo
 levels and the live strike, 590 ns in all, ~0.5 ks less. Fixed, just: the CI run of 3dd677b
 took 45.0 min (2700 s, signoff 2569 s, three single `signoff sim` runs at nice 19 beside it).
 
+**power_on at slow_hot passed its time-out in CI.** The CI run of 7b2fe92 (4563 s) lost power_on
+at slow_hot: ngspice had not finished after the 30 min that signoff allows a run. Cause: the bench's
+2420 ns at a 20 ps step take ~20 min of CPU at slow_hot on the current comparator and core (1175 s
+beside seven other runs in a clean clone), and signoff/window.toml's three extracted runs beside
+lerset.toml's eight put eleven runs on eight cores. Fix: power_on may run 60 min. In the clean-clone
+`.ci/run` of cf50c45 it took 32 min, and CI 75.2 min (budget_ci_time).
+
 ## Offset sigma per path (stretch row)
 
 **Offset σ 1.87 / 2.13 / 2.08 mV against 2 mV (extracted, 40 samples at tt).** Cause: the kit
