@@ -26,7 +26,7 @@ XCBB1 IBIAS VSS cap_cmim w=70u l=70u
 XCBB2 IBIAS VSS cap_cmim w=70u l=70u
 XCBB3 IBIAS VSS cap_cmim w=70u l=70u
 XCBB4 IBIAS VSS cap_cmim w=70u l=70u
-* 28 units: the threshold carries the reference-to-QB ratio, 0.1*sqrt(1/29 + 1/28)
+* 28 units: the threshold carries the reference-to-QB ratio, 0.1*sqrt(1/31 + 1/28)
 XQB1 IBIAS IBIAS VSS VSS npn13G2 Nx=1
 XQB2 IBIAS IBIAS VSS VSS npn13G2 Nx=1
 XQB3 IBIAS IBIAS VSS VSS npn13G2 Nx=1
@@ -77,7 +77,7 @@ XCST8 BB VSS cap_cmim w=70u l=70u
 XRB1  BB B1 VSS rppd w=1u l=50u
 * C_S 1.1 pF, ~15x the 14 bases with their drawn wiring
 XCS1  X B1 cap_cmim w=27.1u l=27.1u
-* R_C 1.06 kohm at 70 uA: R_C*I_C ~75 mV, offset sigma ~2.4 mV against 29 reference units
+* R_C 1.06 kohm at 70 uA: R_C*I_C ~75 mV, offset sigma ~2.4 mV against 31 reference units
 * Two halves in common centroid with the reference's. Each half is 2.13 kohm, and l=16.19u
 * rather than twice 7.96u because each half carries both 17.5 ohm contact ends again.
 XRC1A VL OUT1 VSS rppd w=2u l=16.19u
@@ -146,18 +146,20 @@ XQ3_12 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_13 OUT3 B3 VSS VSS npn13G2 Nx=1
 XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 
-* ---- reference path, 29 units
+* ---- reference path, 31 units
 * R_C and C_C from four output halves each: R_C/2 with 2*C_C. Nothing else holds VREF, so
 * tau_REF is tau_C (0.88-0.93 of it with the string's loads) and a change of the bias reaches
 * both alike.
-* R_BX drops the 29 units' base current by ~1 mV more than R_B drops the outputs', which takes
-* their 29th unit's share off at 27 C, so V_REF = V_OUT at zero power there. The drop grows
-* as beta falls, so the reference current, and with it the threshold, falls ~2 mV when slow
-* and hot, where the strike's response is least, and rises ~2 mV with fast HBTs when cold,
-* where the tone's level is highest. More than ~2 mV would take the extracted core's offset
-* past 10 mV at 3 sigma.
-XRBR  BB BRX VSS rppd w=2u l=50u
-XRBX  BRX BR VSS rppd w=1u l=18u
+* R_Bref + R_BX (~19 kohm) drop the 31 units' base current by ~2.5 mV more than R_B drops the
+* outputs', which takes about three units' share off at 27 C: V_REF sits ~1 mV under V_OUT at
+* zero power there. The drop grows as beta falls, so the reference current, and with it the
+* threshold, falls when slow and hot, where the strike's response is least, and rises with fast
+* HBTs when cold, where the tone's level is highest: 13.4 mV at slow_hot and 24.3 mV at
+* fast_cold against 20.1 mV at tt (tap less zero-power offset, DC, schematic). A longer R_BX
+* lowers slow_cold's too, where tap 00 keeps only ~5 mV of quiet margin. Both at 1 um, so each
+* stays under R_B's 50 um in the resistor row.
+XRBR  BB BRX VSS rppd w=1u l=32u
+XRBX  BRX BR VSS rppd w=1u l=42u
 XCRB  BR VSS cap_cmim w=39u l=39u
 XRCR1 VL VREF VSS rppd w=2u l=16.19u
 XRCR2 VL VREF VSS rppd w=2u l=16.19u
@@ -196,6 +198,8 @@ XQR_26 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_27 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_28 SBOT BR VSS VSS npn13G2 Nx=1
 XQR_29 SBOT BR VSS VSS npn13G2 Nx=1
+XQR_30 SBOT BR VSS VSS npn13G2 Nx=1
+XQR_31 SBOT BR VSS VSS npn13G2 Nx=1
 
 * ---- comparator-bias sink, 4 units
 * bases on IBIAS like QB's, not on BB: a push into them lands on C_BB and QB's 1/gm, which the

@@ -1,7 +1,7 @@
 * ============================================================================
 * thr_string.spice  threshold string, tap muxes and tracking capacitors
 * ============================================================================
-* The 29 reference units sink their whole current (~140 uA) through the string. A comparator
+* The 31 reference units sink their whole current (~140 uA) through the string. A comparator
 * trips ~5-6 mV past its tap, so the default threshold is ~25 mV at 27 C.
 *
 * No MOS diffusion touches a net that the three comparators share: the string, VREF, SBOT and

@@ -9,8 +9,8 @@
 set size(RL)    {4   4.5}
 set size(RS)    {1   8.24}
 set size(RB)    {1   50}
-set size(RBR)   {2   50}
-set size(RBX)   {1   18}
+set size(RBR)   {1   32}
+set size(RBX)   {1   42}
 set size(RC)    {2.0 16.19}
 set size(RCR)   {2.0 16.19}
 set size(CVL)   70
@@ -48,10 +48,10 @@ set net(2) {OUT2 B2}
 set net(3) {OUT3 B3}
 set net(C) {ICMP IBIAS}
 # the middle column holds the 4 ICMP units, mirrored about the middle row, and the
-# reference's 29th unit at the array's centre
+# reference's 29th to 31st units in the three rows about the array's centre
 set sink_rows {0 1 5 6}
-set centre_row 3
-# the centre unit's collector and base lines sit this far outside the ICMP and IBIAS lines
+set centre_rows {2 3 4}
+# the centre units' collector and base lines sit this far outside the ICMP and IBIAS lines
 set jog 1.2
 
 # ---- helpers
@@ -117,7 +117,7 @@ for {set i 0} {$i < $ncol} {incr i} {
         set r [expr {$j - 1}]
         set group [lindex $columns $k]
         set active [expr {$k >= 0 && $k < $ncol - 2 && $r >= 0 && $r < $rows}]
-        set centre [expr {$active && $group eq "C" && $r == $centre_row}]
+        set centre [expr {$active && $group eq "C" && [lsearch $centre_rows $r] >= 0}]
         if {$active && $group eq "C" && [lsearch $sink_rows $r] < 0 && !$centre} {set active 0}
         if {!$active} {
             # dummy: collector and base shorted to the emitter
@@ -127,8 +127,8 @@ for {set i 0} {$i < $ncol} {incr i} {
         }
 
         # collector up to the column's Metal3 line at cx - 0.6, base to cx + 0.6
-        # The Metal2 landings stay 0.25 um off the emitter's wide Metal2. The centre unit's
-        # landings run out by jog to its own lines, under the ICMP and IBIAS lines.
+        # The Metal2 landings stay 0.25 um off the emitter's wide Metal2. The centre units'
+        # landings run out by jog to their own lines, under the ICMP and IBIAS lines.
         set shift [expr {$centre ? $jog : 0}]
         foreach {side yv y2 h2} {-1 1.13 1.15 0.26  1 -1.14 -1.155 0.25} {
             set xv [expr {$cx + $side * 0.6}]
@@ -168,9 +168,9 @@ for {set k 0} {$k < $ncol - 2} {incr k} {
     drop 3 [expr {$cx + 0.6}] $y0 $bnet
 }
 
-# the centre unit's lines, from its landings down
+# the centre units' lines, from the top one's landings down past the others
 set cx [expr {$px * ($ncol / 2) + 3.35}]
-set cy [expr {$ya + $py * ($centre_row + 1)}]
+set cy [expr {$ya + $py * ([lindex $centre_rows end] + 1)}]
 lassign $net(R) cnet bnet
 drop 3 [expr {$cx - 0.6 - $jog}] [expr {$cy + 1.13}] $cnet
 drop 3 [expr {$cx + 0.6 + $jog}] [expr {$cy - 1.14}] $bnet

@@ -80,9 +80,9 @@ def test_each_detector_path_is_separate_unit_devices():
         by_collector.setdefault(words[1].upper(), []).append(words)
     for node in ("OUT1", "OUT2", "OUT3"):
         assert len(by_collector.get(node, [])) == 14, f"{node}: {len(by_collector.get(node, []))} units"
-    # reference at about the same current a unit, its R_C half an output's; the 29th unit
-    # makes up the share that R_BX's base-current drop takes off at 27 C
-    assert len(by_collector.get("SBOT", [])) == 29
+    # reference at about the same current a unit, its R_C half an output's; the 29th to 31st
+    # units make up the share that R_BX's base-current drop takes off at 27 C
+    assert len(by_collector.get("SBOT", [])) == 31
     # mirror QB (collector at IBIAS) and ICMP sink
     assert len(by_collector.get("IBIAS", [])) == 28
     assert len(by_collector.get("ICMP", [])) == 4
