@@ -15,7 +15,7 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
  (LNA out)   (13.5 nH, Q 10) ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  through R_C ‖ C_C, nothing
                              └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  else on VREF: τ_REF ≈ τ_C
  IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref + R_BX to BR
-         reference: BR ─[29 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
+         reference: BR ─[31 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
  thr_string: 26 half units; each comparator its own isolation resistors (25 kΩ), mux (TH1:0)
              and VTAPk, held by its own C_T (6 pF) to VR_k, a copy of an output's R_C ‖ C_C from V_L
  comparator k: INP = VTAPk, INN = OUTk; RAWk high when V_REF − V_OUTk passes tap + 5–6.5 mV

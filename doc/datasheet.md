@@ -5,12 +5,12 @@ GHz, built as transistor-level IP on IHP SG13G2. It watches the LNA output throu
 power detector with three output paths and one shared reference path. Each path is read as V_REF −
 V_OUT against its own tap of one threshold string, three continuous-time comparators give the raw
 flags, and a 2-of-3 vote sets a sticky event latch. A strike transient at the LNA output raises the
-voted flag within 20 ns at every corner, within 3.4 ns in every mismatch sample that was run, also
+voted flag within 20 ns at every corner, within 3.1 ns in every mismatch sample that was run, also
 with every drawn block extracted (section 4.9). A strike on the monitor itself does not, whether it
 lands on a detector output, the reference path, the bias, the string, a tap or a comparator, with
-the comparator, string and bias as schematics. With every drawn block extracted, a hit on one output
-raises the vote in 1 of the 20 cold mismatch samples that were run (section 4.9). The other
-exception is a hit on one path's bases. The bases share the input node with the other paths, so such
+the comparator, string and bias as schematics, nor, with every drawn block extracted, a hit on one
+output in any of the 20 cold mismatch samples that were run (section 4.9). The exception is a hit
+on one path's bases. The bases share the input node with the other paths, so such
 a hit moves RF_IN about as much as the specified strike, and the monitor reads it as an input event.
 Its critical charge is stated in section 4.5.
 
@@ -24,7 +24,7 @@ The signal chain is drawn below. det_core, the comparator, thr_string and cmp_bi
  (LNA out)   (13.5 nH, Q 10) ├─ C_S2 ─ B2 ─[14 × npn13G2]─ OUT2 ─┤  through R_C ‖ C_C, nothing
                              └─ C_S3 ─ B3 ─[14 × npn13G2]─ OUT3 ─┤  else on VREF: τ_REF ≈ τ_C
  IBIAS ─ QB (28, diode), C_BB ─ R_S ─ BB (C_ST 59 pF) ─ R_B (13 kΩ) to B1..3, R_Bref + R_BX to BR
-         reference: BR ─[29 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
+         reference: BR ─[31 × npn13G2]─ SBOT ─ rppd string ─ VREF ─┤
          V_L = VCC − R_L·ΣI, C_VL (59 pF) to VCC                    │
          ICMP sink (4 units on IBIAS) → cmp_bias → VBN              ▼
  thr_string: 26 half units; each comparator its own isolation resistors (25 kΩ), mux (TH1:0)
@@ -38,7 +38,7 @@ The blocks and their files are listed in the next table.
 | block | source | contents |
 |---|---|---|
 | base_coil | ip/base_coil.spice | off-core base coil, lumped (13.5 nH, Q = 10 at 2.2 GHz), 30 fF of substrate capacitance at each end |
-| det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units) on IBIAS with C_BB (29.6 pF), base feed star BB (R_S ≈ 2.2 kΩ, C_ST 58.8 pF to VSS), three output paths of 14 npn13G2 units (R_B ≈ 13 kΩ, C_S 1.1 pF, R_C 1.07 kΩ ‖ C_C 0.40 pF), reference path of 29 units on R_Bref and R_BX (4.7 kΩ, which lowers the threshold when β falls, section 6), with R_C/2 ‖ 2·C_C and no other capacitor on VREF, shared load R_L ≈ 0.31 kΩ with C_VL (59 pF) to VCC, ICMP sink (4 units) |
+| det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units) on IBIAS with C_BB (29.6 pF), base feed star BB (R_S ≈ 2.2 kΩ, C_ST 58.8 pF to VSS), three output paths of 14 npn13G2 units (R_B ≈ 13 kΩ, C_S 1.1 pF, R_C 1.07 kΩ ‖ C_C 0.40 pF), reference path of 31 units on R_Bref (8.3 kΩ) and R_BX (10.9 kΩ, which lowers the threshold when β falls, section 6), with R_C/2 ‖ 2·C_C and no other capacitor on VREF, shared load R_L ≈ 0.31 kΩ with C_VL (59 pF) to VCC, ICMP sink (4 units) |
 | thr_string | ip/thr_string.spice, layout/thr_string.tcl | 26 rppd half units of ~12 Ω (~1.6 mV each) with C_SB (2 pF) across them, a dummy comparator input on VREF, and for each comparator its own select buffers, four isolation resistors (~25 kΩ), a two-level transmission-gate mux and C_T (6 pF) to its replica node VR_k |
 | cmp_bias | ip/cmp_bias.spice, layout/cmp_bias.tcl | 1:1 PMOS mirror of ICMP (~20 µA) into the NMOS diode VBN, VBN hold (2 × 7.3 pF), start-up boost that charges the hold while VBN is low |
 | comparator | ip/comparator.spice, layout/comparator.tcl | sg13_lv NMOS pair (58 µm / 0.7 µm a side) on a tail of 24 bias units (~120 µA), PMOS loads (7.5 µm / 0.6 µm) level-shifted through followers with sinks of ~55 µA, 9.18 : 10 PMOS mirrors into an 8 µm / 1 µm NMOS mirror that set a trip point of +5 to +6.5 mV, CMOS output stage, a sense node that holds OUT low while unbiased, no hysteresis |
@@ -373,25 +373,24 @@ OUT_k − VTAP_k, positive on the safe side of the tie.
 
 | characteristic (row) | limit | slow_hot | hot crossing | fast_cold | cold crossing |
 |---|---|---|---|---|---|
-| voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.88 ns | 2.96 ns |  |  |
-| narrowest raw flag on the strike, no mismatch, ns |  | 1.74 | 1.32 |  |  |
-| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.62–3.39 ns |  |  |  |
-| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | **0.144–1.00, under 0.8 in 4** |  |  |  |
-| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 1.57e-5 to 3.05e-5 | 1.48e-5 to 0.0169 |
-| nearest comparator input under the tone, 10 samples, mV |  |  |  | −3.50 to +5.06 | −7.00 to +3.17 |
-| 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  | 1.00e-4 | 7.80e-5 |
-| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 7.71e-5 to 1.02e-4 | **6.07e-5 to 1.01, over 0.2 in sample 5** |
-| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  | 0.999–1.00 | 0.999–1.00 |
-| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  | 1.00–1.01 | 1.00–1.01 |
-| charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  | 0.301 pC |  |
+| voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.72 ns | 2.83 ns |  |  |
+| narrowest raw flag on the strike, no mismatch, ns |  | 2.10 | 1.58 |  |  |
+| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.50–3.02 ns |  |  |  |
+| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 |  |  |  |
+| narrowest raw flag, 20 samples, ns |  | 1.25–2.37 |  |  |  |
+| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 1.57e-5 to 1.67e-5 | 1.50e-5 to 2.00e-5 |
+| nearest comparator input under the tone, 10 samples, mV |  |  |  | +0.40 to +9.20 | −2.82 to +7.73 |
+| 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  | 7.32e-5 | 7.53e-5 |
+| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 6.00e-5 to 9.99e-5 | 6.06e-5 to 8.04e-5 |
+| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  | 0.999–1.00 | 0.9995–1.00 |
+| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  | 1.005–1.014 | 1.006–1.015 |
+| charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  | 0.300–0.301 pC |  |
 
-With every drawn block extracted, the specified strike raises the vote in all 20 samples at
-slow_hot and without mismatch at the hot crossing, but one comparator stays under 0.8 of VCC in
-samples 1, 16, 18 and 19 (0.69, 0.38, 0.32 and 0.14 of VCC), so the vote there rests on the other
-two. Under the tone alone no raw flag rises in any sample. In sample 5 at the cold crossing path 1's
-comparator input sits 7.0 mV past its tie under the tone, at that comparator's trip point. The hit
-on OUT1 raises raw1, which then stays high, and the hits on OUT2 and OUT3 each raise the vote (1.01
-of VCC). Both misses stand on the pending list.
+With every drawn block extracted, the specified strike raises every raw flag and the vote in all 20
+samples at slow_hot and without mismatch at the hot crossing. Under the tone alone no raw flag
+rises in any sample, and no single output hit raises the vote. The nearest comparator input under
+the tone is that of sample 5 at the cold crossing, 2.8 mV past its tie, about 4 mV short of that
+comparator's trip point. Figures from `signoff run signoff/window.toml` on b1958b8 (2026-12-26).
 
 ## 5. Logic
 
@@ -610,8 +609,8 @@ extracted (section 4.9).
 
 det_core's HBT array of 17 × 9 sites places the three output paths, the reference, QB and the
 ICMP sink in mirrored column pairs about the array's centre, with the outer ring of sites as
-dummies and each cell's p+ ring contacted to VSS. The reference's 29th unit takes the site at the
-array's centre. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares (8, 4 and 8). The base
+dummies and each cell's p+ ring contacted to VSS. The reference's 29th to 31st units take the
+middle column's three sites about the array's centre, between the ICMP units. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares (8, 4 and 8). The base
 resistors, R_BX and C_S sit first in the row under the array, so that the base nets' wiring, which
 loads X through C_S, stays short. The collector loads are in common centroid (design review
 R4-5). Each output's R_C and C_C are two halves in parallel and the reference's four, in one row of
@@ -620,11 +619,13 @@ one centre, with an end dummy on V_L at each end, so every output's load shares 
 centroid.
 
 The core_offset bench runs the extracted core alone at zero power, and the row core_offset holds
-V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at tt. It was −7.53 to +7.46 mV. The
-row runs at tt only. The same bench at the other four corners gave −7.11 to +8.45 mV (slow_cold),
-−8.17 to +6.40 mV (fast_hot), −5.21 to +9.13 mV (slow_hot) and −8.68 to +6.05 mV (fast_cold)
-(`signoff sim` of core_offset on the layout of 59149bb, 2026-12-26), because R_BX moves the mean
-with β.
+V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at 27 °C, the specification's
+condition: −7.99 to +6.16 mV (`signoff run signoff/det_core.toml` on b1958b8, 2026-12-26). The
+same bench at the other four corners gives −6.46 to +8.22 mV (slow_cold), −10.19 to +3.63 mV
+(fast_hot), −2.70 to +10.83 mV (slow_hot) and −11.44 to +2.56 mV (fast_cold) (`signoff sim` of
+core_offset on the same layout), because R_BX moves the mean with β: that move is the threshold's
+tracking of section 6, positive (toward trip) where the strike is weakest and negative where the
+tone is strongest.
 
 ![det_core layout](det_core_layout.png)
 
@@ -722,11 +723,6 @@ The following points are not verified, or are verified only in part.
   two hours. Only the threshold window's configuration (section 4.9) runs every drawn block
   extracted, on the strike at slow_hot and at the hot crossing and on the output hits at the cold
   corners. The item stands on the pending list (drawn_blocks_in_benches).
-- With the drawn comparator, thr_string and cmp_bias extracted, the specified strike raises the vote
-  in every sample, but one comparator stays under 0.8 of VCC in 4 of the 20 samples at slow_hot.
-  Where a comparator input sits at its trip point under the tone (sample 5 at tt MOS, bcs HBT and
-  wcs rppd and MIM, 1.32 V and −40 °C), a 0.3 pC hit drawn from that path's output collector leaves
-  its raw flag high, and a hit on another path's output then raises the vote (section 4.9).
 - The drawn blocks are extracted for capacitance only. Wiring resistance is not extracted, and Magic
   extracts no inductance.
 - The base coil is a lumped model (13.5 nH, Q = 10), because the kit has no inductor model for
@@ -762,9 +758,6 @@ The following points are not verified, or are verified only in part.
     to 0.038 pC at slow_cold and fast_cold against ≥ 0.05 pC.
   - The least raw flag on the strike in the samples at slow_hot (strike_raw_mc_hot), 0.498 of VCC
     in sample 2 of 10, while the vote rises in every sample.
-  - In the threshold window's configuration, the least raw flag on the strike in 4 of 20 samples
-    at slow_hot (strike_slow_hot_raw_mc) and the vote after an output hit in sample 5 at the cold
-    crossing (out_hit_vote_mc).
 - Budgets of the plan that are not rows are missed as well. The strike's overdrive above the tap at
   the pins is 26.6 to 118 mV·ns over the corners (strike bench) against 60 mV·ns, and the
   port-to-base step-up g on path 1 is 3.49 to 3.89 (model bench) against 4, both in the run of

@@ -971,16 +971,31 @@ configuration, no mismatch), tap 01 in place of 10 widened the raw flags on the 
 nearest comparator input under the tone from +0.98 to −0.83 mV of its tie, and fast_cold's from
 +3.22 to +1.65 mV: one half unit trades one end of the window for the other. Kept: tap 10.
 
-**What stands.** The run of signoff/window.toml beside the others in a clean clone of 7b2fe92
-(2026-12-26, every drawn block extracted) gives, at slow_hot without mismatch, the vote in 2.88 ns
-with raw flags of 1.74 ns, and at the hot crossing 2.96 ns and 1.32 ns. Over 20 samples at slow_hot
-the vote rises in every sample (2.62-3.39 ns), but one comparator stays under 0.8 of VDD in 4 of
-them (samples 1, 16, 18 and 19; 0.14 of VDD at worst, strike_slow_hot_raw_mc). Under the tone no raw
-flag rises in the 10 samples at fast_cold or at the cold crossing (0.0169 of VDD at most), and no
-single output hit raises the vote at fast_cold. At the cold crossing sample 5's nearest comparator
-input (path 1) sits 7.0 mV past its tie under the tone, at that comparator's trip point: the hit on
-OUT1 raises raw1, which stays high, and the hits on paths 2 and 3 then raise the vote (1.01 of VDD,
-out_hit_vote_mc). Both rows stand on the pending list.
+**Fourth attempt: a stronger β tracking.** The R_BX drop can only move the threshold as far as it
+takes reference units' share off at 27 °C, where V_REF must equal V_OUT: one unit's share with 29
+units. With 31 units (the middle column's rows 2 and 4 beside the centre unit) and R_Bref + R_BX
+at 50 + 32 squares of 1 µm (~21 kΩ) the threshold (tap less zero-power offset, DC, det_core as a
+schematic, scratch bench from the offset bench) moved by −4.4 mV at slow_hot, −2.7 mV at the hot
+crossing, +3.4 mV at fast_cold and +3.5 mV at the cold crossing from the 29-unit design, and a run
+of signoff/window.toml on that tree raised every raw flag in all 20 samples at slow_hot (1.58 to
+2.58 ns) and took the nearest input of sample 5 at the cold crossing from 7.0 to 3.3 mV past its
+tie, with no vote on any output hit. It also moved
+slow_cold by −1.7 mV, where tap 00 keeps 5.5 mV of quiet margin against its 5 mV row, and fast_hot
+by +2.2 mV. Kept: R_BX at 42 squares (~19 kΩ), which trades 1.7 mV of the hot end for a threshold
+~1 mV higher everywhere: −2.7 / −1.4 / +3.9 / +4.2 mV at the same four corners, −0.3 mV at
+slow_cold (tap 00's margin 5.27 mV, `signoff sim` of tap_quiet at slow_cold, det_core extracted)
+and +2.8 mV at fast_hot, with V_REF ~1 mV under V_OUT at zero power at tt.
+
+**What stands.** The run of signoff/window.toml on b1958b8 (2026-12-26, every drawn block
+extracted) gives, at slow_hot without mismatch, the vote in 2.72 ns with raw flags of 2.10 ns, and
+at the hot crossing 2.83 ns and 1.58 ns. Over 20 samples at slow_hot every raw flag rises (1.25 to
+2.37 ns) and the vote rises in 2.50-3.02 ns. Under the tone no raw flag rises in the 10 samples at
+fast_cold or at the cold crossing (2.0e-5 of VDD at most), and no single output hit raises the vote
+(1.0e-4 of VDD at most); sample 5 at the cold crossing, whose path-1 input sat at its trip point,
+is now 2.8 mV past its tie, about 4 mV short of the trip. The strike at fast_hot is now the
+narrowest: raw flags of 1.53 ns, and 0.71 ns in one of 10 samples, where every raw flag still
+reaches 0.986 of VDD (`signoff sim` of the strike bench at fast_hot with 10 samples, det_core
+extracted, the comparator, string and bias as schematics).
 
 **The base hit's critical charge fell at every corner with the faster comparator.** In the run of
 signoff/lerset.toml in the same clone, a push into B2 raised the vote from 0.066 / 0.038 / 0.103 /

@@ -114,21 +114,20 @@ tie. A comparator trips 5 to 6.5 mV past its tie, plus its own offset.
 
 | characteristic (row) | limit | slow_hot | hot crossing | fast_cold | cold crossing |
 |---|---|---|---|---|---|
-| voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.88 ns | 2.96 ns |  |  |
-| raw flags on the strike, no mismatch, ns |  | 1.74 | 1.32 |  |  |
-| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.62–3.39 ns |  |  |  |
-| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | **0.144–1.00, under 0.8 in 4** |  |  |  |
-| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 1.57e-5 to 3.05e-5 | 1.48e-5 to 0.0169 |
-| nearest comparator input under the tone, 10 samples, mV |  |  |  | −3.50 to +5.06 | −7.00 to +3.17 |
-| 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  | 1.00e-4 | 7.80e-5 |
-| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 7.71e-5 to 1.02e-4 | **6.07e-5 to 1.01, over 0.2 in 1** |
-| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  | 0.999–1.00 | 0.999–1.00 |
-| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  | 1.00–1.01 | 1.00–1.01 |
+| voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.72 ns | 2.83 ns |  |  |
+| raw flags on the strike, no mismatch, ns |  | 2.10 | 1.58 |  |  |
+| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.50–3.02 ns |  |  |  |
+| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 |  |  |  |
+| raw flags on the strike, 20 samples, ns |  | 1.25–2.37 |  |  |  |
+| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 1.57e-5 to 1.67e-5 | 1.50e-5 to 2.00e-5 |
+| nearest comparator input under the tone, 10 samples, mV |  |  |  | +0.40 to +9.20 | −2.82 to +7.73 |
+| 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  | 7.32e-5 | 7.53e-5 |
+| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 6.00e-5 to 9.99e-5 | 6.06e-5 to 8.04e-5 |
+| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  | 0.999–1.00 | 0.9995–1.00 |
+| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  | 1.005–1.014 | 1.006–1.015 |
 
-The vote rises on the strike in all 20 samples at slow_hot. In samples 1, 16, 18 and 19 one
-comparator stays under 0.8 of VDD (0.69, 0.38, 0.32 and 0.14), so the vote there rests on the other
-two. Under the tone alone no raw flag rises in any sample. In sample 5 at the cold crossing the
-nearest comparator input sits 7.0 mV past its tie, at that comparator's trip point, and its raw
-flag reaches 0.0169 of VDD. The hit on its own output (path 1) raises raw1, which then stays high
-to the end of the run, so the hits on paths 2 and 3 each raise the vote (1.01 of VDD). Both misses
-stand on the pending list.
+Every raw flag rises on the strike in all 20 samples at slow_hot; the narrowest stands 1.25 ns
+(sample 18). Under the tone alone no raw flag rises in any sample, and no single output hit raises
+the vote. The nearest comparator input under the tone is that of sample 5 at the cold crossing,
+2.8 mV past its tie, about 4 mV short of that comparator's trip point (5 to 6.5 mV plus its own
+offset).
