@@ -160,10 +160,10 @@ XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 * stays under R_B's 50 um in the resistor row.
 XRBR  BB BRX VSS rppd w=1u l=32u
 XRBX  BRX BR VSS rppd w=1u l=42u
-* C_RB ~0.6 pF: (R_Bref + R_BX)*(C_RB + the 31 bases) ~ R_B*(C_S + 14 bases) ~15 ns, so a common
-* move of BB reaches every base alike. A reference hit drains from BR with it: 2.3 pF here kept
-* the monitor blind for 450 ns at tt, 0.6 pF for 325 ns.
-XCRB  BR VSS cap_cmim w=20u l=20u
+* C_RB 2.3 pF. At 0.6 pF (R_Bref + R_BX)*(C_RB + the bases) would equal the paths' base time
+* constant and a reference hit would drain sooner, but VREF then answered a bias change at 0.74 to
+* 0.82 of tau_C (core_tau), under its 0.8 row.
+XCRB  BR VSS cap_cmim w=39u l=39u
 XRCR1 VL VREF VSS rppd w=2u l=16.19u
 XRCR2 VL VREF VSS rppd w=2u l=16.19u
 XRCR3 VL VREF VSS rppd w=2u l=16.19u

@@ -19,7 +19,7 @@ set size(CST)   70
 set size(CS)    27.1
 set size(CC)    {7.0 18.9}
 set size(CCR)   {7.0 18.9}
-set size(CRB)   20
+set size(CRB)   39
 
 # ---- bypass plates (top, bottom)
 set plates(CVL) {VL VCC}
