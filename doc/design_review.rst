@@ -359,12 +359,12 @@ comparator.
        row tau_ratio; bench bias_strike (0.3 pC pushed into and drawn from IBIAS), rows
        bases_move, bias_strike_raw, bias_strike_settled and bias_strike_late; the IBIAS hits
        in the sample decks strike_map_mc1 and strike_map_mc4 at fast_cold
-     - τ_REF/τ_C 0.912 / 0.902 / 0.909 / 0.928 / 0.884 (0.8–1.2; τ_REF 0.53–0.77 ns against
-       τ_C 0.60–0.83 ns, so VREF answers a change of the reference current as fast as the
-       outputs); bases move 0.29 / 0.19 / 0.42 / 0.29 / 0.28 mV (≤ 0.5); raw peak ≤ 2.02e-5 of
-       VDD; ≤ 0.34 mV left on the inputs at the live strike; no vote in the sample decks (all
-       from ``.ci/run`` on a clean clone of cf50c45, 2026-12-26, det_core extracted, comparators
-       and string as schematics); held
+     - τ_REF/τ_C 0.909 / 0.899 / 0.904 / 0.931 / 0.872 (0.8–1.2; τ_REF 0.52–0.78 ns against
+       τ_C 0.59–0.83 ns, so VREF answers a change of the reference current as fast as the
+       outputs); bases move 0.30 / 0.19 / 0.42 / 0.29 / 0.28 mV (≤ 0.5); raw peak ≤ 2.02e-5 of
+       VDD; ≤ 0.39 mV left on the inputs at the live strike; no vote in the sample decks (all
+       from ``signoff run`` of ``signoff/lerset.toml`` on b1958b8, 2026-12-26, det_core
+       extracted, comparators and string as schematics); held
    * - R5-4
      - the wake-up held only for a slow ramp and an ideal bias source
      - bench power_on (VCC from 0 in 50 ns, IBIAS from a PMOS mirror, row power_on_ibias),
@@ -423,8 +423,7 @@ comparator.
 --------------------------------
 
 The sixth table covers the issues filed on the fifth review's landing. Its figures come from the
-runs of ``signoff/lerset.toml`` and ``signoff/window.toml`` in a clean clone of 7b2fe92
-(2026-12-26).
+runs of ``signoff/lerset.toml`` and ``signoff/window.toml`` on b1958b8 (2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -436,8 +435,9 @@ runs of ``signoff/lerset.toml`` and ``signoff/window.toml`` in a clean clone of 
      - figure, status
    * - window
      - drawn blocks miss the strike slow and hot; tone nears trip cold
-     - ``signoff/window.toml``; faster comparator, β-tracking reference bias
-     - vote in 20 of 20 samples; raw flag short in 4; one output hit votes in 1 of 10; listed
+     - ``signoff/window.toml``; faster comparator; 31 reference units whose bias tracks β
+     - every raw flag and the vote in 20 of 20 samples; no output hit votes in 20; strike margin
+       now least at fast_hot (raw flags 1.53 ns), listed
    * - documents
      - strike waveform, vote scope, supply current
      - datasheet and README from these runs

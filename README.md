@@ -25,43 +25,48 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 ## 2. Results
 
 The table gives the main rows at the five corners. Every figure comes from `signoff run
-signoff/lerset.toml` in a clean clone of 7b2fe92 (2026-12-26, five runs at a time beside
-signoff/window.toml on three). In that run det_core is extracted from its layout (capacitance
-only), the logic is the flow's routed netlist in kit cells, and the coil, string, comparators and
-bias are schematics without wire loads. The strike's carrier starts at a crest, with the tone at
-its opposite crest. The datasheet (doc/datasheet.md) has the rest.
+signoff/lerset.toml` on b1958b8 (2026-12-26, in the work tree), whose netlists and layouts the
+final commit keeps; the step-up comes from `signoff sim` of the model bench on 63e182d. In that run det_core is extracted from
+its layout (capacitance only), the logic is the flow's routed netlist in kit cells, and the coil,
+string, comparators and bias are schematics without wire loads. The strike's carrier starts at a
+crest, with the tone at its opposite crest. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.83 ns | 1.84 ns | 1.94 ns | 2.70 ns | 1.30 ns |
-| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 6.9e-5 | 6.0e-5 | 1.1e-4 | 6.0e-5 | 1.0e-4 |
-| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.9e-6 | 5.7e-6 | 6.6e-6 | 5.0e-6 | 3.5e-6 |
+| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.85 ns | 1.83 ns | 2.06 ns | 2.56 ns | 1.35 ns |
+| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 8.0e-5 | 5.9e-5 | 9.1e-5 | 5.9e-5 | 7.9e-5 |
+| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.9e-6 | 5.6e-6 | 6.6e-6 | 5.0e-6 | 3.5e-6 |
 | 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 2.0e-6 | 2.0e-6 |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.6 mV | 7.9 mV | 17.4 mV | 15.1 mV | 8.5 mV |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 14.6 mV | 7.6 mV | 20.4 mV | 12.3 mV | 12.3 mV |
 | strike map: hits that vote (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.63 mV | 0.71 mV | 0.58 mV | 0.46 mV | 0.89 mV |
-| critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.056 pC | **0.028 pC** | 0.094 pC | 0.094 pC | **0.028 pC** |
-| 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | 350 ns | 150 ns | **450 ns** | **> 600 ns** | 200 ns |
-| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1760 ns | 2091 ns | 1418 ns | 1957 ns | 1537 ns |
+| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.63 mV | 0.71 mV | 0.58 mV | 0.46 mV | 0.91 mV |
+| critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.066 pC | **0.028 pC** | 0.103 pC | 0.075 pC | **0.038 pC** |
+| 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | **450 ns** | 275 ns | **600 ns** | **> 600 ns** | 300 ns |
+| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1789 ns | 2111 ns | 1450 ns | 1967 ns | 1578 ns |
 | comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 4.7e-7 | 2.3e-7 | 1.6e-5 | 4.5e-7 | 8.2e-7 |
-| ±0.1 V supply step: highest raw flag (vstep_raw) | ≤ 0.2 | 2.3e-4 | 5.9e-4 | 2.2e-4 | 3.5e-4 | 1.8e-4 |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.35 ns | 2.93 ns | **1.83 ns** | **1.76 ns** | 2.76 ns |
+| ±0.1 V supply step: highest raw flag (vstep_raw) | ≤ 0.2 | 2.3e-4 | 1.5e-2 | 2.2e-4 | 3.5e-4 | 1.8e-4 |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.28 ns | 2.96 ns | **1.53 ns** | 2.08 ns | 2.57 ns |
 | port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.77** | **3.49** | **3.89** | **3.80** | **3.56** |
 | S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.5 dB | −15.8 dB | −12.3 dB | −13.9 dB | −15.6 dB |
 
 The step-up is the model bench's |V_b/V_port| at 2.2 GHz on path 1, from an AC run of base_coil
 (schematic) and det_core (extracted) in the same run (the other paths lie within 0.4 %). A hit on
-one path's bases is an input event (design review, fifth round, R5-1): 0.3 pC moves RF_IN by 26–35
-mV, the size of the specified strike, so base_hit states the charge that raises the vote instead.
-After 0.3 pC into the reference bases every tap falls, the safe way, and the monitor is blind until
-the taps' slow drain has brought them back. At slow_hot none of the strikes up to 600 ns after the
+one path's bases is an input event (design review, fifth round, R5-1): 0.3 pC moves RF_IN by about
+the size of the specified strike, so base_hit states the charge that raises the vote instead. After
+0.3 pC into the reference bases every tap falls, the safe way, and the monitor is blind until the
+taps' slow drain has brought them back; at slow_hot none of the strikes up to 600 ns after the
 hit was flagged. Supply current is 2.21 mA at tt in the same run (limit 4 mA).
 
+The reference's 31 units track β (datasheet, section 6): the threshold falls slow and hot, where
+the strike's response is least, and rises with fast HBTs and cold, where the tone's level is
+highest. The strike's margin is therefore least at fast_hot (bcs HBT), and the quiet margin at
+slow_cold (wcs HBT).
+
 The stretch rows gate nothing, and each is missed in the same run. The offset σ on the extracted
-core is 2.34, 2.82 and 2.37 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at
+core is 2.23, 2.66 and 2.29 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at
 tt), and the comparator's own σ is 1.67 mV against 1.33 mV (cmp_offset_sigma). The 20 mV strike
-opposing the tone raised the vote at no corner (flag_delay_20mv). Its peak at the outputs was 18.0,
-27.2, 13.0, 13.6 and 28.3 mV at tt, slow_cold, fast_hot, slow_hot and fast_cold.
+opposing the tone raised the vote at no corner (flag_delay_20mv). Its peak at the outputs was 17.3,
+27.6, 10.7, 15.8 and 25.4 mV at tt, slow_cold, fast_hot, slow_hot and fast_cold.
 
 The same run carries the mismatch rows at the deciding corners, 10 fixed-seed samples at each. The
 strike opposing the tone runs at slow_hot and fast_hot, where its peak clears the threshold least.
@@ -70,40 +75,36 @@ bench (500 ns of tone, one ramp for the three trip levels, then a live strike).
 
 | row | limit | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns |  | 1.78–2.07 ns | 2.46–2.88 ns |  |
-| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.999–1.00 | **0.50–1.00, under 0.8 in sample 2** |  |
+| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns |  | 1.87–2.22 ns | 2.35–2.70 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.986–1.000 | 1.004–1.005 |  |
 | 500 ns of tone: voted flag (quiet_mc_cold) | ≤ 0.2 | 2.7e-6–2.9e-6 |  |  | 1.9e-6–2.0e-6 |
-| 500 ns of tone: highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.0e-5–1.2e-4 |  |  | 1.7e-5–8.3e-5 |
+| 500 ns of tone: highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.0e-5–9.9e-5 |  |  | 1.7e-5–1.9e-5 |
 | live strike after the tone (quiet_late_mc_cold) | ≥ 0.8 | 1.01–1.02 |  |  | 1.00–1.01 |
-| strike map sample decks, highest raw flag (strike_map_mc1..4_raw) | ≤ 0.2 |  |  |  | 2.3e-5–4.6e-4 |
+| strike map sample decks, highest raw flag (strike_map_mc1..4_raw) | ≤ 0.2 |  |  |  | 2.2e-5–6.5e-5 |
 | strike map sample decks, hits that vote (strike_map_mc1..4_votes) | 0 |  |  |  | 0 |
 
-On these schematics the vote holds in every sample: it rises on every strike and stays low under
-every tone and every hit. One comparator stays under 0.8 of VDD on the strike in sample 2 at
-slow_hot (strike_raw_mc_hot).
+On these schematics every raw flag and the vote rise on every strike, and the vote stays low under
+every tone and every hit, in every sample.
 
 The threshold window's configuration (signoff/window.toml) runs the whole IP with det_core, the
 comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_hot and fast_cold and
 at two crossings of the HBT corner against the passives: ss MOS with wcs HBT and bcs rppd and MIM at
 1.08 V and 85 °C (hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at 1.32 V and −40 °C
-(cold crossing). Its figures come from the same clone. The out_hit bench draws 0.3 pC from each
+(cold crossing). Its figures come from `signoff run signoff/window.toml` on b1958b8. The out_hit bench draws 0.3 pC from each
 output collector in turn under the tone, then strikes.
 
 | row | limit | slow_hot | hot crossing | fast_cold | cold crossing |
 |---|---|---|---|---|---|
-| voted flag after the strike (strike_slow_hot) | ≤ 20 ns | 2.88 ns | 2.96 ns |  |  |
-| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.62–3.39 ns |  |  |  |
-| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | **0.14–1.00, under 0.8 in 4** |  |  |  |
-| tone alone: highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 3.1e-5 at most | 0.017 at most |
-| 0.3 pC on each output: voted flag, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 1.0e-4 at most | **1.01 in sample 5**, 7.7e-5 at most in the other 9 |
+| voted flag after the strike (strike_slow_hot) | ≤ 20 ns | 2.72 ns | 2.83 ns |  |  |
+| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.50–3.02 ns |  |  |  |
+| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 |  |  |  |
+| tone alone: highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 1.7e-5 at most | 2.0e-5 at most |
+| 0.3 pC on each output: voted flag, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 1.0e-4 at most | 8.0e-5 at most |
 
-With the drawn blocks extracted the vote rises on the strike in all 20 samples at slow_hot, and
-without mismatch at the hot crossing, though one comparator stays under 0.8 of VDD in 4 of the 20
-samples. No raw flag
-stands high under the tone alone. In sample 5 at the cold crossing path 1's comparator input sits at
-its trip point under the tone, so the hit on OUT1 leaves raw1 high, and the hits on the other two
-outputs then raise the vote. Figures in bold, and every other unmet row, stand on the pending list
-(signoff/pending), which CI prints.
+With the drawn blocks extracted every raw flag and the vote rise on the strike in all 20 samples at
+slow_hot, and without mismatch at the hot crossing. No raw flag stands high under the tone alone,
+and no single output hit raises the vote. Figures in bold, and every other unmet row, stand on the
+pending list (signoff/pending), which CI prints.
 
 ## 3. Sign-off
 

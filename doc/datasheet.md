@@ -88,10 +88,10 @@ rise and 200 ps fall.
 
 ## 4. Electrical characteristics
 
-All figures in this section come from one run, `signoff run signoff/lerset.toml` in a clean clone of
-7b2fe92 (2026-12-26, five runs at a time beside signoff/window.toml on three), except the corners
-at which phase_delay and vtap_min do not run (section 4.2) and section 4.9, which comes from
-`signoff run signoff/window.toml` in the same clone. In the run of lerset.toml det_core is
+All figures in this section come from one run, `signoff run signoff/lerset.toml` on b1958b8 (2026-12-26, in the work tree, eight runs at a time), except the corners at which phase_delay and vtap_min do not run (section 4.2), the path
+model (section 7), whose compiled model was missing from that tree and which comes from `signoff
+sim` of the model bench on 63e182d with the same netlists and layout, and section 4.9, which comes
+from `signoff run signoff/window.toml` on b1958b8. In the run of lerset.toml det_core is
 extracted from its layout (capacitance only), the logic is the flow's routed netlist in kit cells,
 and the coil, string, comparators and bias are schematics without wire loads. In the run of
 window.toml every drawn block is extracted. Every bench runs ngspice's trapezoidal rule at a 20 ps
@@ -107,30 +107,34 @@ The specification's rows are given first, at each corner.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.83 ns | 1.84 ns | 1.94 ns | 2.70 ns | 1.30 ns |
-| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.71–1.90 ns |  |  |  |  |
+| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.85 ns | 1.83 ns | 2.06 ns | 2.56 ns | 1.35 ns |
+| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.74–1.92 ns |  |  |  |  |
 | 0.3 pC drawn from each output, least struck raw flag (det_out_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
-| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 6.87e-5 | 6.03e-5 | 1.06e-4 | 6.04e-5 | 1.00e-4 |
-| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 1.58e-5 | 2.28e-5 | 2.43e-5 | 1.63e-5 | 1.85e-5 |
-| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.94e-6 | 5.67e-6 | 6.63e-6 | 5.01e-6 | 3.46e-6 |
-| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.84e-6 | 2.84e-6 | 4.84e-6 | 1.95e-6 | 1.95e-6 |
-| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.76e-6 to 1.91e-6 |  |  |  |  |
-| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −8.88 to +8.04 mV |  |  |  |  |
-| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 10.9 mV | 16.9 mV | 6.91 mV | 9.17 mV | 15.3 mV |
+| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 8.02e-5 | 5.86e-5 | 9.07e-5 | 5.90e-5 | 7.89e-5 |
+| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 1.57e-5 | 2.26e-5 | 2.22e-5 | 1.69e-5 | 1.84e-5 |
+| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.92e-6 | 5.64e-6 | 6.62e-6 | 4.98e-6 | 3.45e-6 |
+| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.84e-6 | 2.84e-6 | 4.83e-6 | 1.95e-6 | 1.95e-6 |
+| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.75e-6 to 1.91e-6 |  |  |  |  |
+| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −9.24 to +6.73 mV |  |  |  |  |
+| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 10.1 mV | 17.3 mV | 4.64 mV | 11.4 mV | 12.4 mV |
 | S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.5 dB | −15.8 dB | −12.3 dB | −13.9 dB | −15.6 dB |
 | supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 2.21 mA |  |  |  |  |
-| path model against transistors, worst path (model_agreement) | ≤ 20 % | 7.35 % | 8.81 % | 5.80 % | 4.09 % | 11.5 % |
+| path model against transistors, worst path (model_agreement) | ≤ 20 % | 6.74 % | 7.84 % | 5.30 % | 3.70 % | 10.7 % |
 
-The offsets per path are −7.49 to +6.58 mV (path 1), −8.88 to +8.04 mV (path 2) and −7.40 to
-+6.82 mV (path 3), over the offset bench's 40 samples on the extracted core, whose collector loads
-are in common centroid (section 10). The logic's rows are in section 5.
+The offsets per path are −7.97 to +5.42 mV (path 1), −9.24 to +6.73 mV (path 2) and −8.05 to
++5.69 mV (path 3), over the offset bench's 40 samples on the extracted core, whose collector loads
+are in common centroid (section 10). Their mean sits about 1 mV negative, V_REF under V_OUT: the
+reference's β tracking takes about three units' share off at 27 °C, and a little more (section 6).
+The CW differential output is V_REF − V_OUT under the tone, which carries the zero-power offset at
+each corner: about +4 mV at slow_hot and −3.3 mV at fast_hot (section 10.1). The logic's rows are
+in section 5.
 
 The stretch rows gate nothing. The offset σ per path and the comparator's own σ are given below.
 The comparator's σ comes from its block bench (cmp_offset_sigma, section 4.7).
 
 | characteristic (row) | limit | path 1 | path 2 | path 3 |
 |---|---|---|---|---|
-| offset σ over 40 samples at tt, extracted det_core (offset_sigma_p1..3) | ≤ 2 mV | **2.34 mV** | **2.82 mV** | **2.37 mV** |
+| offset σ over 40 samples at tt, extracted det_core (offset_sigma_p1..3) | ≤ 2 mV | **2.23 mV** | **2.66 mV** | **2.29 mV** |
 | comparator's own offset σ over 40 samples at tt (cmp_offset_sigma) | ≤ 1.33 mV | **1.67 mV** |  |  |
 
 The 20 mV strike opposing the tone (strike20 bench) raised the vote at no corner. The peak is the
@@ -139,7 +143,7 @@ largest one-period mean of V_REF − V_OUT after the strike, less its value with
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | voted flag delay, 20 mV strike at φ = π (flag_delay_20mv) | ≤ 20 ns | **none** | **none** | **none** | **none** | **none** |
-| peak of the 20 mV strike at the outputs, mV |  | 18.0 | 27.2 | 13.0 | 13.6 | 28.3 |
+| peak of the 20 mV strike at the outputs, mV |  | 17.3 | 27.6 | 10.7 | 15.8 | 25.4 |
 
 ### 4.2 Strike and quiet tone
 
@@ -147,27 +151,27 @@ The project's own rows on the LNA strike and on the quiet tone follow.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns (a7e98db) | 1.68–1.94 ns (a7e98db) | 1.49–2.16 ns (a7e98db) | 1.91–2.70 ns | 1.04–1.25 ns (a7e98db) |
-| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V (a7e98db) | 0.846 V | 1.11 V (a7e98db) | 0.868 V (a7e98db) | 1.10 V (a7e98db) |
+| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns (a7e98db) | 1.68–1.94 ns (a7e98db) | 1.49–2.16 ns (a7e98db) | 1.87–2.56 ns | 1.04–1.25 ns (a7e98db) |
+| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V (a7e98db) | 0.847 V | 1.11 V (a7e98db) | 0.868 V (a7e98db) | 1.10 V (a7e98db) |
 | least raw flag on the strike (strike_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
 | the same, 10 samples (strike_raw_mc) | ≥ 0.8 | 1.00 |  |  |  |  |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.35 ns | 2.93 ns | **1.83 ns** | **1.76 ns** | 2.76 ns |
-| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | **1.99**–2.69 ns |  |  |  |  |
-| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00734 ns | 0.00756 ns | 0.0136 ns | 0.0149 ns | 0.00460 ns |
-| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0105–0.301 ns |  |  |  |  |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.28 ns | 2.96 ns | **1.53 ns** | 2.08 ns | 2.57 ns |
+| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | **1.97**–2.56 ns |  |  |  |  |
+| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00752 ns | 0.00742 ns | 0.0176 ns | 0.0119 ns | 0.00531 ns |
+| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0217–0.260 ns |  |  |  |  |
 | EVENT after the strike (event_set) | ≥ 0.8 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 1.36e-5 | 2.02e-5 | 1.93e-5 | 1.26e-5 | 1.76e-5 |
-| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 1.30e-5 to 1.63e-5 |  |  |  |  |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 13.6 mV | 7.86 mV | 17.4 mV | 15.1 mV | 8.49 mV |
-| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.832** | **1.61** | **0.604** | **0.539** | **1.87** |
-| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.4–20.3 mV |  |  |  |  |
-| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.204 mV | 0.211 mV | 0.205 mV | 0.196 mV | 0.213 mV |
+| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 1.35e-5 | 2.01e-5 | 1.83e-5 | 1.30e-5 | 1.74e-5 |
+| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 1.31e-5 to 1.44e-5 |  |  |  |  |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 14.6 mV | 7.57 mV | 20.4 mV | 12.3 mV | 12.3 mV |
+| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.773** | **1.67** | **0.516** | **0.659** | **1.29** |
+| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.7–20.4 mV |  |  |  |  |
+| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.207 mV | 0.214 mV | 0.208 mV | 0.197 mV | 0.217 mV |
 
 phase_delay runs at slow_hot only and vtap_min at slow_cold only, the corners that decided each
 row at every phase in the signoff run of commit a7e98db. Their figures at the other corners, marked
 a7e98db, come from that run, on an earlier design whose strike started at a zero crossing. The
-strike opposing the tone (φ = π) is the slowest of the eight phases at slow_hot (2.70 ns, against
-1.91 ns in phase with the tone).
+strike opposing the tone (φ = π) is the slowest of the eight phases at slow_hot (2.56 ns, against
+1.87 ns in phase with the tone).
 
 ### 4.3 Hits on the detector, the bias, a tap and the supply
 
@@ -176,23 +180,23 @@ into and drawn from IBIAS, one run a sign, each from rest, and each figure is th
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.165 mV | 0.255 mV | 0.128 mV | 0.0535 mV | 0.333 mV |
-| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.912 | 0.902 | 0.909 | 0.928 | 0.884 |
-| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.291 mV | 0.187 mV | 0.416 mV | 0.287 mV | 0.280 mV |
-| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 1.38e-5 | 2.02e-5 | 1.99e-5 | 1.27e-5 | 1.81e-5 |
-| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.232 mV | 0.343 mV | 0.129 mV | 0.304 mV | 0.178 mV |
-| 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.80e-5 | 2.52e-5 | 2.37e-5 | 1.88e-5 | 2.08e-5 |
-| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.629 mV | 0.711 mV | 0.580 mV | 0.463 mV | 0.890 mV |
-| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.617 mV | 0.580 mV | 0.660 mV | 0.541 mV | 0.719 mV |
-| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 6.70e-5 | 4.43e-5 | 8.70e-5 | 5.40e-5 | 1.20e-4 |
-| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.92e-5 | 4.19e-5 | 7.29e-5 | 5.84e-5 | 9.19e-5 |
-| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.34e-4 | 5.89e-4 | 2.16e-4 | 3.50e-4 | 1.79e-4 |
+| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.183 mV | 0.279 mV | 0.144 mV | 0.0605 mV | 0.384 mV |
+| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.909 | 0.899 | 0.904 | 0.931 | 0.872 |
+| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.295 mV | 0.191 mV | 0.421 mV | 0.291 mV | 0.284 mV |
+| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 1.37e-5 | 2.02e-5 | 1.88e-5 | 1.33e-5 | 1.77e-5 |
+| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.303 mV | 0.390 mV | 0.184 mV | 0.370 mV | 0.200 mV |
+| 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.79e-5 | 2.51e-5 | 2.27e-5 | 1.93e-5 | 2.06e-5 |
+| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.631 mV | 0.710 mV | 0.585 mV | 0.459 mV | 0.906 mV |
+| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.616 mV | 0.578 mV | 0.660 mV | 0.541 mV | 0.723 mV |
+| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 7.06e-5 | 4.62e-5 | 1.04e-4 | 5.20e-5 | 1.22e-4 |
+| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.68e-5 | 4.67e-5 | 8.52e-5 | 5.03e-5 | 9.14e-5 |
+| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.34e-4 | 1.49e-2 | 2.16e-4 | 3.48e-4 | 1.79e-4 |
 | the same, voted flag (vstep_vote) | ≤ 0.2 | 1.19e-4 | 1.61e-4 | 1.10e-4 | 1.86e-4 | 8.52e-5 |
 
 VREF is held only by the reference's own load, four of the outputs' R_C and C_C halves to V_L
 (R_C/2 with 2·C_C), so it answers a change of the reference current as fast as an output does. The
-core_tau bench gives τ_REF = 0.64 / 0.72 / 0.56 / 0.77 / 0.53 ns against τ_C = 0.71 / 0.80 / 0.62 /
-0.83 / 0.60 ns at tt / slow_cold / fast_hot / slow_hot / fast_cold.
+core_tau bench gives τ_REF = 0.64 / 0.71 / 0.56 / 0.78 / 0.52 ns against τ_C = 0.70 / 0.80 / 0.62 /
+0.83 / 0.59 ns at tt / slow_cold / fast_hot / slow_hot / fast_cold.
 
 ### 4.4 Strike map
 
@@ -208,15 +212,15 @@ the six decks at each corner.
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | hits that raise the vote, six decks (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 8.12e-5 | 6.60e-5 | 1.22e-4 | 5.92e-5 | 1.16e-4 |
+| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 8.09e-5 | 6.60e-5 | 1.14e-4 | 5.96e-5 | 1.17e-4 |
 | hits that start before their judges settle (strike_map1..6_unsettled) | 0 | 0 | 0 | 0 | 0 | 0 |
-| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.01 | 1.00 |
+| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.01 | 1.00 |
 
 The hits that move every path run again in four decks, each with 10 mismatch samples at fast_cold,
 where the quiet margin is least. They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
 pulled down, the base-collector hit from ICMP to IBIAS, a push into the reference bases and a push
 into one tap. Over the four decks and their 40 sample runs no hit raised the vote and no hit started
-unsettled, the highest raw flag of a shared hit or another path was 4.64e-4 of VCC (sample 2, deck
+unsettled, the highest raw flag of a shared hit or another path was 6.51e-5 of VCC (sample 2, deck
 mc3), and every live strike raised the vote (0.999 of VCC or more).
 
 ### 4.5 Hits on a path's bases and on the reference bases
@@ -230,11 +234,11 @@ charge that raised no vote. The disturbance is the peak excursion at 0.3 pC with
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.0563 pC | **0.0281 pC** | 0.0938 pC | 0.0938 pC | **0.0281 pC** |
-| least charge that raised the vote, push into B2, pC |  | 0.0656 | 0.0375 | 0.103 | 0.103 | 0.0375 |
-| critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.0656 pC | **0.0375 pC** | 0.0938 pC | 0.0938 pC | **0.0281 pC** |
-| RF_IN moved by 0.3 pC into B2, mV |  | 30.9 | 26.4 | 33.3 | 34.6 | 25.6 |
-| X moved by 0.3 pC into B2, mV |  | 93.3 | 80.8 | 105 | 110 | 72.8 |
+| critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.0656 pC | **0.0281 pC** | 0.103 pC | 0.0750 pC | **0.0375 pC** |
+| least charge that raised the vote, push into B2, pC |  | 0.0750 | 0.0375 | 0.113 | 0.0844 | 0.0469 |
+| critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.0656 pC | **0.0281 pC** | 0.103 pC | 0.0844 pC | **0.0469 pC** |
+| RF_IN moved by 0.3 pC into B2, mV |  | 30.9 | 26.5 | 33.3 | 34.6 | 25.6 |
+| X moved by 0.3 pC into B2, mV |  | 93.3 | 80.8 | 105 | 110 | 72.9 |
 
 A push into the reference bases (BR) raises the reference current, so VREF, the string and every tap
 fall. That is the safe direction, but the monitor is blind until the taps come back. The ref_hit
@@ -243,9 +247,9 @@ delays from 10 to 600 ns. The recovery time is the delay after which every strik
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.49e-5 | 5.64e-5 | 3.15e-5 | 1.54e-5 | 5.76e-5 |
-| recovery time after the push (ref_hit_recovery) | ≤ 400 ns | 350 ns | 150 ns | **450 ns** | **none up to 600 ns** | 200 ns |
-| strikes that raised the vote, of 23 |  | 7 | 15 | 4 | 0 | 13 |
+| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.48e-5 | 5.33e-5 | 2.80e-5 | 1.83e-5 | 5.64e-5 |
+| recovery time after the push (ref_hit_recovery) | ≤ 400 ns | **450 ns** | 275 ns | **600 ns** | **none up to 600 ns** | 300 ns |
+| strikes that raised the vote, of 23 |  | 4 | 10 | 1 | 0 | 9 |
 
 ### 4.6 Power-up
 
@@ -257,13 +261,13 @@ CLR.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1760 ns | 2091 ns | 1418 ns | 1957 ns | 1537 ns |
-| raw flags low, ns |  | 1194 | 1689 | 877 | 1285 | 1162 |
-| VBN within 2 %, ns |  | 760 | 828 | 689 | 851 | 671 |
-| comparator inputs within 1 mV, ns |  | 1760 | 2091 | 1418 | 1957 | 1537 |
-| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 2.68e-6 | 2.79e-6 | 7.59e-6 | 1.93e-6 | 4.69e-6 |
-| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 2.47e-6 | 2.96e-6 | 8.05e-6 | 2.05e-6 | 4.90e-6 |
-| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.00 | 1.02 | 1.01 |
+| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1789 ns | 2111 ns | 1450 ns | 1967 ns | 1578 ns |
+| raw flags low, ns |  | 1211 | 1731 | 880 | 1363 | 1130 |
+| VBN within 2 %, ns |  | 761 | 829 | 690 | 853 | 672 |
+| comparator inputs within 1 mV, ns |  | 1789 | 2111 | 1450 | 1967 | 1578 |
+| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 2.68e-6 | 2.79e-6 | 7.59e-6 | 1.94e-6 | 4.68e-6 |
+| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 2.47e-6 | 2.96e-6 | 8.05e-6 | 2.05e-6 | 4.89e-6 |
+| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.02 | 1.00 |
 | the same, EVENT (power_on_event_set) | ≥ 0.8 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
 | IBIAS from the PMOS mirror once awake (power_on_ibias) | 133 to 147 µA | 140 µA | 136 µA | 141 µA | 139 µA | 140 µA |
 
@@ -310,26 +314,26 @@ offset bench's sample k at tt gives the offsets of that draw.
 
 | characteristic (row) | limit | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns |  | 1.78–2.07 ns | 2.46–2.88 ns |  |
-| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.999–1.00 | **0.498–1.00** |  |
-| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.71e-6 to 2.94e-6 |  |  | 1.88e-6 to 2.01e-6 |
-| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.01e-5 to 1.19e-4 |  |  | 1.69e-5 to 8.32e-5 |
+| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns |  | 1.87–2.22 ns | 2.35–2.70 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.986–1.00 | 1.00 |  |
+| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.70e-6 to 2.95e-6 |  |  | 1.86e-6 to 2.02e-6 |
+| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.00e-5 to 9.87e-5 |  |  | 1.69e-5 to 1.88e-5 |
 | live strike after the tone and the ramp (quiet_late_mc_cold) | ≥ 0.8 | 1.01–1.02 |  |  | 1.00–1.01 |
 
 The strike's samples are listed below. The least raw flag is the lowest of the three paths.
 
 | sample | slow_hot, voted flag delay | slow_hot, least raw flag | fast_hot, voted flag delay | fast_hot, least raw flag |
 |---|---|---|---|---|
-| 1 | 2.70 ns | 1.00 | 1.95 ns | 1.00 |
-| 2 | 2.78 ns | **0.498** | 1.97 ns | 0.999 |
-| 3 | 2.72 ns | 1.00 | 1.97 ns | 0.999 |
-| 4 | 2.71 ns | 1.00 | 1.94 ns | 1.00 |
-| 5 | 2.46 ns | 1.00 | 1.78 ns | 1.00 |
-| 6 | 2.73 ns | 1.00 | 1.96 ns | 1.00 |
-| 7 | 2.88 ns | 1.00 | 2.07 ns | 1.00 |
-| 8 | 2.67 ns | 1.00 | 1.91 ns | 1.00 |
-| 9 | 2.87 ns | 1.00 | 2.06 ns | 1.00 |
-| 10 | 2.64 ns | 1.00 | 1.89 ns | 1.00 |
+| 1 | 2.55 ns | 1.00 | 2.06 ns | 0.999 |
+| 2 | 2.61 ns | 1.00 | 2.04 ns | 0.986 |
+| 3 | 2.55 ns | 1.00 | 2.09 ns | 0.999 |
+| 4 | 2.60 ns | 1.00 | 2.07 ns | 0.992 |
+| 5 | 2.35 ns | 1.00 | 1.87 ns | 1.00 |
+| 6 | 2.58 ns | 1.00 | 2.07 ns | 0.999 |
+| 7 | 2.70 ns | 1.00 | 2.22 ns | 0.999 |
+| 8 | 2.54 ns | 1.00 | 2.02 ns | 0.999 |
+| 9 | 2.70 ns | 1.00 | 2.21 ns | 0.999 |
+| 10 | 2.52 ns | 1.00 | 2.00 ns | 1.00 |
 
 The quiet tone's samples are listed below. The trip margin is the least, over the three paths, of
 the period mean of OUT_k − VTAP_k under the tone less that comparator's own trip level read on the
@@ -337,24 +341,23 @@ ramp (trip_margin_mv of the bench's measurement). It is not a row of its own.
 
 | sample | fast_cold, voted flag | fast_cold, highest raw flag | fast_cold, trip margin | fast_cold, live strike | slow_cold, voted flag | slow_cold, highest raw flag | slow_cold, trip margin | slow_cold, live strike |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1.97e-6 | 1.86e-5 | 10.8 mV | 1.01 | 2.94e-6 | 2.21e-5 | 9.56 mV | 1.02 |
-| 2 | 1.88e-6 | 8.32e-5 | 3.37 mV | 1.01 | 2.71e-6 | 1.19e-4 | failed | 1.02 |
-| 3 | 1.91e-6 | 1.75e-5 | 8.62 mV | 1.01 | 2.74e-6 | 2.06e-5 | 7.89 mV | 1.01 |
-| 4 | 1.93e-6 | 1.74e-5 | 7.54 mV | 1.01 | 2.78e-6 | 2.03e-5 | 7.12 mV | 1.02 |
-| 5 | 1.96e-6 | 4.97e-5 | 4.23 mV | 1.00 | 2.77e-6 | 7.04e-5 | 3.96 mV | 1.02 |
-| 6 | 1.91e-6 | 1.74e-5 | 8.82 mV | 1.01 | 2.75e-6 | 2.02e-5 | 8.11 mV | 1.02 |
-| 7 | 1.93e-6 | 1.78e-5 | 9.41 mV | 1.00 | 2.81e-6 | 2.13e-5 | 8.49 mV | 1.02 |
-| 8 | 2.01e-6 | 1.82e-5 | 7.91 mV | 1.00 | 2.92e-6 | 2.17e-5 | 7.34 mV | 1.02 |
-| 9 | 1.94e-6 | 1.69e-5 | 8.81 mV | 1.01 | 2.84e-6 | 2.01e-5 | 8.11 mV | 1.02 |
-| 10 | 1.95e-6 | 2.05e-5 | 6.33 mV | 1.01 | 2.81e-6 | 2.28e-5 | 6.16 mV | 1.02 |
+| 1 | 1.98e-6 | 1.85e-5 | 13.6 mV | 1.01 | 2.95e-6 | 2.20e-5 | 8.00 mV | 1.02 |
+| 2 | 1.86e-6 | 1.88e-5 | 6.37 mV | 1.01 | 2.70e-6 | 9.87e-5 | failed | 1.02 |
+| 3 | 1.91e-6 | 1.74e-5 | 12.1 mV | 1.01 | 2.73e-6 | 2.05e-5 | 7.17 mV | 1.02 |
+| 4 | 1.92e-6 | 1.71e-5 | 11.8 mV | 1.01 | 2.77e-6 | 2.03e-5 | 7.19 mV | 1.02 |
+| 5 | 1.95e-6 | 1.84e-5 | 7.26 mV | 1.00 | 2.77e-6 | 7.52e-5 | 3.86 mV | 1.02 |
+| 6 | 1.91e-6 | 1.75e-5 | 12.3 mV | 1.01 | 2.75e-6 | 2.00e-5 | 7.36 mV | 1.02 |
+| 7 | 1.93e-6 | 1.77e-5 | 13.4 mV | 1.01 | 2.81e-6 | 2.12e-5 | 8.00 mV | 1.02 |
+| 8 | 2.02e-6 | 1.79e-5 | 12.0 mV | 1.00 | 2.93e-6 | 2.18e-5 | 7.15 mV | 1.02 |
+| 9 | 1.95e-6 | 1.69e-5 | 13.5 mV | 1.01 | 2.86e-6 | 2.02e-5 | 8.52 mV | 1.02 |
+| 10 | 1.95e-6 | 1.80e-5 | 10.3 mV | 1.01 | 2.81e-6 | 2.30e-5 | 6.12 mV | 1.01 |
 
-On the comparator, thr_string and cmp_bias as schematics without wire loads, the vote holds in
-every sample. It rises on every strike, at slow_hot within 2.88 ns, and it stays low under the tone
-in all 20 quiet samples (2.94e-6 of VCC at most), after which every live strike raises it. One row
-misses and stands on the pending list. At slow_hot one comparator reaches only 0.498 of VCC in
-sample 2 (strike_raw_mc_hot), where the strike passes the nominal trip point for only 1.76 ns
-(strike_raw_width). Under the tone no raw flag rises in any sample, but the trip margins of samples
-2 and 5 at fast_cold (3.37 and 4.23 mV) and of sample 5 at slow_cold (3.96 mV) are under the 5 mV
+On the comparator, thr_string and cmp_bias as schematics without wire loads, every raw flag and
+the vote rise on every strike, at slow_hot within 2.70 ns, and the vote stays low under the tone in
+all 20 quiet samples (2.95e-6 of VCC at most), after which every live strike raises it. At fast_hot
+the narrowest raw flag stands 0.71 ns in sample 2, where it still reaches 0.986 of VCC (the
+sample's raw flags are not a row; strike_raw_width runs without mismatch). Under the tone no raw
+flag rises in any sample, but the trip margin of sample 5 at slow_cold (3.86 mV) is under the 5 mV
 that the quiet_margin row asks at the nominal corner. The trip margin of sample 2 at slow_cold
 reads failed because one comparator, once tripped on the ramp, had not fallen back by the end of
 the ramp window (552 ns), so its trip level was not read.
@@ -389,7 +392,7 @@ OUT_k − VTAP_k, positive on the safe side of the tie.
 With every drawn block extracted, the specified strike raises every raw flag and the vote in all 20
 samples at slow_hot and without mismatch at the hot crossing. Under the tone alone no raw flag
 rises in any sample, and no single output hit raises the vote. The nearest comparator input under
-the tone is that of sample 5 at the cold crossing, 2.8 mV past its tie, about 4 mV short of that
+the tone is that of sample 5 at the cold crossing, 3.3 mV past its tie, about 3.7 mV short of that
 comparator's trip point. Figures from `signoff run signoff/window.toml` on b1958b8 (2026-12-26).
 
 ## 5. Logic
@@ -407,8 +410,8 @@ is kept.
 EVENT is undefined at power-up until the first CLR edge. FLAG is high while at least two of RAW1..3
 are high.
 
-The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` in a clean
-clone of 7b2fe92, 2026-12-26, in which det_core is extracted (capacitance only), the other analog
+The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` on b1958b8,
+2026-12-26, in which det_core is extracted (capacitance only), the other analog
 blocks are schematics and the logic is the flow's routed netlist. The bench and the reset test run
 the RTL in Icarus. The flow is the kit's stock OpenROAD flow with sg13g2_stdcell, at its slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. RAW1..3 to FLAG and to
@@ -443,15 +446,19 @@ less than 5 µA each (I_C in section 7).
 | 01 | H11 | 16.4 to 20.9 mV | 18.6 mV | 20.1 mV | 17.2 mV | 19.9 mV | 17.4 mV |
 | 10 (default) | H12 | 17.9 to 22.8 mV | 20.4 mV | 22.1 mV | 18.7 mV | 21.8 mV | 19.0 mV |
 | 11 | H13 | 19.4 to 24.7 mV | 22.0 mV | 23.8 mV | 20.3 mV | 23.4 mV | 20.6 mV |
-| 10, whole circuit | H12 |  | 19.0 mV | 20.0 mV | 18.3 mV | 18.0 mV | 19.2 mV |
+| 10, whole circuit | H12 |  | 19.3 mV | 20.1 mV | 19.0 mV | 17.5 mV | 20.2 mV |
 
 In the whole circuit the default tap spans 17.4 to 20.3 mV over 40 mismatch samples at tt (thr_mv,
-mean ± 3σ). The reference's bases see R_Bref and R_BX in series, and R_BX drops their base current,
-which grows as β falls. Slow and hot, where the strike's response is least, the reference current
-and the threshold fall about 2 mV, and with fast HBTs and cold, where the tone's level is highest,
-they rise about 2 mV (offset bench at DC on the schematic, design failures note, threshold window on
-the drawn blocks). This is why the whole-circuit tap at slow_hot lies 2 mV under that at slow_cold,
-while thr_dc, which has no R_BX, gives both alike. A comparator trips when V(INP) − V(INN) passes its
+mean ± 3σ). The reference's 31 bases see R_Bref and R_BX in series (~19 kΩ), whose drop of their
+base current takes about three units' share off at 27 °C and grows as β falls. Slow and hot, where
+the strike's response is least, the reference current falls: the tap falls and V_REF rises against
+V_OUT. With fast HBTs and cold, where the tone's level is highest, both move the other way. At DC
+on the schematic the threshold, tap less zero-power offset, is 13.4 mV at slow_hot and 24.3 mV at
+fast_cold against 20.1 mV at tt, 12.9 mV at ss MOS, wcs HBT, bcs rppd and MIM, 85 °C and 27.5 mV
+at tt MOS, bcs HBT, wcs rppd and MIM, −40 °C (design failures note, threshold window on the drawn
+blocks). The HBT corner moves it too, so it is 18.8 mV at slow_cold and 22.0 mV at fast_hot. This
+is why the whole-circuit tap at slow_hot lies 2.6 mV under that at slow_cold, while thr_dc, which
+has no R_BX, gives both alike. A comparator trips when V(INP) − V(INN) passes its
 own trip point of +5 to +6.5 mV (section 4.7), so RAWk rises when V_REF − V_OUTk passes the tap by
 that much. With its inputs tied a comparator's output stays low, so a common collapse of bias and
 threshold raises no raw flag. A new tap settles within 1 mV in 170 to 270 ns over the corners
@@ -462,21 +469,22 @@ all five corners. Tap 00 is stated valid at tt, slow_cold, fast_hot and slow_hot
 runs it at fast_cold, where its quiet margin was 4.9 mV in a `signoff sim` of tap_quiet on an
 earlier design (before the reference tracked β), under the 5 mV row. Each tap is held from the start
 of its run. The quiet margin is judged where it is least (fast_cold, and slow_cold for tap 00), the
-strike where its response is least (slow_hot).
+strike at slow_hot, where its response was least before the reference's tracking grew; the
+strike's margin is now 0.9 mV less at fast_hot, where only the default tap runs (section 11).
 
 | characteristic (row) | corner | limit | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|---|
-| quiet margin to the trip point (tap_quiet_margin) | slow_cold (00), fast_cold | ≥ 5 mV | 5.54 mV | 6.91 mV | 8.50 mV | 10.1 mV |
-| 160 ns of tone, highest raw flag (tap_quiet_raw) | slow_cold (00), fast_cold | ≤ 0.2 | 2.80e-5 | 1.84e-5 | 1.76e-5 | 1.74e-5 |
+| quiet margin to the trip point (tap_quiet_margin) | slow_cold (00), fast_cold | ≥ 5 mV | 5.27 mV | 10.7 mV | 12.3 mV | 14.0 mV |
+| 160 ns of tone, highest raw flag (tap_quiet_raw) | slow_cold (00), fast_cold | ≤ 0.2 | 3.31e-5 | 1.74e-5 | 1.74e-5 | 1.74e-5 |
 | 30 mV strike, least raw flag (tap_strike_raw) | slow_hot | ≥ 0.8 | 1.00 | 1.00 | 1.00 | 1.00 |
-| 30 mV strike, voted flag delay (tap_strike_vote) | slow_hot | ≤ 20 ns | 2.55 ns | 2.62 ns | 2.70 ns | 2.79 ns |
+| 30 mV strike, voted flag delay (tap_strike_vote) | slow_hot | ≤ 20 ns | 2.43 ns | 2.50 ns | 2.56 ns | 2.63 ns |
 
 The tap_step bench steps TH1:0 through 10, 00, 01, 11 and back to 10 under the tone, holds each tap
 100 ns after its change and then strikes.
 
 | characteristic (row) | limit | fast_cold | slow_hot |
 |---|---|---|---|
-| highest raw flag (tap_step_raw) | ≤ 0.2 | 3.99e-5 | 2.12e-5 |
+| highest raw flag (tap_step_raw) | ≤ 0.2 | 4.01e-5 | 2.23e-5 |
 | voted flag (tap_step_vote) | ≤ 0.2 | 1.31e-5 | 5.63e-6 |
 | least strike at the end of a hold, voted flag (tap_step_late) | ≥ 0.8 | 1.00 | 1.01 |
 
@@ -488,22 +496,23 @@ the base network. The collector current is I_C·exp(v_be/(n_F·V_T)), and the ou
 (i_C − I_C) − v/R_C with v = V_REF − V_OUT. The model bench takes every parameter from block
 simulations of base_coil and the extracted det_core at the same corner, then runs the model and the
 transistors under the same 30 mV strike at φ = π. The parameters of path 1 and the worst error of
-the three paths are listed below. They come from the run of section 4, with det_core extracted
+the three paths are listed below. They come from `signoff sim` of the model bench on 63e182d
+(2026-12-26), whose netlists and layout are those of the run of section 4, with det_core extracted
 (capacitance only) and base_coil as a schematic. C_C is the effective capacitance at the output,
 which includes the HBTs' collector capacitance and the wiring.
 
 | corner | I_C | R_C | C_C | g | n_F | bandwidth | transistor peak | model peak | worst error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 64.5 µA | 1065 Ω | 591 fF | 3.77 | 1.029 | 1.08 GHz | 60.0 mV | 64.3 mV | 7.35 % |
-| slow_cold | 62.6 µA | 1161 Ω | 666 fF | 3.49 | 1.022 | 1.10 GHz | 82.5 mV | 89.6 mV | 8.81 % |
-| fast_hot | 67.2 µA | 968 Ω | 530 fF | 3.89 | 1.037 | 1.13 GHz | 46.6 mV | 49.2 mV | 5.80 % |
-| slow_hot | 59.0 µA | 1181 Ω | 628 fF | 3.80 | 1.039 | 1.02 GHz | 40.6 mV | 42.2 mV | 4.09 % |
-| fast_cold | 68.1 µA | 952 Ω | 558 fF | 3.56 | 1.017 | 1.21 GHz | 87.3 mV | 97.0 mV | 11.5 % |
+| tt | 64.2 µA | 1070 Ω | 594 fF | 3.77 | 1.029 | 1.08 GHz | 60.1 mV | 64.1 mV | 6.74 % |
+| slow_cold | 62.2 µA | 1169 Ω | 673 fF | 3.49 | 1.022 | 1.10 GHz | 82.6 mV | 89.0 mV | 7.84 % |
+| fast_hot | 66.9 µA | 972 Ω | 532 fF | 3.89 | 1.037 | 1.13 GHz | 46.6 mV | 49.0 mV | 5.30 % |
+| slow_hot | 58.8 µA | 1185 Ω | 631 fF | 3.80 | 1.039 | 1.02 GHz | 40.6 mV | 42.1 mV | 3.70 % |
+| fast_cold | 67.7 µA | 958 Ω | 563 fF | 3.56 | 1.017 | 1.21 GHz | 87.5 mV | 96.6 mV | 10.7 % |
 
 The peaks are those of path 1, measured as the largest one-period mean of V_REF − V_OUT after the
 strike less its value with no RF. The model overstates the peak at every corner, most at the cold
 corners, where the transistors' peak is largest. The model has no saturation, so it holds only
-while the output stays in the range that the transistors were compared over, up to 87.3 mV in this
+while the output stays in the range that the transistors were compared over, up to 87.5 mV in this
 run. The gain g is also the port-to-base step-up at 2.2 GHz.
 
 ## 8. Typical characteristics
@@ -514,13 +523,13 @@ footnote. They were not recorded again for the design of section 4. The transist
 commit 797c7b5 and the model curves from commit 1d9497c, an earlier design with a 12.5 nH base coil,
 a 13-unit string, a resistively loaded preamp in the comparator and no base feed star. The figures
 of the current design for the same quantities are those of sections 4 and 7, and the figures quoted
-below the plots come from the run of section 4, `signoff run signoff/lerset.toml` in a clean clone of
-7b2fe92, 2026-12-26, with det_core extracted (capacitance only), the other blocks as schematics and
+below the plots come from the run of section 4, `signoff run signoff/lerset.toml` on b1958b8,
+2026-12-26, with det_core extracted (capacitance only), the other blocks as schematics and
 the logic as the flow's routed netlist.
 
 Figure 1 shows the voted flag's delay against the tone's phase at the strike, on transistors
 (det_core extracted), for the design of commit 797c7b5. The strike opposing the tone (φ = π) was the
-slowest at every corner. Over the eight phases the delay is 1.91 to 2.70 ns at slow_hot in the run
+slowest at every corner. Over the eight phases the delay is 1.87 to 2.56 ns at slow_hot in the run
 of section 4, with the strike's carrier starting at a crest, and 1.04 to 2.16 ns at the other
 corners in the signoff run of commit a7e98db (phase_delay), on an earlier design whose strike started
 at a zero crossing. The strike opposing the tone is again the slowest.
@@ -573,10 +582,10 @@ its replica's C_C. The tap_step bench saw no raw flag from it at fast_cold and s
 host should clear EVENT after a tap change.
 
 Two kinds of hit on the monitor itself need the host's attention. A hit of more than the critical
-charge on one path's bases (0.0281 to 0.0938 pC over the corners, section 4.5) raises the vote as an
+charge on one path's bases (0.0281 to 0.103 pC over the corners, section 4.5) raises the vote as an
 LNA strike would, because it moves RF_IN by about the strike's amplitude. A push into the reference
 bases lowers every tap, which is the safe direction, but the monitor can miss a strike after it, for
-up to 350 ns at tt, 150 ns at slow_cold, 450 ns at fast_hot and 200 ns at fast_cold, and for longer
+up to 450 ns at tt, 275 ns at slow_cold, 600 ns at fast_hot and 300 ns at fast_cold, and for longer
 than the bench's 600 ns at slow_hot (section 4.5).
 
 ## 10. Layout
@@ -589,7 +598,9 @@ Each configuration also plants one layout fault (tests/faults/, applied to a cop
 refuse. `make rules` measures LU.b and the wide-line spacing on every GDS. `.ci/run` runs the four
 configurations before the whole circuit's. The figures of this section come from `signoff run` of
 the four configurations in a clean clone of 675b947 (2026-12-26) unless a sentence names another
-run.
+run. det_core was drawn again for the reference's 30th and 31st units and its 1 µm R_Bref and R_BX
+(b1958b8): its DRC, LVS, core_offset and planted fault come from `signoff run
+signoff/det_core.toml` on 63e182d, and `make rules` passed on that GDS (2026-12-26).
 
 The drawn blocks and their own sign-off are listed below.
 
@@ -607,25 +618,25 @@ extracted (section 4.9).
 
 ### 10.1 det_core
 
-det_core's HBT array of 17 × 9 sites places the three output paths, the reference, QB and the
-ICMP sink in mirrored column pairs about the array's centre, with the outer ring of sites as
-dummies and each cell's p+ ring contacted to VSS. The reference's 29th to 31st units take the
-middle column's three sites about the array's centre, between the ICMP units. C_VL, C_BB and C_ST are unit arrays of 70 µm MIM squares (8, 4 and 8). The base
-resistors, R_BX and C_S sit first in the row under the array, so that the base nets' wiring, which
-loads X through C_S, stays short. The collector loads are in common centroid (design review
-R4-5). Each output's R_C and C_C are two halves in parallel and the reference's four, in one row of
-capacitors with a row of resistors under it, ordered D 3 2 1 R R | R R 1 2 3 D and mirrored about
-one centre, with an end dummy on V_L at each end, so every output's load shares the reference's
-centroid.
+det_core's HBT array of 17 × 9 sites places the three output paths, the reference, QB and the ICMP
+sink in mirrored column pairs about the array's centre, with the outer ring of sites as dummies and
+each cell's p+ ring contacted to VSS. The reference's 29th to 31st units take the middle column's
+three sites about the array's centre, between the ICMP units. C_VL, C_BB and C_ST are unit arrays of
+70 µm MIM squares (8, 4 and 8). The base resistors, R_BX and C_S sit first in the row under the
+array, so that the base nets' wiring, which loads X through C_S, stays short. The collector loads
+are in common centroid (design review R4-5). Each output's R_C and C_C are two halves in parallel
+and the reference's four, in one row of capacitors with a row of resistors under it, ordered D 3 2 1
+R R | R R 1 2 3 D and mirrored about one centre, with an end dummy on V_L at each end, so every
+output's load shares the reference's centroid.
 
 The core_offset bench runs the extracted core alone at zero power, and the row core_offset holds
-V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at 27 °C, the specification's
-condition: −7.99 to +6.16 mV (`signoff run signoff/det_core.toml` on b1958b8, 2026-12-26). The
-same bench at the other four corners gives −6.46 to +8.22 mV (slow_cold), −10.19 to +3.63 mV
-(fast_hot), −2.70 to +10.83 mV (slow_hot) and −11.44 to +2.56 mV (fast_cold) (`signoff sim` of
-core_offset on the same layout), because R_BX moves the mean with β: that move is the threshold's
-tracking of section 6, positive (toward trip) where the strike is weakest and negative where the
-tone is strongest.
+V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at 27 °C, the specification's condition:
+−7.99 to +6.16 mV (`signoff run signoff/det_core.toml` on 63e182d, 2026-12-26). The same bench at
+the other four corners gives −6.46 to +8.22 mV (slow_cold), −10.19 to +3.63 mV (fast_hot), −2.70 to
++10.83 mV (slow_hot) and −11.44 to +2.56 mV (fast_cold) (`signoff sim` of core_offset on b1958b8's
+layout, which 63e182d keeps, 2026-12-26), because R_BX moves the mean with β: that move is the
+threshold's tracking of section 6, positive (toward trip) where the strike is weakest and negative
+where the tone is strongest.
 
 ![det_core layout](det_core_layout.png)
 
@@ -747,25 +758,26 @@ The following points are not verified, or are verified only in part.
   is missed there (25.8 to 28.1 mV·ns against 60 mV·ns), and quiet_margin_mc leaves 3.32 mV in the
   worst of its 10 samples against 5 mV, under 5 mV in 2. Every other case holds.
 - Rows not met in the runs of section 4, which stand on the pending list:
-  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 1.87 at worst
+  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 1.67 at worst
     against ≤ 0.25.
-  - The narrowest raw flag on the strike opposing the tone (strike_raw_width), missed at slow_hot
-    and fast_hot, 1.76 ns at worst against ≥ 2 ns, and in sample 2 at tt (1.99 ns).
-  - The recovery after a push into the reference bases (ref_hit_recovery), missed at fast_hot
-    (450 ns) and at slow_hot, where none of the 23 strikes up to 600 ns after the push raised the
-    vote, against ≤ 400 ns.
+  - The narrowest raw flag on the strike opposing the tone (strike_raw_width), missed at fast_hot
+    (1.53 ns against ≥ 2 ns) and in samples 2 and 4 at tt (1.97 ns at worst).
+  - The recovery after a push into the reference bases (ref_hit_recovery), missed at tt (450 ns),
+    fast_hot (600 ns) and slow_hot, where none of the 23 strikes up to 600 ns after the push raised
+    the vote, against ≤ 400 ns.
   - The critical charge of a hit on one path's bases (base_hit_qcrit and base_hit_qcrit_bc), 0.028
-    to 0.038 pC at slow_cold and fast_cold against ≥ 0.05 pC.
-  - The least raw flag on the strike in the samples at slow_hot (strike_raw_mc_hot), 0.498 of VCC
-    in sample 2 of 10, while the vote rises in every sample.
+    to 0.047 pC at slow_cold and fast_cold against ≥ 0.05 pC.
 - Budgets of the plan that are not rows are missed as well. The strike's overdrive above the tap at
-  the pins is 26.6 to 118 mV·ns over the corners (strike bench) against 60 mV·ns, and the
+  the pins is 23.8 to 119 mV·ns over the corners (strike bench) against 60 mV·ns, and the
   port-to-base step-up g on path 1 is 3.49 to 3.89 (model bench) against 4, both in the run of
-  section 4. The quiet margin at fast_cold, slow_cold and tt, and the strike margin at slow_hot and
-  fast_hot, are short of the guards that the plan sizes against every offset (threshold window
-  note, budget at every corner).
+  section 4. The quiet margin at slow_cold, slow_hot and fast_cold, and the strike margin at
+  fast_hot and slow_hot, are short of the guards that the plan sizes against every offset
+  (threshold window note, budget at every corner).
+- The tap rows (tap_strike, tap_step) judge the strike at slow_hot. Since the reference's β
+  tracking grew, the strike's margin is least at fast_hot (17.3 mV against 18.2 mV at slow_hot),
+  where only the default tap runs, and taps 11 and 01 are not run on the strike there.
 - The path model has no saturation. It was compared with the transistors under the 30 mV strike
-  only, up to a peak of 87.3 mV, and its curves above that level are not checked.
+  only, up to a peak of 87.5 mV, and its curves above that level are not checked.
 - The model bench compares the model with base_coil and det_core alone, whose outputs carry small
   gate stand-ins in place of the comparators' inputs. Its peaks therefore sit above the whole
   circuit's strike response, and the model's C_C does not include the comparators.

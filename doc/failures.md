@@ -669,6 +669,18 @@ gave a wake-up of 2153 ns against 1747 ns. Since every corner but slow_hot alrea
 400 ns row without it, it was not kept. Not repaired: the row stays unmet at slow_hot and the
 datasheet gives the figure per corner.
 
+**The stronger β tracking lengthened the recovery at tt.** With 31 reference units on R_Bref + R_BX
+of ~19 kΩ (threshold window on the drawn blocks, fourth attempt) and C_RB at 2.3 pF, ref_hit gave
+450 / 275 / 600 / none / 300 ns (tt / slow_cold / fast_hot / slow_hot / fast_cold; signoff run of
+signoff/lerset.toml on b1958b8), so tt, which had held at 350 ns, misses the row. Cause: BR's time
+constant grew with its resistance, 1.7 times, and the hit's charge drains from BR through it. The
+same extracted deck with C_RB at 55 and 70 µm gave 500 ns at tt, at 27 µm 375 ns and at 20 µm
+325 ns; at 20 µm (~0.6 pF) the five corners gave 325 / 150 / 500 / 500 / 200 ns, and
+(R_Bref + R_BX)·(C_RB + the bases) equalled R_B·(C_S + the bases). It was taken (5f28d19), and its
+clean-clone CI run failed tau_ratio: VREF answered a bias change at 0.736 to 0.817 of τ_C, under
+0.8 at three corners, against 0.87 to 0.93 with 2.3 pF. Not repaired: C_RB is back at 2.3 pF
+(63e182d), and the row stays unmet at tt, fast_hot and slow_hot.
+
 ## CI time
 
 **CI took 55.4 min on 8 cores against 40 (design review R5-7).** The CI run of 50243ad spent
@@ -991,11 +1003,12 @@ extracted) gives, at slow_hot without mismatch, the vote in 2.72 ns with raw fla
 at the hot crossing 2.83 ns and 1.58 ns. Over 20 samples at slow_hot every raw flag rises (1.25 to
 2.37 ns) and the vote rises in 2.50-3.02 ns. Under the tone no raw flag rises in the 10 samples at
 fast_cold or at the cold crossing (2.0e-5 of VDD at most), and no single output hit raises the vote
-(1.0e-4 of VDD at most); sample 5 at the cold crossing, whose path-1 input sat at its trip point,
-is now 2.8 mV past its tie, about 4 mV short of the trip. The strike at fast_hot is now the
-narrowest: raw flags of 1.53 ns, and 0.71 ns in one of 10 samples, where every raw flag still
-reaches 0.986 of VDD (`signoff sim` of the strike bench at fast_hot with 10 samples, det_core
-extracted, the comparator, string and bias as schematics).
+(1.0e-4 of VDD at most); sample 5 at the cold crossing, whose path-1 input sat at its trip point, is
+now 2.8 mV past its tie, about 4 mV short of the trip. In the run of signoff/lerset.toml on the
+same tree every raw flag rises in the 10 samples at slow_hot (strike_raw_mc_hot, 0.50 of VDD in
+sample 2 before). The strike at fast_hot is now the narrowest: raw flags of 1.53 ns, and 0.71 ns in
+one of 10 samples, where every raw flag still reaches 0.986 of VDD. The clean-clone CI run of
+5f28d19 gave the same rows with its own extraction within 0.5 mV and 0.05 ns.
 
 **The base hit's critical charge fell at every corner with the faster comparator.** In the run of
 signoff/lerset.toml in the same clone, a push into B2 raised the vote from 0.066 / 0.038 / 0.103 /

@@ -6,19 +6,19 @@ strike's peak at each corner, both measured against the comparators' trip point.
 
 ## 1. Source of the figures
 
-Sections 2 to 5 come from `signoff run signoff/lerset.toml` in a clean clone of 7b2fe92
-(2026-12-26, five runs at a time beside the threshold window's configuration on three), with
-det_core extracted from its layout (capacitance only), the logic as the flow's routed netlist in
-kit cells and the coil, string, comparators and bias as schematics without wire loads. The
-strike is the 30 mV strike opposing the tone on the strike bench, its carrier starting at a
-crest with the tone at its opposite crest. The tap, the quiet level and the ripple come from the
-quiet bench, and the trip point from the ramp at the end of the quiet bench. Levels and peaks are
+Sections 2 to 5 come from `signoff run signoff/lerset.toml` on b1958b8 (2026-12-26, in the work tree, eight runs at a time),
+with det_core extracted from its layout (capacitance only), the logic as the flow's routed netlist
+in kit cells and the coil, string, comparators and bias as schematics without wire loads. The
+strike is the 30 mV strike opposing the tone on the strike bench, its carrier starting at a crest
+with the tone at its opposite crest. The tap, the quiet level and the ripple come from the quiet
+bench, and the trip point from the ramp at the end of the quiet bench. Levels and peaks are
 V_REF − V_OUT averaged over one carrier period (tools/lerset_meas.py, figures level_mv and
-peak_mv), the envelope that the comparators follow. The ripple is the peak-to-peak of OUT − VTAP
-at the comparator pins over the last 20 ns of the quiet window. The spreads of section 5 come from
-the offset bench's and cmp_dc's 40 samples at tt in the same run. Section 6 comes from `signoff
-run signoff/window.toml` in the same clone, with every drawn block extracted. The default tap
-(TH1:0 = 10) is used throughout.
+peak_mv), the envelope that the comparators follow; they carry the zero-power offset, which the
+reference's β tracking moves with the corner (section 2). The ripple is the peak-to-peak of
+OUT − VTAP at the comparator pins over the last 20 ns of the quiet window. The spreads of section 5
+come from the offset bench's and cmp_dc's 40 samples at tt in the same run. Section 6 comes from
+`signoff run signoff/window.toml` on the same tree, with every drawn block extracted. The default
+tap (TH1:0 = 10) is used throughout.
 
 ## 2. Trip point
 
@@ -31,15 +31,18 @@ gives 5.65 / 5.03 / 6.13 / 6.16 / 5.00 mV at tt / slow_cold / fast_hot / slow_ho
 
 | corner | tap (mV) | trip point (mV) | effective threshold (mV) |
 |---|---|---|---|
-| tt | 18.9 | 5.7 | 24.6 |
-| slow_cold | 19.7 | 5.2 | 24.9 |
-| fast_hot | 18.3 | 6.2 | 24.4 |
-| slow_hot | 18.0 | 6.4 | 24.4 |
-| fast_cold | 18.9 | 5.0 | 24.0 |
+| tt | 19.1 | 5.8 | 24.9 |
+| slow_cold | 19.6 | 5.5 | 25.1 |
+| fast_hot | 18.9 | 6.2 | 25.1 |
+| slow_hot | 17.4 | 6.4 | 23.8 |
+| fast_cold | 19.8 | 5.2 | 25.0 |
 
-The reference's base resistor R_BX lowers the tap when β falls, slow and hot, and raises it with
-fast HBTs when cold (datasheet, section 6), which is why the tap at slow_hot sits 1.7 mV under
-that at slow_cold although both have wcs rppd.
+The reference's 31 units sit behind R_Bref + R_BX, whose drop of their base current grows as β
+falls (datasheet, section 6). Slow and hot the reference current falls: the tap falls and V_REF
+rises against V_OUT, by about +4 mV at zero power at slow_hot; with fast HBTs and cold it rises, and
+V_REF sits about 4.5 mV under V_OUT at fast_cold. Read against the tone's level, which carries that
+offset, the threshold is therefore lowest at slow_hot and highest at fast_cold and at the cold
+crossing (section 6).
 
 ## 3. Quiet level and strike peak
 
@@ -49,30 +52,30 @@ bench.
 
 | corner | CW (mV) | quiet level (mV) | ripple p-p (mV) | strike peak (mV) | quiet margin (mV) | strike margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 10.9 | 11.0 | 11.3 | 58.0 | 13.6 | 33.4 |
-| slow_cold | 16.9 | 17.1 | 12.7 | 80.8 | 7.9 | 55.8 |
-| fast_hot | 6.9 | 7.0 | 10.5 | 44.7 | 17.4 | 20.3 |
-| slow_hot | 9.2 | 9.3 | 8.1 | 39.8 | 15.1 | 15.4 |
-| fast_cold | 15.3 | 15.5 | 15.9 | 85.4 | 8.5 | 61.5 |
+| tt | 10.1 | 10.3 | 11.3 | 57.3 | 14.6 | 32.4 |
+| slow_cold | 17.3 | 17.5 | 12.7 | 81.2 | 7.6 | 56.2 |
+| fast_hot | 4.6 | 4.7 | 10.5 | 42.4 | 20.4 | 17.3 |
+| slow_hot | 11.4 | 11.5 | 8.1 | 42.0 | 12.3 | 18.2 |
+| fast_cold | 12.4 | 12.6 | 15.9 | 82.8 | 12.3 | 57.8 |
 
 ## 4. Reading
 
 Every corner flags the strike opposing the tone and stays quiet on the tone, in the corner runs
-and in the 10 mismatch samples at tt. The quiet margin is least at slow_cold and fast_cold (7.9
-and 8.5 mV, against the 5 mV row) and the strike margin least at slow_hot (15.4 mV). Their sum at
-slow_hot and fast_cold, 23.9 mV, is the window. The offsets' σ at tt is about 3.3 mV (section 5),
-so the quiet margin at fast_cold is 2.6σ, under the plan's guard of 3σ + 5 mV (budget_quiet_guard
-on the pending list).
+and in the mismatch samples. The quiet margin is least at slow_cold (7.6 mV, against the 5 mV
+row), where slow HBTs take the threshold down while the cold tone stays high, and the strike margin
+least at fast_hot and slow_hot (17.3 and 18.2 mV), where fast HBTs take it up at fast_hot. The
+offsets' σ at tt is about 3.2 mV (section 5), so the quiet margin at slow_cold is 2.4σ, under the
+plan's guard of 3σ + 5 mV (budget_quiet_guard on the pending list).
 
-The ripple at fast_cold is 15.9 mV peak to peak against the 8.5 mV margin. The comparators filter
+The ripple at slow_cold is 12.7 mV peak to peak against the 7.6 mV margin. The comparators filter
 it, so no raw flag rises, but the ripple row (1/4 of the margin) is missed at every corner. At
-slow_hot the strike's peak clears the threshold by 15.4 mV, yet only for 1.76 ns
+fast_hot the strike's peak clears the threshold by 17.3 mV, yet only for 1.53 ns
 (strike_raw_width, 2 ns), because the strike decays with 2 ns and its carrier starts at a crest.
-A threshold lower by one half unit (1.6 mV) gives it ~0.2 ns more and takes the same from the
-quiet margin at the cold end.
 
-Each tap moves both margins by its own step, 1.6 to 1.7 mV a half unit. The levers that were
-tried and what each gave are in the design failures note (threshold window on the drawn blocks).
+Each tap moves both margins by its own step, 1.6 to 1.7 mV a half unit, and the β tracking moves
+them against each other only where the HBT corner and the temperature agree (slow and hot, fast
+and cold). The levers that were tried and what each gave are in the design failures note
+(threshold window on the drawn blocks).
 
 ## 5. Budget at every corner
 
@@ -80,25 +83,25 @@ The plan sizes the window against every offset. The quiet margin must hold 3σ +
 strike margin the same plus the overdrive that the comparator needs for a 1 ns pulse, 15 mV over
 its trip point (cmp_step's pulse row, which raises a full swing at every corner). σ is the root
 sum of squares at tt, since only tt has 40 samples, of the worst path, the threshold and the
-comparator: paths 2.34 / 2.82 / 2.37 mV and threshold 0.50 mV (offset bench, 40 samples on the
-extracted core), comparator 1.67 mV (cmp_dc). So σ = 3.32 mV and 3σ = 9.95 mV. The guard is then
-14.95 mV for the quiet margin and 29.95 mV for the strike margin. The step-up budget is 4 and the
+comparator: paths 2.23 / 2.66 / 2.29 mV and threshold 0.45 mV (offset bench, 40 samples on the
+extracted core), comparator 1.67 mV (cmp_dc). So σ = 3.18 mV and 3σ = 9.53 mV. The guard is then
+14.53 mV for the quiet margin and 29.53 mV for the strike margin. The step-up budget is 4 and the
 S11 budget −10 dB. Margins are those of section 3, the step-up is path 1's on the model bench, and
 S11 comes from the s11 bench.
 
 | corner | quiet margin (mV) | over 3σ + 5 mV | strike margin (mV) | over 3σ + 5 + 15 mV | step-up | S11 (dB) |
 |---|---|---|---|---|---|---|
-| tt | 13.6 | −1.4 | 33.4 | +3.5 | 3.77 | −17.5 |
-| slow_cold | 7.9 | −7.1 | 55.8 | +25.9 | 3.49 | −15.8 |
-| fast_hot | 17.4 | +2.5 | 20.3 | −9.7 | 3.89 | −12.3 |
-| slow_hot | 15.1 | +0.1 | 15.4 | −14.5 | 3.80 | −13.9 |
-| fast_cold | 8.5 | −6.5 | 61.5 | +31.5 | 3.56 | −15.6 |
+| tt | 14.6 | +0.1 | 32.4 | +2.9 | 3.77 | −17.5 |
+| slow_cold | 7.6 | −7.0 | 56.2 | +26.7 | 3.49 | −15.8 |
+| fast_hot | 20.4 | +5.9 | 17.3 | −12.2 | 3.89 | −12.3 |
+| slow_hot | 12.3 | −2.2 | 18.2 | −11.3 | 3.80 | −13.9 |
+| fast_cold | 12.3 | −2.2 | 57.8 | +28.3 | 3.56 | −15.6 |
 
-Both guards are missed at the weakest pair, fast_cold for the tone (6.5 mV short) and slow_hot for
-the strike (14.5 mV short), the quiet guard also at slow_cold and tt and the strike guard at
-fast_hot. The window would need about 45 mV at that pair against the 23.9 mV it has. These stand
-on the pending list as budget_quiet_guard and budget_overdrive, with the step-up (3.49 to 3.89
-against 4) as budget_stepup. S11 is within its budget at every corner.
+The quiet guard is missed at slow_cold (7.0 mV short), slow_hot and fast_cold, and the strike guard
+at fast_hot (12.2 mV short) and slow_hot. The window at the weakest pair (slow_cold's tone,
+fast_hot's strike) is 24.9 mV against the ~44 mV that both guards would need. These stand on the
+pending list as budget_quiet_guard and budget_overdrive, with the step-up (3.49 to 3.89 against 4)
+as budget_stepup. S11 is within its budget at every corner.
 
 ## 6. The window on the drawn blocks
 
