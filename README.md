@@ -90,8 +90,8 @@ The threshold window's configuration (signoff/window.toml) runs the whole IP wit
 comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_hot and fast_cold and
 at two crossings of the HBT corner against the passives: ss MOS with wcs HBT and bcs rppd and MIM at
 1.08 V and 85 °C (hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at 1.32 V and −40 °C
-(cold crossing). Its figures come from `signoff run signoff/window.toml` on b1958b8. The out_hit bench draws 0.3 pC from each
-output collector in turn under the tone, then strikes.
+(cold crossing). Its figures come from `signoff run signoff/window.toml` on b1958b8. The out_hit
+bench draws 0.3 pC from each output collector in turn under the tone, then strikes.
 
 | row | limit | slow_hot | hot crossing | fast_cold | cold crossing |
 |---|---|---|---|---|---|

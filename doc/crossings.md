@@ -6,10 +6,10 @@ The run it comes from is the following.
 
 | run | |
 |---|---|
-| date | 2026-12-26 09:53 UTC |
-| commit | 675b947 |
-| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 3 --out build/crossings` |
-| wall time | 1194 s |
+| date | 2026-12-26 18:51 UTC |
+| commit | 63e182d |
+| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 8 --out build/crossings` |
+| wall time | 772 s |
 | netlists | det_core extracted from its layout (capacitance only), the other blocks schematic |
 | scope | every row at its corners |
 
@@ -39,8 +39,8 @@ Each figure below is one nominal run at the corner, judged against the limit of 
 | cmp_step10 | budget: 10 mV step at the pins to OUT at vdd/2 | ≤ 5 | ns | 1.445 pass | 1.18 pass | 1.46 pass | 1.135 pass | 1.617 pass | 1.17 pass |
 | cmp_full15 | budget: 1 ns, 15 mV over the trip point gives a full swing | ≥ 0.8 | of VDD | 1.003 pass | 1.009 pass | 1.003 pass | 1.009 pass | 1.009 pass | 1.01 pass |
 | cmp_rest | bench level: OUT low at -20 mV before the 30 mV pulse | ≤ 0.2 | of VDD | 7.538e-06 pass | 1.053e-07 pass | 7.54e-06 pass | 1.579e-07 pass | 1.559e-07 pass | 1.107e-07 pass |
-| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 6.876 pass | 17.12 pass | 9.188 pass | 16.95 pass | 6.856 pass | 15.21 pass |
-| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -12.53 pass | -15.98 pass | -13.81 pass | -15.68 pass | -12.55 pass | -15.63 pass |
+| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 4.749 pass | 17.53 pass | 11.4 pass | 17.39 pass | 4.728 pass | 12.35 pass |
+| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -12.5 pass | -16.01 pass | -13.83 pass | -15.71 pass | -12.53 pass | -15.59 pass |
 | logic_one_raw | bench level: one raw flag raises no FLAG | ≤ 0.2 | of VDD | 6.268e-05 pass | 3.789e-05 pass | 4.451e-05 pass | 4.664e-05 pass | 4.91e-05 pass | 5.3e-05 pass |
 | logic_two_raw | bench level: two raw flags raise FLAG | ≥ 0.8 | of VDD | 1.019 pass | 1.014 pass | 1.012 pass | 1.014 pass | 1.023 pass | 1.025 pass |
 | logic_set | bench level: FLAG sets EVENT | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
@@ -49,11 +49,11 @@ Each figure below is one nominal run at the corner, judged against the limit of 
 | logic_set_at_edge | bench level: FLAG at CLR's rising edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_early | bench level: FLAG 0.3 ns before CLR's edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_late | bench level: FLAG 0.3 ns after CLR's edge (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
-| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.139 pass | 1.531 pass | 2.305 pass | 1.534 pass | 2.531 pass | 1.461 pass |
-| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.8851 pass | 1.096 pass | 0.8813 pass | 0.8563 pass | 0.8857 pass | 1.109 pass |
-| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 1.773 **miss** | 2.994 pass | 1.861 **miss** | 2.978 pass | 1.655 **miss** | 2.721 pass |
-| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.01409 pass | 0.005593 pass | 0.01357 pass | 0.005443 pass | 0.01536 pass | 0.00517 pass |
-| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 27.81 **miss** | 114.6 pass | 25.75 **miss** | 110.3 pass | 28.14 **miss** | 119.8 pass |
+| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.272 pass | 1.524 pass | 2.173 pass | 1.514 pass | 2.652 pass | 1.497 pass |
+| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.8811 pass | 1.096 pass | 0.8851 pass | 0.8567 pass | 0.8817 pass | 1.103 pass |
+| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 1.461 **miss** | 3.017 pass | 2.197 pass | 3.02 pass | 1.377 **miss** | 2.541 pass |
+| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.01797 pass | 0.005672 pass | 0.01087 pass | 0.005461 pass | 0.02007 pass | 0.005188 pass |
+| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 22.31 **miss** | 119.8 pass | 32.22 **miss** | 117.3 pass | 23.25 **miss** | 84.82 pass |
 | event_set | project row event_set: EVENT holds the strike (DR-9) | ≥ 0.8 | of VDD | 0.9981 pass | 0.9983 pass | 0.9981 pass | 0.9981 pass | 0.9982 pass | 0.9983 pass |
 
 ## 3. Mismatch runs
@@ -62,19 +62,17 @@ Each row below holds fixed-seed mismatch samples at one locked corner, and passe
 
 | row | source | corner | samples | least | greatest | limit | unit | result |
 |---|---|---|---|---|---|---|---|---|
-| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP_k against each comparator's trip level (R4-4) | fast_cold | 10 | 3.32 | 10.84 | ≥ 5 | mV | **miss** (2 of 10) |
-| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 1.005 | 1.014 | ≥ 0.8 | of VDD | pass |
+| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP_k against each comparator's trip level (R4-4) | fast_cold | 10 | 6.384 | 13.57 | ≥ 5 | mV | pass |
+| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 1.009 | 1.015 | ≥ 0.8 | of VDD | pass |
 
 ## 4. Summary
 
-115 of 122 cases pass.
+117 of 122 cases pass.
 
 The cases that miss their row's limit are the following.
 
-- raw_width at fast_hot_lv: 1.773 ns against ≥ 2
-- raw_width at ff_wcs_hot: 1.861 ns against ≥ 2
-- raw_width at ss_bcs_hot: 1.655 ns against ≥ 2
-- overdrive at fast_hot_lv: 27.81 mV*ns against ≥ 60
-- overdrive at ff_wcs_hot: 25.75 mV*ns against ≥ 60
-- overdrive at ss_bcs_hot: 28.14 mV*ns against ≥ 60
-- quiet_margin_mc at fast_cold, 2 of 10 samples: 3.32 mV against ≥ 5
+- raw_width at fast_hot_lv: 1.461 ns against ≥ 2
+- raw_width at ss_bcs_hot: 1.377 ns against ≥ 2
+- overdrive at fast_hot_lv: 22.31 mV*ns against ≥ 60
+- overdrive at ff_wcs_hot: 32.22 mV*ns against ≥ 60
+- overdrive at ss_bcs_hot: 23.25 mV*ns against ≥ 60

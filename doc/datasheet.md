@@ -753,10 +753,11 @@ The following points are not verified, or are verified only in part.
   the tone (quiet_margin_mc and quiet_late_mc). The HBT corner moves with the passives, so slow HBTs
   with low-resistance rppd and fast HBTs with high-resistance rppd are not among these crossings.
   Those two run in CI in the threshold window's configuration. In the last run of `make crossings`
-  (commit 675b947, 2026-12-26, det_core extracted for capacitance only) the raw flags on the strike
-  stand 1.66 to 1.86 ns at fast_hot_lv, ff_wcs_hot and ss_bcs_hot against 2 ns, the overdrive budget
-  is missed there (25.8 to 28.1 mV·ns against 60 mV·ns), and quiet_margin_mc leaves 3.32 mV in the
-  worst of its 10 samples against 5 mV, under 5 mV in 2. Every other case holds.
+  (commit 63e182d, 2026-12-26, det_core extracted for capacitance only) the raw flags on the strike
+  stand 1.46 and 1.38 ns at fast_hot_lv and ss_bcs_hot against 2 ns, where bcs HBTs raise the
+  threshold, and the overdrive budget is missed at those two and at ff_wcs_hot (22.3 to 32.2 mV·ns
+  against 60 mV·ns); quiet_margin_mc leaves 6.38 mV in the worst of its 10 samples against 5 mV.
+  Every other case holds.
 - Rows not met in the runs of section 4, which stand on the pending list:
   - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 1.67 at worst
     against ≤ 0.25.
