@@ -679,7 +679,10 @@ same extracted deck with C_RB at 55 and 70 µm gave 500 ns at tt, at 27 µm 375 
 (R_Bref + R_BX)·(C_RB + the bases) equalled R_B·(C_S + the bases). It was taken (5f28d19), and its
 clean-clone CI run failed tau_ratio: VREF answered a bias change at 0.736 to 0.817 of τ_C, under
 0.8 at three corners, against 0.87 to 0.93 with 2.3 pF. Not repaired: C_RB is back at 2.3 pF
-(63e182d), and the row stays unmet at tt, fast_hot and slow_hot.
+(63e182d), and the row stays unmet at tt, fast_hot and slow_hot. On the same extracted decks with
+only C_RB changed, 27 µm gave tau_ratio 0.792 at fast_cold, and 30 µm (~1.35 pF) gave 0.815 /
+0.836 / 0.863 / 0.890 / 0.859 (fast_cold / slow_cold / fast_hot / slow_hot / tt) with a recovery of
+375 ns at tt; it was not drawn or run whole in this session.
 
 ## CI time
 
