@@ -78,10 +78,14 @@ XRB1  BB B1 VSS rppd w=1u l=50u
 * C_S 1.1 pF, ~15x the 14 bases with their drawn wiring
 XCS1  X B1 cap_cmim w=27.1u l=27.1u
 * R_C 1.06 kohm at 70 uA: R_C*I_C ~75 mV, offset sigma ~2.4 mV against 31 reference units
-* Two halves in common centroid with the reference's. Each half is 2.13 kohm, and l=16.19u
-* rather than twice 7.96u because each half carries both 17.5 ohm contact ends again.
-XRC1A VL OUT1 VSS rppd w=2u l=16.19u
-XRC1B VL OUT1 VSS rppd w=2u l=16.19u
+* Two halves in common centroid with the reference's, each 2.13 kohm at 27 C like theirs.
+* Each half starts with 470 ohm of rsil (+3100 ppm/K against rppd's +170): the outputs' load
+* falls ~4 % against the reference's at -40 C, ~3 mV of quiet margin where slow HBTs take the
+* threshold lowest, and rises ~4 % at 85 C, where the strike has margin and the tone is small.
+XRT1A VL LD1A VSS rsil w=0.5u l=33.4u
+XRC1A LD1A OUT1 VSS rppd w=2u l=12.56u
+XRT1B VL LD1B VSS rsil w=0.5u l=33.4u
+XRC1B LD1B OUT1 VSS rppd w=2u l=12.56u
 * C_C 0.40 pF: tau_C ~0.43 ns, short so that a strike opposing the tone still peaks
 * two 0.20 pF halves, 7 um wide to keep the load row and the output tracks short
 XCC1A VL OUT1 cap_cmim w=7u l=18.9u
@@ -105,8 +109,10 @@ XQ1_14 OUT1 B1 VSS VSS npn13G2 Nx=1
 * ---- output path 2
 XRB2  BB B2 VSS rppd w=1u l=50u
 XCS2  X B2 cap_cmim w=27.1u l=27.1u
-XRC2A VL OUT2 VSS rppd w=2u l=16.19u
-XRC2B VL OUT2 VSS rppd w=2u l=16.19u
+XRT2A VL LD2A VSS rsil w=0.5u l=33.4u
+XRC2A LD2A OUT2 VSS rppd w=2u l=12.56u
+XRT2B VL LD2B VSS rsil w=0.5u l=33.4u
+XRC2B LD2B OUT2 VSS rppd w=2u l=12.56u
 XCC2A VL OUT2 cap_cmim w=7u l=18.9u
 XCC2B VL OUT2 cap_cmim w=7u l=18.9u
 XQ2_1 OUT2 B2 VSS VSS npn13G2 Nx=1
@@ -127,8 +133,10 @@ XQ2_14 OUT2 B2 VSS VSS npn13G2 Nx=1
 * ---- output path 3
 XRB3  BB B3 VSS rppd w=1u l=50u
 XCS3  X B3 cap_cmim w=27.1u l=27.1u
-XRC3A VL OUT3 VSS rppd w=2u l=16.19u
-XRC3B VL OUT3 VSS rppd w=2u l=16.19u
+XRT3A VL LD3A VSS rsil w=0.5u l=33.4u
+XRC3A LD3A OUT3 VSS rppd w=2u l=12.56u
+XRT3B VL LD3B VSS rsil w=0.5u l=33.4u
+XRC3B LD3B OUT3 VSS rppd w=2u l=12.56u
 XCC3A VL OUT3 cap_cmim w=7u l=18.9u
 XCC3B VL OUT3 cap_cmim w=7u l=18.9u
 XQ3_1 OUT3 B3 VSS VSS npn13G2 Nx=1

@@ -4,14 +4,16 @@
 # Run from the project's root with the kit's magicrc (make layout).
 
 # ---- device sizes of ip/det_core.spice, um
-# rppd as {w l}, cap_cmim as its side or {w l}; RC and CC also stand for the load halves and
-# dummies. The halves' widths are written 2.0 and 7.0 because expr halves an integer to one.
+# rppd and rsil as {w l}, cap_cmim as its side or {w l}; RC and CC also stand for the load
+# halves and dummies, RT for the rsil in series with each output half, RCR for a reference
+# half. The halves' widths are written 2.0 and 7.0 because expr halves an integer to one.
 set size(RL)    {4   4.5}
 set size(RS)    {1   8.24}
 set size(RB)    {1   50}
 set size(RBR)   {1   32}
 set size(RBX)   {1   42}
-set size(RC)    {2.0 16.19}
+set size(RC)    {2.0 12.56}
+set size(RT)    {0.5 33.4}
 set size(RCR)   {2.0 16.19}
 set size(CVL)   70
 set size(CBB)   70
@@ -312,8 +314,9 @@ set half(D) {1 2}
 # One half: the capacitor under the channel, its bottom plate up on Metal5 at the outer edge,
 # and the resistor below it, its top end on that plate and its bottom end on a TopMetal1 lane
 # that also takes the top plate up at the inner edge. Separate drops for the resistor, beside
-# the capacitor's, added ~7 fF a half from the output to VL.
-proc load_half {suffix cx csize rsize net side} {
+# the capacitor's, added ~7 fF a half from the output to VL. An output half's rsil lies
+# below its rppd, and then its bottom end takes the lane.
+proc load_half {suffix cx csize rsize net side {tsize {}}} {
     global ytop_row
     lassign $csize w l
     set cy [expr {$ytop_row - 2.0 - $l/2 - 0.6}]
@@ -330,6 +333,17 @@ proc load_half {suffix cx csize rsize net side} {
     set yb [expr {$ry - $rl/2 - 0.24}]
     stack $cx $yt 2 5
     rect metal5 [expr {$cx-0.25}] [expr {$yt-0.25}] [expr {$cx+0.25}] [expr {$plate+0.3}]
+
+    # an output half's rsil 2 um below its rppd, joined on Metal2; its bottom end takes VL
+    if {$tsize ne ""} {
+        lassign $tsize tw tl
+        set tt [expr {$yb - 2.0}]
+        set ty [expr {$tt - $tl/2 - 0.2}]
+        at [expr {$cx - $tw/2}] [expr {$ty - $tl/2 - 0.35}]
+        magic::gencell sg13g2::rsil XRT$suffix w $tw l $tl bar 0 guard 0
+        rect metal2 [expr {$cx-0.18}] [expr {$tt-0.145}] [expr {$cx+0.18}] [expr {$yb+0.185}]
+        set yb [expr {$ty - $tl/2 - 0.2}]
+    }
 
     set xt [expr {$cx + $side * ($w/2 - 1.1)}]
     set xs [expr {$xt + $side * 0.25}]
@@ -357,8 +371,9 @@ for {set i 0} {$i < $nload} {incr i} {
     set suffix $group[lindex $half($group) [incr seen($group)]-1]
     set key [expr {$group eq "R" ? "R" : ""}]
     set side [expr {$i < $mid ? 1 : -1}]
+    set tsize [expr {$group in {1 2 3} ? $size(RT) : ""}]
     load_half $suffix [expr {$xc + ($i - $mid) * $lpitch}] $size(CC$key) $size(RC$key) \
-        $load_net($group) $side
+        $load_net($group) $side $tsize
 }
 set x [expr {$xc + $mid * $lpitch + $cw/2 + 0.6 + 4.0}]
 

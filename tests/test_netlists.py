@@ -92,22 +92,51 @@ def test_each_detector_path_is_separate_unit_devices():
     assert len(set.union(*bases.values())) == 4
 
 
+def _load_halves(body):
+    """Each series chain of rppd and rsil from VL to its far end: {end node: [chain, ...]},
+    a chain being the (model, w=, l=) of its resistors in order from VL."""
+    res = []
+    for line in body:
+        words = line.split()
+        plain = [w for w in words if "=" not in w]
+        if words[0][0] in "xX" and plain[-1].lower() in ("rppd", "rsil"):
+            sizes = tuple(sorted(w.lower() for w in words if w.lower().startswith(("w=", "l="))))
+            res.append((plain[1].upper(), plain[2].upper(), (plain[-1].lower(),) + sizes))
+    ends = {}
+    for a, b, dev in res:
+        if a != "VL":
+            continue
+        chain, node = [dev], b
+        while True:
+            nxt = [(n2, d2) for n1, n2, d2 in res if n1 == node]
+            if len(nxt) != 1:
+                break
+            node, d2 = nxt[0]
+            chain.append(d2)
+        ends.setdefault(node, []).append(tuple(chain))
+    return ends
+
+
 def test_collector_loads_are_halves_of_one_size():
-    """Each output's R_C and C_C are two halves and the reference's four, all of one size, so
-    that the layout mirrors them about one centre."""
+    """Each output's R_C is two halves and the reference's four, the outputs' halves all alike
+    and the reference's all alike, and C_C is two halves and four all of one size, so that the
+    layout mirrors them about one centre."""
     _, body = subckt("det_core")
-    for model in ("rppd", "cap_cmim"):
-        loads = {}
-        for line in body:
-            words = line.split()
-            plain = [w for w in words if "=" not in w]
-            if words[0][0] in "xX" and plain[-1].lower() == model and plain[1].upper() == "VL":
-                sizes = tuple(sorted(w.lower() for w in words if w.lower().startswith(("w=", "l="))))
-                loads.setdefault(plain[2].upper(), []).append(sizes)
-        counts = {node: len(loads.get(node, [])) for node in ("OUT1", "OUT2", "OUT3", "VREF")}
-        assert counts == {"OUT1": 2, "OUT2": 2, "OUT3": 2, "VREF": 4}, (model, counts)
-        sizes = {s for node in counts for s in loads[node]}
-        assert len(sizes) == 1, (model, sizes)
+    halves = _load_halves(body)
+    counts = {node: len(halves.get(node, [])) for node in ("OUT1", "OUT2", "OUT3", "VREF")}
+    assert counts == {"OUT1": 2, "OUT2": 2, "OUT3": 2, "VREF": 4}, counts
+    assert len({c for k in (1, 2, 3) for c in halves[f"OUT{k}"]}) == 1, halves
+    assert len(set(halves["VREF"])) == 1, halves["VREF"]
+    caps = {}
+    for line in body:
+        words = line.split()
+        plain = [w for w in words if "=" not in w]
+        if words[0][0] in "xX" and plain[-1].lower() == "cap_cmim" and plain[1].upper() == "VL":
+            sizes = tuple(sorted(w.lower() for w in words if w.lower().startswith(("w=", "l="))))
+            caps.setdefault(plain[2].upper(), []).append(sizes)
+    counts = {node: len(caps.get(node, [])) for node in ("OUT1", "OUT2", "OUT3", "VREF")}
+    assert counts == {"OUT1": 2, "OUT2": 2, "OUT3": 2, "VREF": 4}, counts
+    assert len({s for node in counts for s in caps[node]}) == 1, caps
 
 
 def test_bias_bases_sit_on_ibias():
