@@ -423,7 +423,8 @@ comparator.
 --------------------------------
 
 The sixth table covers the issues filed on the fifth review's landing. Its figures come from the
-runs of ``signoff/lerset.toml`` and ``signoff/window.toml`` on b1958b8 (2026-12-26).
+runs of ``signoff/lerset.toml`` and ``signoff/window.toml`` on b1958b8 (2026-12-26), and the
+slow_cold row's from those in the clean-clone CI run of 02bfb77 (2026-12-27).
 
 .. list-table::
    :header-rows: 1
@@ -442,3 +443,7 @@ runs of ``signoff/lerset.toml`` and ``signoff/window.toml`` on b1958b8 (2026-12-
      - strike waveform, vote scope, supply current
      - datasheet and README from these runs
      - 2.21 mA at tt; held
+   * - slow_cold
+     - tone held a raw flag at slow_cold; one output hit voted
+     - rsil in each output load half; ``out_hit`` at slow_cold and slow_hot
+     - no raw flag or vote in 40 + 9 samples; quiet margin 10.8 / 9.1 mV; held

@@ -25,27 +25,27 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 ## 2. Results
 
 The table gives the main rows at the five corners. Every figure comes from `signoff run
-signoff/lerset.toml` on b1958b8 (2026-12-26, in the work tree), whose netlists and layouts the
-final commit keeps; the step-up comes from `signoff sim` of the model bench on 63e182d. In that run det_core is extracted from
-its layout (capacitance only), the logic is the flow's routed netlist in kit cells, and the coil,
+signoff/lerset.toml` in the clean-clone CI run of 02bfb77 (2026-12-27, empty HOME), whose netlists
+and layouts the final commit keeps. In that run det_core is extracted from its layout (capacitance
+only), the logic is the flow's routed netlist in kit cells, and the coil,
 string, comparators and bias are schematics without wire loads. The strike's carrier starts at a
 crest, with the tone at its opposite crest. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.85 ns | 1.83 ns | 2.06 ns | 2.56 ns | 1.35 ns |
-| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 8.0e-5 | 5.9e-5 | 9.1e-5 | 5.9e-5 | 7.9e-5 |
-| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.9e-6 | 5.6e-6 | 6.6e-6 | 5.0e-6 | 3.5e-6 |
-| 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 2.0e-6 | 2.0e-6 |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 14.6 mV | 7.6 mV | 20.4 mV | 12.3 mV | 12.3 mV |
+| voted flag after the 30 mV strike at φ = π (flag_delay) | ≤ 20 ns | 1.86 ns | 1.90 ns | 1.97 ns | 2.40 ns | 1.40 ns |
+| 0.3 pC on each output: voted flag (det_out_vote) | ≤ 0.2 | 8.0e-5 | 5.3e-5 | 9.6e-5 | 6.0e-5 | 8.3e-5 |
+| 0.3 pC on the reference: voted flag (det_ref_vote) | ≤ 0.2 | 3.9e-6 | 5.6e-6 | 6.6e-6 | 5.0e-6 | 3.4e-6 |
+| 520 ns of tone: voted flag (quiet) | ≤ 0.2 | 1.8e-6 | 2.8e-6 | 4.8e-6 | 1.9e-6 | 1.9e-6 |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 14.7 mV | 10.8 mV | 18.5 mV | 9.1 mV | 16.5 mV |
 | strike map: hits that vote (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.63 mV | 0.71 mV | 0.58 mV | 0.46 mV | 0.91 mV |
-| critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.066 pC | **0.028 pC** | 0.103 pC | 0.075 pC | **0.038 pC** |
-| 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | **450 ns** | 275 ns | **600 ns** | **> 600 ns** | 300 ns |
-| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1789 ns | 2111 ns | 1450 ns | 1967 ns | 1578 ns |
+| 0.3 pC into one tap: the other inputs' move (tap_hit_move) | ≤ 1 mV | 0.63 mV | 0.71 mV | 0.60 mV | 0.47 mV | 0.90 mV |
+| critical charge on one path's bases (base_hit_qcrit) | ≥ 0.05 pC | 0.066 pC | **0.038 pC** | 0.094 pC | 0.066 pC | **0.047 pC** |
+| 0.3 pC on the reference bases: recovery (ref_hit_recovery) | ≤ 400 ns | **450 ns** | 325 ns | **550 ns** | **550 ns** | 325 ns |
+| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1789 ns | 2112 ns | 1450 ns | 1966 ns | 1579 ns |
 | comparator with its inputs tied (cmp_tied) | ≤ 0.2 | 4.7e-7 | 2.3e-7 | 1.6e-5 | 4.5e-7 | 8.2e-7 |
-| ±0.1 V supply step: highest raw flag (vstep_raw) | ≤ 0.2 | 2.3e-4 | 1.5e-2 | 2.2e-4 | 3.5e-4 | 1.8e-4 |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.28 ns | 2.96 ns | **1.53 ns** | 2.08 ns | 2.57 ns |
+| ±0.1 V supply step: highest raw flag (vstep_raw) | ≤ 0.2 | 2.3e-4 | 3.1e-4 | 2.2e-4 | 3.4e-4 | 1.8e-4 |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.28 ns | 2.69 ns | **1.77 ns** | 2.52 ns | 2.33 ns |
 | port-to-base step-up at 2.2 GHz (budget) | ≥ 4 | **3.77** | **3.49** | **3.89** | **3.80** | **3.56** |
 | S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.5 dB | −15.8 dB | −12.3 dB | −13.9 dB | −15.6 dB |
 
@@ -54,32 +54,34 @@ The step-up is the model bench's |V_b/V_port| at 2.2 GHz on path 1, from an AC r
 one path's bases is an input event (design review, fifth round, R5-1): 0.3 pC moves RF_IN by about
 the size of the specified strike, so base_hit states the charge that raises the vote instead. After
 0.3 pC into the reference bases every tap falls, the safe way, and the monitor is blind until the
-taps' slow drain has brought them back; at slow_hot none of the strikes up to 600 ns after the
-hit was flagged. Supply current is 2.21 mA at tt in the same run (limit 4 mA).
+taps' slow drain has brought them back, for up to 550 ns at fast_hot and slow_hot. Supply current is 2.21 mA at tt in the same run (limit 4 mA).
 
 The reference's 31 units track β (datasheet, section 6): the threshold falls slow and hot, where
 the strike's response is least, and rises with fast HBTs and cold, where the tone's level is
-highest. The strike's margin is therefore least at fast_hot (bcs HBT), and the quiet margin at
+highest. Each output's load half starts with 470 Ω of rsil, whose resistance rises with
+temperature much faster than the rppd's, so the threshold also rises cold and falls hot by about
+3 mV. The strike's margin is least at fast_hot (bcs HBT), and the quiet margin at slow_hot, then
 slow_cold (wcs HBT).
 
 The stretch rows gate nothing, and each is missed in the same run. The offset σ on the extracted
-core is 2.23, 2.66 and 2.29 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at
+core is 2.42, 2.06 and 2.09 mV on paths 1, 2 and 3 against 2 mV (offset_sigma_p1..3, 40 samples at
 tt), and the comparator's own σ is 1.67 mV against 1.33 mV (cmp_offset_sigma). The 20 mV strike
-opposing the tone raised the vote at no corner (flag_delay_20mv). Its peak at the outputs was 17.3,
-27.6, 10.7, 15.8 and 25.4 mV at tt, slow_cold, fast_hot, slow_hot and fast_cold.
+opposing the tone raised the vote at no corner (flag_delay_20mv). Its peak at the outputs was 17.2,
+24.0, 12.7, 19.3 and 20.9 mV at tt, slow_cold, fast_hot, slow_hot and fast_cold.
 
 The same run carries the mismatch rows at the deciding corners, 10 fixed-seed samples at each. The
 strike opposing the tone runs at slow_hot and fast_hot, where its peak clears the threshold least.
-The quiet tone runs at fast_cold and slow_cold, where the quiet margin is least, on the quiet_cold
-bench (500 ns of tone, one ramp for the three trip levels, then a live strike).
+The quiet tone runs at fast_cold and slow_cold, where the tone is largest, on the quiet_cold bench
+(500 ns of tone, one ramp for the three trip levels, then a live strike); slow_hot, where the quiet
+margin is least, runs its samples on the drawn blocks (below).
 
 | row | limit | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns |  | 1.87–2.22 ns | 2.35–2.70 ns |  |
-| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.986–1.000 | 1.004–1.005 |  |
-| 500 ns of tone: voted flag (quiet_mc_cold) | ≤ 0.2 | 2.7e-6–2.9e-6 |  |  | 1.9e-6–2.0e-6 |
-| 500 ns of tone: highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.0e-5–9.9e-5 |  |  | 1.7e-5–1.9e-5 |
-| live strike after the tone (quiet_late_mc_cold) | ≥ 0.8 | 1.01–1.02 |  |  | 1.00–1.01 |
+| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns |  | 1.84–2.17 ns | 2.25–2.61 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.999–1.000 | 1.003–1.005 |  |
+| 500 ns of tone: voted flag (quiet_mc_cold) | ≤ 0.2 | 2.7e-6–3.1e-6 |  |  | 1.9e-6–2.0e-6 |
+| 500 ns of tone: highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.0e-5–2.3e-5 |  |  | 1.7e-5–1.9e-5 |
+| live strike after the tone (quiet_late_mc_cold) | ≥ 0.8 | 1.02–1.02 |  |  | 1.00–1.01 |
 | strike map sample decks, highest raw flag (strike_map_mc1..4_raw) | ≤ 0.2 |  |  |  | 2.2e-5–6.5e-5 |
 | strike map sample decks, hits that vote (strike_map_mc1..4_votes) | 0 |  |  |  | 0 |
 
@@ -87,24 +89,32 @@ On these schematics every raw flag and the vote rise on every strike, and the vo
 every tone and every hit, in every sample.
 
 The threshold window's configuration (signoff/window.toml) runs the whole IP with det_core, the
-comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_hot and fast_cold and
-at two crossings of the HBT corner against the passives: ss MOS with wcs HBT and bcs rppd and MIM at
-1.08 V and 85 °C (hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at 1.32 V and −40 °C
-(cold crossing). Its figures come from `signoff run signoff/window.toml` on b1958b8. The out_hit
-bench draws 0.3 pC from each output collector in turn under the tone, then strikes.
+comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_hot, slow_cold and
+fast_cold and at two crossings of the HBT corner against the passives: ss MOS with wcs HBT and bcs
+rppd and MIM at 1.08 V and 85 °C (hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at
+1.32 V and −40 °C (cold crossing). Its figures come from `signoff run signoff/window.toml` in the
+same CI run. The out_hit bench draws 0.3 pC from each output collector in turn under the tone,
+then strikes.
 
-| row | limit | slow_hot | hot crossing | fast_cold | cold crossing |
-|---|---|---|---|---|---|
-| voted flag after the strike (strike_slow_hot) | ≤ 20 ns | 2.72 ns | 2.83 ns |  |  |
-| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.50–3.02 ns |  |  |  |
-| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 |  |  |  |
-| tone alone: highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 1.7e-5 at most | 2.0e-5 at most |
-| 0.3 pC on each output: voted flag, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 1.0e-4 at most | 8.0e-5 at most |
+| row | limit | slow_hot | hot crossing | slow_cold | fast_cold | cold crossing |
+|---|---|---|---|---|---|---|
+| voted flag after the strike (strike_slow_hot) | ≤ 20 ns | 2.54 ns | 2.71 ns |  |  |  |
+| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.61 ns in 2 of 20 finished |  |  |  |  |
+| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 2 of 20 finished |  |  |  |  |
+| tone alone: highest raw flag, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 2.2e-5 at most |  |  |
+| tone alone: highest raw flag, 10 samples, 9 finished (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 2.5e-5 at most |  |  |  |  |
+| tone alone: highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  |  | 1.7e-5 at most | 1.6e-5 at most |
+| 0.3 pC on each output: voted flag, 40 samples (out_hit_vote_slow_cold_mc) | ≤ 0.2 |  |  | 6.4e-5 at most |  |  |
+| 0.3 pC on each output: voted flag, 10 samples, 9 finished (out_hit_vote_slow_hot_mc) | ≤ 0.2 | 6.5e-5 at most |  |  |  |  |
+| 0.3 pC on each output: voted flag, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  |  | 1.0e-4 at most | 8.0e-5 at most |
 
-With the drawn blocks extracted every raw flag and the vote rise on the strike in all 20 samples at
-slow_hot, and without mismatch at the hot crossing. No raw flag stands high under the tone alone,
-and no single output hit raises the vote. Figures in bold, and every other unmet row, stand on the
-pending list (signoff/pending), which CI prints.
+With the drawn blocks extracted every raw flag and the vote rise on the strike without mismatch at
+slow_hot and at the hot crossing, and in the 2 of the 20 slow_hot samples that had finished when
+this page was written (the CI run was still going). No raw flag stands high under the tone alone,
+and no single output hit raises the vote, in any sample at slow_hot (9 of 10 finished), slow_cold,
+fast_cold or the cold crossing; at slow_cold the comparator input nearest its trip point sits +1.07 to +8.53 mV from
+its tie over 40 samples. Figures in bold, and every other unmet row, stand on the pending list
+(signoff/pending), which CI prints.
 
 ## 3. Sign-off
 

@@ -9,7 +9,8 @@ voted flag within 20 ns at every corner, within 3.1 ns in every mismatch sample 
 with every drawn block extracted (section 4.9). A strike on the monitor itself does not, whether it
 lands on a detector output, the reference path, the bias, the string, a tap or a comparator, with
 the comparator, string and bias as schematics, nor, with every drawn block extracted, a hit on one
-output in any of the 20 cold mismatch samples that were run (section 4.9). The exception is a hit
+output in any of the mismatch samples that were run: 40 at slow_cold, 9 at slow_hot, and 10 each
+at fast_cold and the cold crossing (section 4.9). The exception is a hit
 on one path's bases. The bases share the input node with the other paths, so such
 a hit moves RF_IN about as much as the specified strike, and the monitor reads it as an input event.
 Its critical charge is stated in section 4.5.
@@ -38,7 +39,7 @@ The blocks and their files are listed in the next table.
 | block | source | contents |
 |---|---|---|
 | base_coil | ip/base_coil.spice | off-core base coil, lumped (13.5 nH, Q = 10 at 2.2 GHz), 30 fF of substrate capacitance at each end |
-| det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units) on IBIAS with C_BB (29.6 pF), base feed star BB (R_S ≈ 2.2 kΩ, C_ST 58.8 pF to VSS), three output paths of 14 npn13G2 units (R_B ≈ 13 kΩ, C_S 1.1 pF, R_C 1.07 kΩ ‖ C_C 0.40 pF), reference path of 31 units on R_Bref (8.3 kΩ) and R_BX (10.9 kΩ, which lowers the threshold when β falls, section 6), with R_C/2 ‖ 2·C_C and no other capacitor on VREF, shared load R_L ≈ 0.31 kΩ with C_VL (59 pF) to VCC, ICMP sink (4 units) |
+| det_core | ip/det_core.spice, layout/det_core.tcl | bias mirror QB (28 units) on IBIAS with C_BB (29.6 pF), base feed star BB (R_S ≈ 2.2 kΩ, C_ST 58.8 pF to VSS), three output paths of 14 npn13G2 units (R_B ≈ 13 kΩ, C_S 1.1 pF, R_C 1.07 kΩ at 27 °C ‖ C_C 0.40 pF, each half of R_C 470 Ω of rsil in series with rppd, so that the outputs' load falls ~4 % against the reference's at −40 °C and rises ~4 % at 85 °C), reference path of 31 units on R_Bref (8.3 kΩ) and R_BX (10.9 kΩ, which lowers the threshold when β falls, section 6), with R_C/2 ‖ 2·C_C and no other capacitor on VREF, shared load R_L ≈ 0.31 kΩ with C_VL (59 pF) to VCC, ICMP sink (4 units) |
 | thr_string | ip/thr_string.spice, layout/thr_string.tcl | 26 rppd half units of ~12 Ω (~1.6 mV each) with C_SB (2 pF) across them, a dummy comparator input on VREF, and for each comparator its own select buffers, four isolation resistors (~25 kΩ), a two-level transmission-gate mux and C_T (6 pF) to its replica node VR_k |
 | cmp_bias | ip/cmp_bias.spice, layout/cmp_bias.tcl | 1:1 PMOS mirror of ICMP (~20 µA) into the NMOS diode VBN, VBN hold (2 × 7.3 pF), start-up boost that charges the hold while VBN is low |
 | comparator | ip/comparator.spice, layout/comparator.tcl | sg13_lv NMOS pair (58 µm / 0.7 µm a side) on a tail of 24 bias units (~120 µA), PMOS loads (7.5 µm / 0.6 µm) level-shifted through followers with sinks of ~55 µA, 9.18 : 10 PMOS mirrors into an 8 µm / 1 µm NMOS mirror that set a trip point of +5 to +6.5 mV, CMOS output stage, a sense node that holds OUT low while unbiased, no hysteresis |
@@ -88,10 +89,10 @@ rise and 200 ps fall.
 
 ## 4. Electrical characteristics
 
-All figures in this section come from one run, `signoff run signoff/lerset.toml` on b1958b8 (2026-12-26, in the work tree, eight runs at a time), except the corners at which phase_delay and vtap_min do not run (section 4.2), the path
-model (section 7), whose compiled model was missing from that tree and which comes from `signoff
-sim` of the model bench on 63e182d with the same netlists and layout, and section 4.9, which comes
-from `signoff run signoff/window.toml` on b1958b8. In the run of lerset.toml det_core is
+All figures in this section come from one run, `signoff run signoff/lerset.toml` in the clean-clone
+CI run of 02bfb77 (2026-12-27, empty HOME), except the corners at which phase_delay and vtap_min do
+not run (section 4.2), and section 4.9, which comes from `signoff run signoff/window.toml` in the
+same CI run. In the run of lerset.toml det_core is
 extracted from its layout (capacitance only), the logic is the flow's routed netlist in kit cells,
 and the coil, string, comparators and bias are schematics without wire loads. In the run of
 window.toml every drawn block is extracted. Every bench runs ngspice's trapezoidal rule at a 20 ps
@@ -107,26 +108,26 @@ The specification's rows are given first, at each corner.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.85 ns | 1.83 ns | 2.06 ns | 2.56 ns | 1.35 ns |
-| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.74–1.92 ns |  |  |  |  |
+| voted flag delay, 30 mV strike at φ = π (flag_delay, main_tt) | ≤ 20 ns | 1.86 ns | 1.90 ns | 1.97 ns | 2.40 ns | 1.40 ns |
+| the same, 10 samples (flag_delay_mc) | ≤ 20 ns | 1.76–1.96 ns |  |  |  |  |
 | 0.3 pC drawn from each output, least struck raw flag (det_out_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
-| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 8.02e-5 | 5.86e-5 | 9.07e-5 | 5.90e-5 | 7.89e-5 |
-| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 1.57e-5 | 2.26e-5 | 2.22e-5 | 1.69e-5 | 1.84e-5 |
-| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.92e-6 | 5.64e-6 | 6.62e-6 | 4.98e-6 | 3.45e-6 |
-| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.84e-6 | 2.84e-6 | 4.83e-6 | 1.95e-6 | 1.95e-6 |
-| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.75e-6 to 1.91e-6 |  |  |  |  |
-| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −9.24 to +6.73 mV |  |  |  |  |
-| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 10.1 mV | 17.3 mV | 4.64 mV | 11.4 mV | 12.4 mV |
+| 0.3 pC drawn from each output, voted flag (det_out_vote) | ≤ 0.2 | 8.03e-5 | 5.33e-5 | 9.62e-5 | 6.01e-5 | 8.25e-5 |
+| 0.3 pC drawn from the reference, highest raw flag (det_ref_raw) | ≤ 0.2 | 1.57e-5 | 2.35e-5 | 2.34e-5 | 2.57e-5 | 1.82e-5 |
+| 0.3 pC drawn from the reference, voted flag (det_ref_vote) | ≤ 0.2 | 3.91e-6 | 5.65e-6 | 6.61e-6 | 4.98e-6 | 3.44e-6 |
+| 520 ns of −35 dBm tone, voted flag (quiet) | ≤ 0.2 | 1.84e-6 | 2.85e-6 | 4.83e-6 | 1.95e-6 | 1.95e-6 |
+| the same, 10 samples (quiet_mc) | ≤ 0.2 | 1.77e-6 to 1.95e-6 |  |  |  |  |
+| zero-power offset, mean ± 3σ of 40 samples (offset_p1..3) | ±10 mV | −8.67 to +5.86 mV |  |  |  |  |
+| CW differential output at −35 dBm, least path (cw_diff) | ≥ 2 mV | 10.1 mV | 13.9 mV | 6.58 mV | 14.8 mV | 8.4 mV |
 | S11 at 2.2 GHz (s11) | ≤ −8 dB | −17.5 dB | −15.8 dB | −12.3 dB | −13.9 dB | −15.6 dB |
 | supply current, idle, IBIAS counted (idd) | ≤ 4 mA | 2.21 mA |  |  |  |  |
-| path model against transistors, worst path (model_agreement) | ≤ 20 % | 6.74 % | 7.84 % | 5.30 % | 3.70 % | 10.7 % |
+| path model against transistors, worst path (model_agreement) | ≤ 20 % | 6.76 % | 8.15 % | 5.17 % | 3.47 % | 10.7 % |
 
-The offsets per path are −7.97 to +5.42 mV (path 1), −9.24 to +6.73 mV (path 2) and −8.05 to
-+5.69 mV (path 3), over the offset bench's 40 samples on the extracted core, whose collector loads
-are in common centroid (section 10). Their mean sits about 1 mV negative, V_REF under V_OUT: the
+The offsets per path are −8.67 to +5.86 mV (path 1), −7.60 to +4.77 mV (path 2) and −7.93 to
++4.58 mV (path 3), over the offset bench's 40 samples on the extracted core, whose collector loads
+are in common centroid (section 10). Their mean sits about 1.5 mV negative, V_REF under V_OUT: the
 reference's β tracking takes about three units' share off at 27 °C, and a little more (section 6).
 The CW differential output is V_REF − V_OUT under the tone, which carries the zero-power offset at
-each corner: about +4 mV at slow_hot and −3.3 mV at fast_hot (section 10.1). The logic's rows are
+each corner: about +7 mV at slow_hot and −8 mV at fast_cold (section 10.1). The logic's rows are
 in section 5.
 
 The stretch rows gate nothing. The offset σ per path and the comparator's own σ are given below.
@@ -134,7 +135,7 @@ The comparator's σ comes from its block bench (cmp_offset_sigma, section 4.7).
 
 | characteristic (row) | limit | path 1 | path 2 | path 3 |
 |---|---|---|---|---|
-| offset σ over 40 samples at tt, extracted det_core (offset_sigma_p1..3) | ≤ 2 mV | **2.23 mV** | **2.66 mV** | **2.29 mV** |
+| offset σ over 40 samples at tt, extracted det_core (offset_sigma_p1..3) | ≤ 2 mV | **2.42 mV** | **2.06 mV** | **2.09 mV** |
 | comparator's own offset σ over 40 samples at tt (cmp_offset_sigma) | ≤ 1.33 mV | **1.67 mV** |  |  |
 
 The 20 mV strike opposing the tone (strike20 bench) raised the vote at no corner. The peak is the
@@ -143,7 +144,7 @@ largest one-period mean of V_REF − V_OUT after the strike, less its value with
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | voted flag delay, 20 mV strike at φ = π (flag_delay_20mv) | ≤ 20 ns | **none** | **none** | **none** | **none** | **none** |
-| peak of the 20 mV strike at the outputs, mV |  | 17.3 | 27.6 | 10.7 | 15.8 | 25.4 |
+| peak of the 20 mV strike at the outputs, mV |  | 17.2 | 24.0 | 12.7 | 19.3 | 20.9 |
 
 ### 4.2 Strike and quiet tone
 
@@ -151,27 +152,27 @@ The project's own rows on the LNA strike and on the quiet tone follow.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns (a7e98db) | 1.68–1.94 ns (a7e98db) | 1.49–2.16 ns (a7e98db) | 1.87–2.56 ns | 1.04–1.25 ns (a7e98db) |
-| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V (a7e98db) | 0.847 V | 1.11 V (a7e98db) | 0.868 V (a7e98db) | 1.10 V (a7e98db) |
+| flag delay over eight strike phases (phase_delay) | ≤ 20 ns | 1.52–1.98 ns (a7e98db) | 1.68–1.94 ns (a7e98db) | 1.49–2.16 ns (a7e98db) | 1.82–2.40 ns | 1.04–1.25 ns (a7e98db) |
+| least VTAP during a strike, eight phases (vtap_min) | ≥ 0.73 V | 0.979 V (a7e98db) | 0.846 V | 1.11 V (a7e98db) | 0.868 V (a7e98db) | 1.10 V (a7e98db) |
 | least raw flag on the strike (strike_raw) | ≥ 0.8 | 1.00 | 1.01 | 1.00 | 1.00 | 1.00 |
 | the same, 10 samples (strike_raw_mc) | ≥ 0.8 | 1.00 |  |  |  |  |
-| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.28 ns | 2.96 ns | **1.53 ns** | 2.08 ns | 2.57 ns |
-| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | **1.97**–2.56 ns |  |  |  |  |
-| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00752 ns | 0.00742 ns | 0.0176 ns | 0.0119 ns | 0.00531 ns |
-| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0217–0.260 ns |  |  |  |  |
+| narrowest raw flag on the strike (strike_raw_width) | ≥ 2 ns | 2.28 ns | 2.69 ns | **1.77 ns** | 2.52 ns | 2.33 ns |
+| the same, 10 samples (strike_raw_width_mc) | ≥ 2 ns | **1.94–2.27 ns** |  |  |  |  |
+| raw-flag skew (strike_raw_skew) | ≤ 1 ns | 0.00750 ns | 0.00751 ns | 0.0144 ns | 0.0106 ns | 0.00578 ns |
+| the same, 10 samples (strike_raw_skew_mc) | ≤ 1 ns | 0.0552–0.222 ns |  |  |  |  |
 | EVENT after the strike (event_set) | ≥ 0.8 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 1.35e-5 | 2.01e-5 | 1.83e-5 | 1.30e-5 | 1.74e-5 |
-| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 1.31e-5 to 1.44e-5 |  |  |  |  |
-| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 14.6 mV | 7.57 mV | 20.4 mV | 12.3 mV | 12.3 mV |
-| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.773** | **1.67** | **0.516** | **0.659** | **1.29** |
-| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 17.7–20.4 mV |  |  |  |  |
-| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.207 mV | 0.214 mV | 0.208 mV | 0.197 mV | 0.217 mV |
+| 520 ns of tone, highest raw flag (quiet_raw) | ≤ 0.2 | 1.35e-5 | 2.09e-5 | 1.89e-5 | 1.45e-5 | 1.74e-5 |
+| the same, 10 samples (quiet_raw_mc) | ≤ 0.2 | 1.29e-5 to 1.50e-5 |  |  |  |  |
+| quiet margin to the comparators' trip point (quiet_margin) | ≥ 5 mV | 14.7 mV | 10.78 mV | 18.5 mV | 9.1 mV | 16.5 mV |
+| f0 ripple over the quiet margin (ripple_share) | ≤ 0.25 | **0.770** | **1.18** | **0.571** | **0.894** | **0.96** |
+| threshold at the default tap, mean ± 3σ of 40 (thr_mv) | 16.9 to 21.9 mV | 18.1–20.4 mV |  |  |  |  |
+| noise at the comparator pins, rms, estimate from .noise (noise) | ≤ 0.5 mV rms | 0.207 mV | 0.209 mV | 0.210 mV | 0.201 mV | 0.211 mV |
 
 phase_delay runs at slow_hot only and vtap_min at slow_cold only, the corners that decided each
 row at every phase in the signoff run of commit a7e98db. Their figures at the other corners, marked
 a7e98db, come from that run, on an earlier design whose strike started at a zero crossing. The
-strike opposing the tone (φ = π) is the slowest of the eight phases at slow_hot (2.56 ns, against
-1.87 ns in phase with the tone).
+strike opposing the tone (φ = π) is the slowest of the eight phases at slow_hot (2.40 ns, against
+1.82 ns in phase with the tone).
 
 ### 4.3 Hits on the detector, the bias, a tap and the supply
 
@@ -180,23 +181,23 @@ into and drawn from IBIAS, one run a sign, each from rest, and each figure is th
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.183 mV | 0.279 mV | 0.144 mV | 0.0605 mV | 0.384 mV |
-| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.909 | 0.899 | 0.904 | 0.931 | 0.872 |
-| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.295 mV | 0.191 mV | 0.421 mV | 0.291 mV | 0.284 mV |
-| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 1.37e-5 | 2.02e-5 | 1.88e-5 | 1.33e-5 | 1.77e-5 |
-| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.303 mV | 0.390 mV | 0.184 mV | 0.370 mV | 0.200 mV |
-| 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.79e-5 | 2.51e-5 | 2.27e-5 | 1.93e-5 | 2.06e-5 |
-| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.631 mV | 0.710 mV | 0.585 mV | 0.459 mV | 0.906 mV |
-| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.616 mV | 0.578 mV | 0.660 mV | 0.541 mV | 0.723 mV |
-| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 7.06e-5 | 4.62e-5 | 1.04e-4 | 5.20e-5 | 1.22e-4 |
-| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.68e-5 | 4.67e-5 | 8.52e-5 | 5.03e-5 | 9.14e-5 |
-| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.34e-4 | 1.49e-2 | 2.16e-4 | 3.48e-4 | 1.79e-4 |
+| output strike, dip at the neighbours' comparator pins (nbr_dip) | ≤ 5 mV | 0.183 mV | 0.269 mV | 0.146 mV | 0.0620 mV | 0.368 mV |
+| τ_REF over τ_C, from .ac (tau_ratio) | 0.8 to 1.2 × τ_C | 0.910 | 0.934 | 0.883 | 0.894 | 0.918 |
+| 0.3 pC into or out of IBIAS, move of the bases (bases_move) | ≤ 0.5 mV | 0.295 mV | 0.191 mV | 0.420 mV | 0.290 mV | 0.285 mV |
+| the same, highest raw flag (bias_strike_raw) | ≤ 0.2 | 1.37e-5 | 2.11e-5 | 1.94e-5 | 1.53e-5 | 1.77e-5 |
+| the same, left on the comparator inputs at the live strike (bias_strike_settled) | ≤ 0.5 mV | 0.302 mV | 0.367 mV | 0.197 mV | 0.393 mV | 0.165 mV |
+| 0.3 pC drawn from the comparator-bias HBTs, highest raw flag (icmp_strike_raw) | ≤ 0.2 | 1.78e-5 | 2.59e-5 | 2.31e-5 | 2.08e-5 | 2.05e-5 |
+| 0.3 pC pushed into VTAP3, move of the other paths' inputs (tap_hit_move) | ≤ 1 mV | 0.634 mV | 0.709 mV | 0.596 mV | 0.471 mV | 0.897 mV |
+| the same, move of the other taps against V_L (tap_hit_tap_move) | ≤ 1 mV | 0.616 mV | 0.579 mV | 0.662 mV | 0.543 mV | 0.723 mV |
+| the same, raw flags 1 and 2 (tap_hit_raw) | ≤ 0.2 | 7.08e-5 | 3.45e-5 | 8.83e-5 | 4.28e-5 | 1.22e-4 |
+| the same, voted flag (tap_hit_vote) | ≤ 0.2 | 6.63e-5 | 4.79e-5 | 7.42e-5 | 5.80e-5 | 9.02e-5 |
+| ±0.1 V supply step in 1 ns, highest raw flag (vstep_raw) | ≤ 0.2 | 2.34e-4 | 3.15e-4 | 2.16e-4 | 3.40e-4 | 1.79e-4 |
 | the same, voted flag (vstep_vote) | ≤ 0.2 | 1.19e-4 | 1.61e-4 | 1.10e-4 | 1.86e-4 | 8.52e-5 |
 
 VREF is held only by the reference's own load, four of the outputs' R_C and C_C halves to V_L
 (R_C/2 with 2·C_C), so it answers a change of the reference current as fast as an output does. The
-core_tau bench gives τ_REF = 0.64 / 0.71 / 0.56 / 0.78 / 0.52 ns against τ_C = 0.70 / 0.80 / 0.62 /
-0.83 / 0.59 ns at tt / slow_cold / fast_hot / slow_hot / fast_cold.
+core_tau bench gives τ_REF = 0.64 / 0.71 / 0.56 / 0.78 / 0.52 ns against τ_C = 0.70 / 0.77 / 0.63 /
+0.87 / 0.56 ns at tt / slow_cold / fast_hot / slow_hot / fast_cold.
 
 ### 4.4 Strike map
 
@@ -217,7 +218,8 @@ the six decks at each corner.
 | live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.01 | 1.00 |
 
 The hits that move every path run again in four decks, each with 10 mismatch samples at fast_cold,
-where the quiet margin is least. They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
+where the quiet margin was least before each output's load half took its rsil; it is now least at
+slow_hot, where the samples do not run (pending list, mismatch_map_corner). They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
 pulled down, the base-collector hit from ICMP to IBIAS, a push into the reference bases and a push
 into one tap. Over the four decks and their 40 sample runs no hit raised the vote and no hit started
 unsettled, the highest raw flag of a shared hit or another path was 6.51e-5 of VCC (sample 2, deck
@@ -234,10 +236,10 @@ charge that raised no vote. The disturbance is the peak excursion at 0.3 pC with
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.0656 pC | **0.0281 pC** | 0.103 pC | 0.0750 pC | **0.0375 pC** |
-| least charge that raised the vote, push into B2, pC |  | 0.0750 | 0.0375 | 0.113 | 0.0844 | 0.0469 |
-| critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.0656 pC | **0.0281 pC** | 0.103 pC | 0.0844 pC | **0.0469 pC** |
-| RF_IN moved by 0.3 pC into B2, mV |  | 30.9 | 26.5 | 33.3 | 34.6 | 25.6 |
+| critical charge, push into B2 (base_hit_qcrit) | ≥ 0.05 pC | 0.0656 pC | **0.0375 pC** | 0.0938 pC | 0.0656 pC | **0.0469 pC** |
+| least charge that raised the vote, push into B2, pC |  | 0.0750 | 0.0469 | 0.103 | 0.0750 | 0.0563 |
+| critical charge, base-collector hit (base_hit_qcrit_bc) | ≥ 0.05 pC | 0.0656 pC | **0.0469 pC** | 0.0938 pC | 0.0656 pC | 0.0563 pC |
+| RF_IN moved by 0.3 pC into B2, mV |  | 30.9 | 26.5 | 33.3 | 34.5 | 25.6 |
 | X moved by 0.3 pC into B2, mV |  | 93.3 | 80.8 | 105 | 110 | 72.9 |
 
 A push into the reference bases (BR) raises the reference current, so VREF, the string and every tap
@@ -247,9 +249,9 @@ delays from 10 to 600 ns. The recovery time is the delay after which every strik
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.48e-5 | 5.33e-5 | 2.80e-5 | 1.83e-5 | 5.64e-5 |
-| recovery time after the push (ref_hit_recovery) | ≤ 400 ns | **450 ns** | 275 ns | **600 ns** | **none up to 600 ns** | 300 ns |
-| strikes that raised the vote, of 23 |  | 4 | 10 | 1 | 0 | 9 |
+| 0.3 pC into BR, highest raw flag outside the strikes (ref_hit_raw) | ≤ 0.2 | 1.48e-5 | 5.40e-5 | 3.01e-5 | 2.99e-5 | 5.67e-5 |
+| recovery time after the push (ref_hit_recovery) | ≤ 400 ns | **450 ns** | 325 ns | **550 ns** | **550 ns** | 325 ns |
+| strikes that raised the vote, of 23 |  | 4 | 8 | 2 | 2 | 8 |
 
 ### 4.6 Power-up
 
@@ -261,13 +263,13 @@ CLR.
 
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1789 ns | 2111 ns | 1450 ns | 1967 ns | 1578 ns |
+| wake-up from VCC valid (power_on_wake) | ≤ 2300 ns | 1789 ns | 2112 ns | 1450 ns | 1966 ns | 1579 ns |
 | raw flags low, ns |  | 1211 | 1731 | 880 | 1363 | 1130 |
 | VBN within 2 %, ns |  | 761 | 829 | 690 | 853 | 672 |
 | comparator inputs within 1 mV, ns |  | 1789 | 2111 | 1450 | 1967 | 1578 |
-| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 2.68e-6 | 2.79e-6 | 7.59e-6 | 1.94e-6 | 4.68e-6 |
-| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 2.47e-6 | 2.96e-6 | 8.05e-6 | 2.05e-6 | 4.89e-6 |
-| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.02 | 1.00 |
+| voted flag from CLR to the live strike (power_on_vote) | ≤ 0.2 | 2.68e-6 | 2.79e-6 | 7.59e-6 | 1.93e-6 | 4.68e-6 |
+| EVENT from CLR to the live strike (power_on_event) | ≤ 0.2 | 2.47e-6 | 2.96e-6 | 8.05e-6 | 2.05e-6 | 4.90e-6 |
+| live strike after power-up, voted flag (power_on_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.01 | 1.00 |
 | the same, EVENT (power_on_event_set) | ≥ 0.8 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
 | IBIAS from the PMOS mirror once awake (power_on_ibias) | 133 to 147 µA | 140 µA | 136 µA | 141 µA | 139 µA | 140 µA |
 
@@ -307,33 +309,34 @@ trip-level ramps of the quiet and tap_quiet benches, which pull one output at a 
 The strike and the quiet tone also run with 10 fixed-seed mismatch samples at the corners that
 decide them. The strike opposing the tone runs at slow_hot and fast_hot, where its peak clears the
 threshold least (threshold window note). The quiet tone runs at fast_cold and slow_cold, where the
-quiet margin is least, on the quiet_cold bench: 500 ns of the −35 dBm tone, then one ramp that
-pulls the three outputs down together to read each comparator's trip level, then a live strike in
-phase with the tone. Sample k runs with the same seed on every bench and at every corner, and the
+tone is largest, on the quiet_cold bench: 500 ns of the −35 dBm tone, then one ramp that pulls the
+three outputs down together to read each comparator's trip level, then a live strike in phase with
+the tone. slow_hot, where the quiet margin is now least, runs its samples of the tone in the
+threshold window's configuration (section 4.9). Sample k runs with the same seed on every bench and at every corner, and the
 offset bench's sample k at tt gives the offsets of that draw.
 
 | characteristic (row) | limit | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns |  | 1.87–2.22 ns | 2.35–2.70 ns |  |
-| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.986–1.00 | 1.00 |  |
-| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.70e-6 to 2.95e-6 |  |  | 1.86e-6 to 2.02e-6 |
-| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.00e-5 to 9.87e-5 |  |  | 1.69e-5 to 1.88e-5 |
-| live strike after the tone and the ramp (quiet_late_mc_cold) | ≥ 0.8 | 1.01–1.02 |  |  | 1.00–1.01 |
+| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns |  | 1.84–2.17 ns | 2.25–2.61 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.999–1.00 | 1.00 |  |
+| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.73e-6 to 3.05e-6 |  |  | 1.88e-6 to 2.05e-6 |
+| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 1.96e-5 to 2.31e-5 |  |  | 1.65e-5 to 1.91e-5 |
+| live strike after the tone and the ramp (quiet_late_mc_cold) | ≥ 0.8 | 1.02–1.02 |  |  | 1.00–1.01 |
 
 The strike's samples are listed below. The least raw flag is the lowest of the three paths.
 
 | sample | slow_hot, voted flag delay | slow_hot, least raw flag | fast_hot, voted flag delay | fast_hot, least raw flag |
 |---|---|---|---|---|
-| 1 | 2.55 ns | 1.00 | 2.06 ns | 0.999 |
-| 2 | 2.61 ns | 1.00 | 2.04 ns | 0.986 |
-| 3 | 2.55 ns | 1.00 | 2.09 ns | 0.999 |
-| 4 | 2.60 ns | 1.00 | 2.07 ns | 0.992 |
-| 5 | 2.35 ns | 1.00 | 1.87 ns | 1.00 |
-| 6 | 2.58 ns | 1.00 | 2.07 ns | 0.999 |
-| 7 | 2.70 ns | 1.00 | 2.22 ns | 0.999 |
-| 8 | 2.54 ns | 1.00 | 2.02 ns | 0.999 |
-| 9 | 2.70 ns | 1.00 | 2.21 ns | 0.999 |
-| 10 | 2.52 ns | 1.00 | 2.00 ns | 1.00 |
+| 1 | 2.43 ns | 1.00 | 2.01 ns | 1.00 |
+| 2 | 2.27 ns | 1.00 | 1.84 ns | 0.999 |
+| 3 | 2.29 ns | 1.00 | 1.93 ns | 1.00 |
+| 4 | 2.44 ns | 1.00 | 2.00 ns | 1.00 |
+| 5 | 2.25 ns | 1.00 | 1.87 ns | 1.00 |
+| 6 | 2.45 ns | 1.00 | 2.05 ns | 0.999 |
+| 7 | 2.38 ns | 1.00 | 1.95 ns | 1.00 |
+| 8 | 2.53 ns | 1.00 | 2.07 ns | 0.999 |
+| 9 | 2.61 ns | 1.00 | 2.17 ns | 0.999 |
+| 10 | 2.52 ns | 1.00 | 2.14 ns | 0.999 |
 
 The quiet tone's samples are listed below. The trip margin is the least, over the three paths, of
 the period mean of OUT_k − VTAP_k under the tone less that comparator's own trip level read on the
@@ -341,59 +344,66 @@ ramp (trip_margin_mv of the bench's measurement). It is not a row of its own.
 
 | sample | fast_cold, voted flag | fast_cold, highest raw flag | fast_cold, trip margin | fast_cold, live strike | slow_cold, voted flag | slow_cold, highest raw flag | slow_cold, trip margin | slow_cold, live strike |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1.98e-6 | 1.85e-5 | 13.6 mV | 1.01 | 2.95e-6 | 2.20e-5 | 8.00 mV | 1.02 |
-| 2 | 1.86e-6 | 1.88e-5 | 6.37 mV | 1.01 | 2.70e-6 | 9.87e-5 | failed | 1.02 |
-| 3 | 1.91e-6 | 1.74e-5 | 12.1 mV | 1.01 | 2.73e-6 | 2.05e-5 | 7.17 mV | 1.02 |
-| 4 | 1.92e-6 | 1.71e-5 | 11.8 mV | 1.01 | 2.77e-6 | 2.03e-5 | 7.19 mV | 1.02 |
-| 5 | 1.95e-6 | 1.84e-5 | 7.26 mV | 1.00 | 2.77e-6 | 7.52e-5 | 3.86 mV | 1.02 |
-| 6 | 1.91e-6 | 1.75e-5 | 12.3 mV | 1.01 | 2.75e-6 | 2.00e-5 | 7.36 mV | 1.02 |
-| 7 | 1.93e-6 | 1.77e-5 | 13.4 mV | 1.01 | 2.81e-6 | 2.12e-5 | 8.00 mV | 1.02 |
-| 8 | 2.02e-6 | 1.79e-5 | 12.0 mV | 1.00 | 2.93e-6 | 2.18e-5 | 7.15 mV | 1.02 |
-| 9 | 1.95e-6 | 1.69e-5 | 13.5 mV | 1.01 | 2.86e-6 | 2.02e-5 | 8.52 mV | 1.02 |
-| 10 | 1.95e-6 | 1.80e-5 | 10.3 mV | 1.01 | 2.81e-6 | 2.30e-5 | 6.12 mV | 1.01 |
+| 1 | 2.05e-6 | 1.89e-5 | 14.4 mV | 1.01 | 3.05e-6 | 2.18e-5 | 7.83 mV | 1.02 |
+| 2 | 1.91e-6 | 1.85e-5 | 12.7 mV | 1.01 | 2.73e-6 | 2.14e-5 | 7.33 mV | 1.02 |
+| 3 | 1.93e-6 | 1.68e-5 | 13.5 mV | 1.00 | 2.80e-6 | 2.01e-5 | 7.74 mV | 1.02 |
+| 4 | 1.99e-6 | 1.78e-5 | 14.6 mV | 1.00 | 2.88e-6 | 2.09e-5 | 8.97 mV | 1.02 |
+| 5 | 1.93e-6 | 1.79e-5 | 12.9 mV | 1.01 | 2.83e-6 | 2.10e-5 | 7.24 mV | 1.02 |
+| 6 | 1.92e-6 | 1.73e-5 | 17.5 mV | 1.00 | 2.83e-6 | 2.09e-5 | 11.3 mV | 1.02 |
+| 7 | 1.95e-6 | 1.81e-5 | 14.4 mV | 1.01 | 2.83e-6 | 2.15e-5 | 8.63 mV | 1.02 |
+| 8 | 1.99e-6 | 1.91e-5 | 15.4 mV | 1.00 | 2.95e-6 | 2.31e-5 | 9.33 mV | 1.02 |
+| 9 | 1.90e-6 | 1.69e-5 | 19.1 mV | 1.01 | 2.75e-6 | 2.12e-5 | 13.0 mV | 1.02 |
+| 10 | 1.88e-6 | 1.65e-5 | 12.0 mV | 1.01 | 2.75e-6 | 1.96e-5 | 6.48 mV | 1.02 |
 
 On the comparator, thr_string and cmp_bias as schematics without wire loads, every raw flag and
-the vote rise on every strike, at slow_hot within 2.70 ns, and the vote stays low under the tone in
-all 20 quiet samples (2.95e-6 of VCC at most), after which every live strike raises it. At fast_hot
-the narrowest raw flag stands 0.71 ns in sample 2, where it still reaches 0.986 of VCC (the
-sample's raw flags are not a row; strike_raw_width runs without mismatch). Under the tone no raw
-flag rises in any sample, but the trip margin of sample 5 at slow_cold (3.86 mV) is under the 5 mV
-that the quiet_margin row asks at the nominal corner. The trip margin of sample 2 at slow_cold
-reads failed because one comparator, once tripped on the ramp, had not fallen back by the end of
-the ramp window (552 ns), so its trip level was not read.
+the vote rise on every strike, at slow_hot within 2.61 ns, and the vote stays low under the tone
+in all 20 quiet samples (3.05e-6 of VCC at most), after which every live strike raises it. At
+fast_hot the narrowest raw flag stands 1.15 ns in sample 10, where it still reaches 0.999 of VCC (the sample's raw flags are not a row;
+strike_raw_width runs without mismatch). Under the tone no raw flag rises in any sample, and the
+least trip margin is 6.48 mV (sample 10 at slow_cold) and 12.0 mV at fast_cold.
 
 ### 4.9 The threshold window on the drawn blocks
 
 The threshold window's configuration runs the whole IP with det_core, the comparator, thr_string
-and cmp_bias all extracted (capacitance only), at slow_hot and fast_cold and at two crossings of
-the HBT corner against the passives that narrow the window most: ss MOS with wcs HBT and bcs rppd
-and MIM at 1.08 V and 85 °C (the hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at
-1.32 V and −40 °C (the cold crossing). The strike bench runs at the hot end, with 20 samples at
-slow_hot. The out_hit bench reads the raw flags and the nearest comparator input under the tone
-alone (80 to 110 ns), then draws 0.3 pC from each output collector in turn, and ends with a live
-strike, with 10 samples at each cold corner. The nearest input is the least period mean of
-OUT_k − VTAP_k, positive on the safe side of the tie.
+and cmp_bias all extracted (capacitance only), at slow_hot, slow_cold and fast_cold and at two
+crossings of the HBT corner against the passives that narrow the window most: ss MOS with wcs HBT
+and bcs rppd and MIM at 1.08 V and 85 °C (the hot crossing), and tt MOS with bcs HBT and wcs rppd
+and MIM at 1.32 V and −40 °C (the cold crossing). The strike bench runs at the hot end, with 20
+samples at slow_hot. The out_hit bench reads the raw flags and the nearest comparator input under
+the tone alone (80 to 110 ns), then draws 0.3 pC from each output collector in turn, and ends with
+a live strike, with 40 samples at slow_cold, 10 at slow_hot, where the quiet margin is now least,
+and 10 at each cold corner. The nearest input is the least period mean of OUT_k − VTAP_k, positive
+on the safe side of the tie.
 
-| characteristic (row) | limit | slow_hot | hot crossing | fast_cold | cold crossing |
-|---|---|---|---|---|---|
-| voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.72 ns | 2.83 ns |  |  |
-| narrowest raw flag on the strike, no mismatch, ns |  | 2.10 | 1.58 |  |  |
-| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.50–3.02 ns |  |  |  |
-| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 |  |  |  |
-| narrowest raw flag, 20 samples, ns |  | 1.25–2.37 |  |  |  |
-| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  | 1.57e-5 to 1.67e-5 | 1.50e-5 to 2.00e-5 |
-| nearest comparator input under the tone, 10 samples, mV |  |  |  | +0.40 to +9.20 | −2.82 to +7.73 |
-| 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  | 7.32e-5 | 7.53e-5 |
-| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  | 6.00e-5 to 9.99e-5 | 6.06e-5 to 8.04e-5 |
-| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  | 0.999–1.00 | 0.9995–1.00 |
-| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  | 1.005–1.014 | 1.006–1.015 |
-| charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  | 0.300–0.301 pC |  |
+| characteristic (row) | limit | slow_hot | hot crossing | slow_cold | fast_cold | cold crossing |
+|---|---|---|---|---|---|---|
+| voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.54 ns | 2.71 ns |  |  |  |
+| narrowest raw flag on the strike, no mismatch, ns |  | 2.57 | 1.87 |  |  |  |
+| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.61 ns in 2 of 20 finished |  |  |  |  |
+| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 2 of 20 finished |  |  |  |  |
+| narrowest raw flag, 20 samples, ns |  | 2.08–2.38 in 2 of 20 finished |  |  |  |  |
+| tone alone, highest raw flag, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 1.90e-5 to 2.21e-5 |  |  |
+| tone alone, highest raw flag, 10 samples, 9 finished (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 1.25e-5 to 2.51e-5 |  |  |  |  |
+| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  |  | 1.56e-5 to 1.69e-5 | 1.48e-5 to 1.63e-5 |
+| nearest comparator input under the tone, mV |  | −0.64 to +3.91 | | +1.07 to +8.53 | +7.39 to +12.55 | +4.55 to +10.58 |
+| 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  |  | 8.17e-5 | 7.68e-5 |
+| the same, 40 samples (out_hit_vote_slow_cold_mc) | ≤ 0.2 |  |  | 4.14e-5 to 6.37e-5 |  |  |
+| the same, 10 samples, 9 finished (out_hit_vote_slow_hot_mc) | ≤ 0.2 | 5.02e-5 to 6.51e-5 |  |  |  |  |
+| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  |  | 7.83e-5 to 1.00e-4 | 6.27e-5 to 7.97e-5 |
+| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  |  | 1.000–1.001 | 1.0004–1.001 |
+| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  |  | 1.004–1.012 | 1.004–1.014 |
+| charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  |  | 0.296–0.301 pC |  |
 
-With every drawn block extracted, the specified strike raises every raw flag and the vote in all 20
-samples at slow_hot and without mismatch at the hot crossing. Under the tone alone no raw flag
-rises in any sample, and no single output hit raises the vote. The nearest comparator input under
-the tone is that of sample 5 at the cold crossing, 3.3 mV past its tie, about 3.7 mV short of that
-comparator's trip point. Figures from `signoff run signoff/window.toml` on b1958b8 (2026-12-26).
+With every drawn block extracted, the specified strike raises every raw flag and the vote without
+mismatch at slow_hot and at the hot crossing, and in the 2 of the 20 slow_hot samples that had
+finished when this page was written; the other 18, and sample 10 of the output hits at slow_hot,
+were still running in that CI run. Under the tone alone no raw flag
+rises in any sample at any of the four corners run, and no single output hit raises the vote. The
+nearest comparator input under the tone is that of sample 2 at slow_hot, 0.6 mV past its tie, about 5 mV short of that comparator's trip
+point. At slow_cold the nearest input lies +1.07 to +8.53 mV from its tie over the 40 samples (mean
++4.27 mV).
+Figures from the signoff run of signoff/window.toml in the clean-clone CI run of 02bfb77
+(2026-12-27).
 
 ## 5. Logic
 
@@ -410,8 +420,8 @@ is kept.
 EVENT is undefined at power-up until the first CLR edge. FLAG is high while at least two of RAW1..3
 are high.
 
-The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` on b1958b8,
-2026-12-26, in which det_core is extracted (capacitance only), the other analog
+The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` in the
+clean-clone CI run of 02bfb77, 2026-12-27, in which det_core is extracted (capacitance only), the other analog
 blocks are schematics and the logic is the flow's routed netlist. The bench and the reset test run
 the RTL in Icarus. The flow is the kit's stock OpenROAD flow with sg13g2_stdcell, at its slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. RAW1..3 to FLAG and to
@@ -448,17 +458,21 @@ less than 5 µA each (I_C in section 7).
 | 11 | H13 | 19.4 to 24.7 mV | 22.0 mV | 23.8 mV | 20.3 mV | 23.4 mV | 20.6 mV |
 | 10, whole circuit | H12 |  | 19.3 mV | 20.1 mV | 19.0 mV | 17.5 mV | 20.2 mV |
 
-In the whole circuit the default tap spans 17.4 to 20.3 mV over 40 mismatch samples at tt (thr_mv,
+In the whole circuit the default tap spans 18.1 to 20.4 mV over 40 mismatch samples at tt (thr_mv,
 mean ± 3σ). The reference's 31 bases see R_Bref and R_BX in series (~19 kΩ), whose drop of their
 base current takes about three units' share off at 27 °C and grows as β falls. Slow and hot, where
 the strike's response is least, the reference current falls: the tap falls and V_REF rises against
 V_OUT. With fast HBTs and cold, where the tone's level is highest, both move the other way. At DC
-on the schematic the threshold, tap less zero-power offset, is 13.4 mV at slow_hot and 24.3 mV at
-fast_cold against 20.1 mV at tt, 12.9 mV at ss MOS, wcs HBT, bcs rppd and MIM, 85 °C and 27.5 mV
-at tt MOS, bcs HBT, wcs rppd and MIM, −40 °C (design failures note, threshold window on the drawn
-blocks). The HBT corner moves it too, so it is 18.8 mV at slow_cold and 22.0 mV at fast_hot. This
-is why the whole-circuit tap at slow_hot lies 2.6 mV under that at slow_cold, while thr_dc, which
-has no R_BX, gives both alike. A comparator trips when V(INP) − V(INN) passes its
+on the schematic, before the outputs' rsil, the threshold, tap less zero-power offset, was 13.4 mV
+at slow_hot and 24.3 mV at fast_cold against 20.1 mV at tt, 12.9 mV at ss MOS, wcs HBT, bcs rppd
+and MIM, 85 °C and 27.5 mV at tt MOS, bcs HBT, wcs rppd and MIM, −40 °C, 18.8 mV at slow_cold and
+22.0 mV at fast_hot (design failures note, threshold window on the drawn blocks). Each output's
+load half now starts with 470 Ω of rsil (+3100 ppm/K against rppd's +170 ppm/K), so the outputs'
+load falls ~4 % against the reference's at −40 °C and rises ~4 % at 85 °C: V_OUT rises against
+V_REF cold and falls hot, which adds about 3 mV to the threshold cold and takes about 3 mV off hot
+(design failures note, output hits under the tone at slow_cold). The β tracking is why the
+whole-circuit tap at slow_hot lies under that at slow_cold, while thr_dc, which has no R_BX, gives
+both alike. A comparator trips when V(INP) − V(INN) passes its
 own trip point of +5 to +6.5 mV (section 4.7), so RAWk rises when V_REF − V_OUTk passes the tap by
 that much. With its inputs tied a comparator's output stays low, so a common collapse of bias and
 threshold raises no raw flag. A new tap settles within 1 mV in 170 to 270 ns over the corners
@@ -468,23 +482,24 @@ Every tap is a product setting at the corners where its rows run. Taps 01, 10 an
 all five corners. Tap 00 is stated valid at tt, slow_cold, fast_hot and slow_hot only, and no row
 runs it at fast_cold, where its quiet margin was 4.9 mV in a `signoff sim` of tap_quiet on an
 earlier design (before the reference tracked β), under the 5 mV row. Each tap is held from the start
-of its run. The quiet margin is judged where it is least (fast_cold, and slow_cold for tap 00), the
+of its run. The quiet margin is judged where it is least, at slow_hot and slow_cold, and the
 strike at slow_hot, where its response was least before the reference's tracking grew; the
-strike's margin is now 0.9 mV less at fast_hot, where only the default tap runs (section 11).
+strike's margin is now least at fast_hot, where only the default tap runs (section 11).
 
 | characteristic (row) | corner | limit | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|---|
-| quiet margin to the trip point (tap_quiet_margin) | slow_cold (00), fast_cold | ≥ 5 mV | 5.27 mV | 10.7 mV | 12.3 mV | 14.0 mV |
-| 160 ns of tone, highest raw flag (tap_quiet_raw) | slow_cold (00), fast_cold | ≤ 0.2 | 3.31e-5 | 1.74e-5 | 1.74e-5 | 1.74e-5 |
+| quiet margin to the trip point (tap_quiet_margin) | slow_hot | ≥ 5 mV | 6.95 mV | 7.97 mV | 9.09 mV | 10.4 mV |
+| the same, mV | slow_cold |  | 7.65 | 9.14 | 10.8 | 12.4 |
+| 160 ns of tone, highest raw flag (tap_quiet_raw) | slow_cold, slow_hot | ≤ 0.2 | 2.02e-5 | 2.07e-5 | 2.09e-5 | 2.11e-5 |
 | 30 mV strike, least raw flag (tap_strike_raw) | slow_hot | ≥ 0.8 | 1.00 | 1.00 | 1.00 | 1.00 |
-| 30 mV strike, voted flag delay (tap_strike_vote) | slow_hot | ≤ 20 ns | 2.43 ns | 2.50 ns | 2.56 ns | 2.63 ns |
+| 30 mV strike, voted flag delay (tap_strike_vote) | slow_hot | ≤ 20 ns | 2.27 ns | 2.34 ns | 2.40 ns | 2.46 ns |
 
 The tap_step bench steps TH1:0 through 10, 00, 01, 11 and back to 10 under the tone, holds each tap
 100 ns after its change and then strikes.
 
 | characteristic (row) | limit | fast_cold | slow_hot |
 |---|---|---|---|
-| highest raw flag (tap_step_raw) | ≤ 0.2 | 4.01e-5 | 2.23e-5 |
+| highest raw flag (tap_step_raw) | ≤ 0.2 | 4.02e-5 | 3.30e-5 |
 | voted flag (tap_step_vote) | ≤ 0.2 | 1.31e-5 | 5.63e-6 |
 | least strike at the end of a hold, voted flag (tap_step_late) | ≥ 0.8 | 1.00 | 1.01 |
 
@@ -496,23 +511,23 @@ the base network. The collector current is I_C·exp(v_be/(n_F·V_T)), and the ou
 (i_C − I_C) − v/R_C with v = V_REF − V_OUT. The model bench takes every parameter from block
 simulations of base_coil and the extracted det_core at the same corner, then runs the model and the
 transistors under the same 30 mV strike at φ = π. The parameters of path 1 and the worst error of
-the three paths are listed below. They come from `signoff sim` of the model bench on 63e182d
-(2026-12-26), whose netlists and layout are those of the run of section 4, with det_core extracted
-(capacitance only) and base_coil as a schematic. C_C is the effective capacitance at the output,
+the three paths are listed below. They come from the run of section 4, with det_core extracted
+(capacitance only) and base_coil as a schematic. R_C moves with temperature against the reference's
+load, since each of its halves starts with rsil. C_C is the effective capacitance at the output,
 which includes the HBTs' collector capacitance and the wiring.
 
 | corner | I_C | R_C | C_C | g | n_F | bandwidth | transistor peak | model peak | worst error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 64.2 µA | 1070 Ω | 594 fF | 3.77 | 1.029 | 1.08 GHz | 60.1 mV | 64.1 mV | 6.74 % |
-| slow_cold | 62.2 µA | 1169 Ω | 673 fF | 3.49 | 1.022 | 1.10 GHz | 82.6 mV | 89.0 mV | 7.84 % |
-| fast_hot | 66.9 µA | 972 Ω | 532 fF | 3.89 | 1.037 | 1.13 GHz | 46.6 mV | 49.0 mV | 5.30 % |
-| slow_hot | 58.8 µA | 1185 Ω | 631 fF | 3.80 | 1.039 | 1.02 GHz | 40.6 mV | 42.1 mV | 3.70 % |
-| fast_cold | 67.7 µA | 958 Ω | 563 fF | 3.56 | 1.017 | 1.21 GHz | 87.5 mV | 96.6 mV | 10.7 % |
+| tt | 64.2 µA | 1069 Ω | 594 fF | 3.77 | 1.029 | 1.08 GHz | 60.1 mV | 64.0 mV | 6.76 % |
+| slow_cold | 62.1 µA | 1125 Ω | 670 fF | 3.48 | 1.022 | 1.10 GHz | 80.6 mV | 87.1 mV | 8.15 % |
+| fast_hot | 66.9 µA | 997 Ω | 533 fF | 3.89 | 1.037 | 1.13 GHz | 47.5 mV | 49.9 mV | 5.17 % |
+| slow_hot | 58.8 µA | 1237 Ω | 632 fF | 3.80 | 1.039 | 1.02 GHz | 41.7 mV | 43.2 mV | 3.47 % |
+| fast_cold | 67.6 µA | 910 Ω | 559 fF | 3.56 | 1.017 | 1.21 GHz | 84.5 mV | 93.3 mV | 10.7 % |
 
 The peaks are those of path 1, measured as the largest one-period mean of V_REF − V_OUT after the
 strike less its value with no RF. The model overstates the peak at every corner, most at the cold
 corners, where the transistors' peak is largest. The model has no saturation, so it holds only
-while the output stays in the range that the transistors were compared over, up to 87.5 mV in this
+while the output stays in the range that the transistors were compared over, up to 84.8 mV in this
 run. The gain g is also the port-to-base step-up at 2.2 GHz.
 
 ## 8. Typical characteristics
@@ -523,8 +538,8 @@ footnote. They were not recorded again for the design of section 4. The transist
 commit 797c7b5 and the model curves from commit 1d9497c, an earlier design with a 12.5 nH base coil,
 a 13-unit string, a resistively loaded preamp in the comparator and no base feed star. The figures
 of the current design for the same quantities are those of sections 4 and 7, and the figures quoted
-below the plots come from the run of section 4, `signoff run signoff/lerset.toml` on b1958b8,
-2026-12-26, with det_core extracted (capacitance only), the other blocks as schematics and
+below the plots come from the run of section 4, `signoff run signoff/lerset.toml` in the
+clean-clone CI run of 02bfb77, 2026-12-27, with det_core extracted (capacitance only), the other blocks as schematics and
 the logic as the flow's routed netlist.
 
 Figure 1 shows the voted flag's delay against the tone's phase at the strike, on transistors
@@ -574,19 +589,19 @@ after that CLR. The host reads EVENT, and clears it with a rising edge of CLR. A
 while CLR is high, or at its edge, is kept.
 
 TH1:0 = 10 is the default tap. A lower tap raises the flag on smaller strikes and with wider raw
-flags, but it takes the same millivolts from the quiet margin, which is least at fast_cold. Tap 00
-must not be used at fast_cold (section 6). A change of TH1:0 kicks every VTAP toward the outputs
+flags, but it takes the same millivolts from the quiet margin, which is least at slow_hot. Tap 00
+must not be used at fast_cold, where no row runs it (section 6). A change of TH1:0 kicks every VTAP toward the outputs
 by up to 6.8 mV for about 2 ns (thr_dc's undershoot: 4.5 / 2.5 / 6.7 / 2.6 / 6.8 mV at tt /
 slow_cold / fast_hot / slow_hot / fast_cold), since the mux's charge lands on C_T in series with
 its replica's C_C. The tap_step bench saw no raw flag from it at fast_cold and slow_hot, but the
 host should clear EVENT after a tap change.
 
 Two kinds of hit on the monitor itself need the host's attention. A hit of more than the critical
-charge on one path's bases (0.0281 to 0.103 pC over the corners, section 4.5) raises the vote as an
+charge on one path's bases (0.0375 to 0.0938 pC over the corners, section 4.5) raises the vote as an
 LNA strike would, because it moves RF_IN by about the strike's amplitude. A push into the reference
 bases lowers every tap, which is the safe direction, but the monitor can miss a strike after it, for
-up to 450 ns at tt, 275 ns at slow_cold, 600 ns at fast_hot and 300 ns at fast_cold, and for longer
-than the bench's 600 ns at slow_hot (section 4.5).
+up to 450 ns at tt, 325 ns at slow_cold and fast_cold, and 550 ns at fast_hot and slow_hot
+(section 4.5).
 
 ## 10. Layout
 
@@ -597,16 +612,14 @@ the block's schematic, the extraction (capacitance only) and one bench on the ex
 Each configuration also plants one layout fault (tests/faults/, applied to a copy), which LVS must
 refuse. `make rules` measures LU.b and the wide-line spacing on every GDS. `.ci/run` runs the four
 configurations before the whole circuit's. The figures of this section come from `signoff run` of
-the four configurations in a clean clone of 675b947 (2026-12-26) unless a sentence names another
-run. det_core was drawn again for the reference's 30th and 31st units and its 1 µm R_Bref and R_BX
-(b1958b8): its DRC, LVS, core_offset and planted fault come from `signoff run
-signoff/det_core.toml` on 63e182d, and `make rules` passed on that GDS (2026-12-26).
+the four configurations in the clean-clone CI run of 02bfb77 (2026-12-27) unless a sentence names
+another run, and `make rules` passed on every GDS in the same clone.
 
 The drawn blocks and their own sign-off are listed below.
 
 | block | script | configuration | size | rows on the extracted block | planted fault |
 |---|---|---|---|---|---|
-| det_core | layout/det_core.tcl | signoff/det_core.toml | 847.9 × 263.8 µm | core_offset | one HBT column of path 1 given to path 2 |
+| det_core | layout/det_core.tcl | signoff/det_core.toml | 847.9 × 286.5 µm | core_offset | one HBT column of path 1 given to path 2 |
 | comparator | layout/comparator.tcl | signoff/comparator.toml | 39.8 × 69.4 µm | cmp_trip_tied | the source strip of the follower XS2 on VSS |
 | thr_string | layout/thr_string.tcl | signoff/thr_string.toml | 263.1 × 95.0 µm | thr_tap_default1..3 | the NMOS of the H12 mux gate in each lane on S0 in place of S0B |
 | cmp_bias | layout/cmp_bias.tcl | signoff/cmp_bias.toml | 142.4 × 97.8 µm | vbn_current, vbn_settle | one mirror drain of XMP1 given to XMP0 |
@@ -627,16 +640,16 @@ array, so that the base nets' wiring, which loads X through C_S, stays short. Th
 are in common centroid (design review R4-5). Each output's R_C and C_C are two halves in parallel
 and the reference's four, in one row of capacitors with a row of resistors under it, ordered D 3 2 1
 R R | R R 1 2 3 D and mirrored about one centre, with an end dummy on V_L at each end, so every
-output's load shares the reference's centroid.
+output's load shares the reference's centroid. An output half's rsil (0.5 × 33.4 µm) lies 2 µm
+below its rppd, joined on Metal2, and takes V_L at its bottom end.
 
 The core_offset bench runs the extracted core alone at zero power, and the row core_offset holds
 V_REF − V_OUT1 within ±10 mV as the mean ± 3σ of 40 samples at 27 °C, the specification's condition:
-−7.99 to +6.16 mV (`signoff run signoff/det_core.toml` on 63e182d, 2026-12-26). The same bench at
-the other four corners gives −6.46 to +8.22 mV (slow_cold), −10.19 to +3.63 mV (fast_hot), −2.70 to
-+10.83 mV (slow_hot) and −11.44 to +2.56 mV (fast_cold) (`signoff sim` of core_offset on b1958b8's
-layout, which 63e182d keeps, 2026-12-26), because R_BX moves the mean with β: that move is the
-threshold's tracking of section 6, positive (toward trip) where the strike is weakest and negative
-where the tone is strongest.
+−6.28 to +4.30 mV. The same bench at the other four corners gives −7.27 to +3.33 mV (slow_cold),
+−6.89 to +3.69 mV (fast_hot), +1.89 to +12.34 mV (slow_hot) and −12.84 to −2.68 mV (fast_cold)
+(`signoff sim` of core_offset on 02bfb77, 2026-12-27), because R_BX moves the mean with β and the
+outputs' rsil with temperature: those moves are the threshold's tracking of section 6, positive
+(toward trip) where the strike is weakest and negative where the tone is strongest.
 
 ![det_core layout](det_core_layout.png)
 
@@ -732,8 +745,8 @@ The following points are not verified, or are verified only in part.
   Extracted, the three blocks make a whole-circuit run 1.6 to 2.8 times longer (99 MOS in a
   comparator against the schematic's 26, and 21 in cmp_bias against 13), which would take CI past
   two hours. Only the threshold window's configuration (section 4.9) runs every drawn block
-  extracted, on the strike at slow_hot and at the hot crossing and on the output hits at the cold
-  corners. The item stands on the pending list (drawn_blocks_in_benches).
+  extracted, on the strike at slow_hot and at the hot crossing and on the output hits at slow_hot,
+  slow_cold and the cold corners. The item stands on the pending list (drawn_blocks_in_benches).
 - The drawn blocks are extracted for capacitance only. Wiring resistance is not extracted, and Magic
   extracts no inductance.
 - The base coil is a lumped model (13.5 nH, Q = 10), because the kit has no inductor model for
@@ -744,41 +757,43 @@ The following points are not verified, or are verified only in part.
   tap and the comparator's trip point), at the deciding corners (10 samples of the strike at
   slow_hot and fast_hot, 10 of the quiet tone at fast_cold and slow_cold, section 4.8), in the
   strike map's sample decks at fast_cold, and in the threshold window's configuration (20 samples
-  of the strike at slow_hot, 10 of the output hits at fast_cold and at the cold crossing, section
-  4.9). Every other row runs at its corners without mismatch.
+  of the strike at slow_hot; of the output hits 40 at slow_cold, 10 at slow_hot and 10 each at
+  fast_cold and the cold crossing, section 4.9). Every other row runs at its corners without
+  mismatch. The strike map's samples run at fast_cold, chosen when the quiet margin was least
+  there; it is now least at slow_hot (pending, mismatch_map_corner).
 - The corner crossings of `make crossings` (doc/crossings.md) run outside CI. They are the block
   benches thr_dc, cmp_step and logic_cells and the whole-circuit cw, s11 and strike benches at six
   crossings of process, passives, supply and temperature, each run once without mismatch, and the
   quiet bench with 10 mismatch samples at fast_cold for the trip margin and the live strike after
   the tone (quiet_margin_mc and quiet_late_mc). The HBT corner moves with the passives, so slow HBTs
   with low-resistance rppd and fast HBTs with high-resistance rppd are not among these crossings.
-  Those two run in CI in the threshold window's configuration. In the last run of `make crossings`
-  (commit 63e182d, 2026-12-26, det_core extracted for capacitance only) the raw flags on the strike
+  Those two run in CI in the threshold window's configuration. The last run of `make crossings`
+  was on commit 63e182d (2026-12-26, det_core extracted for capacitance only), before each output's
+  load half took its rsil, and was not repeated on this design. In that run the raw flags on the strike
   stand 1.46 and 1.38 ns at fast_hot_lv and ss_bcs_hot against 2 ns, where bcs HBTs raise the
   threshold, and the overdrive budget is missed at those two and at ff_wcs_hot (22.3 to 32.2 mV·ns
   against 60 mV·ns); quiet_margin_mc leaves 6.38 mV in the worst of its 10 samples against 5 mV.
   Every other case holds.
 - Rows not met in the runs of section 4, which stand on the pending list:
-  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 1.67 at worst
+  - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 1.18 at worst
     against ≤ 0.25.
   - The narrowest raw flag on the strike opposing the tone (strike_raw_width), missed at fast_hot
-    (1.53 ns against ≥ 2 ns) and in samples 2 and 4 at tt (1.97 ns at worst).
+    (1.77 ns against ≥ 2 ns) and in samples 6 and 8 at tt (1.94 ns at worst).
   - The recovery after a push into the reference bases (ref_hit_recovery), missed at tt (450 ns),
-    fast_hot (600 ns) and slow_hot, where none of the 23 strikes up to 600 ns after the push raised
-    the vote, against ≤ 400 ns.
-  - The critical charge of a hit on one path's bases (base_hit_qcrit and base_hit_qcrit_bc), 0.028
-    to 0.047 pC at slow_cold and fast_cold against ≥ 0.05 pC.
+    fast_hot and slow_hot (550 ns), against ≤ 400 ns.
+  - The critical charge of a hit on one path's bases (base_hit_qcrit and base_hit_qcrit_bc), 0.0375
+    to 0.0469 pC at slow_cold and fast_cold against ≥ 0.05 pC.
 - Budgets of the plan that are not rows are missed as well. The strike's overdrive above the tap at
-  the pins is 23.8 to 119 mV·ns over the corners (strike bench) against 60 mV·ns, and the
-  port-to-base step-up g on path 1 is 3.49 to 3.89 (model bench) against 4, both in the run of
-  section 4. The quiet margin at slow_cold, slow_hot and fast_cold, and the strike margin at
-  fast_hot and slow_hot, are short of the guards that the plan sizes against every offset
+  the pins is 28.1 to 81.6 mV·ns over the corners (strike bench) against 60 mV·ns, and the
+  port-to-base step-up g on path 1 is 3.48 to 3.89 (model bench) against 4, both in the run of
+  section 4. The quiet margin at slow_hot and slow_cold, and the strike margin at fast_hot and
+  slow_hot, are short of the guards that the plan sizes against every offset
   (threshold window note, budget at every corner).
 - The tap rows (tap_strike, tap_step) judge the strike at slow_hot. Since the reference's β
-  tracking grew, the strike's margin is least at fast_hot (17.3 mV against 18.2 mV at slow_hot),
+  tracking grew, the strike's margin is least at fast_hot (19.8 mV against 22.1 mV at slow_hot),
   where only the default tap runs, and taps 11 and 01 are not run on the strike there.
 - The path model has no saturation. It was compared with the transistors under the 30 mV strike
-  only, up to a peak of 87.5 mV, and its curves above that level are not checked.
+  only, up to a peak of 84.8 mV, and its curves above that level are not checked.
 - The model bench compares the model with base_coil and det_core alone, whose outputs carry small
   gate stand-ins in place of the comparators' inputs. Its peaks therefore sit above the whole
   circuit's strike response, and the model's C_C does not include the comparators.

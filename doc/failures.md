@@ -1020,3 +1020,59 @@ signoff/lerset.toml in the same clone, a push into B2 raised the vote from 0.066
 cold corners. Cause: the hit is an input event of ~3 mV at RF_IN for every 0.03 pC, shorter than
 the strike, and the comparator that flags the 1 ns strike on its drawn wiring also follows that
 shorter disturbance. Not repaired: a slower comparator loses the strike at slow_hot. Listed.
+
+## Output hits under the tone at slow_cold
+
+Figures in this section come from `signoff sim` runs with every drawn block extracted
+(capacitance only) where the run is of signoff/window.toml, and with det_core alone extracted
+where it is of signoff/lerset.toml.
+
+**A raw flag stood under the tone at slow_cold, and one output hit then raised the vote.** An
+outside run of the whole IP with every drawn block extracted held RAW3 at VCC through 520 ns of
+the −35 dBm tone in two of 40 mismatch samples at slow_cold, and 0.3 pC drawn from OUT1 then raised
+FLAG and set EVENT. Cause: the reference's β tracking takes the threshold lowest with wcs HBTs,
+while the tone is largest cold, so the quiet margin (7.6 mV without mismatch, quiet bench on
+b1958b8) was about 2.6σ of the paths', taps' and comparators' offsets. The benches had hit the
+output collectors with mismatch only at fast_cold and at the cold crossing, 10 samples each, and
+the quiet samples at slow_cold had run on schematic blocks with no hit. The out_hit bench at
+slow_cold with 40 samples (window.toml, fc1db4f) kept every raw flag low in the 28 samples that
+were read, with the nearest comparator input −4.91 to +4.39 mV from its tie (mean about +0.5 mV,
+σ about 2.4 mV); the other 12 were lost with the machine and not run again on that design.
+
+**Fix: a threshold that falls with temperature.** The margin is I_REF·(R_tap + R_C/2) − I_C·R_C +
+the trip point − the tone's level, so an output load that falls against the reference's when cold
+moves the threshold up there and down when hot, where the strike is small but the tone smaller.
+Each output half of R_C now starts with 470 Ω of rsil (+3100 ppm/K against rppd's +170 ppm/K) in
+series with a shorter rppd, still 2.13 kΩ at 27 °C, and the reference's halves stay all rppd. A
+first cut of 337 Ω (schematic out_hit, no mismatch) moved the nearest input at slow_cold from +0.74
+to +3.25 mV and at slow_hot from +5.95 to +3.49 mV, so the rsil was lengthened to 470 Ω. On d03b7c8
+(det_core extracted, no mismatch) the quiet margin is 10.78 mV at slow_cold (7.57 before), 16.51 mV
+at fast_cold (12.3) and 9.10 mV at slow_hot (12.3), and tap 00 keeps 6.95 mV at slow_hot. The
+strike at fast_hot peaks at 44.9 mV against 42.4 mV, with raw flags of 1.77 ns against 1.53 ns.
+Over 40 samples at slow_cold with every drawn block extracted no raw flag rises under the tone
+(2.2e-5 of VDD at most), no output hit raises the vote (6.4e-5 at most), and the nearest input
+sits +1.8 to +8.5 mV from its tie (mean +4.2 mV, σ 1.9 mV). The new instances change the order of
+the mismatch draws, so sample k is not the same draw on the two designs; only the spreads compare.
+
+**The trade at the hot end.** The same rsil takes ~3 mV of quiet margin at slow_hot, which is now
+the least of the five corners, so the out_hit bench runs 10 samples there too: on d03b7c8 the
+nearest input in samples 1-3 and 5-8 and 10 sat −0.64 to +3.01 mV from its tie, with no raw flag
+under the tone and no vote on any output hit. At fast_hot, where the strike clears the threshold
+least, `signoff sim` of the strike with every drawn block extracted raised every raw flag to 0.998
+of VDD or more without mismatch and in samples 1-9, narrowest 0.92 ns (sample 9), the vote in 1.94
+to 2.46 ns; a window.toml row of 20 samples there was left out for CI time.
+
+**What stands.** In the clean-clone CI run of 02bfb77 (2026-12-27), signoff/lerset.toml gives a
+quiet margin of 14.7 / 10.8 / 18.5 / 9.1 / 16.5 mV and a strike margin of 32.3 / 51.9 / 19.8 / 22.1
+/ 51.8 mV at tt / slow_cold / fast_hot / slow_hot / fast_cold, against 14.6 / 7.6 / 20.4 / 12.3 /
+12.3 and 32.4 / 56.2 / 17.3 / 18.2 / 57.8 mV before, and raw flags on the strike of 1.77 ns at
+fast_hot (1.53 ns before). The quiet_cold samples keep 6.48 mV of trip margin at slow_cold at worst
+(3.86 mV before, in other draws). The critical charge of a hit on one path's bases rose cold
+(0.0375 pC at slow_cold against 0.0281) and fell hot (0.0656 pC at slow_hot against 0.0750), and
+base_hit_qcrit stays unmet at both cold corners. signoff/window.toml in the same run, every drawn block extracted: over the 40
+samples at slow_cold no raw flag under the tone (2.2e-5 of VDD at most), no vote on an output hit
+(6.4e-5 at most), nearest input +1.07 to +8.53 mV from its tie; at slow_hot, 9 of 10 samples
+finished when this note was written, nearest input −0.64 to +3.91 mV, no raw flag and no vote;
+fast_cold +7.39 to +12.55 mV and the cold crossing +4.55 to +10.58 mV (+0.40 and −2.82 mV at worst
+before). The strike at slow_hot raised every raw flag without mismatch (2.57 ns) and at the hot
+crossing (1.87 ns); its 20 samples were still running.
