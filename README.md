@@ -99,8 +99,8 @@ then strikes.
 | row | limit | slow_hot | hot crossing | slow_cold | fast_cold | cold crossing |
 |---|---|---|---|---|---|---|
 | voted flag after the strike (strike_slow_hot) | ≤ 20 ns | 2.54 ns | 2.71 ns |  |  |  |
-| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.61 ns in 2 of 20 finished |  |  |  |  |
-| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 2 of 20 finished |  |  |  |  |
+| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.69 ns in 9 of 20 finished |  |  |  |  |
+| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 9 of 20 finished |  |  |  |  |
 | tone alone: highest raw flag, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 2.2e-5 at most |  |  |
 | tone alone: highest raw flag, 10 samples, 9 finished (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 2.5e-5 at most |  |  |  |  |
 | tone alone: highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  |  | 1.7e-5 at most | 1.6e-5 at most |
@@ -109,7 +109,7 @@ then strikes.
 | 0.3 pC on each output: voted flag, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  |  | 1.0e-4 at most | 8.0e-5 at most |
 
 With the drawn blocks extracted every raw flag and the vote rise on the strike without mismatch at
-slow_hot and at the hot crossing, and in the 2 of the 20 slow_hot samples that had finished when
+slow_hot and at the hot crossing, and in the 9 of the 20 slow_hot samples that had finished when
 this page was written (the CI run was still going). No raw flag stands high under the tone alone,
 and no single output hit raises the vote, in any sample at slow_hot (9 of 10 finished), slow_cold,
 fast_cold or the cold crossing; at slow_cold the comparator input nearest its trip point sits +1.07 to +8.53 mV from

@@ -379,9 +379,9 @@ on the safe side of the tie.
 |---|---|---|---|---|---|---|
 | voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.54 ns | 2.71 ns |  |  |  |
 | narrowest raw flag on the strike, no mismatch, ns |  | 2.57 | 1.87 |  |  |  |
-| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.61 ns in 2 of 20 finished |  |  |  |  |
-| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 2 of 20 finished |  |  |  |  |
-| narrowest raw flag, 20 samples, ns |  | 2.08–2.38 in 2 of 20 finished |  |  |  |  |
+| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.69 ns in 9 of 20 finished |  |  |  |  |
+| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 9 of 20 finished |  |  |  |  |
+| narrowest raw flag, 20 samples, ns |  | 1.95–2.52 in 9 of 20 finished |  |  |  |  |
 | tone alone, highest raw flag, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 1.90e-5 to 2.21e-5 |  |  |
 | tone alone, highest raw flag, 10 samples, 9 finished (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 1.25e-5 to 2.51e-5 |  |  |  |  |
 | tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  |  | 1.56e-5 to 1.69e-5 | 1.48e-5 to 1.63e-5 |
@@ -395,8 +395,8 @@ on the safe side of the tie.
 | charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  |  | 0.296–0.301 pC |  |
 
 With every drawn block extracted, the specified strike raises every raw flag and the vote without
-mismatch at slow_hot and at the hot crossing, and in the 2 of the 20 slow_hot samples that had
-finished when this page was written; the other 18, and sample 10 of the output hits at slow_hot,
+mismatch at slow_hot and at the hot crossing, and in the 9 of the 20 slow_hot samples that had
+finished when this page was written; the other 11, and sample 10 of the output hits at slow_hot,
 were still running in that CI run. Under the tone alone no raw flag
 rises in any sample at any of the four corners run, and no single output hit raises the vote. The
 nearest comparator input under the tone is that of sample 2 at slow_hot, 0.6 mV past its tie, about 5 mV short of that comparator's trip

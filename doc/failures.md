@@ -1075,4 +1075,4 @@ samples at slow_cold no raw flag under the tone (2.2e-5 of VDD at most), no vote
 finished when this note was written, nearest input −0.64 to +3.91 mV, no raw flag and no vote;
 fast_cold +7.39 to +12.55 mV and the cold crossing +4.55 to +10.58 mV (+0.40 and −2.82 mV at worst
 before). The strike at slow_hot raised every raw flag without mismatch (2.57 ns) and at the hot
-crossing (1.87 ns); its 20 samples were still running.
+crossing (1.87 ns), and in the 9 of its 20 samples that had finished (narrowest 1.95 ns).

@@ -122,9 +122,9 @@ side of the tie. A comparator trips 5 to 6.5 mV past its tie, plus its own offse
 |---|---|---|---|---|---|---|
 | voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.54 ns | 2.71 ns |  |  |  |
 | narrowest raw flag on the strike, no mismatch, ns |  | 2.57 | 1.87 |  |  |  |
-| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.61 ns in 2 of 20 finished |  |  |  |  |
-| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 2 of 20 finished |  |  |  |  |
-| narrowest raw flag, 20 samples, ns |  | 2.08–2.38 in 2 of 20 finished |  |  |  |  |
+| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.69 ns in 9 of 20 finished |  |  |  |  |
+| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 9 of 20 finished |  |  |  |  |
+| narrowest raw flag, 20 samples, ns |  | 1.95–2.52 in 9 of 20 finished |  |  |  |  |
 | tone alone, highest raw flag, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 1.90e-5 to 2.21e-5 |  |  |
 | tone alone, highest raw flag, 10 samples, 9 finished (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 1.25e-5 to 2.51e-5 |  |  |  |  |
 | tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  |  | 1.56e-5 to 1.69e-5 | 1.48e-5 to 1.63e-5 |
@@ -137,8 +137,8 @@ side of the tie. A comparator trips 5 to 6.5 mV past its tie, plus its own offse
 | live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  |  | 1.004–1.012 | 1.004–1.014 |
 | charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  |  | 0.296–0.301 pC |  |
 
-Every raw flag rises on the strike in the 2 of 20 samples at slow_hot that had finished when this
-page was written (the CI run was still going); the narrowest stands 2.08 ns (sample 2).
+Every raw flag rises on the strike in the 9 of 20 samples at slow_hot that had finished when this
+page was written (the CI run was still going); the narrowest stands 1.95 ns (sample 10).
 Under the tone alone no raw flag rises in any sample, and no single output hit raises the vote. The
 nearest comparator input under the tone is that of sample 2 at slow_hot, 0.6 mV past its tie, about 5 mV short of that comparator's trip
 point (5 to 6.5 mV plus its own offset). At slow_cold the nearest input lies +1.07 to +8.53 mV from its
