@@ -396,7 +396,7 @@ on the safe side of the tie.
 
 With every drawn block extracted, the specified strike raises every raw flag and the vote without
 mismatch at slow_hot and at the hot crossing, and in the 9 of the 20 slow_hot samples that had
-finished when this page was written; the other 11, and sample 10 of the output hits at slow_hot,
+finished when this page was written; the other 11, and one of the 10 output-hit samples at slow_hot,
 were still running in that CI run. Under the tone alone no raw flag
 rises in any sample at any of the four corners run, and no single output hit raises the vote. The
 nearest comparator input under the tone is that of sample 2 at slow_hot, 0.6 mV past its tie, about 5 mV short of that comparator's trip
