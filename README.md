@@ -29,7 +29,9 @@ signoff/lerset.toml` in the clean-clone CI run of 02bfb77 (2026-12-27, empty HOM
 and layouts the final commit keeps. In that run det_core is extracted from its layout (capacitance
 only), the logic is the flow's routed netlist in kit cells, and the coil,
 string, comparators and bias are schematics without wire loads. The strike's carrier starts at a
-crest, with the tone at its opposite crest. The datasheet (doc/datasheet.md) has the rest.
+crest, with the tone at its opposite crest. The strike map's rows (strike_map1..6 and the sample
+decks) had not finished in that run when this page was written and still give the run on b1958b8,
+the design before the outputs' rsil. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|

@@ -92,7 +92,10 @@ rise and 200 ps fall.
 All figures in this section come from one run, `signoff run signoff/lerset.toml` in the clean-clone
 CI run of 02bfb77 (2026-12-27, empty HOME), except the corners at which phase_delay and vtap_min do
 not run (section 4.2), and section 4.9, which comes from `signoff run signoff/window.toml` in the
-same CI run. In the run of lerset.toml det_core is
+same CI run. The strike map's rows (section 4.4, the six decks and the sample decks mc3 and mc4)
+and the comparator's block-bench rows of section 4.7 other than cmp_trip had not finished in that
+run when this page was written: their figures are still those of the run on b1958b8, the design
+before the outputs' rsil. In the run of lerset.toml det_core is
 extracted from its layout (capacitance only), the logic is the flow's routed netlist in kit cells,
 and the coil, string, comparators and bias are schematics without wire loads. In the run of
 window.toml every drawn block is extracted. Every bench runs ngspice's trapezoidal rule at a 20 ps
