@@ -76,11 +76,11 @@ rules:
 	done; \
 	exit $$status
 
-# Each block's shortest bench at the corner crossings, and the quiet mismatch run at fast_cold,
+# Each block's shortest bench at the corner crossings, and the quiet mismatch runs at both cold corners,
 # outside CI; writes doc/crossings.md. A partial run names its benches and corners, e.g.
 # make crossings CROSS_BENCHES=cw CROSS_CORNERS=ff_wcs_hot (rows with samples are left out).
 CROSS_CONFIG := crossings/crossings.toml
-CROSS_BENCHES ?= thr_dc cmp_step logic_cells cw s11 strike quiet
+CROSS_BENCHES ?= thr_dc cmp_step logic_cells cw s11 strike quiet quiet_cold
 CROSS_CORNERS ?=
 CROSS_JOBS ?= 2
 CROSS_SIM = signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) -j $(CROSS_JOBS) --out build/crossings$(if $(CROSS_CORNERS), --corner $(CROSS_CORNERS) --samples 0)
