@@ -292,10 +292,12 @@ The fourth table covers the review of the drawn, modelled and flowed design.
    * - R4-7
      - the window under mismatch was short at slow_hot
      - R_B 13 kΩ, L_B 13.5 nH, base network placed by the array; the threshold window note;
-       rows flag_delay_mc_hot and strike_raw_mc_hot (strike bench, 10 samples at slow_hot and
-       at fast_hot), quiet_mc_cold, quiet_raw_mc_cold and quiet_late_mc_cold (quiet_cold
-       bench: 500 ns of tone, one ramp for the three trip levels, then a live strike, 10
-       samples at fast_cold and at slow_cold)
+       rows flag_delay_mc_hot and strike_raw_mc_hot (strike bench, 10 samples at fast_hot),
+       the threshold window's strike samples at slow_hot and output-hit samples at slow_cold
+       and slow_hot on the drawn blocks; quiet_mc_cold, quiet_raw_mc_cold and
+       quiet_late_mc_cold (quiet_cold bench: 500 ns of tone, one ramp for the three trip
+       levels, then a live strike, 10 samples at fast_cold and at slow_cold), outside CI in
+       the crossings configuration since d2073c0
      - in the CI run of 3dd677b, on det_core extracted (capacitance only): step-up 3.49–3.90
        over the paths (budget 4, listed), S11 −17.6 to −12.2 dB; the window from the quiet
        margin at fast_cold to the strike margin at slow_hot is about 23.5 mV against ~42 mV
@@ -359,12 +361,12 @@ comparator.
        row tau_ratio; bench bias_strike (0.3 pC pushed into and drawn from IBIAS), rows
        bases_move, bias_strike_raw, bias_strike_settled and bias_strike_late; the IBIAS hits
        in the sample decks strike_map_mc1 and strike_map_mc4 at fast_cold
-     - τ_REF/τ_C 0.909 / 0.899 / 0.904 / 0.931 / 0.872 (0.8–1.2; τ_REF 0.52–0.78 ns against
-       τ_C 0.59–0.83 ns, so VREF answers a change of the reference current as fast as the
-       outputs); bases move 0.30 / 0.19 / 0.42 / 0.29 / 0.28 mV (≤ 0.5); raw peak ≤ 2.02e-5 of
+     - τ_REF/τ_C 0.910 / 0.934 / 0.883 / 0.894 / 0.918 (0.8–1.2; τ_REF 0.52–0.78 ns against
+       τ_C 0.56–0.87 ns, so VREF answers a change of the reference current as fast as the
+       outputs); bases move 0.29 / 0.19 / 0.42 / 0.29 / 0.28 mV (≤ 0.5); raw peak ≤ 2.11e-5 of
        VDD; ≤ 0.39 mV left on the inputs at the live strike; no vote in the sample decks (all
-       from ``signoff run`` of ``signoff/lerset.toml`` on b1958b8, 2026-12-26, det_core
-       extracted, comparators and string as schematics); held
+       from ``signoff run`` of ``signoff/lerset.toml`` in the clean-clone CI run of d2073c0,
+       2026-12-27, det_core extracted, comparators and string as schematics); held
    * - R5-4
      - the wake-up held only for a slow ramp and an ideal bias source
      - bench power_on (VCC from 0 in 50 ns, IBIAS from a PMOS mirror, row power_on_ibias),

@@ -25,13 +25,11 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 ## 2. Results
 
 The table gives the main rows at the five corners. Every figure comes from `signoff run
-signoff/lerset.toml` in the clean-clone CI run of 02bfb77 (2026-12-27, empty HOME), whose netlists
+signoff/lerset.toml` in the clean-clone CI run of d2073c0 (2026-12-27, empty HOME), whose netlists
 and layouts the final commit keeps. In that run det_core is extracted from its layout (capacitance
-only), the logic is the flow's routed netlist in kit cells, and the coil,
-string, comparators and bias are schematics without wire loads. The strike's carrier starts at a
-crest, with the tone at its opposite crest. The strike map's rows (strike_map1..6 and the sample
-decks) had not finished in that run when this page was written and still give the run on b1958b8,
-the design before the outputs' rsil. The datasheet (doc/datasheet.md) has the rest.
+only), the logic is the flow's routed netlist in kit cells, and the coil, string, comparators and
+bias are schematics without wire loads. The strike's carrier starts at a crest, with the tone at
+its opposite crest. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -71,24 +69,23 @@ tt), and the comparator's own σ is 1.67 mV against 1.33 mV (cmp_offset_sigma). 
 opposing the tone raised the vote at no corner (flag_delay_20mv). Its peak at the outputs was 17.2,
 24.0, 12.7, 19.3 and 20.9 mV at tt, slow_cold, fast_hot, slow_hot and fast_cold.
 
-The same run carries the mismatch rows at the deciding corners, 10 fixed-seed samples at each. The
-strike opposing the tone runs at slow_hot and fast_hot, where its peak clears the threshold least.
-The quiet tone runs at fast_cold and slow_cold, where the tone is largest, on the quiet_cold bench
-(500 ns of tone, one ramp for the three trip levels, then a live strike); slow_hot, where the quiet
-margin is least, runs its samples on the drawn blocks (below).
+The same run carries the mismatch rows at the deciding corners, 10 fixed-seed samples each. The
+strike opposing the tone runs at fast_hot, where its peak clears the threshold least; slow_hot,
+next, runs 20 samples on the drawn blocks (below). The strike map's sample decks run at fast_cold
+(pending list, mismatch_map_corner).
 
-| row | limit | slow_cold | fast_hot | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns |  | 1.84–2.17 ns | 2.25–2.61 ns |  |
-| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.999–1.000 | 1.003–1.005 |  |
-| 500 ns of tone: voted flag (quiet_mc_cold) | ≤ 0.2 | 2.7e-6–3.1e-6 |  |  | 1.9e-6–2.0e-6 |
-| 500 ns of tone: highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 2.0e-5–2.3e-5 |  |  | 1.7e-5–1.9e-5 |
-| live strike after the tone (quiet_late_mc_cold) | ≥ 0.8 | 1.02–1.02 |  |  | 1.00–1.01 |
-| strike map sample decks, highest raw flag (strike_map_mc1..4_raw) | ≤ 0.2 |  |  |  | 2.2e-5–6.5e-5 |
-| strike map sample decks, hits that vote (strike_map_mc1..4_votes) | 0 |  |  |  | 0 |
+| row | limit | fast_hot | fast_cold |
+|---|---|---|---|
+| voted flag after the strike (flag_delay_mc_hot) | ≤ 20 ns | 1.84–2.17 ns |  |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 | 0.999–1.000 |  |
+| strike map sample decks, highest raw flag (strike_map_mc1..4_raw) | ≤ 0.2 |  | 2.2e-5–5.1e-5 |
+| strike map sample decks, hits that vote (strike_map_mc1..4_votes) | 0 |  | 0 |
 
-On these schematics every raw flag and the vote rise on every strike, and the vote stays low under
-every tone and every hit, in every sample.
+On these schematics every raw flag and the vote rise on every strike, and no hit in the sample
+decks raises the vote, in every sample. The quiet tone's 500 ns with mismatch at both cold corners
+(quiet_cold, 10 samples each) runs outside CI in the crossings configuration; in `signoff run
+signoff/lerset.toml` of the clean-clone CI run of 02bfb77, on the same netlists, the vote stayed at
+3.1e-6 of VCC at most and the highest raw flag at 2.3e-5 in all 20 samples.
 
 The threshold window's configuration (signoff/window.toml) runs the whole IP with det_core, the
 comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_hot, slow_cold and
@@ -150,7 +147,8 @@ refuse. `signoff run signoff/window.toml` runs the threshold window's rows on th
 every drawn block extracted. `.ci/run` runs the tests, `make model`, `make layout`, `make rules`,
 `make flow` and the six configurations, and prints the pending list. `signoff sim signoff/lerset.toml BENCH
 --corner tt` runs one bench at one corner while designing. `make crossings` runs each block's
-shortest bench at the corner crossings, outside CI, and writes doc/crossings.md. `make model`
+shortest bench at the corner crossings and the quiet tone's 500 ns mismatch samples at both cold
+corners (quiet_cold), outside CI, and writes doc/crossings.md. `make model`
 compiles the path model model/det_path.va with OpenVAF (the model bench needs it), and `make
 responsivity` sweeps the model at the five corners into doc/curves/responsivity.csv. `make
 curves` records the datasheet's curves from transistor runs (about 10 minutes on two cores) as

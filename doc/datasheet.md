@@ -90,12 +90,10 @@ rise and 200 ps fall.
 ## 4. Electrical characteristics
 
 All figures in this section come from one run, `signoff run signoff/lerset.toml` in the clean-clone
-CI run of 02bfb77 (2026-12-27, empty HOME), except the corners at which phase_delay and vtap_min do
-not run (section 4.2), and section 4.9, which comes from `signoff run signoff/window.toml` in the
-same CI run. The strike map's rows (section 4.4, the six decks and the sample decks mc3 and mc4)
-and the comparator's block-bench rows of section 4.7 other than cmp_trip had not finished in that
-run when this page was written: their figures are still those of the run on b1958b8, the design
-before the outputs' rsil. In the run of lerset.toml det_core is
+CI run of d2073c0 (2026-12-27, empty HOME), except the corners at which phase_delay and vtap_min do
+not run (section 4.2), the quiet_cold samples of section 4.8, which run outside CI and come from the
+same configuration in the clean-clone CI run of 02bfb77 on the same netlists, and section 4.9,
+which comes from `signoff run signoff/window.toml` in the CI run of d2073c0. In the run of lerset.toml det_core is
 extracted from its layout (capacitance only), the logic is the flow's routed netlist in kit cells,
 and the coil, string, comparators and bias are schematics without wire loads. In the run of
 window.toml every drawn block is extracted. Every bench runs ngspice's trapezoidal rule at a 20 ps
@@ -216,17 +214,17 @@ the six decks at each corner.
 | characteristic (row) | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | hits that raise the vote, six decks (strike_map1..6_votes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 8.09e-5 | 6.60e-5 | 1.14e-4 | 5.96e-5 | 1.17e-4 |
+| highest raw flag of a shared hit or of another path (strike_map1..6_raw) | ≤ 0.2 | 8.09e-5 | 6.92e-5 | 1.20e-4 | 6.75e-5 | 1.15e-4 |
 | hits that start before their judges settle (strike_map1..6_unsettled) | 0 | 0 | 0 | 0 | 0 | 0 |
-| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.02 | 1.01 | 1.01 | 1.00 |
+| live strike after the hits, least (strike_map1..6_late) | ≥ 0.8 | 1.01 | 1.01 | 1.00 | 1.01 | 1.00 |
 
 The hits that move every path run again in four decks, each with 10 mismatch samples at fast_cold,
 where the quiet margin was least before each output's load half took its rsil; it is now least at
 slow_hot, where the samples do not run (pending list, mismatch_map_corner). They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
 pulled down, the base-collector hit from ICMP to IBIAS, a push into the reference bases and a push
 into one tap. Over the four decks and their 40 sample runs no hit raised the vote and no hit started
-unsettled, the highest raw flag of a shared hit or another path was 6.51e-5 of VCC (sample 2, deck
-mc3), and every live strike raised the vote (0.999 of VCC or more).
+unsettled, the highest raw flag of a shared hit or another path was 5.08e-5 of VCC (sample 2, deck
+mc1), and every live strike raised the vote (1.003 of VCC or more).
 
 ### 4.5 Hits on a path's bases and on the reference bases
 
@@ -309,41 +307,55 @@ trip-level ramps of the quiet and tap_quiet benches, which pull one output at a 
 
 ### 4.8 Mismatch at the deciding corners
 
-The strike and the quiet tone also run with 10 fixed-seed mismatch samples at the corners that
-decide them. The strike opposing the tone runs at slow_hot and fast_hot, where its peak clears the
-threshold least (threshold window note). The quiet tone runs at fast_cold and slow_cold, where the
-tone is largest, on the quiet_cold bench: 500 ns of the −35 dBm tone, then one ramp that pulls the
-three outputs down together to read each comparator's trip level, then a live strike in phase with
-the tone. slow_hot, where the quiet margin is now least, runs its samples of the tone in the
-threshold window's configuration (section 4.9). Sample k runs with the same seed on every bench and at every corner, and the
-offset bench's sample k at tt gives the offsets of that draw.
+The strike and the quiet tone also run with fixed-seed mismatch samples at the corners that decide
+them. The strike opposing the tone runs 10 samples at fast_hot, where its peak clears the
+threshold least (threshold window note); slow_hot, next, runs 20 samples on the drawn blocks
+(section 4.9). The tone's samples in CI are those of section 4.9: 40 at slow_cold and 10 at
+slow_hot on the drawn blocks, read over 80 to 110 ns of tone. Sample k runs with the same seed on
+every bench and at every corner, and the offset bench's sample k at tt gives the offsets of that
+draw.
 
-| characteristic (row) | limit | slow_cold | fast_hot | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns |  | 1.84–2.17 ns | 2.25–2.61 ns |  |
-| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 |  | 0.999–1.00 | 1.00 |  |
-| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.73e-6 to 3.05e-6 |  |  | 1.88e-6 to 2.05e-6 |
-| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 1.96e-5 to 2.31e-5 |  |  | 1.65e-5 to 1.91e-5 |
-| live strike after the tone and the ramp (quiet_late_mc_cold) | ≥ 0.8 | 1.02–1.02 |  |  | 1.00–1.01 |
+| characteristic (row) | limit | fast_hot |
+|---|---|---|
+| voted flag delay, 30 mV strike at φ = π (flag_delay_mc_hot) | ≤ 20 ns | 1.84–2.17 ns |
+| least raw flag on the strike (strike_raw_mc_hot) | ≥ 0.8 | 0.999–1.00 |
 
 The strike's samples are listed below. The least raw flag is the lowest of the three paths.
 
-| sample | slow_hot, voted flag delay | slow_hot, least raw flag | fast_hot, voted flag delay | fast_hot, least raw flag |
-|---|---|---|---|---|
-| 1 | 2.43 ns | 1.00 | 2.01 ns | 1.00 |
-| 2 | 2.27 ns | 1.00 | 1.84 ns | 0.999 |
-| 3 | 2.29 ns | 1.00 | 1.93 ns | 1.00 |
-| 4 | 2.44 ns | 1.00 | 2.00 ns | 1.00 |
-| 5 | 2.25 ns | 1.00 | 1.87 ns | 1.00 |
-| 6 | 2.45 ns | 1.00 | 2.05 ns | 0.999 |
-| 7 | 2.38 ns | 1.00 | 1.95 ns | 1.00 |
-| 8 | 2.53 ns | 1.00 | 2.07 ns | 0.999 |
-| 9 | 2.61 ns | 1.00 | 2.17 ns | 0.999 |
-| 10 | 2.52 ns | 1.00 | 2.14 ns | 0.999 |
+| sample | voted flag delay | least raw flag |
+|---|---|---|
+| 1 | 2.01 ns | 1.00 |
+| 2 | 1.84 ns | 0.999 |
+| 3 | 1.93 ns | 1.00 |
+| 4 | 2.00 ns | 1.00 |
+| 5 | 1.87 ns | 1.00 |
+| 6 | 2.05 ns | 0.999 |
+| 7 | 1.95 ns | 1.00 |
+| 8 | 2.07 ns | 0.999 |
+| 9 | 2.17 ns | 0.999 |
+| 10 | 2.14 ns | 0.999 |
 
-The quiet tone's samples are listed below. The trip margin is the least, over the three paths, of
-the period mean of OUT_k − VTAP_k under the tone less that comparator's own trip level read on the
-ramp (trip_margin_mv of the bench's measurement). It is not a row of its own.
+On the comparator, thr_string and cmp_bias as schematics without wire loads, every raw flag and
+the vote rise on every strike at fast_hot. The narrowest raw flag stands 1.15 ns in sample 10,
+where it still reaches 0.999 of VCC (the samples' raw-flag widths are not a row; strike_raw_width
+runs without mismatch).
+
+The quiet_cold bench reads 500 ns of the −35 dBm tone, then one ramp that pulls the three outputs
+down together to read each comparator's trip level, then a live strike in phase with the tone, with
+10 samples at fast_cold and at slow_cold. It runs outside CI, in the crossings configuration
+(`make crossings`). The figures below come from `signoff run signoff/lerset.toml` in the clean-clone
+CI run of 02bfb77, whose netlists this design keeps, with the comparator, thr_string and cmp_bias as
+schematics.
+
+| characteristic (row) | limit | slow_cold | fast_cold |
+|---|---|---|---|
+| 500 ns of tone, voted flag (quiet_mc_cold) | ≤ 0.2 | 2.73e-6 to 3.05e-6 | 1.88e-6 to 2.05e-6 |
+| 500 ns of tone, highest raw flag (quiet_raw_mc_cold) | ≤ 0.2 | 1.96e-5 to 2.31e-5 | 1.65e-5 to 1.91e-5 |
+| live strike after the tone and the ramp (quiet_late_mc_cold) | ≥ 0.8 | 1.02–1.02 | 1.00–1.01 |
+
+The trip margin below is the least, over the three paths, of the period mean of OUT_k − VTAP_k
+under the tone less that comparator's own trip level read on the ramp (trip_margin_mv of the
+bench's measurement). It is not a row of its own.
 
 | sample | fast_cold, voted flag | fast_cold, highest raw flag | fast_cold, trip margin | fast_cold, live strike | slow_cold, voted flag | slow_cold, highest raw flag | slow_cold, trip margin | slow_cold, live strike |
 |---|---|---|---|---|---|---|---|---|
@@ -358,12 +370,8 @@ ramp (trip_margin_mv of the bench's measurement). It is not a row of its own.
 | 9 | 1.90e-6 | 1.69e-5 | 19.1 mV | 1.01 | 2.75e-6 | 2.12e-5 | 13.0 mV | 1.02 |
 | 10 | 1.88e-6 | 1.65e-5 | 12.0 mV | 1.01 | 2.75e-6 | 1.96e-5 | 6.48 mV | 1.02 |
 
-On the comparator, thr_string and cmp_bias as schematics without wire loads, every raw flag and
-the vote rise on every strike, at slow_hot within 2.61 ns, and the vote stays low under the tone
-in all 20 quiet samples (3.05e-6 of VCC at most), after which every live strike raises it. At
-fast_hot the narrowest raw flag stands 1.15 ns in sample 10, where it still reaches 0.999 of VCC (the sample's raw flags are not a row;
-strike_raw_width runs without mismatch). Under the tone no raw flag rises in any sample, and the
-least trip margin is 6.48 mV (sample 10 at slow_cold) and 12.0 mV at fast_cold.
+Under the tone no raw flag rises in any of the 20 samples, and the least trip margin is 6.48 mV
+(sample 10 at slow_cold) and 12.0 mV at fast_cold.
 
 ### 4.9 The threshold window on the drawn blocks
 
@@ -424,7 +432,7 @@ EVENT is undefined at power-up until the first CLR edge. FLAG is high while at l
 are high.
 
 The logic's figures come from the run of section 4, `signoff run signoff/lerset.toml` in the
-clean-clone CI run of 02bfb77, 2026-12-27, in which det_core is extracted (capacitance only), the other analog
+clean-clone CI run of d2073c0, 2026-12-27, in which det_core is extracted (capacitance only), the other analog
 blocks are schematics and the logic is the flow's routed netlist. The bench and the reset test run
 the RTL in Icarus. The flow is the kit's stock OpenROAD flow with sg13g2_stdcell, at its slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. RAW1..3 to FLAG and to
@@ -542,7 +550,7 @@ commit 797c7b5 and the model curves from commit 1d9497c, an earlier design with 
 a 13-unit string, a resistively loaded preamp in the comparator and no base feed star. The figures
 of the current design for the same quantities are those of sections 4 and 7, and the figures quoted
 below the plots come from the run of section 4, `signoff run signoff/lerset.toml` in the
-clean-clone CI run of 02bfb77, 2026-12-27, with det_core extracted (capacitance only), the other blocks as schematics and
+clean-clone CI run of d2073c0, 2026-12-27, with det_core extracted (capacitance only), the other blocks as schematics and
 the logic as the flow's routed netlist.
 
 Figure 1 shows the voted flag's delay against the tone's phase at the strike, on transistors
@@ -615,7 +623,7 @@ the block's schematic, the extraction (capacitance only) and one bench on the ex
 Each configuration also plants one layout fault (tests/faults/, applied to a copy), which LVS must
 refuse. `make rules` measures LU.b and the wide-line spacing on every GDS. `.ci/run` runs the four
 configurations before the whole circuit's. The figures of this section come from `signoff run` of
-the four configurations in the clean-clone CI run of 02bfb77 (2026-12-27) unless a sentence names
+the four configurations in the clean-clone CI run of d2073c0 (2026-12-27) unless a sentence names
 another run, and `make rules` passed on every GDS in the same clone.
 
 The drawn blocks and their own sign-off are listed below.

@@ -731,6 +731,20 @@ beside seven other runs in a clean clone), and signoff/window.toml's three extra
 lerset.toml's eight put eleven runs on eight cores. Fix: power_on may run 60 min. In the clean-clone
 `.ci/run` of cf50c45 it took 32 min, and CI 75.2 min (budget_ci_time).
 
+**CI passed its 7200 s with the output hits at slow_cold and slow_hot.** The CI of 02bfb77 did not
+finish within 7200 s. Cause: window.toml's out_hit bench gained 40 samples at slow_cold and 10 at
+slow_hot, each ~330 s of CPU with every drawn block extracted (`signoff sim` at slow_cold, eight
+runs at a time on an idle machine), ~17 ks of CPU on a CI that took 5570 s before; and window.toml
+ran on 4 jobs beside lerset.toml's 8, so its 74 runs alone took past 90 min. Fix (d2073c0): the
+mismatch samples run only where each row is decided, as the strike_phase rows do. out_hit's
+samples at fast_cold and the cold crossing go, since their nearest inputs stood +7.39 and
++4.55 mV from the tie against +1.07 mV at slow_cold and −0.64 mV at slow_hot; those two corners
+keep their nominal runs. lerset.toml's strike samples at slow_hot go, since window.toml runs 20
+there on the drawn blocks. quiet_cold's 20 runs of 590 ns move to the crossings configuration,
+outside CI; in CI the out_hit samples read the tone with mismatch at slow_cold on every drawn
+block. window.toml runs on 8 jobs at nice 10 beside the other configurations, so that power_on,
+whose longest run comes nearest its 60 min time-out, keeps its cores. RESULT_PLACEHOLDER
+
 ## Offset sigma per path (stretch row)
 
 **Offset σ 1.87 / 2.13 / 2.08 mV against 2 mV (extracted, 40 samples at tt).** Cause: the kit

@@ -6,7 +6,7 @@ strike's peak at each corner, both measured against the comparators' trip point.
 
 ## 1. Source of the figures
 
-Sections 2 to 5 come from `signoff run signoff/lerset.toml` in the clean-clone CI run of 02bfb77 (2026-12-27),
+Sections 2 to 5 come from `signoff run signoff/lerset.toml` in the clean-clone CI run of d2073c0 (2026-12-27),
 with det_core extracted from its layout (capacitance only), the logic as the flow's routed netlist
 in kit cells and the coil, string, comparators and bias as schematics without wire loads. The
 strike is the 30 mV strike opposing the tone on the strike bench, its carrier starting at a crest
