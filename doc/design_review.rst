@@ -100,9 +100,9 @@ The first table covers the twelve findings of the plan's review.
      - the swapped-input fault fails det_ref_raw (0.99992 of VDD at slow_cold); held
    * - DR-12
      - CI time
-     - the CI run of commit df3068d
-     - 34.5 min on 8 cores (signoff 1939 s; 14.3 ks of CPU in the whole-circuit runs),
-       against 40 min for all of CI (R5-7); held
+     - the clean-clone CI run of d2073c0 and the run of ``signoff/window.toml`` on b57f728
+     - about 163 min on 8 cores (lerset.toml's spec group 6703 s, window.toml 2471 s),
+       against 40 min for all of CI (R5-7); open, listed (budget_ci_time)
 
 2. Cases from the second review of the plan
 -------------------------------------------
@@ -298,17 +298,15 @@ The fourth table covers the review of the drawn, modelled and flowed design.
        quiet_late_mc_cold (quiet_cold bench: 500 ns of tone, one ramp for the three trip
        levels, then a live strike, 10 samples at fast_cold and at slow_cold), outside CI in
        the crossings configuration since d2073c0
-     - in the CI run of 3dd677b, on det_core extracted (capacitance only): step-up 3.49–3.90
-       over the paths (budget 4, listed), S11 −17.6 to −12.2 dB; the window from the quiet
-       margin at fast_cold to the strike margin at slow_hot is about 23.5 mV against ~42 mV
-       that 3σ + 5 mV on each side and 15 mV of overdrive would need (threshold window note,
-       budget at every corner; listed). The mismatch rows: flag_delay_mc_hot votes in every
-       sample at slow_hot (2.71–3.81 ns) and fast_hot (1.88–2.42 ns); strike_raw_mc_hot has
-       one raw flag under 0.8 of VDD in 5 of 10 samples at slow_hot (0.00139 at worst,
-       listed) and every raw flag ≥ 0.9997 at fast_hot; quiet_mc_cold stays low in all 20
-       samples (≤ 8.04e-5 of VDD); quiet_raw_mc_cold has raw1 at 0.999 of VDD in sample 5 at
-       fast_cold, where path 1's offset is +6.8 mV (listed), and ≤ 2.74e-5 in the other 19;
-       quiet_late_mc_cold ≥ 1.001 in all 20. The vote holds in every sample; open, listed
+     - in the clean-clone CI run of d2073c0, on det_core extracted (capacitance only): step-up
+       3.48–3.89 on path 1 (budget 4, listed), S11 −17.5 to −12.3 dB; quiet margin 9.1 mV at
+       slow_hot and strike margin 19.8 mV at fast_hot against the guards that every offset
+       needs (threshold window note, budget at every corner; listed). flag_delay_mc_hot votes
+       in every sample at fast_hot (1.84–2.17 ns) with every raw flag ≥ 0.999 of VDD; on the
+       drawn blocks (``signoff/window.toml`` on b57f728) the vote rises in all 20 samples at
+       slow_hot (2.37–2.88 ns), and no raw flag or vote rises under the tone or an output hit
+       in the 40 samples at slow_cold and 10 at slow_hot; quiet_cold kept every flag low in
+       its 20 samples in the CI run of 02bfb77 (≤ 2.31e-5 of VDD); held
    * - R4-8
      - start-up under the tone raised every raw flag
      - bench power_on (VCC from 0 in 50 ns under the tone, IBIAS from a PMOS mirror, wake-up
@@ -409,13 +407,14 @@ comparator.
        cmp_dc, tap_step at its two deciding corners, tap 00's rows at slow_cold; then trtol
        20 and KLU (1.3–1.7 times faster a run, figures within 0.1 mV) and strike_phase's
        rows at their deciding corners (16 runs instead of 40), in the design failures note
-       (CI time); the CI run of commit df3068d
-     - CI of commit df3068d took 34.5 min (2071 s) on 8 cores, signoff 1939 s, with 14.3 ks
-       of CPU in the whole-circuit runs (power_on 2.77 ks, quiet 2.43 ks, ref_hit 0.77 ks,
-       base_hit 0.66 ks, tap_hit 0.63 ks, strike_map_mc1 0.63 ks, strike_map_mc2 0.55 ks,
-       bias_strike 0.55 ks, strike 0.45 ks), against 40 min for all of CI. It failed only on
-       one offset sample, which the next commit repaired by running the offset bench on
-       sparse; held
+       (CI time); the mismatch samples only at the corners that decide each row and
+       quiet_cold outside CI (d2073c0); one configuration at a time (b57f728)
+     - CI of commit df3068d took 34.5 min on 8 cores; since then the comparator, the drawn
+       det_core in every bench and the drawn blocks' window raised a run's cost to ~0.8 s of
+       CPU per simulated ns with det_core extracted and ~1.6 s with every block extracted. In
+       the clean-clone CI run of d2073c0 lerset.toml's spec group took 6703 s (power_on
+       10.2 ks, quiet 8.4 ks of wall time in runs), and window.toml alone on b57f728 2471 s:
+       about 163 min for all of CI; open, listed (budget_ci_time)
    * - R5-8
      - the documents described the previous design
      - this table, the datasheet and the threshold window note, each naming the run above
@@ -424,9 +423,9 @@ comparator.
 6. Issues after the fifth review
 --------------------------------
 
-The sixth table covers the issues filed on the fifth review's landing. Its figures come from the
-runs of ``signoff/lerset.toml`` and ``signoff/window.toml`` on b1958b8 (2026-12-26), and the
-slow_cold row's from those in the clean-clone CI run of 02bfb77 (2026-12-27).
+The sixth table covers the issues filed on the fifth review's landing. Its figures come from
+``signoff/lerset.toml`` in the clean-clone CI run of d2073c0 and ``signoff/window.toml`` on b57f728
+(2026-12-27).
 
 .. list-table::
    :header-rows: 1
@@ -439,8 +438,8 @@ slow_cold row's from those in the clean-clone CI run of 02bfb77 (2026-12-27).
    * - window
      - drawn blocks miss the strike slow and hot; tone nears trip cold
      - ``signoff/window.toml``; faster comparator; 31 reference units whose bias tracks β
-     - every raw flag and the vote in 20 of 20 samples; no output hit votes in 20; strike margin
-       now least at fast_hot (raw flags 1.53 ns), listed
+     - every raw flag and the vote in 20 of 20 samples at slow_hot; no output hit votes in 50;
+       strike margin now least at fast_hot (raw flags 1.77 ns), listed
    * - documents
      - strike waveform, vote scope, supply current
      - datasheet and README from these runs
@@ -448,4 +447,4 @@ slow_cold row's from those in the clean-clone CI run of 02bfb77 (2026-12-27).
    * - slow_cold
      - tone held a raw flag at slow_cold; one output hit voted
      - rsil in each output load half; ``out_hit`` at slow_cold and slow_hot
-     - no raw flag or vote in 40 + 9 samples; quiet margin 10.8 / 9.1 mV; held
+     - no raw flag or vote in 40 + 10 samples; quiet margin 10.8 / 9.1 mV; held

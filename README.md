@@ -91,29 +91,31 @@ The threshold window's configuration (signoff/window.toml) runs the whole IP wit
 comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_hot, slow_cold and
 fast_cold and at two crossings of the HBT corner against the passives: ss MOS with wcs HBT and bcs
 rppd and MIM at 1.08 V and 85 °C (hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at
-1.32 V and −40 °C (cold crossing). Its figures come from `signoff run signoff/window.toml` in the
-same CI run. The out_hit bench draws 0.3 pC from each output collector in turn under the tone,
-then strikes.
+1.32 V and −40 °C (cold crossing). Its figures come from `signoff run signoff/window.toml` on
+b57f728 (2026-12-27, a clean clone with an empty HOME), on the netlists of the CI run above. The
+out_hit bench draws 0.3 pC from each output collector in turn under the tone, then strikes.
 
 | row | limit | slow_hot | hot crossing | slow_cold | fast_cold | cold crossing |
 |---|---|---|---|---|---|---|
 | voted flag after the strike (strike_slow_hot) | ≤ 20 ns | 2.54 ns | 2.71 ns |  |  |  |
-| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.69 ns in 9 of 20 finished |  |  |  |  |
-| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 9 of 20 finished |  |  |  |  |
-| tone alone: highest raw flag, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 2.2e-5 at most |  |  |
-| tone alone: highest raw flag, 10 samples, 9 finished (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 2.5e-5 at most |  |  |  |  |
-| tone alone: highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  |  | 1.7e-5 at most | 1.6e-5 at most |
-| 0.3 pC on each output: voted flag, 40 samples (out_hit_vote_slow_cold_mc) | ≤ 0.2 |  |  | 6.4e-5 at most |  |  |
-| 0.3 pC on each output: voted flag, 10 samples, 9 finished (out_hit_vote_slow_hot_mc) | ≤ 0.2 | 6.5e-5 at most |  |  |  |  |
-| 0.3 pC on each output: voted flag, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  |  | 1.0e-4 at most | 8.0e-5 at most |
+| the same, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.88 ns |  |  |  |  |
+| least raw flag on the strike, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 |  |  |  |  |
+| tone alone: highest raw flag (out_hit_quiet) | ≤ 0.2 |  |  |  | 1.6e-5 | 1.5e-5 |
+| the same, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 2.2e-5 at most |  |  |
+| the same, 10 samples (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 2.5e-5 at most |  |  |  |  |
+| 0.3 pC on each output: voted flag (out_hit_vote) | ≤ 0.2 |  |  |  | 8.2e-5 | 7.7e-5 |
+| the same, 40 samples (out_hit_vote_slow_cold_mc) | ≤ 0.2 |  |  | 6.4e-5 at most |  |  |
+| the same, 10 samples (out_hit_vote_slow_hot_mc) | ≤ 0.2 | 6.5e-5 at most |  |  |  |  |
 
 With the drawn blocks extracted every raw flag and the vote rise on the strike without mismatch at
-slow_hot and at the hot crossing, and in the 9 of the 20 slow_hot samples that had finished when
-this page was written (the CI run was still going). No raw flag stands high under the tone alone,
-and no single output hit raises the vote, in any sample at slow_hot (9 of 10 finished), slow_cold,
-fast_cold or the cold crossing; at slow_cold the comparator input nearest its trip point sits +1.07 to +8.53 mV from
-its tie over 40 samples. Figures in bold, and every other unmet row, stand on the pending list
-(signoff/pending), which CI prints.
+slow_hot and at the hot crossing, and in all 20 slow_hot samples. No raw flag stands high under the
+tone alone, and no single output hit raises the vote, at fast_cold and the cold crossing and in
+every sample at slow_cold (40) and slow_hot (10). Over the 40 samples at slow_cold the comparator
+input nearest its trip point sits +1.07 to +8.53 mV from its tie; at slow_hot five of the 10 sit
+past their tie, by 0.81 mV at most, still about 5 mV short of their trip points.
+
+Figures in bold, and every other unmet row, stand on the pending list (signoff/pending), which CI
+prints.
 
 ## 3. Sign-off
 

@@ -382,39 +382,43 @@ and bcs rppd and MIM at 1.08 V and 85 °C (the hot crossing), and tt MOS with bc
 and MIM at 1.32 V and −40 °C (the cold crossing). The strike bench runs at the hot end, with 20
 samples at slow_hot. The out_hit bench reads the raw flags and the nearest comparator input under
 the tone alone (80 to 110 ns), then draws 0.3 pC from each output collector in turn, and ends with
-a live strike, with 40 samples at slow_cold, 10 at slow_hot, where the quiet margin is now least,
-and 10 at each cold corner. The nearest input is the least period mean of OUT_k − VTAP_k, positive
+a live strike, with 40 samples at slow_cold and 10 at slow_hot, where the quiet margin is least,
+and without mismatch at fast_cold and the cold crossing. The nearest input is the least period mean of OUT_k − VTAP_k, positive
 on the safe side of the tie.
 
 | characteristic (row) | limit | slow_hot | hot crossing | slow_cold | fast_cold | cold crossing |
 |---|---|---|---|---|---|---|
 | voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.54 ns | 2.71 ns |  |  |  |
 | narrowest raw flag on the strike, no mismatch, ns |  | 2.57 | 1.87 |  |  |  |
-| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.69 ns in 9 of 20 finished |  |  |  |  |
-| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 9 of 20 finished |  |  |  |  |
-| narrowest raw flag, 20 samples, ns |  | 1.95–2.52 in 9 of 20 finished |  |  |  |  |
-| tone alone, highest raw flag, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 1.90e-5 to 2.21e-5 |  |  |
-| tone alone, highest raw flag, 10 samples, 9 finished (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 1.25e-5 to 2.51e-5 |  |  |  |  |
-| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  |  | 1.56e-5 to 1.69e-5 | 1.48e-5 to 1.63e-5 |
-| nearest comparator input under the tone, mV |  | −0.64 to +3.91 | | +1.07 to +8.53 | +7.39 to +12.55 | +4.55 to +10.58 |
+| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.88 ns |  |  |  |  |
+| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 |  |  |  |  |
+| narrowest raw flag, 20 samples, ns |  | 1.79–2.55 |  |  |  |  |
+| tone alone, highest raw flag, no mismatch (out_hit_quiet) | ≤ 0.2 |  |  |  | 1.60e-5 | 1.53e-5 |
+| the same, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 1.90e-5 to 2.21e-5 |  |  |
+| the same, 10 samples (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 1.25e-5 to 2.51e-5 |  |  |  |  |
+| nearest comparator input under the tone, mV |  | −0.81 to +3.91 |  | +1.07 to +8.53 | +11.22 | +9.05 |
 | 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  |  | 8.17e-5 | 7.68e-5 |
 | the same, 40 samples (out_hit_vote_slow_cold_mc) | ≤ 0.2 |  |  | 4.14e-5 to 6.37e-5 |  |  |
-| the same, 10 samples, 9 finished (out_hit_vote_slow_hot_mc) | ≤ 0.2 | 5.02e-5 to 6.51e-5 |  |  |  |  |
-| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  |  | 7.83e-5 to 1.00e-4 | 6.27e-5 to 7.97e-5 |
-| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  |  | 1.000–1.001 | 1.0004–1.001 |
-| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  |  | 1.004–1.012 | 1.004–1.014 |
+| the same, 10 samples (out_hit_vote_slow_hot_mc) | ≤ 0.2 | 5.02e-5 to 6.51e-5 |  |  |  |  |
+| the same, least struck raw flag, samples 1–10 (out_hit_raw_mc) | ≥ 0.8 | 0.999–1.001 |  | 1.003–1.005 |  |  |
+| live strike after the hits, samples 1–10 (out_hit_late_mc) | ≥ 0.8 | 1.013–1.017 |  | 1.015–1.020 |  |  |
 | charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  |  | 0.296–0.301 pC |  |
 
 With every drawn block extracted, the specified strike raises every raw flag and the vote without
-mismatch at slow_hot and at the hot crossing, and in the 9 of the 20 slow_hot samples that had
-finished when this page was written; the other 11, and one of the 10 output-hit samples at slow_hot,
-were still running in that CI run. Under the tone alone no raw flag
-rises in any sample at any of the four corners run, and no single output hit raises the vote. The
-nearest comparator input under the tone is that of sample 2 at slow_hot, 0.6 mV past its tie, about 5 mV short of that comparator's trip
-point. At slow_cold the nearest input lies +1.07 to +8.53 mV from its tie over the 40 samples (mean
-+4.27 mV).
-Figures from the signoff run of signoff/window.toml in the clean-clone CI run of 02bfb77
-(2026-12-27).
+mismatch at slow_hot and at the hot crossing, and in all 20 samples at slow_hot (the vote in 2.37 to
+2.88 ns, the narrowest raw flag 1.79 ns in sample 12). Under the tone alone no raw flag rises, and
+no single output hit raises the vote, at fast_cold and the cold crossing without mismatch and in
+any of the 40 samples at slow_cold and the 10 at slow_hot. The nearest comparator input under the
+tone is that of sample 4 at slow_hot, 0.81 mV past its tie, about 5 mV short of that comparator's
+trip point (5 to 6.5 mV plus its own offset); five of the 10 slow_hot samples sit past their tie.
+At slow_cold the nearest input lies +1.07 to +8.53 mV from its tie over the 40 samples (mean
++4.27 mV). The CI run of 02bfb77 also ran 10 samples at fast_cold and at the cold crossing: the
+nearest input stood +7.39 to +12.55 and +4.55 to +10.58 mV from its tie, no raw flag rose under the
+tone and no output hit raised the vote (1.00e-4 of VCC at most). Those samples no longer run, since
+slow_cold and slow_hot hold the least margin.
+
+Figures from `signoff run signoff/window.toml` on b57f728 (2026-12-27, a clean clone with an
+empty HOME), whose netlists are those of the CI run of d2073c0.
 
 ## 5. Logic
 
@@ -756,8 +760,8 @@ The following points are not verified, or are verified only in part.
   Extracted, the three blocks make a whole-circuit run 1.6 to 2.8 times longer (99 MOS in a
   comparator against the schematic's 26, and 21 in cmp_bias against 13), which would take CI past
   two hours. Only the threshold window's configuration (section 4.9) runs every drawn block
-  extracted, on the strike at slow_hot and at the hot crossing and on the output hits at slow_hot,
-  slow_cold and the cold corners. The item stands on the pending list (drawn_blocks_in_benches).
+  extracted, on the strike at slow_hot and at the hot crossing and on the output hits, with
+  mismatch at slow_hot and slow_cold and without at fast_cold and the cold crossing. The item stands on the pending list (drawn_blocks_in_benches).
 - The drawn blocks are extracted for capacitance only. Wiring resistance is not extracted, and Magic
   extracts no inductance.
 - The base coil is a lumped model (13.5 nH, Q = 10), because the kit has no inductor model for
@@ -765,18 +769,20 @@ The following points are not verified, or are verified only in part.
 - Noise is an estimate from .noise at the quiescent point. ngspice has no periodic noise analysis
   and its devices are silent in a transient, so no transient run includes noise.
 - Mismatch runs at tt (10 samples on the strike and quiet rows, 40 on the offsets, the default
-  tap and the comparator's trip point), at the deciding corners (10 samples of the strike at
-  slow_hot and fast_hot, 10 of the quiet tone at fast_cold and slow_cold, section 4.8), in the
-  strike map's sample decks at fast_cold, and in the threshold window's configuration (20 samples
-  of the strike at slow_hot; of the output hits 40 at slow_cold, 10 at slow_hot and 10 each at
-  fast_cold and the cold crossing, section 4.9). Every other row runs at its corners without
-  mismatch. The strike map's samples run at fast_cold, chosen when the quiet margin was least
+  tap and the comparator's trip point), at the deciding corner of the strike (10 samples at
+  fast_hot, section 4.8), in the strike map's sample decks at fast_cold, and in the threshold
+  window's configuration (20 samples of the strike at slow_hot; of the output hits 40 at slow_cold
+  and 10 at slow_hot, section 4.9). The 500 ns of tone with 10 samples at fast_cold and slow_cold
+  (quiet_cold) runs outside CI in the crossings configuration, and the output hits' 10 samples at
+  fast_cold and at the cold crossing ran in the CI run of 02bfb77, not since. Every other row runs
+  at its corners without mismatch. The strike map's samples run at fast_cold, chosen when the quiet margin was least
   there; it is now least at slow_hot (pending, mismatch_map_corner).
 - The corner crossings of `make crossings` (doc/crossings.md) run outside CI. They are the block
   benches thr_dc, cmp_step and logic_cells and the whole-circuit cw, s11 and strike benches at six
   crossings of process, passives, supply and temperature, each run once without mismatch, and the
   quiet bench with 10 mismatch samples at fast_cold for the trip margin and the live strike after
-  the tone (quiet_margin_mc and quiet_late_mc). The HBT corner moves with the passives, so slow HBTs
+  the tone (quiet_margin_mc and quiet_late_mc), and since d2073c0 the quiet_cold bench with 10
+  samples at fast_cold and slow_cold (section 4.8). The HBT corner moves with the passives, so slow HBTs
   with low-resistance rppd and fast HBTs with high-resistance rppd are not among these crossings.
   Those two run in CI in the threshold window's configuration. The last run of `make crossings`
   was on commit 63e182d (2026-12-26, det_core extracted for capacitance only), before each output's

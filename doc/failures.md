@@ -743,7 +743,15 @@ keep their nominal runs. lerset.toml's strike samples at slow_hot go, since wind
 there on the drawn blocks. quiet_cold's 20 runs of 590 ns move to the crossings configuration,
 outside CI; in CI the out_hit samples read the tone with mismatch at slow_cold on every drawn
 block. window.toml runs on 8 jobs at nice 10 beside the other configurations, so that power_on,
-whose longest run comes nearest its 60 min time-out, keeps its cores. RESULT_PLACEHOLDER
+whose longest run comes nearest its 60 min time-out, keeps its cores. That failed: in the
+clean-clone `.ci/run` of d2073c0 (8860 s on this machine) lerset.toml's spec group took 6703 s and
+passed but for the listed rows, while window.toml's runs, started beside it at nice 10, got too
+little CPU and passed signoff's 30 min time-out. Fix (b57f728): CI runs one configuration at a time,
+each on every core, window.toml last. `signoff run` of window.toml alone on b57f728, in the same
+clean clone, passed in 2471 s, so the whole of CI takes about 163 min on this machine (setup and
+the block configurations 10 min, lerset.toml 111 min, window.toml 41 min). The CI of the landing
+of fc1db4f took 5570 s for about the same runs: quiet_cold's 20 and 10 strike samples at slow_hot
+then in lerset.toml, 32 fewer out_hit runs in window.toml. Still unmet (budget_ci_time).
 
 ## Offset sigma per path (stretch row)
 
@@ -1076,17 +1084,29 @@ least, `signoff sim` of the strike with every drawn block extracted raised every
 of VDD or more without mismatch and in samples 1-9, narrowest 0.92 ns (sample 9), the vote in 1.94
 to 2.46 ns; a window.toml row of 20 samples there was left out for CI time.
 
-**What stands.** In the clean-clone CI run of 02bfb77 (2026-12-27), signoff/lerset.toml gives a
+**Strike sample 4 at slow_hot found no operating point on the drawn blocks.** In the CI runs of
+02bfb77 and d2073c0, window.toml's strike run of sample 4 at slow_hot stopped with "Transient op
+failed": the first Newton iterations of the operating point reached NaN in an HBT's self-heating
+limiter (HICUM's temperature limiting function), and dynamic gmin, true gmin and source stepping
+all failed from there. The same sample on lerset.toml's netlists, whose device order gives other
+draws, solved. Cause: a numerical one, the plain Newton start from zero for that draw; gmin=1e-9
+and itl1 = 1000 with 100 gmin and source steps failed the same way. Fix (b57f728): window.toml's
+options add noopiter, so the operating point begins with gmin stepping, which converged on a
+scratch op run of that deck (VREF 0.911 V); KLU's gmin stepping converged too.
+
+**What stands.** In the clean-clone CI run of d2073c0 (2026-12-27), signoff/lerset.toml gives a
 quiet margin of 14.7 / 10.8 / 18.5 / 9.1 / 16.5 mV and a strike margin of 32.3 / 51.9 / 19.8 / 22.1
 / 51.8 mV at tt / slow_cold / fast_hot / slow_hot / fast_cold, against 14.6 / 7.6 / 20.4 / 12.3 /
 12.3 and 32.4 / 56.2 / 17.3 / 18.2 / 57.8 mV before, and raw flags on the strike of 1.77 ns at
-fast_hot (1.53 ns before). The quiet_cold samples keep 6.48 mV of trip margin at slow_cold at worst
-(3.86 mV before, in other draws). The critical charge of a hit on one path's bases rose cold
-(0.0375 pC at slow_cold against 0.0281) and fell hot (0.0656 pC at slow_hot against 0.0750), and
-base_hit_qcrit stays unmet at both cold corners. signoff/window.toml in the same run, every drawn block extracted: over the 40
-samples at slow_cold no raw flag under the tone (2.2e-5 of VDD at most), no vote on an output hit
-(6.4e-5 at most), nearest input +1.07 to +8.53 mV from its tie; at slow_hot, 9 of 10 samples
-finished when this note was written, nearest input −0.64 to +3.91 mV, no raw flag and no vote;
-fast_cold +7.39 to +12.55 mV and the cold crossing +4.55 to +10.58 mV (+0.40 and −2.82 mV at worst
-before). The strike at slow_hot raised every raw flag without mismatch (2.57 ns) and at the hot
-crossing (1.87 ns), and in the 9 of its 20 samples that had finished (narrowest 1.95 ns).
+fast_hot (1.53 ns before). The critical charge of a hit on one path's bases rose cold (0.0375 pC
+at slow_cold against 0.0281) and fell hot (0.0656 pC at slow_hot against 0.0750), and
+base_hit_qcrit stays unmet at both cold corners. The quiet_cold samples, in the CI run of 02bfb77,
+kept 6.48 mV of trip margin at slow_cold at worst (3.86 mV before, in other draws). `signoff run`
+of signoff/window.toml on b57f728, every drawn block extracted: over the 40 samples at slow_cold no
+raw flag under the tone (2.2e-5 of VDD at most), no vote on an output hit (6.4e-5 at most), nearest
+input +1.07 to +8.53 mV from its tie; over the 10 at slow_hot no raw flag and no vote, nearest input
+−0.81 to +3.91 mV; fast_cold and the cold crossing without mismatch +11.22 and +9.05 mV (their 10
+samples in the CI run of 02bfb77: +7.39 to +12.55 and +4.55 to +10.58 mV, against +0.40 and
+−2.82 mV at worst before). The strike at slow_hot raised every raw flag without mismatch (2.57 ns)
+and at the hot crossing (1.87 ns), and in all 20 samples (narrowest 1.79 ns, vote in 2.37 to
+2.88 ns).

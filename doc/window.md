@@ -17,7 +17,7 @@ peak_mv), the envelope that the comparators follow; they carry the zero-power of
 reference's β tracking and the outputs' rsil move with the corner (section 2). The ripple is the peak-to-peak of
 OUT − VTAP at the comparator pins over the last 20 ns of the quiet window. The spreads of section 5
 come from the offset bench's and cmp_dc's 40 samples at tt in the same run. Section 6 comes from
-`signoff run signoff/window.toml` in the same CI run, with every drawn block extracted. The default
+`signoff run signoff/window.toml` on b57f728 in a clean clone, with every drawn block extracted. The default
 tap (TH1:0 = 10) is used throughout.
 
 ## 2. Trip point
@@ -113,34 +113,39 @@ comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_ho
 fast_cold and at the two crossings of the HBT corner against the passives that narrow the window
 most: ss MOS with wcs HBT and bcs rppd and MIM at 1.08 V and 85 °C (the hot crossing), and tt MOS
 with bcs HBT and wcs rppd and MIM at 1.32 V and −40 °C (the cold crossing). The strike bench runs
-at the hot end. The out_hit bench reads the raw flags and the nearest comparator input under the
+at the hot end, with 20 samples at slow_hot. The out_hit bench reads the raw flags and the nearest comparator input under the
 tone alone (80 to 110 ns), then draws 0.3 pC from each output collector in turn, and ends with a
-live strike. The nearest input is the least period mean of OUT_k − VTAP_k, positive on the safe
+live strike, with 40 samples at slow_cold and 10 at slow_hot and without mismatch at fast_cold and
+the cold crossing. The nearest input is the least period mean of OUT_k − VTAP_k, positive on the safe
 side of the tie. A comparator trips 5 to 6.5 mV past its tie, plus its own offset.
 
 | characteristic (row) | limit | slow_hot | hot crossing | slow_cold | fast_cold | cold crossing |
 |---|---|---|---|---|---|---|
 | voted flag delay, no mismatch (strike_slow_hot) | ≤ 20 ns | 2.54 ns | 2.71 ns |  |  |  |
 | narrowest raw flag on the strike, no mismatch, ns |  | 2.57 | 1.87 |  |  |  |
-| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.69 ns in 9 of 20 finished |  |  |  |  |
-| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 in 9 of 20 finished |  |  |  |  |
-| narrowest raw flag, 20 samples, ns |  | 1.95–2.52 in 9 of 20 finished |  |  |  |  |
-| tone alone, highest raw flag, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 1.90e-5 to 2.21e-5 |  |  |
-| tone alone, highest raw flag, 10 samples, 9 finished (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 1.25e-5 to 2.51e-5 |  |  |  |  |
-| tone alone, highest raw flag, 10 samples (out_hit_quiet_mc) | ≤ 0.2 |  |  |  | 1.56e-5 to 1.69e-5 | 1.48e-5 to 1.63e-5 |
-| nearest comparator input under the tone, mV |  | −0.64 to +3.91 | | +1.07 to +8.53 | +7.39 to +12.55 | +4.55 to +10.58 |
+| voted flag delay, 20 samples (strike_slow_hot_mc) | ≤ 20 ns | 2.37–2.88 ns |  |  |  |  |
+| least raw flag, 20 samples (strike_slow_hot_raw_mc) | ≥ 0.8 | 1.001–1.002 |  |  |  |  |
+| narrowest raw flag, 20 samples, ns |  | 1.79–2.55 |  |  |  |  |
+| tone alone, highest raw flag, no mismatch (out_hit_quiet) | ≤ 0.2 |  |  |  | 1.60e-5 | 1.53e-5 |
+| the same, 40 samples (out_hit_quiet_slow_cold_mc) | ≤ 0.2 |  |  | 1.90e-5 to 2.21e-5 |  |  |
+| the same, 10 samples (out_hit_quiet_slow_hot_mc) | ≤ 0.2 | 1.25e-5 to 2.51e-5 |  |  |  |  |
+| nearest comparator input under the tone, mV |  | −0.81 to +3.91 |  | +1.07 to +8.53 | +11.22 | +9.05 |
 | 0.3 pC on each output, voted flag, no mismatch (out_hit_vote) | ≤ 0.2 |  |  |  | 8.17e-5 | 7.68e-5 |
 | the same, 40 samples (out_hit_vote_slow_cold_mc) | ≤ 0.2 |  |  | 4.14e-5 to 6.37e-5 |  |  |
-| the same, 10 samples, 9 finished (out_hit_vote_slow_hot_mc) | ≤ 0.2 | 5.02e-5 to 6.51e-5 |  |  |  |  |
-| the same, 10 samples (out_hit_vote_mc) | ≤ 0.2 |  |  |  | 7.83e-5 to 1.00e-4 | 6.27e-5 to 7.97e-5 |
-| the same, least struck raw flag (out_hit_raw_mc) | ≥ 0.8 |  |  |  | 1.000–1.001 | 1.0004–1.001 |
-| live strike after the hits (out_hit_late_mc) | ≥ 0.8 |  |  |  | 1.004–1.012 | 1.004–1.014 |
+| the same, 10 samples (out_hit_vote_slow_hot_mc) | ≤ 0.2 | 5.02e-5 to 6.51e-5 |  |  |  |  |
+| the same, least struck raw flag, samples 1–10 (out_hit_raw_mc) | ≥ 0.8 | 0.999–1.001 |  | 1.003–1.005 |  |  |
+| live strike after the hits, samples 1–10 (out_hit_late_mc) | ≥ 0.8 | 1.013–1.017 |  | 1.015–1.020 |  |  |
 | charge of each hit (out_hit_charge) | 0.29 to 0.31 pC |  |  |  | 0.296–0.301 pC |  |
 
-Every raw flag rises on the strike in the 9 of 20 samples at slow_hot that had finished when this
-page was written (the CI run was still going); the narrowest stands 1.95 ns (sample 10).
-Under the tone alone no raw flag rises in any sample, and no single output hit raises the vote. The
-nearest comparator input under the tone is that of sample 2 at slow_hot, 0.6 mV past its tie, about 5 mV short of that comparator's trip
-point (5 to 6.5 mV plus its own offset). At slow_cold the nearest input lies +1.07 to +8.53 mV from its
-tie over 40 samples (mean +4.27 mV), and at slow_hot −0.64 to +3.91 mV over the 9 of 10 that had
-finished.
+With every drawn block extracted, the specified strike raises every raw flag and the vote without
+mismatch at slow_hot and at the hot crossing, and in all 20 samples at slow_hot (the vote in 2.37 to
+2.88 ns, the narrowest raw flag 1.79 ns in sample 12). Under the tone alone no raw flag rises, and
+no single output hit raises the vote, at fast_cold and the cold crossing without mismatch and in
+any of the 40 samples at slow_cold and the 10 at slow_hot. The nearest comparator input under the
+tone is that of sample 4 at slow_hot, 0.81 mV past its tie, about 5 mV short of that comparator's
+trip point (5 to 6.5 mV plus its own offset); five of the 10 slow_hot samples sit past their tie.
+At slow_cold the nearest input lies +1.07 to +8.53 mV from its tie over the 40 samples (mean
++4.27 mV). The CI run of 02bfb77 also ran 10 samples at fast_cold and at the cold crossing: the
+nearest input stood +7.39 to +12.55 and +4.55 to +10.58 mV from its tie, no raw flag rose under the
+tone and no output hit raised the vote (1.00e-4 of VCC at most). Those samples no longer run, since
+slow_cold and slow_hot hold the least margin.
