@@ -9,8 +9,9 @@ voted flag within 20 ns at every corner, within 3.1 ns in every mismatch sample 
 with every drawn block extracted (section 4.9). A strike on the monitor itself does not, whether it
 lands on a detector output, the reference path, the bias, the string, a tap or a comparator, with
 the comparator, string and bias as schematics, nor, with every drawn block extracted, a hit on one
-output in any of the mismatch samples that were run: 40 at slow_cold, 9 at slow_hot, and 10 each
-at fast_cold and the cold crossing (section 4.9). The exception is a hit
+output in any of the mismatch samples that were run: 40 at slow_cold and 10 at slow_hot, where
+the quiet margin is least, nor without mismatch at fast_cold and the cold crossing (section 4.9).
+The exception is a hit
 on one path's bases. The bases share the input node with the other paths, so such
 a hit moves RF_IN about as much as the specified strike, and the monitor reads it as an input event.
 Its critical charge is stated in section 4.5.
