@@ -735,7 +735,7 @@ lerset.toml's eight put eleven runs on eight cores. Fix: power_on may run 60 min
 finish within 7200 s. Cause: window.toml's out_hit bench gained 40 samples at slow_cold and 10 at
 slow_hot, each ~330 s of CPU with every drawn block extracted (`signoff sim` at slow_cold, eight
 runs at a time on an idle machine), ~17 ks of CPU on a CI that took 5570 s before; and window.toml
-ran its 96 runs on 4 jobs beside lerset.toml's 8, about 100 min of its own on 4 free cores. Fix (d2073c0): the
+ran its 96 runs on 4 jobs beside lerset.toml's 8, about 2 hours of runs on 4 cores alone. Fix (d2073c0): the
 mismatch samples run only where each row is decided, as the strike_phase rows do. out_hit's
 samples at fast_cold and the cold crossing go, since their nearest inputs stood +7.39 and
 +4.55 mV from the tie against +1.07 mV at slow_cold and −0.64 mV at slow_hot; those two corners
