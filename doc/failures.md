@@ -735,10 +735,10 @@ lerset.toml's eight put eleven runs on eight cores. Fix: power_on may run 60 min
 finish within 7200 s. Cause: window.toml's out_hit bench gained 40 samples at slow_cold and 10 at
 slow_hot, each ~330 s of CPU with every drawn block extracted (`signoff sim` at slow_cold, eight
 runs at a time on an idle machine), ~17 ks of CPU on a CI that took 5570 s before; and window.toml
-ran its 96 runs on 4 jobs beside lerset.toml's 8, about 2 hours of runs on 4 cores alone. Fix (d2073c0): the
-mismatch samples run only where each row is decided, as the strike_phase rows do. out_hit's
-samples at fast_cold and the cold crossing go, since their nearest inputs stood +7.39 and
-+4.55 mV from the tie against +1.07 mV at slow_cold and −0.64 mV at slow_hot; those two corners
+ran its 96 runs on 4 jobs beside lerset.toml's 8, about 2 hours of runs on 4 cores alone. Fix
+(d2073c0): the mismatch samples run only where each row is decided, as the strike_phase rows do.
+out_hit's samples at fast_cold and the cold crossing go, since their nearest inputs stood +7.39
+and +4.55 mV from the tie against +1.07 mV at slow_cold and −0.64 mV at slow_hot; those two corners
 keep their nominal runs. lerset.toml's strike samples at slow_hot go, since window.toml runs 20
 there on the drawn blocks. quiet_cold's 20 runs of 590 ns move to the crossings configuration,
 outside CI; in CI the out_hit samples read the tone with mismatch at slow_cold on every drawn
