@@ -6,10 +6,10 @@ The run it comes from is the following.
 
 | run | |
 |---|---|
-| date | 2026-12-26 18:51 UTC |
-| commit | 63e182d |
-| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet -j 8 --out build/crossings` |
-| wall time | 772 s |
+| date | 2026-12-27 12:43 UTC |
+| commit | 032a280 |
+| command | `signoff sim crossings/crossings.toml thr_dc cmp_step logic_cells cw s11 strike quiet quiet_cold -j 8 --out build/crossings` |
+| wall time | 2108 s |
 | netlists | det_core extracted from its layout (capacitance only), the other blocks schematic |
 | scope | every row at its corners |
 
@@ -26,6 +26,7 @@ The crossings of process, passives, supply and temperature, and the locked corne
 | ss_bcs_hot | ss | bcs | bcs | bcs | 1.08 | 85 |
 | ss_bcs_cold | ss | bcs | bcs | bcs | 1.32 | -40 |
 | fast_cold | ff | bcs | bcs | bcs | 1.32 | -40 |
+| slow_cold | ss | wcs | wcs | wcs | 1.08 | -40 |
 
 The HBT corner moves with the passives in these crossings, so slow HBTs with low-resistance rppd and fast HBTs with high-resistance rppd are not among them. Those two crossings run in CI, with every drawn block extracted, in the threshold window's configuration (signoff/window.toml).
 
@@ -39,8 +40,8 @@ Each figure below is one nominal run at the corner, judged against the limit of 
 | cmp_step10 | budget: 10 mV step at the pins to OUT at vdd/2 | ≤ 5 | ns | 1.445 pass | 1.18 pass | 1.46 pass | 1.135 pass | 1.617 pass | 1.17 pass |
 | cmp_full15 | budget: 1 ns, 15 mV over the trip point gives a full swing | ≥ 0.8 | of VDD | 1.003 pass | 1.009 pass | 1.003 pass | 1.009 pass | 1.009 pass | 1.01 pass |
 | cmp_rest | bench level: OUT low at -20 mV before the 30 mV pulse | ≤ 0.2 | of VDD | 7.538e-06 pass | 1.053e-07 pass | 7.54e-06 pass | 1.579e-07 pass | 1.559e-07 pass | 1.107e-07 pass |
-| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 4.749 pass | 17.53 pass | 11.4 pass | 17.39 pass | 4.728 pass | 12.35 pass |
-| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -12.5 pass | -16.01 pass | -13.83 pass | -15.71 pass | -12.53 pass | -15.59 pass |
+| cw_diff | locked row cw_diff: V_REF - V_OUT at -35 dBm, each path | ≥ 2 | mV | 6.648 pass | 14.08 pass | 14.81 pass | 13.96 pass | 6.627 pass | 8.231 pass |
+| s11 | locked row s11: input reflection at 2.2 GHz | ≤ -8 | dB | -12.5 pass | -15.99 pass | -13.84 pass | -15.7 pass | -12.52 pass | -15.65 pass |
 | logic_one_raw | bench level: one raw flag raises no FLAG | ≤ 0.2 | of VDD | 6.268e-05 pass | 3.789e-05 pass | 4.451e-05 pass | 4.664e-05 pass | 4.91e-05 pass | 5.3e-05 pass |
 | logic_two_raw | bench level: two raw flags raise FLAG | ≥ 0.8 | of VDD | 1.019 pass | 1.014 pass | 1.012 pass | 1.014 pass | 1.023 pass | 1.025 pass |
 | logic_set | bench level: FLAG sets EVENT | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
@@ -49,11 +50,11 @@ Each figure below is one nominal run at the corner, judged against the limit of 
 | logic_set_at_edge | bench level: FLAG at CLR's rising edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_early | bench level: FLAG 0.3 ns before CLR's edge, set wins (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | logic_set_late | bench level: FLAG 0.3 ns after CLR's edge (DR-9) | ≥ 0.8 | of VDD | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
-| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.272 pass | 1.524 pass | 2.173 pass | 1.514 pass | 2.652 pass | 1.497 pass |
-| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.8811 pass | 1.096 pass | 0.8851 pass | 0.8567 pass | 0.8817 pass | 1.103 pass |
-| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 1.461 **miss** | 3.017 pass | 2.197 pass | 3.02 pass | 1.377 **miss** | 2.541 pass |
-| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.01797 pass | 0.005672 pass | 0.01087 pass | 0.005461 pass | 0.02007 pass | 0.005188 pass |
-| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 22.31 **miss** | 119.8 pass | 32.22 **miss** | 117.3 pass | 23.25 **miss** | 84.82 pass |
+| flag_delay | locked row flag_delay: voted flag after the 30 mV strike at phi = pi | ≤ 20 | ns | 2.135 pass | 1.58 pass | 2.024 pass | 1.586 pass | 2.553 pass | 1.55 pass |
+| vtap_min | project row vtap_min: VTAP during the strike (DR-3) | ≥ 0.73 | V | 0.881 pass | 1.097 pass | 0.8851 pass | 0.8573 pass | 0.8817 pass | 1.104 pass |
+| raw_width | project row (R3-3): least raw-flag width on the strike | ≥ 2 | ns | 1.761 **miss** | 2.762 pass | 2.635 pass | 2.742 pass | 1.613 **miss** | 2.304 pass |
+| raw_skew | project row (R3-3): skew of the three raw flags | ≤ 1 | ns | 0.01427 pass | 0.00549 pass | 0.008301 pass | 0.005537 pass | 0.01604 pass | 0.005994 pass |
+| overdrive | budget: least overdrive above the tap on the strike (DR-7) | ≥ 60 | mV*ns | 27.78 **miss** | 81.86 pass | 47.9 **miss** | 79.32 pass | 27.42 **miss** | 71.42 pass |
 | event_set | project row event_set: EVENT holds the strike (DR-9) | ≥ 0.8 | of VDD | 0.9981 pass | 0.9983 pass | 0.9981 pass | 0.9981 pass | 0.9982 pass | 0.9983 pass |
 
 ## 3. Mismatch runs
@@ -62,17 +63,23 @@ Each row below holds fixed-seed mismatch samples at one locked corner, and passe
 
 | row | source | corner | samples | least | greatest | limit | unit | result |
 |---|---|---|---|---|---|---|---|---|
-| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP_k against each comparator's trip level (R4-4) | fast_cold | 10 | 6.384 | 13.57 | ≥ 5 | mV | pass |
-| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 1.009 | 1.015 | ≥ 0.8 | of VDD | pass |
+| quiet_margin_mc | project row quiet_margin: least OUT_k - VTAP_k against each comparator's trip level (R4-4) | fast_cold | 10 | 11.97 | 19.01 | ≥ 5 | mV | pass |
+| quiet_late_mc | project row quiet_late: the late strike raises the vote (DR-10) | fast_cold | 10 | 1.006 | 1.014 | ≥ 0.8 | of VDD | pass |
+| quiet_mc_cold | specification (the quiet tone): 500 ns of -35 dBm CW, the voted flag stays low | fast_cold | 10 | 1.882e-06 | 2.047e-06 | ≤ 0.2 | of VDD | pass |
+| quiet_mc_cold | specification (the quiet tone): 500 ns of -35 dBm CW, the voted flag stays low | slow_cold | 10 | 2.732e-06 | 3.052e-06 | ≤ 0.2 | of VDD | pass |
+| quiet_raw_mc_cold | project row (R4-4): 500 ns of -35 dBm CW, every raw flag stays low | fast_cold | 10 | 1.654e-05 | 1.908e-05 | ≤ 0.2 | of VDD | pass |
+| quiet_raw_mc_cold | project row (R4-4): 500 ns of -35 dBm CW, every raw flag stays low | slow_cold | 10 | 1.965e-05 | 2.314e-05 | ≤ 0.2 | of VDD | pass |
+| quiet_late_mc_cold | project row quiet_late: after the tone and the trip-level ramp, the 30 mV strike raises the vote (DR-10) | fast_cold | 10 | 1.009 | 1.016 | ≥ 0.8 | of VDD | pass |
+| quiet_late_mc_cold | project row quiet_late: after the tone and the trip-level ramp, the 30 mV strike raises the vote (DR-10) | slow_cold | 10 | 1.014 | 1.021 | ≥ 0.8 | of VDD | pass |
 
 ## 4. Summary
 
-117 of 122 cases pass.
+123 of 128 cases pass.
 
 The cases that miss their row's limit are the following.
 
-- raw_width at fast_hot_lv: 1.461 ns against ≥ 2
-- raw_width at ss_bcs_hot: 1.377 ns against ≥ 2
-- overdrive at fast_hot_lv: 22.31 mV*ns against ≥ 60
-- overdrive at ff_wcs_hot: 32.22 mV*ns against ≥ 60
-- overdrive at ss_bcs_hot: 23.25 mV*ns against ≥ 60
+- raw_width at fast_hot_lv: 1.761 ns against ≥ 2
+- raw_width at ss_bcs_hot: 1.613 ns against ≥ 2
+- overdrive at fast_hot_lv: 27.78 mV*ns against ≥ 60
+- overdrive at ff_wcs_hot: 47.9 mV*ns against ≥ 60
+- overdrive at ss_bcs_hot: 27.42 mV*ns against ≥ 60

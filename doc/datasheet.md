@@ -372,7 +372,8 @@ bench's measurement). It is not a row of its own.
 | 10 | 1.88e-6 | 1.65e-5 | 12.0 mV | 1.01 | 2.75e-6 | 1.96e-5 | 6.48 mV | 1.02 |
 
 Under the tone no raw flag rises in any of the 20 samples, and the least trip margin is 6.48 mV
-(sample 10 at slow_cold) and 12.0 mV at fast_cold.
+(sample 10 at slow_cold) and 12.0 mV at fast_cold. `make crossings` on 032a280, which runs these
+rows now, gave the same flags and every trip margin within 0.03 mV (doc/crossings.md).
 
 ### 4.9 The threshold window on the drawn blocks
 
@@ -785,12 +786,12 @@ The following points are not verified, or are verified only in part.
   the tone (quiet_margin_mc and quiet_late_mc), and since d2073c0 the quiet_cold bench with 10
   samples at fast_cold and slow_cold (section 4.8). The HBT corner moves with the passives, so slow HBTs
   with low-resistance rppd and fast HBTs with high-resistance rppd are not among these crossings.
-  Those two run in CI in the threshold window's configuration. The last run of `make crossings`
-  was on commit 63e182d (2026-12-26, det_core extracted for capacitance only), before each output's
-  load half took its rsil, and was not repeated on this design. In that run the raw flags on the strike
-  stand 1.46 and 1.38 ns at fast_hot_lv and ss_bcs_hot against 2 ns, where bcs HBTs raise the
-  threshold, and the overdrive budget is missed at those two and at ff_wcs_hot (22.3 to 32.2 mV·ns
-  against 60 mV·ns); quiet_margin_mc leaves 6.38 mV in the worst of its 10 samples against 5 mV.
+  Those two run in CI in the threshold window's configuration. In the last run of `make
+  crossings`, on 032a280 (2026-12-27, det_core extracted for capacitance only, 123 of 128 cases
+  pass), the raw flags on the strike stand 1.76 and 1.61 ns at fast_hot_lv and ss_bcs_hot against
+  2 ns, where bcs HBTs raise the threshold, and the overdrive budget is missed at those two and at
+  ff_wcs_hot (27.4 to 47.9 mV·ns against 60 mV·ns); quiet_margin_mc leaves 11.97 mV in the worst
+  of its 10 samples against 5 mV, and quiet_cold keeps every flag low in its 20 samples.
   Every other case holds.
 - Rows not met in the runs of section 4, which stand on the pending list:
   - The f0 ripple share of the quiet margin (ripple_share), missed at every corner, 1.18 at worst
