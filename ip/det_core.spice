@@ -156,8 +156,8 @@ XQ3_14 OUT3 B3 VSS VSS npn13G2 Nx=1
 
 * ---- reference path, 31 units
 * R_C and C_C from four output halves each: R_C/2 with 2*C_C. Nothing else holds VREF, so
-* tau_REF is tau_C (0.88-0.93 of it with the string's loads, core_tau) and a change of the bias reaches
-* both alike.
+* tau_REF is tau_C (0.88-0.93 of it with the string's loads, core_tau) and a change of the
+* bias reaches both alike.
 * R_Bref + R_BX (~19 kohm) drop the 31 units' base current by ~2.5 mV more than R_B drops the
 * outputs', which takes about three units' share off at 27 C: V_REF sits ~1 mV under V_OUT at
 * zero power there. The drop grows as beta falls, so the reference current, and with it the
