@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lerset.toml
 
-.PHONY: setup main test signoff pending layout layout-png rules crossings logic flow model responsivity curves plots qcrit clean
+.PHONY: setup main test signoff pending layout layout-png rules crossings corners mismatch-map logic flow model responsivity curves plots qcrit clean
 
 # Python packages the measurements and tests import; fails clearly where a tool or the kit is missing.
 setup:
@@ -99,6 +99,28 @@ crossings:
 	  --date "$$(date -u '+%Y-%m-%d %H:%M UTC')" --command "$(CROSS_SIM)" --wall "$$wall s" \
 	  --benches $(subst $(space),$(comma),$(strip $(CROSS_BENCHES))) $(if $(CROSS_CORNERS),--corners $(CROSS_CORNERS)) \
 	  --out doc/crossings.md
+
+# The project rows that CI runs at their deciding corners only (signoff/lerset.toml, reasons
+# "CI time"), at all five corners, and tap_quiet at slow_cold; outside CI. Logs and values in
+# build/corners.
+CORNER_BENCHES ?= power_on ref_hit base_hit tap_hit bias_strike vstep icmp_strike \
+  strike_map1 strike_map2 strike_map3 strike_map4 strike_map5 strike_map6
+CORNER_JOBS ?= 2
+# signoff sim exits 1 on a missed row: the listed rows ref_hit_recovery and base_hit_qcrit miss.
+corners:
+	@mkdir -p build
+	signoff sim signoff/lerset.toml $(CORNER_BENCHES) -j $(CORNER_JOBS) --out build/corners/five \
+	  --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --samples 0 > build/corners.log 2>&1; s1=$$?; \
+	signoff sim signoff/lerset.toml tap_quiet -j $(CORNER_JOBS) --out build/corners/tap_quiet \
+	  --corner slow_cold >> build/corners.log 2>&1; s2=$$?; \
+	cat build/corners.log; [ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]
+
+# The strike map's sample decks (strike_map_mc1..4, 10 samples at fast_cold), outside CI.
+mismatch-map:
+	@mkdir -p build
+	signoff sim crossings/mismatch_map.toml strike_map_mc1 strike_map_mc2 strike_map_mc3 \
+	  strike_map_mc4 -j $(CORNER_JOBS) --out build/mismatch_map > build/mismatch_map.log 2>&1; \
+	s=$$?; cat build/mismatch_map.log; exit $$s
 
 # The path model, compiled by OpenVAF for ngspice's OSDI.
 OPENVAF ?= openvaf

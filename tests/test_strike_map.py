@@ -305,13 +305,18 @@ def test_map_decks_as_generated():
 
 
 def test_map_decks_are_signed_off():
-    config = tomllib.loads((ROOT / "signoff" / "lerset.toml").read_text())
-    benches = {b["name"]: b for b in config["bench"]}
-    rows = {}
-    for r in config["spec"]:
-        rows.setdefault(r["figure"], []).append(r)
+    """The map decks in the whole circuit's configuration, their sample decks outside CI."""
+    def read(path):
+        config = tomllib.loads((ROOT / path).read_text())
+        rows = {}
+        for r in config["spec"]:
+            rows.setdefault(r["figure"], []).append(r)
+        return {b["name"]: b for b in config["bench"]}, rows
+    lerset, samples = read("signoff/lerset.toml"), read("crossings/mismatch_map.toml")
+    assert not any(name.startswith("strike_map_mc") for name in lerset[0])
     for deck in map_decks() + map_decks("strike_map_mc[0-9]*.sp"):
         name = Path(deck).stem
+        benches, rows = samples if "_mc" in name else lerset
         assert benches[name]["deck"] == f"benches/{name}.sp"
         assert f"--deck benches/{name}.sp" in benches[name]["post"]
         want = {"votes": ("max", 0), "unsettled": ("max", 0), "raw_frac": ("max", 0.2),
@@ -323,7 +328,7 @@ def test_map_decks_are_signed_off():
             if "_mc" in name:
                 assert found[0].get("samples") == 10 and found[0].get("corners") == ["fast_cold"]
             else:
-                assert "samples" not in found[0] and "corners" not in found[0]
+                assert "samples" not in found[0] and found[0].get("corners") == ["slow_hot"]
 
 
 def test_q_deck_holds_every_map_hit():

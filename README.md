@@ -71,8 +71,8 @@ opposing the tone raised the vote at no corner (flag_delay_20mv). Its peak at th
 
 The same run carries the mismatch rows at the deciding corners, 10 fixed-seed samples each. The
 strike opposing the tone runs at fast_hot, where its peak clears the threshold least; slow_hot,
-next, runs 20 samples on the drawn blocks (below). The strike map's sample decks run at fast_cold
-(pending list, mismatch_map_corner).
+next, runs 20 samples on the drawn blocks (below). The strike map's sample decks ran at fast_cold
+(pending list, mismatch_map_corner); they now run outside CI (`make mismatch-map`).
 
 | row | limit | fast_hot | fast_cold |
 |---|---|---|---|
@@ -150,7 +150,10 @@ every drawn block extracted. `.ci/run` runs the tests, `make model`, `make layou
 `make flow` and the six configurations, and prints the pending list. `signoff sim signoff/lerset.toml BENCH
 --corner tt` runs one bench at one corner while designing. `make crossings` runs each block's
 shortest bench at the corner crossings and the quiet tone's 500 ns mismatch samples at both cold
-corners (quiet_cold), outside CI, and writes doc/crossings.md. `make model`
+corners (quiet_cold), outside CI, and writes doc/crossings.md. CI runs the project's rows on
+the long whole-circuit benches only at the corners that decided them in the five-corner run
+above (each row's reason in signoff/lerset.toml); `make corners` runs those benches at all five,
+and `make mismatch-map` the strike map's sample decks, both outside CI. `make model`
 compiles the path model model/det_path.va with OpenVAF (the model bench needs it), and `make
 responsivity` sweeps the model at the five corners into doc/curves/responsivity.csv. `make
 curves` records the datasheet's curves from transistor runs (about 10 minutes on two cores) as

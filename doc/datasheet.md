@@ -101,8 +101,9 @@ window.toml every drawn block is extracted. Every bench runs ngspice's trapezoid
 step with reltol 1e-4 and trtol 20, on ngspice's sparse solver. Flags are given as the peak of the
 pin voltage over VCC, so a flag rises at 0.8 or more and stays low at 0.2 or less. Rows with samples
 use fixed-seed mismatch at tt, except the mismatch rows at the deciding corners (section 4.8), the
-strike map's sample decks, which run at fast_cold, and section 4.9. Figures in bold miss their
-limit and stand on the project's pending list.
+strike map's sample decks, which ran at fast_cold, and section 4.9. Figures in bold miss their
+limit and stand on the project's pending list. That run held every row at all five corners; CI
+now runs some project rows at fewer (section 11).
 
 ### 4.1 Binding characteristics
 
@@ -772,13 +773,20 @@ The following points are not verified, or are verified only in part.
   and its devices are silent in a transient, so no transient run includes noise.
 - Mismatch runs at tt (10 samples on the strike and quiet rows, 40 on the offsets, the default
   tap and the comparator's trip point), at the deciding corner of the strike (10 samples at
-  fast_hot, section 4.8), in the strike map's sample decks at fast_cold, and in the threshold
+  fast_hot, section 4.8), in the strike map's sample decks at fast_cold (outside CI since the
+  CI-time cut below, `make mismatch-map`), and in the threshold
   window's configuration (20 samples of the strike at slow_hot; of the output hits 40 at slow_cold
   and 10 at slow_hot, section 4.9). The 500 ns of tone with 10 samples at fast_cold and slow_cold
   (quiet_cold) runs outside CI in the crossings configuration, and the output hits' 10 samples at
   fast_cold and at the cold crossing ran in the CI run of 02bfb77, not since. Every other row runs
   at its corners without mismatch. The strike map's samples run at fast_cold, chosen when the quiet margin was least
   there; it is now least at slow_hot (pending, mismatch_map_corner).
+- CI runs the project's rows on the long whole-circuit benches only where they were decided in
+  the five-corner run of section 4: power_on and base_hit at slow_cold, ref_hit, tap_quiet and
+  the six strike map decks at slow_hot, tap_hit at fast_cold, bias_strike at fast_hot and
+  slow_hot, vstep and icmp_strike at slow_hot and fast_cold. The other corners are left out for
+  CI time and run by `make corners`, outside CI, which was not run on the final commit; the
+  figures of section 4 at those corners come from the run that section names.
 - The corner crossings of `make crossings` (doc/crossings.md) run outside CI. They are the block
   benches thr_dc, cmp_step and logic_cells and the whole-circuit cw, s11 and strike benches at six
   crossings of process, passives, supply and temperature, each run once without mismatch, and the

@@ -753,6 +753,19 @@ the block configurations 10 min, lerset.toml 111 min, window.toml 41 min). The C
 of fc1db4f took 5570 s for about the same runs: quiet_cold's 20 and 10 strike samples at slow_hot
 then in lerset.toml, 32 fewer out_hit runs in window.toml. Still unmet (budget_ci_time).
 
+**CI passed its 7200 s one configuration at a time.** The CI of the tree after b57f728 ran the
+block configurations and lerset.toml whole and passed 7200 s in window.toml. Cause: the runs
+above hold ~72 ks of CPU (lerset.toml 53 ks, window.toml 19 ks), 9000 s on 8 cores at best, so
+running one configuration at a time only ended the time-outs. Fix: lerset.toml's project rows
+on the long whole-circuit benches run only at the corners that decided them in the five-corner
+run of d2073c0, with the figures in each row's reason: power_on (10.2 ks at five corners) and
+base_hit at slow_cold, ref_hit, tap_quiet and the six strike map decks at slow_hot, tap_hit at
+fast_cold, bias_strike at fast_hot and slow_hot, vstep and icmp_strike at slow_hot and fast_cold.
+The strike map's 40 sample runs at fast_cold (6.0 ks), whose corner is open anyway
+(mismatch_map_corner), move to crossings/mismatch_map.toml. Both sets run outside CI (`make
+corners`, `make mismatch-map`). The locked rows and window.toml keep every run. lerset.toml
+comes to ~24 ks of CPU in the same run's times.
+
 ## Offset sigma per path (stretch row)
 
 **Offset σ 1.87 / 2.13 / 2.08 mV against 2 mV (extracted, 40 samples at tt).** Cause: the kit
