@@ -100,9 +100,10 @@ The first table covers the twelve findings of the plan's review.
      - the swapped-input fault fails det_ref_raw (0.99992 of VDD at slow_cold); held
    * - DR-12
      - CI time
-     - the clean-clone CI run of d2073c0 and the run of ``signoff/window.toml`` on b57f728
-     - about 163 min on 8 cores (lerset.toml's spec group 6703 s, window.toml 2471 s),
-       against 40 min for all of CI (R5-7); open, listed (budget_ci_time)
+     - the clean-clone CI run of c9008a6
+     - 3053 s (51 min) on 8 cores (lerset.toml's spec group 1504 s, window.toml 1151 s), with
+       some project rows at their deciding corners only, against 40 min for all of CI (R5-7);
+       open, listed (budget_ci_time, ci_corners)
 
 2. Cases from the second review of the plan
 -------------------------------------------
@@ -408,13 +409,14 @@ comparator.
        20 and KLU (1.3–1.7 times faster a run, figures within 0.1 mV) and strike_phase's
        rows at their deciding corners (16 runs instead of 40), in the design failures note
        (CI time); the mismatch samples only at the corners that decide each row and
-       quiet_cold outside CI (d2073c0); one configuration at a time (b57f728)
+       quiet_cold outside CI (d2073c0); one configuration at a time (b57f728); the project
+       rows of the long benches at their deciding corners and the strike map's samples
+       outside CI (c9008a6)
      - CI of commit df3068d took 34.5 min on 8 cores; since then the comparator, the drawn
-       det_core in every bench and the drawn blocks' window raised a run's cost to ~0.8 s of
-       CPU per simulated ns with det_core extracted and ~1.6 s with every block extracted. In
-       the clean-clone CI run of d2073c0 lerset.toml's spec group took 6703 s (power_on
-       10.2 ks, quiet 8.4 ks of wall time in runs), and window.toml alone on b57f728 2471 s:
-       about 163 min for all of CI; open, listed (budget_ci_time)
+       det_core in every bench and the drawn blocks' window raised a run's cost to ~0.37 s of
+       CPU per simulated ns with det_core extracted and ~0.69 s with every block extracted.
+       The clean-clone CI run of c9008a6 took 3053 s (51 min; lerset.toml's spec group
+       1504 s, window.toml 1151 s); open, listed (budget_ci_time, ci_corners)
    * - R5-8
      - the documents described the previous design
      - this table, the datasheet and the threshold window note, each naming the run above

@@ -26,7 +26,8 @@ event latch. It runs from a 1.2 V supply (1.08–1.32 V) over −40 to 85 °C.
 
 The table gives the main rows at the five corners. Every figure comes from `signoff run
 signoff/lerset.toml` in the clean-clone CI run of d2073c0 (2026-12-27, empty HOME), whose netlists
-and layouts the final commit keeps. In that run det_core is extracted from its layout (capacitance
+and layouts the final commit keeps; the clean-clone CI run of c9008a6 gave the same figure in
+every row it runs. In that run det_core is extracted from its layout (capacitance
 only), the logic is the flow's routed netlist in kit cells, and the coil, string, comparators and
 bias are schematics without wire loads. The strike's carrier starts at a crest, with the tone at
 its opposite crest. The datasheet (doc/datasheet.md) has the rest.
@@ -92,7 +93,8 @@ comparator, thr_string and cmp_bias all extracted (capacitance only), at slow_ho
 fast_cold and at two crossings of the HBT corner against the passives: ss MOS with wcs HBT and bcs
 rppd and MIM at 1.08 V and 85 °C (hot crossing), and tt MOS with bcs HBT and wcs rppd and MIM at
 1.32 V and −40 °C (cold crossing). Its figures come from `signoff run signoff/window.toml` on
-b57f728 (2026-12-27, a clean clone with an empty HOME), on the netlists of the CI run above. The
+b57f728 (2026-12-27, a clean clone with an empty HOME), on the netlists of the CI run above, and
+the CI run of c9008a6 gave the same. The
 out_hit bench draws 0.3 pC from each output collector in turn under the tone, then strikes.
 
 | row | limit | slow_hot | hot crossing | slow_cold | fast_cold | cold crossing |

@@ -103,7 +103,8 @@ pin voltage over VCC, so a flag rises at 0.8 or more and stays low at 0.2 or les
 use fixed-seed mismatch at tt, except the mismatch rows at the deciding corners (section 4.8), the
 strike map's sample decks, which ran at fast_cold, and section 4.9. Figures in bold miss their
 limit and stand on the project's pending list. That run held every row at all five corners; CI
-now runs some project rows at fewer (section 11).
+now runs some project rows at fewer (section 11). The clean-clone CI run of c9008a6 (2026-12-27)
+gave the same figure in every row it runs, in both configurations.
 
 ### 4.1 Binding characteristics
 
@@ -785,8 +786,9 @@ The following points are not verified, or are verified only in part.
   the five-corner run of section 4: power_on and base_hit at slow_cold, ref_hit, tap_quiet and
   the six strike map decks at slow_hot, tap_hit at fast_cold, bias_strike at fast_hot and
   slow_hot, vstep and icmp_strike at slow_hot and fast_cold. The other corners are left out for
-  CI time and run by `make corners`, outside CI, which was not run on the final commit; the
-  figures of section 4 at those corners come from the run that section names.
+  CI time and run by `make corners`, outside CI; on c9008a6 it gave every figure of section 4
+  at those corners again. `make mismatch-map` runs the strike map's sample decks, and on
+  c9008a6 gave the figures of section 4.8 again.
 - The corner crossings of `make crossings` (doc/crossings.md) run outside CI. They are the block
   benches thr_dc, cmp_step and logic_cells and the whole-circuit cw, s11 and strike benches at six
   crossings of process, passives, supply and temperature, each run once without mismatch, and the

@@ -763,8 +763,12 @@ base_hit at slow_cold, ref_hit, tap_quiet and the six strike map decks at slow_h
 fast_cold, bias_strike at fast_hot and slow_hot, vstep and icmp_strike at slow_hot and fast_cold.
 The strike map's 40 sample runs at fast_cold (6.0 ks), whose corner is open anyway
 (mismatch_map_corner), move to crossings/mismatch_map.toml. Both sets run outside CI (`make
-corners`, `make mismatch-map`). The locked rows and window.toml keep every run. lerset.toml
-comes to ~24 ks of CPU in the same run's times.
+corners`, `make mismatch-map`). The locked rows and window.toml keep every run. Result: the
+clean-clone `.ci/run` of c9008a6 took 3053 s on 8 cores (lerset.toml's spec group 1504 s with
+11.8 ks in its runs, window.toml 1151 s), every figure equal to those of d2073c0 and b57f728. The
+same runs took about twice as long in the run of d2073c0, which had window.toml's runs beside
+lerset.toml's. `make corners` (1133 s) and `make mismatch-map` (255 s) on c9008a6 gave the cut
+runs' figures of d2073c0 again. Still over the plan's 40 min (budget_ci_time).
 
 ## Offset sigma per path (stretch row)
 
