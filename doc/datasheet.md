@@ -223,7 +223,8 @@ the six decks at each corner.
 
 The hits that move every path run again in four decks, each with 10 mismatch samples at fast_cold,
 where the quiet margin was least before each output's load half took its rsil; it is now least at
-slow_hot, where the samples do not run (pending list, mismatch_map_corner). They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
+slow_hot, where the samples do not run (pending list, mismatch_map_corner). The decks run outside
+CI (`make mismatch-map`). They are the hits of both polarities on IBIAS, ICMP and VBN, SBOT
 pulled down, the base-collector hit from ICMP to IBIAS, a push into the reference bases and a push
 into one tap. Over the four decks and their 40 sample runs no hit raised the vote and no hit started
 unsettled, the highest raw flag of a shared hit or another path was 5.08e-5 of VCC (sample 2, deck
