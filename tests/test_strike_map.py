@@ -331,6 +331,18 @@ def test_map_decks_are_signed_off():
                 assert "samples" not in found[0] and found[0].get("corners") == ["slow_hot"]
 
 
+def test_sample_decks_simulate_the_whole_circuit_as_signed_off():
+    """crossings/mismatch_map.toml copies lerset.toml's library, cells and solver options."""
+    lerset = tomllib.loads((ROOT / "signoff" / "lerset.toml").read_text())
+    samples = tomllib.loads((ROOT / "crossings" / "mismatch_map.toml").read_text())
+    for key in ("library", "cell", "spice"):
+        assert samples[key] == lerset[key], f"crossings/mismatch_map.toml: {key} differs"
+    corners = {c["name"]: c for c in tomllib.loads(
+        (ROOT / "signoff" / "lerset.limits.toml").read_text())["corner"]}
+    for corner in samples["corner"]:
+        assert corner == corners[corner["name"]]
+
+
 def test_q_deck_holds_every_map_hit():
     q = sm.deck_hits((ROOT / "benches" / "strike_map_q.sp").read_text())
     assert sorted(h.gate for h in q) == list(range(1, len(q) + 1))
